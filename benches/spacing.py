@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# spacing.py
+# Ring phase spacing with threshold mismatch
+# ------------------------------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from benches import dco, edges, power, spice  # noqa: E402
+
+# ------------------------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------------------------
+
+TARGET_HZ        = 3.6e9
+SEEDS            = range(1, 11)
+SIGMA_V          = 0.015
+CELLS            = ("dco", "tdc", "ref_buffer")
+NODES            = 8
+SETTLE_S         = 0.6e-9
+PERIODS          = 10
+
+# 150 steps a period can stop the ff run at its uic start (timestep too small on ref_in)
+STEPS_PER_PERIOD = 200
+
+
+class MeasurementError(spice.SimulationError):
+    """Edges or a netlist that cannot give the figure asked of them."""
+
+
+# ------------------------------------------------------------------------------------------------
+# Mismatch netlist
+# ------------------------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasurementError("netlist opens with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def cell_position(tokens):
+    """Index of the subcircuit name on an x instance line, ahead of its parameters."""
+    for index, token in enumerate(tokens[1:], start=1):
+        if "=" in token:
+            return index - 1
+    return len(tokens) - 1
+
+
+def instance_cell(line):
+    """Subcircuit named on an x instance line."""
+    tokens = line.split()
+    return tokens[cell_position(tokens)].lower()
+
+
+def read_subcircuits(lines):
+    """Subcircuit definitions by name, and the lines outside them."""
+    cells, outside, current = {}, [], None
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise MeasurementError(f"nested subcircuit at '{line}'")
+            current = line.split()[1].lower()
+            cells[current] = {"header": line, "body": []}
+        elif word == ".ends":
+            if current is None:
+                raise MeasurementError("'.ends' without '.subckt'")
+            current = None
+        elif current is None:
+            outside.append(line)
+        else:
+            cells[current]["body"].append(line)
+    if current is not None:
+        raise MeasurementError(f"subcircuit {current} has no '.ends'")
+    return cells, outside
+
+
+def mismatch_netlist(text, seed, sigma=SIGMA_V, tops=None):
+    """Netlist with its own delvtrand on every transistor instance, and the values drawn.
+
+    A value on a device line inside a subcircuit would repeat in every instance of it, so each
+    instance below a top cell gets its own copy of the subcircuit. Top cells keep their names.
+    Values follow the order of the device lines in the netlist written, one normal draw each.
+    Without tops, every cell that no other cell instantiates is a top, in file order.
+    """
+    cells, outside = read_subcircuits(logical_lines(text))
+    used = {instance_cell(line) for cell in cells.values() for line in cell["body"]
+            if line[0] in "xX"}
+    if tops is None:
+        tops = [name for name in cells if name not in used]
+    tops = [name.lower() for name in tops]
+    for name in tops:
+        if name not in cells:
+            raise MeasurementError(f"top cell {name} is not in the netlist")
+    # cells outside the tops' trees stay as written, with what they instantiate
+    def closure(roots):
+        found, stack = set(), list(roots)
+        while stack:
+            name = stack.pop()
+            if name not in found:
+                found.add(name)
+                stack += [instance_cell(line) for line in cells[name]["body"]
+                          if line[0] in "xX" and instance_cell(line) in cells]
+        return found
+
+    below = closure(tops)
+    kept = closure(name for name in cells if name not in below)
+    untouched = [name for name in cells if name in kept and name not in tops]
+
+    copies = []
+
+    def expand(name, copy_name):
+        header = cells[name]["header"].split()
+        header[1] = copy_name
+        slot = len(copies)
+        copies.append({"header": " ".join(header), "body": []})
+        body = copies[slot]["body"]
+        for line in cells[name]["body"]:
+            first = line[0].lower()
+            if first == "n":
+                if re.search(r"\bdelvtrand\s*=", line, re.I):
+                    raise MeasurementError(f"instance already carries delvtrand: '{line}'")
+                body.append(line)
+            elif first == "x" and instance_cell(line) in cells:
+                tokens = line.split()
+                child = tokens[cell_position(tokens)].lower()
+                tokens[cell_position(tokens)] = f"{child}_mm{len(copies)}"
+                body.append(" ".join(tokens))
+                expand(child, tokens[cell_position(tokens)])
+            else:
+                body.append(line)
+
+    for top in tops:
+        expand(top, top)
+    devices = [(slot, row) for slot, copy in enumerate(copies)
+               for row, line in enumerate(copy["body"]) if line[0].lower() == "n"]
+    if not devices:
+        raise MeasurementError("no transistor instance in the netlist")
+
+    values = np.random.default_rng(seed).normal(0.0, sigma, len(devices))
+    for (slot, row), value in zip(devices, values):
+        copies[slot]["body"][row] += f" delvtrand={value:.6e}"
+
+    lines = list(outside)
+    for name in untouched:
+        lines += [cells[name]["header"], *cells[name]["body"], ".ends", ""]
+    for copy in copies:
+        lines += [copy["header"], *copy["body"], ".ends", ""]
+    return "\n".join(lines) + "\n", values
+
+
+# ------------------------------------------------------------------------------------------------
+# Spacing from edge times
+# ------------------------------------------------------------------------------------------------
+
+def node_errors(node_edges, start, periods=PERIODS):
+    """Mean error of each node's rising edge against k/8 of the period after ph0's, in seconds.
+
+    node_edges[k] holds the rising-edge times of ph(k). Periods are taken between successive
+    ph0 edges from the first one at or after start, and each node's nearest edge is used.
+    """
+    if len(node_edges) != NODES:
+        raise MeasurementError(f"{len(node_edges)} nodes, {NODES} needed")
+    if periods < 1:
+        raise MeasurementError("at least one period is needed")
+    try:
+        node_edges = [np.asarray(times, dtype=float) for times in node_edges]
+    except (TypeError, ValueError) as garbled:
+        raise MeasurementError(f"edge times not numbers: {garbled}") from None
+    for node, times in enumerate(node_edges):
+        if times.ndim != 1 or not np.all(np.isfinite(times)):
+            raise MeasurementError(f"edges of ph{node} are not a list of times")
+        if np.any(np.diff(times) <= 0):
+            raise MeasurementError(f"edges of ph{node} do not rise strictly")
+
+    reference = node_edges[0][node_edges[0] >= start]
+    if reference.size < periods + 1:
+        raise MeasurementError(f"{reference.size} ph0 edges after start, {periods + 1} needed")
+    begin, end = reference[:periods], reference[1:periods + 1]
+    length = end - begin
+
+    errors = np.zeros(NODES)
+    for node in range(1, NODES):
+        times = node_edges[node]
+        if times.size == 0:
+            raise MeasurementError(f"no edges on ph{node}")
+        expected = begin + node * length / NODES
+        nearest = times[np.argmin(np.abs(times[None, :] - expected[:, None]), axis=1)]
+        offset = nearest - expected
+        if np.any(np.abs(offset) > length / (2 * NODES)):
+            raise MeasurementError(f"ph{node} has no edge within 1/16 period of its slot")
+        errors[node] = offset.mean()
+    return errors
+
+
+def worst_error(errors_by_run):
+    """Largest absolute node error over every run."""
+    try:
+        runs = [np.asarray(errors, dtype=float) for errors in errors_by_run]
+    except (TypeError, ValueError) as garbled:
+        raise MeasurementError(f"node errors not numbers: {garbled}") from None
+    if not runs:
+        raise MeasurementError("no runs to compare")
+    for errors in runs:
+        if errors.shape != (NODES,) or not np.all(np.isfinite(errors)):
+            raise MeasurementError("each run needs one finite error for each of the eight nodes")
+    return max(float(np.max(np.abs(errors))) for errors in runs)
+
+
+def frequency(ph0_edges, start, periods=PERIODS):
+    """Mean frequency over the measured periods."""
+    times = np.asarray(ph0_edges, dtype=float)
+    times = times[times >= start][:periods + 1]
+    if times.size < periods + 1:
+        raise MeasurementError("too few ph0 edges for the frequency")
+    return periods / (times[-1] - times[0])
+
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+
+def run_spacing(header, netlist, vdd, band, fine, folder, name):
+    """Node errors (s) and frequency (Hz) of one run at fixed codes."""
+    step = 1 / (STEPS_PER_PERIOD * TARGET_HZ)
+    stop = SETTLE_S + (PERIODS + 2) / TARGET_HZ
+    probes = " ".join(f"v(ph{k})" for k in range(NODES))
+    deck = power.system_deck(header, netlist, vdd, band, fine, stop,
+                             [f"ph{k}" for k in range(NODES)],
+                             [f"wrdata {name}.txt {probes}"], max_step=step, stand_ins=True,
+                             title=f"phase spacing, {name}")
+    spice.run(deck, folder, name=name, stop_time=stop)
+
+    data = spice.read_wrdata(Path(folder) / f"{name}.txt")
+    if data.shape[1] != 2 * NODES:
+        raise MeasurementError(f"{name}.txt has {data.shape[1]} columns")
+    time = data[:, 0]
+    node_edges = [edges.crossings(time, data[:, 2 * k + 1], vdd / 2) for k in range(NODES)]
+    return node_errors(node_edges, SETTLE_S), frequency(node_edges[0], SETTLE_S)
+
+
+def main():
+    header, netlist = spice.corner_files()
+    vdd = spice.corner_params()["vdd"]
+    folder = spice.work_dir("spacing")
+    spice.spiceinit(folder)
+
+    # codes once, on the nominal netlist
+    band, fine, fine_step = dco.lock_codes(TARGET_HZ, header, netlist, folder / "lock")
+    nominal, hertz = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
+
+    # The lock search loads the ring with stand-ins, so one correction step on the real loads
+    # brings the frequency back to the target.
+    correction = int(round((hertz - TARGET_HZ) / fine_step)) if fine_step > 0 else 0
+    if correction:
+        fine = min(max(fine + correction, 0), dco.FINE_UNITS - 1)
+        nominal, hertz = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
+
+    # one run a seed
+    text = Path(netlist).read_text()
+    runs, rows = [], []
+    for seed in SEEDS:
+        mismatched, _values = mismatch_netlist(text, seed, tops=CELLS)
+        seed_netlist = folder / f"netlist_seed{seed}.sp"
+        seed_netlist.write_text(mismatched)
+        errors, _hz = run_spacing(header, seed_netlist, vdd, band, fine, folder, f"seed{seed}")
+        runs.append(errors)
+        rows.append(f"{seed} " + " ".join(f"{e * 1e12:.3f}" for e in errors))
+    (folder / "errors_ps.txt").write_text("seed ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
+                                          + "\n".join(rows) + "\n")
+
+    spice.print_figures({
+        "error_ps":         worst_error(runs) * 1e12,
+        "error_nominal_ps": worst_error([nominal]) * 1e12,
+        "frequency_ghz":    hertz / 1e9,
+        "band":             band,
+        "fine":             fine,
+    }, "spacing")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, edges.WaveformError, OSError, ValueError) as failure:
+        print(f"spacing bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

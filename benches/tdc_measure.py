@@ -1,0 +1,332 @@
+# ------------------------------------------------------------------------------------------------
+# tdc_measure.py
+# Judging TDC decisions from bench waveforms
+# ------------------------------------------------------------------------------------------------
+"""Checks of the TDC's samples, counter and captures against the waveforms that drove them."""
+
+import numpy as np
+
+GRAY = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
+GRAY_INDEX = {code: index for index, code in enumerate(GRAY)}
+
+SETTLE_EDGES = 2            # reference edges left out while the counter settles
+VALID_AFTER  = 150e-12      # outputs valid this long after the clock edge
+HOLD_BEFORE  = 50e-12       # and held until this long before the next one
+LEVEL_MARGIN = 0.2          # fraction of vdd from each rail that counts as a logic level
+
+
+class MeasureError(ValueError):
+    """Waveforms missing, too short or not logic levels where they must be."""
+
+
+# ================================================================================================
+# Waveform helpers
+# ================================================================================================
+
+def wave(waves, name):
+    key = f"v({name})".lower()
+    if key not in waves:
+        raise MeasureError(f"waveform {name} missing")
+    return waves[key]
+
+
+def crossings(time, value, level, rising=None):
+    """Interpolated times at which value passes level (rising, falling or both)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform too short or not finite")
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is True:
+        index = index[above[index + 1]]
+    elif rising is False:
+        index = index[~above[index + 1]]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, value, instant, vdd):
+    """Logic level at an instant, or None when the node sits between the margins."""
+    voltage = float(np.interp(instant, time, value))
+    if voltage > (1 - LEVEL_MARGIN) * vdd:
+        return 1
+    if voltage < LEVEL_MARGIN * vdd:
+        return 0
+    return None
+
+
+def word_at(waves, names, instant, vdd):
+    """Bits of several nodes at an instant, bit 0 first; None if any is not a level."""
+    time = waves["time"]
+    word = 0
+    for bit, name in enumerate(names):
+        level = level_at(time, wave(waves, name), instant, vdd)
+        if level is None:
+            return None
+        word |= level << bit
+    return word
+
+
+def nearest(times, instant):
+    """Signed distance from the nearest of times to instant (instant - time)."""
+    if len(times) == 0:
+        return np.inf
+    distance = instant - np.asarray(times)
+    return distance[np.argmin(np.abs(distance))]
+
+
+def reference_edges(waves, vdd):
+    edges = crossings(waves["time"], wave(waves, "ref_clk"), vdd / 2, rising=True)
+    if len(edges) <= SETTLE_EDGES + 1:
+        raise MeasureError("too few reference edges")
+    return edges[SETTLE_EDGES:]
+
+
+def held(waves, name, start, stop, vdd):
+    """Level valid at start and the same until stop."""
+    time = waves["time"]
+    first = level_at(time, wave(waves, name), start, vdd)
+    if first is None:
+        return None
+    window = (time >= start) & (time <= stop)
+    values = wave(waves, name)[window]
+    if first == 1 and np.any(values < (1 - LEVEL_MARGIN) * vdd):
+        return None
+    if first == 0 and np.any(values > LEVEL_MARGIN * vdd):
+        return None
+    return first
+
+
+# ================================================================================================
+# Phase samples
+# ================================================================================================
+
+def check_samples(waves, period, vdd, ref_period, guard=None, aperture=0.0):
+    """Wrong phase decisions, outside a guard band around each phase crossing.
+
+    An output still between levels after VALID_AFTER is wrong, unless its input was inside the
+    guard band, where it is counted as late (the sampler went metastable).
+
+    The samplers decide on the phases as they stand `aperture` after the reference crossing, so
+    the truth is taken there.
+    """
+    if guard is None:
+        guard = period / 16
+    time = waves["time"]
+    edges = reference_edges(waves, vdd)
+    edges = edges[edges + ref_period <= time[-1]]
+    if len(edges) == 0:
+        raise MeasureError("no complete reference cycle")
+    phase_cross = []
+    for k in range(8):
+        difference = wave(waves, f"ph{k}") - wave(waves, f"ph{(k + 4) % 8}")
+        phase_cross.append(crossings(time, difference, 0.0))
+    ph0_rise = crossings(time, wave(waves, "ph0") - wave(waves, "ph4"), 0.0, rising=True)
+
+    wrong, late, worst_wrong, delays = 0, 0, 0.0, []
+    rows = ["time_ns,position_eighths," + ",".join(f"s{k}" for k in range(8)) + ",expected"]
+    for edge in edges:
+        decided, expected = [], []
+        instant = edge + aperture
+        for k in range(8):
+            difference = float(np.interp(instant, time, wave(waves, f"ph{k}")
+                                         - wave(waves, f"ph{(k + 4) % 8}")))
+            truth = int(difference > 0)
+            decision = held(waves, f"s{k}", edge + VALID_AFTER, edge + ref_period - HOLD_BEFORE,
+                            vdd)
+            distance = abs(nearest(phase_cross[k], instant))
+            if decision is None and distance <= guard:
+                late += 1
+            elif decision is None or (decision != truth and distance > guard):
+                wrong += 1
+            if decision is not None and decision != truth:
+                worst_wrong = max(worst_wrong, distance)
+            decided.append("x" if decision is None else str(decision))
+            expected.append(str(truth))
+            rises = crossings(time, wave(waves, f"s{k}"), vdd / 2)
+            after = rises[(rises > edge) & (rises < edge + ref_period / 2)]
+            if len(after):
+                delays.append(after[0] - edge)
+        before = ph0_rise[ph0_rise <= instant]
+        position = (instant - before[-1]) / period * 8 if len(before) else np.nan
+        rows.append(f"{edge * 1e9:.4f},{position:.3f}," + ",".join(decided)
+                    + "," + "".join(expected))
+    return {"wrong": wrong, "late": late, "worst_wrong": worst_wrong,
+            "delay": max(delays) if delays else np.nan, "table": "\n".join(rows) + "\n"}
+
+
+# ================================================================================================
+# Counter and copy
+# ================================================================================================
+
+def check_counter(waves, period, vdd):
+    """Gray steps of the counter and its copy, and their delay after the ring edges."""
+    time = waves["time"]
+    gc_names = [f"xtdc.gc{i}" for i in range(3)]
+    gh_names = [f"xtdc.gh{i}" for i in range(3)]
+    clk0 = crossings(time, wave(waves, "clk0"), vdd / 2, rising=True)
+    clk4 = crossings(time, wave(waves, "clk4"), vdd / 2, rising=True)
+    clk0 = clk0[(clk0 > 4 * period) & (clk0 < time[-1] - period)]
+    clk4 = clk4[(clk4 > 4 * period) & (clk4 < time[-1] - period)]
+    if len(clk0) < 9 or len(clk4) < 9:
+        raise MeasureError("too few counter clocks")
+
+    wrong = 0
+    previous = None
+    for edge in clk0:
+        word = word_at(waves, gc_names, edge + period / 2, vdd)
+        if word is None or word not in GRAY_INDEX:
+            wrong += 1
+            previous = None
+            continue
+        if previous is not None and GRAY_INDEX[word] != (GRAY_INDEX[previous] + 1) % 8:
+            wrong += 1
+        previous = word
+    for edge in clk4:
+        copy = word_at(waves, gh_names, edge + period / 2, vdd)
+        source = word_at(waves, gc_names, edge, vdd)
+        if copy is None or copy != source:
+            wrong += 1
+
+    skew_gc = change_delay(waves, gc_names, "ph0", "ph4", period, vdd)
+    skew_gh = change_delay(waves, gh_names, "ph4", "ph0", period, vdd)
+    return {"wrong": wrong, "skew_gc": skew_gc, "skew_gh": skew_gh}
+
+
+def change_delay(waves, names, positive, negative, period, vdd):
+    """Mean delay from the rising crossing of a phase pair to the next change of a word."""
+    time = waves["time"]
+    rise = crossings(time, wave(waves, positive) - wave(waves, negative), 0.0, rising=True)
+    changes = np.sort(np.concatenate([crossings(time, wave(waves, n), vdd / 2) for n in names]))
+    delays = []
+    for edge in rise[(rise > 4 * period) & (rise < time[-1] - period)]:
+        after = changes[(changes > edge) & (changes < edge + period)]
+        if len(after):
+            delays.append(after[0] - edge)
+    if not delays:
+        raise MeasureError("word never changes after the phase edge")
+    return float(np.mean(delays))
+
+
+# ================================================================================================
+# Counter samples and divider capture
+# ================================================================================================
+
+def check_captures(waves, period, vdd, ref_period, aperture=0.0, guard=None):
+    """Wrong counter samples away from their word's change, and wrong divider captures."""
+    if guard is None:
+        guard = period / 8
+    time = waves["time"]
+    gc_names = [f"xtdc.gc{i}" for i in range(3)]
+    gh_names = [f"xtdc.gh{i}" for i in range(3)]
+    edges = reference_edges(waves, vdd)
+    edges = edges[edges + ref_period <= time[-1]]
+    gc_changes = np.concatenate([crossings(time, wave(waves, n), vdd / 2) for n in gc_names])
+    gh_changes = np.concatenate([crossings(time, wave(waves, n), vdd / 2) for n in gh_names])
+
+    wrong, late, judged = 0, 0, 0
+    for edge in edges:
+        covered = False
+        instant = edge + aperture
+        for prefix, source, changes in (("cr", gc_names, gc_changes), ("ch", gh_names, gh_changes)):
+            sampled = [held(waves, f"{prefix}{i}", edge + VALID_AFTER,
+                            edge + ref_period - HOLD_BEFORE, vdd) for i in range(3)]
+            if abs(nearest(changes, instant)) <= guard:
+                late += any(bit is None for bit in sampled)
+                continue
+            if any(bit is None for bit in sampled):
+                wrong += 1
+                continue
+            judged += 1
+            covered = True
+            truth = word_at(waves, source, instant, vdd)
+            if truth is None or sum(bit << i for i, bit in enumerate(sampled)) != truth:
+                wrong += 1
+        if not covered:
+            raise MeasureError("a reference position was judged by neither counter sample")
+
+    division = crossings(time, wave(waves, "div_clk"), vdd / 2, rising=True)
+    division = division[division > 4 * period]
+    if len(division) < 2:
+        raise MeasureError("too few divider edges")
+    for edge, following in zip(division[:-1], division[1:]):
+        captured = [held(waves, f"cd{i}", edge + VALID_AFTER, following - HOLD_BEFORE, vdd)
+                    for i in range(3)]
+        truth = word_at(waves, gc_names, edge, vdd)
+        if any(bit is None for bit in captured) or truth is None \
+                or sum(bit << i for i, bit in enumerate(captured)) != truth:
+            wrong += 1
+    return {"wrong": wrong, "late": late, "judged": judged}
+
+
+# ================================================================================================
+# Sampler offset and resolution
+# ================================================================================================
+
+def decisions(waves, edges, vdd, after=VALID_AFTER):
+    time = waves["time"]
+    return [level_at(time, wave(waves, "q"), edge + after, vdd) for edge in edges]
+
+
+def sa_offset(waves, edges, levels, vdd):
+    """Input offset and hysteresis from one ramp up and the same ramp down."""
+    if len(edges) != len(levels) or len(levels) % 2:
+        raise MeasureError("ramp edges and levels do not match")
+    half = len(levels) // 2
+    decided = decisions(waves, edges, vdd, after=1e-9)
+    thresholds = []
+    for part, start, flip in ((slice(0, half), 0, 1), (slice(half, None), 1, 0)):
+        bits, steps = decided[part], levels[part]
+        if any(bit is None for bit in bits):
+            raise MeasureError("sampler output not a level during the ramp")
+        changes = [i for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+        if bits[0] != start or len(changes) != 1 or bits[changes[0]] != flip:
+            raise MeasureError("ramp did not flip the sampler exactly once")
+        i = changes[0]
+        thresholds.append((steps[i] + steps[i - 1]) / 2)
+    up, down = thresholds
+    return (up + down) / 2, up - down
+
+
+def sa_tau(waves, edges, levels, vdd):
+    """Regeneration time constant from delay against input, and the large-signal delay."""
+    if len(edges) != len(levels):
+        raise MeasureError("resolution edges and levels do not match")
+    time = waves["time"]
+    out = crossings(time, wave(waves, "q"), vdd / 2)
+    delays = {}
+    for edge, level in zip(edges, levels):
+        after = out[(out > edge) & (out < edge + 1.2e-9)]
+        if len(after):
+            delays.setdefault(abs(level), []).append(after[0] - edge)
+    resolved = sorted(m for m, d in delays.items() if len(d) == 2)
+    # the largest step is slew-limited, so it gives the delay and stays out of the fit
+    fitted = resolved[:-1]
+    if len(fitted) < 3:
+        raise MeasureError("fewer than four input levels resolved")
+    x = np.log(1 / np.array(fitted))
+    y = np.array([np.mean(delays[m]) for m in fitted])
+    slope = np.polyfit(x, y, 1)[0]
+    return float(slope), float(np.mean(delays[max(resolved)]))
+
+
+def aperture(waves, vdd, ref_period):
+    """Sampling instant after the reference crossing, from one flip as the edge walks later."""
+    time = waves["time"]
+    edges = crossings(time, wave(waves, "ref_clk"), vdd / 2, rising=True)
+    edges = edges[edges + ref_period / 2 <= time[-1]]
+    rise = crossings(time, wave(waves, "inp") - wave(waves, "inn"), 0.0, rising=True)
+    if len(edges) < 4 or len(rise) < 2:
+        raise MeasureError("too few edges for the aperture")
+    decided = decisions(waves, edges, vdd, after=ref_period / 2)
+    if any(bit is None for bit in decided):
+        raise MeasureError("sampler output not a level")
+    changes = [i for i in range(1, len(decided)) if decided[i] != decided[i - 1]]
+    if len(changes) != 1 or decided[changes[0]] != 1:
+        raise MeasureError("reference walk did not flip the sampler exactly once, to 1")
+    i = changes[0]
+    before = nearest(rise, edges[i - 1])
+    after = nearest(rise, edges[i])
+    return float(-(before + after) / 2)

@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------------------------------------
+# waveform.py
+# Edge times, VCD buses and loop figures
+# ------------------------------------------------------------------------------------------------
+"""Measurements of the loop run, kept apart from the deck so that they can be tested."""
+
+import re
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+# ------------------------------------------------------------------------------------------------
+# Analog waveforms
+# ------------------------------------------------------------------------------------------------
+
+def rising_edges(time, value, level):
+    """Interpolated times at which value rises through level."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) >= 0):
+        raise MeasurementError("waveform has non-finite values or time running backwards")
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_at(edges, when):
+    """Oscillator phase in periods at the given times, from its rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if edges.size < 2:
+        raise MeasurementError("fewer than two oscillator edges")
+    if np.any(when < edges[0]) or np.any(when > edges[-1]):
+        raise MeasurementError("time outside the recorded oscillator edges")
+    index = np.clip(np.searchsorted(edges, when, side="right") - 1, 0, edges.size - 2)
+    return index + (when - edges[index]) / (edges[index + 1] - edges[index])
+
+
+def count_error(oscillator_edges, reference_edges, first, last, ratio):
+    """Periods counted between reference edges first and last, less (last - first) * ratio."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if not 0 <= first < last < reference_edges.size:
+        raise MeasurementError("reference edge index out of range")
+    start, stop = phase_at(oscillator_edges, reference_edges[[first, last]])
+    return (stop - start) - (last - first) * ratio
+
+
+# ------------------------------------------------------------------------------------------------
+# Digital waveforms
+# ------------------------------------------------------------------------------------------------
+
+def read_vcd(text):
+    """Scalar signals of a VCD as {name: (times_s, values)}; x and z become NaN."""
+    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|ms|s)\s+\$end", text)
+    if not scale:
+        raise MeasurementError("VCD has no timescale")
+    unit = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+    tick = int(scale.group(1)) * unit[scale.group(2)]
+    names = {}
+    for code, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text):
+        names[code] = name
+    if not names or "$enddefinitions" not in text:
+        raise MeasurementError("VCD has no scalar signals")
+    changes = {name: ([], []) for name in names.values()}
+    now = 0.0
+    body = text.split("$enddefinitions", 1)[1]
+    for token in body.split():
+        if token.startswith("#"):
+            now = int(token[1:]) * tick
+        elif token[0] in "01xXzZ" and token[1:] in names:
+            level = {"0": 0.0, "1": 1.0}.get(token[0], np.nan)
+            times, values = changes[names[token[1:]]]
+            times.append(now)
+            values.append(level)
+        elif token.startswith("$"):
+            continue
+        else:
+            raise MeasurementError(f"unreadable VCD token {token!r}")
+    return {name: (np.array(t), np.array(v)) for name, (t, v) in changes.items()}
+
+
+def sample(signal, when):
+    """Values of a digital signal just before each of the given times."""
+    times, values = signal
+    if times.size == 0:
+        raise MeasurementError("signal never set")
+    index = np.searchsorted(times, np.asarray(when, dtype=float), side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError("sample before the signal's first value")
+    return values[index]
+
+
+def bus(signals, stem, width, when, signed=False):
+    """Integer value of bus stem0..stem{width-1} just before each time; unknown bits raise."""
+    total = np.zeros(np.size(when))
+    for bit in range(width):
+        name = f"{stem}{bit}"
+        if name not in signals:
+            raise MeasurementError(f"bus bit {name} missing from the VCD")
+        level = sample(signals[name], when)
+        if np.any(np.isnan(level)):
+            raise MeasurementError(f"bus bit {name} unknown in the window")
+        total += level * 2 ** bit
+    if signed:
+        total = np.where(total >= 2 ** (width - 1), total - 2 ** width, total)
+    return total.astype(np.int64)
+
+
+# ------------------------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------------------------
+
+def window_means(error_ps, window):
+    """Mean of each whole trailing window, last window last."""
+    error_ps = np.asarray(error_ps, dtype=float)
+    if error_ps.size < window:
+        raise MeasurementError("fewer samples than one window")
+    usable = error_ps[error_ps.size % window:]
+    return usable.reshape(-1, window).mean(axis=1)
+
+
+def settle_cycle(error_ps, window, bound_ps):
+    """First cycle after which the two windows ending there are within bound; None if never."""
+    error_ps = np.asarray(error_ps, dtype=float)
+    for end in range(2 * window, error_ps.size + 1):
+        first = error_ps[end - 2 * window:end - window].mean()
+        second = error_ps[end - window:end].mean()
+        if abs(first) <= bound_ps and abs(second) <= bound_ps:
+            return end
+    return None

@@ -1,0 +1,122 @@
+// ------------------------------------------------------------------------------------------------
+// divider_control.sv
+// Divider modulus, error accumulator and cycle count
+// ------------------------------------------------------------------------------------------------
+
+module divider_control #(
+  parameter int DIVIDER_LATENCY   = 1,   // edges from a modulus to the interval it sets
+  parameter int RESTART_LEAD      = 2,   // DCO periods from restart release to the first edge
+  parameter int MODULATOR_LATENCY = 7    // register stages from ncmash x to y
+) (
+  input  logic               div_clk,
+  input  logic               restart,
+  input  logic [3:0]         word_integer,
+  input  logic signed [3:0]  y,
+  input  logic [23:0]        x_applied,
+  output logic               first_edge,
+  output logic [5:0]         modulus,
+  output logic signed [31:0] q,
+  output logic [7:0]         cycle_gray
+);
+
+  // ==============================================================================================
+  // Edges since restart
+  // ==============================================================================================
+
+  // Every register here is cleared by restart, which is released while div_clk is held low and
+  // several DCO periods before its first edge.
+  logic [1:0] edge_count;
+
+  always_ff @(posedge div_clk or posedge restart) begin
+    if (restart)
+      edge_count <= '0;
+    else if (edge_count != 2'd2)
+      edge_count <= edge_count + 2'd1;
+  end
+
+  assign first_edge = edge_count == 2'd0;
+
+  // ==============================================================================================
+  // Integer word, delayed like the fraction
+  // ==============================================================================================
+
+  logic [3:0] integer_delay [1:MODULATOR_LATENCY];
+  logic [3:0] integer_applied;
+
+  // The first edge fills the whole line, so the ratio never falls back to a stale word.
+  always_ff @(posedge div_clk or posedge restart) begin
+    if (restart) begin
+      for (int index = 1; index <= MODULATOR_LATENCY; index++) integer_delay[index] <= '0;
+    end else if (first_edge) begin
+      for (int index = 1; index <= MODULATOR_LATENCY; index++) integer_delay[index] <= word_integer;
+    end else begin
+      integer_delay[1] <= word_integer;
+      for (int index = 2; index <= MODULATOR_LATENCY; index++)
+        integer_delay[index] <= integer_delay[index-1];
+    end
+  end
+
+  assign integer_applied = first_edge ? word_integer : integer_delay[MODULATOR_LATENCY];
+
+  // ==============================================================================================
+  // Modulus
+  // ==============================================================================================
+
+  // The shortened ratio drops y, so that it stays at 4 or more for a lead of up to 5. q counts
+  // the ratio that was applied, so the dropped y is carried as an ordinary error.
+  logic shorten;
+
+  assign shorten = edge_count == 2'(1 - DIVIDER_LATENCY);
+  assign modulus = shorten ? 6'(integer_applied) - 6'(RESTART_LEAD)
+                           : 6'(integer_applied) + 6'(y);
+
+  // ==============================================================================================
+  // Error accumulator
+  // ==============================================================================================
+
+  // Applied ratio less N for the modulus now presented, lead excluded, 24 fractional bits
+  logic signed [31:0] error_presented;
+  logic signed [31:0] error_due;
+
+  assign error_presented = (shorten ? 32'sd0 : 32'(y) <<< 24) - $signed({8'd0, x_applied});
+
+  if (DIVIDER_LATENCY == 0) begin : g_latency_0
+    assign error_due = error_presented;
+  end else begin : g_latency_1
+    logic signed [31:0] error_delayed;
+
+    always_ff @(posedge div_clk or posedge restart) begin
+      if (restart)
+        error_delayed <= '0;
+      else
+        error_delayed <= error_presented;
+    end
+
+    assign error_due = error_delayed;
+  end
+
+  // The first edge closes the lead interval, which q does not count.
+  always_ff @(posedge div_clk or posedge restart) begin
+    if (restart)
+      q <= '0;
+    else if (!first_edge)
+      q <= q + error_due;
+  end
+
+  // ==============================================================================================
+  // Divider cycle count
+  // ==============================================================================================
+
+  logic [7:0] cycle_count;
+
+  always_ff @(posedge div_clk or posedge restart) begin
+    if (restart) begin
+      cycle_count <= '0;
+      cycle_gray  <= '0;
+    end else begin
+      cycle_count <= cycle_count + 8'd1;
+      cycle_gray  <= (cycle_count + 8'd1) ^ ((cycle_count + 8'd1) >> 1);
+    end
+  end
+
+endmodule

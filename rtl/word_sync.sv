@@ -1,0 +1,111 @@
+// ------------------------------------------------------------------------------------------------
+// word_sync.sv
+// Frequency word transfer into the divider domain
+// ------------------------------------------------------------------------------------------------
+
+module word_sync #(
+  parameter logic [27:0] WORD_RESET = 28'hA00_0000
+) (
+  input  logic               ref_clk,
+  input  logic               div_clk,
+  input  logic               rst_n,
+  input  logic               word_write,
+  input  logic [27:0]        word_value,
+  input  logic               first_edge,
+  output logic               word_pending,
+  output logic               step_valid,
+  output logic signed [28:0] step,
+  output logic [27:0]        word_divider
+);
+
+  // ==============================================================================================
+  // Reference side
+  // ==============================================================================================
+
+  logic [27:0] word_hold;
+  logic [27:0] word_queued;
+  logic        queued;
+  logic        busy;
+  logic        launch;
+  logic        toggle;
+  logic [1:0]  ack_sync;
+  logic        acknowledged;
+  logic        ack_source;
+
+  assign acknowledged = !launch && (ack_sync[1] == toggle);
+  assign word_pending = busy || queued;
+
+  // A write while busy waits in the queue. A later write replaces a queued one.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      word_hold   <= WORD_RESET;
+      word_queued <= WORD_RESET;
+      queued      <= 1'b0;
+      busy        <= 1'b0;
+      launch      <= 1'b0;
+      step_valid  <= 1'b0;
+      step        <= '0;
+      ack_sync    <= '0;
+    end else begin
+      ack_sync   <= {ack_sync[0], ack_source};
+      launch     <= 1'b0;
+      step_valid <= 1'b0;
+
+      if (!busy && !queued && word_write) begin
+        word_hold  <= word_value;
+        step       <= $signed({1'b0, word_value}) - $signed({1'b0, word_hold});
+        step_valid <= 1'b1;
+        launch     <= 1'b1;
+        busy       <= 1'b1;
+      end else if (!busy && queued) begin
+        word_hold  <= word_queued;
+        step       <= $signed({1'b0, word_queued}) - $signed({1'b0, word_hold});
+        step_valid <= 1'b1;
+        launch     <= 1'b1;
+        busy       <= 1'b1;
+        queued     <= 1'b0;
+      end else if (busy && acknowledged) begin
+        busy <= 1'b0;
+      end
+
+      if (word_write && (busy || queued)) begin
+        word_queued <= word_value;
+        queued      <= 1'b1;
+      end
+    end
+  end
+
+  // Launch on the falling edge, which in lock lies far from every divider edge, so the transfer
+  // takes the same number of cycles each time.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      toggle <= 1'b0;
+    else if (launch)
+      toggle <= ~toggle;
+  end
+
+  // ==============================================================================================
+  // Divider side
+  // ==============================================================================================
+
+  logic [1:0]  toggle_sync;
+  logic [27:0] word_loaded;
+
+  // The first edge after restart takes the held word directly, because no divider edge ran
+  // while restart was high to pass it across.
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      toggle_sync <= '0;
+      ack_source  <= 1'b0;
+      word_loaded <= WORD_RESET;
+    end else begin
+      toggle_sync <= {toggle_sync[0], toggle};
+      if (first_edge || toggle_sync[1] != ack_source)
+        word_loaded <= word_hold;
+      ack_source <= toggle_sync[1];
+    end
+  end
+
+  assign word_divider = first_edge ? word_hold : word_loaded;
+
+endmodule

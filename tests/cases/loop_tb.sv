@@ -1,0 +1,222 @@
+// ------------------------------------------------------------------------------------------------
+// loop_tb.sv
+// Loop logic against a behavioural DCO, divider and TDC
+// ------------------------------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module loop_tb;
+
+  // ==============================================================================================
+  // Settings
+  // ==============================================================================================
+
+  localparam real REF_PERIOD      = 2500.0;
+  localparam real START_PHASE     = 0.3;     // DCO periods at time 0
+  localparam real RETIME_DELAY    = 30.0;    // clk4 to div_clk
+  localparam real SAMPLE_DELAY    = 50.0;    // ref edge to TDC outputs
+  localparam real MODULUS_DELAY   = 300.0;   // div edge to the divider reading the modulus
+  localparam int  COUNT_DELAY     = 1;       // eighths, as in the decode
+  localparam int  RESTART_LEAD    = 2;
+  localparam real DCO_GAIN        = 40.0;    // fine codes per period per reference cycle
+  localparam real FREE_OFFSET     = 0.05;    // periods per reference cycle fast at code 64
+
+  real dco_period;
+  real free_ratio;              // DCO periods per reference cycle at code 64
+  real anchor_time;
+  real anchor_phase;
+  int  cycles       = 60;
+  int  fraction     = 0;        // starting fractional word, 24 bits, with integer 10
+  int  stretch_edge = -1;       // divider edge of the aligned run whose modulus gets y + 1
+  int  closed       = 0;        // 1: the fine code tunes the DCO
+  int  step_cycle   = -1;       // reference cycle of a word write
+  int  step_word    = 0;        // word written then, integer and 24 fractional bits
+  int  next_word    = -1;       // word written straight after it, while the first is pending
+
+  // ==============================================================================================
+  // Design
+  // ==============================================================================================
+
+  logic         ref_clk     = 1'b0;
+  logic         div_clk     = 1'b0;
+  logic         rst_n;
+  logic [7:0]   s           = 8'h0F;
+  logic [2:0]   cr          = '0;
+  logic [2:0]   ch          = '0;
+  logic [2:0]   cd          = '0;
+  logic         reg_write   = 1'b0;
+  logic [3:0]   reg_address = '0;
+  logic [15:0]  reg_wdata   = '0;
+  logic [127:0] fine;
+  logic [4:0]   band;
+  logic [5:0]   modulus;
+  logic         restart;
+  logic [15:0]  e_dbg;
+  logic [6:0]   fine_code;
+  logic         tracking;
+  logic [15:0]  reg_rdata;
+
+  adpll_logic #(.RESTART_LEAD(RESTART_LEAD)) dut (.*);
+
+  // ==============================================================================================
+  // Behavioural DCO and TDC
+  // ==============================================================================================
+
+  function automatic real phase_at(real time_ps);
+    return anchor_phase + (time_ps - anchor_time) / dco_period;
+  endfunction
+
+  function automatic real time_at(real phase);
+    return anchor_time + (phase - anchor_phase) * dco_period;
+  endfunction
+
+  // Re-anchor the phase whenever the period changes
+  always @(fine_code) begin
+    if (closed != 0) begin
+      anchor_phase = phase_at($realtime);
+      anchor_time  = $realtime;
+      dco_period   = REF_PERIOD / (free_ratio - (real'(fine_code) - 64.0) / DCO_GAIN);
+    end
+  end
+
+  function automatic logic [2:0] gray(int count);
+    logic [2:0] binary;
+    binary = 3'(count);
+    return binary ^ (binary >> 1);
+  endfunction
+
+  function automatic int counter_at(real phase);
+    return int'($floor(phase - COUNT_DELAY / 8.0));
+  endfunction
+
+  always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
+
+  always @(posedge ref_clk) begin
+    real phase;
+    phase = phase_at($realtime);
+    #(SAMPLE_DELAY);
+    for (int tap = 0; tap < 8; tap++)
+      s[tap] = (phase - tap / 8.0) - $floor(phase - tap / 8.0) < 0.5;
+    cr = gray(counter_at(phase));
+    ch = gray(counter_at(phase - 0.5));
+  end
+
+  // ==============================================================================================
+  // Behavioural divider, latency 1
+  // ==============================================================================================
+
+  // Edges sit on clk4 rises (k + 1/2 periods). The interval after edge k is the modulus read
+  // MODULUS_DELAY after edge k-1, or at the release for the first interval. A restart pulse can
+  // fall inside a wait, so the release is recorded on its own edge.
+  real               edge_phase;
+  real               release_time;
+  int                release_modulus;
+  int                presented;
+  int                edge_index;
+  int                run_count;
+  int                restarts;
+  int                run_restarts;
+  logic signed [3:0] stretched;
+
+  initial begin
+    run_count    = 0;
+    restarts     = 0;
+    anchor_time  = 0.0;
+    anchor_phase = START_PHASE;
+  end
+
+  always @(posedge restart) restarts = restarts + 1;
+
+  always @(negedge restart) begin
+    release_time    = $realtime;
+    release_modulus = modulus;
+  end
+
+  initial begin
+    forever begin
+      wait (restart === 1'b0);
+      #1;
+      run_count    = run_count + 1;
+      run_restarts = restarts;
+      presented    = release_modulus;
+      edge_phase   = $ceil(phase_at(release_time) - 0.5) + 0.5 + RESTART_LEAD;
+      edge_index   = 0;
+      while (restarts == run_restarts) begin
+        // Short waits, so that a period change on the way moves the edge
+        while (time_at(edge_phase) + RETIME_DELAY - $realtime > 50.0) #50;
+        #(time_at(edge_phase) + RETIME_DELAY - $realtime);
+        if (restarts != run_restarts) break;
+        div_clk    = 1'b1;
+        cd         = gray(counter_at(phase_at($realtime)));
+        edge_phase = edge_phase + presented;
+
+        #100;
+        if (run_count == 2 && edge_index == stretch_edge) begin
+          stretched = dut.y + 4'sd1;
+          force dut.y = stretched;
+        end
+        if (run_count == 2 && edge_index == stretch_edge + 1) release dut.y;
+        #(MODULUS_DELAY - 100);
+        presented = modulus;
+        #(2 * dco_period - MODULUS_DELAY);
+        div_clk    = 1'b0;
+        edge_index = edge_index + 1;
+      end
+      div_clk = 1'b0;
+      wait (restarts != run_restarts);
+    end
+  end
+
+  // ==============================================================================================
+  // Register writes and the run
+  // ==============================================================================================
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_write   = 1'b1;
+    reg_address = address;
+    reg_wdata   = data;
+    @(negedge ref_clk);
+    reg_write   = 1'b0;
+  endtask
+
+  initial begin
+    void'($value$plusargs("stretch=%d", stretch_edge));
+    void'($value$plusargs("fraction=%d", fraction));
+    void'($value$plusargs("closed=%d", closed));
+    void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("step_cycle=%d", step_cycle));
+    void'($value$plusargs("step_word=%d", step_word));
+    void'($value$plusargs("next_word=%d", next_word));
+    free_ratio = 10.0 + fraction / 16777216.0 + (closed != 0 ? FREE_OFFSET : 0.0);
+    dco_period = REF_PERIOD / free_ratio;
+
+    #10 rst_n = 1'b0;
+    #(3 * REF_PERIOD) rst_n = 1'b1;
+    write_register(4'd1, 16'(fraction));
+    write_register(4'd2, {4'd0, 4'd10, 8'(fraction >> 16)});
+    write_register(4'd6, 16'(int'(DCO_GAIN * 16.0)));
+    write_register(4'd0, 16'h0001);
+    write_register(4'd0, 16'h0003);
+
+    // e is what the filter takes at the next rising edge
+    fork
+      for (int cycle = 0; cycle < cycles; cycle++) begin
+        @(posedge ref_clk);
+        $display("edge %0d %0d %0d %0d %0d %0d", cycle, tracking, $signed(e_dbg),
+                 $signed(dut.d), edge_index, fine_code);
+      end
+      if (step_cycle >= 0) begin
+        repeat (step_cycle) @(posedge ref_clk);
+        write_register(4'd1, 16'(step_word));
+        write_register(4'd2, 16'(step_word >> 16));
+        if (next_word >= 0) begin
+          write_register(4'd1, 16'(next_word));
+          write_register(4'd2, 16'(next_word >> 16));
+        end
+      end
+    join
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------------------------
+# test_waveform.py
+# Loop measurement code against known waveforms
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import waveform as wf
+
+
+def sine(frequency, duration, step=1e-12, phase=0.0):
+    time = np.arange(0.0, duration, step)
+    return time, 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# ------------------------------------------------------------------------------------------------
+# Edges and counts
+# ------------------------------------------------------------------------------------------------
+
+def test_rising_edges_of_known_sine():
+    time, value = sine(4.0e9, 2e-9)
+    edges = wf.rising_edges(time, value, 0.35)
+    assert np.allclose(np.diff(edges), 250e-12, atol=0.05e-12)
+    assert edges[0] == pytest.approx(250e-12, abs=0.05e-12)
+
+
+def test_falling_edges_are_not_rising_edges():
+    time, value = sine(4.0e9, 2e-9)
+    inverted = wf.rising_edges(time, 0.7 - value, 0.35)
+    assert inverted[0] == pytest.approx(125e-12, abs=0.05e-12)
+
+
+def test_count_error_known_ratio():
+    frequency, reference = 4.15625e9, 400e6
+    oscillator = np.arange(0, 4000) / frequency
+    reference_edges = 1e-9 + np.arange(0, 60) / reference
+    error = wf.count_error(oscillator, reference_edges, 10, 42, frequency / reference)
+    assert error == pytest.approx(0.0, abs=1e-6)
+
+
+def test_count_error_sign_and_size():
+    # 0.5% fast: 32 cycles of N = 10.390625 gain 1.6625 periods
+    frequency, reference = 4.15625e9 * 1.005, 400e6
+    oscillator = np.arange(0, 4000) / frequency
+    reference_edges = 1e-9 + np.arange(0, 60) / reference
+    error = wf.count_error(oscillator, reference_edges, 10, 42, 10.390625)
+    assert error == pytest.approx(32 * 10.390625 * 0.005, rel=1e-4)
+    slow = np.arange(0, 4000) / (4.15625e9 * 0.995)
+    assert wf.count_error(slow, reference_edges, 10, 42, 10.390625) < 0
+
+
+def test_count_error_outside_record_fails():
+    oscillator = np.arange(0, 100) / 4e9
+    reference_edges = np.arange(0, 60) / 400e6
+    with pytest.raises(wf.MeasurementError):
+        wf.count_error(oscillator, reference_edges, 10, 42, 10.0)
+
+
+def test_garbled_waveform_fails():
+    time, value = sine(4.0e9, 1e-9)
+    value[100] = np.nan
+    with pytest.raises(wf.MeasurementError):
+        wf.rising_edges(time, value, 0.35)
+    with pytest.raises(wf.MeasurementError):
+        wf.rising_edges(time[:-1], value, 0.35)
+
+
+# ------------------------------------------------------------------------------------------------
+# VCD buses
+# ------------------------------------------------------------------------------------------------
+
+VCD = """$date today $end
+$timescale 1 fs $end
+$var wire 1 ! e0 $end
+$var wire 1 " e1 $end
+$var wire 1 # e2 $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+$end
+#1000000
+1!
+1"
+#3000000
+0!
+1#
+"""
+
+
+def test_vcd_bus_values_and_sign():
+    signals = wf.read_vcd(VCD)
+    when = np.array([0.5e-9, 2e-9, 4e-9])
+    assert list(wf.bus(signals, "e", 3, when)) == [0, 3, 6]
+    assert list(wf.bus(signals, "e", 3, when, signed=True)) == [0, 3, -2]
+
+
+def test_vcd_sample_takes_value_before_edge():
+    signals = wf.read_vcd(VCD)
+    assert wf.bus(signals, "e", 3, [1e-9])[0] == 0
+
+
+def test_vcd_unknown_bit_fails():
+    signals = wf.read_vcd(VCD.replace("1#", "x#"))
+    with pytest.raises(wf.MeasurementError):
+        wf.bus(signals, "e", 3, [4e-9])
+
+
+def test_vcd_missing_bit_and_garbage_fail():
+    signals = wf.read_vcd(VCD)
+    with pytest.raises(wf.MeasurementError):
+        wf.bus(signals, "e", 4, [2e-9])
+    with pytest.raises(wf.MeasurementError):
+        wf.read_vcd(VCD.replace("1!", "7!"))
+    with pytest.raises(wf.MeasurementError):
+        wf.read_vcd(VCD.replace("$timescale 1 fs $end", ""))
+
+
+# ------------------------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------------------------
+
+def test_settle_cycle_of_decaying_error():
+    cycles = np.arange(200)
+    error = 60.0 * np.exp(-cycles / 10.0)
+    end = wf.settle_cycle(error, 32, 10.0)
+    assert end is not None
+    assert abs(error[end - 64:end - 32].mean()) <= 10.0
+    assert abs(error[end - 65:end - 33].mean()) > 10.0
+
+
+def test_settle_cycle_never():
+    assert wf.settle_cycle(np.full(100, -12.0), 32, 10.0) is None
+
+
+def test_window_means_last_window_last():
+    error = np.concatenate([np.full(32, 5.0), np.full(32, -3.0)])
+    assert list(wf.window_means(error, 32)) == [5.0, -3.0]
+    assert list(wf.window_means(error[::-1], 32)) == [-3.0, 5.0]
+
+
+# ------------------------------------------------------------------------------------------------
+# Start-phase preset
+# ------------------------------------------------------------------------------------------------
+
+def test_rotation_cancels_start_error_without_wrap():
+    from benches.loop import plan_rotation
+
+    rotation, predicted, wait = plan_rotation(0.375, 0.6)
+    assert rotation == 3
+    assert predicted == pytest.approx(0.0)
+    assert wait == pytest.approx(0.225)
+
+
+def test_rotation_accounts_for_the_wrap():
+    from benches.loop import plan_rotation
+
+    # Shifting past the clk4 edge costs a whole period, so a negative error is raised instead
+    rotation, predicted, wait = plan_rotation(-0.6, 0.3)
+    assert predicted == pytest.approx(-0.6 - rotation / 8 + 1)
+    assert abs(predicted) <= 0.125 + 1e-9
+    assert wait > 0.1
+
+
+def test_rotation_rejects_a_wait_outside_one_period():
+    from benches.loop import plan_rotation
+
+    with pytest.raises(ValueError):
+        plan_rotation(0.1, 1.2)
+    with pytest.raises(ValueError):
+        plan_rotation(0.1, -0.01)
+
+
+def test_preset_code_moves_the_right_way():
+    from benches.loop import preset_code
+
+    # 3.7 MHz a code: running 7.4 MHz fast needs two more codes of capacitance
+    assert preset_code(75, 4.1537e9, 4.1463e9, 3.7e6) == (77, 0)
+    whole, fraction = preset_code(75, 4.1463e9 - 0.925e6, 4.1463e9, 3.7e6)
+    assert (whole, fraction) == (74, 192)
+
+
+def test_preset_code_outside_range_fails():
+    from benches.loop import preset_code
+
+    with pytest.raises(ValueError):
+        preset_code(2, 4.0e9, 4.2e9, 3.7e6)
+
+
+def test_register_writes_in_one_cycle_fail(tmp_path):
+    from benches.loop import source_file
+
+    with pytest.raises(ValueError):
+        source_file([(3, 4, 1), (3, 5, 2)], tmp_path / "registers.txt")
+    source_file([(3, 4, 1), (4, 5, 2)], tmp_path / "registers.txt")
+    lines = (tmp_path / "registers.txt").read_text().splitlines()
+    assert lines[1].split()[1:3] == ["0s", "0s"]          # reset asserted, no write
+    assert any(line.split()[2] == "1s" for line in lines)  # a write strobe

@@ -1,0 +1,87 @@
+# wilfrac-adpll
+
+wilfrac-adpll is a fractional-N all-digital PLL that clocks the ADC of a wideband receiver. A
+four-stage pseudo-differential ring DCO runs from 3.6 to 4.8 GHz and gives eight phases. A TDC of
+sense-amplifier flops samples those phases on each edge of the 400 MHz reference, so its word is
+counted in eighths of the DCO's own period and needs no gain calibration. A four-level nested
+cascaded MASH 1-1-1 with 6-bit clocked adders sets the divider ratio, and its accumulated error,
+exact in DCO periods, is subtracted from the TDC word before a PI filter that drives the DCO's
+fine array. The IP is pre-layout, on the ASAP7 predictive FinFET kit at 0.7 V. Circuits are
+hand-written ngspice subcircuits, the logic is SystemVerilog co-simulated through d_cosim and
+Verilator, and the scripts are Python.
+
+## 1. Block diagram
+
+The signal flow is shown below. Each analog block is one file in circuits/, and each logic module
+one file in rtl/.
+
+```
+ ref_in ──► ref_buffer ──► ref_clk ─────────────┬──────────────────────────────────┐
+ (50 ohm, 20 ps edges)                          ▼                                  ▼
+                               ┌─────── tdc ◄── ph[7:0] ─────┐     logic, ref_clk domain
+                               │ 14 SA flops, Gray counter   │     tdc_decode, loop_filter
+                               │ on clk0, copy on clk4,      │     (e = D - 8q, PI),
+                               │ capture on div_clk          │     registers, sequencer
+                               └─► s, cr, ch, cd ───────────►│
+                                                             │
+                               dco  ring, 8 phases ◄─────────┴── band[4:0], fine[127:0]
+                                │ 5-bit band bank, 128-unit fine array
+                                ├─ clk0, clk4 ─► out_buffer ─► clk_out_p, clk_out_n (20 fF)
+                                ▼
+                               divider  4 TSPC 2/3 cells, 4 to 31, retimed on clk4
+                                │ div_clk                          ▲ modulus[5:0], restart
+                                ▼                                  │
+                               logic, div_clk domain: ncmash, divider_control (q), word_sync
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Tools
+
+The project needs the following tools, which the chip machine image carries. .ci/run installs the
+Debian and Python packages and stops if a tool is missing.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 with OSDI and XSPICE | circuits, benches and the whole loop |
+| Verilator 5 | the co-simulation library of the logic, built by ngspice's vlnggen |
+| Icarus Verilog 13 | RTL tests and the modulator proof |
+| Yosys with read_slang | RTL lint |
+| Python 3.11 with NumPy, SciPy, matplotlib and pytest | benches, measurements and tests |
+| ASAP7 under $PDK_ROOT | BSIM-CMG models through OSDI |
+
+`signoff run signoff/adpll.toml` judges every bench against the locked specification table
+(signoff/adpll.limits.toml, a copy of the lock that must not be edited). Its last line is the
+verdict. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every
+unmet figure and every part not built yet with its reason. Only SIGNOFF PASS is signed off.
+
+## 4. Use
+
+Two commands do all the set-up, including the build of the logic library from source.
+
+| Command | What it does |
+|---|---|
+| `make loop` | the main job: the whole transistor loop at the typical corner, locking at 4.15625 GHz after a word step, printing its lock figures and writing doc/plots/lock_transient.png |
+| `make test` | the tests: pytest, then `signoff run signoff/adpll.toml` whole |
+
+Other targets are `make logic` (the co-simulation library), `make rtl-lint`, `make pytest` and
+`make signoff`. A single bench at one corner runs with
+`signoff sim signoff/adpll.toml BENCH --corner tt`.
+
+## 5. Contents
+
+The repository is laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | dco, tdc, divider, ref_buffer, out_buffer, and the generated top level adpll_top |
+| rtl/ | loop logic and ncmash, one module a file |
+| benches/ | command benches (dco, divider, output, spacing, power, mash, loop), the shared ngspice runner and measurement code, and XSPICE behavioural stand-ins |
+| model/ | Python models: the nested MASH equations and the TDC decode |
+| scripts/ | generators and plots |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | block datasheets, the design review and design notes |

@@ -1,0 +1,70 @@
+# Reference and output buffers
+
+## 1. Reference buffer
+
+The reference buffer is a chain of four inverters that turns the 400 MHz reference, from a
+50 ohm source with 20 ps edges, into ref_clk. The stages taper by about three, from 2 fins at the
+input, which keeps the load on the source small, to 40 fins at the output. The output drives the
+clock inputs of the 14 sense-amplifier flops of the TDC, taken as 6 n fins and 4 p fins of gate
+each (84 and 56 fins in all), and the logic clock root of 5 fF. The block has 8 devices. The even number of stages keeps
+ref_clk in phase with ref_in. The dither delay of the plan is not yet part of the block.
+
+The devices are listed below. All are LVT at 20 nm length.
+
+| Stage | n fins | p fins | Reason |
+|---|---|---|---|
+| 1 | 2 | 2 | small load on the 50 ohm source |
+| 2 | 5 | 5 | taper of about three |
+| 3 | 14 | 14 | taper of about three |
+| 4 | 40 | 40 | 14 flop clocks and the logic root, near 20 fF |
+
+The figures below come from a hand run of one deck a corner on the schematic (folder
+build/div-ref, decks ref_tt.sp, ref_ss.sp and ref_ff.sp), with the load above made of transistor
+gates and a 5 fF capacitor scaled by cscale. Edges are 20 to 80 percent, and the delay is from
+ref_in to ref_clk at half the supply.
+
+| Corner | Rise (ps) | Fall (ps) | Delay, rising (ps) | Delay, falling (ps) | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 5.7 | 4.9 | 23.6 | 24.6 | 0.004 |
+| ss | 8.5 | 6.9 | 30.8 | 31.9 | 0.004 |
+| ff | 4.1 | 3.7 | 18.8 | 19.8 | 0.005 |
+
+There is no command bench for this block yet, so these figures are not checked by signoff.
+
+## 2. Output buffer
+
+The output buffer has two matched chains of four inverters, from clk0 to out_p and from clk4 to
+out_n, tapering by two from 2 fins to an output stage of 16 n fins and 20 p fins. Inverter pairs
+tie the two chains together at the second, third and output stages. Because the two sides are
+alike, holding them complementary leaves one half as the only duty cycle both can have. The p
+devices of the output stage are wider than the n devices to centre the duty cycle at ss, where
+the p devices are relatively weakest.
+
+The devices are listed below. All are LVT at 20 nm length, and each chain has the same sizes.
+
+| Stage | n fins | p fins | Reason |
+|---|---|---|---|
+| 1 | 2 | 2 | one tap-buffer load on the DCO |
+| 2 | 4 | 4 | taper of two |
+| 3 | 8 | 8 | taper of two |
+| 4 | 16 | 20 | 20 fF with edges near 20 ps |
+| Cross-coupling, stage 2 | 2 | 2 | half the stage drive |
+| Cross-coupling, stage 3 | 4 | 4 | half the stage drive |
+| Cross-coupling, output | 4 | 4 | a quarter of the stage drive |
+
+The block has 28 devices.
+
+The figures below come from the output bench on the schematic (folders build/div-out-tt,
+build/div-out-ss and build/div-out-ff). The bench clocks the buffer at 4.8 GHz through 50 ohm and
+two inverters each way, loads each output with 20 fF scaled by cscale, and measures 40 periods
+after 10 periods of settling with 200 steps a period.
+
+| Corner | out_p duty (%) | out_n duty (%) | Duty error (%) | Power (mW) |
+|---|---|---|---|---|
+| tt | 50.41 | 50.41 | 0.41 | 0.142 |
+| ss | 50.03 | 50.03 | 0.03 | 0.145 |
+| ff | 50.46 | 50.46 | 0.46 | 0.140 |
+
+Note that the cross-coupling corrects only what the buffer itself adds. A duty error already
+present on complementary inputs passes through: in a hand run at tt with clk0 high for 44.8% of
+the period and clk4 its complement, out_p was high for 45.4%.

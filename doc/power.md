@@ -1,0 +1,64 @@
+# Analog Power
+
+## 1. Bench
+
+The power bench runs the five analog blocks together at 4.8 GHz and reports the mean power drawn
+from the supply of each block. The DCO codes come from the lock search of the DCO bench for
+4.8 GHz. The reference is a 400 MHz source of 0 to vdd with 20 ps edges behind 50 ohm, and it
+reaches the TDC through the reference buffer. The divider runs at a static ratio of 12 with restart
+low, and the output buffer drives 20 fF on each side. The band, fine, modulus and restart inputs
+are driven through 200 ohm from logic levels, to stand for logic outputs.
+
+Every block has its own supply source at vdd, so its share is read apart from the others. A
+two-fin inverter on div_clk and on each TDC output stands for a logic input, and these inverters
+have a separate supply, which is not counted. The 5 fF on ref_clk for the logic clock root is
+charged by the reference buffer and counts in its share.
+
+## 2. Measurement
+
+The run settings are listed below.
+
+| Setting                  | Value                                  |
+|--------------------------|----------------------------------------|
+| DCO frequency            | 4.8 GHz (codes from the lock search)   |
+| Maximum step             | 1 ps, trap                             |
+| Start-up left out        | 2 reference cycles                     |
+| Averaging window         | 5 reference cycles (12.5 ns)           |
+
+The window starts at a rising edge of the buffered reference and spans whole reference cycles, so
+the sampling of the TDC is counted the same number of times in every run. Each supply current is
+averaged over the window by the trapezoid rule on the solver's time points. The bench also counts
+DCO periods between divider edges in the window and stops when the ratio is not 12.
+
+The bench prints the figures below.
+
+| Figure         | Unit | Meaning                                            |
+|----------------|------|----------------------------------------------------|
+| analog_mw      | mW   | sum of the five blocks                             |
+| dco_mw         | mW   | DCO, taps included                                 |
+| tdc_mw         | mW   | TDC, samplers and Gray counter                     |
+| divider_mw     | mW   | divider                                            |
+| ref_buffer_mw  | mW   | reference buffer                                   |
+| out_buffer_mw  | mW   | output buffer into 20 fF each side                 |
+| frequency_ghz  | GHz  | DCO frequency in the window                        |
+| divider_ratio  |      | DCO periods per divider period in the window       |
+| band, fine     |      | codes used                                         |
+
+## 3. Results
+
+The figures below are schematic results of one transistor run of the bench at tt with a hand-made
+corner header (run folder build/hand/tt/power, band 8, fine 38, 4.808 GHz, divider ratio 12). The
+run took 366 s of CPU, lock search included.
+
+| Figure         | tt      |
+|----------------|---------|
+| analog_mw      | 12.56   |
+| dco_mw         | 12.37   |
+| tdc_mw         | 0.019   |
+| divider_mw     | 0.018   |
+| ref_buffer_mw  | 0.004   |
+| out_buffer_mw  | 0.144   |
+
+The DCO takes nearly all of the power. Its tap buffers drive the clock inputs of the TDC, the
+divider and the output buffer, so the clock load of those blocks is counted in dco_mw. The
+specification row (32 mW at most) is judged at tt only, and the ss and ff corners were not run.

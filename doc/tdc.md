@@ -1,0 +1,133 @@
+# TDC
+
+## 1. Design
+
+The TDC measures where the reference edge falls against the DCO phase. At each rising edge of
+ref_clk, eight sense-amplifier flops sample the ring nodes ph0 to ph7, and six more sample a 3-bit
+Gray counter of DCO periods and its half-period copy. Three ordinary flops capture the same counter
+on the rising edge of div_clk. Every output is a static CMOS level that holds until the next edge of
+its own clock.
+
+Each sampler is a StrongARM latch followed by a NAND set-reset latch. Phase sampler k compares
+ph(k) with the opposite node ph((k+4) mod 8), so s(k) is high when ph(k) is above its complement.
+Every ring node therefore carries two input gates (`nmos_lvt`, l = 20 nm, two fins), one on each
+side of a pair, and all eight nodes carry the same load. The counter samplers are identical flops
+whose inputs are the true and complement nodes of the counter.
+
+The Gray counter is built from three true single-phase flops on clk0, with the next-state logic
+merged into the first stage of each flop. It steps through the reflected sequence 000, 001, 011,
+010, 110, 111, 101, 100. All eight states lie on that cycle, so no reset is needed. Three more
+flops on clk4 register the copy. Every flop output drives an inverter with a weak keeper back onto
+the flop node, which keeps the node static while the clock is low and gives the circuit a defined
+state at any clock level.
+
+The capture flops are the same flop with the keeper. div_clk rises shortly after a clk4 edge, so
+the counter, which changes shortly after clk0, is about half a period from changing when it is
+captured.
+
+## 2. Ports
+
+The ports are those of the block interface, in this order.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | in | sampling clock, rising edge |
+| ph0 to ph7 | in | ring nodes, each sampled against the opposite node |
+| clk0, clk4 | in | counter clock and copy clock |
+| div_clk | in | divider capture clock, rising edge |
+| s0 to s7 | out | phase samples, s(k) = ph(k) at the reference edge |
+| cr0 to cr2 | out | counter sampled at the reference edge |
+| ch0 to ch2 | out | copy sampled at the reference edge |
+| cd0 to cd2 | out | counter captured at the rising edge of div_clk |
+| vdd, vss | supply | 0.7 V nominal |
+
+## 3. Devices
+
+The block contains 377 transistors, listed by function in the following table.
+
+| Cell | Count | Sizes | Reason |
+|---|---|---|---|
+| StrongARM input pair | 14 x 2 | nmos_lvt, 2 fins | the ring is sized for this load |
+| StrongARM tail | 14 x 1 | 4 fins | twice the pair, so the tail never limits regeneration |
+| StrongARM cross pair and precharge | 14 x 6 | 2 fins, precharge 1 fin | equal to the pair, and precharge has half a reference period |
+| NAND set-reset latch | 14 x 8 | 1 fin on outn and outp, 2 fins elsewhere | one fin halves the hysteresis from q coupling back |
+| Gray counter flops | 49 | 1 and 2 fins | pull-ups of three and four devices in series are doubled |
+| Copy and capture flops | 6 x 9 | 1 and 2 fins | the same flop without logic |
+| Output inverters with keeper | 9 x 4 | 2 fins forward, 1 fin at 40 nm back | the keeper must yield to the flop output stage |
+
+Every internal net carries 0.15 fF times cscale times wscale. One sampler loads ref_clk with about
+0.23 fF (a step through 10 kohm at tt), so the block presents about 3.2 fF to the reference buffer.
+clk0, clk4 and div_clk each drive the clock gates of three flops (21 fins, under 1 fF).
+
+## 4. Timing
+
+The samplers decide on their inputs as they stand a fixed aperture after the 50% crossing of
+ref_clk. The aperture is common to all fourteen samplers, so it delays the effective reference edge
+and does not change the word. The counter changes a fixed delay after the rising crossing of ph0
+(against ph4), and the copy a fixed delay after the rising crossing of ph4. Both delays include the
+tap buffer, which in the bench is a copy of the DCO tap (one 16-fin inverter on the opposite node
+into 6 fF).
+
+The following table gives these figures from the runs of section 5. An eighth is one TDC step at
+the stated frequency.
+
+| Figure | tt 4.8 GHz | tt 3.6 GHz | ss 4.8 GHz | ss 3.6 GHz | ff 4.8 GHz | ff 3.6 GHz |
+|---|---|---|---|---|---|---|
+| Aperture after ref_clk (ps) | 11.6 | 10.8 | 16.0 | 16.8 | 7.7 | 8.6 |
+| Counter change after ph0 (ps) | 41.3 | 43.7 | 54.9 | 57.7 | 31.8 | 33.9 |
+| Counter change after ph0 (eighths) | 1.58 | 1.26 | 2.11 | 1.66 | 1.22 | 0.97 |
+| Copy change after ph4 (ps) | 34.3 | 36.8 | 45.8 | 48.7 | 26.0 | 28.1 |
+| Copy change after ph4 (eighths) | 1.32 | 1.06 | 1.76 | 1.40 | 1.00 | 0.81 |
+| Largest sample clock-to-output (ps) | 42.1 | 37.2 | 80.2 | 63.0 | 25.5 | 31.4 |
+
+Let p be the reference position in eighths after the rising crossing of ph0, as the fine code gives
+it. A counter sample is safe when p is clear of its word's change, and the two changes lie half a
+period apart, so one of cr and ch is always safe. For p from 0 up to the copy change (4 plus the
+copy delay), ch holds the count from before the latest ph0 edge, so the count at the reference edge
+is its Gray successor. cd holds the count of ph0 edges up to the clk4 edge that launched div_clk, so
+the divider edge lies at p = 4 of the period that cd counts, plus the delay of the tap and the
+divider retime flop.
+
+## 5. Measured figures
+
+The bench (`benches/tdc_block.py`) drives the schematic netlist from a stand-in ring of eight sine
+sources through 500 ohm onto 5 fF, with the tap buffers above on every node. ref_clk comes from a
+0 to vdd source with 20 ps edges through 50 ohm and two inverters, loaded with 5 fF for the logic
+clock root. div_clk comes from a flop on clk4. Every output drives an inverter. The supply ramps up
+from zero, so each run also powers the counter up from an arbitrary state.
+
+The reference period is 12 + 1/16 DCO periods at 4.8 GHz and 9 + 1/16 at 3.6 GHz, so sixteen
+reference edges step once across a period in sixteenths. A phase sample is judged against the
+phase at the sampling instant (reference crossing plus aperture) and counts as wrong if it differs
+while its crossing lies more than 1/16 period away, or if it is not a full level 150 ps after the
+edge and held to the next edge. A counter sample is judged when its word is more than an eighth of
+a period from a change. An output that is late while its input was inside these guard bands is
+counted as late, not wrong. A shorter run at the ring's top frequency (four reference edges) checks
+the counter, the copy and the captures. Separate decks find the aperture by walking the reference
+edge through a crossing in steps of 1/128 period, and the offset, hysteresis and regeneration time
+constant of one sampler from differential inputs around vdd/2, each step preceded by a large
+opposite input.
+
+The following table gives the results of `python3 benches/tdc_block.py --corner tt` (and ss, ff)
+on the schematic, with the corner headers of the block interface.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Wrong decisions, all runs | 0 | 0 | 0 |
+| Late outputs inside the guard band, 4.8 and 3.6 GHz | 0, 0 | 0, 1 | 0, 0 |
+| Top frequency of the counter run (GHz) | 6.0 | 5.1 | 7.0 |
+| Wrong decisions at the top frequency | 0 | 0 | 0 |
+| Sampler offset (mV) | 0.0 | 0.0 | 0.0 |
+| Sampler hysteresis (mV) | 9.5 | 6.5 | 14.5 |
+| Regeneration time constant (ps) | 3.76 | 6.00 | 2.60 |
+| Clock-to-output at 100 mV input (ps) | 33.1 | 47.3 | 23.3 |
+| CPU time of the bench (s) | 1115 | 1191 | 1106 |
+
+The offset is zero because no mismatch is applied. The hysteresis comes from the latch output
+coupling back onto the StrongARM outputs. At the differential slope of the stand-in ring (about
+21 mV/ps at 4.8 GHz) it moves the sampling instant by less than a picosecond.
+
+## 6. Not covered
+
+The bench was not run with doubled wire loads or with mismatch. It does not compute the TDC word,
+which is the decoder's, and it was not run with the DCO's own netlist driving the phases.
