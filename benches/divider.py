@@ -104,25 +104,9 @@ def deck(header, netlist, period, vdd, restart, bits, stop):
 .include {header}
 .include {netlist}
 
-.subckt bench_inv a y vdd vss nfin=1
-npi y a vdd vdd pmos_lvt l=20n nfin={{nfin}}
-nni y a vss vss nmos_lvt l=20n nfin={{nfin}}
-.ends bench_inv
-
 vdd  vdd  0 {vdd}
 vdiv vdd_div 0 {vdd}
-
-* clock, two tap buffers each way
-va ca 0 pulse(0 {vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-vb cb 0 pulse({vdd} 0 {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-ra ca ca1 50
-rb cb cb1 50
-xa1 ca1 ca2 vdd 0 bench_inv nfin=4
-xa2 ca2 clk0 vdd 0 bench_inv nfin=4
-xb1 cb1 cb2 vdd 0 bench_inv nfin=4
-xb2 cb2 clk4 vdd 0 bench_inv nfin=4
-cl0 clk0 0 {{{CLOCK_LOAD:.3e}*cscale}}
-cl4 clk4 0 {{{CLOCK_LOAD:.3e}*cscale}}
+{edges.tap_clocks(period, vdd, EDGE, CLOCK_LOAD)}
 
 * modulus and restart from logic-sized drivers, inverted
 {data}

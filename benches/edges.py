@@ -120,3 +120,27 @@ def worst_duty_error(duties):
         if not 0.0 <= duty <= 1.0:
             raise WaveformError(f"duty cycle {duty} outside 0 to 1")
     return max(abs(duty - 0.5) * 100.0 for duty in duties)
+
+
+def tap_clocks(period, vdd, edge, load):
+    """Deck lines of clk0 and clk4 from pulse sources through 50 ohm and two inverters each,
+    standing for the DCO's tap buffers, with `load` farads on each tap."""
+    high = period / 2 - edge
+    return f"""
+.subckt bench_inv a y vdd vss nfin=1
+npi y a vdd vdd pmos_lvt l=20n nfin={{nfin}}
+nni y a vss vss nmos_lvt l=20n nfin={{nfin}}
+.ends bench_inv
+
+* clock, two tap buffers each way
+va ca 0 pulse(0 {vdd} {period / 2:.6e} {edge} {edge} {high:.6e} {period:.6e})
+vb cb 0 pulse({vdd} 0 {period / 2:.6e} {edge} {edge} {high:.6e} {period:.6e})
+ra ca ca1 50
+rb cb cb1 50
+xa1 ca1 ca2 vdd 0 bench_inv nfin=4
+xa2 ca2 clk0 vdd 0 bench_inv nfin=4
+xb1 cb1 cb2 vdd 0 bench_inv nfin=4
+xb2 cb2 clk4 vdd 0 bench_inv nfin=4
+cl0 clk0 0 {{{load:.3e}*cscale}}
+cl4 clk4 0 {{{load:.3e}*cscale}}
+"""

@@ -32,6 +32,8 @@ FIRST_EDGE = 1e-9
 RESET_EDGE = 0.2e-9              # d_source drops changes in the first 0.1 ns or so
 EDGE_TIME = 20e-12
 SOURCE_OHMS = 50
+SOURCE_FARADS = 20e-15        # the source's wiring and pad at ref_in, see the loop notes
+CI_CORNERS = ("tt",)          # other corners run outside CI, by make loop-corners
 OUTPUT_LOAD = 20e-15
 
 FRACTION_BITS = 24
@@ -177,6 +179,7 @@ def deck(header, netlist, corner, stop_time, max_step, rotation):
 vsupply vdd 0 {{vdd}}
 vreference reference 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE_TIME} {EDGE_TIME} {high} {REFERENCE_PERIOD})
 rsource reference ref_in {SOURCE_OHMS}
+csource ref_in 0 {SOURCE_FARADS}
 
 * Register port
 aregisters [{digital}] registers
@@ -324,6 +327,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rotation", type=int, help="ring .ic rotation in eighths, or a preset run")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--all-corners", action="store_true",
+                        help="run at a corner outside CI too (make loop-corners)")
     parser.add_argument("--preset", help="band,fine,fine_step_hz instead of a DCO run (bring-up)")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the waveforms of the last run again (bring-up)")
@@ -331,6 +336,10 @@ def main(argv=None):
 
     header, netlist = spice.corner_files()
     corner = spice.corner_params()
+    if corner["corner"] not in CI_CORNERS and not args.all_corners:
+        raise spice.SimulationError(
+            f"the whole transistor loop runs at {', '.join(CI_CORNERS)} under signoff; the "
+            f"{corner['corner']} run takes too long for CI and runs by make loop-corners")
     folder = spice.work_dir("loop")
     if not LOGIC_LIBRARY.is_file():
         raise spice.SimulationError(f"logic library {LOGIC_LIBRARY} not built (make logic)")

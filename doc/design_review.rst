@@ -3,9 +3,9 @@
 .. Faults found in the plan and their cover
 .. ------------------------------------------------------------------------------------------------
 
-=======================
+===========================
 wilfrac-adpll design review
-=======================
+===========================
 
 1. Plan review
 ==============
@@ -51,7 +51,7 @@ part that is not built yet stands in signoff/pending with its reason.
      - breaks lock rows and CI time
      - Preset within 0.25 period, word step at cycle 0, stop after two windows within 10 ps,
        200-cycle limit, time per step measured first.
-     - loop bench (benches/loop.py), with its CPU figures in doc/notes/loop-cpu.md
+     - loop bench (benches/loop.py), with its CPU figures in doc/loop.md
    * - 5
      - A peak accumulated error of 4 steps over 2^20 cycles let a split 31 LSB off pass.
      - gap in verification
@@ -63,8 +63,9 @@ part that is not built yet stands in signoff/pending with its reason.
      - false lock
      - The divider restarts on a reference edge before the loop closes, and lock needs every
        sample of a window within one period.
-     - loop bench restart (restart_offset_eighths), cold_start row and a logic-bench case,
-       pending with the model and the lock detector
+     - the loop bench restarts the divider on a reference edge and prints the first tracked
+       error (start_error_periods); the cold_start row and a logic-bench case stand pending
+       with the model and the lock detector
    * - 7
      - The falling-edge read is valid only in range, so a DCO 10% fast read as on frequency and
        normalisation erred by 26 to 78%.
@@ -90,8 +91,8 @@ part that is not built yet stands in signoff/pending with its reason.
        was set by metastability at integer words.
      - wrong frequency with lock set
      - Toggle on the falling edge of ref_clk, word_pending, feed-forward at a fixed delay.
-     - rtl/registers.sv and rtl/word_sync.sv, and a logic-bench case with back-to-back writes,
-       pending with the logic bench
+     - rtl/word_sync.sv, and tests/test_logic_loop.py with back-to-back writes at an integer
+       word; the logic bench's own case stands pending with it
    * - 11
      - With the kit's drive spread of about 2, a ratio of 2.2 left band 0 at ss near 4.2 GHz.
      - breaks range rows

@@ -36,7 +36,31 @@ one file in rtl/.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are schematic figures (nothing is drawn yet), each from the run named in its
+row. `signoff sim signoff/adpll.toml BENCH` runs a bench at every corner that its rows name, in
+build/signoff/adpll.sim.BENCH. The limits are the specification's.
+
+| Row | Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|---|
+| lock_typical_phase | mean cancelled phase error, last 32 cycles (ps) | LOOP_PHASE | not run | not run | at most 10 | LOOP_RUN |
+| lock_typical_count | DCO periods over the last 32 cycles less 32 N | LOOP_COUNT | not run | not run | at most 0.25 | LOOP_RUN |
+| range_low | band 31, fine 127 (GHz) | 1.799 | 1.010 | 3.261 | at most 3.6 | dco |
+| range_high | band 0, fine 0 (GHz) | 8.330 | 5.503 | 11.962 | at least 4.8 | dco |
+| band_overlap | least overlap of adjacent bands (% of a band step) | 48.0 | 46.5 | 49.5 | at least 25 | dco |
+| (plan) | fine step over 3.6 to 4.8 GHz (MHz) | 2.32 to 4.55 | 4.07 to 6.33 | 1.19 to 2.28 | plan 2 to 6 | dco |
+| phase_spacing | worst spacing error at 3.6 GHz, seeds 1 to 10, 15 mV (ps) | | 4.70 | | at most 5 | spacing |
+| power | analog power at 4.8 GHz (mW) | 12.56 | | | at most 32 | power |
+| divider_ratios | wrong divider cycles, ratios 4 to 31 and 6 to 16 | 0 | 0 | 0 | 0 | divider |
+| output_duty | duty-cycle error at 4.8 GHz into 20 fF (%) | 0.41 | 0.03 | 0.46 | at most 5 | output |
+| modulator_exact | RTL samples unlike the nested MASH equations | 0 | | | 0 | mash (Icarus) |
+| modulator_mean | long-run mean error (word LSB) | 3.5e-6 | | | at most 0.5 | mash (Icarus) |
+| modulator_slope | low-frequency noise slope (dB/decade) | 60.2 | | | 57 to 63 | mash (Icarus) |
+
+At ss with every wire load doubled, the DCO gives 1.009 and 5.430 GHz with 39.8% overlap, and the
+phase-spacing error is 4.73 ps. The whole transistor loop at tt has DEVICES transistors and took
+LOOP_CPU. Its lock transient is doc/plots/lock_transient.png. The model rows (cold start, relock,
+bandwidth, peaking, jitter, spur), the TDC word, the self-test, the logic bench, the flow and the
+lock rows at ss and ff are not built or not run yet; signoff/pending gives the reason for each.
 
 ## 3. Tools
 
