@@ -207,11 +207,36 @@ echo run_complete
 
 
 def count_devices(*paths):
-    total = 0
+    """Transistors in the expanded hierarchy under adpll_top."""
+    bodies, current = {}, None
     for path in paths:
-        total += sum(1 for line in Path(path).read_text().splitlines()
-                     if re.match(r"^\s*n\w*\s", line, re.I))
-    return total
+        joined = re.sub(r"\n\+", " ", Path(path).read_text())
+        for line in joined.splitlines():
+            words = line.split("$")[0].split()
+            if not words or line.startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                bodies[current] = []
+            elif keyword.startswith(".ends"):
+                current = None
+            elif current is not None:
+                bodies[current].append(words)
+
+    def expand(name, depth=0):
+        if name not in bodies or depth > 20:
+            raise ValueError(f"subcircuit {name} undefined or nested too deep")
+        total = 0
+        for words in bodies[name]:
+            if words[0][0] in "nN":
+                total += 1
+            elif words[0][0] in "xX":
+                cells = [word for word in words[1:] if "=" not in word and word != "params:"]
+                total += expand(cells[-1].lower(), depth + 1)
+        return total
+
+    return expand("adpll_top")
 
 
 # ------------------------------------------------------------------------------------------------

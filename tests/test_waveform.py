@@ -197,3 +197,20 @@ def test_register_writes_in_one_cycle_fail(tmp_path):
     lines = (tmp_path / "registers.txt").read_text().splitlines()
     assert lines[1].split()[1:3] == ["0s", "0s"]          # reset asserted, no write
     assert any(line.split()[2] == "1s" for line in lines)  # a write strobe
+
+
+def test_device_count_expands_the_hierarchy(tmp_path):
+    from benches.loop import count_devices
+
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt inv a y vdd vss\nnp y a vdd vdd pmos_lvt\n"
+                     "nn y a vss vss nmos_lvt $ comment\n.ends inv\n"
+                     ".subckt pair a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss\n+ inv\n"
+                     ".ends pair\n")
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt adpll_top a y vdd vss\nx1 a b vdd vss pair\nx2 b y vdd vss inv\n"
+                   "nx y a vss vss nmos_lvt\n.ends adpll_top\n")
+    assert count_devices(cells, top) == 7
+    top.write_text(".subckt adpll_top a y vdd vss\nx1 a b vdd vss missing\n.ends adpll_top\n")
+    with pytest.raises(ValueError):
+        count_devices(cells, top)

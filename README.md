@@ -42,8 +42,8 @@ build/signoff/adpll.sim.BENCH. The limits are the specification's.
 
 | Row | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|---|
-| lock_typical_phase | mean cancelled phase error, last 32 cycles (ps) | LOOP_PHASE | not run | not run | at most 10 | LOOP_RUN |
-| lock_typical_count | DCO periods over the last 32 cycles less 32 N | LOOP_COUNT | not run | not run | at most 0.25 | LOOP_RUN |
+| lock_typical_phase, lock_phase | mean cancelled phase error, last 32 cycles (ps) | 6.58 | not run | not run | at most 10 | loop |
+| lock_typical_count, lock_count | DCO periods over the last 32 cycles less 32 N | 0.019 | not run | not run | at most 0.25 | loop |
 | range_low | band 31, fine 127 (GHz) | 1.799 | 1.010 | 3.261 | at most 3.6 | dco |
 | range_high | band 0, fine 0 (GHz) | 8.330 | 5.503 | 11.962 | at least 4.8 | dco |
 | band_overlap | least overlap of adjacent bands (% of a band step) | 48.0 | 46.5 | 49.5 | at least 25 | dco |
@@ -56,11 +56,23 @@ build/signoff/adpll.sim.BENCH. The limits are the specification's.
 | modulator_mean | long-run mean error (word LSB) | 3.5e-6 | | | at most 0.5 | mash (Icarus) |
 | modulator_slope | low-frequency noise slope (dB/decade) | 60.2 | | | 57 to 63 | mash (Icarus) |
 
-At ss with every wire load doubled, the DCO gives 1.009 and 5.430 GHz with 39.8% overlap, and the
-phase-spacing error is 4.73 ps. The whole transistor loop at tt has DEVICES transistors and took
-LOOP_CPU. Its lock transient is doc/plots/lock_transient.png. The model rows (cold start, relock,
-bandwidth, peaking, jitter, spur), the TDC word, the self-test, the logic bench, the flow and the
-lock rows at ss and ff are not built or not run yet; signoff/pending gives the reason for each.
+The loop figures come from `signoff sim signoff/adpll.toml loop --corner tt` on the bench of
+commit 66016ac, which differs from the committed bench only in how it counts devices. At ss with
+every wire load doubled, the DCO gives 1.009 and 5.430 GHz with 39.8% overlap, and the
+phase-spacing error is 4.73 ps.
+
+The whole transistor loop at tt holds 895 transistors. Its main transient took 44.7 minutes of CPU
+at 30 ms a time step, with a 3 ps maximum step, and the whole bench, with its DCO code search and
+preset run, took 55 minutes. A 4.8 ps step (50 a DCO period) stopped every whole-loop run, so the
+loop needs about 80 steps a period but not 1 ps. The run is longer than the 30 minutes a corner
+that CI aims at, so the slow and fast corners run outside CI (`make loop-corners`) until the split
+runs of the plan are built. Its lock transient is doc/plots/lock_transient.png, written by `make
+loop`, and the DCO's tuning curves are doc/plots/dco_tuning.png, written by
+scripts/plot_tuning.py from the dco run.
+
+The model rows (cold start, relock, bandwidth, peaking, jitter and spur), the TDC word, the
+self-test, the logic bench, the flow and the lock rows at ss and ff are not built or not run yet.
+signoff/pending gives the reason for each.
 
 ## 3. Tools
 

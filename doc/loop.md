@@ -38,7 +38,7 @@ The figures are listed below.
 
 The bench exits non-zero when ngspice fails or stops early, when a measure is missing, or when the
 loop is not tracking through the measured cycles. Under signoff it runs the whole transistor loop at
-the typical corner only, because a run takes about three quarters of an hour. The slow and fast
+the typical corner only, because a run takes about 55 minutes. The slow and fast
 corners run outside CI with `make loop-corners`, and their lock rows stand in signoff/pending.
 
 ## 2. Simulation settings
@@ -50,4 +50,29 @@ findings are described in the notes on the loop.
 
 ## 3. Results
 
-LOOP_RESULTS
+The figures of the typical run are listed below. They come from
+`signoff sim signoff/adpll.toml loop --corner tt` (build/signoff/adpll.sim.loop), on the
+schematic of the five blocks.
+
+| Figure | Value | Limit |
+|---|---|---|
+| phase_error_ps | 6.58 | at most 10 |
+| count_error_periods | 0.019 | at most 0.25 |
+| previous 32-cycle window | 10.34 ps | |
+| settle_cycles | not reached in 80 cycles | |
+| start_error_periods | +0.172 | within 0.25 |
+| preset run | 4.15290 GHz at fine 71, preset 73 + 25/256, rotation 2 | |
+| devices | 895 | |
+| main transient | 44.7 min, 30 ms a step | |
+| whole bench | 55 min | |
+
+The cancelled phase error after the step is a sawtooth of one TDC step that repeats every 7 to 8
+cycles, because the reference edge walks through the eighths at this word (its fraction is 25/64,
+so the edge moves one sixty-fourth of a period each cycle against the TDC's eighths). Its mean
+still falls with the PI tail of the 0.17-period start error, so the window before the last one is
+10.34 ps and the two-window criterion of the run was not reached within its 80 cycles. The row
+judges the last window only. Starting nearer zero needs a finer rotation than the eighths of the
+ring's preset, or a run past 80 cycles, which costs about 30 s of CPU a cycle.
+
+The plot doc/plots/lock_transient.png shows the DCO frequency from the ph0 edges and the cancelled
+phase error after the step.
