@@ -1,292 +1,14 @@
+#!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
 # dco.py
 # DCO tuning range, band overlap, fine step and power
 # ------------------------------------------------------------------------------------------------
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import spice  # noqa: E402
-
-# ------------------------------------------------------------------------------------------------
-# Constants
-# ------------------------------------------------------------------------------------------------
-
-BANDS              = 32
-FINE_UNITS         = 128
-FINE_MID           = 64
-BAND_IN_FINE_CODES = 84                  # fine codes in one band step, about 127 / 1.5
-CODE_RESISTANCE    = 200                 # ohm, stands for a logic output
-SETTLE_S           = 0.5e-9              # from the preset to the first counted edge
-CROSSINGS          = 7                   # rising ph0 crossings counted at each point
-PERIOD_SPREAD      = 0.02                # largest period difference within one point
-GUESS_MARGIN       = 0.8                 # lowest frequency planned for, against the guess
-PROBE_FAST         = (1.5e-12, 3.0e9)    # max step and lowest frequency, band 0 fine 0
-PROBE_SLOW         = (4.0e-12, 0.8e9)    # the same for band 31 fine 127
-RANGE_LOW_HZ       = 3.6e9
-RANGE_HIGH_HZ      = 4.8e9
-POWER_TARGET_HZ    = 4.8e9
-
-# Trap at 50 steps a cycle reads the frequency about 0.15% low against a 1 ps step.
-STEPS_PER_CYCLE    = 50
-
-# outside loads
-SA_INPUT           = "nmos_lvt l=20n nfin=2"
-TAP_LOAD_FINS      = 110                 # inverter of about 6 fF on clk0 and clk4
-
-# Give the load inverter outputs a fanout load. With 1 fF their sub-picosecond edges stop
-# trap integration with "timestep too small".
-LOAD_OUTPUT        = "20f"
-
-
-class MeasurementError(spice.SimulationError):
-    """A frequency or figure that cannot be taken from what the run printed."""
-
-
-# ------------------------------------------------------------------------------------------------
-# Figures from crossings and band tables
-# ------------------------------------------------------------------------------------------------
-
-def frequency(crossings):
-    """Frequency from rising-edge times of one point; uneven periods raise."""
-    try:
-        times = [float(t) for t in crossings]
-    except (TypeError, ValueError) as garbled:
-        raise MeasurementError(f"crossing times not numbers: {garbled}") from None
-    if len(times) < 3:
-        raise MeasurementError(f"{len(times)} crossings, at least 3 needed")
-    periods = [later - earlier for earlier, later in zip(times, times[1:])]
-    if min(periods) <= 0:
-        raise MeasurementError("crossings out of order")
-    if max(periods) / min(periods) - 1 > PERIOD_SPREAD:
-        raise MeasurementError("periods differ within one point, the ring has not settled")
-    return (len(times) - 1) / (times[-1] - times[0])
-
-
-def band_overlap(fastest, slowest):
-    """Least overlap of adjacent bands as a share of the band step, in percent.
-
-    fastest[b] and slowest[b] are band b at fine 0 and at the last fine code.
-    """
-    if len(fastest) != len(slowest) or len(fastest) < 2:
-        raise MeasurementError("band tables of unequal or too short length")
-    shares = []
-    for band in range(len(fastest) - 1):
-        step = fastest[band] - fastest[band + 1]
-        if step <= 0:
-            raise MeasurementError(f"band {band + 1} is not slower than band {band}")
-        shares.append(100.0 * (fastest[band + 1] - slowest[band]) / step)
-    return min(shares)
-
-
-def fine_steps(fastest, slowest, low=RANGE_LOW_HZ, high=RANGE_HIGH_HZ):
-    """Smallest and largest mean fine step of the bands that reach into low..high."""
-    if len(fastest) != len(slowest) or not fastest:
-        raise MeasurementError("band tables of unequal or empty length")
-    steps = []
-    for top, bottom in zip(fastest, slowest):
-        if bottom >= top:
-            raise MeasurementError("fine code does not slow the band")
-        if bottom <= high and top >= low:
-            steps.append((top - bottom) / (FINE_UNITS - 1))
-    if not steps:
-        raise MeasurementError("no band reaches the operating range")
-    return min(steps), max(steps)
-
-
-def code_between(target, code_a, freq_a, code_b, freq_b):
-    """Fine code for target, interpolated in period between two measured codes."""
-    if freq_a == freq_b:
-        return code_a
-    fraction = (1 / target - 1 / freq_a) / (1 / freq_b - 1 / freq_a)
-    code = round(code_a + fraction * (code_b - code_a))
-    return min(max(code, 0), FINE_UNITS - 1)
-
-
-# ------------------------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------------------------
-
-def header_vdd(header):
-    """Supply value written in a corner header."""
-    text = Path(header).read_text()
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
-    if not found:
-        raise MeasurementError(f"{header}: no .param vdd")
-    return float(found.group(1))
-
-
-def code_levels(band, fine, vdd):
-    """Source values for one (band, fine) pair."""
-    if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
-        raise MeasurementError(f"code ({band}, {fine}) out of range")
-    levels = {f"vb{bit}": vdd * ((band >> bit) & 1) for bit in range(5)}
-    levels.update({f"vf{unit}": vdd * (unit < fine) for unit in range(FINE_UNITS)})
-    return levels
-
-
-def deck(header, netlist, vdd, points):
-    """One ngspice run over points of (band, fine, max step, stop time)."""
-    fine_ports = " ".join(f"f{unit}" for unit in range(FINE_UNITS))
-    lines = [
-        "* DCO tuning points",
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
-        "",
-        "* supplies, the loads have their own",
-        "* The DCO supply net must not be called vdd. Past the 99th node of an instance line",
-        "* ngspice puts the value of a .param of the same name in its place.",
-        "vdco  vdco 0 {vdd}",
-        "vload vddl 0 {vdd}",
-        "",
-        "* DCO",
-        f"xdco b0 b1 b2 b3 b4 {fine_ports}",
-        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 vdco 0 dco",
-        "",
-        "* code drivers",
-    ]
-    for bit in range(5):
-        lines.append(f"vb{bit} db{bit} 0 0")
-        lines.append(f"rb{bit} db{bit} b{bit} {CODE_RESISTANCE}")
-    for unit in range(FINE_UNITS):
-        lines.append(f"vf{unit} df{unit} 0 0")
-        lines.append(f"rf{unit} df{unit} f{unit} {CODE_RESISTANCE}")
-    lines += ["", "* TDC inputs on the ring nodes, two sampler gates on each"]
-    for node in range(8):
-        lines.append(f"nsa{node} sa_tail ph{node} sa_tail 0 {SA_INPUT}")
-        lines.append(f"nsb{node} sa_tail ph{node} sa_tail 0 {SA_INPUT}")
-    lines.append("nsa_tail sa_tail vddl 0 0 nmos_lvt l=20n nfin=16")
-    lines += ["", "* tap loads"]
-    for tap in ("clk0", "clk4"):
-        lines.append(f"nlp_{tap} out_{tap} {tap} vddl vddl pmos_lvt l=20n nfin={TAP_LOAD_FINS}")
-        lines.append(f"nln_{tap} out_{tap} {tap} 0 0 nmos_lvt l=20n nfin={TAP_LOAD_FINS}")
-        lines.append(f"cout_{tap} out_{tap} 0 {LOAD_OUTPUT}")
-
-    presets = " ".join(f"v(ph{node})={vdd if node < 4 else 0}" for node in range(8))
-    lines += ["", f".ic {presets} v(xdco.vr)={vdd}", ".option method=trap", "", ".control",
-              "save ph0 vdco#branch"]
-    current = {name: 0.0 for name in code_levels(0, 0, vdd)}
-    for index, (band, fine, step, stop) in enumerate(points):
-        for name, value in code_levels(band, fine, vdd).items():
-            if value != current[name]:
-                lines.append(f"alter {name} {value:g}")
-                current[name] = value
-        lines.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic")
-        for crossing in range(1, CROSSINGS + 1):
-            lines.append(f"meas tran p{index}_c{crossing} when v(ph0)={vdd / 2:g} "
-                         f"rise={crossing} td={SETTLE_S:g}")
-        lines.append(f"meas tran p{index}_i avg vdco#branch from=$&p{index}_c1 "
-                     f"to=$&p{index}_c{CROSSINGS}")
-        lines.append(f"let p{index}_end = time[length(time)-1]")
-        lines.append(f"print p{index}_end")
-        if index == len(points) - 1:
-            lines.append(f"let tran_end = p{index}_end")
-            lines.append("print tran_end")
-        lines.append("destroy all")
-    lines += ["echo run_complete", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-# ------------------------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------------------------
-
-def plan_point(band, fine, guess_hz=None, probe=None):
-    """Max step and stop time for a point whose frequency is about guess_hz."""
-    if probe:
-        step, floor_hz = probe
-        stop = SETTLE_S + (CROSSINGS + 1) / floor_hz
-    else:
-        step = 1 / (STEPS_PER_CYCLE * guess_hz)
-        stop = SETTLE_S + (CROSSINGS + 1) / (GUESS_MARGIN * guess_hz)
-    return (band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"))
-
-
-def run_points(header, netlist, folder, points, name="points"):
-    """Frequency (Hz) and DCO supply power (W) of each planned point."""
-    vdd = header_vdd(header)
-    text = spice.run(deck(header, netlist, vdd, points), folder, name=name,
-                     stop_time=points[-1][3])
-    return read_points(text, points, vdd)
-
-
-def read_points(text, points, vdd):
-    """Frequency and power of each point from the printed measures."""
-    results = []
-    for index, (band, fine, _step, stop) in enumerate(points):
-        names = [f"p{index}_c{crossing}" for crossing in range(1, CROSSINGS + 1)]
-        values = spice.measures(text, names + [f"p{index}_i", f"p{index}_end"])
-        if values[f"p{index}_end"] < stop * (1 - 1e-4):
-            raise MeasurementError(f"point {index} ({band}, {fine}) stopped early")
-        hertz = frequency([values[n] for n in names])
-        results.append((hertz, -values[f"p{index}_i"] * vdd))
-    return results
-
-
-def guesses(codes, anchors):
-    """Frequency guesses from two measured (band, fine, Hz) anchors, linear in period."""
-    def position(band, fine):
-        return band * BAND_IN_FINE_CODES + fine
-
-    (band_a, fine_a, hz_a), (band_b, fine_b, hz_b) = anchors
-    slope = (1 / hz_b - 1 / hz_a) / (position(band_b, fine_b) - position(band_a, fine_a))
-    return [1 / (1 / hz_a + slope * (position(b, f) - position(band_a, fine_a))) for b, f in codes]
-
-
-def anchors_for(header, netlist, folder):
-    """The two ends of the tuning range, measured with the probe step."""
-    ends = [(0, 0, PROBE_FAST), (BANDS - 1, FINE_UNITS - 1, PROBE_SLOW)]
-    results = run_points(header, netlist, folder,
-                         [plan_point(b, f, probe=probe) for b, f, probe in ends], name="ends")
-    return [(b, f, hz) for (b, f, _probe), (hz, _power) in zip(ends, results)]
-
-
-def measure(header, netlist, folder, codes, anchors=None, name="points"):
-    """Frequency in Hz of each (band, fine) pair."""
-    return [hz for hz, _power in measure_with_power(header, netlist, folder, codes, anchors, name)]
-
-
-def measure_with_power(header, netlist, folder, codes, anchors=None, name="points"):
-    """Frequency in Hz and DCO supply power in W of each (band, fine) pair."""
-    codes = [(int(b), int(f)) for b, f in codes]
-    if not codes:
-        raise MeasurementError("no codes to measure")
-    if anchors is None:
-        anchors = anchors_for(header, netlist, folder)
-    points = [plan_point(b, f, g) for (b, f), g in zip(codes, guesses(codes, anchors))]
-    return run_points(header, netlist, folder, points, name)
-
-
-def lock_codes(target_hz, header, netlist, folder):
-    """(band, fine, fine step in Hz) nearest target_hz, band chosen by its fine-mid frequency."""
-    anchors = anchors_for(header, netlist, folder)
-    guess_mid = guesses([(b, FINE_MID) for b in range(BANDS)], anchors)
-    centre = min(range(BANDS), key=lambda b: abs(guess_mid[b] - target_hz))
-    bands = [b for b in (centre - 1, centre, centre + 1) if 0 <= b < BANDS]
-    mids = dict(zip(bands, measure(header, netlist, folder, [(b, FINE_MID) for b in bands],
-                                   anchors, "mids")))
-
-    # walk on while the nearest band is the outermost one measured
-    while True:
-        band = min(mids, key=lambda b: abs(mids[b] - target_hz))
-        beyond = band + 1 if band == max(mids) else band - 1 if band == min(mids) else None
-        if beyond is None or not 0 <= beyond < BANDS or beyond in mids:
-            break
-        mids[beyond], = measure(header, netlist, folder, [(beyond, FINE_MID)], anchors,
-                                f"mid{beyond}")
-
-    fast, slow = measure(header, netlist, folder, [(band, 0), (band, FINE_UNITS - 1)], anchors,
-                         "band")
-    code = code_between(target_hz, 0, fast, FINE_UNITS - 1, slow)
-    below, above = max(code - 4, 0), min(code + 4, FINE_UNITS - 1)
-    near_below, near_above = measure(header, netlist, folder, [(band, below), (band, above)],
-                                     anchors, "near")
-    step = (near_below - near_above) / (above - below)
-    code = code_between(target_hz, below, near_below, above, near_above)
-    return band, code, step
-
+from measure import dco as tuning, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
 # Bench
@@ -295,19 +17,19 @@ def lock_codes(target_hz, header, netlist, folder):
 def main():
     header, netlist = spice.corner_files()
     folder = spice.work_dir("dco")
-    anchors = anchors_for(header, netlist, folder)
+    anchors = tuning.anchors_for(header, netlist, folder)
 
     # band ends
-    codes = [(b, 0) for b in range(BANDS)] + [(b, FINE_UNITS - 1) for b in range(BANDS)]
-    table = measure(header, netlist, folder, codes, anchors, "table")
-    fastest, slowest = table[:BANDS], table[BANDS:]
-    step_min, step_max = fine_steps(fastest, slowest)
+    codes = [(b, 0) for b in range(tuning.BANDS)] + [(b, tuning.FINE_UNITS - 1) for b in range(tuning.BANDS)]
+    table = tuning.measure(header, netlist, folder, codes, anchors, "table")
+    fastest, slowest = table[:tuning.BANDS], table[tuning.BANDS:]
+    step_min, step_max = tuning.fine_steps(fastest, slowest)
 
     # power near 4.8 GHz
     mids = [1 / ((1 / f + 1 / s) / 2) for f, s in zip(fastest, slowest)]
-    band = min(range(BANDS), key=lambda b: abs(mids[b] - POWER_TARGET_HZ))
-    fine = code_between(POWER_TARGET_HZ, 0, fastest[band], FINE_UNITS - 1, slowest[band])
-    (_hz, power), = measure_with_power(header, netlist, folder, [(band, fine)], anchors, "power")
+    band = min(range(tuning.BANDS), key=lambda b: abs(mids[b] - tuning.POWER_TARGET_HZ))
+    fine = tuning.code_between(tuning.POWER_TARGET_HZ, 0, fastest[band], tuning.FINE_UNITS - 1, slowest[band])
+    (_hz, power), = tuning.measure_with_power(header, netlist, folder, [(band, fine)], anchors, "power")
 
     # tuning curve and figures
     rows = ["band fine_0_hz fine_127_hz"]
@@ -317,7 +39,7 @@ def main():
     spice.print_figures({
         "f_min_ghz":         slowest[-1] / 1e9,
         "f_max_ghz":         fastest[0] / 1e9,
-        "overlap_pct":       band_overlap(fastest, slowest),
+        "overlap_pct":       tuning.band_overlap(fastest, slowest),
         "fine_step_min_mhz": step_min / 1e6,
         "fine_step_max_mhz": step_max / 1e6,
         "power_mw":          power * 1e3,

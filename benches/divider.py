@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from benches import edges, spice  # noqa: E402
+from measure import edges, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
 # Bench settings

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import spice, waveform  # noqa: E402
+from measure import dco, spice, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC_LIBRARY = ROOT / "build" / "logic" / "adpll_cosim.so"
@@ -342,7 +342,7 @@ def cpu_figures(log_text):
 # ------------------------------------------------------------------------------------------------
 
 def lock_point(header, netlist, folder, start_hz):
-    from benches import dco
+
 
     band, fine, fine_step_hz = dco.lock_codes(start_hz, header, netlist, folder)
     return band, fine, fine_step_hz

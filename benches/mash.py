@@ -16,7 +16,7 @@ from scipy import signal
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.spice import SimulationError, print_figures  # noqa: E402
+from measure.spice import SimulationError, print_figures  # noqa: E402
 from model import mash  # noqa: E402
 
 RTL            = ROOT / "rtl" / "ncmash.sv"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import edges, spice  # noqa: E402
+from measure import edges, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
 # Bench settings

@@ -17,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import spice                       # noqa: E402
-from benches.tdc_measure import (               # noqa: E402
+from measure import spice                       # noqa: E402
+from measure.tdc import (               # noqa: E402
     MeasureError,
     aperture,
     check_captures,

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import waveform  # noqa: E402
+from measure import waveform  # noqa: E402
 from benches.loop import REFERENCE_HZ, TARGET_HZ  # noqa: E402
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import dco  # noqa: E402
+from measure import dco  # noqa: E402
 
 HEADER = """* {name}
 .include {pdk}/asap7/models/ngspice/7nm_FF.pm

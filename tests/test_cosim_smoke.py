@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 import subprocess
 
-from benches import spice
+from measure import spice
 from tests.icarus import ROOT
 
 HIGH = 0.7

@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------------------------
 import pytest
 
-from benches import dco
-from benches.spice import SimulationError
+from measure import dco
+from measure.spice import SimulationError
 
 GHZ = 1e9
 

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from benches import divider, spice
+from benches import divider
+from measure import spice
 
 VDD    = 0.7
 PERIOD = 1 / 5.8e9

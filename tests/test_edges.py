@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import edges
+from measure import edges
 
 VDD = 0.7
 

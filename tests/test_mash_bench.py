@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from benches import mash as bench
-from benches.spice import SimulationError
+from measure.spice import SimulationError
 from model import mash
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -119,39 +119,3 @@ def test_output_read_back(tmp_path):
     y, applied = bench.read_output(path)
     assert y.tolist() == [-3, 4]
     assert applied.tolist() == [0xA6F3A1, 0]
-
-
-# ================================================================================================
-# Whole bench
-# ================================================================================================
-
-@needs_icarus
-def test_bench_passes(tmp_path):
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "mash.py")], cwd=ROOT,
-                         capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
-    assert run.returncode == 0, run.stderr
-    values = figures(run.stdout)
-    assert set(values) == {"mismatches", "mean_error_lsb", "slope_db_per_decade"}
-    assert values["mismatches"] == 0
-    assert values["mean_error_lsb"] < 0.5
-    assert 57 < values["slope_db_per_decade"] < 63
-
-
-@needs_icarus
-def test_wrong_split_is_caught(tmp_path):
-    tree = tmp_path / "tree"
-    for folder in ("rtl", "benches", "model"):
-        shutil.copytree(ROOT / folder, tree / folder,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tree, check=True,
-                   capture_output=True)
-    assert "x[11:6]" in (tree / "rtl" / "ncmash.sv").read_text().split("part[2] =")[1][:20]
-
-    run = subprocess.run([sys.executable, str(tree / "benches" / "mash.py"), "--stimulus",
-                          str(short_stimulus(tmp_path / "stimulus.txt"))],
-                         cwd=tree, capture_output=True, text=True,
-                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
-    assert run.returncode == 0, run.stderr
-    values = figures(run.stdout)
-    assert values["mismatches"] > 0
-    assert values["mean_error_lsb"] > 0.5

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import spacing, spice
+from measure import mismatch as spacing, spice
 
 NETLIST = """\
 * a small hierarchy

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import power
+from measure import system
 
 NS = 1e-9
 
@@ -102,13 +103,13 @@ def test_window_needs_enough_rising_edges():
 # ------------------------------------------------------------------------------------------------
 
 def test_code_lines_levels():
-    lines = power.code_lines(band=5, fine=3, ratio=12)
+    lines = system.code_lines(band=5, fine=3, ratio=12)
     high = {line.split()[2] for line in lines if line.startswith("r") and "logic_high" in line}
     assert {"b0", "b2", "f0", "f1", "f2", "m2", "m3"} == high
     assert "rrestart logic_low restart 200" in lines
     assert sum(1 for line in lines if line.startswith("r")) == 5 + 128 + 6 + 1
-    with pytest.raises(power.MeasurementError):
-        power.code_lines(band=32, fine=0, ratio=12)
+    with pytest.raises(system.MeasurementError):
+        system.code_lines(band=32, fine=0, ratio=12)
 
 
 # ------------------------------------------------------------------------------------------------

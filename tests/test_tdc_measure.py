@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import tdc_measure as tm
+from measure import tdc as tm
 
 VDD = 0.7
 FREQUENCY = 4.8e9

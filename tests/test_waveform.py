@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import waveform as wf
+from measure import waveform as wf
 
 
 def sine(frequency, duration, step=1e-12, phase=0.0):

@@ -10,7 +10,7 @@ import subprocess
 from pathlib import Path
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
+OSDI     = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 CODE_MODELS = ("analog.cm", "digital.cm", "xtradev.cm", "xtraevt.cm")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -33,22 +33,28 @@ def corner_files():
 
 
 def corner_params():
-    """Corner values as numbers, from the environment signoff sets."""
-    return {
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "0.7")),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
-        "cscale": float(os.environ.get("SIGNOFF_CSCALE", "1.0")),
-        "rscale": float(os.environ.get("SIGNOFF_RSCALE", "1.0")),
-        "wscale": float(os.environ.get("SIGNOFF_WSCALE", "1.0")),
-    }
+    """Corner values as numbers, from the environment signoff sets; a missing one raises."""
+    names = {"corner": "SIGNOFF_CORNER", "process": "SIGNOFF_PROCESS", "vdd": "SIGNOFF_VDD",
+             "temp": "SIGNOFF_TEMP", "cscale": "SIGNOFF_CSCALE", "rscale": "SIGNOFF_RSCALE",
+             "wscale": "SIGNOFF_WSCALE"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise SimulationError(f"corner variables not set: {', '.join(missing)}")
+    values = {key: os.environ[variable] for key, variable in names.items()}
+    try:
+        for key in ("vdd", "temp", "cscale", "rscale", "wscale"):
+            values[key] = float(values[key])
+    except ValueError as garbled:
+        raise SimulationError(f"corner variable not a number: {garbled}") from None
+    return values
 
 
 def work_dir(name):
     """Folder for one bench's runs, inside the folder signoff gave it."""
-    base = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
-    folder = base / name
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        raise SimulationError("SIGNOFF_DIR is not set")
+    folder = Path(base) / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------------------------------------
+# system.py
+# Deck of the five analog blocks at one code
+# ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
+from measure import dco, spice
+
+# ------------------------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------------------------
+
+TARGET_HZ        = 4.8e9
+REFERENCE_HZ     = 400e6
+REFERENCE_EDGE   = 20e-12
+SOURCE_OHMS      = 50
+FIRST_REFERENCE  = 0.3e-9
+RATIO            = 12
+SETTLE_CYCLES    = 2          # reference cycles left out after start-up
+MEASURED_CYCLES  = 5
+MAX_STEP         = 1e-12
+LOGIC_ROOT_LOAD  = 5e-15      # logic clock tree behind the ref_clk bridge
+OUTPUT_LOAD      = 20e-15
+
+# Divider cell 0 (two TSPC flops of 12 clock fins) and the output buffer input (4 fins) on clk0,
+# the restart and output retime flops (6 and 12 fins) and the other buffer input on clk4.
+CLK0_LOAD_FINS   = 14
+CLK4_LOAD_FINS   = 11
+
+# block, instance supply source, figure
+BLOCKS = (
+    ("dco",        "vsup_dco", "dco_mw"),
+    ("tdc",        "vsup_tdc", "tdc_mw"),
+    ("divider",    "vsup_div", "divider_mw"),
+    ("ref_buffer", "vsup_ref", "ref_buffer_mw"),
+    ("out_buffer", "vsup_out", "out_buffer_mw"),
+)
+
+TDC_OUTPUTS = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
+               + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
+
+
+class MeasurementError(spice.SimulationError):
+    """Codes outside the ranges of the blocks."""
+
+
+# ------------------------------------------------------------------------------------------------
+# Deck of the five blocks running together
+# ------------------------------------------------------------------------------------------------
+
+def code_lines(band, fine, ratio):
+    """Logic outputs on the code, modulus and restart inputs, each through its own resistor."""
+    if not (0 <= band < dco.BANDS and 0 <= fine <= dco.FINE_UNITS and 4 <= ratio <= 31):
+        raise MeasurementError(f"band {band}, fine {fine}, ratio {ratio} out of range")
+    levels = [(f"b{bit}", (band >> bit) & 1) for bit in range(5)]
+    levels += [(f"f{unit}", unit < fine) for unit in range(dco.FINE_UNITS)]
+    levels += [(f"m{bit}", (ratio >> bit) & 1) for bit in range(6)]
+    levels += [("restart", 0)]
+    lines = ["vlogic_high logic_high 0 {vdd}", "vlogic_low  logic_low  0 0"]
+    for net, level in levels:
+        source = "logic_high" if level else "logic_low"
+        lines.append(f"r{net} {source} {net} {dco.CODE_RESISTANCE}")
+    return lines
+
+
+def stand_in_lines():
+    """Clock loads of the divider's first cell and retime flops and of the output buffer."""
+    return [
+        "* divider and output buffer stand-ins, gate fins as in their clock inputs",
+        f"nload_p0 load_clk0 clk0 sup_load sup_load pmos_lvt l=20n nfin={CLK0_LOAD_FINS}",
+        f"nload_n0 load_clk0 clk0 0 0 nmos_lvt l=20n nfin={CLK0_LOAD_FINS}",
+        f"nload_p4 load_clk4 clk4 sup_load sup_load pmos_lvt l=20n nfin={CLK4_LOAD_FINS}",
+        f"nload_n4 load_clk4 clk4 0 0 nmos_lvt l=20n nfin={CLK4_LOAD_FINS}",
+        "cload_clk0_w load_clk0 0 {0.15f*cscale*wscale}",
+        "cload_clk4_w load_clk4 0 {0.15f*cscale*wscale}",
+        f"rdiv_clk logic_low div_clk {dco.CODE_RESISTANCE}",
+    ]
+
+
+def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_step=MAX_STEP,
+                ratio=RATIO, stand_ins=False, title="analog blocks at one code"):
+    """DCO, TDC, divider and both buffers with their loop loads, one supply source each.
+
+    With stand_ins the divider and the output buffer are left out, and inverters of the same
+    gate fins load clk0 and clk4 in their place.
+    """
+    fine_ports = " ".join(f"f{unit}" for unit in range(dco.FINE_UNITS))
+    phases = " ".join(f"ph{k}" for k in range(8))
+    period = 1 / REFERENCE_HZ
+    width = period / 2 - REFERENCE_EDGE
+    outputs = [] if stand_ins else ["out_p", "out_n"]
+    bench_nets = (["ref_in", "ref_clk", "clk0", "clk4", "div_clk", "load_div"] + outputs
+                  + TDC_OUTPUTS + [f"load_{name}" for name in TDC_OUTPUTS])
+
+    lines = [
+        f"* {title}",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        ".subckt bench_inv in out vdd vss",
+        "npinv out in vdd vdd pmos_lvt l=20n nfin=2",
+        "ninv  out in vss vss nmos_lvt l=20n nfin=2",
+        ".ends bench_inv",
+        "",
+        "* supplies",
+        "* No supply net may be called vdd. Past the 99th node of an instance line ngspice puts",
+        "* the value of the .param of that name in its place.",
+    ]
+    lines += [f"{source} {source[1:]} 0 {{vdd}}" for _block, source, _figure in BLOCKS]
+    lines += [
+        "vsup_load sup_load 0 {vdd}",
+        "",
+        "* reference through its source impedance",
+        f"vclock ref_source 0 pulse(0 {{vdd}} {FIRST_REFERENCE:.4e} {REFERENCE_EDGE:.3e} "
+        f"{REFERENCE_EDGE:.3e} {width:.6e} {period:.6e})",
+        f"rclock ref_source ref_in {SOURCE_OHMS}",
+        "",
+        "* blocks",
+        "xref ref_in ref_clk sup_ref 0 ref_buffer",
+        f"xdco b0 b1 b2 b3 b4 {fine_ports}",
+        f"+ {phases} clk0 clk4 sup_dco 0 dco",
+        f"xtdc ref_clk {phases} clk0 clk4 div_clk",
+        "+ " + " ".join(TDC_OUTPUTS) + " sup_tdc 0 tdc",
+        *(stand_in_lines() if stand_ins else [
+            "xdiv clk0 clk4 m0 m1 m2 m3 m4 m5 restart div_clk sup_div 0 divider",
+            "xout clk0 clk4 out_p out_n sup_out 0 out_buffer",
+        ]),
+        "",
+        "* logic inputs",
+        *code_lines(band, fine, ratio),
+        "",
+        "* loads",
+        f"cref_root ref_clk 0 {{{LOGIC_ROOT_LOAD:.3e}*cscale}}",
+        "xload_div div_clk load_div sup_load 0 bench_inv",
+        *[f"xload_{name} {name} load_{name} sup_load 0 bench_inv" for name in TDC_OUTPUTS],
+        *[f"c{net} {net} 0 {{{OUTPUT_LOAD:.3e}*cscale}}" for net in outputs],
+        "",
+        "* wire loads",
+        *[f"c{net}_w {net} 0 {{0.15f*cscale*wscale}}" for net in bench_nets],
+        "",
+    ]
+    presets = " ".join(f"v(ph{k})={vdd if k < 4 else 0:g}" for k in range(8))
+    lines += [
+        f".ic {presets} v(xdco.vr)={vdd:g}",
+        ".option method=trap",
+        "",
+        ".control",
+        "save " + " ".join(saves),
+        f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e} uic",
+        "let tran_end = time[length(time) - 1]",
+        "print tran_end",
+        *measures,
+        "echo run_complete",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
