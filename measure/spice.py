@@ -6,6 +6,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -18,6 +19,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class SimulationError(RuntimeError):
     """A run that failed, stopped early or left a measure undefined."""
+
+
+def child_cpu_seconds():
+    """User and system CPU of every finished child process of this one."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def corner_files():
@@ -123,9 +130,14 @@ def read_wrdata(path):
 
 
 def print_figures(figures, bench):
-    """Print figures as `name = number` lines, the form signoff reads."""
+    """Print figures as `name = number` lines, the form signoff reads, with the bench's CPU."""
+    figures = dict(figures)
+    figures["cpu_minutes"] = child_cpu_seconds() / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    Path(os.environ.get("SIGNOFF_DIR", ".")).joinpath(f"{bench}.figures").write_text(
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        raise SimulationError("SIGNOFF_DIR is not set")
+    Path(base).joinpath(f"{bench}.figures").write_text(
         "".join(f"{k} = {v:.6g}\n" for k, v in figures.items())
     )
