@@ -8,9 +8,19 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
 LOOP_RUN = build/signoff/adpll.sim.loop/spec/loop/tt/loop
 
-.PHONY: all top test pytest signoff loop loop-corners tdc-block clean
+.PHONY: all setup top test pytest signoff loop loop-corners tdc-block clean
 
-all: logic top
+all: setup logic top
+
+# ------------------------------------------------------------------------------------------------
+# Python packages the benches, tests and model import
+# ------------------------------------------------------------------------------------------------
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 include mk/logic.mk
 
@@ -18,13 +28,13 @@ include mk/logic.mk
 # Generated netlists
 # ------------------------------------------------------------------------------------------------
 
-top: circuits/adpll_top.sp benches/behavioural/blocks.sp
+top: circuits/adpll_top.sp behavioural/blocks.sp
 
 circuits/adpll_top.sp: scripts/gen_top.py
 	$(PYTHON) scripts/gen_top.py $@
 
-benches/behavioural/blocks.sp: benches/behavioural/gen_blocks.py
-	$(PYTHON) benches/behavioural/gen_blocks.py
+behavioural/blocks.sp: behavioural/gen_blocks.py
+	$(PYTHON) behavioural/gen_blocks.py
 
 # ------------------------------------------------------------------------------------------------
 # Tests and sign-off
@@ -56,8 +66,9 @@ loop: all
 
 # Whole transistor loop at the slow and fast corners, the two in parallel
 loop-corners: all
-	$(PYTHON) scripts/run_corner.py loop ss & first=$$!; \
-	    $(PYTHON) scripts/run_corner.py loop ff; second=$$?; wait $$first && test $$second = 0
+	ADPLL_LOOP_CORNERS=all $(SIGNOFF) sim $(CONFIG) loop --corner ss & first=$$!; \
+	    ADPLL_LOOP_CORNERS=all $(SIGNOFF) sim $(CONFIG) loop --corner ff; second=$$?; \
+	    wait $$first && test $$second = 0
 
 # TDC decisions over a swept reference phase, about 19 CPU minutes a corner
 tdc-block:

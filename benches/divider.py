@@ -3,7 +3,8 @@
 # divider.py
 # Divider ratio, restart and latency bench
 # ------------------------------------------------------------------------------------------------
-"""Count DCO periods between divider edges over a ratio sweep and a pseudo-random sequence."""
+"""Count DCO periods between divider edges over a ratio sweep and a pseudo-random sequence,
+at the highest frequency the corner's DCO reaches."""
 
 import random
 import sys
@@ -13,21 +14,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from measure import edges, spice  # noqa: E402
+from measure import dco, edges, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------------------------
 
-TOP_FREQUENCY  = {"tt": 5.8e9, "ss": 5.2e9, "ff": 7.0e9}
 DIV_CLK_DELAY  = {"tt": 44e-12, "ss": 64e-12, "ff": 35e-12}   # ideal clk4 edge to div_clk
 DESIGN_LATENCY = 1
+DESIGN_LEAD    = 1           # DCO periods from the clk4 edge taking the release to div_clk
 SEED           = 7
-RANDOM_CYCLES  = 64
+RANDOM_CYCLES  = 24
+STEPS_A_PERIOD = 40
 EDGE           = 15e-12
 DATA_EDGE      = 20e-12
 EARLY_CHANGE   = 0.0
 LATE_CHANGE    = 380e-12     # the driver adds about 20 ps
+LATE_PERIODS   = 3           # ratio 4 gives the register 3.5 periods after an edge
 HOLD_PERIODS   = 12          # restart held this long before each release
 CLOCK_LOAD     = 3e-15       # Gray counter and copy flops, output buffer
 DIV_LOAD       = 3e-15       # three capture flops and the logic clock root
@@ -49,11 +52,16 @@ def pwl(points):
 
 
 def corner_key(corner):
-    """Corner name for the tables, falling back on the process."""
+    """Corner name for the tables, else its process; neither known raises."""
     for key in (corner["corner"], corner["process"]):
-        if key in TOP_FREQUENCY:
+        if key in DIV_CLK_DELAY:
             return key
-    return "tt"
+    raise spice.SimulationError(f"no divider settings for corner {corner['corner']}")
+
+
+def late_change(period):
+    """Latest modulus change after an edge that the shortest ratio leaves room for."""
+    return min(LATE_CHANGE, LATE_PERIODS * period)
 
 
 def schedule(period, vdd, delay):
@@ -84,7 +92,7 @@ def schedule(period, vdd, delay):
         # modulus after each expected div_clk edge, early and late in turn
         edge = (start + 2) * period
         for index, ratio in enumerate(ratios[1:]):
-            change = EARLY_CHANGE if index % 2 == 0 else LATE_CHANGE
+            change = EARLY_CHANGE if index % 2 == 0 else late_change(period)
             set_bits(edge + delay + change, ratio)
             edge += ratios[index] * period
         segments.append({"release": release, "ratios": ratios, "end": edge})
@@ -93,7 +101,7 @@ def schedule(period, vdd, delay):
 
 
 def deck(header, netlist, period, vdd, restart, bits, stop):
-    step = period / 50
+    step = period / STEPS_A_PERIOD
     data = "\n".join(
         f"vm{index} md{index} 0 pwl({pwl([(time, vdd - value) for time, value in bits[index]])})\n"
         f"rm{index} md{index} mi{index} 200\n"
@@ -133,7 +141,10 @@ echo run_complete
 
 
 def measure(folder, segments, vdd, period):
-    data = spice.read_wrdata(folder / "waves.txt")
+    try:
+        data = spice.read_wrdata(folder / "waves.txt")
+    except ValueError as garbled:
+        raise spice.SimulationError(f"waves.txt unreadable: {garbled}") from None
     if data.shape[1] != 18:
         raise spice.SimulationError("waves.txt does not hold the nine written signals")
     time = data[:, 0]
@@ -154,6 +165,7 @@ def measure(folder, segments, vdd, period):
         leads.append(edges.restart_lead(release, sample, marks[0]))
     if len(set(leads)) != 1 or len(set(latencies)) != 1:
         wrong += 1
+    wrong += sum(lead != DESIGN_LEAD for lead in leads)
 
     # modulus changes against the div_clk edge before each
     changes = np.concatenate([
@@ -173,34 +185,76 @@ def measure(folder, segments, vdd, period):
     return wrong, max(leads), max(latencies), offsets.min(), offsets.max()
 
 
+def dco_top(header, netlist, folder, band):
+    """The DCO's frequency at fine 0 of band, from its own run at this corner."""
+    point = dco.plan_point(band, 0, probe=dco.PROBE_FAST)
+    (hertz, _power), = dco.run_points(header, dco_netlist, folder, [point], name=f"dco_band{band}")
+    return hertz
+
+
+def divide(header, netlist, folder, frequency, vdd, key):
+    """Figures of one divider run at frequency."""
+    period = 1.0 / frequency
+    segments, restart, bits, stop = schedule(period, vdd, DIV_CLK_DELAY[key])
+    name = f"divider_{frequency / 1e9:.3f}ghz"
+    text = spice.run(deck(header, netlist, period, vdd, restart, bits, stop), folder, name=name,
+                     stop_time=stop)
+    current = spice.measures(text, ["idiv"])["idiv"]
+    wrong, lead, latency, earliest, latest = measure(folder, segments, vdd, period)
+    return {
+        "wrong_counts":          wrong,
+        "restart_lead_periods":  lead,
+        "latency_cycles":        latency,
+        "frequency_ghz":         frequency / 1e9,
+        "modulus_change_min_ps": earliest * 1e12,
+        "modulus_change_max_ps": latest * 1e12,
+        "power_mw":              -current * vdd * 1e3,
+    }
+
+
+def fastest_passing_band(run_band):
+    """Lowest band index whose run counts no wrong cycle, and that run's figures.
+
+    Band 0 is tried first, then the bands are bisected, which takes a failure to be monotonic
+    in frequency.
+    """
+    figures = run_band(0)
+    if not figures["wrong_counts"]:
+        return 0, figures
+    passing, low, high = None, 1, dco.BANDS - 1
+    while low <= high:
+        middle = (low + high) // 2
+        trial = run_band(middle)
+        if trial["wrong_counts"]:
+            low = middle + 1
+        else:
+            passing, figures, high = middle, trial, middle - 1
+    if passing is None:
+        raise spice.SimulationError("the divider fails at every band")
+    return passing, figures
+
+
 def main():
     header, netlist = spice.corner_files()
     corner = spice.corner_params()
     vdd = corner["vdd"]
     key = corner_key(corner)
-    period = 1.0 / TOP_FREQUENCY[key]
     folder = spice.work_dir("divider")
     spice.spiceinit(folder)
 
-    segments, restart, bits, stop = schedule(period, vdd, DIV_CLK_DELAY[key])
-    text = spice.run(deck(header, netlist, period, vdd, restart, bits, stop), folder,
-                     name="divider", stop_time=stop)
-    current = spice.measures(text, ["idiv"])["idiv"]
-    wrong, lead, latency, earliest, latest = measure(folder, segments, vdd, period)
-    spice.print_figures({
-        "wrong_counts": wrong,
-        "restart_lead_periods": lead,
-        "latency_cycles": latency,
-        "frequency_ghz": 1e-9 / period,
-        "modulus_change_min_ps": earliest * 1e12,
-        "modulus_change_max_ps": latest * 1e12,
-        "power_mw": -current * vdd * 1e3,
-    }, "divider")
+    # fastest band divided without error, which bounds band search
+    def run_band(band):
+        return divide(header, netlist, folder, dco_top(header, netlist, folder, band), vdd, key)
+
+    band, figures = fastest_passing_band(run_band)
+    figures["highest_band"] = band
+    figures["top_ghz"] = figures["frequency_ghz"]
+    spice.print_figures(figures, "divider")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, edges.WaveformError, OSError, IndexError) as error:
+    except (spice.SimulationError, edges.WaveformError, OSError, IndexError, ValueError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,13 +3,12 @@
 # loop.py
 # Whole transistor loop with co-simulated logic
 # ------------------------------------------------------------------------------------------------
-"""Closed-loop bench: preset near lock, a word step at cycle 0, lock figures from the waveform."""
+"""Closed-loop bench: preset codes and a start phase error, lock figures from the waveform."""
 
 import argparse
 import os
 import re
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -26,29 +25,34 @@ TOP = ROOT / "circuits" / "adpll_top.sp"
 # Run plan
 # ------------------------------------------------------------------------------------------------
 
-REFERENCE_HZ = 400e6
+REFERENCE_HZ     = 400e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
-FIRST_EDGE = 1e-9
-RESET_EDGE = 0.2e-9              # d_source drops changes in the first 0.1 ns or so
-EDGE_TIME = 20e-12
-SOURCE_OHMS = 50
-SOURCE_FARADS = 20e-15        # the source's wiring and pad at ref_in, see the loop notes
-CI_CORNERS = ("tt",)          # other corners run outside CI, by make loop-corners
-OUTPUT_LOAD = 20e-15
+FIRST_EDGE       = 1e-9
+RESET_EDGE       = 0.2e-9         # d_source drops changes in the first 0.1 ns or so
+EDGE_TIME        = 20e-12
+SOURCE_OHMS      = 50
+SOURCE_FARADS    = 20e-15         # the source's wiring and pad at ref_in, see the loop notes
+CI_CORNERS       = ("tt",)        # other corners run outside CI, by make loop-corners
+OUTPUT_LOAD      = 20e-15
 
-FRACTION_BITS = 24
-TARGET_HZ = 4.15625e9
-STEP_HZ = 10e6
-WINDOW = 32
-BOUND_PS = 10.0
+FRACTION_BITS    = 24
+TARGET_HZ        = 4.15625e9
+WINDOW           = 32
+BOUND_PS         = 10.0
+START_ERROR      = 0.15           # periods, the phase error the main run starts from
 
-SEQUENCE_CYCLES = 11          # start to tracking: open-loop flush, aligned restart, acquire
-STEP_DELAY_CYCLES = 4         # tracking before the word step
-RUN_CYCLES = 80               # after the step, within the 200-cycle limit
-MAX_STEP = 3e-12               # 4.8 ps (50 a period) stopped whole-loop runs, see the loop notes
+SEQUENCE_CYCLES  = 11             # manual start to tracking: open-loop flush, aligned restart
+RUN_CYCLES       = 80             # tracked cycles, within the 200-cycle limit
+MAX_STEP         = 3e-12          # 4.8 ps (50 a period) stopped whole-loop runs, see the loop notes
 
-RELEASE_DELAY = 5e-12        # logic output edge to its mid-swing
-PRESET_WINDOW = (12, 20)      # open-loop cycles that give the preset frequency
+RELEASE_DELAY    = 5e-12          # logic output edge to its mid-swing
+PRESET_CYCLES    = 8              # open-loop cycles before the divider start, for the preset
+STEP_SPAN        = 16             # fine codes either side of the lock code for the local step
+
+GAIN_FRACTION    = 3              # G in Q9.3
+GAIN_RANGE       = (50, 511)
+CONTROL_START    = 0b1000_0011    # manual, start, enable
+FINE_CODES       = 128
 
 
 def word_fields(ratio):
@@ -60,34 +64,30 @@ def word_fields(ratio):
 
 
 def gain_field(fine_step_hz):
-    """Gain register G in Q8.4: fine codes per DCO period per reference cycle."""
-    if fine_step_hz <= 0:
+    """Gain register G in Q9.3: fine codes per DCO period per reference cycle."""
+    if not fine_step_hz > 0:
         raise ValueError("fine step must be positive")
     gain = REFERENCE_HZ / fine_step_hz
-    field = int(round(gain * 16))
-    if not 0 < field < 4096:
-        raise ValueError(f"gain {gain:.1f} outside the Q8.4 register")
-    return field
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise ValueError(f"gain {gain:.1f} outside the register's {GAIN_RANGE[0]} to "
+                         f"{GAIN_RANGE[1]}")
+    return int(round(gain * 2 ** GAIN_FRACTION))
 
 
-def register_plan(band, fine, gain, start_word, step_word):
-    """Register writes, one a reference cycle, and the cycle index of the word step."""
-    start_integer, start_fraction = start_word
-    step_integer, step_fraction = step_word
+def register_plan(band, fine, gain, word):
+    """Register writes, one a reference cycle, and the cycle of the start write."""
+    integer, fraction = word
     writes = [
         (6, gain),
         (4, band),
         (5, fine),
-        (1, start_fraction & 0xFFFF),
-        (2, (start_integer << 8) | (start_fraction >> 16)),
-        (0, 0b011),
+        (1, fraction & 0xFFFF),
+        (2, (integer << 8) | (fraction >> 16)),
+        (0, CONTROL_START),
     ]
     first = 2
     plan = [(first + index, address, data) for index, (address, data) in enumerate(writes)]
-    step_cycle = first + len(writes) + SEQUENCE_CYCLES + STEP_DELAY_CYCLES
-    plan.append((step_cycle - 1, 1, step_fraction & 0xFFFF))
-    plan.append((step_cycle, 2, (step_integer << 8) | (step_fraction >> 16)))
-    return plan, step_cycle
+    return plan, first + len(writes) - 1
 
 
 def source_file(plan, path):
@@ -115,8 +115,8 @@ def source_file(plan, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def plan_rotation(start_error, release_wait):
-    """Ring rotation, in eighths, that brings the first tracked error nearest zero.
+def plan_rotation(start_error, release_wait, aim=START_ERROR):
+    """Ring rotation, in eighths, that brings the first tracked error nearest +aim or -aim.
 
     start_error is the first tracked error in periods with the ring unrotated, and release_wait
     the time from the restart release to the next clk4 rise, in periods. Rotating the ring by r
@@ -136,7 +136,7 @@ def plan_rotation(start_error, release_wait):
             predicted += 1
         # keep the retiming flop clear of its own clock edge
         margin = min(wait, 1 - wait)
-        score = abs(predicted) + (0.5 if margin < 0.1 else 0.0)
+        score = abs(abs(predicted) - aim) + (0.5 if margin < 0.1 else 0.0)
         if best is None or score < best[0]:
             best = (score, rotation, predicted, wait)
     return best[1], best[2], best[3]
@@ -153,15 +153,27 @@ def ring_ic(rotation, vdd):
 # Deck
 # ------------------------------------------------------------------------------------------------
 
+def top_ports(path=TOP):
+    """Ports of the generated top level, in order."""
+    joined = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(r"^\.subckt\s+adpll_top\s+(.*)$", joined, re.M | re.I)
+    if not found:
+        raise ValueError(f"{path}: no adpll_top subcircuit")
+    ports = found.group(1).split()
+    for needed in ("ref_in", "rst_n", "reg_write", "tracking", "e_dbg0", "vss"):
+        if needed not in ports:
+            raise ValueError(f"{path}: adpll_top has no port {needed}")
+    return ports
+
+
 def deck(header, netlist, corner, stop_time, max_step, rotation):
     vdd = corner["vdd"]
-    ports = (["ref_in", "clk_out_p", "clk_out_n", "rst_n", "reg_write"]
-             + [f"reg_address{b}" for b in range(4)] + [f"reg_wdata{b}" for b in range(16)]
-             + [f"reg_rdata{b}" for b in range(16)] + [f"e_dbg{b}" for b in range(16)]
-             + [f"fine_code{b}" for b in range(7)] + ["tracking", "vdd", "0"])
-    digital = " ".join(ports[3:25])
-    observed = " ".join([f"e_dbg{b}" for b in range(16)] + [f"fine_code{b}" for b in range(7)]
-                        + ["tracking", "rst_n", "xtop.d_restart"])
+    ports = top_ports()
+    nets = [{"vss": "0", "vdda": "vdd"}.get(port, port) for port in ports]
+    register_port = ["rst_n", "reg_write"] + [f"reg_address{b}" for b in range(4)] \
+        + [f"reg_wdata{b}" for b in range(16)]
+    observed = [port for port in ports if re.match(r"(e_dbg|fine_code)\d+$", port)]
+    observed += ["tracking", "rst_n", "xtop.d_restart"]
     high = REFERENCE_PERIOD / 2 - EDGE_TIME
     return f"""wilfrac-adpll whole loop, {corner['corner']}
 .include {header}
@@ -182,10 +194,10 @@ rsource reference ref_in {SOURCE_OHMS}
 csource ref_in 0 {SOURCE_FARADS}
 
 * Register port
-aregisters [{digital}] registers
+aregisters [{' '.join(register_port)}] registers
 
 * Design
-xtop {' '.join(ports)} adpll_top
+xtop {' '.join(nets)} adpll_top
 cload_p clk_out_p 0 {OUTPUT_LOAD}
 cload_n clk_out_n 0 {OUTPUT_LOAD}
 
@@ -197,8 +209,8 @@ set wr_vecnames
 tran {max_step} {stop_time} 0 {max_step} uic
 let tran_end = time[length(time)-1]
 print tran_end
-wrdata analog.txt v(xtop.ph0) v(xtop.ref_clk) v(xtop.div_clk) v(xtop.clk4) i(vsupply)
-eprvcd {observed} > digital.vcd
+wrdata analog.txt v(xtop.ph0) v(xtop.ref_clk) v(xtop.div_clk) v(xtop.clk4) v(xtop.ph4) i(vsupply)
+eprvcd {' '.join(observed)} > digital.vcd
 rusage all
 echo run_complete
 .endc
@@ -243,77 +255,117 @@ def count_devices(*paths):
 # Figures
 # ------------------------------------------------------------------------------------------------
 
-def figures(folder, vdd, ratio, step_cycle, total_cycles):
-    data = np.loadtxt(folder / "analog.txt", skiprows=1, ndmin=2)
-    if data.shape[1] < 6:
-        raise waveform.MeasurementError("analog.txt lacks columns")
-    time, ph0, ref_clk = data[:, 0], data[:, 1], data[:, 2]
-    oscillator = waveform.rising_edges(time, ph0, vdd / 2)
-    reference = waveform.rising_edges(time, ref_clk, vdd / 2)
-    if reference.size < step_cycle + WINDOW + 1:
-        raise waveform.MeasurementError("too few reference edges in the run")
-    signals = waveform.read_vcd((folder / "digital.vcd").read_text())
+ANALOG_COLUMNS = ("ph0", "ref_clk", "div_clk", "clk4", "ph4", "supply")
 
-    period = 1 / (ratio * REFERENCE_HZ)
-    after = reference[step_cycle:]
-    error_eighths = waveform.bus(signals, "e_dbg", 16, after, signed=True) / 16.0
-    error_ps = error_eighths / 8 * period * 1e12
+
+def analog_edges(folder, vdd):
+    """Rising edges of ph0, ref_clk, div_clk and ph4 in a run's analog.txt."""
+    data = np.loadtxt(Path(folder) / "analog.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(ANALOG_COLUMNS):
+        raise waveform.MeasurementError(f"analog.txt has {data.shape[1]} columns, "
+                                        f"{1 + len(ANALOG_COLUMNS)} expected")
+    time = data[:, 0]
+    column = {name: data[:, index + 1] for index, name in enumerate(ANALOG_COLUMNS)}
+    return {name: waveform.rising_edges(time, column[name], vdd / 2)
+            for name in ("ph0", "ref_clk", "div_clk", "clk4", "ph4")}
+
+
+def restart_release(signals):
+    """Time of the last restart release in the VCD, at the logic output's mid-swing."""
+    if "xtop.d_restart" not in signals:
+        raise waveform.MeasurementError("xtop.d_restart missing from the VCD")
+    times, levels = signals["xtop.d_restart"]
+    falls = times[1:][(levels[:-1] == 1) & (levels[1:] == 0)]
+    if falls.size == 0:
+        raise waveform.MeasurementError("no restart release in the run")
+    return falls[-1] + RELEASE_DELAY
+
+
+def divider_start(edges, signals):
+    """The clk4 edge that took the last restart release, where the divider's count begins."""
+    release = restart_release(signals)
+    after = edges["clk4"][edges["clk4"] > release]
+    if after.size == 0:
+        raise waveform.MeasurementError("no clk4 edge after the restart release")
+    return release, after[0]
+
+
+def tracked_error(edges, signals, ratio):
+    """Waveform error in periods at each reference edge from the divider's start, the logic's
+    own e in periods at the same reference edges, and those reference edges."""
+    _release, start = divider_start(edges, signals)
+    divider = edges["div_clk"][edges["div_clk"] > start]
+    error, paired = waveform.cancelled_error(edges["ph0"], edges["ph4"], edges["ref_clk"],
+                                             divider, start, ratio)
+    reference = edges["ref_clk"][paired:paired + error.size]
+    logic = waveform.bus(signals, "e_dbg", 16, reference, signed=True) / 16.0 / 8
+    return error, logic, reference
+
+
+def figures(folder, vdd, ratio):
+    edges = analog_edges(folder, vdd)
+    signals = waveform.read_vcd((Path(folder) / "digital.vcd").read_text())
+    error, logic, reference = tracked_error(edges, signals, ratio)
     if "tracking" not in signals:
         raise waveform.MeasurementError("tracking flag missing from the VCD")
-    tracking = waveform.sample(signals["tracking"], after)
+
+    # the logic's e lags its sample by a cycle, so both are judged from the second edge on
+    error, logic, reference = error[1:-1], logic[2:], reference[1:-1]
+    if error.size < 2 * WINDOW:
+        raise waveform.MeasurementError(f"{error.size} tracked cycles, {2 * WINDOW} needed")
+    tracking = waveform.sample(signals["tracking"], reference[1:])
     if not np.all(tracking == 1):
         raise waveform.MeasurementError("loop not tracking through the measured cycles")
 
-    last = reference.size - 1
-    first = last - WINDOW
-    phase_error = error_ps[-WINDOW:].mean()
-    counted = waveform.count_error(oscillator, reference, first, last, ratio)
+    period_ps = 1e12 / (ratio * REFERENCE_HZ)
+    error_ps = error * period_ps
+    logic_ps = logic[:error.size] * period_ps
     settled = waveform.settle_cycle(error_ps, WINDOW, BOUND_PS)
+    if settled is None:
+        raise waveform.MeasurementError(
+            f"two {WINDOW}-cycle windows within {BOUND_PS:g} ps not reached in {error.size} "
+            f"cycles (last windows {error_ps[-2 * WINDOW:-WINDOW].mean():+.2f} and "
+            f"{error_ps[-WINDOW:].mean():+.2f} ps)")
+
+    last = int(np.searchsorted(edges["ref_clk"], reference[-1]))
+    counted = waveform.count_error(edges["ph0"], edges["ref_clk"], last - WINDOW, last, ratio)
+    spread = error_ps[-WINDOW:] - logic_ps[-WINDOW:]
     return {
-        "phase_error_ps": abs(phase_error),
-        "phase_error_signed_ps": phase_error,
+        "phase_error_ps": abs(error_ps[-WINDOW:].mean()),
+        "phase_error_signed_ps": error_ps[-WINDOW:].mean(),
+        "previous_window_ps": error_ps[-2 * WINDOW:-WINDOW].mean(),
         "count_error_periods": abs(counted),
-        "settle_cycles": settled if settled is not None else float("nan"),
-        "cycles_after_step": error_ps.size,
-    }, error_ps
+        "settle_cycles": settled,
+        "start_error_periods": error[0],
+        "logic_error_ps": logic_ps[-WINDOW:].mean(),
+        "logic_spread_ps": spread.mean(),
+        "logic_spread_rms_ps": float(np.sqrt(np.mean(spread ** 2))),
+        "tracked_cycles": error.size,
+    }, error_ps, logic_ps
 
 
 def start_point(folder, vdd, ratio):
-    """Start of tracking in a run: the first tracked error in periods, the wait from the restart
-    release to the next clk4 edge in periods, the index of the first tracked reference edge, and
-    the DCO frequency over the open-loop cycles before the restart."""
-    data = np.loadtxt(folder / "analog.txt", skiprows=1, ndmin=2)
-    if data.shape[1] < 6:
-        raise waveform.MeasurementError("analog.txt lacks columns")
-    time, ph0, ref_clk, clk4 = data[:, 0], data[:, 1], data[:, 2], data[:, 4]
-    reference = waveform.rising_edges(time, ref_clk, vdd / 2)
-    oscillator = waveform.rising_edges(time, ph0, vdd / 2)
-    taps = waveform.rising_edges(time, clk4, vdd / 2)
-    signals = waveform.read_vcd((folder / "digital.vcd").read_text())
-    for name in ("tracking", "xtop.d_restart"):
-        if name not in signals:
-            raise waveform.MeasurementError(f"{name} missing from the VCD")
-    tracked = reference[waveform.sample(signals["tracking"], reference) == 1]
-    if tracked.size < 2:
-        raise waveform.MeasurementError("the loop never started tracking")
-    error = waveform.bus(signals, "e_dbg", 16, tracked[1:2], signed=True)[0] / 16.0 / 8
-    times, levels = signals["xtop.d_restart"]
-    falls = times[1:][(levels[:-1] == 1) & (levels[1:] == 0)]
-    falls = falls[falls < tracked[0]]
-    if falls.size == 0:
-        raise waveform.MeasurementError("no restart release before tracking")
-    release = falls[-1] + RELEASE_DELAY
-    after = taps[taps > release]
-    if after.size < 2:
-        raise waveform.MeasurementError("no clk4 edge after the restart release")
+    """Start of tracking in a preset run: the first tracked error in periods, the wait from the
+    restart release to the next clk4 edge in periods, the cycle whose write lands as tracking
+    begins, and the DCO frequency over the open-loop cycles before the divider start."""
+    edges = analog_edges(folder, vdd)
+    signals = waveform.read_vcd((Path(folder) / "digital.vcd").read_text())
+    error, _logic, reference = tracked_error(edges, signals, ratio)
+    release, start = divider_start(edges, signals)
     period = 1 / (ratio * REFERENCE_HZ)
-    first = int(np.searchsorted(reference, tracked[0]))
-    window = reference[PRESET_WINDOW[0]:PRESET_WINDOW[1] + 1]
-    if window.size < 2:
-        raise waveform.MeasurementError("too few reference edges before the restart")
-    advance = np.diff(waveform.phase_at(oscillator, window[[0, -1]]))[0]
+    if "tracking" not in signals:
+        raise waveform.MeasurementError("tracking flag missing from the VCD")
+    tracked = edges["ref_clk"][waveform.sample(signals["tracking"], edges["ref_clk"]) == 1]
+    if tracked.size == 0:
+        raise waveform.MeasurementError("the loop never started tracking")
+    first = int(np.searchsorted(edges["ref_clk"], tracked[0]))
+    paired = int(np.searchsorted(edges["ref_clk"], reference[0]))
+    window = edges["ref_clk"][paired - PRESET_CYCLES:paired + 1]
+    if window.size < 2 or paired < PRESET_CYCLES:
+        raise waveform.MeasurementError("too few open-loop cycles before the divider start")
+    advance = np.diff(waveform.phase_at(edges["ph0"], window[[0, -1]]))[0]
     frequency = advance / (window[-1] - window[0])
-    return float(error), float((after[0] - release) / period), first - 1, float(frequency)
+    return float(error[1]), float((start - release) / period), first - 1, float(frequency)
 
 
 def preset_code(code, frequency, target, fine_step_hz):
@@ -323,37 +375,35 @@ def preset_code(code, frequency, target, fine_step_hz):
     fraction = int(round((exact - whole) * 256))
     if fraction == 256:
         whole, fraction = whole + 1, 0
-    if not 0 <= whole <= 126:
+    if not 0 <= whole <= FINE_CODES - 1:
         raise ValueError(f"preset code {exact:.2f} outside the fine range")
     return whole, fraction
 
 
-def cpu_figures(log_text):
-    points = spice.measures(log_text, ["Transient timepoints", "Transient analysis time"])
-    seconds = points["Transient analysis time"]
-    return {
-        "seconds_per_step": seconds / max(points["Transient timepoints"], 1),
-        "run_minutes": seconds / 60,
-    }
+def cpu_figures(cpu_seconds, log_text):
+    """CPU of a run from getrusage, per solver time point as ngspice counted them."""
+    points = spice.measures(log_text, ["Transient timepoints"])["Transient timepoints"]
+    if not points > 0:
+        raise spice.SimulationError("no transient time points in the log")
+    return {"main_cpu_minutes": cpu_seconds / 60, "cpu_ms_per_step": 1e3 * cpu_seconds / points}
 
 
 # ------------------------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------------------------
 
-def lock_point(header, netlist, folder, start_hz):
-
-
-    band, fine, fine_step_hz = dco.lock_codes(start_hz, header, netlist, folder)
-    return band, fine, fine_step_hz
+def lock_point(header, netlist, folder, target_hz):
+    """Band and fine code nearest target, and the fine step over a span of codes around it."""
+    band, fine, _near_step = dco.lock_codes(target_hz, header, netlist, folder)
+    low, high = max(fine - STEP_SPAN, 0), min(fine + STEP_SPAN, FINE_CODES)
+    fast, slow = dco.measure(header, netlist, folder, [(band, low), (band, high)], name="span")
+    return band, fine, (fast - slow) / (high - low)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rotation", type=int, help="ring .ic rotation in eighths, or a preset run")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
-    parser.add_argument("--all-corners", action="store_true",
-                        help="run at a corner outside CI too (make loop-corners)")
     parser.add_argument("--preset", help="band,fine,fine_step_hz instead of a DCO run (bring-up)")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the waveforms of the last run again (bring-up)")
@@ -361,7 +411,7 @@ def main(argv=None):
 
     header, netlist = spice.corner_files()
     corner = spice.corner_params()
-    if corner["corner"] not in CI_CORNERS and not args.all_corners:
+    if corner["corner"] not in CI_CORNERS and os.environ.get("ADPLL_LOOP_CORNERS") != "all":
         raise spice.SimulationError(
             f"the whole transistor loop runs at {', '.join(CI_CORNERS)} under signoff; the "
             f"{corner['corner']} run takes too long for CI and runs by make loop-corners")
@@ -369,21 +419,18 @@ def main(argv=None):
     if not LOGIC_LIBRARY.is_file():
         raise spice.SimulationError(f"logic library {LOGIC_LIBRARY} not built (make logic)")
 
-    final_ratio = TARGET_HZ / REFERENCE_HZ
-    start_ratio = (TARGET_HZ - STEP_HZ) / REFERENCE_HZ
+    ratio = TARGET_HZ / REFERENCE_HZ
     if args.preset:
         band, fine, fine_step_hz = (float(v) for v in args.preset.split(","))
         band, fine = int(band), int(fine)
     else:
         band, fine, fine_step_hz = lock_point(header, netlist, spice.work_dir("loop-dco"),
-                                              start_ratio * REFERENCE_HZ)
-    plan, step_cycle = register_plan(band, fine, gain_field(fine_step_hz),
-                                     word_fields(start_ratio), word_fields(final_ratio))
+                                              TARGET_HZ)
+    plan, start_cycle = register_plan(band, fine, gain_field(fine_step_hz), word_fields(ratio))
     source_file(plan, folder / "registers.txt")
 
-    total_cycles = step_cycle + args.cycles
+    total_cycles = start_cycle + SEQUENCE_CYCLES + args.cycles
     stop_time = FIRST_EDGE + (total_cycles + 0.25) * REFERENCE_PERIOD
-    max_step = MAX_STEP
     spice.spiceinit(folder)
 
     # Short run to the first tracked cycles: the ring's start phase and the integrator preset
@@ -392,36 +439,39 @@ def main(argv=None):
         preset = spice.work_dir("loop-preset")
         spice.spiceinit(preset)
         source_file(plan, preset / "registers.txt")
-        preset_stop = FIRST_EDGE + (step_cycle - STEP_DELAY_CYCLES + 3.25) * REFERENCE_PERIOD
-        spice.run(deck(header, netlist, corner, f"{preset_stop:.6e}", f"{max_step:.4e}", 0),
+        preset_stop = FIRST_EDGE + (start_cycle + SEQUENCE_CYCLES + 3.25) * REFERENCE_PERIOD
+        spice.run(deck(header, netlist, corner, f"{preset_stop:.6e}", f"{MAX_STEP:.4e}", 0),
                   preset, "preset", stop_time=preset_stop)
         start_error, release_wait, first_tracked, frequency = start_point(
-            preset, corner["vdd"], start_ratio)
+            preset, corner["vdd"], ratio)
         rotation, predicted, _ = plan_rotation(start_error, release_wait)
-        whole, fraction = preset_code(fine, frequency, start_ratio * REFERENCE_HZ, fine_step_hz)
+        whole, fraction = preset_code(fine, frequency, TARGET_HZ, fine_step_hz)
         plan.append((first_tracked, 5, whole | (fraction << 8)))
         source_file(plan, folder / "registers.txt")
         print(f"preset run: first error {start_error:+.3f} periods, release wait "
               f"{release_wait:.3f}, rotation {rotation}, predicted {predicted:+.3f}, "
-              f"{frequency / 1e9:.5f} GHz at code {fine}, preset {whole}+{fraction}/256 "
-              f"from edge {first_tracked}", file=sys.stderr)
+              f"{frequency / 1e9:.5f} GHz at code {fine}, step {fine_step_hz / 1e6:.3f} MHz, "
+              f"preset {whole}+{fraction}/256 from edge {first_tracked}", file=sys.stderr)
 
     if args.measure_only:
         text = (folder / "loop.log").read_text()
+        cpu_seconds = float("nan")
     else:
-        text = spice.run(deck(header, netlist, corner, f"{stop_time:.6e}", f"{max_step:.4e}",
+        before = spice.child_cpu_seconds()
+        text = spice.run(deck(header, netlist, corner, f"{stop_time:.6e}", f"{MAX_STEP:.4e}",
                               rotation),
                          folder, "loop", stop_time=stop_time)
+        cpu_seconds = spice.child_cpu_seconds() - before
 
-    results, error_ps = figures(folder, corner["vdd"], final_ratio, step_cycle, total_cycles)
-    start_error = start_point(folder, corner["vdd"], start_ratio)[0]
-    results["start_error_periods"] = start_error
-    results["rotation"] = rotation if rotation is not None else float("nan")
-    np.savetxt(folder / "phase_error_ps.txt", error_ps, fmt="%.3f")
-    results.update(cpu_figures(text))
+    results, error_ps, logic_ps = figures(folder, corner["vdd"], ratio)
+    results["rotation"] = rotation if rotation is not None else -1
+    np.savetxt(folder / "phase_error_ps.txt", np.column_stack([error_ps, logic_ps]),
+               fmt="%.3f", header="waveform_ps logic_ps")
+    results.update(cpu_figures(cpu_seconds, text))
     results["devices"] = count_devices(netlist, TOP)
     results["band"] = band
     results["preset_fine"] = fine
+    results["fine_step_mhz"] = fine_step_hz / 1e6
     spice.print_figures(results, "loop")
     return 0
 

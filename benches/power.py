@@ -12,7 +12,16 @@ import numpy as np  # noqa: E402
 
 from measure import dco, edges, spice, system  # noqa: E402
 from measure.system import (  # noqa: E402
-    BLOCKS, FIRST_REFERENCE, MEASURED_CYCLES, RATIO, REFERENCE_HZ, SETTLE_CYCLES, TARGET_HZ)
+    BLOCKS, FIRST_REFERENCE, RATIO, REFERENCE_HZ, TARGET_HZ)
+
+# ------------------------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------------------------
+
+SETTLE_CYCLES    = 1          # reference cycles left out after the ring preset
+MEASURED_CYCLES  = 4
+STEPS_PER_PERIOD = 50
+
 
 class MeasurementError(spice.SimulationError):
     """Supply currents or edges that cannot give the figure asked of them."""
@@ -112,9 +121,10 @@ def main():
               + ["v(div_clk)"])
     measures = ["wrdata supplies.txt " + " ".join(probes)]
     deck = system.system_deck(header, netlist, vdd, band, fine, stop,
-                       ["ph0", "ref_clk", "div_clk"]
-                       + [f"{source}#branch" for source in sources],
-                       measures, title="power of the analog blocks")
+                              ["ph0", "ref_clk", "div_clk"]
+                              + [f"{source}#branch" for source in sources],
+                              measures, max_step=1 / (STEPS_PER_PERIOD * TARGET_HZ),
+                              title="power of the analog blocks")
     spice.run(deck, folder, name="power", stop_time=stop)
 
     # whole cycles of the buffered reference

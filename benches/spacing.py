@@ -5,13 +5,14 @@
 # ------------------------------------------------------------------------------------------------
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from measure import dco, edges, spice, system  # noqa: E402
+from measure import dco, edges, spice, system, tdc  # noqa: E402
 from measure.mismatch import (  # noqa: E402,F401
     cell_position, instance_cell, logical_lines, mismatch_netlist, read_subcircuits)
 
@@ -24,11 +25,17 @@ SEEDS            = range(1, 11)
 SIGMA_V          = 0.015
 CELLS            = ("dco", "tdc", "ref_buffer")
 NODES            = 8
-SETTLE_S         = 0.6e-9
-PERIODS          = 10
+SETTLE_S         = 0.5e-9
+PERIODS          = 8
+STEPS_PER_PERIOD = 100
 
-# 150 steps a period can stop the ff run at its uic start (timestep too small on ref_in)
-STEPS_PER_PERIOD = 200
+# sampler offsets, one stepped input on all eight phase samplers of each seed's TDC
+OFFSET_LEVELS    = np.arange(-0.12, 0.1201, 0.006)
+OFFSET_PERIOD    = 1e-9
+OFFSET_FIRST     = 0.25e-9
+OFFSET_STEP      = 20e-12
+RING_NODE_OHMS   = 500
+RING_NODE_FARADS = 5e-15
 
 
 class MeasurementError(spice.SimulationError):
@@ -122,7 +129,115 @@ def run_spacing(header, netlist, vdd, band, fine, folder, name):
         raise MeasurementError(f"{name}.txt has {data.shape[1]} columns")
     time = data[:, 0]
     node_edges = [edges.crossings(time, data[:, 2 * k + 1], vdd / 2) for k in range(NODES)]
-    return node_errors(node_edges, SETTLE_S), frequency(node_edges[0], SETTLE_S)
+    slope = tdc.crossing_slope(time, data[:, 1] - data[:, 9], SETTLE_S)
+    return node_errors(node_edges, SETTLE_S), frequency(node_edges[0], SETTLE_S), slope
+
+
+def phase_samplers(netlist_text):
+    """Subcircuit of each phase sampler in the tdc cell of a mismatch netlist."""
+    cells, _outside = read_subcircuits(logical_lines(netlist_text))
+    if "tdc" not in cells:
+        raise MeasurementError("no tdc cell in the netlist")
+    samplers = {}
+    for line in cells["tdc"]["body"]:
+        name = line.split()[0].lower()
+        if name in {f"xs{k}" for k in range(NODES)}:
+            samplers[int(name[2:])] = instance_cell(line)
+    if sorted(samplers) != list(range(NODES)):
+        raise MeasurementError("the tdc cell lacks a phase sampler")
+    return [samplers[k] for k in range(NODES)]
+
+
+def offset_levels():
+    return list(OFFSET_LEVELS) + list(OFFSET_LEVELS[::-1])
+
+
+def run_offsets(header, netlist, vdd, folder, name):
+    """Input offset (V) of the eight phase samplers of one netlist, with ph(k) less ph(k+4) stepped
+    once a reference cycle between the decisions."""
+    levels = offset_levels()
+    cells = phase_samplers(Path(netlist).read_text())
+    changes = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        instant = OFFSET_FIRST + (index - 0.4) * OFFSET_PERIOD
+        changes += [(instant, levels[index - 1]), (instant + 20e-12, levels[index])]
+    positive = " ".join(f"{t:.6e} {{vdd/2+{v / 2:.6e}}}" for t, v in changes)
+    negative = " ".join(f"{t:.6e} {{vdd/2-{v / 2:.6e}}}" for t, v in changes)
+    stop = OFFSET_FIRST + (len(levels) - 0.3) * OFFSET_PERIOD
+    width = OFFSET_PERIOD / 2 - system.REFERENCE_EDGE
+    outputs = [f"s{k}" for k in range(NODES)]
+    lines = [
+        f"* sampler offsets, {name}",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        ".subckt bench_inv in out vdd vss",
+        f"npinv out in vdd vdd pmos_lvt l=20n nfin=2 {system.junctions(2)}",
+        f"ninv  out in vss vss nmos_lvt l=20n nfin=2 {system.junctions(2)}",
+        ".ends bench_inv",
+        "",
+        "vsup_tdc sup_tdc 0 {vdd}",
+        "vsup_load sup_load 0 {vdd}",
+        f"vclock ref_source 0 pulse(0 {{vdd}} {OFFSET_FIRST:.4e} {system.REFERENCE_EDGE:.3e} "
+        f"{system.REFERENCE_EDGE:.3e} {width:.6e} {OFFSET_PERIOD:.6e})",
+        f"rclock ref_source ref_in {system.SOURCE_OHMS}",
+        f"cpad ref_in 0 {system.SOURCE_FARADS:.3e}",
+        "xref ref_in ref_clk sup_tdc 0 ref_buffer",
+        f"cref_root ref_clk 0 {{{system.LOGIC_ROOT_LOAD:.3e}*cscale}}",
+        *system.sample_breakpoints(OFFSET_FIRST, OFFSET_PERIOD),
+        "",
+        f"vpos pos_source 0 pwl({positive})",
+        f"vneg neg_source 0 pwl({negative})",
+    ]
+    for k in range(NODES):
+        source = "pos_source" if k < NODES // 2 else "neg_source"
+        lines += [f"rph{k} {source} ph{k} {RING_NODE_OHMS}",
+                  f"cph{k} ph{k} 0 {{{RING_NODE_FARADS:.3e}*cscale}}"]
+    for k in range(NODES):
+        lines += [f"xs{k} ref_clk ph{k} ph{(k + 4) % NODES} s{k} sup_tdc 0 {cells[k]}",
+                  f"xload{k} s{k} load{k} sup_load 0 bench_inv",
+                  f"cs{k}_w s{k} 0 {{0.15f*cscale*wscale}}",
+                  f"cload{k}_w load{k} 0 {{0.15f*cscale*wscale}}"]
+    vectors = " ".join(f"v({net})" for net in ["ref_clk"] + outputs)
+    lines += [
+        "cref_in_w ref_in 0 {0.15f*cscale*wscale}",
+        ".option method=trap",
+        ".control",
+        "save ref_clk " + " ".join(outputs),
+        f"tran {OFFSET_STEP:.3e} {stop:.6e} 0 {OFFSET_STEP:.3e} uic",
+        "let tran_end = time[length(time) - 1]",
+        "print tran_end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat {vectors}",
+        "echo run_complete",
+        ".endc",
+        ".end",
+        "",
+    ]
+    spice.run("\n".join(lines), folder, name=name, stop_time=stop)
+
+    path = Path(folder) / f"{name}.dat"
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    waves = {label.lower(): data[:, column] for column, label in enumerate(names)}
+    falls = tdc.crossings(waves["time"], tdc.wave(waves, "ref_clk"), vdd / 2, rising=False)
+    if len(falls) < len(levels):
+        raise MeasurementError(f"{name}: {len(falls)} reference cycles, {len(levels)} needed")
+    half = len(levels) // 2
+    offsets = []
+    for k in range(NODES):
+        bits = [tdc.level_at(waves["time"], tdc.wave(waves, f"s{k}"), fall, vdd)
+                for fall in falls[:len(levels)]]
+        if k < NODES // 2:
+            offset, _hysteresis = tdc.ramp_offset(levels, bits)
+        else:
+            # the opposite samplers see the input reversed, a rising ramp in the second half
+            flipped = [-level for level in levels[half:] + levels[:half]]
+            offset, _hysteresis = tdc.ramp_offset(flipped, bits[half:] + bits[:half])
+        offsets.append(offset)
+    return np.array(offsets)
 
 
 def main():
@@ -133,34 +248,50 @@ def main():
 
     # codes once, on the nominal netlist
     band, fine, fine_step = dco.lock_codes(TARGET_HZ, header, netlist, folder / "lock")
-    nominal, hertz = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
+    nominal, hertz, slope = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
 
     # The lock search loads the ring with stand-ins, so one correction step on the real loads
     # brings the frequency back to the target.
     correction = int(round((hertz - TARGET_HZ) / fine_step)) if fine_step > 0 else 0
     if correction:
-        fine = min(max(fine + correction, 0), dco.FINE_UNITS - 1)
-        nominal, hertz = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
+        fine = min(max(fine + correction, 0), dco.FINE_MAX)
+        nominal, hertz, slope = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
 
-    # one run a seed
+    # one spacing run and one sampler run a seed, side by side
     text = Path(netlist).read_text()
-    runs, rows = [], []
-    for seed in SEEDS:
-        mismatched, _values = mismatch_netlist(text, seed, tops=CELLS)
-        seed_netlist = folder / f"netlist_seed{seed}.sp"
-        seed_netlist.write_text(mismatched)
-        errors, _hz = run_spacing(header, seed_netlist, vdd, band, fine, folder, f"seed{seed}")
-        runs.append(errors)
-        rows.append(f"{seed} " + " ".join(f"{e * 1e12:.3f}" for e in errors))
+    runs, rows, offsets = [], [], []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for seed in SEEDS:
+            mismatched, _values = mismatch_netlist(text, seed, tops=CELLS)
+            seed_netlist = folder / f"netlist_seed{seed}.sp"
+            seed_netlist.write_text(mismatched)
+            spacing_job = pool.submit(run_spacing, header, seed_netlist, vdd, band, fine, folder,
+                                      f"seed{seed}")
+            offset_job = pool.submit(run_offsets, header, seed_netlist, vdd, folder,
+                                     f"offset{seed}")
+            errors, _hz, _slope = spacing_job.result()
+            runs.append(errors)
+            offsets.append(offset_job.result())
+            rows.append(f"{seed} " + " ".join(f"{e * 1e12:.3f}" for e in errors))
     (folder / "errors_ps.txt").write_text("seed ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
                                           + "\n".join(rows) + "\n")
+    (folder / "sampler_offsets_mv.txt").write_text(
+        "seed s0 s1 s2 s3 s4 s5 s6 s7\n" + "".join(
+            f"{seed} " + " ".join(f"{v * 1e3:.1f}" for v in values) + "\n"
+            for seed, values in zip(SEEDS, offsets)))
+    offsets = np.concatenate(offsets)
+    rms = float(np.sqrt(np.mean(offsets ** 2)))
 
     spice.print_figures({
-        "error_ps":         worst_error(runs) * 1e12,
-        "error_nominal_ps": worst_error([nominal]) * 1e12,
-        "frequency_ghz":    hertz / 1e9,
-        "band":             band,
-        "fine":             fine,
+        "error_ps":              worst_error(runs) * 1e12,
+        "error_nominal_ps":      worst_error([nominal]) * 1e12,
+        "frequency_ghz":         hertz / 1e9,
+        "band":                  band,
+        "fine":                  fine,
+        "sampler_offset_rms_mv": rms * 1e3,
+        "sampler_offset_max_mv": float(np.max(np.abs(offsets))) * 1e3,
+        "sampler_offset_rms_ps": rms / slope * 1e12,
+        "ring_slope_mv_per_ps":  slope * 1e-9,
     }, "spacing")
 
 

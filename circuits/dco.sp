@@ -3,21 +3,24 @@
 * Four-stage pseudo-differential ring DCO
 * --------------------------------------------------------------------------------------------------
 
+* Junction geometry is given per device as nfin times 5.0e-16 m^2 and 5.0e-8 m, one fin being
+* 27 nm of pitch by 18.5 nm of diffusion. BSIM-CMG sees no junction capacitance without it.
+
 * --------------------------------------------------------------------------------------------------
 * Ring stage with its latch
 * --------------------------------------------------------------------------------------------------
 
 .subckt dco_stage in_p in_n out_p out_n vr vdd vss
-nmpp out_n in_p vr  vdd pmos_lvt l=40n nfin=448  $ twice minimum length for flicker
-nmnp out_n in_p vss vss nmos_lvt l=40n nfin=448  $ width sets the ring power
-nmpn out_p in_n vr  vdd pmos_lvt l=40n nfin=448
-nmnn out_p in_n vss vss nmos_lvt l=40n nfin=448
+nmpp out_n in_p vr  vdd pmos_lvt l=40n nfin=448 asej=2.24e-13 adej=2.24e-13 psej=2.24e-05 pdej=2.24e-05  $ twice minimum length for flicker
+nmnp out_n in_p vss vss nmos_lvt l=40n nfin=448 asej=2.24e-13 adej=2.24e-13 psej=2.24e-05 pdej=2.24e-05  $ width sets the ring power
+nmpn out_p in_n vr  vdd pmos_lvt l=40n nfin=448 asej=2.24e-13 adej=2.24e-13 psej=2.24e-05 pdej=2.24e-05
+nmnn out_p in_n vss vss nmos_lvt l=40n nfin=448 asej=2.24e-13 adej=2.24e-13 psej=2.24e-05 pdej=2.24e-05
 
 * latch
-nlpp out_p out_n vr  vdd pmos_lvt l=40n nfin=336  $ 3/4 of the main inverter, breaks the latched state
-nlnp out_p out_n vss vss nmos_lvt l=40n nfin=336
-nlpn out_n out_p vr  vdd pmos_lvt l=40n nfin=336
-nlnn out_n out_p vss vss nmos_lvt l=40n nfin=336
+nlpp out_p out_n vr  vdd pmos_lvt l=40n nfin=336 asej=1.68e-13 adej=1.68e-13 psej=1.68e-05 pdej=1.68e-05  $ 3/4 of the main inverter, breaks the latched state
+nlnp out_p out_n vss vss nmos_lvt l=40n nfin=336 asej=1.68e-13 adej=1.68e-13 psej=1.68e-05 pdej=1.68e-05
+nlpn out_n out_p vr  vdd pmos_lvt l=40n nfin=336 asej=1.68e-13 adej=1.68e-13 psej=1.68e-05 pdej=1.68e-05
+nlnn out_n out_p vss vss nmos_lvt l=40n nfin=336 asej=1.68e-13 adej=1.68e-13 psej=1.68e-05 pdej=1.68e-05
 .ends dco_stage
 
 * --------------------------------------------------------------------------------------------------
@@ -26,13 +29,13 @@ nlnn out_n out_p vss vss nmos_lvt l=40n nfin=336
 
 .subckt dco_fine node gate vss
 cunit     node   bottom {3.1f*cscale} $ 128 units span 1.5 band steps
-nsw       bottom gate vss vss nmos_lvt l=20n nfin=4 $ RC about 4 ps at tt
+nsw       bottom gate vss vss nmos_lvt l=20n nfin=4 asej=2.0e-15 adej=2.0e-15 psej=2.0e-07 pdej=2.0e-07  $ RC about 4 ps at tt
 cbottom_w bottom vss    {0.15f*cscale*wscale}
 .ends dco_fine
 
 .subckt dco_band node gate vss weight=1
 cunit     node   bottom {weight*33.0f*cscale} $ band step near 7% at the top of each corner
-nsw       bottom gate vss vss nmos_lvt l=20n nfin={weight*16} $ RC about 11 ps at tt
+nsw       bottom gate vss vss nmos_lvt l=20n nfin={weight*16} asej={weight*16*5.0e-16} adej={weight*16*5.0e-16} psej={weight*16*5.0e-8} pdej={weight*16*5.0e-8}  $ RC about 11 ps at tt
 cbottom_w bottom vss    {0.15f*cscale*wscale}
 .ends dco_band
 
@@ -41,8 +44,8 @@ cbottom_w bottom vss    {0.15f*cscale*wscale}
 * --------------------------------------------------------------------------------------------------
 
 .subckt dco_tap in out vdd vss
-nmp out in vdd vdd pmos_lvt l=20n nfin=16 $ edge about 17 ps into 6 fF at tt
-nmn out in vss vss nmos_lvt l=20n nfin=16
+nmp out in vdd vdd pmos_lvt l=20n nfin=16 asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07  $ edge about 17 ps into 6 fF at tt
+nmn out in vss vss nmos_lvt l=20n nfin=16 asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07
 .ends dco_tap
 
 * --------------------------------------------------------------------------------------------------
@@ -63,7 +66,7 @@ nmn out in vss vss nmos_lvt l=20n nfin=16
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 vdd vss
 
 * header and virtual supply
-nhead  vr vss vdd vdd pmos_lvt l=20n nfin=2600 $ drops about 50 mV, a light starve
+nhead  vr vss vdd vdd pmos_lvt l=20n nfin=2600 asej=1.3e-12 adej=1.3e-12 psej=1.3e-04 pdej=1.3e-04  $ drops about 50 mV, a light starve
 cdecap vr vss {1000f*cscale} $ holds vr through the eight edges of a cycle
 cvr_w  vr vss {0.15f*cscale*wscale}
 
@@ -264,14 +267,14 @@ ctap6   tap6 vss {6f*cscale}
 ctap7   tap7 vss {6f*cscale}
 
 * fixed load
-cfixed0 ph0 vss {90f*cscale} $ sets band 0 at ss near 5.4 GHz
-cfixed1 ph1 vss {90f*cscale}
-cfixed2 ph2 vss {90f*cscale}
-cfixed3 ph3 vss {90f*cscale}
-cfixed4 ph4 vss {90f*cscale}
-cfixed5 ph5 vss {90f*cscale}
-cfixed6 ph6 vss {90f*cscale}
-cfixed7 ph7 vss {90f*cscale}
+cfixed0 ph0 vss {68f*cscale} $ band 0 at ss near 5.08 GHz, 5% over 4.8 with the junctions
+cfixed1 ph1 vss {68f*cscale}
+cfixed2 ph2 vss {68f*cscale}
+cfixed3 ph3 vss {68f*cscale}
+cfixed4 ph4 vss {68f*cscale}
+cfixed5 ph5 vss {68f*cscale}
+cfixed6 ph6 vss {68f*cscale}
+cfixed7 ph7 vss {68f*cscale}
 
 * wire loads
 cph0_w  ph0  vss {0.15f*cscale*wscale}
@@ -288,4 +291,139 @@ ctap3_w tap3 vss {0.15f*cscale*wscale}
 ctap5_w tap5 vss {0.15f*cscale*wscale}
 ctap6_w tap6 vss {0.15f*cscale*wscale}
 ctap7_w tap7 vss {0.15f*cscale*wscale}
+
+* code net loads
+cb0_w   b0   vss {0.15f*cscale*wscale}
+cb1_w   b1   vss {0.15f*cscale*wscale}
+cb2_w   b2   vss {0.15f*cscale*wscale}
+cb3_w   b3   vss {0.15f*cscale*wscale}
+cb4_w   b4   vss {0.15f*cscale*wscale}
+cf0_w   f0   vss {0.15f*cscale*wscale}
+cf1_w   f1   vss {0.15f*cscale*wscale}
+cf2_w   f2   vss {0.15f*cscale*wscale}
+cf3_w   f3   vss {0.15f*cscale*wscale}
+cf4_w   f4   vss {0.15f*cscale*wscale}
+cf5_w   f5   vss {0.15f*cscale*wscale}
+cf6_w   f6   vss {0.15f*cscale*wscale}
+cf7_w   f7   vss {0.15f*cscale*wscale}
+cf8_w   f8   vss {0.15f*cscale*wscale}
+cf9_w   f9   vss {0.15f*cscale*wscale}
+cf10_w  f10  vss {0.15f*cscale*wscale}
+cf11_w  f11  vss {0.15f*cscale*wscale}
+cf12_w  f12  vss {0.15f*cscale*wscale}
+cf13_w  f13  vss {0.15f*cscale*wscale}
+cf14_w  f14  vss {0.15f*cscale*wscale}
+cf15_w  f15  vss {0.15f*cscale*wscale}
+cf16_w  f16  vss {0.15f*cscale*wscale}
+cf17_w  f17  vss {0.15f*cscale*wscale}
+cf18_w  f18  vss {0.15f*cscale*wscale}
+cf19_w  f19  vss {0.15f*cscale*wscale}
+cf20_w  f20  vss {0.15f*cscale*wscale}
+cf21_w  f21  vss {0.15f*cscale*wscale}
+cf22_w  f22  vss {0.15f*cscale*wscale}
+cf23_w  f23  vss {0.15f*cscale*wscale}
+cf24_w  f24  vss {0.15f*cscale*wscale}
+cf25_w  f25  vss {0.15f*cscale*wscale}
+cf26_w  f26  vss {0.15f*cscale*wscale}
+cf27_w  f27  vss {0.15f*cscale*wscale}
+cf28_w  f28  vss {0.15f*cscale*wscale}
+cf29_w  f29  vss {0.15f*cscale*wscale}
+cf30_w  f30  vss {0.15f*cscale*wscale}
+cf31_w  f31  vss {0.15f*cscale*wscale}
+cf32_w  f32  vss {0.15f*cscale*wscale}
+cf33_w  f33  vss {0.15f*cscale*wscale}
+cf34_w  f34  vss {0.15f*cscale*wscale}
+cf35_w  f35  vss {0.15f*cscale*wscale}
+cf36_w  f36  vss {0.15f*cscale*wscale}
+cf37_w  f37  vss {0.15f*cscale*wscale}
+cf38_w  f38  vss {0.15f*cscale*wscale}
+cf39_w  f39  vss {0.15f*cscale*wscale}
+cf40_w  f40  vss {0.15f*cscale*wscale}
+cf41_w  f41  vss {0.15f*cscale*wscale}
+cf42_w  f42  vss {0.15f*cscale*wscale}
+cf43_w  f43  vss {0.15f*cscale*wscale}
+cf44_w  f44  vss {0.15f*cscale*wscale}
+cf45_w  f45  vss {0.15f*cscale*wscale}
+cf46_w  f46  vss {0.15f*cscale*wscale}
+cf47_w  f47  vss {0.15f*cscale*wscale}
+cf48_w  f48  vss {0.15f*cscale*wscale}
+cf49_w  f49  vss {0.15f*cscale*wscale}
+cf50_w  f50  vss {0.15f*cscale*wscale}
+cf51_w  f51  vss {0.15f*cscale*wscale}
+cf52_w  f52  vss {0.15f*cscale*wscale}
+cf53_w  f53  vss {0.15f*cscale*wscale}
+cf54_w  f54  vss {0.15f*cscale*wscale}
+cf55_w  f55  vss {0.15f*cscale*wscale}
+cf56_w  f56  vss {0.15f*cscale*wscale}
+cf57_w  f57  vss {0.15f*cscale*wscale}
+cf58_w  f58  vss {0.15f*cscale*wscale}
+cf59_w  f59  vss {0.15f*cscale*wscale}
+cf60_w  f60  vss {0.15f*cscale*wscale}
+cf61_w  f61  vss {0.15f*cscale*wscale}
+cf62_w  f62  vss {0.15f*cscale*wscale}
+cf63_w  f63  vss {0.15f*cscale*wscale}
+cf64_w  f64  vss {0.15f*cscale*wscale}
+cf65_w  f65  vss {0.15f*cscale*wscale}
+cf66_w  f66  vss {0.15f*cscale*wscale}
+cf67_w  f67  vss {0.15f*cscale*wscale}
+cf68_w  f68  vss {0.15f*cscale*wscale}
+cf69_w  f69  vss {0.15f*cscale*wscale}
+cf70_w  f70  vss {0.15f*cscale*wscale}
+cf71_w  f71  vss {0.15f*cscale*wscale}
+cf72_w  f72  vss {0.15f*cscale*wscale}
+cf73_w  f73  vss {0.15f*cscale*wscale}
+cf74_w  f74  vss {0.15f*cscale*wscale}
+cf75_w  f75  vss {0.15f*cscale*wscale}
+cf76_w  f76  vss {0.15f*cscale*wscale}
+cf77_w  f77  vss {0.15f*cscale*wscale}
+cf78_w  f78  vss {0.15f*cscale*wscale}
+cf79_w  f79  vss {0.15f*cscale*wscale}
+cf80_w  f80  vss {0.15f*cscale*wscale}
+cf81_w  f81  vss {0.15f*cscale*wscale}
+cf82_w  f82  vss {0.15f*cscale*wscale}
+cf83_w  f83  vss {0.15f*cscale*wscale}
+cf84_w  f84  vss {0.15f*cscale*wscale}
+cf85_w  f85  vss {0.15f*cscale*wscale}
+cf86_w  f86  vss {0.15f*cscale*wscale}
+cf87_w  f87  vss {0.15f*cscale*wscale}
+cf88_w  f88  vss {0.15f*cscale*wscale}
+cf89_w  f89  vss {0.15f*cscale*wscale}
+cf90_w  f90  vss {0.15f*cscale*wscale}
+cf91_w  f91  vss {0.15f*cscale*wscale}
+cf92_w  f92  vss {0.15f*cscale*wscale}
+cf93_w  f93  vss {0.15f*cscale*wscale}
+cf94_w  f94  vss {0.15f*cscale*wscale}
+cf95_w  f95  vss {0.15f*cscale*wscale}
+cf96_w  f96  vss {0.15f*cscale*wscale}
+cf97_w  f97  vss {0.15f*cscale*wscale}
+cf98_w  f98  vss {0.15f*cscale*wscale}
+cf99_w  f99  vss {0.15f*cscale*wscale}
+cf100_w f100 vss {0.15f*cscale*wscale}
+cf101_w f101 vss {0.15f*cscale*wscale}
+cf102_w f102 vss {0.15f*cscale*wscale}
+cf103_w f103 vss {0.15f*cscale*wscale}
+cf104_w f104 vss {0.15f*cscale*wscale}
+cf105_w f105 vss {0.15f*cscale*wscale}
+cf106_w f106 vss {0.15f*cscale*wscale}
+cf107_w f107 vss {0.15f*cscale*wscale}
+cf108_w f108 vss {0.15f*cscale*wscale}
+cf109_w f109 vss {0.15f*cscale*wscale}
+cf110_w f110 vss {0.15f*cscale*wscale}
+cf111_w f111 vss {0.15f*cscale*wscale}
+cf112_w f112 vss {0.15f*cscale*wscale}
+cf113_w f113 vss {0.15f*cscale*wscale}
+cf114_w f114 vss {0.15f*cscale*wscale}
+cf115_w f115 vss {0.15f*cscale*wscale}
+cf116_w f116 vss {0.15f*cscale*wscale}
+cf117_w f117 vss {0.15f*cscale*wscale}
+cf118_w f118 vss {0.15f*cscale*wscale}
+cf119_w f119 vss {0.15f*cscale*wscale}
+cf120_w f120 vss {0.15f*cscale*wscale}
+cf121_w f121 vss {0.15f*cscale*wscale}
+cf122_w f122 vss {0.15f*cscale*wscale}
+cf123_w f123 vss {0.15f*cscale*wscale}
+cf124_w f124 vss {0.15f*cscale*wscale}
+cf125_w f125 vss {0.15f*cscale*wscale}
+cf126_w f126 vss {0.15f*cscale*wscale}
+cf127_w f127 vss {0.15f*cscale*wscale}
 .ends dco

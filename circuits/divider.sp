@@ -3,21 +3,24 @@
 * Extended-range 2/3 chain divider, 4 to 31
 * ------------------------------------------------------------------------------------------------
 
+* Junction geometry is given per device as nfin times 5.0e-16 m^2 and 5.0e-8 m, one fin being
+* 27 nm of pitch by 18.5 nm of diffusion. BSIM-CMG sees no junction capacitance without it.
+
 * ------------------------------------------------------------------------------------------------
 * TSPC positive-edge flop, y and qb brought out for forcing
 * ------------------------------------------------------------------------------------------------
 .subckt div_tspc d clk q qb y vdd vss w=1 wo=1
-npa    a   d   vdd vdd pmos_lvt l=20n nfin={2*w}    $ series pull-up pair, doubled to match one n fin
-npx    x   clk a   vdd pmos_lvt l=20n nfin={2*w}    $ in series with npa
-nnx    x   d   vss vss nmos_lvt l=20n nfin={w}      $ single pull-down
-npy    y   clk vdd vdd pmos_lvt l=20n nfin={w}      $ precharge has a whole half period
-nny    y   x   b   vss nmos_lvt l=20n nfin={2*w}    $ fast discharge of y ahead of the output stage
-nnb    b   clk vss vss nmos_lvt l=20n nfin={2*w}    $ in series with nny
-npq    qb  y   vdd vdd pmos_lvt l=20n nfin={w}      $ single pull-up
-nnq    qb  clk c   vss nmos_lvt l=20n nfin={w}      $ weaker than the y discharge to limit the qb dip
-nnc    c   y   vss vss nmos_lvt l=20n nfin={w}      $ in series with nnq
-npo    q   qb  vdd vdd pmos_lvt l=20n nfin={wo}     $ output sized by its fan-out (wo)
-nno    q   qb  vss vss nmos_lvt l=20n nfin={wo}     $ output sized by its fan-out (wo)
+npa    a   d   vdd vdd pmos_lvt l=20n nfin={2*w} asej={2*w*5.0e-16} adej={2*w*5.0e-16} psej={2*w*5.0e-8} pdej={2*w*5.0e-8}  $ series pull-up pair, doubled to match one n fin
+npx    x   clk a   vdd pmos_lvt l=20n nfin={2*w} asej={2*w*5.0e-16} adej={2*w*5.0e-16} psej={2*w*5.0e-8} pdej={2*w*5.0e-8}  $ in series with npa
+nnx    x   d   vss vss nmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}            $ single pull-down
+npy    y   clk vdd vdd pmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}            $ precharge has a whole half period
+nny    y   x   b   vss nmos_lvt l=20n nfin={2*w} asej={2*w*5.0e-16} adej={2*w*5.0e-16} psej={2*w*5.0e-8} pdej={2*w*5.0e-8}  $ fast discharge of y ahead of the output stage
+nnb    b   clk vss vss nmos_lvt l=20n nfin={2*w} asej={2*w*5.0e-16} adej={2*w*5.0e-16} psej={2*w*5.0e-8} pdej={2*w*5.0e-8}  $ in series with nny
+npq    qb  y   vdd vdd pmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}            $ single pull-up
+nnq    qb  clk c   vss nmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}            $ weaker than the y discharge to limit the qb dip
+nnc    c   y   vss vss nmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}            $ in series with nnq
+npo    q   qb  vdd vdd pmos_lvt l=20n nfin={wo} asej={wo*5.0e-16} adej={wo*5.0e-16} psej={wo*5.0e-8} pdej={wo*5.0e-8}       $ output sized by its fan-out (wo)
+nno    q   qb  vss vss nmos_lvt l=20n nfin={wo} asej={wo*5.0e-16} adej={wo*5.0e-16} psej={wo*5.0e-8} pdej={wo*5.0e-8}       $ output sized by its fan-out (wo)
 ca_w   a   vss {0.15f*cscale*wscale}
 cx_w   x   vss {0.15f*cscale*wscale}
 cb_w   b   vss {0.15f*cscale*wscale}
@@ -28,40 +31,40 @@ cc_w   c   vss {0.15f*cscale*wscale}
 * Static gates
 * ------------------------------------------------------------------------------------------------
 .subckt div_inv a y vdd vss w=1
-npi    y   a   vdd vdd pmos_lvt l=20n nfin={w}      $ sized by its fan-out (w)
-nni    y   a   vss vss nmos_lvt l=20n nfin={w}      $ sized by its fan-out (w)
+npi    y   a   vdd vdd pmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}  $ sized by its fan-out (w)
+nni    y   a   vss vss nmos_lvt l=20n nfin={w} asej={w*5.0e-16} adej={w*5.0e-16} psej={w*5.0e-8} pdej={w*5.0e-8}  $ sized by its fan-out (w)
 .ends div_inv
 
 .subckt div_nor2 a b y vdd vss
-npa    s   a   vdd vdd pmos_lvt l=20n nfin=2        $ two in series
-npb    y   b   s   vdd pmos_lvt l=20n nfin=2        $ two in series
-nna    y   a   vss vss nmos_lvt l=20n nfin=1        $ single pull-down
-nnb    y   b   vss vss nmos_lvt l=20n nfin=1        $ single pull-down
+npa    s   a   vdd vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
+npb    y   b   s   vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
+nna    y   a   vss vss nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ single pull-down
+nnb    y   b   vss vss nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ single pull-down
 cs_w   s   vss {0.15f*cscale*wscale}
 .ends div_nor2
 
 * y = not(a + b.c)
 .subckt div_aoi21 a b c y vdd vss
-npa    s   a   vdd vdd pmos_lvt l=20n nfin=2        $ two in series on every pull-up path
-npb    y   b   s   vdd pmos_lvt l=20n nfin=2        $ two in series
-npc    y   c   s   vdd pmos_lvt l=20n nfin=2        $ two in series
-nna    y   a   vss vss nmos_lvt l=20n nfin=1        $ single pull-down
-nnb    y   b   t   vss nmos_lvt l=20n nfin=2        $ two in series
-nnc    t   c   vss vss nmos_lvt l=20n nfin=2        $ two in series
+npa    s   a   vdd vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series on every pull-up path
+npb    y   b   s   vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
+npc    y   c   s   vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
+nna    y   a   vss vss nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ single pull-down
+nnb    y   b   t   vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
+nnc    t   c   vss vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
 cs_w   s   vss {0.15f*cscale*wscale}
 ct_w   t   vss {0.15f*cscale*wscale}
 .ends div_aoi21
 
 * y = not(a + b + c.d)
 .subckt div_aoi211 a b c d y vdd vss
-npa    s   a   vdd vdd pmos_lvt l=20n nfin=3        $ three in series on every pull-up path
-npb    u   b   s   vdd pmos_lvt l=20n nfin=3        $ three in series
-npc    y   c   u   vdd pmos_lvt l=20n nfin=3        $ three in series
-npd    y   d   u   vdd pmos_lvt l=20n nfin=3        $ three in series
-nna    y   a   vss vss nmos_lvt l=20n nfin=1        $ single pull-down
-nnb    y   b   vss vss nmos_lvt l=20n nfin=1        $ single pull-down
-nnc    y   c   t   vss nmos_lvt l=20n nfin=2        $ two in series
-nnd    t   d   vss vss nmos_lvt l=20n nfin=2        $ two in series
+npa    s   a   vdd vdd pmos_lvt l=20n nfin=3 asej=1.5e-15 adej=1.5e-15 psej=1.5e-07 pdej=1.5e-07  $ three in series on every pull-up path
+npb    u   b   s   vdd pmos_lvt l=20n nfin=3 asej=1.5e-15 adej=1.5e-15 psej=1.5e-07 pdej=1.5e-07  $ three in series
+npc    y   c   u   vdd pmos_lvt l=20n nfin=3 asej=1.5e-15 adej=1.5e-15 psej=1.5e-07 pdej=1.5e-07  $ three in series
+npd    y   d   u   vdd pmos_lvt l=20n nfin=3 asej=1.5e-15 adej=1.5e-15 psej=1.5e-07 pdej=1.5e-07  $ three in series
+nna    y   a   vss vss nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ single pull-down
+nnb    y   b   vss vss nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ single pull-down
+nnc    y   c   t   vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
+nnd    t   d   vss vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two in series
 cs_w   s   vss {0.15f*cscale*wscale}
 cu_w   u   vss {0.15f*cscale*wscale}
 ct_w   t   vss {0.15f*cscale*wscale}
@@ -106,12 +109,12 @@ xfm3    dm3_b t2 mod3_b mod3 mod3_y vdd vss div_tspc w=1 wo=1
 * Cell 0 is held through its own logic. Cells 1 and 3 see a low clock while held, so their qb
 * nodes are forced. Cell 2 sees t1 high, so its y nodes are forced low instead, and the output
 * stage follows them.
-nforce_t1    t1_b   rst  vss vss nmos_lvt l=20n nfin=2   $ wins over one qb pull-up fin in the first half period
-nforce_mod1  mod1_b rstb vdd vdd pmos_lvt l=20n nfin=2   $ same margin over the qb pull-down pair
-nforce_t2    t2_y   rst  vss vss nmos_lvt l=20n nfin=2   $ y precharge is off while t1 is high
-nforce_mod2  mod2_y rst  vss vss nmos_lvt l=20n nfin=2   $ as for t2
-nforce_t3    t3_b   rstb vdd vdd pmos_lvt l=20n nfin=2   $ qb floats while t2 is low
-nforce_mod3  mod3   rstb vdd vdd pmos_lvt l=20n nfin=2   $ as for t3
+nforce_t1    t1_b   rst  vss vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ wins over one qb pull-up fin in the first half period
+nforce_mod1  mod1_b rstb vdd vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ same margin over the qb pull-down pair
+nforce_t2    t2_y   rst  vss vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ y precharge is off while t1 is high
+nforce_mod2  mod2_y rst  vss vss nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ as for t2
+nforce_t3    t3_b   rstb vdd vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ qb floats while t2 is low
+nforce_mod3  mod3   rstb vdd vdd pmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ as for t3
 
 * modulus register, loaded as mod1 rises
 xr0     m0 mod1 r0 r0_b r0_y vdd vss div_tspc w=1 wo=1             $ loaded once a cycle, minimum

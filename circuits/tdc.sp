@@ -3,6 +3,9 @@
 * Phase sampler and Gray period counter
 * ------------------------------------------------------------------------------------------------
 
+* Junction geometry is per device, 5.0e-16 m^2 and 5.0e-8 m per fin (27 nm pitch by 18.5 nm of
+* diffusion), because the model sees no junction capacitance without it
+
 * ================================================================================================
 * Sense-amplifier flop
 * ================================================================================================
@@ -10,25 +13,25 @@
 .subckt tdc_saff clk inp inn q vdd vss
 
 * strongarm
-ntail  tail  clk   vss   vss  nmos_lvt l=20n nfin=4    $ twice the input pair so the tail never limits regeneration
-ninp   xn    inp   tail  vss  nmos_lvt l=20n nfin=2    $ fixed ring load, the DCO is sized for it
-ninn   xp    inn   tail  vss  nmos_lvt l=20n nfin=2    $ matches ninp
-nlatn  outn  outp  xn    vss  nmos_lvt l=20n nfin=2    $ regeneration, equal to the pair
-nlatp  outp  outn  xp    vss  nmos_lvt l=20n nfin=2
-nplatn outn  outp  vdd   vdd  pmos_lvt l=20n nfin=2    $ regeneration, equal to the pair
-nplatp outp  outn  vdd   vdd  pmos_lvt l=20n nfin=2
-nppren outn  clk   vdd   vdd  pmos_lvt l=20n nfin=1    $ precharge has a whole half reference period
-npprep outp  clk   vdd   vdd  pmos_lvt l=20n nfin=1
+ntail  tail  clk   vss   vss  nmos_lvt l=20n nfin=4  asej=2.0e-15 adej=2.0e-15 psej=2.0e-07 pdej=2.0e-07  $ twice the input pair so the tail never limits regeneration
+ninp   xn    inp   tail  vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ fixed ring load, the DCO is sized for it
+ninn   xp    inn   tail  vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ matches ninp
+nlatn  outn  outp  xn    vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ regeneration, equal to the pair
+nlatp  outp  outn  xp    vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nplatn outn  outp  vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ regeneration, equal to the pair
+nplatp outp  outn  vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nppren outn  clk   vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ precharge has a whole half reference period
+npprep outp  clk   vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
 
 * nand set-reset latch
-npqa   q     outn  vdd   vdd  pmos_lvt l=20n nfin=1    $ one fin, q couples back onto outn and sets the hysteresis
-npqb   q     qb    vdd   vdd  pmos_lvt l=20n nfin=2    $ holding side drives the logic input outside
-nqa    q     outn  sq    vss  nmos_lvt l=20n nfin=1
-nqb    sq    qb    vss   vss  nmos_lvt l=20n nfin=2
-npqba  qb    outp  vdd   vdd  pmos_lvt l=20n nfin=1    $ mirrors q so that outn and outp see equal loads
-npqbb  qb    q     vdd   vdd  pmos_lvt l=20n nfin=2
-nqba   qb    outp  sqb   vss  nmos_lvt l=20n nfin=1
-nqbb   sqb   q     vss   vss  nmos_lvt l=20n nfin=2
+npqa   q     outn  vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ one fin, q couples back onto outn and sets the hysteresis
+npqb   q     qb    vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ holding side drives the logic input outside
+nqa    q     outn  sq    vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nqb    sq    qb    vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npqba  qb    outp  vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ mirrors q so that outn and outp see equal loads
+npqbb  qb    q     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nqba   qb    outp  sqb   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nqbb   sqb   q     vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
 
 * wire load
 ctail_w  tail  vss {0.15f*cscale*wscale}
@@ -48,15 +51,15 @@ csqb_w   sqb   vss {0.15f*cscale*wscale}
 * Each flop stores the complement of its next state on qb
 
 .subckt tdc_dff d clk qb vdd vss
-npd    a     d     vdd   vdd  pmos_lvt l=20n nfin=2    $ stacked with the clock device
-npck1  x     clk   a     vdd  pmos_lvt l=20n nfin=2
-nd     x     d     vss   vss  nmos_lvt l=20n nfin=1
-npck2  y     clk   vdd   vdd  pmos_lvt l=20n nfin=1
-ny     y     x     b     vss  nmos_lvt l=20n nfin=2    $ two-high stack evaluates within one gate delay
-nck2   b     clk   vss   vss  nmos_lvt l=20n nfin=2
-npq    qb    y     vdd   vdd  pmos_lvt l=20n nfin=2    $ drives a sampler, an inverter and a flop
-nck3   qb    clk   c     vss  nmos_lvt l=20n nfin=2
-nq     c     y     vss   vss  nmos_lvt l=20n nfin=2
+npd    a     d     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ stacked with the clock device
+npck1  x     clk   a     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nd     x     d     vss   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+npck2  y     clk   vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+ny     y     x     b     vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ two-high stack evaluates within one gate delay
+nck2   b     clk   vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npq    qb    y     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ drives a sampler, an inverter and a flop
+nck3   qb    clk   c     vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nq     c     y     vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
 
 ca_w   a     vss {0.15f*cscale*wscale}
 cx_w   x     vss {0.15f*cscale*wscale}
@@ -67,21 +70,21 @@ cc_w   c     vss {0.15f*cscale*wscale}
 
 * Gray bit 0, next state g2 xnor g1
 .subckt tdc_gray0 g1 g1b g2 g2b clk qb vdd vss
-npu1   u     g2    vdd   vdd  pmos_lvt l=20n nfin=2    $ three-high pull-up, doubled
-npu2   u     g1    vdd   vdd  pmos_lvt l=20n nfin=2
-npu3   v     g2b   u     vdd  pmos_lvt l=20n nfin=2
-npu4   v     g1b   u     vdd  pmos_lvt l=20n nfin=2
-npck1  x     clk   v     vdd  pmos_lvt l=20n nfin=2
-nd1    x     g2    m     vss  nmos_lvt l=20n nfin=1
-nd2    m     g1    vss   vss  nmos_lvt l=20n nfin=1
-nd3    x     g2b   n     vss  nmos_lvt l=20n nfin=1
-nd4    n     g1b   vss   vss  nmos_lvt l=20n nfin=1
-npck2  y     clk   vdd   vdd  pmos_lvt l=20n nfin=1
-ny     y     x     b     vss  nmos_lvt l=20n nfin=2
-nck2   b     clk   vss   vss  nmos_lvt l=20n nfin=2
-npq    qb    y     vdd   vdd  pmos_lvt l=20n nfin=2
-nck3   qb    clk   c     vss  nmos_lvt l=20n nfin=2
-nq     c     y     vss   vss  nmos_lvt l=20n nfin=2
+npu1   u     g2    vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ three-high pull-up, doubled
+npu2   u     g1    vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npu3   v     g2b   u     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npu4   v     g1b   u     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npck1  x     clk   v     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nd1    x     g2    m     vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd2    m     g1    vss   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd3    x     g2b   n     vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd4    n     g1b   vss   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+npck2  y     clk   vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+ny     y     x     b     vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nck2   b     clk   vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npq    qb    y     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nck3   qb    clk   c     vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nq     c     y     vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
 
 cu_w   u     vss {0.15f*cscale*wscale}
 cv_w   v     vss {0.15f*cscale*wscale}
@@ -95,23 +98,23 @@ cc_w   c     vss {0.15f*cscale*wscale}
 
 * Gray bits 1 and 2, next state a.(b + c) + d.e
 .subckt tdc_gray12 a b c d e clk qb vdd vss
-npu1   u     a     vdd   vdd  pmos_lvt l=20n nfin=2    $ four-high pull-up, doubled
-npu2   w     b     vdd   vdd  pmos_lvt l=20n nfin=2
-npu3   u     c     w     vdd  pmos_lvt l=20n nfin=2
-npu4   v     d     u     vdd  pmos_lvt l=20n nfin=2
-npu5   v     e     u     vdd  pmos_lvt l=20n nfin=2
-npck1  x     clk   v     vdd  pmos_lvt l=20n nfin=2
-nd1    x     a     m     vss  nmos_lvt l=20n nfin=1
-nd2    m     b     vss   vss  nmos_lvt l=20n nfin=1
-nd3    m     c     vss   vss  nmos_lvt l=20n nfin=1
-nd4    x     d     n     vss  nmos_lvt l=20n nfin=1
-nd5    n     e     vss   vss  nmos_lvt l=20n nfin=1
-npck2  y     clk   vdd   vdd  pmos_lvt l=20n nfin=1
-ny     y     x     k     vss  nmos_lvt l=20n nfin=2
-nck2   k     clk   vss   vss  nmos_lvt l=20n nfin=2
-npq    qb    y     vdd   vdd  pmos_lvt l=20n nfin=2
-nck3   qb    clk   j     vss  nmos_lvt l=20n nfin=2
-nq     j     y     vss   vss  nmos_lvt l=20n nfin=2
+npu1   u     a     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ four-high pull-up, doubled
+npu2   w     b     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npu3   u     c     w     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npu4   v     d     u     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npu5   v     e     u     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npck1  x     clk   v     vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nd1    x     a     m     vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd2    m     b     vss   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd3    m     c     vss   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd4    x     d     n     vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+nd5    n     e     vss   vss  nmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+npck2  y     clk   vdd   vdd  pmos_lvt l=20n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
+ny     y     x     k     vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nck2   k     clk   vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npq    qb    y     vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nck3   qb    clk   j     vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+nq     j     y     vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
 
 cu_w   u     vss {0.15f*cscale*wscale}
 cv_w   v     vss {0.15f*cscale*wscale}
@@ -127,10 +130,10 @@ cj_w   j     vss {0.15f*cscale*wscale}
 * Output inverter with a weak keeper back onto the flop node, which would float while the clock is
 * low and leave the operating point undefined
 .subckt tdc_keep in out vdd vss
-npinv  out   in    vdd   vdd  pmos_lvt l=20n nfin=2    $ drives a sampler, the next-state gates and two flops
-ninv   out   in    vss   vss  nmos_lvt l=20n nfin=2
-npkeep in    out   vdd   vdd  pmos_lvt l=40n nfin=1    $ weak, stage three overrides it
-nkeep  in    out   vss   vss  nmos_lvt l=40n nfin=1
+npinv  out   in    vdd   vdd  pmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07  $ drives a sampler, the next-state gates and two flops
+ninv   out   in    vss   vss  nmos_lvt l=20n nfin=2  asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07
+npkeep in    out   vdd   vdd  pmos_lvt l=40n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08  $ weak, stage three overrides it
+nkeep  in    out   vss   vss  nmos_lvt l=40n nfin=1  asej=5.0e-16 adej=5.0e-16 psej=5.0e-08 pdej=5.0e-08
 .ends tdc_keep
 
 .subckt tdc_capture d clk q vdd vss

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 import re
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 from measure import spice
 
@@ -13,15 +14,18 @@ from measure import spice
 
 BANDS              = 32
 FINE_UNITS         = 128
+FINE_MAX           = 128                 # highest fine code, every unit switched in
 FINE_MID           = 64
-BAND_IN_FINE_CODES = 84                  # fine codes in one band step, about 127 / 1.5
+BAND_IN_FINE_CODES = 85                  # fine codes in one band step, about 128 / 1.5
 CODE_RESISTANCE    = 200                 # ohm, stands for a logic output
-SETTLE_S           = 0.5e-9              # from the preset to the first counted edge
-CROSSINGS          = 7                   # rising ph0 crossings counted at each point
+SETTLE_S           = 0.5e-9              # from the preset to the first counted edge, probes
+SETTLE_CYCLES      = 1.5                 # the same in guessed periods, planned points
+CROSSINGS          = 3                   # rising ph0 crossings counted at each point
 PERIOD_SPREAD      = 0.02                # largest period difference within one point
-GUESS_MARGIN       = 0.8                 # lowest frequency planned for, against the guess
+GUESS_MARGIN       = 0.92                # lowest frequency planned for, against the guess
+SUPPLY_STEP        = 0.01                # V either side of the corner supply
 PROBE_FAST         = (1.5e-12, 3.0e9)    # max step and lowest frequency, band 0 fine 0
-PROBE_SLOW         = (4.0e-12, 0.8e9)    # the same for band 31 fine 127
+PROBE_SLOW         = (4.0e-12, 0.8e9)    # the same for band 31 fine 128
 RANGE_LOW_HZ       = 3.6e9
 RANGE_HIGH_HZ      = 4.8e9
 POWER_TARGET_HZ    = 4.8e9
@@ -29,8 +33,12 @@ POWER_TARGET_HZ    = 4.8e9
 # Trap at 50 steps a cycle reads the frequency about 0.15% low against a 1 ps step.
 STEPS_PER_CYCLE    = 50
 
+# Cap the step on slow points too. The tap and load edges stay near 17 ps whatever the ring
+# frequency, and a 16 ps step stopped ss -40 C with "timestep too small" at xdco.vr.
+MAX_STEP_S         = 4e-12
+
 # outside loads
-SA_INPUT           = "nmos_lvt l=20n nfin=2"
+SA_INPUT           = "nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07"
 TAP_LOAD_FINS      = 110                 # inverter of about 6 fF on clk0 and clk4
 
 # Give the load inverter outputs a fanout load. With 1 fF their sub-picosecond edges stop
@@ -40,6 +48,16 @@ LOAD_OUTPUT        = "20f"
 
 class MeasurementError(spice.SimulationError):
     """A frequency or figure that cannot be taken from what the run printed."""
+
+
+class Point(NamedTuple):
+    """One planned run of the ring; supply None is the corner supply."""
+    band:   int
+    fine:   int
+    step:   float
+    stop:   float
+    settle: float = SETTLE_S
+    supply: Optional[float] = None
 
 
 # ------------------------------------------------------------------------------------------------
@@ -65,7 +83,7 @@ def frequency(crossings):
 def band_overlap(fastest, slowest):
     """Least overlap of adjacent bands as a share of the band step, in percent.
 
-    fastest[b] and slowest[b] are band b at fine 0 and at the last fine code.
+    fastest[b] and slowest[b] are band b at fine 0 and at FINE_MAX.
     """
     if len(fastest) != len(slowest) or len(fastest) < 2:
         raise MeasurementError("band tables of unequal or too short length")
@@ -87,10 +105,38 @@ def fine_steps(fastest, slowest, low=RANGE_LOW_HZ, high=RANGE_HIGH_HZ):
         if bottom >= top:
             raise MeasurementError("fine code does not slow the band")
         if bottom <= high and top >= low:
-            steps.append((top - bottom) / (FINE_UNITS - 1))
+            steps.append((top - bottom) / FINE_MAX)
     if not steps:
         raise MeasurementError("no band reaches the operating range")
     return min(steps), max(steps)
+
+
+def nearest_code(target, fastest, slowest):
+    """(band, fine) nearest target, the band chosen by its mid frequency in period."""
+    if len(fastest) != len(slowest) or not fastest:
+        raise MeasurementError("band tables of unequal or empty length")
+    mids = [1 / ((1 / top + 1 / bottom) / 2) for top, bottom in zip(fastest, slowest)]
+    band = min(range(len(mids)), key=lambda b: abs(mids[b] - target))
+    return band, code_between(target, 0, fastest[band], FINE_MAX, slowest[band])
+
+
+def supply_slope(runs):
+    """Frequency change per volt from two (supply V, frequency Hz) runs, in either order."""
+    if len(runs) != 2:
+        raise MeasurementError(f"{len(runs)} supply runs, two needed")
+    (v_a, f_a), (v_b, f_b) = runs
+    if v_a == v_b:
+        raise MeasurementError("supply runs at one voltage")
+    if min(f_a, f_b) <= 0:
+        raise MeasurementError("supply run without a frequency")
+    return (f_b - f_a) / (v_b - v_a)
+
+
+def steepest(slopes):
+    """Slope of largest size, sign kept."""
+    if not slopes:
+        raise MeasurementError("no supply slope")
+    return max(slopes, key=abs)
 
 
 def code_between(target, code_a, freq_a, code_b, freq_b):
@@ -99,7 +145,7 @@ def code_between(target, code_a, freq_a, code_b, freq_b):
         return code_a
     fraction = (1 / target - 1 / freq_a) / (1 / freq_b - 1 / freq_a)
     code = round(code_a + fraction * (code_b - code_a))
-    return min(max(code, 0), FINE_UNITS - 1)
+    return min(max(code, 0), FINE_MAX)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -117,7 +163,7 @@ def header_vdd(header):
 
 def code_levels(band, fine, vdd):
     """Source values for one (band, fine) pair."""
-    if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
+    if not (0 <= band < BANDS and 0 <= fine <= FINE_MAX):
         raise MeasurementError(f"code ({band}, {fine}) out of range")
     levels = {f"vb{bit}": vdd * ((band >> bit) & 1) for bit in range(5)}
     levels.update({f"vf{unit}": vdd * (unit < fine) for unit in range(FINE_UNITS)})
@@ -154,26 +200,34 @@ def deck(header, netlist, vdd, points):
     for node in range(8):
         lines.append(f"nsa{node} sa_tail ph{node} sa_tail 0 {SA_INPUT}")
         lines.append(f"nsb{node} sa_tail ph{node} sa_tail 0 {SA_INPUT}")
-    lines.append("nsa_tail sa_tail vddl 0 0 nmos_lvt l=20n nfin=16")
+    lines.append("nsa_tail sa_tail vddl 0 0 nmos_lvt l=20n nfin=16 "
+                 "asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07")
     lines += ["", "* tap loads"]
+    junctions = (f"asej={TAP_LOAD_FINS * 5e-16:.3g} adej={TAP_LOAD_FINS * 5e-16:.3g} "
+                 f"psej={TAP_LOAD_FINS * 5e-8:.3g} pdej={TAP_LOAD_FINS * 5e-8:.3g}")
     for tap in ("clk0", "clk4"):
-        lines.append(f"nlp_{tap} out_{tap} {tap} vddl vddl pmos_lvt l=20n nfin={TAP_LOAD_FINS}")
-        lines.append(f"nln_{tap} out_{tap} {tap} 0 0 nmos_lvt l=20n nfin={TAP_LOAD_FINS}")
+        lines.append(f"nlp_{tap} out_{tap} {tap} vddl vddl pmos_lvt l=20n nfin={TAP_LOAD_FINS} "
+                     f"{junctions}")
+        lines.append(f"nln_{tap} out_{tap} {tap} 0 0 nmos_lvt l=20n nfin={TAP_LOAD_FINS} "
+                     f"{junctions}")
         lines.append(f"cout_{tap} out_{tap} 0 {LOAD_OUTPUT}")
 
     presets = " ".join(f"v(ph{node})={vdd if node < 4 else 0}" for node in range(8))
     lines += ["", f".ic {presets} v(xdco.vr)={vdd}", ".option method=trap", "", ".control",
               "save ph0 vdco#branch"]
     current = {name: 0.0 for name in code_levels(0, 0, vdd)}
-    for index, (band, fine, step, stop) in enumerate(points):
-        for name, value in code_levels(band, fine, vdd).items():
+    current["vdco"] = vdd
+    for index, point in enumerate(Point(*point) for point in points):
+        levels = code_levels(point.band, point.fine, vdd)
+        levels["vdco"] = vdd if point.supply is None else point.supply
+        for name, value in levels.items():
             if value != current[name]:
                 lines.append(f"alter {name} {value:g}")
                 current[name] = value
-        lines.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic")
+        lines.append(f"tran {point.step:.4g} {point.stop:.6g} 0 {point.step:.4g} uic")
         for crossing in range(1, CROSSINGS + 1):
             lines.append(f"meas tran p{index}_c{crossing} when v(ph0)={vdd / 2:g} "
-                         f"rise={crossing} td={SETTLE_S:g}")
+                         f"rise={crossing} td={point.settle:.4g}")
         lines.append(f"meas tran p{index}_i avg vdco#branch from=$&p{index}_c1 "
                      f"to=$&p{index}_c{CROSSINGS}")
         lines.append(f"let p{index}_end = time[length(time)-1]")
@@ -190,35 +244,39 @@ def deck(header, netlist, vdd, points):
 # Runs
 # ------------------------------------------------------------------------------------------------
 
-def plan_point(band, fine, guess_hz=None, probe=None):
-    """Max step and stop time for a point whose frequency is about guess_hz."""
+def plan_point(band, fine, guess_hz=None, probe=None, supply=None):
+    """Max step, stop and settling time for a point whose frequency is about guess_hz."""
     if probe:
         step, floor_hz = probe
-        stop = SETTLE_S + (CROSSINGS + 1) / floor_hz
+        settle = SETTLE_S
+        stop = settle + (CROSSINGS + 1) / floor_hz
     else:
-        step = 1 / (STEPS_PER_CYCLE * guess_hz)
-        stop = SETTLE_S + (CROSSINGS + 1) / (GUESS_MARGIN * guess_hz)
-    return (band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"))
+        step = min(1 / (STEPS_PER_CYCLE * guess_hz), MAX_STEP_S)
+        settle = SETTLE_CYCLES / guess_hz
+        stop = settle + CROSSINGS / (GUESS_MARGIN * guess_hz)
+    return Point(band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"), float(f"{settle:.4g}"),
+                 supply)
 
 
 def run_points(header, netlist, folder, points, name="points"):
     """Frequency (Hz) and DCO supply power (W) of each planned point."""
     vdd = header_vdd(header)
     text = spice.run(deck(header, netlist, vdd, points), folder, name=name,
-                     stop_time=points[-1][3])
+                     stop_time=Point(*points[-1]).stop)
     return read_points(text, points, vdd)
 
 
 def read_points(text, points, vdd):
     """Frequency and power of each point from the printed measures."""
     results = []
-    for index, (band, fine, _step, stop) in enumerate(points):
+    for index, (band, fine, _step, stop, *_rest) in enumerate(points):
         names = [f"p{index}_c{crossing}" for crossing in range(1, CROSSINGS + 1)]
         values = spice.measures(text, names + [f"p{index}_i", f"p{index}_end"])
         if values[f"p{index}_end"] < stop * (1 - 1e-4):
             raise MeasurementError(f"point {index} ({band}, {fine}) stopped early")
         hertz = frequency([values[n] for n in names])
-        results.append((hertz, -values[f"p{index}_i"] * vdd))
+        supply = Point(*points[index]).supply
+        results.append((hertz, -values[f"p{index}_i"] * (vdd if supply is None else supply)))
     return results
 
 
@@ -234,26 +292,41 @@ def guesses(codes, anchors):
 
 def anchors_for(header, netlist, folder):
     """The two ends of the tuning range, measured with the probe step."""
-    ends = [(0, 0, PROBE_FAST), (BANDS - 1, FINE_UNITS - 1, PROBE_SLOW)]
+    ends = [(0, 0, PROBE_FAST), (BANDS - 1, FINE_MAX, PROBE_SLOW)]
     results = run_points(header, netlist, folder,
                          [plan_point(b, f, probe=probe) for b, f, probe in ends], name="ends")
     return [(b, f, hz) for (b, f, _probe), (hz, _power) in zip(ends, results)]
 
 
-def measure(header, netlist, folder, codes, anchors=None, name="points"):
+def measure(header, netlist, folder, codes, anchors=None, name="points", supplies=None):
     """Frequency in Hz of each (band, fine) pair."""
-    return [hz for hz, _power in measure_with_power(header, netlist, folder, codes, anchors, name)]
+    return [hz for hz, _power in measure_with_power(header, netlist, folder, codes, anchors, name,
+                                                    supplies)]
 
 
-def measure_with_power(header, netlist, folder, codes, anchors=None, name="points"):
+def measure_with_power(header, netlist, folder, codes, anchors=None, name="points",
+                       supplies=None):
     """Frequency in Hz and DCO supply power in W of each (band, fine) pair."""
     codes = [(int(b), int(f)) for b, f in codes]
     if not codes:
         raise MeasurementError("no codes to measure")
+    supplies = supplies or [None] * len(codes)
+    if len(supplies) != len(codes):
+        raise MeasurementError("one supply a code needed")
     if anchors is None:
         anchors = anchors_for(header, netlist, folder)
-    points = [plan_point(b, f, g) for (b, f), g in zip(codes, guesses(codes, anchors))]
+    points = [plan_point(b, f, g, supply=v)
+              for (b, f), g, v in zip(codes, guesses(codes, anchors), supplies)]
     return run_points(header, netlist, folder, points, name)
+
+
+def supply_slopes(header, netlist, folder, codes, anchors, vdd):
+    """Frequency change in Hz/V at each code, between vdd - SUPPLY_STEP and vdd + SUPPLY_STEP."""
+    supplies = [vdd - SUPPLY_STEP, vdd + SUPPLY_STEP]
+    runs = measure(header, netlist, folder, [code for code in codes for _ in supplies], anchors,
+                   "supply", supplies * len(codes))
+    return [supply_slope(list(zip(supplies, runs[2 * index:2 * index + 2])))
+            for index in range(len(codes))]
 
 
 def lock_codes(target_hz, header, netlist, folder):
@@ -274,10 +347,9 @@ def lock_codes(target_hz, header, netlist, folder):
         mids[beyond], = measure(header, netlist, folder, [(beyond, FINE_MID)], anchors,
                                 f"mid{beyond}")
 
-    fast, slow = measure(header, netlist, folder, [(band, 0), (band, FINE_UNITS - 1)], anchors,
-                         "band")
-    code = code_between(target_hz, 0, fast, FINE_UNITS - 1, slow)
-    below, above = max(code - 4, 0), min(code + 4, FINE_UNITS - 1)
+    fast, slow = measure(header, netlist, folder, [(band, 0), (band, FINE_MAX)], anchors, "band")
+    code = code_between(target_hz, 0, fast, FINE_MAX, slow)
+    below, above = max(code - 4, 0), min(code + 4, FINE_MAX)
     near_below, near_above = measure(header, netlist, folder, [(band, below), (band, above)],
                                      anchors, "near")
     step = (near_below - near_above) / (above - below)

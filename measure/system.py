@@ -14,11 +14,16 @@ TARGET_HZ        = 4.8e9
 REFERENCE_HZ     = 400e6
 REFERENCE_EDGE   = 20e-12
 SOURCE_OHMS      = 50
+SOURCE_FARADS    = 20e-15     # pad and wiring at ref_in
 FIRST_REFERENCE  = 0.3e-9
 RATIO            = 12
-SETTLE_CYCLES    = 2          # reference cycles left out after start-up
-MEASURED_CYCLES  = 5
 MAX_STEP         = 1e-12
+
+# Breakpoints every 5 ps from 20 to 75 ps after each reference source edge, so that the step across
+# the samplers' decision stays under about 2 ps. A 4.8 ps step that spans the fourteen samplers'
+# regeneration can diverge to nan at ff.
+SAMPLE_WINDOW    = (20e-12, 75e-12)
+SAMPLE_SPACING   = 5e-12
 LOGIC_ROOT_LOAD  = 5e-15      # logic clock tree behind the ref_clk bridge
 OUTPUT_LOAD      = 20e-15
 
@@ -44,6 +49,13 @@ class MeasurementError(spice.SimulationError):
     """Codes outside the ranges of the blocks."""
 
 
+def junctions(fins):
+    """Junction geometry of a device, 5.0e-16 m^2 and 5.0e-8 m per fin as in the circuits."""
+    area = f"{fins * 5.0e-16:.2e}"
+    perimeter = f"{fins * 5.0e-8:.2e}"
+    return f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+
+
 # ------------------------------------------------------------------------------------------------
 # Deck of the five blocks running together
 # ------------------------------------------------------------------------------------------------
@@ -67,18 +79,36 @@ def stand_in_lines():
     """Clock loads of the divider's first cell and retime flops and of the output buffer."""
     return [
         "* divider and output buffer stand-ins, gate fins as in their clock inputs",
-        f"nload_p0 load_clk0 clk0 sup_load sup_load pmos_lvt l=20n nfin={CLK0_LOAD_FINS}",
-        f"nload_n0 load_clk0 clk0 0 0 nmos_lvt l=20n nfin={CLK0_LOAD_FINS}",
-        f"nload_p4 load_clk4 clk4 sup_load sup_load pmos_lvt l=20n nfin={CLK4_LOAD_FINS}",
-        f"nload_n4 load_clk4 clk4 0 0 nmos_lvt l=20n nfin={CLK4_LOAD_FINS}",
+        f"nload_p0 load_clk0 clk0 sup_load sup_load pmos_lvt l=20n nfin={CLK0_LOAD_FINS} "
+        f"{junctions(CLK0_LOAD_FINS)}",
+        f"nload_n0 load_clk0 clk0 0 0 nmos_lvt l=20n nfin={CLK0_LOAD_FINS} "
+        f"{junctions(CLK0_LOAD_FINS)}",
+        f"nload_p4 load_clk4 clk4 sup_load sup_load pmos_lvt l=20n nfin={CLK4_LOAD_FINS} "
+        f"{junctions(CLK4_LOAD_FINS)}",
+        f"nload_n4 load_clk4 clk4 0 0 nmos_lvt l=20n nfin={CLK4_LOAD_FINS} "
+        f"{junctions(CLK4_LOAD_FINS)}",
         "cload_clk0_w load_clk0 0 {0.15f*cscale*wscale}",
         "cload_clk4_w load_clk4 0 {0.15f*cscale*wscale}",
         f"rdiv_clk logic_low div_clk {dco.CODE_RESISTANCE}",
     ]
 
 
+def sample_breakpoints(first, period):
+    """Sources on their own nets whose corners fall across each reference edge's sampling."""
+    lines = []
+    start, end = SAMPLE_WINDOW
+    count = int(round((end - start) / (4 * SAMPLE_SPACING)))
+    for index in range(count):
+        delay = first + start + 4 * SAMPLE_SPACING * index
+        lines.append(f"vbreak{index} break{index} 0 pulse(0 1 {delay:.6e} {SAMPLE_SPACING:.2e} "
+                     f"{SAMPLE_SPACING:.2e} {SAMPLE_SPACING:.2e} {period:.6e})")
+        lines.append(f"rbreak{index} break{index} 0 1k")
+    return lines
+
+
 def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_step=MAX_STEP,
-                ratio=RATIO, stand_ins=False, title="analog blocks at one code"):
+                ratio=RATIO, stand_ins=False, title="analog blocks at one code",
+                reference_period=None, first_reference=FIRST_REFERENCE):
     """DCO, TDC, divider and both buffers with their loop loads, one supply source each.
 
     With stand_ins the divider and the output buffer are left out, and inverters of the same
@@ -86,7 +116,7 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
     """
     fine_ports = " ".join(f"f{unit}" for unit in range(dco.FINE_UNITS))
     phases = " ".join(f"ph{k}" for k in range(8))
-    period = 1 / REFERENCE_HZ
+    period = 1 / REFERENCE_HZ if reference_period is None else reference_period
     width = period / 2 - REFERENCE_EDGE
     outputs = [] if stand_ins else ["out_p", "out_n"]
     bench_nets = (["ref_in", "ref_clk", "clk0", "clk4", "div_clk", "load_div"] + outputs
@@ -98,8 +128,8 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
         f".include {Path(netlist).resolve()}",
         "",
         ".subckt bench_inv in out vdd vss",
-        "npinv out in vdd vdd pmos_lvt l=20n nfin=2",
-        "ninv  out in vss vss nmos_lvt l=20n nfin=2",
+        f"npinv out in vdd vdd pmos_lvt l=20n nfin=2 {junctions(2)}",
+        f"ninv  out in vss vss nmos_lvt l=20n nfin=2 {junctions(2)}",
         ".ends bench_inv",
         "",
         "* supplies",
@@ -111,9 +141,13 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
         "vsup_load sup_load 0 {vdd}",
         "",
         "* reference through its source impedance",
-        f"vclock ref_source 0 pulse(0 {{vdd}} {FIRST_REFERENCE:.4e} {REFERENCE_EDGE:.3e} "
+        f"vclock ref_source 0 pulse(0 {{vdd}} {first_reference:.6e} {REFERENCE_EDGE:.3e} "
         f"{REFERENCE_EDGE:.3e} {width:.6e} {period:.6e})",
         f"rclock ref_source ref_in {SOURCE_OHMS}",
+        f"cpad ref_in 0 {SOURCE_FARADS:.3e}",
+        "",
+        "* step control only",
+        *sample_breakpoints(first_reference, period),
         "",
         "* blocks",
         "xref ref_in ref_clk sup_ref 0 ref_buffer",

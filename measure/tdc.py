@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# tdc_measure.py
+# tdc.py
 # Judging TDC decisions from bench waveforms
 # ------------------------------------------------------------------------------------------------
 """Checks of the TDC's samples, counter and captures against the waveforms that drove them."""
@@ -330,3 +330,196 @@ def aperture(waves, vdd, ref_period):
     before = nearest(rise, edges[i - 1])
     after = nearest(rise, edges[i])
     return float(-(before + after) / 2)
+
+
+# ================================================================================================
+# Word against the true phase
+# ================================================================================================
+
+WORD_RANGE    = 3.9         # judged offsets, DCO periods either side
+UNREADABLE    = 32.0        # error given to a word whose outputs are not levels at the read
+APERTURE_SPAN = (-20e-12, 80e-12)
+APERTURE_STEP = 0.25e-12
+
+
+def differential_rises(waves, positive, negative):
+    time = waves["time"]
+    return crossings(time, wave(waves, positive) - wave(waves, negative), 0.0, rising=True)
+
+
+def ring_period(waves, start, vdd):
+    """Mean period of the ph0 rises after start."""
+    rises = differential_rises(waves, "ph0", "ph4")
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise MeasureError("too few ring periods after start")
+    return float((rises[-1] - rises[0]) / (len(rises) - 1))
+
+
+def sweep_plan(last_divider, period, ratio, first_offset, last_offset, edges, lead,
+               buffer_delay=0.0):
+    """Reference period and first source edge for a sweep of the divider-less-reference offset.
+
+    The reference period is longer than the divider's, so the offset falls by the same step at
+    every edge, from first_offset to last_offset periods, against divider edges that follow
+    last_divider every ratio periods.
+    """
+    if edges < 2 or period <= 0 or ratio < 1 or last_offset >= first_offset:
+        raise MeasureError("sweep needs two edges, a period, a ratio and a falling offset")
+    step = (first_offset - last_offset) / (edges - 1)
+    divider = last_divider
+    while divider - first_offset * period < last_divider + lead * period:
+        divider += ratio * period
+    return {"reference_period": (ratio + step) * period,
+            "first": divider - first_offset * period - buffer_delay,
+            "step": step}
+
+
+def read_words(waves, vdd):
+    """Outputs at each falling edge of ref_clk, with the rising edge before it."""
+    time = waves["time"]
+    rises = crossings(time, wave(waves, "ref_clk"), vdd / 2, rising=True)
+    falls = crossings(time, wave(waves, "ref_clk"), vdd / 2, rising=False)
+    words = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if not len(after):
+            continue
+        read = after[0]
+        samples = word_at(waves, [f"s{k}" for k in range(8)], read, vdd)
+        counts = [word_at(waves, [f"{name}{k}" for k in range(3)], read, vdd)
+                  for name in ("cr", "ch", "cd")]
+        bits = None
+        if samples is not None and None not in counts:
+            bits = (samples, *counts)
+        words.append({"edge": float(rise), "read": float(read), "bits": bits})
+    if not words:
+        raise MeasureError("no complete reference cycle")
+    return words
+
+
+def sampling_delay(waves, words, vdd):
+    """Delay after the ref_clk crossing at which the phase samples best match the ring.
+
+    The middle of the widest run of delays with the fewest disagreements is taken.
+    """
+    time = waves["time"]
+    pairs = [wave(waves, f"ph{k}") - wave(waves, f"ph{(k + 4) % 8}") for k in range(8)]
+    decided = [(word["edge"], word["bits"][0]) for word in words if word["bits"] is not None]
+    if not decided:
+        raise MeasureError("no readable phase samples")
+    delays = np.arange(APERTURE_SPAN[0], APERTURE_SPAN[1] + APERTURE_STEP / 2, APERTURE_STEP)
+    misses = np.zeros(len(delays), dtype=int)
+    for edge, samples in decided:
+        for k in range(8):
+            sign = np.interp(edge + delays, time, pairs[k]) > 0
+            misses += sign != bool((samples >> k) & 1)
+    best = misses == misses.min()
+    runs, start = [], None
+    for index, flag in enumerate(list(best) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start, index - 1))
+            start = None
+    _length, first, last = max(runs)
+    return float((delays[first] + delays[last]) / 2)
+
+
+def true_offsets(waves, words, sampling, vdd, word_range=WORD_RANGE):
+    """Divider edge less sampling instant in eighths, None where outside the judged range.
+
+    The divider edge is the ph4 rise that clocked the last div_clk rise before the read.
+    """
+    time = waves["time"]
+    ph0 = differential_rises(waves, "ph0", "ph4")
+    ph4 = differential_rises(waves, "ph4", "ph0")
+    divider = crossings(time, wave(waves, "div_clk"), vdd / 2, rising=True)
+    offsets = []
+    for word in words:
+        instant = word["edge"] + sampling
+        captured = divider[divider < word["read"]]
+        if not len(captured):
+            offsets.append(None)
+            continue
+        launch = ph4[ph4 < captured[-1]]
+        near = ph0[np.abs(ph0 - instant) < 6 * np.median(np.diff(ph0))]
+        if not len(launch) or len(near) < 2:
+            offsets.append(None)
+            continue
+        period = (near[-1] - near[0]) / (len(near) - 1)
+        offset = (launch[-1] - instant) / period
+        offsets.append(offset * 8 if abs(offset) <= word_range else None)
+    return offsets
+
+
+def word_errors(decoded, truth):
+    """Largest error of the decoded words in eighths, over the judged edges.
+
+    decoded holds (word, valid) pairs, word None where the outputs were not levels.
+    """
+    if len(decoded) != len(truth):
+        raise MeasureError("decoded words and offsets do not match")
+    errors, invalid, judged = [], 0, []
+    for (word, valid), offset in zip(decoded, truth):
+        if offset is None:
+            continue
+        judged.append(offset)
+        if word is None:
+            invalid += 1
+            errors.append(UNREADABLE)
+            continue
+        invalid += not valid
+        errors.append(abs((word - offset + 32) % 64 - 32))
+    if not judged:
+        raise MeasureError("no reference edge inside the judged range")
+    return {"error_lsb": float(max(errors)), "invalid": invalid, "judged": len(judged),
+            "offset_min": min(judged) / 8, "offset_max": max(judged) / 8}
+
+
+# ================================================================================================
+# Sampler offsets from a stepped input
+# ================================================================================================
+
+def ramp_offset(levels, bits):
+    """Input offset and hysteresis from decisions on a ramp up and the same ramp down.
+
+    levels are the differential inputs (inp less inn) of the successive decisions. The ramp must
+    flip the decision once each way, to 1 going up and back to 0 going down.
+    """
+    levels = list(levels)
+    bits = list(bits)
+    if len(levels) != len(bits) or len(levels) < 4 or len(levels) % 2:
+        raise MeasureError("ramp levels and decisions do not match")
+    if any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("sampler decision not a level during the ramp")
+    half = len(levels) // 2
+    thresholds = []
+    for part, start, flip in ((slice(0, half), 0, 1), (slice(half, None), 1, 0)):
+        steps, decided = levels[part], bits[part]
+        changes = [i for i in range(1, len(decided)) if decided[i] != decided[i - 1]]
+        if decided[0] != start or len(changes) != 1 or decided[changes[0]] != flip:
+            raise MeasureError("ramp did not flip the sampler exactly once each way")
+        index = changes[0]
+        thresholds.append((steps[index] + steps[index - 1]) / 2)
+    up, down = thresholds
+    return (up + down) / 2, up - down
+
+
+def crossing_slope(time, difference, start=0.0):
+    """Mean slope of a differential pair at its rising zero crossings after start, in V/s."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    rises = crossings(time, difference, 0.0, rising=True)
+    rises = rises[rises >= start]
+    if len(rises) < 2:
+        raise MeasureError("too few rising crossings for the slope")
+    slopes = []
+    for rise in rises:
+        index = np.searchsorted(time, rise)
+        if index < 1 or index >= len(time):
+            continue
+        slopes.append((difference[index] - difference[index - 1]) / (time[index] - time[index - 1]))
+    if not slopes:
+        raise MeasureError("no crossing inside the waveform")
+    return float(np.mean(slopes))

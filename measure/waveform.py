@@ -44,6 +44,58 @@ def phase_at(edges, when):
     return index + (when - edges[index]) / (edges[index + 1] - edges[index])
 
 
+def retiming_edges(ring_edges, divider_edges):
+    """Index of the ring edge that retimed each divider edge: the last one before it."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if ring_edges.size < 2 or divider_edges.size < 1:
+        raise MeasurementError("too few ring or divider edges")
+    period = np.median(np.diff(ring_edges))
+    index = np.searchsorted(ring_edges, divider_edges, side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError("divider edge before the first ring edge")
+    if np.any(divider_edges - ring_edges[index] > period):
+        raise MeasurementError("divider edge more than a period after its ring edge")
+    return index
+
+
+def cancelled_error(ring_edges, retime_edges, reference_edges, divider_edges, start, ratio):
+    """Cancelled phase error in DCO periods at each reference edge from the divider's start on.
+
+    ring_edges are the rising edges of phase 0, which give the DCO phase, and retime_edges those
+    of phase 4, on which the divider is retimed. start is the retiming clock edge that took the
+    restart release, where the divider's count begins. With the word constant since then, the
+    applied ratios less N add up to the divider's own drift, so the error at reference edge k is
+    the phase at the start plus k N, less the DCO phase at that reference edge. A positive error
+    is a late divider edge, which must raise the DCO frequency. divider_edges, the divider's edges
+    after the start, must fall one to a reference cycle. Returns the errors and the index of the
+    reference edge paired with the start.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if not ratio > 0:
+        raise MeasurementError("ratio must be positive")
+    if reference_edges.size < 2 or np.any(np.diff(reference_edges) <= 0):
+        raise MeasurementError("reference edges missing or out of order")
+    retime_edges = np.asarray(retime_edges, dtype=float)
+    launched = retime_edges[retiming_edges(retime_edges, [start])[0]]
+    anchor = phase_at(ring_edges, launched)[0]
+
+    paired = int(np.argmin(np.abs(reference_edges - start)))
+    lag = anchor - phase_at(ring_edges, reference_edges[paired])[0]
+    if abs(lag) > 4:
+        raise MeasurementError(f"divider start {lag:+.2f} periods from its reference edge")
+
+    covered = reference_edges[paired:]
+    covered = covered[covered <= np.asarray(ring_edges, dtype=float)[-1]]
+    half = 0.5 * np.median(np.diff(covered))
+    for when in covered[1:-1]:
+        if np.count_nonzero(np.abs(divider_edges - when) < half) != 1:
+            raise MeasurementError(f"reference edge at {when:.4e} s has no single divider edge")
+    cycles = np.arange(covered.size)
+    return anchor + cycles * ratio - phase_at(ring_edges, covered), paired
+
+
 def count_error(oscillator_edges, reference_edges, first, last, ratio):
     """Periods counted between reference edges first and last, less (last - first) * ratio."""
     reference_edges = np.asarray(reference_edges, dtype=float)

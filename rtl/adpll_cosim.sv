@@ -5,7 +5,7 @@
 
 module adpll_cosim (
   input  logic [40:0]  din,
-  output logic [179:0] dout
+  output logic [180:0] dout
 );
 
   adpll_logic logic_top (
@@ -24,7 +24,7 @@ module adpll_cosim (
     .modulus     (dout[138:133]),
     .restart     (dout[139]),
     .e_dbg       (dout[155:140]),
-    .fine_code   (dout[162:156]),
+    .fine_code   ({dout[180], dout[162:156]}),
     .tracking    (dout[163]),
     .reg_rdata   (dout[179:164])
   );

@@ -24,90 +24,199 @@ module adpll_logic #(
   output logic [5:0]        modulus,
   output logic              restart,
   output logic [15:0]       e_dbg,
-  output logic [6:0]        fine_code,
+  output logic [7:0]        fine_code,
   output logic              tracking,
   output logic [15:0]       reg_rdata
 );
 
   localparam logic [27:0] WORD_RESET        = 28'hA00_0000;
   localparam int          MODULATOR_LATENCY = 7;
+  localparam int          SCALE_LATENCY     = 6;
 
   // A launched word reaches the divider on the fourth divider edge, enters ncmash on the fifth
-  // and sets a ratio DIVIDER_LATENCY edges after it leaves the modulator.
-  localparam int FEEDFORWARD_DELAY = 9 + DIVIDER_LATENCY;
+  // and sets a ratio DIVIDER_LATENCY edges after it leaves the modulator. The gain scaling
+  // takes SCALE_LATENCY of those cycles.
+  localparam int FEEDFORWARD_DELAY = 9 + DIVIDER_LATENCY - SCALE_LATENCY;
 
   // ==============================================================================================
   // Registers and sequencer
   // ==============================================================================================
 
-  logic        enable;
-  logic        start;
-  logic        hold;
-  logic        word_write;
-  logic [27:0] word_value;
-  logic        word_pending;
-  logic        fine_load;
-  logic [6:0]  fine_value;
-  logic [7:0]  fine_fraction;
-  logic [11:0] gain;
-  logic [3:0]  state;
+  logic               enable;
+  logic               start;
+  logic               hold;
+  logic               auto_relock;
+  logic               selftest_start;
+  logic               selftest_long;
+  logic               manual;
+  logic               clear_lost;
+  logic               word_write;
+  logic [27:0]        word_value;
+  logic               word_pending;
+  logic [4:0]         band_limit;
+  logic               fine_load;
+  logic [7:0]         fine_value;
+  logic [7:0]         fine_fraction;
+  logic [11:0]        gain;
+  logic               preset_written;
+  logic [3:0]         state;
+  logic               calibrate;
+  logic               calibration_start;
+  logic               sequence_rebase;
+  logic               rebase;
+  logic               lock_active;
+  logic               lock_clear;
+  logic               band_faster;
+  logic               band_slower;
+  logic               locked;
+  logic               lost_lock;
+  logic               lost_event;
+  logic               selftest_busy;
+  logic signed [15:0] selftest_result;
+
+  logic               calibration_normalising;
+  logic               calibration_done;
+  logic               calibration_failed;
+  logic               calibration_band_load;
+  logic [4:0]         calibration_band;
+  logic               calibration_fine_load;
+  logic [7:0]         calibration_fine;
+  logic [7:0]         calibration_fraction;
+  logic               calibration_gain_load;
+  logic [11:0]        calibration_gain;
+  logic               band_step_valid;
+  logic [29:0]        band_step;
+
+  // Held for the reference dither delay, which is not placed yet
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic               dither_enable;
+  logic [3:0]         dither_gain;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign rebase                  = sequence_rebase || preset_written;
 
   registers #(
     .WORD_RESET (WORD_RESET)
   ) register_file (
-    .ref_clk       (ref_clk),
-    .rst_n         (rst_n),
-    .reg_write     (reg_write),
-    .reg_address   (reg_address),
-    .reg_wdata     (reg_wdata),
-    .word_pending  (word_pending),
-    .state         (state),
-    .fine_code     (fine_code),
-    .reg_rdata     (reg_rdata),
-    .enable        (enable),
-    .start         (start),
-    .hold          (hold),
-    .word_write    (word_write),
-    .word_value    (word_value),
-    .band          (band),
-    .fine_load     (fine_load),
-    .fine_value    (fine_value),
-    .fine_fraction (fine_fraction),
-    .gain          (gain)
+    .ref_clk               (ref_clk),
+    .rst_n                 (rst_n),
+    .reg_write             (reg_write),
+    .reg_address           (reg_address),
+    .reg_wdata             (reg_wdata),
+    .word_pending          (word_pending),
+    .state                 (state),
+    .fine_code             (fine_code),
+    .locked                (locked),
+    .lost_lock             (lost_lock),
+    .calibration_failed    (calibration_failed),
+    .selftest_busy         (selftest_busy),
+    .selftest_result       (selftest_result),
+    .calibration_band_load (calibration_band_load),
+    .calibration_band      (calibration_band),
+    .calibration_fine_load (calibration_fine_load),
+    .calibration_fine      (calibration_fine),
+    .calibration_fraction  (calibration_fraction),
+    .calibration_gain_load (calibration_gain_load),
+    .calibration_gain      (calibration_gain),
+    .band_faster           (band_faster),
+    .band_slower           (band_slower),
+    .reg_rdata             (reg_rdata),
+    .enable                (enable),
+    .start                 (start),
+    .hold                  (hold),
+    .auto_relock           (auto_relock),
+    .selftest_start        (selftest_start),
+    .selftest_long         (selftest_long),
+    .dither_enable         (dither_enable),
+    .manual                (manual),
+    .clear_lost            (clear_lost),
+    .word_write            (word_write),
+    .word_value            (word_value),
+    .band                  (band),
+    .band_limit            (band_limit),
+    .fine_load             (fine_load),
+    .fine_value            (fine_value),
+    .fine_fraction         (fine_fraction),
+    .gain                  (gain),
+    .dither_gain           (dither_gain),
+    .preset_written        (preset_written)
   );
 
   sequencer control (
-    .ref_clk  (ref_clk),
-    .rst_n    (rst_n),
-    .enable   (enable),
-    .start    (start),
-    .restart  (restart),
-    .tracking (tracking),
-    .state    (state)
+    .ref_clk                 (ref_clk),
+    .rst_n                   (rst_n),
+    .enable                  (enable),
+    .start                   (start),
+    .manual                  (manual),
+    .hold                    (hold),
+    .auto_relock             (auto_relock),
+    .lost_event              (lost_event),
+    .calibration_normalising (calibration_normalising),
+    .calibration_done        (calibration_done),
+    .calibration_failed      (calibration_failed),
+    .band_step_valid         (band_step_valid),
+    .fine_code               (fine_code),
+    .band                    (band),
+    .band_limit              (band_limit),
+    .restart                 (restart),
+    .calibrate               (calibrate),
+    .tracking                (tracking),
+    .calibration_start       (calibration_start),
+    .rebase                  (sequence_rebase),
+    .lock_active             (lock_active),
+    .lock_clear              (lock_clear),
+    .band_faster             (band_faster),
+    .band_slower             (band_slower),
+    .state                   (state)
   );
 
   // ==============================================================================================
-  // Word crossing
+  // Word crossing and gain scaling
   // ==============================================================================================
 
   logic               first_edge;
   logic               step_valid;
   logic signed [28:0] step;
   logic [27:0]        word_divider;
+  logic [27:0]        word_latest;
+  logic [11:0]        ratio_launched;
+  logic               scale_busy;
+  logic               scaled_valid;
+  logic signed [28:0] scaled_step;
+  logic [11:0]        scaled_gain;
 
   word_sync #(
     .WORD_RESET (WORD_RESET)
   ) word_transfer (
-    .ref_clk      (ref_clk),
-    .div_clk      (div_clk),
-    .rst_n        (rst_n),
-    .word_write   (word_write),
-    .word_value   (word_value),
-    .first_edge   (first_edge),
-    .word_pending (word_pending),
-    .step_valid   (step_valid),
-    .step         (step),
-    .word_divider (word_divider)
+    .ref_clk       (ref_clk),
+    .div_clk       (div_clk),
+    .rst_n         (rst_n),
+    .word_write    (word_write),
+    .word_value    (word_value),
+    .first_edge    (first_edge),
+    .rebase        (rebase),
+    .launch_wait   (scale_busy),
+    .word_pending  (word_pending),
+    .step_valid    (step_valid),
+    .step          (step),
+    .word_divider  (word_divider),
+    .word_latest   (word_latest),
+    .ratio_launched (ratio_launched)
+  );
+
+  gain_scale scaling (
+    .ref_clk        (ref_clk),
+    .rst_n          (rst_n),
+    .rebase         (rebase),
+    .ratio_reference (word_latest[27:16]),
+    .gain           (gain),
+    .step_valid     (step_valid),
+    .step           (step),
+    .ratio_new       (ratio_launched),
+    .busy           (scale_busy),
+    .scaled_valid   (scaled_valid),
+    .scaled_step    (scaled_step),
+    .scaled_gain    (scaled_gain)
   );
 
   // ==============================================================================================
@@ -117,16 +226,13 @@ module adpll_logic #(
   logic signed [3:0]  y;
   logic [23:0]        x_applied;
   logic signed [31:0] q;
-
-  // Read by the calibration counter, which is not yet placed
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0]         cycle_gray;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0]         cycle_gray_fall;
 
   ncmash modulator (
     .clk       (div_clk),
     .rst_n     (rst_n),
-    .enable    (1'b1),
+    .enable    (!calibrate),
     .dither_en (1'b1),
     .x         (word_divider[23:0]),
     .y         (y),
@@ -136,17 +242,21 @@ module adpll_logic #(
   divider_control #(
     .DIVIDER_LATENCY   (DIVIDER_LATENCY),
     .RESTART_LEAD      (RESTART_LEAD),
-    .MODULATOR_LATENCY (MODULATOR_LATENCY)
+    .MODULATOR_LATENCY (MODULATOR_LATENCY),
+    .INTEGER_RESET     (WORD_RESET[27:24])
   ) divider (
-    .div_clk      (div_clk),
-    .restart      (restart),
-    .word_integer (word_divider[27:24]),
-    .y            (y),
-    .x_applied    (x_applied),
-    .first_edge   (first_edge),
-    .modulus      (modulus),
-    .q            (q),
-    .cycle_gray   (cycle_gray)
+    .div_clk         (div_clk),
+    .rst_n           (rst_n),
+    .restart         (restart),
+    .calibrate       (calibrate),
+    .word_integer    (word_divider[27:24]),
+    .y               (y),
+    .x_applied       (x_applied),
+    .first_edge      (first_edge),
+    .modulus         (modulus),
+    .q               (q),
+    .cycle_gray      (cycle_gray),
+    .cycle_gray_fall (cycle_gray_fall)
   );
 
   // ==============================================================================================
@@ -155,22 +265,25 @@ module adpll_logic #(
 
   logic              d_valid;
   logic signed [9:0] d;
+  logic [9:0]        reference;
   logic signed [9:0] e;
 
   tdc_decode #(
     .COUNT_DELAY  (COUNT_DELAY),
     .DIVIDER_SKEW (DIVIDER_SKEW)
   ) decode (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_n),
-    .s       (s),
-    .cr      (cr),
-    .ch      (ch),
-    .cd      (cd),
-    .valid   (d_valid),
-    .d       (d)
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .s         (s),
+    .cr        (cr),
+    .ch        (ch),
+    .cd        (cd),
+    .valid     (d_valid),
+    .d         (d),
+    .reference (reference)
   );
 
+  /* verilator lint_off PINCONNECTEMPTY */
   loop_filter #(
     .FEEDFORWARD_DELAY (FEEDFORWARD_DELAY)
   ) filter (
@@ -181,15 +294,71 @@ module adpll_logic #(
     .q             (q),
     .tracking      (tracking),
     .hold          (hold),
-    .gain          (gain),
+    .gain_load     (rebase),
+    .gain_value    (gain),
     .fine_load     (fine_load),
     .fine_value    (fine_value),
     .fine_fraction (fine_fraction),
-    .step_valid    (step_valid),
-    .step          (step),
+    .step_clear    (rebase),
+    .step_valid    (scaled_valid),
+    .step          (scaled_step),
+    .step_gain     (scaled_gain),
+    .shift_valid   (band_faster || band_slower),
+    .shift         (band_faster ? $signed({2'b00, band_step}) : -$signed({2'b00, band_step})),
     .e             (e),
+    .gain          (),
     .fine_code     (fine_code),
     .fine          (fine)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  calibration frequency_count (
+    .ref_clk         (ref_clk),
+    .rst_n           (rst_n),
+    .start           (calibration_start),
+    .target          (word_latest[27:11]),
+    .band_limit      (band_limit),
+    .d               (d),
+    .rise_gray       (cycle_gray),
+    .fall_gray       (cycle_gray_fall),
+    .normalising     (calibration_normalising),
+    .done            (calibration_done),
+    .failed          (calibration_failed),
+    .band_load       (calibration_band_load),
+    .band_value      (calibration_band),
+    .fine_load       (calibration_fine_load),
+    .fine_value      (calibration_fine),
+    .fine_fraction   (calibration_fraction),
+    .gain_load       (calibration_gain_load),
+    .gain_value      (calibration_gain),
+    .band_step_valid (band_step_valid),
+    .band_step       (band_step)
+  );
+
+  lock_detector lock (
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_n),
+    .active     (lock_active),
+    .clear      (lock_clear),
+    .clear_lost (clear_lost),
+    .e          (e),
+    .e_valid    (d_valid),
+    .fine_code  (fine_code),
+    .ratio      (word_latest[27:12]),
+    .locked     (locked),
+    .lost_lock  (lost_lock),
+    .lost_event (lost_event)
+  );
+
+  selftest monitor (
+    .ref_clk     (ref_clk),
+    .rst_n       (rst_n),
+    .start       (selftest_start),
+    .long_window (selftest_long),
+    .reference   (reference),
+    .advance_nominal (word_latest[26:0]),
+    .busy        (selftest_busy),
+    .result      (selftest_result)
   );
 
   assign e_dbg = 16'(e);

@@ -6,17 +6,21 @@
 module divider_control #(
   parameter int DIVIDER_LATENCY   = 1,   // edges from a modulus to the interval it sets
   parameter int RESTART_LEAD      = 2,   // DCO periods from restart release to the first edge
-  parameter int MODULATOR_LATENCY = 7    // register stages from ncmash x to y
+  parameter int MODULATOR_LATENCY = 7,   // register stages from ncmash x to y
+  parameter logic [3:0] INTEGER_RESET = 4'd10
 ) (
   input  logic               div_clk,
+  input  logic               rst_n,
   input  logic               restart,
+  input  logic               calibrate,
   input  logic [3:0]         word_integer,
   input  logic signed [3:0]  y,
   input  logic [23:0]        x_applied,
   output logic               first_edge,
   output logic [5:0]         modulus,
   output logic signed [31:0] q,
-  output logic [7:0]         cycle_gray
+  output logic [7:0]         cycle_gray,
+  output logic [7:0]         cycle_gray_fall
 );
 
   // ==============================================================================================
@@ -40,23 +44,22 @@ module divider_control #(
   // Integer word, delayed like the fraction
   // ==============================================================================================
 
+  // The line shifts exactly like the word delay in ncmash and is kept through a restart, so the
+  // applied integer always belongs to the fraction that the modulator applies with it.
   logic [3:0] integer_delay [1:MODULATOR_LATENCY];
   logic [3:0] integer_applied;
 
-  // The first edge fills the whole line, so the ratio never falls back to a stale word.
-  always_ff @(posedge div_clk or posedge restart) begin
-    if (restart) begin
-      for (int index = 1; index <= MODULATOR_LATENCY; index++) integer_delay[index] <= '0;
-    end else if (first_edge) begin
-      for (int index = 1; index <= MODULATOR_LATENCY; index++) integer_delay[index] <= word_integer;
-    end else begin
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int index = 1; index <= MODULATOR_LATENCY; index++) integer_delay[index] <= INTEGER_RESET;
+    end else if (!calibrate) begin
       integer_delay[1] <= word_integer;
       for (int index = 2; index <= MODULATOR_LATENCY; index++)
         integer_delay[index] <= integer_delay[index-1];
     end
   end
 
-  assign integer_applied = first_edge ? word_integer : integer_delay[MODULATOR_LATENCY];
+  assign integer_applied = integer_delay[MODULATOR_LATENCY];
 
   // ==============================================================================================
   // Modulus
@@ -64,11 +67,15 @@ module divider_control #(
 
   // The shortened ratio drops y, so that it stays at 4 or more for a lead of up to 5. q counts
   // the ratio that was applied, so the dropped y is carried as an ordinary error.
+  localparam logic [5:0] CALIBRATION_RATIO = 6'd8;
+
   logic shorten;
 
   assign shorten = edge_count == 2'(1 - DIVIDER_LATENCY);
-  assign modulus = shorten ? 6'(integer_applied) - 6'(RESTART_LEAD)
-                           : 6'(integer_applied) + 6'(y);
+  // calibrate is changed only while restart holds the divider, so it is static on div_clk.
+  assign modulus = calibrate ? CALIBRATION_RATIO
+                 : shorten   ? 6'(integer_applied) - 6'(RESTART_LEAD)
+                             : 6'(integer_applied) + 6'(y);
 
   // ==============================================================================================
   // Error accumulator
@@ -107,7 +114,15 @@ module divider_control #(
   // Divider cycle count
   // ==============================================================================================
 
+  // The copy on the falling edge is stable while the rising-edge copy changes.
   logic [7:0] cycle_count;
+
+  always_ff @(negedge div_clk or posedge restart) begin
+    if (restart)
+      cycle_gray_fall <= '0;
+    else
+      cycle_gray_fall <= cycle_gray;
+  end
 
   always_ff @(posedge div_clk or posedge restart) begin
     if (restart) begin

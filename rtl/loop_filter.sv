@@ -6,8 +6,9 @@
 module loop_filter #(
   parameter int          KP_Q20            = 94372,   // 0.09
   parameter int          KI_Q20            = 1049,    // 0.001
-  parameter int          FEEDFORWARD_DELAY = 11,      // reference cycles from the word launch
-  parameter logic [6:0]  FINE_RESET        = 7'd64
+  parameter int          FEEDFORWARD_DELAY = 4,       // reference cycles from the scaled step
+  parameter logic [7:0]  FINE_RESET        = 8'd64,
+  parameter logic [11:0] GAIN_RESET        = 12'd800
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -16,19 +17,25 @@ module loop_filter #(
   input  logic signed [31:0] q,
   input  logic               tracking,
   input  logic               hold,
-  input  logic [11:0]        gain,
+  input  logic               gain_load,
+  input  logic [11:0]        gain_value,
   input  logic               fine_load,
-  input  logic [6:0]         fine_value,
+  input  logic [7:0]         fine_value,
   input  logic [7:0]         fine_fraction,
+  input  logic               step_clear,
   input  logic               step_valid,
   input  logic signed [28:0] step,
+  input  logic [11:0]        step_gain,
+  input  logic               shift_valid,
+  input  logic signed [31:0] shift,
   output logic signed [9:0]  e,
-  output logic [6:0]         fine_code,
+  output logic [11:0]        gain,
+  output logic [7:0]         fine_code,
   output logic [127:0]       fine
 );
 
-  localparam int FRACTION = 16;
-  localparam logic signed [47:0] INTEGRATOR_TOP = 48'sd127 <<< FRACTION;
+  localparam int                 FRACTION       = 16;
+  localparam logic signed [47:0] INTEGRATOR_TOP = 48'sd128 <<< FRACTION;
 
   // ==============================================================================================
   // Error, read on the falling edge
@@ -56,54 +63,68 @@ module loop_filter #(
 
   logic               step_line_valid [1:FEEDFORWARD_DELAY];
   logic signed [28:0] step_line       [1:FEEDFORWARD_DELAY];
+  logic [11:0]        gain_line       [1:FEEDFORWARD_DELAY];
+  logic               step_due;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int index = 1; index <= FEEDFORWARD_DELAY; index++) begin
         step_line_valid[index] <= 1'b0;
         step_line[index]       <= '0;
+        gain_line[index]       <= '0;
       end
     end else begin
-      step_line_valid[1] <= step_valid;
+      step_line_valid[1] <= step_valid && !step_clear;
       step_line[1]       <= step;
+      gain_line[1]       <= step_gain;
       for (int index = 2; index <= FEEDFORWARD_DELAY; index++) begin
-        step_line_valid[index] <= step_line_valid[index-1];
+        step_line_valid[index] <= step_line_valid[index-1] && !step_clear;
         step_line[index]       <= step_line[index-1];
+        gain_line[index]       <= gain_line[index-1];
       end
     end
   end
+
+  assign step_due = step_line_valid[FEEDFORWARD_DELAY] && !step_clear;
 
   // ==============================================================================================
   // PI arithmetic
   // ==============================================================================================
 
-  // Products carry e in sixteenths of an eighth, G in sixteenths and the gains in 2^-20, so a
-  // shift of 15 leaves fine codes with 16 fractional bits.
+  // Products carry e in sixteenths of an eighth, G in eighths and the gains in 2^-20, so a
+  // shift of 14 leaves fine codes with 16 fractional bits.
+  logic signed [47:0] error_used;
   logic signed [47:0] gain_signed;
   logic signed [47:0] proportional;
   logic signed [47:0] integral_step;
   logic signed [47:0] feedforward;
+  logic signed [47:0] shift_used;
   logic signed [47:0] integrator;
   logic signed [47:0] integrator_next;
+  logic signed [47:0] proportional_held;
   logic signed [47:0] control;
   logic signed [47:0] code_rounded;
-  logic [6:0]         code_next;
+  logic [7:0]         code_next;
 
-  logic signed [47:0] error_used;
-
-  // A sample that could not be decoded counts as no error.
-  assign error_used    = d_valid ? 48'(e) : 48'sd0;
+  // A sample that could not be decoded counts as no error. The loop terms act only while live.
+  assign error_used    = d_valid && live ? 48'(e) : 48'sd0;
   assign gain_signed   = $signed({36'd0, gain});
-  assign proportional  = (error_used * gain_signed * 48'(KP_Q20) + 48'sd16384) >>> 15;
-  assign integral_step = (error_used * gain_signed * 48'(KI_Q20) + 48'sd16384) >>> 15;
-  assign feedforward   = step_line_valid[FEEDFORWARD_DELAY]
-                       ? (48'(step_line[FEEDFORWARD_DELAY]) * gain_signed + 48'sd2048) >>> 12
-                       : 48'sd0;
+  assign proportional  = (error_used * gain_signed * 48'(KP_Q20) + 48'sd8192) >>> 14;
+  assign integral_step = (error_used * gain_signed * 48'(KI_Q20) + 48'sd8192) >>> 14;
+  assign shift_used    = shift_valid ? 48'(shift) : 48'sd0;
+
+  // The step is weighted by the mean of the gains before and after it, because the fine step
+  // grows with the square of the frequency across the step.
+  assign feedforward = step_due
+                     ? (48'(step_line[FEEDFORWARD_DELAY])
+                        * ($signed({36'd0, gain}) + $signed({36'd0, gain_line[FEEDFORWARD_DELAY]}))
+                        + 48'sd2048) >>> 12
+                     : 48'sd0;
 
   // Positive e means a late divider edge, so both terms lower the code to raise the frequency.
   always_comb begin
     logic signed [47:0] sum;
-    sum = integrator - integral_step - feedforward;
+    sum = integrator - integral_step - feedforward + shift_used;
     if (sum < 0)
       integrator_next = '0;
     else if (sum > INTEGRATOR_TOP)
@@ -112,31 +133,46 @@ module loop_filter #(
       integrator_next = sum;
   end
 
-  assign control      = integrator_next - proportional;
+  // Outside tracking the last proportional term stays in the code, so a step applied during hold
+  // or a restart moves the code by the step alone.
+  assign control      = integrator_next - (live ? proportional : proportional_held);
   assign code_rounded = (control + (48'sd1 <<< (FRACTION - 1))) >>> FRACTION;
-  assign code_next    = code_rounded < 0   ? 7'd0
-                      : code_rounded > 127 ? 7'd127
-                      : 7'(code_rounded);
+  assign code_next    = code_rounded < 0   ? 8'd0
+                      : code_rounded > 128 ? 8'd128
+                      : 8'(code_rounded);
 
   // ==============================================================================================
-  // Integrator and fine code
+  // Integrator, gain and fine code
   // ==============================================================================================
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      integrator <= 48'(FINE_RESET) <<< FRACTION;
-      fine_code  <= FINE_RESET;
+      integrator        <= 48'(FINE_RESET) <<< FRACTION;
+      proportional_held <= '0;
+      fine_code         <= FINE_RESET;
     end else if (fine_load) begin
-      integrator <= (48'(fine_value) <<< FRACTION) | (48'(fine_fraction) <<< (FRACTION - 8));
-      fine_code  <= fine_value;
-    end else if (live) begin
+      integrator        <= (48'(fine_value) <<< FRACTION) | (48'(fine_fraction) <<< (FRACTION - 8));
+      proportional_held <= '0;
+      fine_code         <= fine_value;
+    end else if (live || step_due || shift_valid) begin
       integrator <= integrator_next;
       fine_code  <= code_next;
+      if (live)
+        proportional_held <= proportional;
     end
   end
 
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      gain <= GAIN_RESET;
+    else if (gain_load)
+      gain <= gain_value;
+    else if (step_due)
+      gain <= gain_line[FEEDFORWARD_DELAY];
+  end
+
   always_comb begin
-    for (int index = 0; index < 128; index++) fine[index] = 7'(index) < fine_code;
+    for (int index = 0; index < 128; index++) fine[index] = 8'(index) < fine_code;
   end
 
 endmodule

@@ -1,48 +1,143 @@
 // ------------------------------------------------------------------------------------------------
 // sequencer.sv
-// Divider restart and loop closing
+// Start-up, calibration, loop closing, hold and relock
 // ------------------------------------------------------------------------------------------------
 
 module sequencer #(
-  parameter int FLUSH_CYCLES = 8
+  parameter int         FLUSH_CYCLES = 8,
+  parameter logic [7:0] FINE_LOW     = 8'd8,
+  parameter logic [7:0] FINE_HIGH    = 8'd120
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       enable,
   input  logic       start,
+  input  logic       manual,
+  input  logic       hold,
+  input  logic       auto_relock,
+  input  logic       lost_event,
+  input  logic       calibration_normalising,
+  input  logic       calibration_done,
+  input  logic       calibration_failed,
+  input  logic       band_step_valid,
+  input  logic [7:0] fine_code,
+  input  logic [4:0] band,
+  input  logic [4:0] band_limit,
   output logic       restart,
+  output logic       calibrate,
   output logic       tracking,
+  output logic       calibration_start,
+  output logic       rebase,
+  output logic       lock_active,
+  output logic       lock_clear,
+  output logic       band_faster,
+  output logic       band_slower,
   output logic [3:0] state
 );
 
-  localparam logic [3:0] IDLE    = 4'd0;
-  localparam logic [3:0] FLUSH   = 4'd1;
-  localparam logic [3:0] ALIGN   = 4'd2;
-  localparam logic [3:0] ACQUIRE = 4'd3;
-  localparam logic [3:0] TRACK   = 4'd4;
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] SEARCH    = 4'd1;
+  localparam logic [3:0] NORMALISE = 4'd2;
+  localparam logic [3:0] FLUSH     = 4'd3;
+  localparam logic [3:0] ALIGN     = 4'd4;
+  localparam logic [3:0] ACQUIRE   = 4'd5;
+  localparam logic [3:0] TRACK     = 4'd6;
+  localparam logic [3:0] HOLD      = 4'd7;
+  localparam logic [3:0] FAILED    = 4'd8;
+  localparam logic [3:0] PREPARE   = 4'd9;
 
   logic [3:0] count;
+  logic       manual_run;
+  logic       to_calibration;
+  logic [4:0] step_holdoff;
+  logic       starting;
+  logic       release_loop;
 
-  // The divider runs open loop for FLUSH_CYCLES before the aligned restart, so that ncmash and
-  // the integer delay line hold the current word when tracking begins.
+  // Until the loop runs, the codes are presets or calibration results for the word written, so
+  // a word step launches no feed-forward there. The end of a calibration sets them again.
+  assign starting     = enable && start && (state == IDLE || state == FAILED);
+  assign release_loop = state == PREPARE && count == '0 && !to_calibration;
+  assign rebase       = state == IDLE || state == FAILED || state == SEARCH
+                     || state == NORMALISE || release_loop;
+  assign lock_clear   = starting;
+  assign lock_active  = state == TRACK;
+
+  // calibrate changes only in PREPARE, while restart holds the divider, because the divider
+  // domain reads it without a synchroniser.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= IDLE;
-      restart  <= 1'b1;
-      tracking <= 1'b0;
-      count    <= '0;
+      state             <= IDLE;
+      restart           <= 1'b1;
+      calibrate         <= 1'b0;
+      tracking          <= 1'b0;
+      calibration_start <= 1'b0;
+      band_faster       <= 1'b0;
+      band_slower       <= 1'b0;
+      count             <= '0;
+      manual_run        <= 1'b0;
+      to_calibration    <= 1'b0;
+      step_holdoff      <= '0;
     end else if (!enable) begin
-      state    <= IDLE;
-      restart  <= 1'b1;
-      tracking <= 1'b0;
+      state             <= IDLE;
+      restart           <= 1'b1;
+      calibrate         <= 1'b0;
+      tracking          <= 1'b0;
+      calibration_start <= 1'b0;
+      band_faster       <= 1'b0;
+      band_slower       <= 1'b0;
     end else begin
+      calibration_start <= 1'b0;
+      band_faster       <= 1'b0;
+      band_slower       <= 1'b0;
+
       case (state)
-        IDLE: if (start) begin
+        IDLE, FAILED: begin
+          calibrate <= 1'b0;
+          if (start) begin
+            manual_run <= manual;
+            step_holdoff <= '0;
+            if (manual) begin
+              state   <= FLUSH;
+              restart <= 1'b0;
+              count   <= 4'(FLUSH_CYCLES - 1);
+            end else begin
+              state          <= PREPARE;
+              restart        <= 1'b1;
+              to_calibration <= 1'b1;
+              count          <= 4'd1;
+            end
+          end
+        end
+
+        PREPARE: if (count != '0) begin
+          calibrate <= to_calibration;
+          count     <= count - 4'd1;
+        end else if (to_calibration) begin
+          state             <= SEARCH;
+          restart           <= 1'b0;
+          calibration_start <= 1'b1;
+        end else begin
           state   <= FLUSH;
           restart <= 1'b0;
           count   <= 4'(FLUSH_CYCLES - 1);
         end
 
+        SEARCH, NORMALISE: if (calibration_done) begin
+          restart <= 1'b1;
+          if (calibration_failed) begin
+            state <= FAILED;
+          end else begin
+            state          <= PREPARE;
+            to_calibration <= 1'b0;
+            count          <= 4'd1;
+            step_holdoff   <= '0;
+          end
+        end else begin
+          state <= calibration_normalising ? NORMALISE : SEARCH;
+        end
+
+        // The divider runs open loop for FLUSH_CYCLES before the aligned restart, so that ncmash
+        // and the integer delay line hold the current word when tracking begins.
         FLUSH: if (count == '0) begin
           state   <= ALIGN;
           restart <= 1'b1;
@@ -61,10 +156,39 @@ module sequencer #(
           tracking <= 1'b1;
         end
 
-        TRACK: if (start) begin
-          state    <= ALIGN;
-          restart  <= 1'b1;
-          tracking <= 1'b0;
+        TRACK, HOLD: begin
+          if (start) begin
+            state    <= ALIGN;
+            restart  <= 1'b1;
+            tracking <= 1'b0;
+          end else if (state == TRACK && lost_event && auto_relock) begin
+            tracking <= 1'b0;
+            restart  <= 1'b1;
+            if (manual_run) begin
+              state <= ALIGN;
+            end else begin
+              state          <= PREPARE;
+              to_calibration <= 1'b1;
+              count          <= 4'd1;
+            end
+          end else if (hold) begin
+            state <= HOLD;
+          end else begin
+            state <= TRACK;
+
+            // Band step, at most one a lock window, so that the loop settles on the new band first
+            if (step_holdoff != '0) begin
+              step_holdoff <= step_holdoff - 5'd1;
+            end else if (state == TRACK && band_step_valid) begin
+              if (fine_code < FINE_LOW && band > band_limit) begin
+                band_faster  <= 1'b1;
+                step_holdoff <= '1;
+              end else if (fine_code > FINE_HIGH && band != 5'd31) begin
+                band_slower  <= 1'b1;
+                step_holdoff <= '1;
+              end
+            end
+          end
         end
 
         default: begin

@@ -14,7 +14,8 @@ module tdc_decode #(
   input  logic [2:0]        ch,
   input  logic [2:0]        cd,
   output logic              valid,
-  output logic signed [9:0] d
+  output logic signed [9:0] d,
+  output logic [9:0]        reference
 );
 
   // ==============================================================================================
@@ -120,5 +121,6 @@ module tdc_decode #(
   assign reference_edge = {periods, phase_shifted, 4'd0} + 10'(COUNT_DELAY * 16) + 10'd8;
   assign divider_edge   = {count_divider, 3'd4, 4'd0} + 10'(DIVIDER_SKEW);
   assign d              = divider_edge - reference_edge;
+  assign reference      = reference_edge;
 
 endmodule

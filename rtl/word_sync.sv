@@ -12,10 +12,14 @@ module word_sync #(
   input  logic               word_write,
   input  logic [27:0]        word_value,
   input  logic               first_edge,
+  input  logic               rebase,
+  input  logic               launch_wait,
   output logic               word_pending,
   output logic               step_valid,
   output logic signed [28:0] step,
-  output logic [27:0]        word_divider
+  output logic [27:0]        word_divider,
+  output logic [27:0]        word_latest,
+  output logic [11:0]        ratio_launched
 );
 
   // ==============================================================================================
@@ -24,6 +28,7 @@ module word_sync #(
 
   logic [27:0] word_hold;
   logic [27:0] word_queued;
+  logic [27:0] word_reference;
   logic        queued;
   logic        busy;
   logic        launch;
@@ -31,47 +36,62 @@ module word_sync #(
   logic [1:0]  ack_sync;
   logic        acknowledged;
   logic        ack_source;
+  logic        free;
 
-  assign acknowledged = !launch && (ack_sync[1] == toggle);
-  assign word_pending = busy || queued;
+  assign acknowledged  = !launch && (ack_sync[1] == toggle);
+  assign word_pending  = busy || queued || launch_wait;
+  assign free          = !busy && !launch_wait;
+  assign ratio_launched = word_hold[27:16];
 
-  // A write while busy waits in the queue. A later write replaces a queued one.
+  // A write while busy waits in the queue. A later write replaces a queued one. The step is
+  // taken from the word that the codes were last set for, which a rebase reloads, so a preset
+  // or a calibration launches no feed-forward for the word it was made for.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      word_hold   <= WORD_RESET;
-      word_queued <= WORD_RESET;
-      queued      <= 1'b0;
-      busy        <= 1'b0;
-      launch      <= 1'b0;
-      step_valid  <= 1'b0;
-      step        <= '0;
-      ack_sync    <= '0;
+      word_hold      <= WORD_RESET;
+      word_queued    <= WORD_RESET;
+      word_latest    <= WORD_RESET;
+      word_reference <= WORD_RESET;
+      queued         <= 1'b0;
+      busy           <= 1'b0;
+      launch         <= 1'b0;
+      step_valid     <= 1'b0;
+      step           <= '0;
+      ack_sync       <= '0;
     end else begin
       ack_sync   <= {ack_sync[0], ack_source};
       launch     <= 1'b0;
       step_valid <= 1'b0;
 
-      if (!busy && !queued && word_write) begin
-        word_hold  <= word_value;
-        step       <= $signed({1'b0, word_value}) - $signed({1'b0, word_hold});
-        step_valid <= 1'b1;
-        launch     <= 1'b1;
-        busy       <= 1'b1;
-      end else if (!busy && queued) begin
-        word_hold  <= word_queued;
-        step       <= $signed({1'b0, word_queued}) - $signed({1'b0, word_hold});
-        step_valid <= 1'b1;
-        launch     <= 1'b1;
-        busy       <= 1'b1;
-        queued     <= 1'b0;
+      if (word_write)
+        word_latest <= word_value;
+
+      if (free && !queued && word_write) begin
+        word_hold      <= word_value;
+        word_reference <= word_value;
+        step           <= $signed({1'b0, word_value}) - $signed({1'b0, word_reference});
+        step_valid     <= !rebase;
+        launch         <= 1'b1;
+        busy           <= 1'b1;
+      end else if (free && queued) begin
+        word_hold      <= word_queued;
+        word_reference <= word_queued;
+        step           <= $signed({1'b0, word_queued}) - $signed({1'b0, word_reference});
+        step_valid     <= !rebase;
+        launch         <= 1'b1;
+        busy           <= 1'b1;
+        queued         <= 1'b0;
       end else if (busy && acknowledged) begin
         busy <= 1'b0;
       end
 
-      if (word_write && (busy || queued)) begin
+      if (word_write && !(free && !queued)) begin
         word_queued <= word_value;
         queued      <= 1'b1;
       end
+
+      if (rebase)
+        word_reference <= word_write ? word_value : word_latest;
     end
   end
 

@@ -6,7 +6,7 @@
 """Writes a netlist with the named blocks as transistors and the rest behavioural.
 
 Used to close the loop on behavioural blocks and swap in one transistor block at a time. The
-stand-ins are XSPICE primitives, in benches/behavioural/blocks.sp.
+stand-ins are XSPICE primitives, in behavioural/blocks.sp.
 """
 
 import re
@@ -18,7 +18,7 @@ BLOCKS = ("dco", "tdc", "divider", "ref_buffer", "out_buffer")
 
 
 def behavioural_sections():
-    text = (ROOT / "benches/behavioural/blocks.sp").read_text()
+    text = (ROOT / "behavioural/blocks.sp").read_text()
     models = text[:text.index(".subckt")]
     sections = {}
     for match in re.finditer(r"^\.subckt (\w+).*?^\.ends \1$", text, re.M | re.S):

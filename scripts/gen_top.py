@@ -37,14 +37,15 @@ def netlist():
     samples = bits("s", 8)
     count_ref, count_half, count_div = bits("cr", 3), bits("ch", 3), bits("cd", 3)
     address, wdata, rdata = bits("reg_address", 4), bits("reg_wdata", 16), bits("reg_rdata", 16)
-    error, code = bits("e_dbg", 16), bits("fine_code", 7)
+    error, code = bits("e_dbg", 16), bits("fine_code", 8)
 
     ports = (["ref_in", "clk_out_p", "clk_out_n", "rst_n", "reg_write"] + address + wdata
              + rdata + error + code + ["tracking", "vdda", "vss"])
     sensed = ["ref_clk", "div_clk"] + samples + count_ref + count_half + count_div
     driven = fine + band + modulus + ["restart"]
     din = [f"d_{name}" for name in sensed] + ["rst_n", "reg_write"] + address + wdata
-    dout = ([f"d_{name}" for name in driven] + error + code + ["tracking"] + rdata)
+    # fine_code7 closes the vector, so the bits before it keep their places from the 7-bit code.
+    dout = [f"d_{name}" for name in driven] + error + code[:7] + ["tracking"] + rdata + code[7:]
 
     out = []
     out.append("* " + "-" * 94)
@@ -100,8 +101,8 @@ def netlist():
     out.append(".ends adpll_top")
     out.append("")
     out.append(".subckt top_logic_input in out vdd vss")
-    out.append("nmn out in vss vss nmos_lvt l=20n nfin=1   $ minimum logic input")
-    out.append("nmp out in vdd vdd pmos_lvt l=20n nfin=1   $ minimum logic input")
+    out.append("nmn out in vss vss nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8 $ minimum logic input")
+    out.append("nmp out in vdd vdd pmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8 $ minimum logic input")
     out.append("cout_w out vss {0.15f*cscale*wscale}")
     out.append(".ends top_logic_input")
     return "\n".join(out) + "\n"

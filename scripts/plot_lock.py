@@ -28,18 +28,23 @@ def main(run_folder, target):
     inside = reference[(reference > oscillator[0]) & (reference < oscillator[-1])]
     counts = np.diff(waveform.phase_at(oscillator, inside))
     frequency_ghz = counts * REFERENCE_HZ / 1e9
-    error_ps = np.loadtxt(run_folder / "phase_error_ps.txt", ndmin=1)
+    errors = np.loadtxt(run_folder / "phase_error_ps.txt", ndmin=2)
+    if errors.shape[1] != 2:
+        sys.exit(f"{run_folder}/phase_error_ps.txt: two columns expected")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=False)
     top.plot(inside[1:] * 1e9, frequency_ghz, lw=1)
     top.axhline(TARGET_HZ / 1e9, color="gray", lw=0.8, ls="--")
     top.set_ylabel("DCO frequency (GHz)")
     top.set_xlabel("time (ns)")
-    top.set_title("Whole transistor loop, typical corner, word step at cycle 0")
-    bottom.plot(np.arange(error_ps.size), error_ps, lw=1)
+    top.set_title("Whole transistor loop, typical corner, schematic")
+    cycles = np.arange(errors.shape[0])
+    bottom.plot(cycles, errors[:, 0], lw=1, label="waveform")
+    bottom.plot(cycles, errors[:, 1], lw=0.8, ls=":", label="logic e")
     bottom.axhspan(-10, 10, color="green", alpha=0.1)
+    bottom.legend(loc="upper right", fontsize=8)
     bottom.set_ylabel("cancelled phase error (ps)")
-    bottom.set_xlabel("reference cycles after the word step")
+    bottom.set_xlabel("tracked reference cycles")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     print(f"wrote {target}")

@@ -22,7 +22,7 @@ def main(run_folder, target):
         axis.fill_between(band, slowest, fastest, color=colour, alpha=0.3, label=corner)
     axis.axhspan(3.6, 4.8, color="gray", alpha=0.15)
     axis.set_xlabel("band code")
-    axis.set_ylabel("frequency (GHz), fine 0 to 127")
+    axis.set_ylabel("frequency (GHz), fine 0 to 128")
     axis.set_title("DCO tuning range by band, schematic")
     axis.legend()
     figure.tight_layout()

@@ -9,9 +9,10 @@ from tests.icarus import ROOT
 
 HIGH = 0.7
 
-# Band 21 after the first write, fine code 3 after the second, read back on reg_rdata.
+# Band 31 from reset, band 21 after the first write, fine code 3 after the second, read back on
+# reg_rdata.
 EXPECTED = {
-    "band_before":   1, "band0_before":  0,
+    "band_before":   1, "band0_before":  1,
     "band0_after":   1, "band1_after":   0, "band2_after":  1,
     "rdata0_band":   1, "rdata1_band":   0, "rdata2_band":  1,
     "code0_after":   1, "code1_after":   1, "code2_after":  0,
@@ -25,7 +26,7 @@ EXPECTED = {
 def test_pins_move_in_index_order():
     subprocess.run(["make", "-f", "mk/logic.mk", "logic"], cwd=ROOT, check=True,
                    capture_output=True)
-    deck = (ROOT / "benches" / "cosim_smoke.sp").read_text()
+    deck = (ROOT / "tests" / "cases" / "cosim_smoke.sp").read_text()
     text = spice.run(deck, ROOT / "build" / "logic" / "smoke", name="cosim_smoke",
                      stop_time=20e-9)
     values = spice.measures(text, list(EXPECTED))

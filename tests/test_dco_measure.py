@@ -17,7 +17,7 @@ def crossings(hertz, count=7, start=0.61e-9):
 def log_for(points, hertz, current, stops=None):
     """Printed measures of a run, as ngspice writes them."""
     lines = []
-    for index, (_band, _fine, _step, stop) in enumerate(points):
+    for index, (_band, _fine, _step, stop, *_rest) in enumerate(points):
         for k, time in enumerate(crossings(hertz[index], dco.CROSSINGS), start=1):
             lines.append(f"p{index}_c{k}               =  {time:.9e}")
         lines.append(f"p{index}_i                =  {-current[index]:.6e} from= 1e-9 to= 2e-9")
@@ -93,10 +93,10 @@ def test_overlap_bad_tables_raise():
 
 def test_fine_steps_in_both_orders():
     fastest = [5.5 * GHZ, 4.9 * GHZ, 4.0 * GHZ, 3.0 * GHZ]
-    slowest = [5.0 * GHZ, 4.6 * GHZ, 3.873 * GHZ, 2.8 * GHZ]
+    slowest = [5.0 * GHZ, 4.6 * GHZ, 3.872 * GHZ, 2.8 * GHZ]
     low, high = dco.fine_steps(fastest, slowest)
     assert low == pytest.approx(1e6)
-    assert high == pytest.approx(0.3 * GHZ / 127)
+    assert high == pytest.approx(0.3 * GHZ / 128)
     assert dco.fine_steps(fastest[::-1], slowest[::-1]) == pytest.approx((low, high))
 
 
@@ -110,15 +110,15 @@ def test_fine_steps_outside_range_raise():
 def test_code_between_interpolates_period():
     target = 1 / ((1 / (5.0 * GHZ) + 1 / (4.0 * GHZ)) / 2)
     assert dco.code_between(target, 0, 5.0 * GHZ, 100, 4.0 * GHZ) == 50
-    assert dco.code_between(6.0 * GHZ, 0, 5.0 * GHZ, 127, 4.0 * GHZ) == 0
-    assert dco.code_between(3.0 * GHZ, 0, 5.0 * GHZ, 127, 4.0 * GHZ) == 127
+    assert dco.code_between(6.0 * GHZ, 0, 5.0 * GHZ, 128, 4.0 * GHZ) == 0
+    assert dco.code_between(3.0 * GHZ, 0, 5.0 * GHZ, 128, 4.0 * GHZ) == 128
 
 
 # ------------------------------------------------------------------------------------------------
 # Reading a run
 # ------------------------------------------------------------------------------------------------
 
-POINTS = [(0, 0, 4e-12, 2.5e-9), (31, 127, 5e-12, 3.5e-9)]
+POINTS = [(0, 0, 4e-12, 2.5e-9), (31, 128, 4e-12, 3.5e-9)]
 
 
 def test_read_points_known_answer():
@@ -131,7 +131,7 @@ def test_read_points_known_answer():
 
 def test_read_points_missing_measure_raises():
     text = log_for(POINTS, [5.2 * GHZ, 3.3 * GHZ], [10e-3, 12e-3])
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("p1_c4"))
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("p1_c2"))
     with pytest.raises(SimulationError):
         dco.read_points(text, POINTS, 0.7)
 
@@ -159,19 +159,101 @@ def test_code_levels_thermometer():
         dco.code_levels(32, 0, 0.7)
 
 
+def test_code_levels_top_code_switches_every_unit():
+    levels = dco.code_levels(31, dco.FINE_MAX, 0.7)
+    assert all(levels[f"vf{unit}"] == 0.7 for unit in range(dco.FINE_UNITS))
+    assert dco.code_levels(31, dco.FINE_MAX - 1, 0.7)["vf127"] == 0
+    with pytest.raises(dco.MeasurementError):
+        dco.code_levels(0, dco.FINE_MAX + 1, 0.7)
+
+
+# ------------------------------------------------------------------------------------------------
+# Step plan
+# ------------------------------------------------------------------------------------------------
+
+def test_plan_keeps_fifty_steps_a_cycle_above_the_cap():
+    point = dco.plan_point(0, 0, 6.0 * GHZ)
+    assert point.step == pytest.approx(1 / (50 * 6.0 * GHZ), rel=1e-3)
+    assert point.settle == pytest.approx(1.5 / (6.0 * GHZ), rel=1e-3)
+    assert point.stop > point.settle + dco.CROSSINGS / (6.0 * GHZ)
+
+
+def test_plan_caps_the_step_on_slow_points():
+    assert dco.plan_point(31, 128, 1.25 * GHZ).step == pytest.approx(dco.MAX_STEP_S)
+    assert dco.plan_point(31, 128, 1.25 * GHZ).step < 1 / (50 * 1.25 * GHZ) / 3
+
+
+def test_deck_sets_and_restores_the_supply():
+    points = [dco.plan_point(0, 0, 5 * GHZ, supply=0.69), dco.plan_point(0, 0, 5 * GHZ),
+              dco.plan_point(0, 0, 5 * GHZ, supply=0.71)]
+    text = dco.deck("h.sp", "n.sp", 0.7, points)
+    alters = [line for line in text.splitlines() if line.startswith("alter vdco")]
+    assert alters == ["alter vdco 0.69", "alter vdco 0.7", "alter vdco 0.71"]
+
+
+def test_read_points_power_at_the_point_supply():
+    points = [dco.plan_point(0, 0, 5 * GHZ, supply=0.69), dco.plan_point(0, 0, 5 * GHZ)]
+    points = [point._replace(stop=2.5e-9) for point in points]
+    text = log_for(points, [5.0 * GHZ, 5.0 * GHZ], [10e-3, 10e-3])
+    (_f, low_power), (_g, power) = dco.read_points(text, points, 0.7)
+    assert (low_power, power) == pytest.approx((6.9e-3, 7e-3))
+
+
+# ------------------------------------------------------------------------------------------------
+# Supply sensitivity and code choice
+# ------------------------------------------------------------------------------------------------
+
+def test_supply_slope_known_answer_in_both_orders():
+    runs = [(0.69, 4.800 * GHZ), (0.71, 4.992 * GHZ)]
+    assert dco.supply_slope(runs) == pytest.approx(9.6e9)
+    assert dco.supply_slope(runs[::-1]) == pytest.approx(9.6e9)
+
+
+def test_supply_slope_keeps_its_sign():
+    assert dco.supply_slope([(0.69, 4.9 * GHZ), (0.71, 4.8 * GHZ)]) == pytest.approx(-5e9)
+
+
+def test_supply_slope_bad_runs_raise():
+    with pytest.raises(dco.MeasurementError):
+        dco.supply_slope([(0.7, 4.8 * GHZ), (0.7, 4.9 * GHZ)])
+    with pytest.raises(dco.MeasurementError):
+        dco.supply_slope([(0.69, 4.8 * GHZ)])
+    with pytest.raises(dco.MeasurementError):
+        dco.supply_slope([(0.69, 0.0), (0.71, 4.9 * GHZ)])
+
+
+def test_steepest_in_both_orders():
+    assert dco.steepest([6.1e9, 9.6e9]) == 9.6e9
+    assert dco.steepest([9.6e9, 6.1e9]) == 9.6e9
+    assert dco.steepest([-9.6e9, 6.1e9]) == -9.6e9
+    with pytest.raises(dco.MeasurementError):
+        dco.steepest([])
+
+
+def test_nearest_code_picks_band_by_mid():
+    fastest = [5.2 * GHZ, 4.9 * GHZ, 4.6 * GHZ]
+    slowest = [4.75 * GHZ, 4.45 * GHZ, 4.2 * GHZ]
+    band, fine = dco.nearest_code(4.8 * GHZ, fastest, slowest)
+    assert band == 1
+    assert 20 < fine < 40
+    assert dco.nearest_code(4.8 * GHZ, fastest[::-1], slowest[::-1])[0] == 1
+    with pytest.raises(dco.MeasurementError):
+        dco.nearest_code(4.8 * GHZ, fastest, slowest[:2])
+
+
 # ------------------------------------------------------------------------------------------------
 # Lock codes on a synthetic tuning curve
 # ------------------------------------------------------------------------------------------------
 
 def synthetic_curve(band, fine):
     """Period rises by 7 ps a band and 1.5 bands over the fine range, with a bend."""
-    period = 110e-12 + 7e-12 * band * (1 + 0.02 * band) + 10.5e-12 * fine / 127
+    period = 110e-12 + 7e-12 * band * (1 + 0.02 * band) + 10.5e-12 * fine / 128
     return 1 / period
 
 
 def fake_bench(monkeypatch, anchor_error):
     def anchors(*_args):
-        return [(0, 0, synthetic_curve(0, 0) * anchor_error), (31, 127, synthetic_curve(31, 127))]
+        return [(0, 0, synthetic_curve(0, 0) * anchor_error), (31, 128, synthetic_curve(31, 128))]
 
     def measure(_header, _netlist, _folder, codes, *_rest):
         return [synthetic_curve(band, fine) for band, fine in codes]
@@ -191,5 +273,5 @@ def test_lock_codes_finds_band_and_code(monkeypatch, anchor_error):
 
     assert mid_error(band) == min(mid_error(b) for b in range(dco.BANDS))
     assert abs(synthetic_curve(band, fine) - target) <= step
-    period_step = 10.5e-12 / 127
+    period_step = 10.5e-12 / 128
     assert step == pytest.approx(target ** 2 * period_step, rel=0.05)

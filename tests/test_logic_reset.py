@@ -1,48 +1,55 @@
 # ------------------------------------------------------------------------------------------------
 # test_logic_reset.py
-# Reset state of the co-simulated logic in Icarus
+# Reset state of the co-simulated logic and the reset bench's count
 # ------------------------------------------------------------------------------------------------
 import pytest
 
-from tests.icarus import SimulationFailure, simulate
+from benches import logic_reset as bench
+from measure.spice import SimulationError
+
+CLEAN = "0" * 181
 
 
-def states(folder):
-    lines = simulate("reset_tb.sv", "reset_tb", folder)
-    found = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "state":
-            found[fields[1]] = fields[2]
-    if set(found) != {"reset_no_clock", "reset_clocked", "released"}:
-        raise SimulationFailure(f"missing states in {lines}")
-    return found
+@pytest.fixture(scope="module")
+def states(tmp_path_factory):
+    return bench.parse_states(bench.run_icarus(tmp_path_factory.mktemp("reset")))
 
 
-def unknown_bits(bits):
-    """dout indices of x or z bits in a %b string, which prints dout[179] first."""
-    if len(bits) != 180:
-        raise SimulationFailure(f"{len(bits)} bits printed")
-    return sorted(179 - index for index, bit in enumerate(bits) if bit not in "01")
+def test_no_unknown_output_after_reset(states):
+    assert bench.unknown_outputs(states) == 0
 
 
-def test_no_unknown_output_after_reset(tmp_path):
-    for name, bits in states(tmp_path).items():
-        assert not unknown_bits(bits), f"{name}: dout bits {unknown_bits(bits)} unknown"
-
-
-def test_reset_values(tmp_path):
-    bits = states(tmp_path)["released"][::-1]          # bits[k] is dout[k]
+def test_reset_values(states):
+    bits = states["released"][::-1]                    # bits[k] is dout[k]
     value = lambda low, high: int(bits[low:high + 1][::-1], 2)
     assert value(0, 127) == (1 << 64) - 1               # fine code 64
-    assert value(128, 132) == 16                        # band
+    assert value(128, 132) == 31                        # slowest band
     assert value(139, 139) == 1                         # restart held
-    assert value(156, 162) == 64
-    assert value(163, 163) == 0                         # not tracking
+    assert value(156, 162) + (value(180, 180) << 7) == 64
+    assert value(164, 164) == 0                         # not tracking
 
 
-def test_unknown_bits_are_located():
-    assert unknown_bits("x" + "0" * 178 + "z") == [0, 179]
-    assert unknown_bits("01" * 90) == []
-    with pytest.raises(SimulationFailure):
-        unknown_bits("0" * 179)
+def test_unknown_bits_are_located_and_counted():
+    assert bench.unknown_bits("x" + "0" * 179 + "z") == [0, 180]
+    assert bench.unknown_bits("01" * 90 + "1") == []
+    lines = [f"state reset_no_clock {'x' * 3 + CLEAN[3:]}", f"state reset_clocked {CLEAN}",
+             f"state released {CLEAN[:-1]}z"]
+    assert bench.unknown_outputs(bench.parse_states(lines)) == 4
+
+
+@pytest.mark.parametrize("lines", [
+    [f"state reset_no_clock {CLEAN}", f"state released {CLEAN}"],                # state missing
+    [f"state reset_no_clock {CLEAN}", f"state reset_clocked {CLEAN[1:]}",
+     f"state released {CLEAN}"],                                                  # short vector
+    [f"state reset_no_clock {CLEAN}", f"state reset_clocked 01q{CLEAN[3:]}",
+     f"state released {CLEAN}"],                                                  # garbled bit
+])
+def test_garbled_output_fails(lines):
+    with pytest.raises(SimulationError):
+        bench.parse_states(lines)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        bench.run_icarus(tmp_path)

@@ -2,10 +2,6 @@
 # test_mash_bench.py
 # Modulator bench: measurements, garbled input and the wrong split
 # ------------------------------------------------------------------------------------------------
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +14,6 @@ from model import mash
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PATCH = ROOT / "tests" / "faults" / "wrong_split.patch"
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus not installed")
-
 
 def figures(text):
     values = {}
@@ -80,14 +73,12 @@ def test_garbled_stimulus_rejected_by_parser(case):
         bench.read_stimulus(CASES / case)
 
 
-@needs_icarus
 @pytest.mark.parametrize("case", ["mash_word_29bit.txt", "mash_word_nonhex.txt"])
 def test_garbled_stimulus_rejected_by_testbench(case, tmp_path):
     with pytest.raises(SimulationError, match="line 2"):
         bench.run_icarus(CASES / case, tmp_path)
 
 
-@needs_icarus
 @pytest.mark.parametrize("case", ["mash_word_29bit.txt", "mash_word_nonhex.txt"])
 def test_garbled_stimulus_fails_the_bench(case, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

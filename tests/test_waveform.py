@@ -147,17 +147,25 @@ def test_window_means_last_window_last():
 def test_rotation_cancels_start_error_without_wrap():
     from benches.loop import plan_rotation
 
-    rotation, predicted, wait = plan_rotation(0.375, 0.6)
+    rotation, predicted, wait = plan_rotation(0.375, 0.6, aim=0)
     assert rotation == 3
     assert predicted == pytest.approx(0.0)
     assert wait == pytest.approx(0.225)
+
+
+def test_rotation_leaves_the_planned_start_error():
+    from benches.loop import plan_rotation
+
+    rotation, predicted, _wait = plan_rotation(0.375, 0.6, aim=0.15)
+    assert abs(predicted) == pytest.approx(0.125)
+    assert rotation in (2, 4)
 
 
 def test_rotation_accounts_for_the_wrap():
     from benches.loop import plan_rotation
 
     # Shifting past the clk4 edge costs a whole period, so a negative error is raised instead
-    rotation, predicted, wait = plan_rotation(-0.6, 0.3)
+    rotation, predicted, wait = plan_rotation(-0.6, 0.3, aim=0)
     assert predicted == pytest.approx(-0.6 - rotation / 8 + 1)
     assert abs(predicted) <= 0.125 + 1e-9
     assert wait > 0.1

@@ -19,10 +19,16 @@ module loop_tb;
   localparam int  COUNT_DELAY     = 1;       // eighths, as in the decode
   localparam int  RESTART_LEAD    = 2;
   localparam real DCO_GAIN        = 40.0;    // fine codes per period per reference cycle
-  localparam real FREE_OFFSET     = 0.05;    // periods per reference cycle fast at code 64
+
+  // Banded DCO: ratio of band 31 at code 64, ratio between adjacent bands, and the period added
+  // by one fine unit, which gives G near 200 at N = 10 and a fine range of 1.5 band steps.
+  localparam real BAND31_RATIO    = 8.5;
+  localparam real BAND_STEP       = 1.041;
+  localparam real BANDED_FINE_PS  = 0.121;
 
   real dco_period;
   real free_ratio;              // DCO periods per reference cycle at code 64
+  real fine_step;               // period added by one fine unit
   real anchor_time;
   real anchor_phase;
   int  cycles       = 60;
@@ -32,6 +38,18 @@ module loop_tb;
   int  step_cycle   = -1;       // reference cycle of a word write
   int  step_word    = 0;        // word written then, integer and 24 fractional bits
   int  next_word    = -1;       // word written straight after it, while the first is pending
+  int  banded       = 0;        // 1: the band code tunes the DCO too
+  int  cold         = 0;        // 1: start with band search and normalisation
+  int  band_limit   = 0;        // fastest band that the search may visit
+  int  start_cycle  = -1;       // reference cycle of a second start
+  int  hold_cycle   = -1;       // reference cycle of a hold write
+  int  fine_write   = -1;       // FINE register written before start, -1 for none
+  int  band_write   = -1;       // BAND register written before start, -1 for none
+  int  start_integer = 10;      // integer part of the starting word
+  int  offset_milli = -9999;    // periods per cycle fast at code 64 in 1/1000, -9999 for default
+  int  selftest_cycle = -1;     // reference cycle of a self-test start
+  int  selftest_long = 0;       // 1: 256-cycle self-test window
+  int  start_delay  = 0;        // reference cycles from the start word to the start write
 
   // ==============================================================================================
   // Design
@@ -52,7 +70,7 @@ module loop_tb;
   logic [5:0]   modulus;
   logic         restart;
   logic [15:0]  e_dbg;
-  logic [6:0]   fine_code;
+  logic [7:0]   fine_code;
   logic         tracking;
   logic [15:0]  reg_rdata;
 
@@ -70,12 +88,20 @@ module loop_tb;
     return anchor_time + (phase - anchor_phase) * dco_period;
   endfunction
 
+  // The fine array adds delay, so the period is linear in the code and the gain goes as f^2.
+  function automatic real period_of(int band_code, int code);
+    real free_period;
+    free_period = banded != 0 ? REF_PERIOD / (BAND31_RATIO * BAND_STEP ** (31 - band_code))
+                              : REF_PERIOD / free_ratio;
+    return free_period + (real'(code) - 64.0) * fine_step;
+  endfunction
+
   // Re-anchor the phase whenever the period changes
-  always @(fine_code) begin
+  always @(fine_code or band) begin
     if (closed != 0) begin
       anchor_phase = phase_at($realtime);
       anchor_time  = $realtime;
-      dco_period   = REF_PERIOD / (free_ratio - (real'(fine_code) - 64.0) / DCO_GAIN);
+      dco_period   = period_of(band, fine_code);
     end
   end
 
@@ -188,23 +214,55 @@ module loop_tb;
     void'($value$plusargs("step_cycle=%d", step_cycle));
     void'($value$plusargs("step_word=%d", step_word));
     void'($value$plusargs("next_word=%d", next_word));
-    free_ratio = 10.0 + fraction / 16777216.0 + (closed != 0 ? FREE_OFFSET : 0.0);
-    dco_period = REF_PERIOD / free_ratio;
+    void'($value$plusargs("banded=%d", banded));
+    void'($value$plusargs("cold=%d", cold));
+    void'($value$plusargs("band_limit=%d", band_limit));
+    void'($value$plusargs("start_cycle=%d", start_cycle));
+    void'($value$plusargs("hold_cycle=%d", hold_cycle));
+    void'($value$plusargs("fine_write=%d", fine_write));
+    void'($value$plusargs("band_write=%d", band_write));
+    void'($value$plusargs("start_integer=%d", start_integer));
+    void'($value$plusargs("offset_milli=%d", offset_milli));
+    void'($value$plusargs("selftest_cycle=%d", selftest_cycle));
+    void'($value$plusargs("selftest_long=%d", selftest_long));
+    void'($value$plusargs("start_delay=%d", start_delay));
+    if (offset_milli == -9999) offset_milli = closed != 0 ? 50 : 0;
+    free_ratio = start_integer + fraction / 16777216.0 + offset_milli / 1000.0;
+    fine_step  = banded != 0 ? BANDED_FINE_PS : REF_PERIOD / (free_ratio * free_ratio * DCO_GAIN);
+    dco_period = banded != 0 ? period_of(31, 64) : REF_PERIOD / free_ratio;
 
     #10 rst_n = 1'b0;
     #(3 * REF_PERIOD) rst_n = 1'b1;
     write_register(4'd1, 16'(fraction));
-    write_register(4'd2, {4'd0, 4'd10, 8'(fraction >> 16)});
-    write_register(4'd6, 16'(int'(DCO_GAIN * 16.0)));
+    write_register(4'd2, 16'((start_integer << 8) + (fraction >> 16)));
+    write_register(4'd6, 16'(int'(DCO_GAIN * 8.0)));
+    repeat (start_delay) @(posedge ref_clk);
+    if (band_write >= 0) write_register(4'd4, 16'(band_write));
+    else if (cold != 0) write_register(4'd4, 16'((band_limit << 8) + 31));
+    if (fine_write >= 0) write_register(4'd5, 16'(fine_write));
     write_register(4'd0, 16'h0001);
-    write_register(4'd0, 16'h0003);
+    write_register(4'd0, cold != 0 ? 16'h000B : 16'h0083);
 
     // e is what the filter takes at the next rising edge
     fork
       for (int cycle = 0; cycle < cycles; cycle++) begin
         @(posedge ref_clk);
-        $display("edge %0d %0d %0d %0d %0d %0d", cycle, tracking, $signed(e_dbg),
-                 $signed(dut.d), edge_index, fine_code);
+        $display("edge %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, tracking,
+                 $signed(e_dbg), $signed(dut.d), edge_index, fine_code, band, dut.state,
+                 dut.locked, dut.lost_lock, dut.selftest_busy, $signed(dut.selftest_result));
+      end
+      if (selftest_cycle >= 0) begin
+        repeat (selftest_cycle) @(posedge ref_clk);
+        write_register(4'd0, 16'(cold != 0 ? 16'h0009 : 16'h0081) | 16'h0010
+                             | 16'(selftest_long << 5));
+      end
+      if (start_cycle >= 0) begin
+        repeat (start_cycle) @(posedge ref_clk);
+        write_register(4'd0, cold != 0 ? 16'h000B : 16'h0083);
+      end
+      if (hold_cycle >= 0) begin
+        repeat (hold_cycle) @(posedge ref_clk);
+        write_register(4'd0, cold != 0 ? 16'h000D : 16'h0085);
       end
       if (step_cycle >= 0) begin
         repeat (step_cycle) @(posedge ref_clk);
@@ -216,6 +274,9 @@ module loop_tb;
         end
       end
     join
+    $display("registers %0d %0d %0d %0d %0d %0d", dut.register_file.band,
+             dut.register_file.gain, dut.fine_code, dut.calibration_failed, dut.state,
+             dut.filter.gain);
     $finish;
   end
 

@@ -14,6 +14,7 @@ module tdc_decode_tb;
   logic [2:0]        ch;
   logic [2:0]        cd;
   logic              valid;
+  logic [9:0]        reference;
   logic signed [9:0] d;
 
   tdc_decode dut (.*);

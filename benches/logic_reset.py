@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# logic_reset.py
+# Unknown output bits of the loop logic around reset
+# ------------------------------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.spice import SimulationError, print_figures  # noqa: E402
+
+TESTBENCH   = ROOT / "tests" / "cases" / "reset_tb.sv"
+OUTPUT_BITS = 181
+STATES      = ("reset_no_clock", "reset_clocked", "released")
+STATE_LINE  = re.compile(r"^state (\S+) ([01xXzZ]+)$")
+
+
+# ================================================================================================
+# Simulation
+# ================================================================================================
+
+def rtl_sources():
+    """Every RTL module except the byte-wide d_cosim view."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    return [path for path in sources if path.name != "adpll_cosim_bytes.sv"]
+
+
+def run_icarus(folder):
+    """Printed lines of the reset testbench."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimulationError(f"{tool} is not installed")
+    binary = Path(folder) / "reset_tb.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(binary),
+                            str(TESTBENCH)] + [str(path) for path in rtl_sources()],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SimulationError(f"iverilog failed:\n{built.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    if ran.returncode != 0:
+        raise SimulationError(f"vvp failed:\n{ran.stdout}{ran.stderr}")
+    return ran.stdout.splitlines()
+
+
+# ================================================================================================
+# Measurement
+# ================================================================================================
+
+def parse_states(lines):
+    """Output vector of each state, as printed with dout's top bit first."""
+    found = {}
+    for line in lines:
+        if not line.startswith("state "):
+            continue
+        match = STATE_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"unparsed line '{line}'")
+        name, bits = match.groups()
+        if name not in STATES or name in found:
+            raise SimulationError(f"unexpected state '{name}'")
+        if len(bits) != OUTPUT_BITS:
+            raise SimulationError(f"{name}: {len(bits)} bits printed, {OUTPUT_BITS} expected")
+        found[name] = bits
+    missing = [name for name in STATES if name not in found]
+    if missing:
+        raise SimulationError(f"states {missing} not printed")
+    return found
+
+
+def unknown_bits(bits):
+    """dout indices of x or z bits in a vector printed top bit first."""
+    top = len(bits) - 1
+    return sorted(top - index for index, bit in enumerate(bits) if bit not in "01")
+
+
+def unknown_outputs(states):
+    """Unknown output bits summed over the three states."""
+    return sum(len(unknown_bits(bits)) for bits in states.values())
+
+
+# ================================================================================================
+# Bench
+# ================================================================================================
+
+def main():
+    os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build" / "logic_reset"))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        states = parse_states(run_icarus(folder))
+    except (SimulationError, OSError) as error:
+        print(f"logic reset bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, bits in states.items():
+        located = unknown_bits(bits)
+        if located:
+            print(f"{name}: dout bits {located} unknown")
+    print_figures({"unknown_outputs": unknown_outputs(states)}, "logic")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# tdc.py
+# Centred TDC word against the true phase
+# ------------------------------------------------------------------------------------------------
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from measure import dco, spice, system, tdc  # noqa: E402
+from measure.tdc import MeasureError  # noqa: E402
+from model import tdc_decode  # noqa: E402
+
+# ------------------------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------------------------
+
+FREQUENCIES      = (4.8e9, 3.6e9)
+RATIO            = 9            # the falling-edge read lies 4.9 periods after the edge
+MAX_STEP         = 4.8e-12
+PROBE_STOP       = 3.0e-9       # start-up run that places the sweep
+PROBE_EDGE       = 1.0e-9       # its one reference edge, for the buffer delay
+PERIOD_FROM      = 1.5e-9       # ring period measured after this in the probe
+SWEEP_FROM       = 3.85         # divider edge less reference edge, DCO periods
+SWEEP_TO         = -3.85
+EDGES            = 10           # a step of 0.856 periods spreads them over the DCO period
+LEAD_PERIODS     = 3            # from the probe's last divider edge to the first reference edge
+APERTURE_GUESS   = 20e-12       # ref_clk crossing to the samplers' decision, for the plan only
+
+OUTPUTS = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
+           + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
+PROBES = ([f"ph{k}" for k in range(8)] + ["ref_clk", "div_clk"] + OUTPUTS
+          + [f"xtdc.gc{k}" for k in range(3)])
+
+
+class MeasurementError(spice.SimulationError):
+    """A sweep that does not reach the offsets the figure needs."""
+
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+
+def load(path):
+    """wrdata columns by vector name, as measure.tdc reads them."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: too few points or columns")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
+             reference_period, first_reference):
+    vectors = " ".join(f"v({probe})" for probe in PROBES)
+    deck = system.system_deck(header, netlist, vdd, band, fine, stop, PROBES,
+                              ["set wr_singlescale", "set wr_vecnames",
+                               f"wrdata {name}.dat {vectors}"],
+                              max_step=step, ratio=ratio, title=f"tdc word, {name}",
+                              reference_period=reference_period,
+                              first_reference=first_reference)
+    spice.run(deck, folder, name=name, stop_time=stop)
+    return load(Path(folder) / f"{name}.dat")
+
+
+def sweep(header, netlist, vdd, frequency, folder):
+    """Probe run without reference edges, then the sweep placed on its divider edges."""
+    label = f"{frequency / 1e9:.1f}".replace(".", "g")
+    run_folder = folder / label
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(run_folder)
+    band, fine, _step = dco.lock_codes(frequency, header, netlist, run_folder / "lock")
+
+    probe = run_deck(header, netlist, vdd, band, fine, RATIO, PROBE_STOP, MAX_STEP, run_folder,
+                     "probe", 1.0, PROBE_EDGE)
+    period = tdc.ring_period(probe, PERIOD_FROM, vdd)
+    crossing = tdc.crossings(probe["time"], tdc.wave(probe, "ref_clk"), vdd / 2, rising=True)
+    if len(crossing) != 1:
+        raise MeasurementError(f"{label}: {len(crossing)} ref_clk rises in the probe run, not 1")
+    delay = crossing[0] - PROBE_EDGE + APERTURE_GUESS
+    divider = tdc.crossings(probe["time"], tdc.wave(probe, "div_clk"), vdd / 2, rising=True)
+    launch = tdc.differential_rises(probe, "ph4", "ph0")
+    if len(divider) < 2 or not len(launch[launch < divider[-1]]):
+        raise MeasurementError(f"{label}: divider did not start in the probe run")
+
+    last = launch[launch < divider[-1]][-1]
+    plan = tdc.sweep_plan(last, period, RATIO, SWEEP_FROM, SWEEP_TO, EDGES, LEAD_PERIODS, delay)
+    stop = plan["first"] + (EDGES - 0.4) * plan["reference_period"]
+    waves = run_deck(header, netlist, vdd, band, fine, RATIO, stop, MAX_STEP, run_folder, "sweep",
+                     plan["reference_period"], plan["first"])
+    return waves, period, band, fine, plan["step"]
+
+
+def judge(waves, period, vdd, step):
+    words = tdc.read_words(waves, vdd)
+    sampling = tdc.sampling_delay(waves, words, vdd)
+    truth = tdc.true_offsets(waves, words, sampling, vdd)
+    decoded = [tdc_decode.decode(*word["bits"]) if word["bits"] is not None else (None, False)
+               for word in words]
+    result = tdc.word_errors(decoded, truth)
+    reach = tdc.WORD_RANGE - step
+    if result["offset_min"] > -reach or result["offset_max"] < reach:
+        raise MeasurementError(f"sweep reached {result['offset_min']:.2f} to "
+                               f"{result['offset_max']:.2f} periods, not ±{reach:.2f}")
+    result["aperture_ps"] = sampling * 1e12
+    result["counter_delay_eighths"] = tdc.change_delay(
+        waves, [f"xtdc.gc{k}" for k in range(3)], "ph0", "ph4", period, vdd) / period * 8
+    return result
+
+
+def main():
+    header, netlist = spice.corner_files()
+    vdd = spice.corner_params()["vdd"]
+    folder = spice.work_dir("tdc")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {f: pool.submit(sweep, header, netlist, vdd, f, folder) for f in FREQUENCIES}
+    results = {}
+    for frequency, job in jobs.items():
+        waves, period, band, fine, step = job.result()
+        results[frequency] = judge(waves, period, vdd, step)
+        results[frequency].update(band=band, fine=fine)
+
+    figures = {
+        "error_lsb":             max(r["error_lsb"] for r in results.values()),
+        "counter_delay_eighths": max(r["counter_delay_eighths"] for r in results.values()),
+        "invalid_words":         sum(r["invalid"] for r in results.values()),
+    }
+    for frequency, result in results.items():
+        label = f"{frequency / 1e9:.1f}".replace(".", "g")
+        figures[f"error_lsb_{label}"] = result["error_lsb"]
+        figures[f"counter_delay_eighths_{label}"] = result["counter_delay_eighths"]
+        figures[f"aperture_ps_{label}"] = result["aperture_ps"]
+        figures[f"offset_min_{label}"] = result["offset_min"]
+        figures[f"offset_max_{label}"] = result["offset_max"]
+        figures[f"judged_{label}"] = result["judged"]
+        figures[f"band_{label}"] = result["band"]
+        figures[f"fine_{label}"] = result["fine"]
+    spice.print_figures(figures, "tdc")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, OSError, ValueError) as failure:
+        print(f"tdc bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,436 @@
+# ------------------------------------------------------------------------------------------------
+# cases.py
+# Logic-bench cases and their verdicts
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+
+from cosim import judge
+from cosim.harness import (BAND, CLEAR_LOST, CONTROL, ENABLE, FINE, GAIN, HOLD, MANUAL, RELOCK,
+                           REFERENCE_PS, SELFTEST, SELFTEST_START, START, STATUS, HarnessError,
+                           signed16)
+
+REFERENCE_HZ      = 400e6
+GAIN_FRACTION     = 8          # G in Q9.3
+COLD_LIMIT_US     = 4.0
+RELOCK_LIMIT_US   = 1.0
+CALIBRATION_RUN   = 1000       # reference cycles in which a failed calibration must show
+LOCK_CONFIRM      = 96         # cycles of lock held before an event or the end of a run
+SETTLE_CYCLES     = 64
+END_MARGIN        = 13         # fine codes from an end for the relock target
+CALIBRATION_GAIN  = 10.0       # percent
+SELFTEST_WINDOW   = 32
+HIT_PERIODS       = 2.5
+
+COLD_WORDS        = (9.0, 10.0, 10.390625, 11.25, 12.0)
+COLD_CORNERS      = ("tt", "ss", "ff")
+START_PHASES      = 8
+
+
+def ratio_name(ratio):
+    return f"{ratio:.6f}".rstrip("0").rstrip(".")
+
+
+def cycles_of(microseconds):
+    return int(round(microseconds * 1e6 / REFERENCE_PS))
+
+
+# ================================================================================================
+# Presets and figures from the plant
+# ================================================================================================
+
+def preset(params, ratio, vdd=None):
+    """Band, fine code and G that put the DCO on ratio times the reference.
+
+    The band is the one whose centre (fine 64) lies nearest the target in frequency. The fine
+    code is rounded from the line in period, and G is the reference frequency over the fine step
+    there, in fine codes per DCO period per reference cycle.
+    """
+    target = ratio * REFERENCE_HZ
+    centres = [params.frequency(band, 64, vdd) for band in range(32)]
+    band = int(np.argmin([abs(centre - target) for centre in centres]))
+    fast, slow = params.period(band, 0, vdd), params.period(band, 128, vdd)
+    code = (1 / target - fast) / (slow - fast) * 128
+    if not 0 <= code <= 128:
+        raise HarnessError(f"ratio {ratio} lies outside band {band}")
+    fine = int(round(code))
+    return band, fine, true_gain(params, band, min(fine, 127), vdd)
+
+
+def true_gain(params, band, fine, vdd=None):
+    """Fine codes per DCO period per reference cycle at a code."""
+    return REFERENCE_HZ / params.fine_step_hz(band, fine, vdd)
+
+
+def end_ratio(params, band, fine, vdd=None):
+    """Ratio of the lock point END_MARGIN codes from the band's end farther from fine."""
+    code = END_MARGIN if fine > 64 else 128 - END_MARGIN
+    return params.frequency(band, code, vdd) / REFERENCE_HZ
+
+
+def closed(loop, name):
+    """A record series without the current cycle, whose falling edge has not come yet."""
+    return np.asarray(loop.record[name][:-1])
+
+
+def error_ps(loop):
+    period = REFERENCE_PS / closed(loop, "word")
+    return closed(loop, "error_periods") * period, closed(loop, "valid").astype(bool)
+
+
+def locked_for(loop, cycles):
+    locked = loop.record["locked"]
+    return len(locked) >= cycles and all(locked[-cycles:])
+
+
+def truly_locked(loop, cycles=LOCK_CONFIRM):
+    """The last cycles windows of the plant's true error are all within the lock limit."""
+    span = cycles + judge.WINDOW
+    if len(loop.record["valid"]) <= span:
+        return False
+    error = np.asarray(loop.record["error_periods"][-span:-1])
+    valid = np.asarray(loop.record["valid"][-span:-1], dtype=bool)
+    if not valid.all():
+        return False
+    period = REFERENCE_PS / loop.word
+    means = judge.window_means(error * period, valid)[judge.WINDOW - 1:]
+    return bool(np.all(np.abs(means) <= judge.LOCK_LIMIT_PS))
+
+
+def settled(loop, event, limit):
+    """Predicate that ends a run: true lock held with the lock bit set, or the limit passed."""
+    def done(run):
+        if run.cycle >= event + limit:
+            return True
+        return (run.cycle > event + 2 * LOCK_CONFIRM and locked_for(run, judge.WINDOW)
+                and truly_locked(run))
+    return done
+
+
+# ================================================================================================
+# Sequences
+# ================================================================================================
+
+def start_loop(loop, case, manual):
+    """Word, presets and start; return the cycle whose rising edge takes start."""
+    control = ENABLE | RELOCK
+    loop.write_word(case["word"])
+    if manual:
+        band, fine, gain = preset(loop.plant.params, case["word"], loop.plant.vdd)
+        loop.write(BAND, band)
+        loop.write(FINE, fine)
+        loop.write(GAIN, int(round(gain * GAIN_FRACTION)))
+        control |= MANUAL
+    loop.write(CONTROL, control)
+    loop.write(CONTROL, control | START)
+    return loop.cycle + len(loop.writes)
+
+
+def acquire(loop, case, manual):
+    """Start and wait for the logic's lock bit; return the start cycle."""
+    start = start_loop(loop, case, manual)
+    limit = cycles_of(COLD_LIMIT_US) + 2 * LOCK_CONFIRM
+    yield (lambda run: locked_for(run, LOCK_CONFIRM), limit, "no lock bit before the event")
+    return start
+
+
+def lock_figures(loop, start):
+    """Lock time from cycle start in us, and the false-lock count from cycle start on."""
+    error, valid = error_ps(loop)
+    index = judge.lock_index(error, valid, start)
+    locked = closed(loop, "locked").astype(bool)
+    false = judge.false_lock_cycles(locked, error, valid, start)
+    if index is None:
+        return None, false
+    time = loop.record["time_ps"]
+    return (time[index] - time[start]) / 1e6, false
+
+
+def lock_verdict(result, lock_us, false, limit_us, false_counts=True):
+    """Lock time against its limit; false lock counts where the case asks for none."""
+    result["figure"] = np.nan if lock_us is None else lock_us
+    result["unit"] = "us"
+    result["false_lock_cycles"] = false
+    misses = []
+    if lock_us is None:
+        misses.append("no true lock")
+    elif lock_us > limit_us:
+        misses.append(f"lock after {lock_us:.3f} us")
+    if false and false_counts:
+        misses.append(f"{false} false-lock cycles")
+    result["passed"] = not misses
+    result["detail"] = "; ".join(misses)
+
+
+# ================================================================================================
+# Scenarios
+# ================================================================================================
+
+def cold_start(loop, case, result):
+    limit = cycles_of(COLD_LIMIT_US) + 2 * LOCK_CONFIRM
+    start = start_loop(loop, case, case.get("manual", False))
+    yield (settled(loop, start, limit), limit + 8)
+    loop.read(GAIN)
+    yield 2
+    lock_us, false = lock_figures(loop, start)
+    lock_verdict(result, lock_us, false, COLD_LIMIT_US)
+    result["gain_error_pct"] = gain_error(loop)
+    if not loop.record["locked"][-1]:
+        result["passed"] = False
+        result["detail"] = "; ".join(filter(None, [result["detail"], "lock bit low at the end"]))
+
+
+def gain_error(loop):
+    """Error of the logic's G against the plant's at the last fine code, in percent."""
+    value = loop.reads.get(GAIN)
+    if value is None:
+        return np.nan
+    fine = min(loop.record["fine"][-1], 127)
+    band = loop.record["band"][-1]
+    gain = (value & 0xFFF) / GAIN_FRACTION
+    return judge.gain_error_pct(gain, true_gain(loop.plant.params, band, fine, loop.plant.vdd))
+
+
+def word_step(loop, case, result):
+    """Lock, then the largest step within the band with the codes held."""
+    yield from acquire(loop, case, case.get("manual", False))
+    band, fine = loop.record["band"][-1], loop.record["fine"][-1]
+    target = end_ratio(loop.plant.params, band, fine, loop.plant.vdd)
+    loop.write_word(target)
+    step = loop.cycle + len(loop.writes)
+    limit = cycles_of(COLD_LIMIT_US)
+    yield (settled(loop, step, limit), limit + 8)
+    lock_us, false = lock_figures(loop, step)
+    lock_verdict(result, lock_us, false, RELOCK_LIMIT_US, false_counts=False)
+    result["step_ratio"] = target - case["word"]
+
+
+def outside(loop, case, result):
+    """Calibration towards a frequency that no band reaches."""
+    start = start_loop(loop, case, False)
+    yield CALIBRATION_RUN
+    record = loop.record
+    misses = []
+    if not loop.failed:
+        misses.append("calibration failed not set")
+    if record["band"][-1] != 31:
+        misses.append(f"band {record['band'][-1]}, not 31")
+    if any(record["locked"][start:]):
+        misses.append("lock asserted")
+    result.update(passed=not misses, figure=float(record["band"][-1]), unit="band",
+                  detail="; ".join(misses))
+
+
+def phase_hit(loop, case, result):
+    """A hit of 2.5 periods in lock: loss of lock, then automatic relock."""
+    yield from acquire(loop, case, True)
+    loop.write(STATUS, CLEAR_LOST)
+    yield 2
+    if loop.lost:
+        raise HarnessError("lost lock did not clear")
+    loop.phase_hit(HIT_PERIODS)
+    hit = loop.cycle + 1
+    limit = cycles_of(COLD_LIMIT_US)
+    yield (settled(loop, hit + LOCK_CONFIRM, limit), limit + LOCK_CONFIRM + 8)
+    record = loop.record
+    lock_us, false = lock_figures(loop, hit)
+    lock_verdict(result, lock_us, false, COLD_LIMIT_US)
+    misses = [result["detail"]] if result["detail"] else []
+    if not any(record["lost"][hit:]):
+        misses.append("lost lock not set")
+    if all(record["locked"][hit:]):
+        misses.append("lock bit never fell")
+    if not record["locked"][-1]:
+        misses.append("no relock by the logic")
+    result.update(passed=not misses, detail="; ".join(misses))
+
+
+def supply_ramp(loop, case, result):
+    """Supply from 0.735 to 0.665 V in lock, which the fine range cannot cover alone."""
+    high, low = case["vdd_range"]
+    loop.plant.set_vdd(0.0, high)
+
+    # Calibration measures the band step that tracking needs, so this case starts cold.
+    yield from acquire(loop, case, False)
+    loop.write(STATUS, CLEAR_LOST)
+    yield 2
+    ramp = cycles_of(case["ramp_us"])
+    first = loop.cycle + 1
+    band = loop.record["band"][-1]
+    for step in range(1, ramp + 1):
+        loop.set_vdd(high + (low - high) * step / ramp)
+        yield 1
+    end = loop.cycle
+    yield (lambda run: run.cycle > end + SETTLE_CYCLES and truly_locked(run)
+           or run.cycle > end + cycles_of(RELOCK_LIMIT_US), cycles_of(RELOCK_LIMIT_US) + 8)
+    record = loop.record
+    error, valid = error_ps(loop)
+    misses = []
+    bands = set(record["band"][first:])
+    if bands == {band}:
+        misses.append("no band step")
+    if any(record["lost"][first:]):
+        misses.append("lost lock set")
+    if not all(record["locked"][first:]):
+        misses.append("lock bit fell")
+    worst = judge.excursion_periods(closed(loop, "error_periods"), valid, first)
+    if worst > judge.SLIP_PERIODS:
+        misses.append(f"excursion {worst:.2f} periods")
+    means = judge.window_means(error, valid)
+    if not abs(means[-1]) <= judge.LOCK_LIMIT_PS:
+        misses.append(f"final mean {means[-1]:.1f} ps")
+    result.update(passed=not misses, figure=worst, unit="periods", detail="; ".join(misses),
+                  band_steps=len(bands) - 1)
+
+
+def selftest_fault(loop, case, result):
+    """A divider that divides by 12 when told 11, one time in four, after lock."""
+    yield from acquire(loop, case, True)
+    loop.divider_fault = ElevenAsTwelve()
+    yield SETTLE_CYCLES
+    loop.write(CONTROL, ENABLE | RELOCK | MANUAL | SELFTEST_START)
+    first = loop.cycle + len(loop.writes)
+    yield (lambda run: run.busy, 8, "self-test never busy")
+    yield (lambda run: not run.busy, SELFTEST_WINDOW + 16, "self-test still busy")
+    loop.read(SELFTEST)
+    yield 8
+    value = loop.reads.get(SELFTEST)
+    if value is None:
+        raise HarnessError("self-test register never read")
+    reported = signed16(value)
+    truth = judge.selftest_truth(loop.record["phase"], loop.word, SELFTEST_WINDOW, first - 2,
+                                 first + 4)
+    closest = float(truth[np.argmin(np.abs(truth - reported))])
+    misses = []
+    if abs(reported - closest) > 2:
+        misses.append(f"reported {reported}, plant {closest:.1f} eighths")
+    if abs(closest) < SELFTEST_WINDOW:
+        misses.append(f"fault moved the count by only {closest:.1f} eighths")
+    result.update(passed=not misses, figure=float(reported), unit="eighths",
+                  detail="; ".join(misses), plant_eighths=closest,
+                  swallowed=loop.divider_fault.swallowed)
+
+
+class ElevenAsTwelve:
+    """Divider fault: every fourth modulus of 11 divides by 12."""
+
+    def __init__(self):
+        self.elevens = 0
+        self.swallowed = 0
+
+    def __call__(self, modulus):
+        if modulus != 11:
+            return modulus
+        self.elevens += 1
+        if self.elevens % 4:
+            return modulus
+        self.swallowed += 1
+        return 12
+
+
+def late_divider(loop, case, result):
+    """div_clk into the logic late by a fraction of a period, so counts straddle the edge."""
+    limit = cycles_of(COLD_LIMIT_US) + 2 * LOCK_CONFIRM
+    start = start_loop(loop, case, False)
+    yield (settled(loop, start, limit), limit + 8)
+    loop.read(GAIN)
+    yield 2
+    error = gain_error(loop)
+    misses = []
+    if loop.failed:
+        misses.append("calibration failed")
+    if not abs(error) <= CALIBRATION_GAIN:
+        misses.append(f"G off by {error:.1f}%")
+    result.update(passed=not misses, figure=error, unit="%", detail="; ".join(misses))
+
+
+def word_sequence(loop, case, result):
+    """Lock at one word, then the case's writes; relock with no excursion past 2 periods."""
+    yield from acquire(loop, case, True)
+    control = ENABLE | RELOCK | MANUAL
+    event = loop.cycle + 1
+    for action in case["actions"]:
+        kind = action[0]
+        if kind == "word":
+            loop.write_word(action[1])
+        elif kind == "start":
+            loop.write(CONTROL, control | START)
+        elif kind == "hold":
+            loop.write(CONTROL, control | (HOLD if action[1] else 0))
+        elif kind == "wait":
+            yield action[1]
+        else:
+            raise HarnessError(f"unknown action {kind}")
+    limit = cycles_of(COLD_LIMIT_US)
+    yield (settled(loop, event, limit), limit + 8)
+    error, valid = error_ps(loop)
+    worst = judge.excursion_periods(closed(loop, "error_periods"), valid, event)
+    lock_us, false = lock_figures(loop, event)
+    misses = []
+    if lock_us is None:
+        misses.append("no true relock")
+    if worst > judge.SLIP_PERIODS:
+        misses.append(f"excursion {worst:.2f} periods")
+    result.update(passed=not misses, figure=worst, unit="periods", detail="; ".join(misses),
+                  relock_us=np.nan if lock_us is None else lock_us, false_lock_cycles=false)
+
+
+SCENARIOS = {
+    "cold_start":     cold_start,
+    "word_step":      word_step,
+    "outside":        outside,
+    "phase_hit":      phase_hit,
+    "supply_ramp":    supply_ramp,
+    "selftest_fault": selftest_fault,
+    "late_divider":   late_divider,
+    "word_sequence":  word_sequence,
+}
+
+
+# ================================================================================================
+# Case table
+# ================================================================================================
+
+def cold_start_cases(corners=COLD_CORNERS, words=COLD_WORDS, phases=START_PHASES):
+    """Cold starts over corners, words and start phases spread across the reference period."""
+    cases = []
+    for corner in corners:
+        for word in words:
+            for index in range(phases):
+                cases.append(dict(name=f"cold_{corner}_{ratio_name(word)}_p{index}",
+                                  kind="cold_start", corner=corner, word=word,
+                                  start_phase=word * index / phases + 0.37, seed=index + 1))
+    return cases
+
+
+def bench_cases():
+    """Every case of the logic bench, in the order that it prints them."""
+    tt = dict(corner="tt", start_phase=0.37, seed=1)
+    ss = dict(tt, corner="ss")
+    ff = dict(tt, corner="ff")
+    cases = cold_start_cases()
+    cases += [
+        dict(tt, name="step_in_band", kind="word_step", word=10.390625),
+        dict(ff, name="outside_low_ff", kind="outside", word=8.0),
+        dict(ss, name="outside_high_ss", kind="outside", word=15.0),
+        dict(tt, name="phase_hit", kind="phase_hit", word=10.390625),
+        dict(tt, name="supply_ramp", kind="supply_ramp", word=10.390625,
+             vdd_range=(0.735, 0.665), ramp_us=20.0),
+        dict(tt, name="selftest_divider", kind="selftest_fault", word=11.0),
+        dict(tt, name="late_divider_tt", kind="late_divider", word=10.390625, divider_delay=0.75),
+        dict(ss, name="late_divider_ss", kind="late_divider", word=12.0, divider_delay=1.0),
+    ]
+
+    # Only the slow corner has one band that holds 10.5, 10.875, 11.0 and 11.25.
+    for delay in range(1, 6):
+        cases.append(dict(ss, name=f"restart_pairing_{delay}", kind="word_sequence",
+                          word=10.875, actions=[("word", 11.0), ("wait", delay), ("start",)]))
+    for delay in (8, 9):
+        cases.append(dict(ss, name=f"feedforward_start_{delay}", kind="word_sequence",
+                          word=10.875, actions=[("word", 10.5), ("wait", delay), ("start",)]))
+    cases += [
+        dict(ss, name="word_in_hold", kind="word_sequence", word=10.875,
+             actions=[("hold", True), ("word", 10.5), ("wait", 40), ("hold", False)]),
+        dict(ss, name="word_while_pending", kind="word_sequence", word=10.875,
+             actions=[("word", 11.0), ("word", 11.25)]),
+    ]
+    return cases

@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------------------------
+# loop_filter.py
+# Bit-true model of the loop filter RTL
+# ------------------------------------------------------------------------------------------------
+"""PI loop filter of rtl/loop_filter.sv, one call of `clock` per reference edge.
+
+Units follow the RTL. The TDC word d and the error e are in sixteenths of an eighth of a DCO
+period, q carries 24 fractional bits of a period, G is in eighths of a fine code per period per
+reference cycle, a word step carries 24 fractional bits, and the integrator and a band shift
+carry 16 fractional bits of a fine code.
+"""
+
+from dataclasses import dataclass
+
+KP_Q20           = 94372      # 0.09 in 2^-20
+KI_Q20           = 1049       # 0.001 in 2^-20
+FRACTION         = 16
+INTEGRATOR_TOP   = 128 << FRACTION
+FINE_TOP         = 128
+FINE_RESET       = 64
+GAIN_RESET       = 800        # G = 100
+FEEDFORWARD_LINE = 4          # cycles from the scaled step to the integrator, for L = 1
+
+
+def wrap(value, bits):
+    """Two's complement value of the low `bits` bits."""
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def error(d, q):
+    """e = D - 8q, rounded to sixteenths of an eighth and wrapped to +-32 eighths."""
+    return wrap(d - ((wrap(q, 32) + 65536) >> 17), 10)
+
+
+@dataclass
+class Inputs:
+    """Inputs as the RTL sees them at one rising edge; q and live as read on the falling edge."""
+    d: int = 0
+    d_valid: bool = True
+    q: int = 0
+    live: bool = False
+    gain_load: bool = False
+    gain_value: int = 0
+    fine_load: bool = False
+    fine_value: int = 0
+    fine_fraction: int = 0
+    step_clear: bool = False
+    step_valid: bool = False
+    step: int = 0
+    step_gain: int = 0
+    shift_valid: bool = False
+    shift: int = 0
+
+
+class LoopFilter:
+    """Integrator, gain, held proportional term and the feed-forward line of the RTL."""
+
+    def __init__(self, feedforward_line=FEEDFORWARD_LINE, fine_reset=FINE_RESET,
+                 gain_reset=GAIN_RESET):
+        if feedforward_line < 1:
+            raise ValueError("the feed-forward line needs at least one stage")
+        self.integrator = fine_reset << FRACTION
+        self.fine_code = fine_reset
+        self.gain = gain_reset
+        self.proportional_held = 0
+        self.line = [(False, 0, 0)] * feedforward_line
+
+    def clock(self, inputs):
+        """Advance one reference edge; returns e as filtered at that edge."""
+        e = error(inputs.d, inputs.q)
+        error_used = e if inputs.d_valid and inputs.live else 0
+        proportional = (error_used * self.gain * KP_Q20 + 8192) >> 14
+        integral = (error_used * self.gain * KI_Q20 + 8192) >> 14
+
+        # Feed-forward due now, weighted by the gains before and after the step
+        due_valid, due_step, due_gain = self.line[-1]
+        due = due_valid and not inputs.step_clear
+        feedforward = ((due_step * (self.gain + due_gain) + 2048) >> 12) if due else 0
+        shift = inputs.shift if inputs.shift_valid else 0
+
+        total = self.integrator - integral - feedforward + shift
+        integrator_next = min(max(total, 0), INTEGRATOR_TOP)
+        control = integrator_next - (proportional if inputs.live else self.proportional_held)
+        code_next = min(max((control + (1 << (FRACTION - 1))) >> FRACTION, 0), FINE_TOP)
+
+        # Registers
+        if inputs.fine_load:
+            self.integrator = (inputs.fine_value << FRACTION) | (inputs.fine_fraction << 8)
+            self.proportional_held = 0
+            self.fine_code = inputs.fine_value
+        elif inputs.live or due or inputs.shift_valid:
+            self.integrator = integrator_next
+            self.fine_code = code_next
+            if inputs.live:
+                self.proportional_held = proportional
+
+        if inputs.gain_load:
+            self.gain = inputs.gain_value
+        elif due:
+            self.gain = due_gain
+
+        entry = (inputs.step_valid and not inputs.step_clear, inputs.step, inputs.step_gain)
+        self.line = [entry] + [(valid and not inputs.step_clear, step, gain)
+                               for valid, step, gain in self.line[:-1]]
+        return e
+
+    def thermometer(self):
+        """Fine array bits, unit k on below the code."""
+        return [int(index < self.fine_code) for index in range(FINE_TOP)]

@@ -1,0 +1,165 @@
+# ------------------------------------------------------------------------------------------------
+# noise.py
+# Impulse sensitivity, device noise and integrated jitter
+# ------------------------------------------------------------------------------------------------
+"""Phase noise of the loop from simulated sensitivities and device noise.
+
+Spectra are one-sided phase PSDs in rad^2/Hz of the DCO output, so L(f) = S(f) / 2. The impulse
+sensitivity is kept as Gamma(x) / q_max in rad per coulomb, which is what a charge kick of known
+size measures, so the node charge never has to be estimated. For a noise current on a node with
+one-sided PSD S_i(x, f) at cycle position x, the free-running DCO gives
+
+    S(f) = nodes * [ mean_x(Gamma^2 S_white) + mean_x(Gamma sqrt(S_flicker(f)))^2 ] / (2 pi f)^2
+
+because white noise reaches the phase through Gamma's rms and slow noise through its mean.
+"""
+
+import numpy as np
+
+TWO_PI = 2 * np.pi
+
+
+class NoiseError(ValueError):
+    """Edges, kicks or spectra that cannot give the figure asked for."""
+
+
+# ================================================================================================
+# Impulse sensitivity from charge kicks
+# ================================================================================================
+
+def kick_response(edges, kick_times, charge, fit_edges=3, settle_edges=2):
+    """Cycle position and Gamma / q_max (rad/C) of each kick in one transient.
+
+    edges are the rising crossings of the kicked node, and kick_times the centres of the
+    kicks, each carrying charge (C) into the node. The line through the fit_edges edges
+    before a kick predicts the edges after it, and those settle_edges past the kick are left
+    out while the amplitude recovers. An edge that comes early is a phase advance.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kick_times, dtype=float)
+    if edges.ndim != 1 or kicks.ndim != 1 or not np.all(np.isfinite(edges)) \
+            or not np.all(np.isfinite(kicks)):
+        raise NoiseError("edges and kick times must be lists of finite times")
+    if not charge or not np.isfinite(charge):
+        raise NoiseError(f"kick charge {charge!r} is not a finite non-zero charge")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("edges or kicks are not in time order")
+
+    positions, sensitivities = [], []
+    for index, kick in enumerate(kicks):
+        before = edges[edges < kick][-fit_edges:]
+        after = edges[edges > kick][settle_edges:settle_edges + fit_edges]
+        later = kicks[index + 1] if index + 1 < kicks.size else np.inf
+        if before.size < max(fit_edges, 2) or after.size < fit_edges or after[-1] >= later:
+            raise NoiseError(f"kick {index} at {kick:.4e} s lacks clean edges around it")
+        if index and before[0] <= kicks[index - 1]:
+            raise NoiseError(f"kick {index} follows the previous one too closely")
+        counts = np.arange(before.size)
+        period, start = np.polyfit(counts, before, 1)
+        first = int(np.rint((after[0] - start) / period))
+        predicted = start + period * (first + np.arange(after.size))
+        shift = float(np.mean(after - predicted))
+        if abs(shift) > period / 4:
+            raise NoiseError(f"kick {index} moved the phase by {shift / period:.2f} periods")
+        positions.append(((kick - before[-1]) / period) % 1.0)
+        sensitivities.append(-TWO_PI * shift / period / charge)
+    return np.array(positions), np.array(sensitivities)
+
+
+def isf_fit(positions, sensitivities, harmonics=4):
+    """Fourier coefficients (cos, sin) of Gamma / q_max over the cycle, least squares."""
+    positions = np.asarray(positions, dtype=float)
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    if positions.shape != sensitivities.shape or positions.ndim != 1:
+        raise NoiseError("positions and sensitivities differ in shape")
+    if positions.size < 2 * harmonics + 3:
+        raise NoiseError(f"{positions.size} kicks cannot fit {harmonics} harmonics")
+    ordered = np.sort(positions % 1.0)
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + 1]]))
+    if gaps.max() > 0.2:
+        raise NoiseError(f"kicks leave {gaps.max():.2f} of the cycle uncovered")
+    matrix = _basis(positions, harmonics)
+    coefficients, *_ = np.linalg.lstsq(matrix, sensitivities, rcond=None)
+    return coefficients
+
+
+def isf_value(coefficients, positions):
+    harmonics = (len(coefficients) - 1) // 2
+    return _basis(np.asarray(positions, dtype=float), harmonics) @ np.asarray(coefficients)
+
+
+def _basis(positions, harmonics):
+    columns = [np.ones_like(positions)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(TWO_PI * order * positions), np.sin(TWO_PI * order * positions)]
+    return np.stack(columns, axis=-1)
+
+
+# ================================================================================================
+# Spectra
+# ================================================================================================
+
+def dco_phase_noise(offsets_hz, isf, bias_positions, device_hz, device_psd, nodes=8):
+    """Free-running DCO phase PSD at offsets_hz.
+
+    device_psd[b, k] is the current noise PSD (A^2/Hz) of every device on one node at bias point
+    b (cycle position bias_positions[b]) and frequency device_hz[k]. Its value at the highest
+    frequency is taken as the white part, and the excess below it as flicker.
+    """
+    device_hz = np.asarray(device_hz, dtype=float)
+    psd = np.asarray(device_psd, dtype=float)
+    positions = np.asarray(bias_positions, dtype=float)
+    offsets = np.asarray(offsets_hz, dtype=float)
+    if psd.shape != (positions.size, device_hz.size) or positions.size < 4:
+        raise NoiseError("device PSD must be bias points by frequencies, at least four points")
+    if not np.all(np.isfinite(psd)) or psd.min() < 0 or np.any(np.diff(device_hz) <= 0):
+        raise NoiseError("device PSD is not finite, positive and on a rising frequency grid")
+    if offsets.min() < device_hz[0] or offsets.max() > device_hz[-1]:
+        raise NoiseError("offsets reach outside the simulated device noise")
+
+    gamma = isf(positions)
+    white = psd[:, -1]
+    flicker = np.clip(psd - white[:, None], 0, None)
+    flicker_at = np.array([np.exp(np.interp(np.log(offsets), np.log(device_hz),
+                                            np.log(row + 1e-300))) for row in flicker])
+    white_term = np.mean(gamma ** 2 * white)
+    flicker_term = np.mean(gamma[:, None] * np.sqrt(flicker_at), axis=0) ** 2
+    return nodes * (white_term + flicker_term) / (TWO_PI * offsets) ** 2
+
+
+def white_phase_psd(rms_periods, rate_hz):
+    """One-sided PSD (rad^2/Hz) of white phase samples of rms_periods taken at rate_hz."""
+    if rms_periods < 0 or rate_hz <= 0:
+        raise NoiseError("rms and rate must be positive")
+    return (TWO_PI * rms_periods) ** 2 * 2 / rate_hz
+
+
+def quantisation_rms(step_periods):
+    """rms of a uniform quantiser of step_periods, made white by dither."""
+    return step_periods / np.sqrt(12)
+
+
+# ================================================================================================
+# Integration
+# ================================================================================================
+
+def integrate(offsets_hz, psd, low_hz, high_hz):
+    """Integral of a phase PSD from low_hz to high_hz (rad^2), trapezoids in log frequency."""
+    offsets = np.asarray(offsets_hz, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if offsets.shape != psd.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise NoiseError("PSD and its frequencies differ or are not rising")
+    if not np.all(np.isfinite(psd)) or psd.min() < 0:
+        raise NoiseError("PSD is not finite and positive")
+    if low_hz < offsets[0] or high_hz > offsets[-1] or low_hz >= high_hz:
+        raise NoiseError("integration band lies outside the spectrum")
+    inside = (offsets > low_hz) & (offsets < high_hz)
+    grid = np.concatenate([[low_hz], offsets[inside], [high_hz]])
+    values = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(psd + 1e-300)))
+    log_grid = np.log(grid)
+    return float(np.sum(np.diff(log_grid) * (values[1:] * grid[1:] + values[:-1] * grid[:-1]) / 2))
+
+
+def jitter_s(offsets_hz, psd, carrier_hz, low_hz, high_hz):
+    """rms jitter in seconds of a phase PSD integrated over low_hz to high_hz."""
+    return np.sqrt(integrate(offsets_hz, psd, low_hz, high_hz)) / (TWO_PI * carrier_hz)

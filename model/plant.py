@@ -1,0 +1,464 @@
+# ------------------------------------------------------------------------------------------------
+# plant.py
+# DCO, TDC and divider in time, for the loop logic
+# ------------------------------------------------------------------------------------------------
+"""Time-domain plant that the loop logic is closed around.
+
+Times are in seconds and the DCO phase in periods, with ph0 rising at every integer phase and
+ph(k) at k/8 past it. Calls that change the DCO (set_codes, set_vdd) and calls that observe it
+(reference_sample, phase, frequency, restart, and the edge that next_divider_edge passes) must
+come in non-decreasing time order, and a change dated before the latest observation raises. A
+change acts at the time given, so the caller adds the code path's delay (params.code_delay_s)
+to the clock edge that launched the codes. A divider edge returned by next_divider_edge is a
+prediction at the codes known so far. A change of codes or supply before that time moves it,
+and pending_divider_edge() gives the edge as it stands.
+
+The TDC outputs follow the transistor TDC (TDC datasheet, sections 1 and 4), as listed below.
+
+| Output | Meaning |
+|---|---|
+| s[7:0] | bit k is 1 while ph(k) is above ph(k+4) at the sampling instant |
+| cr[2:0] | Gray count of ph0 rises, which changes counter_delay_s after each rise |
+| ch[2:0] | copy of the count registered on ph4, which changes copy_delay_s after each ph4 rise |
+| cd[2:0] | the count as captured at the divider edge |
+
+Every output is a plain int, s as an 8-bit word. The counter starts from a state drawn from the
+seed, because the transistor counter has no reset.
+"""
+
+import bisect
+import dataclasses
+import json
+import math
+import numbers
+from pathlib import Path
+
+import numpy as np
+
+# ================================================================================================
+# Constants
+# ================================================================================================
+
+BANDS       = 32
+FINE_UNITS  = 128
+PHASES      = 8
+GRAY        = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
+MODULUS_MIN = 4
+MODULUS_MAX = 31
+HISTORY     = 64            # DCO segments kept for look-back
+
+# Band tables at fine 0 and fine 127 in GHz, from the DCO bench runs of each corner (DCO
+# datasheet, section 6). Fine 128 is extrapolated in period.
+_TABLES = {
+    "tt": (
+        (8.333, 7.866, 7.395, 6.938, 6.490, 6.069, 5.673, 5.310, 4.969, 4.665, 4.388, 4.138,
+         3.909, 3.705, 3.518, 3.349, 3.191, 3.051, 2.921, 2.802, 2.690, 2.589, 2.494, 2.406,
+         2.323, 2.246, 2.174, 2.107, 2.043, 1.984, 1.927, 1.874),
+        (7.299, 6.878, 6.467, 6.075, 5.699, 5.351, 5.028, 4.731, 4.454, 4.205, 3.978, 3.772,
+         3.582, 3.410, 3.252, 3.108, 2.973, 2.852, 2.738, 2.633, 2.535, 2.445, 2.361, 2.282,
+         2.208, 2.139, 2.073, 2.012, 1.954, 1.900, 1.848, 1.799),
+    ),
+    "ss": (
+        (5.505, 5.150, 4.791, 4.441, 4.102, 3.788, 3.497, 3.236, 2.998, 2.789, 2.602, 2.438,
+         2.290, 2.159, 2.041, 1.936, 1.838, 1.752, 1.673, 1.601, 1.534, 1.473, 1.416, 1.364,
+         1.315, 1.270, 1.228, 1.188, 1.150, 1.116, 1.083, 1.053),
+        (4.701, 4.386, 4.080, 3.791, 3.517, 3.270, 3.042, 2.838, 2.651, 2.486, 2.338, 2.205,
+         2.084, 1.976, 1.878, 1.789, 1.706, 1.632, 1.563, 1.501, 1.442, 1.388, 1.338, 1.292,
+         1.248, 1.207, 1.169, 1.133, 1.100, 1.068, 1.038, 1.010),
+    ),
+    "ff": (
+        (11.966, 11.417, 10.870, 10.336, 9.811, 9.313, 8.836, 8.388, 7.960, 7.568, 7.201, 6.863,
+         6.545, 6.255, 5.984, 5.735, 5.500, 5.286, 5.086, 4.901, 4.726, 4.564, 4.412, 4.270,
+         4.135, 4.010, 3.891, 3.780, 3.674, 3.573, 3.478, 3.389),
+        (10.806, 10.305, 9.812, 9.331, 8.879, 8.447, 8.036, 7.651, 7.285, 6.950, 6.636, 6.345,
+         6.071, 5.821, 5.586, 5.369, 5.162, 4.974, 4.797, 4.632, 4.476, 4.331, 4.195, 4.067,
+         3.944, 3.830, 3.722, 3.620, 3.523, 3.431, 3.344, 3.261),
+    ),
+}
+
+# Corner figures: supply, relative supply sensitivity (1/V), and delays in ps. Aperture, counter
+# and copy delays are the means of the 3.6 and 4.8 GHz figures of the TDC bench. The clk4 tap
+# delay (9 ps) and the retime delay (22 ps) are the tt figures of the DCO and divider runs, and
+# 15 ps is the divider's ff retime; the other ss and ff delays are the tt ones scaled by the copy
+# delay, which passes through the same tap.
+#                    vdd    kv     aperture  counter  copy   clk4   divider
+_CORNERS = {
+    "tt":          (0.700, 2.00,  11.2,     42.5,    35.5,  9.0,   31.0),
+    "ss":          (0.665, 2.44,  16.4,     56.3,    47.3,  12.0,  41.3),
+    "ff":          (0.735, 1.69,  8.2,      32.9,    27.0,  6.8,   21.8),
+}
+
+
+class PlantError(ValueError):
+    """A call the plant cannot answer: bad codes, garbled parameters or time running backwards."""
+
+
+# ================================================================================================
+# Parameters
+# ================================================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """DCO, TDC and divider figures of one corner.
+
+    band_fast_hz[b] and band_slow_hz[b] are band b at fine 0 and at fine 128 (all units on), at
+    vdd_nominal. The period is linear in the fine code between them, because every unit adds the
+    same capacitance, so the fine step in Hz grows as f^2. A supply change dv scales the frequency
+    by 1 + supply_sensitivity * dv. spacing_s[k] is the error of ph(k)'s rising crossing against
+    k/8 of the period, and sampler_offset_s[k] delays sampler k's rising threshold and advances
+    its falling one by that time. Samples and counts that fall within metastable_s of their
+    threshold resolve at random from the seed. code_delay_s is the delay from the clock edge
+    that launches a code to the DCO's change, which the caller adds.
+    """
+
+    corner:              str
+    vdd_nominal:         float
+    band_fast_hz:        tuple
+    band_slow_hz:        tuple
+    supply_sensitivity:  float
+    aperture_s:          float
+    counter_delay_s:     float
+    copy_delay_s:        float
+    clk4_delay_s:        float
+    divider_delay_s:     float
+    spacing_s:           tuple = (0.0,) * PHASES
+    sampler_offset_s:    tuple = (0.0,) * PHASES
+    divider_latency:     int   = 1
+    restart_lead:        int   = 1
+    code_delay_s:        float = 5e-12
+    metastable_s:        float = 0.05e-12
+
+    def __post_init__(self):
+        for name in ("band_fast_hz", "band_slow_hz"):
+            values = _numbers(getattr(self, name), name, BANDS)
+            if min(values) <= 0:
+                raise PlantError(f"{name} holds a frequency that is not positive")
+            object.__setattr__(self, name, values)
+        for name in ("spacing_s", "sampler_offset_s"):
+            object.__setattr__(self, name, _numbers(getattr(self, name), name, PHASES))
+        if any(slow >= fast for fast, slow in zip(self.band_fast_hz, self.band_slow_hz)):
+            raise PlantError("fine 128 is not slower than fine 0 in every band")
+        for name in ("vdd_nominal", "supply_sensitivity", "aperture_s", "counter_delay_s",
+                     "copy_delay_s", "clk4_delay_s", "divider_delay_s", "code_delay_s",
+                     "metastable_s"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise PlantError(f"{name} = {value!r} is not a number")
+        for name in ("divider_latency", "restart_lead"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 0:
+                raise PlantError(f"{name} = {value!r} is not a whole count")
+        if self.vdd_nominal <= 0 or self.metastable_s < 0 or self.code_delay_s < 0:
+            raise PlantError("supply, metastable window and code delay must be positive")
+
+    @classmethod
+    def for_corner(cls, corner):
+        """Defaults from the landed block benches at corner tt, ss or ff."""
+        if corner not in _CORNERS:
+            raise PlantError(f"no plant defaults for corner {corner!r}")
+        vdd, sensitivity, aperture, counter, copy, clk4, divider = _CORNERS[corner]
+        fast, slow127 = _TABLES[corner]
+        slow = [1 / (1 / f + (1 / s - 1 / f) * FINE_UNITS / (FINE_UNITS - 1))
+                for f, s in zip(fast, slow127)]
+        return cls(corner=corner, vdd_nominal=vdd,
+                   band_fast_hz=tuple(f * 1e9 for f in fast),
+                   band_slow_hz=tuple(s * 1e9 for s in slow),
+                   supply_sensitivity=sensitivity, aperture_s=aperture * 1e-12,
+                   counter_delay_s=counter * 1e-12, copy_delay_s=copy * 1e-12,
+                   clk4_delay_s=clk4 * 1e-12, divider_delay_s=divider * 1e-12)
+
+    def with_points(self, points):
+        """Parameters refitted to measured DCO points [(band, fine, Hz), ...].
+
+        A band with two or more points takes the line in period through them. A band with one
+        point keeps its fine step in period and is shifted to pass through it. Every other band
+        is scaled by the mean ratio of the measured bands to their old figures.
+        """
+        by_band = {}
+        for point in points:
+            try:
+                band, fine, hertz = int(point[0]), int(point[1]), float(point[2])
+            except (TypeError, ValueError, IndexError):
+                raise PlantError(f"DCO point {point!r} is not (band, fine, Hz)") from None
+            if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS) or not hertz > 0:
+                raise PlantError(f"DCO point {point!r} is out of range")
+            by_band.setdefault(band, []).append((fine, 1 / hertz))
+        if not by_band:
+            raise PlantError("no DCO points to fit")
+
+        fast = [1 / f for f in self.band_fast_hz]
+        slow = [1 / f for f in self.band_slow_hz]
+        ratios = []
+        for band, pairs in by_band.items():
+            old_fast, old_slow = fast[band], slow[band]
+            codes = np.array([fine for fine, _ in pairs], dtype=float)
+            periods = np.array([period for _, period in pairs])
+            if len(set(codes)) >= 2:
+                slope, intercept = np.polyfit(codes, periods, 1)
+            else:
+                slope = (old_slow - old_fast) / FINE_UNITS
+                intercept = float(np.mean(periods - slope * codes))
+            fast[band], slow[band] = intercept, intercept + slope * FINE_UNITS
+            ratios.append(fast[band] / old_fast)
+        scale = float(np.mean(ratios))
+        for band in range(BANDS):
+            if band not in by_band:
+                fast[band] *= scale
+                slow[band] *= scale
+        return dataclasses.replace(self, band_fast_hz=tuple(1 / p for p in fast),
+                                   band_slow_hz=tuple(1 / p for p in slow))
+
+    def to_json(self):
+        return json.dumps(dataclasses.asdict(self), indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            fields = json.loads(text)
+        except json.JSONDecodeError as garbled:
+            raise PlantError(f"plant parameters are not JSON: {garbled}") from None
+        if not isinstance(fields, dict):
+            raise PlantError("plant parameters are not a JSON object")
+        names = {field.name for field in dataclasses.fields(cls)}
+        unknown = set(fields) - names
+        if unknown:
+            raise PlantError(f"unknown plant parameters: {', '.join(sorted(unknown))}")
+        try:
+            return cls(**fields)
+        except TypeError as missing:
+            raise PlantError(f"plant parameters incomplete: {missing}") from None
+
+    @classmethod
+    def load(cls, path):
+        return cls.from_json(Path(path).read_text())
+
+    def period(self, band, fine, vdd=None):
+        """DCO period in seconds at a band, fine code (0 to 128) and supply."""
+        _check_codes(band, fine)
+        vdd = self.vdd_nominal if vdd is None else vdd
+        fast, slow = 1 / self.band_fast_hz[band], 1 / self.band_slow_hz[band]
+        base = fast + (slow - fast) * fine / FINE_UNITS
+        scale = 1 + self.supply_sensitivity * (vdd - self.vdd_nominal)
+        if scale <= 0:
+            raise PlantError(f"supply {vdd} V stops the DCO model")
+        return base / scale
+
+    def frequency(self, band, fine, vdd=None):
+        return 1 / self.period(band, fine, vdd)
+
+    def fine_step_hz(self, band, fine, vdd=None):
+        """Frequency drop from fine code fine to fine + 1."""
+        if fine >= FINE_UNITS:
+            raise PlantError("fine 128 has no step above it")
+        return self.frequency(band, fine, vdd) - self.frequency(band, fine + 1, vdd)
+
+
+def _numbers(values, name, count):
+    try:
+        values = tuple(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise PlantError(f"{name} is not a list of numbers") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise PlantError(f"{name} must hold {count} finite numbers")
+    return values
+
+
+def _check_codes(band, fine):
+    for value, top, name in ((band, BANDS - 1, "band"), (fine, FINE_UNITS, "fine")):
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value <= top:
+            raise PlantError(f"{name} code {value!r} is not in 0 to {top}")
+
+
+def gray(count):
+    """3-bit reflected Gray code of a count."""
+    return GRAY[int(count) % 8]
+
+
+# ================================================================================================
+# Plant
+# ================================================================================================
+
+class Plant:
+    """DCO, TDC and divider of one corner, advanced in time by the logic's events.
+
+    start_phase is the DCO phase in periods at time 0, and seed fixes the counter's power-up
+    state and the resolution of metastable samples. The DCO starts at band, fine and vdd given
+    here (band 31 and fine 64 at nominal supply unless told), and the divider starts as if
+    restart had been released at time 0.
+    """
+
+    def __init__(self, params, start_phase=0.0, seed=1, band=BANDS - 1, fine=FINE_UNITS // 2,
+                 vdd=None):
+        if not isinstance(params, Parameters):
+            raise PlantError("params must be a Parameters")
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.count_origin = int(self.rng.integers(8))
+        self.band, self.fine = band, fine
+        self.vdd = params.vdd_nominal if vdd is None else float(vdd)
+        frequency = 1 / params.period(band, fine, self.vdd)
+        self._times = [0.0]
+        self._phases = [float(start_phase)]
+        self._frequencies = [frequency]
+        self._observed = 0.0
+        self._restart_time = 0.0
+        self._pending_index = None
+        self._interval = None
+
+    # --------------------------------------------------------------------------------------------
+    # DCO
+    # --------------------------------------------------------------------------------------------
+
+    def set_codes(self, time, band, fine):
+        """Band and fine code (0 to 128 units on) from time on."""
+        _check_codes(band, fine)
+        self.band, self.fine = band, fine
+        self._change(time)
+
+    def set_vdd(self, time, vdd):
+        """DCO supply from time on, in volts."""
+        self.vdd = float(vdd)
+        self._change(time)
+
+    def phase(self, time):
+        """DCO phase in periods; ph0 rises at every integer."""
+        self._observe(time)
+        return self._phase_at(time)
+
+    def frequency(self, time):
+        self._observe(time)
+        return self._frequencies[self._segment(time)]
+
+    def _change(self, time):
+        if time < self._observed:
+            raise PlantError(f"change at {time:.6e} s is before the last observation "
+                             f"at {self._observed:.6e} s")
+        frequency = 1 / self.params.period(self.band, self.fine, self.vdd)
+        phase = self._phase_at(time)
+        if self._times[-1] > time:
+            raise PlantError(f"change at {time:.6e} s is before the last change")
+        if self._times[-1] == time:
+            self._times.pop()
+            self._phases.pop()
+            self._frequencies.pop()
+        self._times.append(time)
+        self._phases.append(phase)
+        self._frequencies.append(frequency)
+        if len(self._times) > HISTORY:
+            del self._times[:-HISTORY], self._phases[:-HISTORY], self._frequencies[:-HISTORY]
+
+    def _observe(self, time):
+        self._observed = max(self._observed, time)
+
+    def _segment(self, time):
+        index = bisect.bisect_right(self._times, time) - 1
+        if index < 0:
+            if len(self._times) < HISTORY:
+                return 0
+            raise PlantError(f"time {time:.6e} s is older than the plant keeps")
+        return index
+
+    def _phase_at(self, time):
+        index = self._segment(time)
+        return self._phases[index] + self._frequencies[index] * (time - self._times[index])
+
+    def _time_at(self, phase):
+        index = bisect.bisect_right(self._phases, phase) - 1
+        if index < 0:
+            raise PlantError(f"phase {phase} is older than the plant keeps")
+        return self._times[index] + (phase - self._phases[index]) / self._frequencies[index]
+
+    # --------------------------------------------------------------------------------------------
+    # TDC
+    # --------------------------------------------------------------------------------------------
+
+    def reference_sample(self, time):
+        """(s, cr, ch) decided at a rising edge of ref_clk at time."""
+        self._observe(time)
+        instant = time + self.params.aperture_s
+        self._observe(instant)
+        phase = self._phase_at(instant)
+        frequency = self._frequencies[self._segment(instant)]
+
+        samples = 0
+        for node in range(PHASES):
+            rise = node / 8 + (self.params.spacing_s[node] + self.params.sampler_offset_s[node]) * frequency
+            opposite = (node + 4) % PHASES
+            fall = opposite / 8 + (self.params.spacing_s[opposite] - self.params.sampler_offset_s[node]) * frequency
+            high = self._inside(phase, rise, fall, frequency)
+            samples |= high << node
+
+        count = self._count(instant - self.params.counter_delay_s, 0.0)
+        copy = self._count(instant - self.params.copy_delay_s, 0.5)
+        return samples, gray(count + self.count_origin), gray(copy + self.count_origin)
+
+    def _inside(self, phase, rise, fall, frequency):
+        """1 when phase lies between the rising and falling thresholds, modulo one period."""
+        span = (fall - rise) % 1.0
+        position = (phase - rise) % 1.0
+        window = self.params.metastable_s * frequency
+        near = min(position, 1 - position, abs(position - span))
+        if near < window:
+            return int(self.rng.integers(2))
+        return int(position < span)
+
+    def _count(self, time, offset):
+        """Rises counted at time, of ph0 (offset 0) or ph4 (offset 0.5)."""
+        rises = self._phase_at(time) - offset
+        whole = math.floor(rises)
+        window = self.params.metastable_s * self._frequencies[self._segment(time)]
+        if rises - whole < window:
+            return whole - int(self.rng.integers(2))
+        if whole + 1 - rises < window:
+            return whole + int(self.rng.integers(2))
+        return whole
+
+    # --------------------------------------------------------------------------------------------
+    # Divider
+    # --------------------------------------------------------------------------------------------
+
+    def restart(self, time):
+        """Release of restart at time; the divider gives no edge while restart is high.
+
+        An edge returned earlier and not yet reached is dropped. The release is sampled by the
+        next clk4 edge, and the first edge comes restart_lead periods after that one.
+        """
+        self._observe(time)
+        self._restart_time = time
+        self._pending_index = None
+        self._interval = None
+
+    def next_divider_edge(self, modulus):
+        """Next rising edge of div_clk as (time, cd).
+
+        modulus is the ratio that the logic presents after the latest edge (or after the
+        release, for the first edge). With a latency of 1 it sets the interval that starts at
+        the returned edge, and the returned edge ends the interval set on the previous call.
+        """
+        if isinstance(modulus, bool) or not isinstance(modulus, numbers.Integral) \
+                or not MODULUS_MIN <= modulus <= MODULUS_MAX:
+            raise PlantError(f"modulus {modulus!r} is not in {MODULUS_MIN} to {MODULUS_MAX}")
+        if self._pending_index is not None:
+            self._observe(self._edge_time(self._pending_index))
+
+        if self._pending_index is None:
+            release = self._restart_time - self.params.clk4_delay_s
+            first_clk4 = math.ceil(self._phase_at(release) - 0.5)
+            self._pending_index = first_clk4 + self.params.restart_lead
+            self._interval = [modulus] * self.params.divider_latency
+        else:
+            self._interval.append(modulus)
+            self._pending_index += self._interval.pop(0)
+        return self.pending_divider_edge()
+
+    def pending_divider_edge(self):
+        """The edge last returned, at the codes known now, as (time, cd)."""
+        if self._pending_index is None:
+            raise PlantError("no divider edge is pending")
+        # The capture lies half a period from any counter change, so it never resolves at random.
+        time = self._edge_time(self._pending_index)
+        count = math.floor(self._phase_at(time - self.params.counter_delay_s))
+        return time, gray(count + self.count_origin)
+
+    def _edge_time(self, index):
+        return self._time_at(index + 0.5) + self.params.divider_delay_s

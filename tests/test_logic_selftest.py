@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------------------------
+# test_logic_selftest.py
+# Self-test frequency count against a known DCO offset
+# ------------------------------------------------------------------------------------------------
+import pytest
+
+from tests.icarus import records, simulate
+
+FRACTION = 6291456        # 10.375
+
+
+def selftest(folder, *plusargs):
+    lines = simulate("loop_tb.sv", "loop_tb", folder,
+                     [f"fraction={FRACTION}", "cycles=330", "selftest_cycle=20", *plusargs])
+    rows = records(lines, "edge")
+    busy = [row[0] for row in rows if row[10] == 1]
+    return len(busy), rows[-1][11]
+
+
+# The phase at each end of the window is read to an eighth, so the count is within one eighth.
+@pytest.mark.parametrize("offset, long_window", [
+    (50, 0),               # 0.05 periods fast, 32 cycles of 8 eighths: 12.8
+    (50, 1),               # 256 cycles: 102.4
+    (-30, 0),              # slow: -7.68
+    (1030, 0),             # more than a period a cycle still unwraps: 263.7
+])
+def test_open_loop_count(tmp_path, offset, long_window):
+    cycles = 256 if long_window else 32
+    window, result = selftest(tmp_path, f"offset_milli={offset}", f"selftest_long={long_window}")
+    assert window == cycles
+    assert abs(result - cycles * 8 * offset / 1000) <= 1
+
+
+def test_locked_loop_counts_no_error(tmp_path):
+    _, result = selftest(tmp_path, "closed=1")
+    assert abs(result) <= 3

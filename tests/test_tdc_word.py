@@ -1,0 +1,276 @@
+# ------------------------------------------------------------------------------------------------
+# test_tdc_word.py
+# Known-answer tests of the TDC word measurement
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import tdc as tm
+
+VDD = 0.7
+FREQUENCY = 4.8e9
+PERIOD = 1 / FREQUENCY
+STEP = 0.25e-12
+EDGE = 4e-12
+
+
+# ================================================================================================
+# Synthetic waveforms
+# ================================================================================================
+
+def digital(time, changes, initial=0):
+    points_t, points_v, level = [0.0], [initial * VDD], initial
+    for instant, new in sorted(changes):
+        if new == level:
+            continue
+        points_t += [instant - EDGE / 2, instant + EDGE / 2]
+        points_v += [level * VDD, new * VDD]
+        level = new
+    points_t.append(time[-1])
+    points_v.append(level * VDD)
+    return np.interp(time, points_t, points_v)
+
+
+def ring_waves(stop, frequency=FREQUENCY):
+    time = np.arange(0, stop, STEP)
+    waves = {"time": time}
+    for k in range(8):
+        waves[f"v(ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * frequency * time
+                                                        - 2 * np.pi * k / 8)
+    return waves
+
+
+def clock(time, rises, width):
+    changes = []
+    for rise in rises:
+        changes += [(rise, 1), (rise + width, 0)]
+    return digital(time, changes)
+
+
+def placed_waves(offsets, sampling=0.0, flip=None):
+    """Reference edges whose sampling instant lies `offsets` periods before a ph4 rise.
+
+    Every divider edge rises 30 ps after its ph4 rise, and the phase samples are those of the
+    ring at the sampling instant, with one bit flipped at flip = (edge, tap).
+    """
+    launches = (20 + 13 * np.arange(len(offsets)) + 0.5) * PERIOD
+    edges = launches - np.array(offsets) * PERIOD - sampling
+    waves = ring_waves(edges[-1] + 14 * PERIOD)
+    time = waves["time"]
+    waves["v(ref_clk)"] = clock(time, edges, 6 * PERIOD)
+    waves["v(div_clk)"] = clock(time, launches + 30e-12, 2 * PERIOD)
+
+    for k in range(8):
+        changes = []
+        for index, edge in enumerate(edges):
+            instant = edge + sampling
+            level = int(np.sin(2 * np.pi * FREQUENCY * instant - 2 * np.pi * k / 8) > 0)
+            if flip == (index, k):
+                level = 1 - level
+            changes.append((edge + 40e-12, level))
+        waves[f"v(s{k})"] = digital(time, changes)
+    for name in ("cr", "ch", "cd"):
+        for k in range(3):
+            waves[f"v({name}{k})"] = np.zeros_like(time)
+    return waves, [8 * offset for offset in offsets]
+
+
+# ================================================================================================
+# Period and sweep plan
+# ================================================================================================
+
+def test_ring_period_known():
+    waves = ring_waves(40 * PERIOD)
+    assert tm.ring_period(waves, 5 * PERIOD, VDD) == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_ring_period_half_frequency():
+    waves = ring_waves(40 * PERIOD, FREQUENCY / 2)
+    assert tm.ring_period(waves, 5 * PERIOD, VDD) == pytest.approx(2 * PERIOD, rel=1e-4)
+
+
+def test_ring_period_too_short_fails():
+    waves = ring_waves(3 * PERIOD)
+    with pytest.raises(tm.MeasureError):
+        tm.ring_period(waves, 2.5 * PERIOD, VDD)
+
+
+def test_sweep_plan_known():
+    plan = tm.sweep_plan(10e-9, 0.2e-9, 12, 4.0, -4.0, 9, 3)
+    assert plan["step"] == pytest.approx(1.0)
+    assert plan["reference_period"] == pytest.approx(13 * 0.2e-9)
+    # the reference 4 periods ahead of the next divider edge, at least 3 periods on
+    assert plan["first"] == pytest.approx(10e-9 + 12 * 0.2e-9 - 4 * 0.2e-9)
+    later = tm.sweep_plan(10e-9, 0.2e-9, 12, -4.0, -6.0, 3, 3)
+    assert later["first"] == pytest.approx(10e-9 + 4 * 0.2e-9)
+
+
+def test_sweep_plan_buffer_delay_moves_source_earlier():
+    plain = tm.sweep_plan(10e-9, 0.2e-9, 12, 4.0, -4.0, 9, 3)
+    early = tm.sweep_plan(10e-9, 0.2e-9, 12, 4.0, -4.0, 9, 3, buffer_delay=50e-12)
+    assert plain["first"] - early["first"] == pytest.approx(50e-12)
+
+
+def test_sweep_plan_rising_offsets_fail():
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_plan(10e-9, 0.2e-9, 12, -4.0, 4.0, 9, 3)
+
+
+# ================================================================================================
+# True offsets and sampling delay
+# ================================================================================================
+
+def test_true_offsets_known():
+    offsets = [-3.7, -1.2, 0.3, 2.6, 3.8]
+    waves, truth = placed_waves(offsets)
+    words = tm.read_words(waves, VDD)
+    found = tm.true_offsets(waves, words, 0.0, VDD)
+    assert found == pytest.approx(truth, abs=0.01)
+
+
+def test_true_offsets_outside_range_left_out():
+    waves, _truth = placed_waves([-4.5, 0.3, 4.4])
+    words = tm.read_words(waves, VDD)
+    found = tm.true_offsets(waves, words, 0.0, VDD)
+    assert found[0] is None and found[2] is None
+    assert found[1] == pytest.approx(2.4, abs=0.1)
+
+
+def test_true_offsets_follow_sampling_delay():
+    waves, truth = placed_waves([0.5, 1.5], sampling=13e-12)
+    words = tm.read_words(waves, VDD)
+    late = tm.true_offsets(waves, words, 13e-12, VDD)
+    early = tm.true_offsets(waves, words, 0.0, VDD)
+    assert late == pytest.approx(truth, abs=0.01)
+    assert early[0] - late[0] == pytest.approx(13e-12 / PERIOD * 8, abs=0.01)
+
+
+def test_sampling_delay_known_both_signs():
+    for sampling in (12e-12, -8e-12):
+        offsets = list(np.linspace(-3.5, 3.5, 24) + 0.013)
+        waves, _truth = placed_waves(offsets, sampling=sampling)
+        words = tm.read_words(waves, VDD)
+        assert tm.sampling_delay(waves, words, VDD) == pytest.approx(sampling, abs=4e-12)
+
+
+def test_read_words_bits():
+    waves, _truth = placed_waves([0.3])
+    words = tm.read_words(waves, VDD)
+    samples, cr, ch, cd = words[0]["bits"]
+    assert (cr, ch, cd) == (0, 0, 0)
+    assert bin(samples).count("1") == 4
+
+
+def test_read_words_mid_level_unreadable():
+    waves, _truth = placed_waves([0.3])
+    waves["v(cd1)"] = np.full_like(waves["time"], VDD / 2)
+    assert tm.read_words(waves, VDD)[0]["bits"] is None
+
+
+def test_missing_divider_fails():
+    waves, _truth = placed_waves([0.3])
+    del waves["v(div_clk)"]
+    words = tm.read_words(waves, VDD)
+    with pytest.raises(tm.MeasureError):
+        tm.true_offsets(waves, words, 0.0, VDD)
+
+
+# ================================================================================================
+# Word errors
+# ================================================================================================
+
+def test_word_errors_known():
+    result = tm.word_errors([(2.5, True), (-7.5, True), (0.5, True)], [2.2, -6.9, None])
+    assert result["error_lsb"] == pytest.approx(0.6)
+    assert result["judged"] == 2
+    assert result["offset_min"] == pytest.approx(-6.9 / 8)
+
+
+def test_word_errors_worst_in_either_order():
+    decoded = [(1.5, True), (9.5, True)]
+    truth = [1.0, 1.0]
+    assert tm.word_errors(decoded, truth)["error_lsb"] == pytest.approx(8.5)
+    assert tm.word_errors(decoded[::-1], truth)["error_lsb"] == pytest.approx(8.5)
+
+
+def test_word_errors_wrap_and_sign():
+    # a word at +31.5 against a true -31.8 is 0.7 away across the wrap
+    assert tm.word_errors([(31.5, True)], [-31.8])["error_lsb"] == pytest.approx(0.7)
+    assert tm.word_errors([(-3.5, True)], [3.5])["error_lsb"] == pytest.approx(7.0)
+
+
+def test_word_errors_unreadable_and_invalid():
+    result = tm.word_errors([(None, False), (0.5, False)], [0.0, 0.0])
+    assert result["error_lsb"] == tm.UNREADABLE
+    assert result["invalid"] == 2
+
+
+def test_word_errors_garbled_fails():
+    with pytest.raises(tm.MeasureError):
+        tm.word_errors([(0.5, True)], [0.0, 1.0])
+    with pytest.raises(tm.MeasureError):
+        tm.word_errors([(0.5, True)], [None])
+
+
+def test_sampling_delay_survives_one_wrong_sample():
+    offsets = list(np.linspace(-3.5, 3.5, 24) + 0.013)
+    waves, _truth = placed_waves(offsets, sampling=12e-12, flip=(5, 3))
+    words = tm.read_words(waves, VDD)
+    assert tm.sampling_delay(waves, words, VDD) == pytest.approx(12e-12, abs=4e-12)
+
+
+# ================================================================================================
+# Sampler offsets
+# ================================================================================================
+
+def ramp_bits(levels, up, down):
+    half = len(levels) // 2
+    rising = [int(level > up) for level in levels[:half]]
+    falling = [int(level > down) for level in levels[half:]]
+    return rising + falling
+
+
+def test_ramp_offset_known_both_signs():
+    ramp = list(np.arange(-0.1, 0.1001, 0.005))
+    levels = ramp + ramp[::-1]
+    for up, down in ((0.0320, 0.0220), (-0.0410, -0.0480)):
+        offset, hysteresis = tm.ramp_offset(levels, ramp_bits(levels, up, down))
+        assert offset == pytest.approx((up + down) / 2, abs=0.0026)
+        assert hysteresis == pytest.approx(up - down, abs=0.0051)
+
+
+def test_ramp_offset_reversed_input_fails():
+    ramp = list(np.arange(-0.1, 0.1001, 0.005))
+    levels = ramp + ramp[::-1]
+    bits = [1 - bit for bit in ramp_bits(levels, 0.01, 0.0)]
+    with pytest.raises(tm.MeasureError):
+        tm.ramp_offset(levels, bits)
+
+
+def test_ramp_offset_garbled_fails():
+    ramp = list(np.arange(-0.1, 0.1001, 0.005))
+    levels = ramp + ramp[::-1]
+    bits = ramp_bits(levels, 0.01, 0.0)
+    bits[3] = 1
+    with pytest.raises(tm.MeasureError):
+        tm.ramp_offset(levels, bits)
+    with pytest.raises(tm.MeasureError):
+        tm.ramp_offset(levels[:-1], bits)
+    bits = ramp_bits(levels, 0.01, 0.0)
+    bits[10] = None
+    with pytest.raises(tm.MeasureError):
+        tm.ramp_offset(levels, bits)
+
+
+def test_crossing_slope_known_and_half_frequency():
+    time = np.arange(0, 5e-9, 0.5e-12)
+    for frequency in (3.6e9, 1.8e9):
+        difference = VDD * np.sin(2 * np.pi * frequency * time)
+        expected = 2 * np.pi * frequency * VDD
+        assert tm.crossing_slope(time, difference, 0.5e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_crossing_slope_falling_only_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(tm.MeasureError):
+        tm.crossing_slope(time, 0.3 - 1e9 * time)

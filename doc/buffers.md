@@ -6,10 +6,12 @@ The reference buffer is a chain of four inverters that turns the 400 MHz referen
 50 ohm source with 20 ps edges, into ref_clk. The stages taper by about three, from 2 fins at the
 input, which keeps the load on the source small, to 40 fins at the output. The output drives the
 clock inputs of the 14 sense-amplifier flops of the TDC, taken as 6 n fins and 4 p fins of gate
-each (84 and 56 fins in all), and the logic clock root of 5 fF. The block has 8 devices. The even number of stages keeps
-ref_clk in phase with ref_in. The dither delay of the plan is not yet part of the block.
+each (84 and 56 fins in all), and the logic clock root of 5 fF. The block has 8 devices. The even
+number of stages keeps ref_clk in phase with ref_in. The dither delay of the plan is not yet part
+of the block, so no bench reports a dither span.
 
-The devices are listed below. All are LVT at 20 nm length.
+The devices are listed below. All are LVT at 20 nm length. Every device carries junction geometry
+of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin on each of its source and drain.
 
 | Stage | n fins | p fins | Reason |
 |---|---|---|---|
@@ -18,10 +20,14 @@ The devices are listed below. All are LVT at 20 nm length.
 | 3 | 14 | 14 | taper of about three |
 | 4 | 40 | 40 | 14 flop clocks and the logic root, near 20 fF |
 
+The benches that run the reference path (tdc, spacing, power and loop) place 20 fF at ref_in for
+the pad and its wiring.
+
 The figures below come from a hand run of one deck a corner on the schematic (folder
 build/div-ref, decks ref_tt.sp, ref_ss.sp and ref_ff.sp), with the load above made of transistor
 gates and a 5 fF capacitor scaled by cscale. Edges are 20 to 80 percent, and the delay is from
-ref_in to ref_clk at half the supply.
+ref_in to ref_clk at half the supply. These runs predate the junction geometry and were not
+repeated with it.
 
 | Corner | Rise (ps) | Fall (ps) | Delay, rising (ps) | Delay, falling (ps) | Power (mW) |
 |---|---|---|---|---|---|
@@ -29,7 +35,9 @@ ref_in to ref_clk at half the supply.
 | ss | 8.5 | 6.9 | 30.8 | 31.9 | 0.004 |
 | ff | 4.1 | 3.7 | 18.8 | 19.8 | 0.005 |
 
-There is no command bench for this block yet, so these figures are not checked by signoff.
+There is no command bench for this block alone, so these figures are not checked by signoff. The
+tdc bench drives the block from its 50 ohm source and reports the delay from the ref_clk crossing
+to the samplers' decision (aperture_ps_4g8 and aperture_ps_3g6).
 
 ## 2. Output buffer
 
@@ -54,16 +62,17 @@ The devices are listed below. All are LVT at 20 nm length, and each chain has th
 
 The block has 28 devices.
 
-The figures below come from the output bench on the schematic (folders build/div-out-tt,
-build/div-out-ss and build/div-out-ff). The bench clocks the buffer at 4.8 GHz through 50 ohm and
-two inverters each way, loads each output with 20 fF scaled by cscale, and measures 40 periods
-after 10 periods of settling with 200 steps a period.
+The figures below are schematic figures from the output bench, one run a corner
+(`signoff sim signoff/adpll.toml output --corner tt`, and the same with `ss` and `ff`), with
+junction geometry of nfin times 5.0e-16 m^2 and 5.0e-8 m on every device. The bench clocks the
+buffer at 4.8 GHz through 50 ohm and two inverters each way, loads each output with 20 fF scaled
+by cscale, and measures 40 periods after 10 periods of settling with 200 steps a period.
 
-| Corner | out_p duty (%) | out_n duty (%) | Duty error (%) | Power (mW) |
-|---|---|---|---|---|
-| tt | 50.41 | 50.41 | 0.41 | 0.142 |
-| ss | 50.03 | 50.03 | 0.03 | 0.145 |
-| ff | 50.46 | 50.46 | 0.46 | 0.140 |
+| Corner | out_p duty (%) | out_n duty (%) | Duty error (%) | Power (mW) | CPU (minutes) |
+|---|---|---|---|---|---|
+| tt | 50.46 | 50.46 | 0.46 | 0.152 | 0.22 |
+| ss | 50.10 | 50.10 | 0.10 | 0.155 | 0.24 |
+| ff | 50.49 | 50.49 | 0.49 | 0.151 | 0.21 |
 
 Note that the cross-coupling corrects only what the buffer itself adds. A duty error already
 present on complementary inputs passes through: in a hand run at tt with clk0 high for 44.8% of

@@ -17,14 +17,15 @@ capacitor in series with an NMOS switch to vss, and the switch gate is the code 
 bit adds the capacitor. The band bank is binary. Bit b adds 2^b × 33 fF on each of the eight
 nodes, in eight equal pieces. The fine array has 128 units of 3.1 fF, and unit k is placed on
 node ph(k mod 8), so a thermometer code loads the nodes in turn. The full fine range is 1.5 band
-steps. A fixed 90 fF on every node sets the top of band 0 at ss. Note that a 7-bit fine code
-never asserts f127, so the slowest code in use is fine 127 with f127 low.
+steps. A fixed 68 fF on every node places band 0 at ss about 5% above 4.8 GHz. The fine code
+runs from 0 to 128, and code 128 switches in all 128 units.
 
 Eight identical tap inverters sit on the eight nodes. The inverter on ph4 gives clk0, which
 rises with ph0, and the inverter on ph0 gives clk4. The other six drive 6 fF dummies, the load
 that clk0 and clk4 were designed for (three counter flops, three copy flops, the first divider
 cell, its retime flop and one output buffer input on the two taps together). At tt near
-4.8 GHz, clk0 rises 9 ps after ph0 with 20 to 80% edges of 16 to 18 ps (run in build/dco-taps).
+4.8 GHz, clk0 rises 9 ps after ph0 with 20 to 80% edges of 16 to 18 ps (run in build/dco-taps,
+before the junction geometry was added).
 
 ## 2. Ports
 
@@ -33,7 +34,7 @@ The ports are listed below in subcircuit order.
 | Port | Direction | Function |
 |---|---|---|
 | b0 to b4 | in | band code, binary, 1 adds capacitance, band 0 is the fastest |
-| f0 to f127 | in | fine thermometer, fine code c drives f0 to f(c-1) high |
+| f0 to f127 | in | fine thermometer, fine code c (0 to 128) drives f0 to f(c-1) high |
 | ph0 to ph7 | out | ring nodes, ph(k) rises kT/8 after ph0 |
 | clk0, clk4 | out | buffered taps rising with ph0 and ph4, 6 fF each |
 | vdd, vss | supply | 0.7 V |
@@ -59,7 +60,11 @@ The DCO holds 217 transistors. Their sizes and reasons are listed in the followi
 | Fine switches | nmos_lvt | 20n | 4 | 128 | RC of about 4 ps at tt |
 | Tap inverters | nmos_lvt, pmos_lvt | 20n | 16 | 16 | edges of about 17 ps into 6 fF at tt |
 
-Ideal capacitors are scaled by cscale, and every internal net carries its 0.15 fF wire load.
+Every transistor carries its junction geometry, nfin times 5.0e-16 m^2 of area and 5.0e-8 m of
+perimeter on each of source and drain (one fin is 27 nm of pitch by 18.5 nm of diffusion).
+Without it BSIM-CMG sees no junction capacitance, and band 0 ran 18% faster at ss. Ideal capacitors
+are scaled by cscale. Every internal net, the band and fine code inputs included, carries its
+0.15 fF wire load scaled by wscale.
 
 ## 4. Start-up
 
@@ -68,79 +73,121 @@ of the running ring. The ring also starts from a supply ramp of 100 ps with no p
 presets of all nodes low, all nodes at vdd/2, alternate nodes high (the latched state of the
 single-ended loop) and ph0, ph1, ph4 and ph5 high. Each of these was run at band 0 fine 0 and
 at band 31 fine 127 at tt, ss and ff, and every run oscillated at its normal frequency within
-2 ns (runs in build/dco-startup). With the latch at 3/8 of the ring inverter, the alternate-node
-state did not start (see the design note on the latched state).
+2 ns (runs in build/dco-startup). These runs were made before the junction geometry was added
+and have not been repeated since. With the latch at 3/8 of the ring inverter, the
+alternate-node state did not start (see the design note on the latched state).
 
 ## 5. Measured performance
 
-The figures below are from the command bench benches/dco.py on the schematic, one run a corner
-in build/dco-tt, build/dco-ss and build/dco-ff. The bench steps every (band, fine) point at 50
-steps a cycle with trap integration and counts six periods of ph0 after 0.5 ns. The power is
-the DCO supply alone, taps included, at the code nearest 4.8 GHz. The fine step is the mean
-step over the full fine range of each band that reaches into 3.6 to 4.8 GHz.
+The figures below are schematic figures from the command bench, one run a corner
+(`signoff sim signoff/adpll.toml dco --corner tt`, and the same with `ss` and `ff`). The bench
+runs every (band, fine) point as its own transient from the running-ring preset, with trap
+integration at 50 steps a cycle and never more than 4 ps a step. It counts two periods of ph0
+after one and a half periods of settling. The power is the DCO supply alone, taps included, at
+the code nearest 4.8 GHz. The fine step is the mean step over the 128 codes of each band that
+reaches into 3.6 to 4.8 GHz.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| Band 31, fine 127 (GHz) | 1.799 | 1.010 | 3.261 | at most 3.42 at ff |
-| Band 0, fine 0 (GHz) | 8.333 | 5.505 | 11.966 | at least 5.04 at ss |
-| Least band overlap (% of band step) | 47.9 | 46.5 | 49.5 | 50, limit 25 |
-| Fine step, 3.6 to 4.8 GHz (MHz) | 2.3 to 4.6 | 4.1 to 6.3 | 1.2 to 2.3 | 2 to 6 |
-| Power near 4.8 GHz (mW) | 12.4 | 7.1 | 20.2 | about 12 at tt |
+| Band 31, fine 128 (GHz) | 1.780 | 1.004 | 3.204 | at most 3.42 at ff |
+| Band 0, fine 0 (GHz) | 7.572 | 5.071 | 10.796 | at least 5.04 at ss |
+| Least band overlap (% of band step) | 46.7 | 46.1 | 47.4 | 50, limit 25 |
+| Fine step, 3.6 to 4.8 GHz (MHz) | 2.26 to 4.23 | 3.89 to 5.35 | 1.14 to 2.11 | 2 to 6 |
+| Power near 4.8 GHz (mW) | 12.3 | 6.8 | 20.1 | about 12 at tt |
+| Supply sensitivity near 3.6 GHz (MHz/mV) | 7.93 | 8.25 | 6.31 | |
+| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.26 | 8.66 | 8.39 | |
+| Bench CPU (minutes) | 4.5 | 6.3 | 3.0 | |
 
+Band 0 keeps 5.6% over 4.8 GHz at ss, and band 31 at fine 128 lies 11% under 3.6 GHz at ff.
 The fine step follows the corner, because the switched capacitance is scaled by cscale and the
-ring drive moves by about 2.4 from ss to ff. It is 6.3 MHz near 4.8 GHz at ss and 1.2 MHz near
-3.6 GHz at ff, so the loop gain must be normalised at each corner. Band 0 runs at 12 GHz at ff,
-which a band search that starts from band 0 will present to the divider.
+ring drive moves by about 2.4 from ss to ff. The loop gain must therefore be normalised at each
+corner.
+Band 0 runs at 10.8 GHz at ff, which is the highest frequency the divider and the counter can
+see.
 
-With doubled wire loads at ss (wscale = 2, run in build/dco-ss-wire2), band 0 fine 0 ran at
-5.432 GHz, band 31 fine 127 at 1.009 GHz, and the least band overlap was 39.8%.
+The bench also runs at the slow process and -40 C and at ss with every wire load doubled
+(`signoff sim signoff/adpll.toml dco --corner ss`, which runs both points after the ss corner).
+The figures are listed below.
 
-The phase spacing was measured at ss without mismatch at band 5, fine 42 (3.606 GHz), over a
-5 ns transient at 200 steps a cycle (run in build/dco-spacing). The worst error of a ph(k)
-rising edge from k T/8 after ph0 was 0.13 ps.
+| Figure | ss, -40 C | ss, wscale = 2 |
+|---|---|---|
+| Band 31, fine 128 (GHz) | 1.233 | 1.004 |
+| Band 0, fine 0 (GHz) | 6.380 | 5.012 |
+| Least band overlap (% of band step) | 46.1 | 39.1 |
+| Supply sensitivity, larger end (MHz/mV) | 12.48 | 8.63 |
+| Bench CPU (minutes) | 5.5 | 6.4 |
 
-## 6. Tuning curves
+Doubling the wire loads moves band 0 at ss from 5.071 to 5.012 GHz. Its margin over 4.8 GHz
+falls from 5.6% to 4.4%, and the least overlap falls from 46.1% to 39.1%. The ring at -40 C
+runs 26% faster than at 125 C because the kit shows no temperature inversion. The binding points
+therefore stay ss at 125 C and ff at -40 C.
 
-The tuning curves from the bench runs of section 5 are listed below, in GHz.
+The phase spacing was measured before the junction geometry was added, at ss without mismatch
+at band 5, fine 42 (3.606 GHz), over a 5 ns transient at 200 steps a cycle (run in
+build/dco-spacing). The worst error of a ph(k) rising edge from k T/8 after ph0 was 0.13 ps.
 
-| Band | tt fine 0 | tt fine 127 | ss fine 0 | ss fine 127 | ff fine 0 | ff fine 127 |
+## 6. Supply sensitivity
+
+The ring runs from the supply through its header, with no regulator, so supply noise moves its
+frequency directly. The bench measures the frequency at vdd - 10 mV and vdd + 10 mV at the codes
+nearest 3.6 and 4.8 GHz, and the larger slope is printed as dco.supply_mhz_per_mv. At tt it is
+10.3 MHz/mV near 4.8 GHz.
+
+The allowed supply noise is an estimate from this measured slope, not a simulation of noise.
+The loop is taken as an ideal high-pass at its 8 MHz bandwidth, and supply noise is given the
+whole DCO share of the jitter budget, 1.4 ps rms at 4.15625 GHz. White noise on the DCO supply
+must then stay below about 10 nV/√Hz from 8 to 100 MHz, which is about 0.1 mV rms in that band,
+and a single tone at 8 MHz below about 40 µV. Slower supply drift is tracked by the loop. Near
+3.6 GHz at ff the fine range of 128 steps of 1.14 MHz covers about 23 mV of supply at
+6.31 MHz/mV before a band step is needed.
+
+## 7. Tuning curves
+
+The tuning curves from the runs of section 5 are listed below, in GHz. The plot in
+doc/plots/dco_tuning.png is drawn from the same three runs by scripts/plot_tuning.py.
+
+| Band | tt fine 0 | tt fine 128 | ss fine 0 | ss fine 128 | ff fine 0 | ff fine 128 |
 |---|---|---|---|---|---|---|
-| 0 | 8.333 | 7.299 | 5.505 | 4.701 | 11.966 | 10.806 |
-| 1 | 7.866 | 6.878 | 5.150 | 4.386 | 11.417 | 10.305 |
-| 2 | 7.395 | 6.467 | 4.791 | 4.080 | 10.870 | 9.812 |
-| 3 | 6.938 | 6.075 | 4.441 | 3.791 | 10.336 | 9.331 |
-| 4 | 6.490 | 5.699 | 4.102 | 3.517 | 9.811 | 8.879 |
-| 5 | 6.069 | 5.351 | 3.788 | 3.270 | 9.313 | 8.447 |
-| 6 | 5.673 | 5.028 | 3.497 | 3.042 | 8.836 | 8.036 |
-| 7 | 5.310 | 4.731 | 3.236 | 2.838 | 8.388 | 7.651 |
-| 8 | 4.969 | 4.454 | 2.998 | 2.651 | 7.960 | 7.285 |
-| 9 | 4.665 | 4.205 | 2.789 | 2.486 | 7.568 | 6.950 |
-| 10 | 4.388 | 3.978 | 2.602 | 2.338 | 7.201 | 6.636 |
-| 11 | 4.138 | 3.772 | 2.438 | 2.205 | 6.863 | 6.345 |
-| 12 | 3.909 | 3.582 | 2.290 | 2.084 | 6.545 | 6.071 |
-| 13 | 3.705 | 3.410 | 2.159 | 1.976 | 6.255 | 5.821 |
-| 14 | 3.518 | 3.252 | 2.041 | 1.878 | 5.984 | 5.586 |
-| 15 | 3.349 | 3.108 | 1.936 | 1.789 | 5.735 | 5.369 |
-| 16 | 3.191 | 2.973 | 1.838 | 1.706 | 5.500 | 5.162 |
-| 17 | 3.051 | 2.852 | 1.752 | 1.632 | 5.286 | 4.974 |
-| 18 | 2.921 | 2.738 | 1.673 | 1.563 | 5.086 | 4.797 |
-| 19 | 2.802 | 2.633 | 1.601 | 1.501 | 4.901 | 4.632 |
-| 20 | 2.690 | 2.535 | 1.534 | 1.442 | 4.726 | 4.476 |
-| 21 | 2.589 | 2.445 | 1.473 | 1.388 | 4.564 | 4.331 |
-| 22 | 2.494 | 2.361 | 1.416 | 1.338 | 4.412 | 4.195 |
-| 23 | 2.406 | 2.282 | 1.364 | 1.292 | 4.270 | 4.067 |
-| 24 | 2.323 | 2.208 | 1.315 | 1.248 | 4.135 | 3.944 |
-| 25 | 2.246 | 2.139 | 1.270 | 1.207 | 4.010 | 3.830 |
-| 26 | 2.174 | 2.073 | 1.228 | 1.169 | 3.891 | 3.722 |
-| 27 | 2.107 | 2.012 | 1.188 | 1.133 | 3.780 | 3.620 |
-| 28 | 2.043 | 1.954 | 1.150 | 1.100 | 3.674 | 3.523 |
-| 29 | 1.984 | 1.900 | 1.116 | 1.068 | 3.573 | 3.431 |
-| 30 | 1.927 | 1.848 | 1.083 | 1.038 | 3.478 | 3.344 |
-| 31 | 1.874 | 1.799 | 1.053 | 1.010 | 3.389 | 3.261 |
+| 0 | 7.572 | 6.713 | 5.071 | 4.386 | 10.796 | 9.854 |
+| 1 | 7.160 | 6.343 | 4.754 | 4.105 | 10.323 | 9.421 |
+| 2 | 6.751 | 5.984 | 4.437 | 3.833 | 9.852 | 8.997 |
+| 3 | 6.355 | 5.643 | 4.130 | 3.576 | 9.399 | 8.592 |
+| 4 | 5.971 | 5.317 | 3.831 | 3.333 | 8.954 | 8.199 |
+| 5 | 5.600 | 5.015 | 3.556 | 3.110 | 8.535 | 7.829 |
+| 6 | 5.272 | 4.730 | 3.301 | 2.906 | 8.131 | 7.476 |
+| 7 | 4.960 | 4.468 | 3.070 | 2.722 | 7.754 | 7.147 |
+| 8 | 4.668 | 4.229 | 2.858 | 2.552 | 7.389 | 6.831 |
+| 9 | 4.404 | 4.009 | 2.671 | 2.402 | 7.056 | 6.540 |
+| 10 | 4.161 | 3.806 | 2.503 | 2.265 | 6.717 | 6.266 |
+| 11 | 3.941 | 3.620 | 2.353 | 2.142 | 6.435 | 6.011 |
+| 12 | 3.738 | 3.448 | 2.218 | 2.030 | 6.169 | 5.769 |
+| 13 | 3.554 | 3.292 | 2.097 | 1.929 | 5.921 | 5.547 |
+| 14 | 3.386 | 3.147 | 1.988 | 1.836 | 5.685 | 5.338 |
+| 15 | 3.233 | 3.015 | 1.890 | 1.753 | 5.459 | 5.143 |
+| 16 | 3.088 | 2.890 | 1.798 | 1.674 | 5.253 | 4.943 |
+| 17 | 2.959 | 2.777 | 1.717 | 1.604 | 5.058 | 4.788 |
+| 18 | 2.839 | 2.671 | 1.642 | 1.539 | 4.876 | 4.627 |
+| 19 | 2.728 | 2.573 | 1.573 | 1.479 | 4.717 | 4.477 |
+| 20 | 2.625 | 2.481 | 1.510 | 1.422 | 4.558 | 4.335 |
+| 21 | 2.530 | 2.396 | 1.452 | 1.371 | 4.411 | 4.202 |
+| 22 | 2.441 | 2.317 | 1.397 | 1.323 | 4.272 | 4.076 |
+| 23 | 2.358 | 2.242 | 1.347 | 1.278 | 4.142 | 3.957 |
+| 24 | 2.279 | 2.171 | 1.300 | 1.235 | 4.018 | 3.844 |
+| 25 | 2.207 | 2.106 | 1.256 | 1.196 | 3.902 | 3.738 |
+| 26 | 2.138 | 2.043 | 1.215 | 1.159 | 3.792 | 3.637 |
+| 27 | 2.074 | 1.985 | 1.177 | 1.124 | 3.688 | 3.542 |
+| 28 | 2.013 | 1.929 | 1.141 | 1.091 | 3.589 | 3.450 |
+| 29 | 1.957 | 1.877 | 1.107 | 1.061 | 3.496 | 3.364 |
+| 30 | 1.902 | 1.827 | 1.075 | 1.031 | 3.407 | 3.282 |
+| 31 | 1.851 | 1.780 | 1.045 | 1.004 | 3.322 | 3.204 |
 
-## 7. Simulation
+## 8. Simulation
 
 A 10 ns transient of the DCO with its bench loads at 4.158 GHz (tt, band 10, fine 68) took
 9.9 s of CPU at a maximum step of 4.8 ps. At 1 ps the same run took 34.6 s and gave a frequency
 0.15% higher, and at 2.4 ps it took 15.6 s and came within 0.03% of the 1 ps result. These
-runs are in build/dco-timing. The bench of section 5 took 185 to 215 s of CPU a corner.
+runs are in build/dco-timing and were made before the junction geometry was added.
+
+The step is capped at 4 ps because points near 1.3 GHz stopped with "timestep too small" at a
+step of 16 ps (see the design note on the slow-point step). The bench's CPU is listed in
+section 5, and its time-out is 15 minutes.

@@ -42,9 +42,10 @@ The ports are those of the block interface and are listed below.
 ## 3. Timing
 
 The ratio presented after div_clk edge k sets the interval from edge k+1 to edge k+2, so the
-latency L is 1. The register takes the ratio half a DCO period before edge k+1, and the ratio
-changes at least half a period after edge k, so a ratio may change from 0 to 400 ps after an edge
-for every ratio down to 4 at 7 GHz (the register then still has 100 ps of setup).
+latency L is 1. The register takes the ratio half a DCO period before edge k+1, so a change after
+edge k must arrive within (N - 0.5) T of it, less about 10 ps of setup, where N is the ratio
+running from edge k. For the shortest ratio of 4 this is 400 ps up to 8.5 GHz, and 3 periods
+above it (250 ps at 12 GHz). The modulator's shortest ratio of 6 leaves 400 ps up to 13 GHz.
 
 Restart is sampled by one flop on clk4. While it is high, cell 0 is held through its own logic,
 and the other cells are forced to the state they have just before an output edge
@@ -62,7 +63,7 @@ The contract with the logic is summarised below.
 |---|---|
 | Latency L | 1 |
 | Restart lead P | 1 DCO period after the clk4 edge that samples the release |
-| Ratio change window | 0 to 400 ps after a div_clk rising edge |
+| Ratio change window | 0 to 400 ps after a div_clk rising edge, and at most 3 DCO periods |
 | div_clk high time | 2 or 3 DCO periods |
 | Restart hold tested | 12 DCO periods |
 
@@ -80,40 +81,36 @@ All devices are LVT at 20 nm length. The table gives the building blocks and the
 | Restart forcing | 6 | 1 | 2 fins, to win over one fin of the flop's own output stage |
 
 The divider has 227 devices. The register (55 devices) and the restart forcing are what a plain
-Vaucher chain lacks, and both are needed for the fixed L and P.
+Vaucher chain lacks, and both are needed for the fixed L and P. Every device carries junction
+geometry of nfin times 5.0e-16 m^2 and 5.0e-8 m on source and drain, and every internal net its
+0.15 fF wire load.
 
 ## 5. Results
 
-Every run gave the figures below. The results come from the command bench for the divider, on the schematic, run by hand with the
-project's corner headers (folders build/div-tt, build/div-ss, build/div-ss2 and build/div-ff). The
-bench clocks the divider through 50 ohm and two inverters each way, sweeps every ratio from 4 to
-31 once in rising order, forces a restart from a running state, and then applies 68 ratios of 6
-to 16 from a fixed seed, starting with 6, 16, 6, 16. Ratio changes alternate between early and
-late in the window, and the measured extremes at the divider's pins are given. Each run takes
-about 1240 DCO periods at 50 steps a period.
+The figures below are schematic figures from the command bench, one run a corner
+(`signoff sim signoff/adpll.toml divider --corner tt`, and the same with `ss` and `ff`). The
+bench first runs the corner's own DCO schematic at band 0, fine 0, with a 1.5 ps step, and
+clocks the divider at that frequency, the highest the ring reaches. The clock comes through
+50 ohm and two inverters each way. The bench sweeps every ratio from 4 to 31 once in rising
+order, forces a restart from a running state, and then applies 28 ratios of 6 to 16 from a
+fixed seed, starting with 6, 16, 6, 16. Ratio changes alternate between early and late in the
+window, the late change being the earlier of 380 ps and 3 DCO periods, and the measured extremes
+at the divider's pins are given. A run takes 798 DCO periods at 40 steps a period.
 
-| Corner | Clock (GHz) | Wrong cycles | P | L | Ratio change after div_clk (ps) | Power (mW) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 5.8 | 0 | 1 | 1 | 14 to 396 | 0.021 | 394 |
-| ss | 5.2 | 0 | 1 | 1 | 15 to 397 | 0.019 | 393 |
-| ss, doubled wire | 5.2 | 0 | 1 | 1 | 11 to 392 | 0.027 | 389 |
-| ff | 7.0 | 0 | 1 | 1 | 16 to 398 | 0.028 | 393 |
+| Corner | Clock (GHz) | Highest band | Wrong cycles | P | L | Ratio change after div_clk (ps) | Power (mW) | CPU (minutes) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.581 | 0 | 0 | 1 | 1 | 11 to 393 | 0.036 | 6.1 |
+| ss | 5.081 | 0 | 0 | 1 | 1 | 12 to 394 | 0.024 | 6.7 |
+| ff | 10.798 | 0 | 0 | 1 | 1 | 15 to 294 | 0.055 | 7.5 |
 
 The power is the divider's own supply at the bench's ratio mix and excludes the clock drivers.
+The highest band is printed as divider.highest_band and its frequency as divider.top_ghz. Band
+search must visit no band faster than it, and the Gray counter must be shown to count at the
+same frequency.
 
-The same bench was also run by hand away from the top frequency, to show the margins (folders
-build/div-margin-ss-6.5, build/div-margin-ss-3.0 and build/div-margin-ff-8.5).
-
-| Corner | Clock (GHz) | Wrong cycles | P | L |
-|---|---|---|---|---|
-| ss | 6.5 | 0 | 1 | 1 |
-| ss | 3.0 | 0 | 1 | 1 |
-| ff | 8.5 | 0 | 1 | 1 |
-
-The ratio window itself sets a limit that does not depend on the flops. A ratio presented 400 ps
-after edge k must reach the register half a period before edge k+1, so the shortest ratio N
-must satisfy (N - 0.5) T > 400 ps plus about 10 ps of setup. This holds for a ratio of 4 up to
-8.5 GHz and for the modulator's shortest ratio of 6 up to 13 GHz.
+Earlier runs before the junction geometry was added, at fixed clocks, also divided without error
+at ss at 6.5 and 3.0 GHz and at ff at 8.5 GHz (folders build/div-margin-ss-6.5,
+build/div-margin-ss-3.0 and build/div-margin-ff-8.5). They have not been repeated since.
 
 ## 6. Limits
 

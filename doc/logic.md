@@ -2,30 +2,72 @@
 
 ## 1. Design
 
-The loop logic closes the PLL in two clock domains. The reference domain (ref_clk) decodes the TDC, subtracts the accumulated modulator error, filters the result and drives the DCO fine array. It also holds the registers and the sequencer. The divider domain (div_clk) sets the divider modulus from the integer word and the ncmash output, and accumulates the error q between the applied ratios and the word. Every module is synthesisable SystemVerilog and is read by Icarus 13, Verilator 5 and Yosys read_slang.
+The loop logic closes the PLL in two clock domains. The reference domain (ref_clk) decodes the TDC, subtracts the accumulated modulator error, filters the result and drives the DCO fine array. It also calibrates the DCO, sequences start-up, detects lock, counts the self-test and holds the registers. The divider domain (div_clk) sets the divider modulus from the integer word and the ncmash output, accumulates the error q between the applied ratios and the word, and counts divider cycles in Gray code. Every module is synthesisable SystemVerilog and is read by Icarus 13, Verilator 5 and Yosys read_slang.
 
 The modules are listed below, one a file in rtl/.
 
 | Module | Clock | Function |
 |---|---|---|
 | adpll_logic | both | logic top |
-| tdc_decode | ref_clk, falling edge | bubble-corrected fine code, Gray decode, centred word D |
-| loop_filter | ref_clk | e = D - 8q, PI filter, feed-forward, thermometer fine code |
+| tdc_decode | ref_clk, falling edge | bubble-corrected fine code, Gray decode, centred word D and reference-edge position |
+| loop_filter | ref_clk | e = D - 8q, PI filter, feed-forward, band shift, thermometer fine code |
+| calibration | ref_clk | band search, DCO gain normalisation, band step measurement |
+| sequencer | ref_clk | start-up, divider restart, loop closing, hold, relock, band step in tracking |
+| lock_detector | ref_clk | lock and sticky loss of lock |
+| selftest | ref_clk | DCO frequency count against the word |
 | registers | ref_clk | register port |
-| sequencer | ref_clk | divider restart and loop closing |
-| word_sync | both | frequency word transfer into the divider domain |
-| divider_control | div_clk | modulus, error accumulator q, Gray count of divider cycles |
+| word_sync | both | frequency word transfer into the divider domain, feed-forward steps |
+| gain_scale | ref_clk | G scaled by (N_cal/N)^2 for each word step |
+| quotient | ref_clk | sequential restoring divider for calibration and gain scaling |
+| divider_control | div_clk | modulus, error accumulator q, Gray counts of divider cycles |
 | ncmash | div_clk | nested MASH modulator, described in its own section |
 | adpll_cosim | none | one input and one output vector for co-simulation |
 | adpll_cosim_bytes | none | byte-wide ports of adpll_cosim, the top that Verilator builds |
 
 ## 2. Operation
 
-After reset the sequencer holds restart high and the DCO takes its band and fine codes from the registers. A write of start (control bit 1) with enable set releases restart on the next reference edge. The divider then runs open loop for 8 reference cycles, so that ncmash (7 divider edges of latency) and the integer word delay hold the current word. Restart is then raised for one cycle and released on a reference edge. The first divider edge after that release lands RESTART_LEAD periods after it, and the ratio that follows is shortened by RESTART_LEAD, so the first tracked divider edge falls within a period of the next reference edge. The filter takes its first sample at that edge and tracks from then on. A start written while tracking repeats the aligned restart without the open-loop cycles.
+After reset the sequencer holds restart high, the DCO sits at band 31 (the slowest) and fine code 64, and G is 100. A write of control with enable and start set begins a cold start, which runs band search and normalisation with the loop open and then closes the loop. A start with manual (control bit 7) also set skips both and uses the band, fine code and G written by the host. In both cases the divider runs open loop for 8 reference cycles with the current word, so that ncmash (7 divider edges of latency) and the integer delay hold it. Restart is then raised for one cycle and released on a reference edge. The first divider edge lands RESTART_LEAD periods after the release and the ratio after it is shortened by RESTART_LEAD, so the first tracked divider edge falls within a period of the next reference edge. The filter takes its first sample at that edge and tracks from then on. A manual start reaches tracking exactly 11 reference cycles after the edge that takes the start write.
 
-In tracking, every reference edge is read on the following falling edge of ref_clk. D, q and the valid flag are captured there, and the new fine code is registered on the next rising edge. Hold (control bit 2) freezes the integrator and the fine code.
+In tracking, every reference edge is read on the following falling edge of ref_clk. D, q and the valid flag are captured there, and the new fine code is registered on the next rising edge, so the latency from sampling to the fine array is 1.5 reference cycles. Hold (control bit 2) freezes the integrator and the fine code, except for the feed-forward of a word step. A start written while tracking repeats the aligned restart without the open-loop cycles and keeps the integrator.
 
-## 3. Arithmetic
+The sequencer states, read in status, are listed below.
+
+| Code | State | Restart | Loop | Next |
+|---|---|---|---|---|
+| 0 | IDLE | high | open | PREPARE on a cold start, FLUSH on a manual start |
+| 1 | SEARCH | low | open, ratio 8 | NORMALISE |
+| 2 | NORMALISE | low | open, ratio 8 | PREPARE, or FAILED |
+| 3 | FLUSH | low | open | ALIGN after 8 cycles |
+| 4 | ALIGN | high | open | ACQUIRE |
+| 5 | ACQUIRE | low | open | TRACK |
+| 6 | TRACK | low | closed | HOLD, ALIGN on start, relock on lost lock |
+| 7 | HOLD | low | held | TRACK when hold clears, ALIGN on start |
+| 8 | FAILED | high | open | as IDLE |
+| 9 | PREPARE | high | open | SEARCH or FLUSH after 2 cycles |
+
+PREPARE holds restart for two cycles while the divider switches between the calibration ratio and the modulator, because divider_control reads that mode without a synchroniser. With automatic relock (control bit 3) set, a loss of lock in TRACK restarts the loop. After a manual start the relock is an aligned restart with the integrator kept, and after a cold start it is a new calibration.
+
+In TRACK, when the fine code falls below 8 and the band is above the search limit, the band is lowered by one (a faster band) and the integrator is raised by the measured band step in fine codes in the same cycle. A code above 120 steps to the next slower band the same way. After a step no other is taken for 32 cycles. The band step is known only after a cold start, so a manual start never steps the band.
+
+## 3. Calibration
+
+Calibration counts the DCO frequency with the loop open. The modulator is held (ncmash enable low) and the divider ratio is 8, so the 3-bit count at the divider edge is the same every cycle. The time of each reference edge since the last divider edge is then -D modulo 8 periods, in sixteenths of an eighth, and the divider cycle count (8 bits, Gray, registered on the rising edge of div_clk) supplies the whole cycles. When -D shows the reference edge within one period of a divider edge (below 8 eighths or at 56 eighths and above), the rising-edge copy may be changing, so the copy registered on the falling edge of div_clk is read instead, plus one below 8 eighths. The falling edge of div_clk must therefore lie 1 to 7 DCO periods after its rising edge. The difference of two such positions 64 reference cycles apart is the exact number of DCO periods in the window, in sixteenths of an eighth, and the target is 8192 N for a word N.
+
+Band search is a successive approximation from band 16. Each step loads the trial band at fine code 64, waits 4 cycles, and counts one window. A band at least as fast as the target keeps its bit. A band faster than the search limit (band register bits 12:8, the fastest band allowed) is passed over as fast enough without being loaded, so it is never visited. The band whose count lies nearest the target is chosen. The two bands that bracket the target are both among those counted, and their difference, when they are adjacent, is kept as the band step.
+
+Normalisation counts one window at fine code 32 and one at code 96 in the chosen band. With the two counts C32 and C96 in sixteenths of an eighth, G in Q9.3 is 2^22 / (C32 - C96), the fine preset is 32 + (C32 - 8192 N) G / 8192 codes with 8 fractional bits, and the band step in integrator units is the band count difference times G in eighths. Calibration fails when the counts do not fall with the code, when G lies outside 50 to 511, or when the preset lies outside 0 to 128. A failure sets calibration failed in status, leaves the DCO at band 31 and fine code 64 and stops the sequencer in FAILED. A target outside every band ends in such a failure, because the nearest band cannot reach it.
+
+The calibration timing is listed below, in reference cycles.
+
+| Step | Cycles |
+|---|---|
+| PREPARE before search | 2 |
+| band search, 5 steps of 1 + 4 + 64 | 345 at most |
+| normalisation, 2 counts of 4 + 64, 1 load and 15 of division | 153 |
+| PREPARE, FLUSH, ALIGN and ACQUIRE | 12 |
+| start write to tracking, cold start | 516 at most |
+
+## 4. Arithmetic
 
 The TDC word is decoded as follows. The eight phase samples must form a rotated run of four ones. The fine code c is the tap at the leading end of the run, so that ring node c rose last. Samples one bit away from a legal run are corrected, and a run of three or five ones takes the tap at its leading end. Any other pattern clears valid, and the filter treats that sample as zero error.
 
@@ -35,16 +77,26 @@ The whole periods come from the counter sample cr when (c - COUNT_DELAY) mod 8 i
 
 where cd is the Gray-decoded divider capture. The term 4 places the divider edge on the clk4 rise. D is held in ten bits with four fractional bits, so it wraps to -32 to +32 eighths by itself.
 
-The divider domain adds y - x_applied/2^24 to q at every divider edge, with 24 fractional bits, for the modulus that set the interval just ended. The integer word cancels and is not used. The lead interval before the first edge after restart is not counted. q is cleared by restart.
+The divider domain adds y - x_applied/2^24 to q at every divider edge, with 24 fractional bits, for the modulus that set the interval just ended. The integer word travels through a 7-stage delay that shifts with the ncmash word delay and, like it, is kept through a restart, so the applied integer always belongs to the fraction applied with it. The lead interval before the first edge after restart is not counted. q is cleared by restart.
 
-The filter input is e = D - 8q, rounded to sixteenths of an eighth and wrapped to -32 to +32 eighths. With phi = e/8 periods and G the gain register, the integrator I and the fine code are
+The filter input is e = D - 8q, rounded to sixteenths of an eighth and wrapped to -32 to +32 eighths. With phi = e/8 periods and G the applied gain, the integrator I and the fine code are
 
-    I    <- clamp(I - G Ki phi - G dN, 0, 127)
-    code <- clamp(round(I - G Kp phi), 0, 127)
+    I    <- clamp(I - G Ki phi - F + S, 0, 128)
+    code <- clamp(round(I - G Kp phi), 0, 128)
 
-with Kp = 0.09 and Ki = 0.001, held as 94372 and 1049 in units of 2^-20. I carries 16 fractional bits. The term G dN is applied once for each word step dN. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code, so fine[127] is never high.
+with Kp = 0.09 and Ki = 0.001, held as 94372 and 1049 in units of 2^-20. I carries 16 fractional bits. F is the feed-forward of a word step dN, applied once as dN (G_before + G_after)/2, and S is the band shift. Outside tracking the last proportional term is kept, so a step applied in hold or during a restart moves the code by F alone. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code, so code 128 turns on all 128 units. model/loop_filter.py is a bit-true model of these equations.
 
-## 4. Parameters and latencies
+The fine step grows as the square of the frequency, so G is scaled for each word step. The applied gain is loaded from the gain register whenever the codes are set for a word (a band, fine or gain write, the end of a calibration, and every cycle before the loop runs). That word is N_cal. For a step to N, gain_scale computes G (N_cal/N)^2 from N in 4.8 fixed point in 6 cycles, and the filter applies it with the step.
+
+A word step launches a feed-forward only while the loop runs (FLUSH to HOLD). It is taken from the word that the codes were last set for, so a preset or a calibration launches none for the word it was made for. It is added to the integrator whenever it falls due, in every state from FLUSH to HOLD, with the integrator's clamp.
+
+## 5. Lock detection and self-test
+
+The lock detector runs in TRACK. It sums e over windows of 32 cycles. A window is good when every sample lies within one period (8 eighths) and the magnitude of the sum is at most 16.375 N sixteenths of an eighth. That bound is 10 ps of mean error, because 10 ps is 8 N f_ref 10 ps = 0.032 N eighths at the current period, and 32 samples in sixteenths give 16.384 N. It is computed as (N in 2^-12 times 131) >> 15. Locked is set after 4 good windows in a row and is kept through later bad windows. Lost lock is set, and locked cleared, when one sample of e passes two periods or when the fine code sits at 0 or 128 for a whole window. Lost lock is sticky and is cleared by a start from IDLE or FAILED or by writing 1 to status bit 1.
+
+The self-test counts DCO periods from the reference-edge position of the decode alone (Gray count and fine phase, modulo 64 eighths), never from the divider ratios. Each cycle's advance is unwrapped around 8N eighths to within 32 eighths, and the sum of the advances less 8N over the window is the frequency error in eighths. The window is 32 or 256 cycles (control bit 5) and starts on the edge after a write of control bit 4. The result reads in register 7, signed, and is exact to within one eighth because the phase at each end of the window is read to an eighth.
+
+## 6. Parameters and latencies
 
 The fixed skews and latencies are parameters of adpll_logic. Their values are listed below.
 
@@ -61,36 +113,39 @@ The latencies of the logic are listed below, counted in reference cycles from th
 
 | Path | Latency |
 |---|---|
-| reference edge sampled to new fine code | 1 cycle |
-| start written to restart release | 1 cycle |
+| reference edge sampled to new fine code | 1.5 cycles |
+| start written to restart release, manual start | 1 cycle |
+| start written to tracking, manual start | 11 cycles |
 | word_high written to word launch | 1 cycle |
 | word launch to the divider taking the word | 3 divider edges after the launching falling edge |
 | word in the divider to x_applied and integer word applied | 7 divider edges |
+| word launch to scaled gain | 6 cycles |
 | word_high written to feed-forward on the fine code | 11 + L cycles |
 
-The word is launched by a toggle on the falling edge of ref_clk. In lock every divider edge lies within 4 periods of a reference edge, well clear of that falling edge, so the transfer takes a fixed number of edges and the feed-forward lands in the reference cycle that first sees the new ratio. word_pending stays set from a launch until the divider domain acknowledges it, and a word_high write in that time is queued and launched after the acknowledgement. While restart is high no divider edge runs, so the first edge after a release takes the held word directly.
+The word is launched by a toggle on the falling edge of ref_clk. In lock every divider edge lies within 4 periods of a reference edge, well clear of that falling edge, so the transfer takes a fixed number of edges and the feed-forward lands in the reference cycle that first sees the new ratio. word_pending stays set from a launch until the divider domain acknowledges it and the gain scaling is done, and a word_high write in that time is queued and launched afterwards. While restart is high no divider edge runs, so the first edge after a release takes the held word directly.
 
-## 5. Registers
+## 7. Registers
 
-The registers are written on the rising edge of ref_clk. The port must change on the falling edge. Reads are combinational from reg_address.
+The registers are written on the rising edge of ref_clk. The port must change on the falling edge. Reads are combinational from reg_address. The map is as follows.
 
 | Address | Name | Bits | Reset |
 |---|---|---|---|
-| 0 | control | [0] enable, [1] start (self-clearing, reads 0), [2] hold | 0 |
+| 0 | control | [0] enable, [1] start, [2] hold codes, [3] automatic relock, [4] self-test start, [5] self-test window (0 is 32, 1 is 256), [6] dither enable, [7] manual | 0 |
 | 1 | word_low | [15:0] fractional bits 15:0 | 0 |
-| 2 | word_high | [7:0] fractional bits 23:16, [11:8] integer bits 3:0; the write applies the word | 0x0A00 |
-| 3 | status | [3] word_pending, [7:4] sequencer state, read only | |
-| 4 | band | [4:0] band code | 16 |
-| 5 | fine | [6:0] fine code, [15:8] integrator fraction in 1/256 code; the write loads the integrator, the read returns the current code | 64 |
-| 6 | gain | [11:0] G, unsigned, 4 fractional bits, in fine codes per DCO period per reference cycle | 1600 (G = 100) |
+| 2 | word_high | [7:0] fractional bits 23:16, [11:8] integer bits 3:0; the write applies the whole word | 0x0A00 |
+| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word_pending, [7:4] sequencer state, [8] self-test busy; read only except bit 1 | 0 |
+| 4 | band | [4:0] band code, written for a manual start and read after search, [12:8] fastest band that search may visit | 0x001F |
+| 5 | fine | [7:0] fine code 0 to 128 (a larger value is taken as 128), [15:8] integrator fraction in 1/256 code; the write loads the integrator, the read returns the current code | 64 |
+| 6 | gain | [11:0] G in Q9.3, fine codes per DCO period per reference cycle, 50 to 511, read after normalisation, [15:12] dither gain | 800 (G = 100) |
+| 7 | selftest | [15:0] signed frequency error in eighths of a period over the window, read only | 0 |
 
-The sequencer states read in status are 0 idle, 1 open-loop flush, 2 aligned restart, 3 acquire and 4 tracking.
+Start and self-test start are pulses and read 0. A band, fine or gain write sets the codes for the current word, so it cancels a feed-forward still on its way. The dither enable and dither gain are held for the reference dither delay, which is not placed yet. The search limit must be written before a cold start with the highest band at which the divider is shown to work at that corner, because its reset value of 0 allows every band.
 
-## 6. Co-simulation
+## 8. Co-simulation
 
-The library build/logic/adpll_cosim.so is built by `make logic` (mk/logic.mk), which runs `ngspice -- vlnggen` in build/logic with adpll_cosim_bytes as the top. The shim that vlnggen compiles drives and reads each port bit with a 32-bit integer shift, so a port wider than 32 bits does not build (180 bits) or loses its upper bits (41 bits). The top therefore has byte-wide ports with ascending ranges, and all of them share one storage width, because Verilator groups ports by width and keeps the declared order only within a group. The smoke deck benches/cosim_smoke.sp, run by tests/test_cosim_smoke.py, shows that d_cosim input k is din[k] and output k is dout[k], in the index order of the table below.
+The library build/logic/adpll_cosim.so is built by `make logic` (mk/logic.mk), which runs `ngspice -- vlnggen` in build/logic with adpll_cosim_bytes as the top. The shim that vlnggen compiles drives and reads each port bit with a 32-bit integer shift, so a port wider than 32 bits does not build or loses its upper bits. The top therefore has byte-wide ports with ascending ranges, and all of them share one storage width, because Verilator groups ports by width and keeps the declared order only within a group. The smoke deck benches/cosim_smoke.sp, run by tests/test_cosim_smoke.py, shows that d_cosim input k is din[k] and output k is dout[k].
 
-The vector map is as follows.
+The vector map is as follows. Bit 7 of the fine code closes the output vector, so every other bit keeps the place it had with a 7-bit code.
 
 | Bits of din | Signal | Bits of dout | Signal |
 |---|---|---|---|
@@ -102,19 +157,22 @@ The vector map is as follows.
 | 18:16 | cd[2:0] | 162:156 | fine_code[6:0] |
 | 19 | rst_n | 163 | tracking |
 | 20 | reg_write | 179:164 | reg_rdata[15:0] |
-| 24:21 | reg_address[3:0] | | |
+| 24:21 | reg_address[3:0] | 180 | fine_code[7] |
 | 40:25 | reg_wdata[15:0] | | |
 
-## 7. Verification
+## 9. Verification
 
-The tests run Icarus from pytest. Their results, from a run of `python3 -m pytest -q` on the files named, are listed below.
+The tests run Icarus from pytest, with the RTL closed around the behavioural DCO, divider and TDC of tests/cases/loop_tb.sv. Its fine units add delay, so the fine step grows as the square of the frequency, and a banded mode places band b at a ratio of 8.5 times 1.041^(31 - b) with 0.121 ps a fine unit. Their results, from `python3 -m pytest -q` on the files named, are listed below.
 
 | Test | Checks | Result |
 |---|---|---|
-| tests/test_tdc_decode.py | known words in both directions, wrap, bubbles, garbled samples, an unknown input failing the testbench, Python model against RTL on 4096 legal and 1024 arbitrary vectors | pass |
+| tests/test_tdc_decode.py | known words in both directions, wrap, bubbles, garbled samples, an unknown input failing the testbench, Python model against RTL | pass |
 | tests/test_logic_cancellation.py | e constant while D moves at N = 10.375, one ratio lengthened by one moves D by 8 eighths and leaves e unchanged | pass |
-| tests/test_logic_loop.py | acquisition sign, a word step of 0.5 and back-to-back writes at an integer word with e unchanged across the step | pass |
-| tests/test_logic_reset.py | no unknown output bit in reset with and without clocks and after release, reset values | pass |
-| tests/test_cosim_smoke.py | the library loads in ngspice and pins keep index order | pass |
+| tests/test_logic_loop.py | acquisition sign, word step feed-forward, back-to-back writes, restart 1 to 5 cycles after 10.875 to 11.0, a step due during a restart, a step written in hold, a large start word with no feed-forward | pass |
+| tests/test_logic_calibration.py | cold start at 9.375, 10.375 and 12.0 picks the nearest band, G within 10%, lock in 4 to 8 windows; search limit never crossed; failure above the limit and below every band; band step in tracking | pass |
+| tests/test_logic_selftest.py | open-loop counts of 0.05, -0.03 and 1.03 periods a cycle over 32 and 256 cycles within one eighth, a locked loop near zero | pass |
+| tests/test_logic_registers.py | reset values, read-back of every field, fine code 128 turning on all 128 units, G of 511 | pass |
+| tests/test_logic_filter_model.py | loop_filter RTL against model/loop_filter.py over 3 seeds of 400 cycles of random e, q, steps, loads and shifts with 0 mismatches, a changed model caught, known answers | pass |
+| tests/test_logic_reset.py | no unknown output bit in reset with and without clocks and after release, reset values, the reset bench's count on known and garbled vectors, a missing simulator failing | pass |
 
-The behavioural DCO, divider and TDC of tests/cases/loop_tb.sv use the same COUNT_DELAY and RESTART_LEAD as the logic and a divider latency of 1. The cancellation and feed-forward results therefore confirm the logic against that model only. The transistor divider and TDC must confirm the parameters.
+The cold starts of tests/test_logic_calibration.py reached tracking 516 cycles after the start write and lock 160 to 224 cycles later. These figures come from the RTL around the behavioural testbench, not from the model or the transistors. The reset bench (benches/logic_reset.py) prints logic.unknown_outputs, the unknown output bits summed over the three reset states, and `signoff sim` of it gave 0 bits.

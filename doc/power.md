@@ -4,8 +4,8 @@
 
 The power bench runs the five analog blocks together at 4.8 GHz and reports the mean power drawn
 from the supply of each block. The DCO codes come from the lock search of the DCO bench for
-4.8 GHz. The reference is a 400 MHz source of 0 to vdd with 20 ps edges behind 50 ohm, and it
-reaches the TDC through the reference buffer. The divider runs at a static ratio of 12 with restart
+4.8 GHz. The reference is a 400 MHz source of 0 to vdd with 20 ps edges behind 50 ohm, with 20 fF
+at ref_in for the pad, and it reaches the TDC through the reference buffer. The divider runs at a static ratio of 12 with restart
 low, and the output buffer drives 20 fF on each side. The band, fine, modulus and restart inputs
 are driven through 200 ohm from logic levels, to stand for logic outputs.
 
@@ -21,9 +21,9 @@ The run settings are listed below.
 | Setting                  | Value                                  |
 |--------------------------|----------------------------------------|
 | DCO frequency            | 4.8 GHz (codes from the lock search)   |
-| Maximum step             | 1 ps, trap                             |
-| Start-up left out        | 2 reference cycles                     |
-| Averaging window         | 5 reference cycles (12.5 ns)           |
+| Maximum step             | 4.17 ps (50 a period), trap            |
+| Start-up left out        | 1 reference cycle                      |
+| Averaging window         | 4 reference cycles (10 ns)             |
 
 The window starts at a rising edge of the buffered reference and spans whole reference cycles, so
 the sampling of the TDC is counted the same number of times in every run. Each supply current is

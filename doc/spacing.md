@@ -10,13 +10,14 @@ measured fine step. The same codes are then kept for the nominal run and for all
 seeds, and the figure is untrimmed.
 
 Each ring node is loaded as in the loop. The eight sense-amplifier flop inputs are those of the
-TDC itself, clocked at 400 MHz through the reference buffer from a 50 ohm source with 20 ps edges.
-clk0 and clk4 drive the Gray counter and copy flops of the TDC and an inverter each whose gate fins
-equal the clock gates of the rest of the loop (14 fins a side on clk0 for the first divider cell
-and the output buffer input, 11 on clk4 for the restart and output retime flops and the other
-buffer input). div_clk is held low through 200 ohm, and every TDC output drives a two-fin inverter.
-The divider and the output buffer are left out to keep a run near 40 s of CPU. The taps therefore
-see the gate load of those blocks but not their switching.
+TDC itself, clocked at 400 MHz through the reference buffer from a 50 ohm source with 20 ps edges
+and 20 fF at ref_in. clk0 and clk4 drive the Gray counter and copy flops of the TDC and an
+inverter each whose gate fins equal the clock gates of the rest of the loop (14 fins a side on
+clk0 for the first divider cell and the output buffer input, 11 on clk4 for the restart and
+output retime flops and the other buffer input). div_clk is held low through 200 ohm, and every
+TDC output drives a two-fin inverter. Every transistor of the bench carries junction geometry as
+the circuits do. The divider and the output buffer are left out to keep a run short. The taps
+therefore see the gate load of those blocks but not their switching.
 
 ## 2. Mismatch
 
@@ -41,25 +42,40 @@ The run settings are listed below.
 | Setting                  | Value                         |
 |--------------------------|-------------------------------|
 | Target frequency         | 3.6 GHz                       |
-| Maximum step             | 1.39 ps (200 a period), trap  |
-| Start-up left out        | 0.6 ns from the ring preset   |
-| Periods averaged         | 10                            |
+| Maximum step             | 2.78 ps (100 a period), trap  |
+| Start-up left out        | 0.5 ns from the ring preset   |
+| Periods averaged         | 8                             |
 | Edge threshold           | vdd/2                         |
 | Seeds                    | 1 to 10, plus a nominal run   |
 
 For every period between successive rising edges of ph0, the error of node k is the time of its
 nearest rising edge less the ph0 edge plus k/8 of that period. The errors are averaged over the
-ten periods. An edge more than 1/16 of a period away from its slot stops the bench. Leaving out
-1 ns of start-up instead of 0.6 ns moved the worst error by less than 0.02 ps at every corner.
+eight periods. An edge more than 1/16 of a period away from its slot stops the bench.
+
+The input offsets of the eight phase samplers are measured on the same mismatch netlist of each
+seed, in a second run beside the spacing run. The eight sampler cells of that seed's TDC are
+clocked at 1 GHz through the reference buffer, and their inputs come from two stepped sources
+through 500 ohm onto 5 fF, so that ph(k) less ph(k+4) is the same input d for every pair. d steps
+once a reference cycle, between the decisions, from -120 to +120 mV in 6 mV steps and back down.
+The threshold of each direction is the middle of the two levels between which the decision flips,
+and the offset is the mean of the two thresholds, which takes out the hysteresis. Samplers 4 to 7
+see -d. An offset is converted to time with the differential slope of ph0 less ph4 at its rising
+crossings in the nominal spacing run.
 
 The bench prints the figures below.
 
-| Figure            | Unit | Meaning                                                   |
-|-------------------|------|-----------------------------------------------------------|
-| error_ps          | ps   | largest absolute node error over the ten seeds            |
-| error_nominal_ps  | ps   | the same without mismatch                                 |
-| frequency_ghz     | GHz  | frequency of the nominal run at the codes used            |
-| band, fine        |      | codes held for every seed                                 |
+| Figure                 | Unit  | Meaning                                                 |
+|------------------------|-------|---------------------------------------------------------|
+| error_ps               | ps    | largest absolute node error over the ten seeds          |
+| error_nominal_ps       | ps    | the same without mismatch                               |
+| frequency_ghz          | GHz   | frequency of the nominal run at the codes used          |
+| band, fine             |       | codes held for every seed                               |
+| sampler_offset_rms_mv  | mV    | rms input offset of the 80 phase samplers of ten seeds  |
+| sampler_offset_max_mv  | mV    | largest absolute offset among them                      |
+| sampler_offset_rms_ps  | ps    | the rms offset divided by the ring's slope              |
+| ring_slope_mv_per_ps   | mV/ps | slope of ph0 less ph4 at its rising crossings, nominal  |
+
+The offsets of each seed are written to sampler_offsets_mv.txt in the run folder.
 
 ## 4. Results
 

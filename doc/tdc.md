@@ -55,8 +55,11 @@ The block contains 377 transistors, listed by function in the following table.
 | Copy and capture flops | 6 x 9 | 1 and 2 fins | the same flop without logic |
 | Output inverters with keeper | 9 x 4 | 2 fins forward, 1 fin at 40 nm back | the keeper must yield to the flop output stage |
 
-Every internal net carries 0.15 fF times cscale times wscale. One sampler loads ref_clk with about
-0.23 fF (a step through 10 kohm at tt), so the block presents about 3.2 fF to the reference buffer.
+Every device carries junction geometry of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin
+on each of its source and drain, because the BSIM-CMG cards see no junction capacitance without
+it. Every internal net carries 0.15 fF times cscale times wscale. One sampler loads ref_clk with
+about 0.23 fF (a step through 10 kohm at tt, before the junctions were added), so the block
+presents about 3.2 fF to the reference buffer.
 clk0, clk4 and div_clk each drive the clock gates of three flops (21 fins, under 1 fF).
 
 ## 4. Timing
@@ -127,7 +130,56 @@ The offset is zero because no mismatch is applied. The hysteresis comes from the
 coupling back onto the StrongARM outputs. At the differential slope of the stand-in ring (about
 21 mV/ps at 4.8 GHz) it moves the sampling instant by less than a picosecond.
 
-## 6. Not covered
+The figures of this section predate the junction geometry. The sweep was not run again with it.
 
-The bench was not run with doubled wire loads or with mismatch. It does not compute the TDC word,
-which is the decoder's, and it was not run with the DCO's own netlist driving the phases.
+## 6. Word bench
+
+The word bench (`benches/tdc.py`, bench tdc in signoff/adpll.toml) checks the centred word of the
+decoder against the true phase with every block as transistors. The DCO runs at fixed codes from
+the lock search of the DCO bench near 4.8 GHz and near 3.6 GHz, the divider at a static ratio of
+9, and the reference comes through the reference buffer from a 50 ohm source with 20 ps edges and
+20 fF at ref_in. The output buffer drives 20 fF on each side, and every TDC output and div_clk
+drives a two-fin inverter. The maximum step is 4.8 ps, with the step-limiting corners of the nan
+note across each sampling window.
+
+A first run of 3 ns with a single reference edge at 1 ns gives the ring period, the delay of the
+reference path and the ph4 rises that clock the divider's output. The reference period is then set
+to 9.856 DCO periods, so that the divider edge less the reference edge falls by 0.856 periods at
+each of ten reference edges, from 3.85 to -3.85 periods. With that
+step the ten edges fall at fine positions about 1.2 eighths apart or closer, spread over the
+whole DCO period. The
+second run places its first reference edge from the probe's divider edges.
+
+At each falling edge of ref_clk the bench reads s0 to s7, cr, ch and cd as the decoder does, and
+decodes them with the Python model of the decoder (COUNT_DELAY = 1, DIVIDER_SKEW = 0). The true
+phase is the ph4 rise that clocked the last div_clk edge before the read, less the sampling
+instant, in eighths of the local DCO period. The sampling instant is the ref_clk crossing plus a
+sampling delay that is found from the run itself: the middle of the widest range of delays at
+which the eight phase samples of every edge agree best with the sign of ph(k) less ph(k+4).
+Edges whose true phase lies beyond 3.9 periods either side are not judged, and the bench stops
+when the judged edges do not reach within one step of both ends. An output that is not a logic
+level at the read counts as an error of 32 eighths.
+
+The bench prints the figures below.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| error_lsb | eighths | largest error of the centred word at 4.8 and 3.6 GHz |
+| counter_delay_eighths | eighths | larger mean delay from a ph0 rise to the counter change |
+| invalid_words | | judged words that failed bubble correction or could not be read |
+| error_lsb_4g8, error_lsb_3g6 | eighths | largest error at each frequency |
+| counter_delay_eighths_4g8, _3g6 | eighths | counter delay at each frequency |
+| aperture_ps_4g8, aperture_ps_3g6 | ps | sampling delay after the ref_clk crossing |
+| offset_min_4g8, offset_max_4g8 (and 3g6) | periods | judged range of true phases |
+| judged_4g8, judged_3g6 | | judged edges |
+| band_4g8, fine_4g8 (and 3g6) | | DCO codes |
+
+RESULTS_TABLE
+
+The reference buffer has no dither delay yet, so the bench reports no dither span.
+
+## 7. Not covered
+
+The sweep bench was not run with doubled wire loads or with mismatch, and it drives the phases from
+stand-in sources. The word bench judges ten reference positions a frequency, which is coarser than
+the sixteen positions a period of the sweep bench.

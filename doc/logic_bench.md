@@ -1,0 +1,91 @@
+# Logic bench
+
+## 1. Design
+
+The logic bench closes the loops of adpll_logic around the time-domain plant of model/plant.py, which stands for the DCO, TDC and divider. The RTL runs in Icarus 13 under cocotb 2.1, and the plant, the register writes and the judging run in Python in the same process. The bench is benches/logic.py, and the harness, the cases and the judging code are in cosim/.
+
+Every signal between the logic and the plant is a timed edge. The connections are listed below.
+
+| Signal | Driven by | Timing |
+|---|---|---|
+| ref_clk | harness | 400 MHz, edges every 1250 ps |
+| s[7:0], cr[2:0], ch[2:0] | plant, decided at the ref_clk rise | applied 50 ps after the rise |
+| div_clk, cd[2:0] | plant, next_divider_edge | at the plant's retimed edge, high for 2 DCO periods |
+| modulus[5:0] | logic | read after each div_clk rise and passed to the plant, which applies its latency of 1 |
+| restart | logic | its release on a ref_clk rise is passed to the plant, which aligns the first edge |
+| band[4:0], fine[127:0] | logic | read after each ref_clk rise and applied to the DCO after the plant's code delay (5 ps) |
+| reg_write, reg_address, reg_wdata | harness | changed on the falling edge of ref_clk, one write a cycle |
+| reg_rdata | logic | read after each ref_clk rise, with reg_address at status between writes |
+
+The fine code is the number of fine units on, so code 128 turns every unit on. A change of codes or supply moves a divider edge that is already scheduled, and the harness asks the plant again for it.
+
+## 2. Lock judgement
+
+Lock is judged from the plant's phase, not from the logic's lock bit. At every reference edge k the true phase error is
+
+    error_k = P_div - P_ref(k) - q
+
+in DCO periods, where P_ref(k) is the DCO phase at the sampling instant (ref_clk plus the plant's sampler aperture), P_div is the phase of the clk4 rise that the last divider edge before the falling edge of ref_clk was retimed from, and q is the logic's accumulated modulator error (q of the divider_control instance) as the filter reads it on that falling edge. The error is positive for a late divider edge, as e is. It is converted to picoseconds at the period of the word.
+
+The sampling instant is used, and not the ref_clk edge, because the aperture (11.2 ps at tt, 16.4 ps at ss) is a constant delay of the effective reference edge that no loop can remove. The whole transistor loop measures from the ref_clk crossing, so its lock figure includes the aperture.
+
+A window is 32 reference cycles in which the loop is tracking. The loop is locked at the last cycle of the first window whose mean lies within 10 ps and after which every window does so up to the end of the run. A run ends at its limit, or once it is 192 cycles past its event, the logic's lock bit has been set for a window and the last 96 windows of the true error are all locked. A false lock is a lock bit that rises on a window outside 10 ps, or that stays set on such windows for more than 128 cycles, the time that the lock detector needs to lock.
+
+## 3. Cases
+
+Each case starts from reset with a new plant. A cold start writes the word and then control with enable, start and automatic relock, and the logic runs its own band search and normalisation. A manual start also writes band, fine and G (Q9.3) from the plant for the word, and sets the manual bit. The cases and their rules are listed below.
+
+| Case | Set-up | Passes when |
+|---|---|---|
+| cold_C_N_pK | cold start at corner C (tt, ss, ff), N of 9.0, 10.0, 10.390625, 11.25 and 12.0, start phases N k/8 + 0.37 periods for k of 0 to 7 | locked within 4 us of the start write, no false lock, lock bit set at the end |
+| step_in_band | cold start at 10.390625 (tt), then a word with its lock point 13 codes from the farther end of the band, codes held | locked within 1 us of the word write |
+| outside_low_ff, outside_high_ss | cold start at 8.0 at ff (3.2 GHz) and at 15.0 at ss (6.0 GHz), below and above every band | calibration failed set and band 31 after 1000 cycles, lock bit never set |
+| phase_hit | manual start at 10.390625 (tt), lost lock cleared, then 2.5 periods of phase added within 100 ps | lost lock set, lock bit falls and is set again, true lock within 4 us of the hit, no false lock |
+| supply_ramp | DCO supply at 0.735 V, cold start at 10.390625 (tt), then the supply ramped to 0.665 V in 20 us | a band step, lost lock never set, lock bit held, no excursion past 2 periods, locked within 1 us of the end of the ramp |
+| selftest_divider | manual start at 11.0 (tt), then every fourth modulus of 11 divides by 12, and a 32-cycle self-test | self-test result within 2 eighths of the plant's count over its window, and the fault moved that count by at least 32 eighths |
+| late_divider_tt, late_divider_ss | cold start with div_clk into the logic 0.75 period late at 10.390625 (tt) and 1 period late at 12.0 (ss), cd unchanged | calibration not failed, G within 10% of the plant's at the lock code |
+| restart_pairing_D | manual start at 10.875 (ss), then 11.0 and a start D cycles later, D of 1 to 5 | locked by the end, no excursion past 2 periods |
+| feedforward_start_D | manual start at 10.875 (ss), then 10.5 and a start D cycles later, D of 8 and 9 | as above |
+| word_in_hold | manual start at 10.875 (ss), hold, 10.5, and hold released 40 cycles later | as above |
+| word_while_pending | manual start at 10.875 (ss), then 11.0 and 11.25 back to back | as above |
+
+The word cases run at ss, because it is the only corner with one band that holds 10.5, 10.875, 11.0 and 11.25. The plant has no phase input, so the phase hit is a supply pulse of exactly the height that adds 2.5 periods in 100 ps. The G of the plant is the reference frequency over the fine step at the code, in fine codes per DCO period per reference cycle.
+
+logic.failures counts the cases that failed. A case that stops on an error, or leaves no result because the simulator stopped, counts as failed, and every failed case stays in the list.
+
+## 4. Results
+
+The results below come from `signoff sim signoff/adpll.toml logic --corner tt`, which runs the model plant with each case's own corner parameters around the RTL in Icarus. All 137 cases passed (logic.failures = 0), with no false lock in any cold start.
+
+| Cases | Figure | Result |
+|---|---|---|
+| cold starts at tt (40) | worst lock time | 1.50 us |
+| cold starts at ss (40) | worst lock time | 1.68 us |
+| cold starts at ff (40) | worst lock time | 1.59 us |
+| cold starts (120) | G against the plant's | -4.7 to +5.0% |
+| step_in_band | relock time | 0.21 us |
+| outside_low_ff, outside_high_ss | band | 31, calibration failed |
+| phase_hit | relock time after the hit | 0.27 us |
+| supply_ramp | largest excursion | 0.20 period |
+| selftest_divider | self-test result against the plant | 51 against 51.2 eighths |
+| late_divider_tt, late_divider_ss | G error | -1.4%, +2.7% |
+| restart_pairing_1 to 5 | largest excursion | 0.64, 0.64, 0.77, 0.11, 0.02 period |
+| feedforward_start_8, 9 | largest excursion | 0.34, 0.83 period |
+| word_in_hold, word_while_pending | largest excursion | 0.16, 0.03 period |
+
+Runs outside the bench, with the same harness, found calibration within 3% for div_clk delays of up to one DCO period at every corner, and G 30% high at tt with 1.25 periods. The supply ramp leaves a steady tracking error of about 0.18 period, which the integral gain of 0.001 sets for a fine code that must move 0.023 code a cycle.
+
+## 5. Lock times for the model bench
+
+cosim.runner.lock_times(params, runs, folder) runs cold starts and relocks around a plant of the given parameters (model.plant.Parameters) and returns one time in microseconds a run, or nan for a run that never locked. Each run is (kind, word, start_phase), with the kinds listed below.
+
+| Kind | Run | Time from |
+|---|---|---|
+| cold | cold start from reset with the logic's search and normalisation | the start write |
+| relock | cold start, then the largest step within the band with codes held (a lock point 13 codes from the farther end) | the word write |
+
+All runs of one call share one Icarus process, and a cold start takes about 1 s of CPU.
+
+## 6. CPU
+
+The bench runs 137 cases in one Icarus process and took 2.3 CPU-minutes, so its time-out is 10 minutes. The cold starts take about 0.9 s each and the supply ramp about 13 s.
