@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from cosim import reset  # noqa: E402
 from cosim.cases import bench_cases  # noqa: E402
 from cosim.runner import BenchError, run_cases  # noqa: E402
 from measure.spice import SimulationError, print_figures, work_dir  # noqa: E402
@@ -34,7 +35,16 @@ def main():
     text = "\n".join(lines) + "\n"
     print(text, end="")
     Path(os.environ["SIGNOFF_DIR"], "logic_cases.txt").write_text(text)
-    print_figures({"failures": failures, "cases": len(results)}, "logic")
+
+    # unknown outputs around reset, in Icarus
+    states = reset.parse_states(reset.run_icarus(work_dir("reset")))
+    for name, bits in states.items():
+        located = reset.unknown_bits(bits)
+        if located:
+            print(f"{name}: dout bits {located} unknown")
+
+    print_figures({"failures": failures, "cases": len(results),
+                   "unknown_outputs": reset.unknown_outputs(states)}, "logic")
 
 
 if __name__ == "__main__":

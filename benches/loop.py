@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import dco, spice, waveform  # noqa: E402
+from measure import dco, spice, system, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC_LIBRARY = ROOT / "build" / "logic" / "adpll_cosim.so"
@@ -43,11 +43,19 @@ START_ERROR      = 0.15           # periods, the phase error the main run starts
 
 SEQUENCE_CYCLES  = 11             # manual start to tracking: open-loop flush, aligned restart
 RUN_CYCLES       = 80             # tracked cycles, within the 200-cycle limit
-MAX_STEP         = 3e-12          # 4.8 ps (50 a period) stopped whole-loop runs, see the loop notes
+MAX_STEP         = 4.8e-12        # 50 a period, with step corners across each sampling decision
 
 RELEASE_DELAY    = 5e-12          # logic output edge to its mid-swing
 PRESET_CYCLES    = 8              # open-loop cycles before the divider start, for the preset
 STEP_SPAN        = 16             # fine codes either side of the lock code for the local step
+CORRECTION       = 8              # tracked cycles that show which way the fine code moves
+CORRECTION_LEAST = 0.05           # periods of start error that make the sign readable
+
+APERTURE_SPAN    = (-30e-12, 60e-12)   # ring crossing against the ref_clk crossing, searched
+APERTURE_HALVING = 9
+APERTURE_EDGE    = 200e-12        # reference source edge of the aperture runs
+RING_SOURCE_R    = 500.0          # ring node output resistance in the aperture runs
+RING_NODE_C      = 5e-15
 
 GAIN_FRACTION    = 3              # G in Q9.3
 GAIN_RANGE       = (50, 511)
@@ -175,6 +183,7 @@ def deck(header, netlist, corner, stop_time, max_step, rotation):
     observed = [port for port in ports if re.match(r"(e_dbg|fine_code)\d+$", port)]
     observed += ["tracking", "rst_n", "xtop.d_restart"]
     high = REFERENCE_PERIOD / 2 - EDGE_TIME
+    breakpoints = "\n".join(system.sample_breakpoints(FIRST_EDGE, REFERENCE_PERIOD))
     return f"""wilfrac-adpll whole loop, {corner['corner']}
 .include {header}
 .include {netlist}
@@ -192,6 +201,9 @@ vsupply vdd 0 {{vdd}}
 vreference reference 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE_TIME} {EDGE_TIME} {high} {REFERENCE_PERIOD})
 rsource reference ref_in {SOURCE_OHMS}
 csource ref_in 0 {SOURCE_FARADS}
+
+* Step corners across each sampling decision, see the TDC notes
+{breakpoints}
 
 * Register port
 aregisters [{' '.join(register_port)}] registers
@@ -252,6 +264,93 @@ def count_devices(*paths):
 
 
 # ------------------------------------------------------------------------------------------------
+# Sampling instant
+# ------------------------------------------------------------------------------------------------
+
+def ring_slope(folder, vdd):
+    """Slope of ph0 through half supply in V/s, the median over a run's rising edges."""
+    data = np.loadtxt(Path(folder) / "analog.txt", skiprows=1, ndmin=2)
+    time, ph0 = data[:, 0], data[:, 1]
+    index = np.nonzero((ph0[:-1] < vdd / 2) & (ph0[1:] >= vdd / 2))[0]
+    if index.size < 8:
+        raise waveform.MeasurementError("too few ph0 edges for the ring slope")
+    slopes = (ph0[index + 1] - ph0[index]) / (time[index + 1] - time[index])
+    return float(np.median(slopes))
+
+
+def aperture_deck(header, netlist, vdd, slope, offset):
+    """The reference buffer and the fourteen samplers, one of them on a ring-like pair whose
+    crossing lies offset after the reference source edge."""
+    ramp = vdd / slope
+    cross = APERTURE_EDGE + offset
+    rise = f"pwl(0 0 {cross - ramp / 2:.6e} 0 {cross + ramp / 2:.6e} {{vdd}})"
+    fall = f"pwl(0 {{vdd}} {cross - ramp / 2:.6e} {{vdd}} {cross + ramp / 2:.6e} 0)"
+    quiet = "\n".join(f"xidle{k} ref_clk vdd 0 idle{k} vdd 0 tdc_saff\n"
+                       f"cidle{k}_w idle{k} 0 {{0.15f*cscale*wscale}}" for k in range(13))
+    stop = APERTURE_EDGE + 300e-12
+    return f"""tdc sampler aperture
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 {{vdd}}
+vreference reference 0 pulse(0 {{vdd}} {APERTURE_EDGE} {EDGE_TIME} {EDGE_TIME} 1e-9 2.5e-9)
+rsource reference ref_in {SOURCE_OHMS}
+csource ref_in 0 {SOURCE_FARADS}
+xref ref_in ref_clk vdd 0 ref_buffer
+nroot_p root ref_clk vdd vdd pmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8
+nroot_n root ref_clk 0 0 nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8
+cref_w ref_clk 0 {{0.15f*cscale*wscale}}
+croot_w root 0 {{0.15f*cscale*wscale}}
+
+* ring pair through the node's own resistance and load
+vplus plus_source 0 {rise}
+vminus minus_source 0 {fall}
+rplus plus_source plus {RING_SOURCE_R}
+rminus minus_source minus {RING_SOURCE_R}
+cplus plus 0 {{{RING_NODE_C:.3e}*cscale}}
+cminus minus 0 {{{RING_NODE_C:.3e}*cscale}}
+xsample ref_clk plus minus q vdd 0 tdc_saff
+cq_w q 0 {{0.15f*cscale*wscale}}
+{quiet}
+
+.option method=trap
+.control
+tran 0.25p {stop:.4e} 0 0.5p uic
+meas tran edge when v(ref_clk)={{vdd/2}} rise=1
+meas tran level find v(q) at={stop - 20e-12:.4e}
+let tran_end = time[length(time)-1]
+print tran_end
+echo run_complete
+.endc
+.end
+"""
+
+
+def sampling_delay(header, netlist, vdd, slope, folder):
+    """Time from the ref_clk crossing to the samplers' decision, by halving the ring crossing's
+    offset between one that reads low and one that reads high."""
+    def decide(offset, index):
+        text = spice.run(aperture_deck(header, netlist, vdd, slope, offset), folder,
+                         f"aperture{index}", stop_time=APERTURE_EDGE + 300e-12)
+        found = spice.measures(text, ["edge", "level"])
+        if 0.2 * vdd < found["level"] < 0.8 * vdd:
+            raise spice.SimulationError(f"sampler output {found['level']:.3f} V is not a level")
+        return found["level"] > vdd / 2, found["edge"]
+
+    # a crossing after the sampling instant reads the pair still low
+    late, early = APERTURE_SPAN[1], APERTURE_SPAN[0]
+    late_high, _ = decide(late, 0)
+    early_high, edge = decide(early, 1)
+    if late_high or not early_high:
+        raise spice.SimulationError("the sampler does not flip across the searched span")
+    for index in range(APERTURE_HALVING):
+        middle = (late + early) / 2
+        high, edge = decide(middle, index + 2)
+        late, early = (late, middle) if high else (middle, early)
+    return APERTURE_EDGE + (late + early) / 2 - edge
+
+
+# ------------------------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------------------------
 
@@ -290,22 +389,23 @@ def divider_start(edges, signals):
     return release, after[0]
 
 
-def tracked_error(edges, signals, ratio):
-    """Waveform error in periods at each reference edge from the divider's start, the logic's
-    own e in periods at the same reference edges, and those reference edges."""
+def tracked_error(edges, signals, ratio, delay=0.0):
+    """Waveform error in periods at each sampling instant, delay after a ref_clk crossing, from
+    the divider's start, the logic's own e in periods at the same reference edges, and those
+    reference edges."""
     _release, start = divider_start(edges, signals)
     divider = edges["div_clk"][edges["div_clk"] > start]
-    error, paired = waveform.cancelled_error(edges["ph0"], edges["ph4"], edges["ref_clk"],
+    error, paired = waveform.cancelled_error(edges["ph0"], edges["ph4"], edges["ref_clk"] + delay,
                                              divider, start, ratio)
     reference = edges["ref_clk"][paired:paired + error.size]
     logic = waveform.bus(signals, "e_dbg", 16, reference, signed=True) / 16.0 / 8
     return error, logic, reference
 
 
-def figures(folder, vdd, ratio):
+def figures(folder, vdd, ratio, delay=0.0):
     edges = analog_edges(folder, vdd)
     signals = waveform.read_vcd((Path(folder) / "digital.vcd").read_text())
-    error, logic, reference = tracked_error(edges, signals, ratio)
+    error, logic, reference = tracked_error(edges, signals, ratio, delay)
     if "tracking" not in signals:
         raise waveform.MeasurementError("tracking flag missing from the VCD")
 
@@ -330,7 +430,7 @@ def figures(folder, vdd, ratio):
     last = int(np.searchsorted(edges["ref_clk"], reference[-1]))
     counted = waveform.count_error(edges["ph0"], edges["ref_clk"], last - WINDOW, last, ratio)
     spread = error_ps[-WINDOW:] - logic_ps[-WINDOW:]
-    return {
+    results = {
         "phase_error_ps": abs(error_ps[-WINDOW:].mean()),
         "phase_error_signed_ps": error_ps[-WINDOW:].mean(),
         "previous_window_ps": error_ps[-2 * WINDOW:-WINDOW].mean(),
@@ -341,7 +441,13 @@ def figures(folder, vdd, ratio):
         "logic_spread_ps": spread.mean(),
         "logic_spread_rms_ps": float(np.sqrt(np.mean(spread ** 2))),
         "tracked_cycles": error.size,
-    }, error_ps, logic_ps
+        "sampling_delay_ps": delay * 1e12,
+        "refclk_error_ps": error_ps[-WINDOW:].mean() + delay * 1e12,
+    }
+    # a run started near zero error shows no correction, and prints no sign for its row
+    if abs(error[0]) >= CORRECTION_LEAST:
+        results["correction_sign"] = waveform.correction_sign(error, CORRECTION, CORRECTION_LEAST)
+    return results, error_ps, logic_ps
 
 
 def start_point(folder, vdd, ratio):
@@ -463,7 +569,10 @@ def main(argv=None):
                          folder, "loop", stop_time=stop_time)
         cpu_seconds = spice.child_cpu_seconds() - before
 
-    results, error_ps, logic_ps = figures(folder, corner["vdd"], ratio)
+    # the samplers' own delay from the ref_clk crossing, at the ring's slope in this run
+    slope = ring_slope(spice.work_dir("loop-preset"), corner["vdd"])
+    delay = sampling_delay(header, netlist, corner["vdd"], slope, spice.work_dir("loop-aperture"))
+    results, error_ps, logic_ps = figures(folder, corner["vdd"], ratio, delay)
     results["rotation"] = rotation if rotation is not None else -1
     np.savetxt(folder / "phase_error_ps.txt", np.column_stack([error_ps, logic_ps]),
                fmt="%.3f", header="waveform_ps logic_ps")
@@ -472,6 +581,7 @@ def main(argv=None):
     results["band"] = band
     results["preset_fine"] = fine
     results["fine_step_mhz"] = fine_step_hz / 1e6
+    results["ring_slope_mv_per_ps"] = slope * 1e-9
     spice.print_figures(results, "loop")
     return 0
 

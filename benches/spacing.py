@@ -30,10 +30,13 @@ PERIODS          = 8
 STEPS_PER_PERIOD = 100
 
 # sampler offsets, one stepped input on all eight phase samplers of each seed's TDC
-OFFSET_LEVELS    = np.arange(-0.12, 0.1201, 0.006)
-OFFSET_PERIOD    = 1e-9
+OFFSET_LEVELS    = np.arange(-0.1, 0.1001, 0.01)
+OFFSET_PERIOD    = 0.6e-9
 OFFSET_FIRST     = 0.25e-9
-OFFSET_STEP      = 20e-12
+
+# A near-threshold input regenerates up to 100 ps after the edge, past the breakpoint window, so
+# the step stays at the 4.8 ps that ran the samplers' decision at ss. A 20 ps step went nan there.
+OFFSET_STEP      = 4.8e-12
 RING_NODE_OHMS   = 500
 RING_NODE_FARADS = 5e-15
 

@@ -21,20 +21,28 @@ from model import tdc_decode  # noqa: E402
 
 FREQUENCIES      = (4.8e9, 3.6e9)
 RATIO            = 9            # the falling-edge read lies 4.9 periods after the edge
-MAX_STEP         = 4.8e-12
+# ff stopped with a nan 243 ps after a reference edge at 4.8 ps, see the TDC notes
+MAX_STEP         = {"tt": 4.8e-12, "ss": 4.8e-12, "ff": 3.0e-12}
 PROBE_STOP       = 3.0e-9       # start-up run that places the sweep
 PROBE_EDGE       = 1.0e-9       # its one reference edge, for the buffer delay
 PERIOD_FROM      = 1.5e-9       # ring period measured after this in the probe
-SWEEP_FROM       = 3.85         # divider edge less reference edge, DCO periods
-SWEEP_TO         = -3.85
-EDGES            = 10           # a step of 0.856 periods spreads them over the DCO period
+SWEEP_FROM       = 3.8          # divider edge less reference edge, DCO periods
+SWEEP_TO         = -3.8
+EDGES            = 10           # a step of 0.844 periods spreads them over the DCO period
 LEAD_PERIODS     = 3            # from the probe's last divider edge to the first reference edge
 APERTURE_GUESS   = 20e-12       # ref_clk crossing to the samplers' decision, for the plan only
+TOP_BANDS        = (0, 1, 2, 4, 8, 16, 31)  # tried in turn until the counter counts right
+TOP_CYCLES       = 8            # judged reference cycles of the counter run
+TOP_REFERENCE    = 0.7e-9       # shortest reference period of the counter run
+# Reference periods of 8k + 2.5 or 8k + 5.5 ring periods keep the count of every cycle off a
+# multiple of 4, so a stopped, doubled or reversed counter cannot match it.
+TOP_PERIODS      = (2.5, 5.5)
 
 OUTPUTS = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
            + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
 PROBES = ([f"ph{k}" for k in range(8)] + ["ref_clk", "div_clk"] + OUTPUTS
           + [f"xtdc.gc{k}" for k in range(3)])
+COUNTER_PROBES = PROBES + [f"xtdc.gh{k}" for k in range(3)]
 
 
 class MeasurementError(spice.SimulationError):
@@ -56,9 +64,9 @@ def load(path):
 
 
 def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
-             reference_period, first_reference):
-    vectors = " ".join(f"v({probe})" for probe in PROBES)
-    deck = system.system_deck(header, netlist, vdd, band, fine, stop, PROBES,
+             reference_period, first_reference, probes=PROBES):
+    vectors = " ".join(f"v({probe})" for probe in probes)
+    deck = system.system_deck(header, netlist, vdd, band, fine, stop, probes,
                               ["set wr_singlescale", "set wr_vecnames",
                                f"wrdata {name}.dat {vectors}"],
                               max_step=step, ratio=ratio, title=f"tdc word, {name}",
@@ -68,7 +76,7 @@ def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
     return load(Path(folder) / f"{name}.dat")
 
 
-def sweep(header, netlist, vdd, frequency, folder):
+def sweep(header, netlist, vdd, frequency, folder, max_step):
     """Probe run without reference edges, then the sweep placed on its divider edges."""
     label = f"{frequency / 1e9:.1f}".replace(".", "g")
     run_folder = folder / label
@@ -76,7 +84,7 @@ def sweep(header, netlist, vdd, frequency, folder):
     spice.spiceinit(run_folder)
     band, fine, _step = dco.lock_codes(frequency, header, netlist, run_folder / "lock")
 
-    probe = run_deck(header, netlist, vdd, band, fine, RATIO, PROBE_STOP, MAX_STEP, run_folder,
+    probe = run_deck(header, netlist, vdd, band, fine, RATIO, PROBE_STOP, max_step, run_folder,
                      "probe", 1.0, PROBE_EDGE)
     period = tdc.ring_period(probe, PERIOD_FROM, vdd)
     crossing = tdc.crossings(probe["time"], tdc.wave(probe, "ref_clk"), vdd / 2, rising=True)
@@ -91,7 +99,7 @@ def sweep(header, netlist, vdd, frequency, folder):
     last = launch[launch < divider[-1]][-1]
     plan = tdc.sweep_plan(last, period, RATIO, SWEEP_FROM, SWEEP_TO, EDGES, LEAD_PERIODS, delay)
     stop = plan["first"] + (EDGES - 0.4) * plan["reference_period"]
-    waves = run_deck(header, netlist, vdd, band, fine, RATIO, stop, MAX_STEP, run_folder, "sweep",
+    waves = run_deck(header, netlist, vdd, band, fine, RATIO, stop, max_step, run_folder, "sweep",
                      plan["reference_period"], plan["first"])
     return waves, period, band, fine, plan["step"]
 
@@ -113,14 +121,57 @@ def judge(waves, period, vdd, step):
     return result
 
 
+def top_reference(frequency):
+    """Shortest reference period of 8k + 2.5 or 8k + 5.5 ring periods above TOP_REFERENCE."""
+    periods = min(8 * k + fraction for k in range(64) for fraction in TOP_PERIODS
+                  if (8 * k + fraction) / frequency >= TOP_REFERENCE)
+    return periods / frequency
+
+
+def count_at(header, netlist, vdd, band, folder, max_step):
+    """Counter, copy and divider capture against the ring at one band and fine code 0."""
+    run_folder = folder / f"top{band}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(run_folder)
+    probe = dco.PROBE_FAST if band == 0 else dco.PROBE_SLOW
+    (frequency, _power), = dco.run_points(header, netlist, run_folder,
+                                          [dco.plan_point(band, 0, probe=probe)], name="ring")
+    reference_period = top_reference(frequency)
+    first = system.FIRST_REFERENCE
+    stop = first + (tdc.SETTLE_EDGES + TOP_CYCLES + 1.2) * reference_period
+    waves = run_deck(header, netlist, vdd, band, 0, RATIO, stop, max_step, run_folder, "count",
+                     reference_period, first, COUNTER_PROBES)
+    result = tdc.counter_errors(waves, vdd, APERTURE_GUESS)
+    if result["cycles"] < TOP_CYCLES:
+        raise MeasurementError(f"band {band}: {result['cycles']} reference cycles judged, "
+                               f"not {TOP_CYCLES}")
+    return result
+
+
+def top_count(header, netlist, vdd, folder, max_step):
+    """Band 0 first, then slower bands until the counter counts right."""
+    results = {}
+    for band in TOP_BANDS:
+        results[band] = count_at(header, netlist, vdd, band, folder, max_step)
+        if results[band]["reference"] == 0 and results[band]["cd"] == 0:
+            return results, band
+    return results, None
+
+
 def main():
     header, netlist = spice.corner_files()
-    vdd = spice.corner_params()["vdd"]
+    corner = spice.corner_params()
+    vdd = corner["vdd"]
+    if corner["process"] not in MAX_STEP:
+        raise spice.SimulationError(f"no step set for process {corner['process']}")
     folder = spice.work_dir("tdc")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {f: pool.submit(sweep, header, netlist, vdd, f, folder) for f in FREQUENCIES}
+        max_step = MAX_STEP[corner["process"]]
+        jobs = {f: pool.submit(sweep, header, netlist, vdd, f, folder, max_step)
+                for f in FREQUENCIES}
+        top_job = pool.submit(top_count, header, netlist, vdd, folder, max_step)
     results = {}
     for frequency, job in jobs.items():
         waves, period, band, fine, step = job.result()
@@ -142,6 +193,17 @@ def main():
         figures[f"judged_{label}"] = result["judged"]
         figures[f"band_{label}"] = result["band"]
         figures[f"fine_{label}"] = result["fine"]
+
+    counts, highest = top_job.result()
+    top = counts[0]
+    figures.update({
+        "counter_errors":  top["reference"],
+        "counter_cycles":  top["cycles"],
+        "capture_errors":  top["cd"],
+        "capture_cycles":  top["captures"],
+        "top_ghz":         top["frequency"] / 1e9,
+        "highest_band":    -1 if highest is None else highest,
+    })
     spice.print_figures(figures, "tdc")
 
 

@@ -196,3 +196,166 @@ fine code keeps 3.6 GHz and the case holds. Band stepping in tracking belongs to
 the lock detector, which are not built yet, and the case stands with them in signoff/pending.
 Cases 2 to 6 concern parts that are not built yet, so nothing was simulated for them. Their rules
 are written into the pending parts' descriptions in signoff/pending.
+
+Band stepping in tracking now exists: the logic bench's supply_ramp case (0.735 to 0.665 V over
+20 us at tt) holds lock through two band steps, with a worst excursion of 0.20 period.
+
+4. Review of the first transistor loop
+======================================
+
+The first whole transistor loop was reviewed by running its blocks at the crossings of the
+specification's ranges, reading the benches and tests, and measuring where the loop's CPU goes.
+Each case below was fixed at its cause, with no limit eased. The last column names the test or
+run that covers it.
+
+.. list-table:: Cases of the review of the first loop
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No device carried junction geometry, and BSIM-CMG then sees no junction capacitance: a
+       10-fin drain showed 0.113 fF, and 0.341 fF with it.
+     - every block's figures off
+     - asej, adej, psej and pdej of 5.0e-16 m^2 and 5.0e-8 m a fin on every device, the wire load
+       on the band and fine code nets, and the DCO's fixed load cut from 90 to 68 fF a node.
+     - tests/test_circuit_junctions.py (every device of every circuit), every block bench rerun
+   * - 2
+     - G = 339 at ff and 3.6 GHz, beyond Q8.4's 255.9, so the loop gain was 25% low.
+     - breaks bandwidth at ff
+     - G in Q9.3, 50 to 511.
+     - tests/test_logic_loop.py, tests/test_loop_measure.py (gain field), bandwidth row at ff
+   * - 3
+     - Tracking at 10.875, 11.0 written and start 1 to 5 cycles later: the new integer met the
+       old fraction for 7 cycles, e wrapped and the loop did not relock in 1,080 cycles.
+     - breaks relock
+     - The integer word travels through a 7-stage delay that shifts with the modulator's word.
+     - logic bench cases restart_pairing_1 to 5
+   * - 4
+     - The feed-forward of a word step was dropped outside tracking: 3.6 periods of excursion, and
+       30.5 eighths for a word written during hold.
+     - breaks relock
+     - The feed-forward is added whenever it falls due, in every state, with the clamp, and is
+       not launched for a word that calibration or a preset set the codes for.
+     - logic bench cases feedforward_start, word_during_hold and word_while_pending
+   * - 5
+     - The lock figure was the logic's own e, which the loop drives to zero whatever the decode's
+       offset.
+     - gap in verification
+     - The loop bench measures the cancelled phase error in the waveform, from the ring's phase
+       at the samplers' decision against the divider's start and the word, and prints the
+       logic's e and the spread beside it.
+     - tests/test_loop_measure.py (a decode offset that the logic reports as zero), lock rows
+   * - 6
+     - The tt run was still settling (10.34 ps, then 6.58 ps). The preset took its fine step from
+       codes 4 apart, whose frequencies carry about 1 MHz of measurement error each, so the step,
+       and with it the preset, was up to 20% off.
+     - breaks lock rows
+     - The step is measured over 32 codes, the run starts from the word with a planned phase
+       error, and the bench fails unless two 32-cycle windows come within 10 ps, printing
+       settle_cycles.
+     - loop bench at tt (settle_cycles 73 of 80)
+   * - 7
+     - The divider was judged at 5.8, 5.2 and 7.0 GHz while band 0 reaches 7.6, 5.1 and 10.8
+       GHz.
+     - gap in verification
+     - The divider bench clocks the divider from its own DCO at band 0, fine 0, with the late
+       ratio change moved to the earlier of 380 ps and 3 periods. Band 31 is reset and fallback.
+     - divider_ratios row at every corner, and the tdc bench's counter run at the DCO's top
+   * - 8
+     - The DCO bench stopped at ss and -40 C at 1.24 GHz with a 16 ps step.
+     - breaks range rows at the crossing
+     - The step plan is capped at 4 ps.
+     - range_low_ss_cold, range_high_ss_cold and band_overlap_ss_cold rows
+   * - 9
+     - /16 changed to /8 in loop.figures, clk4 read for clk0 or the restart's rising edge in
+       divider.measure, and the gain and word fields passed every test.
+     - gap in verification
+     - Tests with known answers for each.
+     - tests/test_loop_measure.py, tests/test_divider_bench.py
+   * - 10
+     - tests/test_mash_bench.py repeated the limits of signoff and applied the fault patch again.
+     - repeats the sign-off
+     - Those tests are removed.
+     - the wrong_input_split fault of signoff
+   * - 11
+     - The runner fell back to tt without signoff's variables, the divider bench mapped an
+       unknown corner to tt, and tests skipped without the kit or Icarus.
+     - silent pass
+     - Each raises or fails.
+     - tests/test_divider_bench.py, and the tests that need Icarus or the kit
+   * - 12
+     - Figures in README and doc/ came from hand-made headers.
+     - figures without a run
+     - Every figure names its `signoff sim` run; scripts/run_corner.py is gone and
+       `make loop-corners` uses `signoff sim --corner`.
+     - README section 2 and the datasheets
+   * - 13
+     - The loop's run_minutes and seconds_per_step were wall-clock time.
+     - wrong CPU figures
+     - Benches print cpu_minutes from getrusage of their children, and .ci/run prints its CPU.
+     - every bench's cpu_minutes
+   * - 14
+     - `make test` stopped at `import numpy` on a fresh machine.
+     - set-up gap
+     - `make` installs requirements.txt first.
+     - .ci/run, which calls `make test`
+   * - 15
+     - Runs at a 4.8 ps step stopped with nan solutions near each reference edge.
+     - CPU of the whole loop
+     - Nodes without junction capacitance, and the samplers' regeneration at ff spanning a whole
+       step, were the causes. Three sources on nets of their own put step corners across each
+       sampling decision.
+     - the loop bench at 4.8 ps, doc/notes/tdc-sampler-nan.md
+   * - 16
+     - The ring moves about 10 MHz per mV of supply and the fine range covers 25 to 56 mV.
+     - loses lock on drift
+     - The DCO bench prints the sensitivity, the sequencer steps the band in tracking, and the
+       DCO datasheet states the supply noise that the jitter budget allows.
+     - dco.supply_mhz_per_mv, logic bench case supply_ramp
+   * - 17
+     - The sense-amplifier flops have about 30 mV rms input offset under 15 mV mismatch.
+     - jitter and spur budget
+     - The spacing bench now prints the offsets over seeds 1 to 10 (20.7 mV rms, 0.69 ps rms). No
+       circuit change was made, because the jitter estimate is 2.5 ps without them and the spur
+       model that would judge them is not built yet.
+     - spacing bench figures, pending row spur
+
+5. Review of this stage's plan
+==============================
+
+A reviewer who had no part in the work read the landed loop, the specification and the plan and
+worked cases between the parts. Three faults were shown, all worked by hand.
+
+.. list-table:: Cases between the parts
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - word_hold resets to 10.0, so the first word written after reset (10.365625, with band and
+       fine preset for it) launched a false feed-forward step of 0.366 period a cycle, about 50
+       fine codes at tt, dropped only by one cycle's luck.
+     - breaks start-up once feed-forward is kept in every state
+     - No feed-forward for a word that calibration or a band, fine or gain write set the codes
+       for.
+     - tests/test_logic_loop.py (large start word), logic bench cold starts
+   * - 2
+     - The loop bench's 100-minute time-out was under twice its measured time.
+     - a loaded machine fails the run
+     - 160 minutes, twice the 80 minutes measured.
+     - signoff/adpll.toml
+   * - 3
+     - The fine code stopped at 127, so unit 127 of the 128 was never switched and ph7 carried an
+       extra fixed load.
+     - fine range short by one unit
+     - Fine codes 0 to 128, all units on at 128.
+     - tests/test_logic_loop.py, the dco bench's fine-128 points

@@ -339,6 +339,7 @@ def aperture(waves, vdd, ref_period):
 WORD_RANGE    = 3.9         # judged offsets, DCO periods either side
 UNREADABLE    = 32.0        # error given to a word whose outputs are not levels at the read
 APERTURE_SPAN = (-20e-12, 80e-12)
+LATE_WINDOW   = 3e-12       # a sample this near its counter's change may stay unresolved
 APERTURE_STEP = 0.25e-12
 
 
@@ -523,3 +524,104 @@ def crossing_slope(time, difference, start=0.0):
     if not slopes:
         raise MeasureError("no crossing inside the waveform")
     return float(np.mean(slopes))
+
+
+# ================================================================================================
+# Counter steps against the ring
+# ================================================================================================
+
+def shifted_counts(rises, start, stop, guard):
+    """Rises in (start + shift, stop + shift] for every shift within guard, mod 8.
+
+    Both samples of a step share the aperture and counter delay, so one shift moves both ends.
+    """
+    shifts = [-guard, guard] + [rise - end for end in (start, stop)
+                                for rise in rises[np.abs(rises - end) <= guard]]
+    shifts = np.unique(shifts)
+    wide = np.diff(shifts) > 1e-6 * guard
+    probes = ((shifts[1:] + shifts[:-1]) / 2)[wide]
+    return {int(np.searchsorted(rises, stop + shift, side="right")
+                - np.searchsorted(rises, start + shift, side="right")) % 8 for shift in probes}
+
+
+def step_errors(sampled, instants, rises, guard):
+    """Flag of each wrong step between successive Gray samples, against the ring rises between.
+
+    A sample is the Gray word of three bits at its effective instant (the clock crossing plus
+    aperture, less the counter's own delay), or None when a bit was not a level.
+    """
+    if len(sampled) != len(instants) or len(sampled) < 2:
+        raise MeasureError("one instant a sample and two samples needed")
+    rises = np.sort(np.asarray(rises, dtype=float))
+    wrong = []
+    for index in range(len(sampled) - 1):
+        (word_a, word_b), (at_a, at_b) = sampled[index:index + 2], instants[index:index + 2]
+        allowed = shifted_counts(rises, at_a, at_b, guard)
+        # a whole number of eights between samples would pass a stopped counter
+        if 0 in allowed:
+            raise MeasureError("ring periods between samples a multiple of 8")
+        if word_a not in GRAY_INDEX or word_b not in GRAY_INDEX:
+            wrong.append(True)
+            continue
+        change = (GRAY_INDEX[word_b] - GRAY_INDEX[word_a]) % 8
+        wrong.append(change not in allowed)
+    return wrong
+
+
+def late_steps(sampled, instants, rises, window):
+    """Flag of each step with an unresolved sample taken within window of its counter's change."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    late = [word is None and bool(np.any(np.abs(rises - instant) <= window))
+            for word, instant in zip(sampled, instants)]
+    return [first or second for first, second in zip(late[:-1], late[1:])]
+
+
+def held_word(waves, prefix, start, stop, vdd):
+    bits = [held(waves, f"{prefix}{i}", start, stop, vdd) for i in range(3)]
+    if any(bit is None for bit in bits):
+        return None
+    return sum(bit << i for i, bit in enumerate(bits))
+
+
+def counter_errors(waves, vdd, aperture):
+    """Wrong reference cycles (cr or ch) and wrong divider cycles (cd), against the ring.
+
+    The copy is judged against ph4 rises, the edges that clock it.
+    """
+    time = waves["time"]
+    ph0 = differential_rises(waves, "ph0", "ph4")
+    ph4 = differential_rises(waves, "ph4", "ph0")
+    if len(ph0) < 9:
+        raise MeasureError("too few ring periods")
+    period = float((ph0[-1] - ph0[0]) / (len(ph0) - 1))
+    guard = period / 8
+    lag_gc = change_delay(waves, [f"xtdc.gc{i}" for i in range(3)], "ph0", "ph4", period, vdd)
+    lag_gh = change_delay(waves, [f"xtdc.gh{i}" for i in range(3)], "ph4", "ph0", period, vdd)
+
+    edges = reference_edges(waves, vdd)
+    reference_period = float(np.median(np.diff(edges)))
+    edges = edges[edges + reference_period <= time[-1]]
+    if len(edges) < 2:
+        raise MeasureError("too few complete reference cycles")
+    words = {prefix: [held_word(waves, prefix, edge + VALID_AFTER,
+                                edge + reference_period - HOLD_BEFORE, vdd) for edge in edges]
+             for prefix in ("cr", "ch")}
+    wrong_cr = step_errors(words["cr"], edges + aperture - lag_gc, ph0, guard)
+    wrong_ch = step_errors(words["ch"], edges + aperture - lag_gh, ph4, guard)
+
+    division = crossings(time, wave(waves, "div_clk"), vdd / 2, rising=True)
+    division = division[division > 4 * period]
+    if len(division) < 3:
+        raise MeasureError("too few divider edges")
+    captured = [held_word(waves, "cd", edge + VALID_AFTER, following - HOLD_BEFORE, vdd)
+                for edge, following in zip(division[:-1], division[1:])]
+    wrong_cd = step_errors(captured, division[:-1] - lag_gc, ph0, guard)
+    # The decoder takes whichever of cr and ch was not changing, so a sample left unresolved by
+    # its own counter's change is excused when the other copy's step is right.
+    late_cr = late_steps(words["cr"], edges + aperture - lag_gc, ph0, LATE_WINDOW)
+    late_ch = late_steps(words["ch"], edges + aperture - lag_gh, ph4, LATE_WINDOW)
+    reference = [(cr and not (cr_late and not ch)) or (ch and not (ch_late and not cr))
+                 for cr, ch, cr_late, ch_late in zip(wrong_cr, wrong_ch, late_cr, late_ch)]
+    return {"reference": sum(reference), "cr": sum(wrong_cr),
+            "ch": sum(wrong_ch), "cd": sum(wrong_cd), "cycles": len(edges) - 1,
+            "captures": len(captured) - 1, "frequency": 1 / period}

@@ -188,3 +188,22 @@ def settle_cycle(error_ps, window, bound_ps):
         if abs(first) <= bound_ps and abs(second) <= bound_ps:
             return end
     return None
+
+
+def correction_sign(error, cycles, least=0.05):
+    """+1 when the error applied at the start shrinks over the first cycles, -1 when it grows.
+
+    error is the cancelled error in periods at successive reference edges. The DCO's frequency
+    step against the word moves the error by the same amount each cycle, so the sign of the
+    mean change, against the sign of the first error, tells which way the fine code moved.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.size < cycles + 1 or cycles < 1:
+        raise MeasurementError(f"{error.size} errors, {cycles + 1} needed")
+    if not np.all(np.isfinite(error[:cycles + 1])):
+        raise MeasurementError("non-finite error")
+    if abs(error[0]) < least:
+        raise MeasurementError(f"start error {error[0]:+.3f} period too small to show a sign")
+    change = np.mean(np.diff(error[:cycles + 1]))
+    return 1 if change * np.sign(error[0]) < 0 else -1
+

@@ -245,7 +245,19 @@ module calibration #(
             below_band  <= trial_band;
             below_count <= measured;
           end
-          if (bit_index == 3'd0) begin
+          // Band 0 is never a candidate of the search, so it is measured last when band 1 is
+          // still too slow. The target can then lie between band 0's fine 0 and its fine 64.
+          if (bit_index == 3'd0 && trial_band == 5'd1 && band_limit == '0
+              && measured < 18'(target)) begin
+            trial_band    <= '0;
+            band_load     <= 1'b1;
+            band_value    <= '0;
+            fine_load     <= 1'b1;
+            fine_value    <= SEARCH_FINE;
+            fine_fraction <= '0;
+            count         <= 7'(SETTLE_CYCLES - 1);
+            phase         <= SETTLE;
+          end else if (bit_index == 3'd0) begin
             phase <= PRESET;
           end else begin
             bit_index <= bit_index - 3'd1;

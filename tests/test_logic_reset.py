@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 import pytest
 
-from benches import logic_reset as bench
+from cosim import reset as bench
 from measure.spice import SimulationError
 
 CLEAN = "0" * 181

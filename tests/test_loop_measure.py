@@ -92,6 +92,7 @@ def test_locked_run_reads_its_error(tmp_path):
     assert abs(results["logic_spread_ps"]) < 0.6
     assert results["count_error_periods"] < 1e-3
     assert results["settle_cycles"] == 2 * loop.WINDOW
+    assert "correction_sign" not in results
 
 
 def test_error_doubles_with_the_offset(tmp_path):
@@ -192,3 +193,24 @@ def test_register_plan_writes_word_high_after_low():
     assert addresses.index(1) < addresses.index(2)
     assert plan[-1] == (start, 0, loop.CONTROL_START)
     assert (plan[addresses.index(2)][2]) == (10 << 8) | 0x64
+
+
+# ------------------------------------------------------------------------------------------------
+# Correction sign
+# ------------------------------------------------------------------------------------------------
+
+def test_correction_sign_follows_the_error():
+    shrinking = 0.3 * 0.9 ** np.arange(12)
+    assert waveform.correction_sign(shrinking, 8) == 1
+    assert waveform.correction_sign(-shrinking, 8) == 1
+    assert waveform.correction_sign(shrinking[::-1], 8) == -1
+    assert waveform.correction_sign(-shrinking[::-1], 8) == -1
+
+
+def test_correction_sign_needs_an_error_and_cycles():
+    with pytest.raises(waveform.MeasurementError):
+        waveform.correction_sign(np.full(12, 0.01), 8)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.correction_sign(np.full(5, 0.3), 8)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.correction_sign([0.3, np.nan] + [0.1] * 10, 8)

@@ -3,7 +3,6 @@
 # Threshold mismatch rewrite of a netlist
 # ------------------------------------------------------------------------------------------------
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -102,12 +101,11 @@ def test_garbled_netlist_raises():
 # The model takes the parameter
 # ------------------------------------------------------------------------------------------------
 
-HEADER = "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+HEADER = Path(spice.PDK_ROOT) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not Path(HEADER).is_file(),
-                    reason="ngspice or the PDK models are not installed")
 def test_delvtrand_lowers_threshold(tmp_path):
+    assert HEADER.is_file(), f"kit models missing at {HEADER}"
     deck = f"""* delvtrand check
 .include {HEADER}
 .temp 25

@@ -27,8 +27,8 @@ def quiet(corner="tt", **changes):
 
 def test_corner_table_matches_the_dco_bench():
     params = Parameters.for_corner("tt")
-    assert params.frequency(0, 0) == pytest.approx(8.333e9)
-    assert params.frequency(31, 127) == pytest.approx(1.799e9, rel=1e-6)
+    assert params.frequency(0, 0) == pytest.approx(7.572e9)
+    assert params.frequency(31, 128) == pytest.approx(1.780e9, rel=1e-6)
     assert params.frequency(31, 128) < params.frequency(31, 127)
 
 

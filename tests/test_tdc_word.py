@@ -274,3 +274,121 @@ def test_crossing_slope_falling_only_fails():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(tm.MeasureError):
         tm.crossing_slope(time, 0.3 - 1e9 * time)
+
+
+# ================================================================================================
+# Counter steps against the ring
+# ================================================================================================
+
+COUNTER_LAG   = 30e-12
+OUTPUT_LAG    = 60e-12
+REFERENCE     = 10.5 * PERIOD
+DIVIDER       = 9 * PERIOD
+
+
+def gray_bits(counts):
+    return [[(tm.GRAY[count % 8] >> bit) & 1 for count in counts] for bit in range(3)]
+
+
+def word_waves(time, name, instants, counts):
+    """Gray word of each count from its instant on, the first count from time zero."""
+    for bit, levels in enumerate(gray_bits(counts)):
+        yield f"v({name}{bit})", digital(time, list(zip(instants[1:], levels[1:])), levels[0])
+
+
+def counter_waves(count=lambda n: n, copy_phase=0.5, garble=None):
+    """Ring and TDC outputs of a counter that shows count(n) after n ring periods."""
+    edges = 0.3e-9 + REFERENCE * np.arange(12)
+    waves = ring_waves(edges[-1] + REFERENCE)
+    time = waves["time"]
+    rises = np.arange(0, time[-1], PERIOD)
+    copies = rises + copy_phase * PERIOD
+    waves["v(ref_clk)"] = clock(time, edges, REFERENCE / 2)
+    division = 0.3 * PERIOD + DIVIDER * np.arange(1, int(time[-1] / DIVIDER))
+    waves["v(div_clk)"] = clock(time, division, DIVIDER / 2)
+
+    def total(instant, clocks, lag):
+        return count(int(np.searchsorted(clocks, instant - lag, side="right")))
+
+    steps = np.concatenate([[0.0], rises + COUNTER_LAG])
+    waves.update(word_waves(time, "xtdc.gc", steps, [total(t + 1e-15, rises, COUNTER_LAG)
+                                                        for t in steps]))
+    steps_copy = np.concatenate([[0.0], copies + COUNTER_LAG])
+    waves.update(word_waves(time, "xtdc.gh", steps_copy, [total(t + 1e-15, copies, COUNTER_LAG)
+                                                             for t in steps_copy]))
+    for name, clocks, counted in (("cr", edges, rises), ("ch", edges, copies),
+                                  ("cd", division, rises)):
+        instants = np.concatenate([[0.0], clocks + OUTPUT_LAG])
+        waves.update(word_waves(time, name, instants,
+                                [0] + [total(t + 20e-12, counted, COUNTER_LAG) for t in clocks]))
+    if garble is not None:
+        waves[f"v({garble})"] = np.where(time > 3e-9, VDD / 2, waves[f"v({garble})"])
+    return waves
+
+
+def test_counter_errors_right_counter():
+    result = tm.counter_errors(counter_waves(), VDD, 20e-12)
+    assert (result["reference"], result["cr"], result["ch"], result["cd"]) == (0, 0, 0, 0)
+    assert result["cycles"] == 8
+    assert result["captures"] >= 10
+    assert result["frequency"] == pytest.approx(FREQUENCY, rel=1e-3)
+
+
+def test_counter_errors_double_count_fails():
+    result = tm.counter_errors(counter_waves(count=lambda n: 2 * n), VDD, 20e-12)
+    assert result["reference"] == result["cycles"]
+    assert result["cd"] == result["captures"]
+
+
+def test_counter_errors_reversed_count_fails():
+    result = tm.counter_errors(counter_waves(count=lambda n: -n), VDD, 20e-12)
+    assert result["cr"] == result["cycles"]
+    assert result["ch"] == result["cycles"]
+    assert result["cd"] == result["captures"]
+
+
+def test_counter_errors_garbled_bit_fails():
+    result = tm.counter_errors(counter_waves(garble="cr1"), VDD, 20e-12)
+    assert result["cr"] == result["cycles"]
+    assert result["ch"] == 0
+    assert result["reference"] == result["cycles"]
+
+
+def test_counter_errors_missing_copy_fails():
+    waves = counter_waves()
+    del waves["v(xtdc.gh0)"]
+    with pytest.raises(tm.MeasureError):
+        tm.counter_errors(waves, VDD, 20e-12)
+
+
+def test_step_errors_known_and_ambiguous_edge():
+    rises = np.arange(100) * 1.0
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[3]], [0.5, 11.5], rises, 0.25) == [False]
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[6]], [0.5, 11.5], rises, 0.25) == [True]
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[3]], [0.5, 12.0], rises, 0.25) == [False]
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[4]], [0.5, 12.0], rises, 0.25) == [False]
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[5]], [0.5, 12.0], rises, 0.25) == [True]
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[1]], [0.0, 9.0], rises, 0.25) == [False]
+    assert tm.step_errors([tm.GRAY[0], tm.GRAY[2]], [0.0, 9.0], rises, 0.25) == [True]
+
+
+def test_step_errors_swapped_samples_fail():
+    rises = np.arange(100) * 1.0
+    assert tm.step_errors([tm.GRAY[3], tm.GRAY[0]], [0.5, 11.5], rises, 0.25) == [True]
+
+
+def test_step_errors_blind_spacing_and_garbled_input_fail():
+    rises = np.arange(100) * 1.0
+    with pytest.raises(tm.MeasureError):
+        tm.step_errors([tm.GRAY[0], tm.GRAY[0]], [0.5, 16.5], rises, 0.25)
+    with pytest.raises(tm.MeasureError):
+        tm.step_errors([tm.GRAY[0]], [0.5, 11.5], rises, 0.25)
+    assert tm.step_errors([None, tm.GRAY[3]], [0.5, 11.5], rises, 0.25) == [True]
+
+
+def test_late_steps_excuse_only_a_sample_caught_on_a_change():
+    instants = [0.0, 10e-12, 20e-12]
+    assert tm.late_steps([1, None, 3], instants, [11e-12], 3e-12) == [True, True]
+    assert tm.late_steps([1, None, 3], instants, [30e-12], 3e-12) == [False, False]
+    assert tm.late_steps([1, 2, 3], instants, [10e-12], 3e-12) == [False, False]
+    assert tm.late_steps([None, 2, 3], instants, [1e-12], 3e-12) == [True, False]

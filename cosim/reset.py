@@ -1,20 +1,15 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# logic_reset.py
+# reset.py
 # Unknown output bits of the loop logic around reset
 # ------------------------------------------------------------------------------------------------
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from measure.spice import SimulationError
 
-from measure.spice import SimulationError, print_figures  # noqa: E402
-
+ROOT        = Path(__file__).resolve().parents[1]
 TESTBENCH   = ROOT / "tests" / "cases" / "reset_tb.sv"
 OUTPUT_BITS = 181
 STATES      = ("reset_no_clock", "reset_clocked", "released")
@@ -82,30 +77,3 @@ def unknown_bits(bits):
 def unknown_outputs(states):
     """Unknown output bits summed over the three states."""
     return sum(len(unknown_bits(bits)) for bits in states.values())
-
-
-# ================================================================================================
-# Bench
-# ================================================================================================
-
-def main():
-    os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build" / "logic_reset"))
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-
-    try:
-        states = parse_states(run_icarus(folder))
-    except (SimulationError, OSError) as error:
-        print(f"logic reset bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, bits in states.items():
-        located = unknown_bits(bits)
-        if located:
-            print(f"{name}: dout bits {located} unknown")
-    print_figures({"unknown_outputs": unknown_outputs(states)}, "logic")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

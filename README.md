@@ -36,43 +36,48 @@ one file in rtl/.
 
 ## 2. Results
 
-The figures below are schematic figures (nothing is drawn yet), each from the run named in its
-row. `signoff sim signoff/adpll.toml BENCH` runs a bench at every corner that its rows name, in
-build/signoff/adpll.sim.BENCH. The limits are the specification's.
+The figures below come from `signoff sim signoff/adpll.toml BENCH --corner C` runs of the committed
+benches, on the schematic of the blocks with junction geometry on every device (nothing is drawn
+yet). Model rows come from the phase-domain model with parameters that its bench measures on the
+transistors at the same corner, and the jitter is an estimate from simulated sensitivities and
+device noise. Each block's datasheet in doc/ names the run folder of its figures. The limits are
+the specification's.
 
-| Row | Figure | tt | ss | ff | Limit | Run |
+| Row | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
-| lock_typical_phase, lock_phase | mean cancelled phase error, last 32 cycles (ps) | 6.58 | not run | not run | at most 10 | loop |
-| lock_typical_count, lock_count | DCO periods over the last 32 cycles less 32 N | 0.019 | not run | not run | at most 0.25 | loop |
-| range_low | band 31, fine 127 (GHz) | 1.799 | 1.010 | 3.261 | at most 3.6 | dco |
-| range_high | band 0, fine 0 (GHz) | 8.330 | 5.503 | 11.962 | at least 4.8 | dco |
-| band_overlap | least overlap of adjacent bands (% of a band step) | 48.0 | 46.5 | 49.5 | at least 25 | dco |
-| (plan) | fine step over 3.6 to 4.8 GHz (MHz) | 2.32 to 4.55 | 4.07 to 6.33 | 1.19 to 2.28 | plan 2 to 6 | dco |
-| phase_spacing | worst spacing error at 3.6 GHz, seeds 1 to 10, 15 mV (ps) | | 4.70 | | at most 5 | spacing |
-| power | analog power at 4.8 GHz (mW) | 12.56 | | | at most 32 | power |
-| divider_ratios | wrong divider cycles, ratios 4 to 31 and 6 to 16 | 0 | 0 | 0 | 0 | divider |
-| output_duty | duty-cycle error at 4.8 GHz into 20 fF (%) | 0.41 | 0.03 | 0.46 | at most 5 | output |
-| modulator_exact | RTL samples unlike the nested MASH equations | 0 | | | 0 | mash (Icarus) |
-| modulator_mean | long-run mean error (word LSB) | 3.5e-6 | | | at most 0.5 | mash (Icarus) |
-| modulator_slope | low-frequency noise slope (dB/decade) | 60.2 | | | 57 to 63 | mash (Icarus) |
+| range_low | band 31, fine 128 (GHz) | 1.780 | 1.004 | 3.204 | at most 3.6 | dco |
+| range_high | band 0, fine 0 (GHz) | 7.572 | 5.071 | 10.796 | at least 4.8 | dco |
+| band_overlap | least overlap of adjacent bands (% of a band step) | 46.7 | 46.1 | 47.4 | at least 25 | dco |
+| range_low_ss_cold, range_high_ss_cold, band_overlap_ss_cold | ss at -40 C | | 1.233 GHz, 6.380 GHz, 46.1% | | as above | dco |
+| (figure) | supply sensitivity (MHz/mV) | 10.26 | 8.66 | 8.39 | none | dco |
+| phase_spacing | worst spacing error at 3.6 GHz, seeds 1 to 10, 15 mV (ps) | | 4.39 | | at most 5 | spacing |
+| power | analog power at 4.8 GHz (mW) | 12.44 | | | at most 32 | power |
+| divider_ratios | wrong divider cycles at band 0, fine 0 (7.58, 5.08 and 10.80 GHz) | 0 | 0 | 0 | 0 | divider |
+| tdc_error | largest centred-word error over ±3.8 periods at 3.6 and 4.8 GHz (LSB) | 0.50 | 0.49 | 0.42 | at most 1 | tdc |
+| output_duty | duty-cycle error at 4.8 GHz into 20 fF (%) | 0.46 | 0.10 | 0.49 | at most 5 | output |
+| lock_typical_phase, lock_phase | mean cancelled phase error, last 32 cycles, from the waveform (ps) | 1.41 | not run | not run | at most 10 | loop |
+| lock_typical_count, lock_count | DCO periods over the last 32 cycles less 32 N | 0.0009 | not run | not run | at most 0.25 | loop |
+| lock_correction | sign of the correction of the start error | +1 | not run | not run | +1 | loop |
+| cold_start | worst cold start to 10 ps over start phases at N = 10.0 and 12.0 (us) | 1.58 | 1.77 | 1.55 | at most 4 | model |
+| relock | largest in-band word step, codes held (us) | 0.50 | 0.74 | 0.34 | at most 1 | model |
+| bandwidth | closed-loop bandwidth after normalisation, worst word (MHz) | 6.59 | 6.44 | 6.58 | 6 to 10 | model |
+| peaking | closed-loop peaking (dB) | 0.84 | 0.85 | 0.84 | at most 1.5 | model |
+| jitter | 10 kHz to 100 MHz at 4.15625 GHz, an estimate from device noise (ps rms) | 2.49 | | | at most 5 | model |
+| logic_bench | failed cases of the logic bench around the plant (137 cases) | 0 | | | 0 | logic |
+| logic_reset | unknown output bits after reset in Icarus | 0 | | | 0 | logic |
+| modulator_exact, modulator_mean, modulator_slope | RTL against the nested MASH equations | 0, 3.5e-6 LSB, 60.2 dB/decade | | | 0, 0.5, 57 to 63 | mash |
 
-The loop figures come from `signoff sim signoff/adpll.toml loop --corner tt` on the bench of
-commit 66016ac, which differs from the committed bench only in how it counts devices. At ss with
-every wire load doubled, the DCO gives 1.009 and 5.430 GHz with 39.8% overlap, and the
-phase-spacing error is 4.73 ps.
+The whole transistor loop at tt holds 895 transistors and runs 98 reference cycles at a 4.8 ps
+maximum step. It settled 73 cycles into tracking, and the cancelled phase error is taken at the
+samplers' decision, 9.8 ps after the ref_clk crossing, which the bench measures on the reference
+buffer and samplers at the ring's own slope (doc/loop.md). At the ref_clk crossing the same window
+reads 11.3 ps. The run takes about 80 CPU-minutes, so under signoff the loop runs at tt only, and
+the ss and ff lock rows wait for the split pair of the plan. The lock transient is
+doc/plots/lock_transient.png, written by `make loop`, and the DCO's tuning curves are
+doc/plots/dco_tuning.png, written by scripts/plot_tuning.py from the dco runs.
 
-The whole transistor loop at tt holds 895 transistors. Its main transient took 44.7 minutes of CPU
-at 30 ms a time step, with a 3 ps maximum step, and the whole bench, with its DCO code search and
-preset run, took 55 minutes. A 4.8 ps step (50 a DCO period) stopped every whole-loop run, so the
-loop needs about 80 steps a period but not 1 ps. The run is longer than the 30 minutes a corner
-that CI aims at, so the slow and fast corners run outside CI (`make loop-corners`) until the split
-runs of the plan are built. Its lock transient is doc/plots/lock_transient.png, written by `make
-loop`, and the DCO's tuning curves are doc/plots/dco_tuning.png, written by
-scripts/plot_tuning.py from the dco run.
-
-The model rows (cold start, relock, bandwidth, peaking, jitter and spur), the TDC word, the
-self-test, the logic bench, the flow and the lock rows at ss and ff are not built or not run yet.
-signoff/pending gives the reason for each.
+The spur and agreement rows, the self-test count on transistors, the flow and the lock rows at ss
+and ff are not built or not run yet. signoff/pending gives the reason for each.
 
 ## 3. Tools
 
@@ -86,7 +91,7 @@ Debian and Python packages and stops if a tool is missing.
 | Verilator 5 | the co-simulation library of the logic, built by ngspice's vlnggen |
 | Icarus Verilog 13 | RTL tests and the modulator proof |
 | Yosys with read_slang | RTL lint |
-| Python 3.11 with NumPy, SciPy, matplotlib and pytest | benches, measurements and tests |
+| Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb | benches, model, the logic bench and tests |
 | ASAP7 under $PDK_ROOT | BSIM-CMG models through OSDI |
 
 `signoff run signoff/adpll.toml` judges every bench against the locked specification table
@@ -96,11 +101,11 @@ unmet figure and every part not built yet with its reason. Only SIGNOFF PASS is 
 
 ## 4. Use
 
-Two commands do all the set-up, including the build of the logic library from source.
+Two commands do all the set-up on a machine with the tools of section 3, including the Python packages of requirements.txt and the build of the logic library from source.
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at the typical corner, locking at 4.15625 GHz after a word step, printing its lock figures and writing doc/plots/lock_transient.png |
+| `make loop` | the main job: the whole transistor loop at the typical corner, locking at 4.15625 GHz from preset codes and a start phase error, printing its lock figures and writing doc/plots/lock_transient.png |
 | `make test` | the tests: pytest, then `signoff run signoff/adpll.toml` whole |
 
 Other targets are `make logic` (the co-simulation library), `make rtl-lint`, `make pytest` and
@@ -114,9 +119,12 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | circuits/ | dco, tdc, divider, ref_buffer, out_buffer, and the generated top level adpll_top |
-| rtl/ | loop logic and ncmash, one module a file |
-| benches/ | command benches (dco, divider, output, spacing, power, mash, loop), the shared ngspice runner and measurement code, and XSPICE behavioural stand-ins |
-| model/ | Python models: the nested MASH equations and the TDC decode |
+| rtl/ | loop logic (decode, filter, calibration, sequencer, lock detector, self-test, registers) and ncmash, one module a file |
+| benches/ | command benches: dco, divider, output, tdc, spacing, power, model, loop, mash and logic |
+| measure/ | the ngspice runner and the measurements that several benches share |
+| model/ | the phase-domain model (plant, linear loop, noise), the bit-true loop filter, the nested MASH equations and the TDC decode |
+| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, and the reset check |
+| behavioural/ | XSPICE behavioural stand-ins of the blocks, for bring-up |
 | scripts/ | generators and plots |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -60,7 +60,7 @@ The results below come from `signoff sim signoff/adpll.toml logic --corner tt`, 
 | Cases | Figure | Result |
 |---|---|---|
 | cold starts at tt (40) | worst lock time | 1.50 us |
-| cold starts at ss (40) | worst lock time | 1.68 us |
+| cold starts at ss (40) | worst lock time | 1.70 us |
 | cold starts at ff (40) | worst lock time | 1.59 us |
 | cold starts (120) | G against the plant's | -4.7 to +5.0% |
 | step_in_band | relock time | 0.21 us |
@@ -68,7 +68,7 @@ The results below come from `signoff sim signoff/adpll.toml logic --corner tt`, 
 | phase_hit | relock time after the hit | 0.27 us |
 | supply_ramp | largest excursion | 0.20 period |
 | selftest_divider | self-test result against the plant | 51 against 51.2 eighths |
-| late_divider_tt, late_divider_ss | G error | -1.4%, +2.7% |
+| late_divider_tt, late_divider_ss | G error | -1.4%, +2.3% |
 | restart_pairing_1 to 5 | largest excursion | 0.64, 0.64, 0.77, 0.11, 0.02 period |
 | feedforward_start_8, 9 | largest excursion | 0.34, 0.83 period |
 | word_in_hold, word_while_pending | largest excursion | 0.16, 0.03 period |
@@ -88,4 +88,4 @@ All runs of one call share one Icarus process, and a cold start takes about 1 s 
 
 ## 6. CPU
 
-The bench runs 137 cases in one Icarus process and took 2.3 CPU-minutes, so its time-out is 10 minutes. The cold starts take about 0.9 s each and the supply ramp about 13 s.
+The bench runs 137 cases in one Icarus process and took 1.7 to 2.3 CPU-minutes, so its time-out is 10 minutes. The cold starts take about 0.9 s each and the supply ramp about 13 s.

@@ -146,7 +146,7 @@ lock_times.txt in its folder.
 ## 6. Results
 
 The figures below come from the model, with parameters from the schematic of every block, in
-the runs `signoff sim signoff/adpll.toml model --corner C --out build/signoff/model-C` for C = tt,
+the runs `signoff sim signoff/adpll.toml model --corner C --out build/signoff/h9-C` for C = tt,
 ss and ff.
 
 | Figure | tt | ss | ff |
@@ -156,15 +156,13 @@ ss and ff.
 | gain_low, gain_high | 0.880, 1.125 | 0.861, 1.149 | 0.879, 1.126 |
 | fine step at 3.6, 4.15625, 4.8 GHz (MHz) | 2.30, 3.00, 3.98 | 3.93, 4.73, 5.42 | 1.13, 1.52, 1.97 |
 | G at 3.6, 4.15625, 4.8 GHz | 174, 134, 101 | 102, 84, 74 | 353, 263, 204 |
-| coldstart_us | 1.58 | not given, 8 runs unlocked | 1.55 |
-| relock_us | 0.50 | not given, 1 run unlocked | 0.34 |
+| coldstart_us | 1.58 | 1.77 | 1.55 |
+| relock_us | 0.50 | 0.74 | 0.34 |
 | jitter_ps | 2.49 | | |
-| CPU (minutes) | 6.17 | 2.18 | 2.55 |
+| CPU (minutes) | 6.59 | 1.96 | 2.03 |
 
-At ss, every cold start at N = 12.0 and the relock from 12.0 never locked, and the logic's G ended
-92% below the plant's. On the DCO of these runs, 4.8 GHz lies in band 0 at ss above that band's
-fine-mid frequency (4.70 GHz), so no band's centre is at or above the target during band search.
-A cold start at N = 12.0 on the DCO datasheet's ss table (band 0 at 5.505 GHz) locks in 1.52 us.
+At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz), so band search
+counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
 
 The jitter at tt, an estimate from device noise, splits as follows.
 

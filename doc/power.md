@@ -25,10 +25,12 @@ The run settings are listed below.
 | Start-up left out        | 1 reference cycle                      |
 | Averaging window         | 4 reference cycles (10 ns)             |
 
-The window starts at a rising edge of the buffered reference and spans whole reference cycles, so
-the sampling of the TDC is counted the same number of times in every run. Each supply current is
-averaged over the window by the trapezoid rule on the solver's time points. The bench also counts
-DCO periods between divider edges in the window and stops when the ratio is not 12.
+Pulse sources on nets of their own cut the step to 2 ps or less across each sampling window, as in
+the note on nan solutions at the reference edge. The window starts at a rising edge of the buffered
+reference and spans whole reference cycles, so the sampling of the TDC is counted the same number of
+times in every run. Each supply current is averaged over the window by the trapezoid rule on the
+solver's time points. The bench also counts DCO periods between divider edges in the window and
+stops when the ratio is not 12.
 
 The bench prints the figures below.
 
@@ -46,19 +48,20 @@ The bench prints the figures below.
 
 ## 3. Results
 
-The figures below are schematic results of one transistor run of the bench at tt with a hand-made
-corner header (run folder build/hand/tt/power, band 8, fine 38, 4.808 GHz, divider ratio 12). The
-run took 366 s of CPU, lock search included.
+The figures below are schematic results of `signoff sim -j 1 signoff/adpll.toml power --corner tt`
+(band 7, fine 39, 4.798 GHz, divider ratio 12), with junction geometry on every transistor. The
+bench took 3.3 minutes of CPU, lock search included.
 
 | Figure         | tt      |
 |----------------|---------|
-| analog_mw      | 12.56   |
-| dco_mw         | 12.37   |
-| tdc_mw         | 0.019   |
-| divider_mw     | 0.018   |
-| ref_buffer_mw  | 0.004   |
-| out_buffer_mw  | 0.144   |
+| analog_mw      | 12.44   |
+| dco_mw         | 12.23   |
+| tdc_mw         | 0.023   |
+| divider_mw     | 0.023   |
+| ref_buffer_mw  | 0.005   |
+| out_buffer_mw  | 0.155   |
 
 The DCO takes nearly all of the power. Its tap buffers drive the clock inputs of the TDC, the
 divider and the output buffer, so the clock load of those blocks is counted in dco_mw. The
-specification row (32 mW at most) is judged at tt only, and the ss and ff corners were not run.
+specification row (32 mW at most) is met at tt with 19.6 mW to spare. It is judged at tt only,
+and the ss and ff corners were not run.

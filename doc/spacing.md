@@ -54,9 +54,10 @@ eight periods. An edge more than 1/16 of a period away from its slot stops the b
 
 The input offsets of the eight phase samplers are measured on the same mismatch netlist of each
 seed, in a second run beside the spacing run. The eight sampler cells of that seed's TDC are
-clocked at 1 GHz through the reference buffer, and their inputs come from two stepped sources
+clocked at 1.67 GHz through the reference buffer, and their inputs come from two stepped sources
 through 500 ohm onto 5 fF, so that ph(k) less ph(k+4) is the same input d for every pair. d steps
-once a reference cycle, between the decisions, from -120 to +120 mV in 6 mV steps and back down.
+once a reference cycle, between the decisions, from -100 to +100 mV in 10 mV steps and back down,
+with a 4.8 ps maximum step. Each threshold is therefore known within 5 mV.
 The threshold of each direction is the middle of the two levels between which the decision flips,
 and the offset is the mean of the two thresholds, which takes out the hysteresis. Samplers 4 to 7
 see -d. An offset is converted to time with the differential slope of ph0 less ph4 at its rising
@@ -79,18 +80,32 @@ The offsets of each seed are written to sampler_offsets_mv.txt in the run folder
 
 ## 4. Results
 
-The figures below are schematic results of transistor runs of the bench with hand-made corner
-headers, one run folder a corner under build/hand (for example build/hand/ss/spacing). CPU covers
-the whole bench (the lock search, one or two nominal runs and ten seed runs) on a shared machine.
+The figures below are schematic results of the bench under signoff, from
+`signoff sim -j 1 signoff/adpll.toml spacing --corner ss`, which runs the ss point and the ss
+point with every wire load doubled. Every transistor carries junction geometry. CPU covers the
+whole bench (the lock search, the nominal runs and twenty seed runs) on a shared machine.
 
-| Corner            | Band | Fine | Frequency (GHz) | error_nominal_ps | error_ps | CPU (s) |
-|-------------------|------|------|-----------------|------------------|----------|---------|
-| ss                | 5    | 43   | 3.602           | 0.13             | 4.70     | 551     |
-| ss, wscale 2      | 5    | 37   | 3.601           | 0.18             | 4.73     | 472     |
-| tt                | 13   | 45   | 3.599           | 0.06             | 4.72     | 505     |
-| ff                | 28   | 66   | 3.600           | 0.03             | 4.17     | 585     |
+| Corner       | Band | Fine | Frequency (GHz) | error_nominal_ps | error_ps | CPU (min) |
+|--------------|------|------|-----------------|------------------|----------|-----------|
+| ss           | 4    | 55   | 3.601           | 0.17             | 4.39     | 11.4      |
+| ss, wscale 2 | 4    | 49   | 3.600           | 0.25             | 4.53     | 11.9      |
 
-The specification row (5 ps at most) is judged at ss, where the worst node is ph6 with seed 8 and
-the margin is 0.3 ps. The doubled-wire row has the same limit and passes by 0.27 ps. The tt and ff
-runs are reported for reference. The whole bench stays under 10 minutes of CPU at every corner,
-with little to spare at ff.
+The specification row (5 ps at most) is met at ss with 0.61 ps to spare, and the worst node is ph6
+with seed 8. The doubled-wire row has the same limit and is met with 0.47 ps to spare. Before the
+junction geometry the same row read 4.70 ps, so the junction load moved the margin from 0.30 ps to
+0.61 ps. The tt and ff corners were not run with the junctions.
+
+The sampler offsets of the same runs are given below. Each offset is known within 5 mV.
+
+| Corner       | sampler_offset_rms_mv | sampler_offset_max_mv | ring_slope_mv_per_ps | sampler_offset_rms_ps |
+|--------------|-----------------------|-----------------------|----------------------|-----------------------|
+| ss           | 20.7                  | 60                    | 30.2                 | 0.69                  |
+| ss, wscale 2 | 20.6                  | 60                    | 30.3                 | 0.68                  |
+
+The offsets come from transistor runs with 15 mV sigma per device, and their time equivalent is
+the static error that each sampler adds to its phase decision. The rms of the node errors over
+the ten seeds is 1.84 ps at ss (1.87 ps with doubled wires), so the two together give about
+2.0 ps rms of static error per phase decision. The plan budgets 1.0 ps rms of output jitter for
+this line. How much of the static error reaches the output depends on the dither and the loop, so
+the model has to take it from these figures (spacing.sampler_offset_rms_ps and the node errors)
+before the budget can be judged. No circuit change was made for it.

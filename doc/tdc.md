@@ -144,10 +144,10 @@ note across each sampling window.
 
 A first run of 3 ns with a single reference edge at 1 ns gives the ring period, the delay of the
 reference path and the ph4 rises that clock the divider's output. The reference period is then set
-to 9.856 DCO periods, so that the divider edge less the reference edge falls by 0.856 periods at
-each of ten reference edges, from 3.85 to -3.85 periods. With that
-step the ten edges fall at fine positions about 1.2 eighths apart or closer, spread over the
-whole DCO period. The
+to 9.844 DCO periods, so that the divider edge less the reference edge falls by 0.844 periods at
+each of ten reference edges, from 3.8 to -3.8 periods. With that
+step the ten edges fall at fine positions 1.25 eighths apart or closer, spread over the whole DCO
+period. The
 second run places its first reference edge from the probe's divider edges.
 
 At each falling edge of ref_clk the bench reads s0 to s7, cr, ch and cd as the decoder does, and
@@ -174,11 +174,97 @@ The bench prints the figures below.
 | judged_4g8, judged_3g6 | | judged edges |
 | band_4g8, fine_4g8 (and 3g6) | | DCO codes |
 
-RESULTS_TABLE
+The following table gives the schematic results of the bench under signoff, one run a column:
+`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1` (and ff), the same at ss, and
+`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --at wscale=2`. The ss column comes from a run
+whose sweep ran from 3.85 to -3.85 periods, before the ends were moved to 3.8 periods, because at
+3.85 an end could land just past 3.9 and leave no edge near it. The decoder used COUNT_DELAY = 1.
+
+| Figure | tt | ss | ff | ss, wscale 2 |
+|---|---|---|---|---|
+| error_lsb (eighths) | 0.50 | 0.49 | stopped | 0.43 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.50, 0.42 | 0.44, 0.49 | - | 0.43, 0.41 |
+| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.27, 0.97 | 1.69, 1.28 | - | 2.02, 1.53 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 15.8, 17.6 | 19.5, 23.4 | - | 24.0, 26.8 |
+| Judged range at 4.8 GHz (periods) | -3.81 to 3.82 | -3.89 to 3.85 | - | -3.86 to 3.78 |
+| Judged range at 3.6 GHz (periods) | -3.81 to 3.81 | -3.87 to 3.84 | - | -3.83 to 3.77 |
+| Judged edges, invalid words | 20, 0 | 20, 0 | - | 20, 0 |
+| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/48, 4/55 | - | 0/40, 4/49 |
+| CPU (min) | 11.8 | 11.9 | - | 9.8 |
+
+The ff run stopped with a nan solution at 17.74 ns in the 4.8 GHz sweep (see the note on nan
+solutions at the reference edge), so the row is not measured at ff. Every judged word of the
+other runs lies within half an eighth of the true phase, as a centred word should, so the
+row (one eighth at most) is met with half an eighth to spare. The counter changes 0.97 to 2.02
+eighths after a ph0 rise against the decoder's COUNT_DELAY of 1. The decoder takes the reference
+count (cr) only for fine codes 3 to 6 and the copy (ch) elsewhere, so the sample it takes stays
+clear of the change while both delays are below 3 eighths less the samplers' setup time. No word
+missed, and the largest delay (2.02 eighths at ss with doubled wires, 4.8 GHz) leaves about one
+eighth.
 
 The reference buffer has no dither delay yet, so the bench reports no dither span.
 
-## 7. Not covered
+## 7. Counter at the top of the range
+
+The word bench also runs the counter at band 0 and fine code 0, the highest frequency the logic can
+ask of the DCO. A short DCO run at that code gives the ring frequency, and the reference period of
+the counter run is set to the shortest 8k + 2.5 or 8k + 5.5 ring periods that is at least 0.7 ns.
+Every reference cycle then holds a count of 2, 3, 5 or 6 periods modulo 8, which a stopped,
+doubled or reversed counter cannot match. The faster reference only shortens the run, because the
+counter does not depend on it. The run uses the deck, divider ratio (9) and maximum step of the
+word bench and lasts two settling edges and eight judged reference cycles.
+
+Each step of a sampled word is compared with the ring periods between its two sampling instants.
+An instant is the ref_clk crossing plus 20 ps of aperture less the measured delay from the phase
+pair to the counter change. Because both ends of a step share that delay, a step may hold any
+count reached by shifting both ends together by up to an eighth of a period. The table below lists
+the samples and the ring edges they are judged against.
+
+| Sample | Clock | Counted edges |
+|---|---|---|
+| cr | ref_clk | rising ph0 against ph4 |
+| ch | ref_clk | rising ph4 against ph0, the edges that clock the copy |
+| cd | div_clk | rising ph0 against ph4 |
+
+A reference cycle is wrong when cr or ch steps wrong or is not a held level, except that a sample
+left unresolved within 3 ps of its own counter's change is excused when the other copy's step is
+right, because the decoder then takes the other copy. When band 0 miscounts,
+the bench tries bands 1, 2, 4, 8, 16 and 31 at fine code 0 and reports the first that counts
+right. The bench prints the figures below.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| counter_errors | | wrong reference cycles at band 0 |
+| counter_cycles | | judged reference cycles at band 0 |
+| capture_errors | | wrong divider cycles of cd at band 0 |
+| capture_cycles | | judged divider cycles at band 0 |
+| top_ghz | GHz | ring frequency of the counter run at band 0, fine 0 |
+| highest_band | | fastest band tried that counts right, -1 for none |
+
+The following table gives the schematic results of
+`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/h8-tt`
+and the same at ss (build/signoff/h8-ss) and ff (build/signoff/h8-ff).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| top_ghz | 7.53 | 5.06 | 10.75 |
+| counter_errors, counter_cycles | 0, 8 | 0, 8 | 2, 8 |
+| capture_errors, capture_cycles | 0, 4 | 0, 4 | 0, 11 |
+| highest_band | 0 | 0 | 1 |
+| CPU of the counter run (min) | 2.2 | 2.7 | - |
+| CPU of the whole bench (min) | 12.6 | 12.5 | 26.8 |
+
+The CPU of the counter run is the wall time of its two single-thread ngspice runs.
+
+At ff (build/signoff/h8-ff) the counter run at band 0 ran at 10.75 GHz and first found 2 wrong
+reference cycles of 8, both from one cr sample taken 2 ps after a counter change that did not
+settle to a level (see the note on the top-band sample). The counter, ch and cd (11 divider
+cycles) counted right, so the bench went on to band 1, which counted right. The judgement was
+then corrected to excuse such a sample, and the saved waves of that run, judged again, give 0
+wrong reference cycles at band 0 (cr 2, ch 0, cd 0), so the table's ff column will read 0 and
+band 0 at the next run of the bench. That rerun was not made here.
+
+## 8. Not covered
 
 The sweep bench was not run with doubled wire loads or with mismatch, and it drives the phases from
 stand-in sources. The word bench judges ten reference positions a frequency, which is coarser than

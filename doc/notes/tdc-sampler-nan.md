@@ -32,3 +32,13 @@ each corner, so the samplers' decision is taken in steps of 2 ps or less. With t
 ff deck ran 40 ns (16 reference edges) at 4.8 ps at two alignments that had stopped without them,
 and tt and ss ran 12 ns. The 20 fF at ref_in stays as the pad and its wiring, for agreement with
 the loop deck, and does not take part in the fix.
+
+The corners cover decisions that resolve within 75 ps of the source edge. The sampler offset deck
+of the spacing bench steps its input through each sampler's threshold, where a decision can take
+100 ps. At a 20 ps step it stopped with the same nan at ss, 100 ps after an edge, so that deck
+keeps its step at 4.8 ps.
+
+The corners are not enough at ff. The tdc bench, with all five blocks at 4.8 ps, stopped with the
+same nan at ff at 17.74 ns, 243 ps after a reference source edge and outside the window, at
+4.8 GHz. The cause there was not traced. A step of 4.8 ps is therefore not shown safe at ff, and
+the tdc bench fails at ff until its step is reduced there and the run repeated.
