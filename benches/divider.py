@@ -188,7 +188,7 @@ def measure(folder, segments, vdd, period):
 def dco_top(header, netlist, folder, band):
     """The DCO's frequency at fine 0 of band, from its own run at this corner."""
     point = dco.plan_point(band, 0, probe=dco.PROBE_FAST)
-    (hertz, _power), = dco.run_points(header, dco_netlist, folder, [point], name=f"dco_band{band}")
+    (hertz, _power), = dco.run_points(header, netlist, folder, [point], name=f"dco_band{band}")
     return hertz
 
 
