@@ -53,11 +53,11 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------------------------
-# Main job: the typical loop at 4.15625 GHz
+# Main job: the whole transistor loop at 4.15625 GHz, typical
 # ------------------------------------------------------------------------------------------------
 
 loop: all
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	ADPLL_LOOP=whole $(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
 
 # ------------------------------------------------------------------------------------------------
@@ -66,8 +66,10 @@ loop: all
 
 # Whole transistor loop at the slow and fast corners, the two in parallel
 loop-corners: all
-	ADPLL_LOOP_CORNERS=all $(SIGNOFF) sim $(CONFIG) loop --corner ss & first=$$!; \
-	    ADPLL_LOOP_CORNERS=all $(SIGNOFF) sim $(CONFIG) loop --corner ff; second=$$?; \
+	ADPLL_LOOP=whole ADPLL_LOOP_CORNERS=all $(SIGNOFF) sim $(CONFIG) loop --corner ss & \
+	    first=$$!; \
+	    ADPLL_LOOP=whole ADPLL_LOOP_CORNERS=all $(SIGNOFF) sim $(CONFIG) loop --corner ff; \
+	    second=$$?; \
 	    wait $$first && test $$second = 0
 
 # TDC decisions over a swept reference phase, about 19 CPU minutes a corner

@@ -11,8 +11,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import dco as tuning, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------------------------
+
+# Points below 2.5 GHz cap their step at 8 ps instead of 4 ps, and every point counts from one
+# guessed period after the preset instead of one and a half. The slow bands ran at up to 190 steps
+# a cycle under the 4 ps cap, while 16 ps stopped at ss and -40 C. Faster points keep 4 ps, so the
+# fine steps and band 0 read as in the lock search. See the note on the DCO bench CPU.
+SLOW_HZ          = 2.5e9
+SLOW_MAX_STEP    = 8e-12
+TABLE_SETTLE     = 1.0        # guessed periods
+
+
+# ------------------------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------------------------
+
+def table_points(codes, anchors):
+    """Planned points of the band table, with the table's step cap and settling time."""
+    points = []
+    for (band, fine), guess in zip(codes, tuning.guesses(codes, anchors)):
+        cap = SLOW_MAX_STEP if guess < SLOW_HZ else tuning.MAX_STEP_S
+        step = min(1 / (tuning.STEPS_PER_CYCLE * guess), cap)
+        settle = TABLE_SETTLE / guess
+        stop = settle + tuning.CROSSINGS / (tuning.GUESS_MARGIN * guess)
+        points.append(tuning.Point(band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"),
+                                   float(f"{settle:.4g}")))
+    return points
+
 
 def main():
     header, netlist = spice.corner_files()
@@ -22,7 +48,8 @@ def main():
 
     # band ends
     codes = [(b, 0) for b in range(tuning.BANDS)] + [(b, tuning.FINE_MAX) for b in range(tuning.BANDS)]
-    table = tuning.measure(header, netlist, folder, codes, anchors, "table")
+    table = [hz for hz, _power in tuning.run_points(header, netlist, folder,
+                                                    table_points(codes, anchors), "table")]
     fastest, slowest = table[:tuning.BANDS], table[tuning.BANDS:]
     step_min, step_max = tuning.fine_steps(fastest, slowest)
 

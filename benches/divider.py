@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from measure import dco, edges, spice  # noqa: E402
+from measure.divider import DATA_EDGE, HOLD_PERIODS, deck  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
 # Bench settings
@@ -25,15 +26,9 @@ DESIGN_LATENCY = 1
 DESIGN_LEAD    = 1           # DCO periods from the clk4 edge taking the release to div_clk
 SEED           = 7
 RANDOM_CYCLES  = 24
-STEPS_A_PERIOD = 40
-EDGE           = 15e-12
-DATA_EDGE      = 20e-12
 EARLY_CHANGE   = 0.0
 LATE_CHANGE    = 380e-12     # the driver adds about 20 ps
 LATE_PERIODS   = 3           # ratio 4 gives the register 3.5 periods after an edge
-HOLD_PERIODS   = 12          # restart held this long before each release
-CLOCK_LOAD     = 3e-15       # Gray counter and copy flops, output buffer
-DIV_LOAD       = 3e-15       # three capture flops and the logic clock root
 
 
 def ratio_sweep():
@@ -45,10 +40,6 @@ def random_sequence():
     """Ratios 6 to 16 from a fixed seed, opening with the largest jumps."""
     generator = random.Random(SEED)
     return [6, 16, 6, 16] + [generator.randint(6, 16) for _ in range(RANDOM_CYCLES)]
-
-
-def pwl(points):
-    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
 def corner_key(corner):
@@ -98,46 +89,6 @@ def schedule(period, vdd, delay):
         segments.append({"release": release, "ratios": ratios, "end": edge})
         start = round(edge / period) + HOLD_PERIODS + 3
     return segments, restart, bits, (start - HOLD_PERIODS + 2) * period
-
-
-def deck(header, netlist, period, vdd, restart, bits, stop):
-    step = period / STEPS_A_PERIOD
-    data = "\n".join(
-        f"vm{index} md{index} 0 pwl({pwl([(time, vdd - value) for time, value in bits[index]])})\n"
-        f"rm{index} md{index} mi{index} 200\n"
-        f"xm{index} mi{index} m{index} vdd 0 bench_inv nfin=1"
-        for index in range(6)
-    )
-    return f"""* divider ratio bench
-.include {header}
-.include {netlist}
-
-vdd  vdd  0 {vdd}
-vdiv vdd_div 0 {vdd}
-{edges.tap_clocks(period, vdd, EDGE, CLOCK_LOAD)}
-
-* modulus and restart from logic-sized drivers, inverted
-{data}
-vr rd 0 pwl({pwl([(time, vdd - value) for time, value in restart])})
-rr rd ri 200
-xr ri restart vdd 0 bench_inv nfin=1
-
-xdut clk0 clk4 m0 m1 m2 m3 m4 m5 restart div_clk vdd_div 0 divider
-xload div_clk div_load vdd 0 bench_inv nfin=2
-cdl div_clk 0 {{{DIV_LOAD:.3e}*cscale}}
-cdl_w div_load 0 {{0.15f*cscale*wscale}}
-
-.option method=trap
-.control
-tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
-let tran_end = time[length(time) - 1]
-print tran_end
-meas tran idiv avg i(vdiv) from={HOLD_PERIODS * period:.6e} to={stop:.6e}
-wrdata waves.txt v(clk0) v(clk4) v(div_clk) v(restart) v(m0) v(m1) v(m2) v(m3) v(m4)
-echo run_complete
-.endc
-.end
-"""
 
 
 def measure(folder, segments, vdd, period):

@@ -8,15 +8,16 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from measure import dco, spice  # noqa: E402
-from measure.mismatch import mismatch_netlist  # noqa: E402
-from model import loop, noise  # noqa: E402
+from measure import dco, dither, spice, system, tdc  # noqa: E402
+from measure.mismatch import instance_cell, logical_lines, mismatch_netlist, read_subcircuits  # noqa: E402
+from model import loop, noise, spur  # noqa: E402
 from model.plant import Parameters  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
@@ -47,10 +48,23 @@ KICK_START       = 2.0e-9           # ring settled and bias points taken before 
 STEPS_PER_PERIOD = 120
 BIAS_POINTS      = 16
 
-# ring spacing with threshold mismatch, 15 mV sigma on every DCO transistor
+# TDC thresholds with threshold mismatch, 15 mV sigma on every DCO and TDC transistor
 SEEDS            = range(1, 11)
-SPACING_SETTLE   = 1.0e-9
-SPACING_PERIODS  = 5
+MISMATCH_CELLS   = ("dco", "tdc")
+SPACING_HZ       = 3.6e9
+SPACING_SETTLE   = 0.5e-9
+SPACING_PERIODS  = 3
+SPACING_STEPS    = 60               # a period, as fine as 120 within 0.02 ps
+OFFSET_LEVELS    = np.arange(-0.08, 0.0801, 0.02)
+OFFSET_PERIOD    = 0.4e-9
+OFFSET_FIRST     = 0.25e-9
+OFFSET_STEP      = 4.8e-12          # the samplers' regeneration diverged at 20 ps
+OFFSET_READ_LEAD = 50e-12
+RING_NODE_OHMS   = 500
+RING_NODE_FARADS = 5e-15
+
+# dither delay, codes 0 and 7 at both ends of the trim range
+DITHER_ENDS      = (0, dither.TRIMS - 1)
 
 # device noise
 NOISE_START_HZ   = 1e3
@@ -105,7 +119,8 @@ def band_figures(band, frequencies, target_hz):
 # Kick transient: impulse sensitivity, bias points and ring spacing
 # ------------------------------------------------------------------------------------------------
 
-def ring_deck(header, netlist, vdd, band, fine, period, stop, kicks=(), name="kick"):
+def ring_deck(header, netlist, vdd, band, fine, period, stop, kicks=(), name="kick",
+              steps=STEPS_PER_PERIOD):
     """The DCO with its bench loads at fixed codes, with charge kicks into ph0 if any."""
     base = dco.deck(header, netlist, vdd, [(band, fine, 1e-12, 1e-9)])
     lines = [base[:base.index(".control")].rstrip()]
@@ -116,7 +131,7 @@ def ring_deck(header, netlist, vdd, band, fine, period, stop, kicks=(), name="ki
             pairs += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6e}",
                       f"{kick + KICK_WIDTH / 2:.6e} 0"]
         lines += ["", "* charge kicks into ph0", "ikick 0 ph0 pwl(" + " ".join(pairs) + ")"]
-    step = period / STEPS_PER_PERIOD
+    step = period / steps
     lines += ["", ".control", "save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 xdco.vr"]
     for source, value in dco.code_levels(band, fine, vdd).items():
         if value:
@@ -166,24 +181,6 @@ def spacing_errors(time, nodes, vdd, start, stop):
     return errors
 
 
-def spacing_seeds(header, netlist, vdd, band, fine, period, folder):
-    """Node spacing errors (s), one row a mismatch seed, of the DCO alone at fixed codes."""
-    text = Path(netlist).read_text()
-    stop = SPACING_SETTLE + (SPACING_PERIODS + 1) * period
-    rows = []
-    for seed in SEEDS:
-        run_folder = Path(folder) / f"seed{seed}"
-        run_folder.mkdir(parents=True, exist_ok=True)
-        mismatched, _values = mismatch_netlist(text, seed, tops=["dco"])
-        path = run_folder / "netlist_seed.sp"
-        path.write_text(mismatched)
-        deck = ring_deck(header, path, vdd, band, fine, period, stop, name="ring")
-        spice.run(deck, run_folder, name="ring", stop_time=stop)
-        time, nodes = read_ring(run_folder, "ring")
-        rows.append(spacing_errors(time, nodes, vdd, SPACING_SETTLE, stop))
-    return np.array(rows)
-
-
 def bias_points(time, nodes, start, stop, count):
     """Node voltages at count positions across the last whole period before stop."""
     edges = rising(time, nodes["ph0"], np.mean(nodes["ph0"][time > start]))
@@ -195,6 +192,238 @@ def bias_points(time, nodes, start, stop, count):
     instants = first + positions * (second - first)
     values = {name: np.interp(instants, time, nodes[name]) for name in ("ph0", "ph3", "ph4", "vr")}
     return positions, values
+
+
+# ------------------------------------------------------------------------------------------------
+# TDC thresholds of the mismatch seeds
+# ------------------------------------------------------------------------------------------------
+
+def ring_seed(header, netlist, vdd, band, fine, folder):
+    """Node spacing errors (s), period (s) and ph0 less ph4 slope (V/s) of one netlist."""
+    period = 1 / SPACING_HZ
+    stop = SPACING_SETTLE + (SPACING_PERIODS + 1) * period
+    deck = ring_deck(header, netlist, vdd, band, fine, period, stop, name="ring",
+                     steps=SPACING_STEPS)
+    spice.run(deck, folder, name="ring", stop_time=stop)
+    time, nodes = read_ring(folder, "ring")
+    edges = rising(time, nodes["ph0"], vdd / 2)
+    edges = edges[edges >= SPACING_SETTLE]
+    if edges.size < 3:
+        raise MeasurementError(f"{folder}: too few ph0 edges for the period")
+    slope = tdc.crossing_slope(time, nodes["ph0"] - nodes["ph4"], SPACING_SETTLE)
+    return (spacing_errors(time, nodes, vdd, SPACING_SETTLE, stop), float(np.mean(np.diff(edges))),
+            slope)
+
+
+def seed_samplers(text):
+    """Subcircuit lines of the eight phase samplers of a mismatch netlist, named sampler0 to 7."""
+    cells, _outside = read_subcircuits(logical_lines(text))
+    if "tdc" not in cells:
+        raise MeasurementError("no tdc cell in the mismatch netlist")
+    names = {}
+    for line in cells["tdc"]["body"]:
+        instance = line.split()[0].lower()
+        if instance in {f"xs{k}" for k in range(8)}:
+            names[int(instance[2:])] = instance_cell(line)
+    if sorted(names) != list(range(8)):
+        raise MeasurementError("the tdc cell lacks a phase sampler")
+    lines = []
+    for k in range(8):
+        header = cells[names[k]]["header"].split()
+        header[1] = f"sampler{k}"
+        lines += [" ".join(header), *cells[names[k]]["body"], ".ends", ""]
+    return lines
+
+
+def offset_levels():
+    return list(OFFSET_LEVELS) + list(OFFSET_LEVELS[::-1])
+
+
+def offset_deck(header, netlist, samplers):
+    """The eight samplers of one seed, clocked through the reference buffer, on a stepped input.
+
+    ph(k) less ph(k+4) is the same input for every pair, stepped once a reference cycle between
+    the decisions, up and back down.
+    """
+    levels = offset_levels()
+    changes = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        instant = OFFSET_FIRST + (index - 0.4) * OFFSET_PERIOD
+        changes += [(instant, levels[index - 1]), (instant + 20e-12, levels[index])]
+    positive = " ".join(f"{t:.6e} {{vdd/2+{v / 2:.6e}}}" for t, v in changes)
+    negative = " ".join(f"{t:.6e} {{vdd/2-{v / 2:.6e}}}" for t, v in changes)
+    stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
+    width = OFFSET_PERIOD / 2 - system.REFERENCE_EDGE
+    outputs = [f"s{k}" for k in range(8)]
+    lines = ["* sampler offsets", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", "", *samplers,
+             ".subckt bench_inv in out vdd vss",
+             f"npinv out in vdd vdd pmos_lvt l=20n nfin=2 {system.junctions(2)}",
+             f"ninv  out in vss vss nmos_lvt l=20n nfin=2 {system.junctions(2)}",
+             ".ends bench_inv", "",
+             "vsup_tdc sup_tdc 0 {vdd}", "vsup_load sup_load 0 {vdd}",
+             f"vclock ref_source 0 pulse(0 {{vdd}} {OFFSET_FIRST:.4e} {system.REFERENCE_EDGE:.3e} "
+             f"{system.REFERENCE_EDGE:.3e} {width:.6e} {OFFSET_PERIOD:.6e})",
+             f"rclock ref_source ref_in {system.SOURCE_OHMS}",
+             f"cpad ref_in 0 {system.SOURCE_FARADS:.3e}",
+             "xref ref_in ref_clk sup_tdc 0 ref_buffer",
+             f"cref_root ref_clk 0 {{{system.LOGIC_ROOT_LOAD:.3e}*cscale}}",
+             *system.sample_breakpoints(OFFSET_FIRST, OFFSET_PERIOD), "",
+             f"vpos pos_source 0 pwl({positive})", f"vneg neg_source 0 pwl({negative})"]
+    for k in range(8):
+        source = "pos_source" if k < 4 else "neg_source"
+        lines += [f"rph{k} {source} ph{k} {RING_NODE_OHMS}",
+                  f"cph{k} ph{k} 0 {{{RING_NODE_FARADS:.3e}*cscale}}",
+                  f"xs{k} ref_clk ph{k} ph{(k + 4) % 8} s{k} sup_tdc 0 sampler{k}",
+                  f"xload{k} s{k} load{k} sup_load 0 bench_inv",
+                  f"cs{k}_w s{k} 0 {{0.15f*cscale*wscale}}",
+                  f"cload{k}_w load{k} 0 {{0.15f*cscale*wscale}}"]
+    lines += ["cref_in_w ref_in 0 {0.15f*cscale*wscale}", ".option method=trap", ".control",
+              "save ref_clk " + " ".join(outputs),
+              f"tran {OFFSET_STEP:.3e} {stop:.6e} 0 {OFFSET_STEP:.3e} uic",
+              "let tran_end = time[length(time) - 1]", "print tran_end",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata offsets.dat " + " ".join(f"v({net})" for net in ["ref_clk"] + outputs),
+              "echo run_complete", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def sampler_offsets(header, netlist, samplers, vdd, folder):
+    """Input offset (V) of each of the eight samplers, the mean of its two thresholds."""
+    deck, stop = offset_deck(header, netlist, samplers)
+    spice.run(deck, folder, name="offsets", stop_time=stop)
+    path = Path(folder) / "offsets.dat"
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise MeasurementError(f"{path} is garbled")
+    waves = {label.lower(): data[:, column] for column, label in enumerate(names)}
+    levels = offset_levels()
+    rises = tdc.crossings(waves["time"], tdc.wave(waves, "ref_clk"), vdd / 2, rising=True)
+    if len(rises) < len(levels):
+        raise MeasurementError(f"{folder}: {len(rises)} reference cycles, {len(levels)} needed")
+
+    # A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
+    # until the next rise, so each is read just before that rise.
+    reads = rises[:len(levels)] + OFFSET_PERIOD - OFFSET_READ_LEAD
+    half = len(levels) // 2
+    offsets = []
+    for k in range(8):
+        bits = [tdc.level_at(waves["time"], tdc.wave(waves, f"s{k}"), read, vdd)
+                for read in reads]
+        if k < 4:
+            offset, _hysteresis = tdc.ramp_offset(levels, bits)
+        else:
+            # samplers 4 to 7 see the input reversed, a rising ramp in the second half
+            flipped = [-level for level in levels[half:] + levels[:half]]
+            offset, _hysteresis = tdc.ramp_offset(flipped, bits[half:] + bits[:half])
+        offsets.append(offset)
+    return np.array(offsets)
+
+
+def threshold_seeds(header, netlist, vdd, band, fine, folder):
+    """Ring spacing (s), sampler offsets (V), period (s) and slope (V/s), one row a seed.
+
+    Each seed draws one mismatch netlist of the DCO and the TDC. The DCO alone at the 3.6 GHz
+    codes gives the spacing, and the seed's eight samplers alone on a stepped input give the
+    offsets, the two runs side by side.
+    """
+    text = Path(netlist).read_text()
+    rows = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for seed in SEEDS:
+            run_folder = Path(folder) / f"seed{seed}"
+            run_folder.mkdir(parents=True, exist_ok=True)
+            spice.spiceinit(run_folder)
+            mismatched, _values = mismatch_netlist(text, seed, tops=list(MISMATCH_CELLS))
+            path = run_folder / "netlist_seed.sp"
+            path.write_text(mismatched)
+            ring = pool.submit(ring_seed, header, path, vdd, band, fine, run_folder)
+            offsets = pool.submit(sampler_offsets, header, netlist, seed_samplers(mismatched),
+                                  vdd, run_folder)
+            spacing, period, slope = ring.result()
+            rows.append({"seed": seed, "spacing_s": spacing, "offsets_v": offsets.result(),
+                         "period_s": period, "slope_v_per_s": slope})
+    return rows
+
+
+def write_thresholds(rows, path):
+    lines = ["seed " + " ".join(f"e{k}_ps" for k in range(8)) + " "
+             + " ".join(f"o{k}_mv" for k in range(8)) + " period_ps slope_mv_per_ps"]
+    for row in rows:
+        lines.append(f"{row['seed']} " + " ".join(f"{v * 1e12:.3f}" for v in row["spacing_s"])
+                     + " " + " ".join(f"{v * 1e3:.1f}" for v in row["offsets_v"])
+                     + f" {row['period_s'] * 1e12:.3f} {row['slope_v_per_s'] * 1e-9:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def seed_thresholds(rows):
+    """Code starts of each seed in periods, which hold as shares of the period at every word."""
+    return [spur.code_thresholds(row["spacing_s"], row["offsets_v"] / row["slope_v_per_s"],
+                                 row["period_s"]) for row in rows]
+
+
+def threshold_figures(rows):
+    spacing = np.array([row["spacing_s"] for row in rows])
+    offsets = np.array([row["offsets_v"] for row in rows])
+    times = np.array([row["offsets_v"] / row["slope_v_per_s"] for row in rows])
+    return {"spacing_error_ps":      float(np.max(np.abs(spacing))) * 1e12,
+            "spacing_rms_ps":        float(np.sqrt(np.mean(spacing ** 2))) * 1e12,
+            "sampler_offset_rms_mv": float(np.sqrt(np.mean(offsets ** 2))) * 1e3,
+            "sampler_offset_max_mv": float(np.max(np.abs(offsets))) * 1e3,
+            "sampler_offset_rms_ps": float(np.sqrt(np.mean(times ** 2))) * 1e12,
+            "spacing_carrier_ghz":   1e-9 / float(np.mean([row["period_s"] for row in rows]))}
+
+
+# ------------------------------------------------------------------------------------------------
+# Fractional spur
+# ------------------------------------------------------------------------------------------------
+
+def step_law(targets):
+    """Fine step (Hz) at any frequency, from the targets' steps over f^2 taken linear in f."""
+    frequencies = np.array([target["target_hz"] for target in targets])
+    shares = np.array([target["step_hz"] for target in targets]) / frequencies ** 2
+    order = np.argsort(frequencies)
+    return lambda hertz: float(np.interp(hertz, frequencies[order], shares[order])) * hertz ** 2
+
+
+def dither_steps(header, netlist, vdd, folder):
+    """Mean dither step (s) as a function of the trim, from codes 0 and 7 at both ends.
+
+    The dither bench finds the steps even across the codes, so the step is kept the same for
+    every code. Between the ends the inverse of the step is a straight line in the trim, because
+    the starved stage's current falls by one unit a trim code.
+    """
+    settings = [(trim, code) for trim in DITHER_ENDS for code in (0, dither.CODES - 1)]
+    found, _power = dither.run_settings(header, netlist, folder, vdd, settings, "ends")
+    low, high = [(found[2 * index + 1] - found[2 * index]) / (dither.CODES - 1)
+                 for index in range(len(DITHER_ENDS))]
+    return dither.trim_model(low, high)
+
+
+def dither_delays(step_at, period_s):
+    """Delays of the eight codes (s) at the trim that the logic learns for period_s."""
+    def delay(trim, code):
+        return code * step_at(trim)
+    return spur.learnt_trim(delay, range(dither.TRIMS), period_s)[1]
+
+
+def spur_figures(targets, thresholds, step_at, folder):
+    """Worst spur over the sweep and the seeds, as the logic stands and with learnt widths."""
+    figures, rows = {}, ["learnt seed word offset_hz spur_dbc floor_dbc"]
+    for learn, prefix in ((False, "spur"), (True, "spur_learnt")):
+        worst, results = spur.sweep(thresholds, lambda period: dither_delays(step_at, period),
+                                    step_law(targets), REFERENCE_HZ, learn=learn)
+        level, index, word, offset, floor = worst
+        figures.update({f"{prefix}_dbc": level, f"{prefix}_seed": SEEDS[index],
+                        f"{prefix}_word": word / 2 ** 24, f"{prefix}_offset_mhz": offset / 1e6,
+                        f"{prefix}_floor_dbc": floor})
+        rows += [f"{int(learn)} {SEEDS[seed]} {run_word / 2 ** 24:.9f} {run_offset:.6e} "
+                 f"{run_level:.2f} {run_floor:.2f}"
+                 for run_level, seed, run_word, run_offset, run_floor in results]
+    Path(folder, "spurs.txt").write_text("\n".join(rows) + "\n")
+    return figures
 
 
 # ------------------------------------------------------------------------------------------------
@@ -287,20 +516,25 @@ def loop_figures(targets):
     return loop.worst_bandwidth(bandwidths, CENTRE_HZ), max(peakings), low, high
 
 
-def noise_spectra(offsets, isf, positions, device_hz, device_psd, spacing_s, carrier_hz, gain_g):
-    """Output phase PSD by source, in rad^2/Hz."""
+def noise_spectra(offsets, isf, positions, device_hz, device_psd, thresholds, dither_rms,
+                  gain_g):
+    """Output phase PSD by source, in rad^2/Hz.
+
+    thresholds are the code starts of every seed in periods, and dither_rms the rms in periods
+    of the dither delays less the steps that the logic subtracts.
+    """
     kp, ki = loop.filter_gains()
     passed = np.abs(loop.closed_loop(offsets, kp, ki)) ** 2
     rejected = np.abs(loop.error_transfer(offsets, kp, ki)) ** 2
     codes = np.abs(loop.code_transfer(offsets, kp, ki)) ** 2
     quantisation = noise.white_phase_psd(noise.quantisation_rms(1 / 8), REFERENCE_HZ)
-    thresholds = noise.white_phase_psd(float(np.sqrt(np.mean(spacing_s ** 2))) * carrier_hz,
-                                       REFERENCE_HZ)
+    errors = noise.threshold_rms(thresholds)
     fine = noise.white_phase_psd(noise.quantisation_rms(1 / gain_g), REFERENCE_HZ)
     return {
         "tdc_quantisation": quantisation * passed,
         "dco":              noise.dco_phase_noise(offsets, isf, positions, device_hz, device_psd) * rejected,
-        "spacing":          thresholds * passed,
+        "thresholds":       noise.white_phase_psd(errors, REFERENCE_HZ) * passed,
+        "dither":           noise.white_phase_psd(dither_rms, REFERENCE_HZ) * passed,
         "fine_code":        fine * codes,
     }
 
@@ -336,6 +570,13 @@ def main():
     params = Parameters.for_corner(corner["corner"]).with_points(points)
     Path(folder, "plant_parameters.json").write_text(params.to_json() + "\n")
 
+    # TDC thresholds of the mismatch seeds at the 3.6 GHz codes
+    low = targets[TARGETS_HZ.index(SPACING_HZ)]
+    seeds = threshold_seeds(header, netlist, vdd, low["band"], low["fine"], folder / "thresholds")
+    thresholds = seed_thresholds(seeds)
+    write_thresholds(seeds, folder / "thresholds.txt")
+    step_at = dither_steps(header, netlist, vdd, folder / "dither")
+
     bandwidth, peaking, gain_low, gain_high = loop_figures(targets)
     figures = {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
                "gain_low": gain_low, "gain_high": gain_high}
@@ -344,9 +585,14 @@ def main():
         figures[f"fine_step_{label}_mhz"] = target["step_hz"] / 1e6
         figures[f"gain_g_{label}"] = target["gain_g"]
 
+    figures.update(threshold_figures(seeds))
+    figures.update(spur_figures(targets, thresholds, step_at, folder))
+    figures["dither_step_3p60_ps"] = dither_delays(step_at, 1 / SPACING_HZ)[1] * 1e12
+
     # noise at the jitter frequency, typical corner
     if corner["corner"] == "tt":
-        figures.update(jitter(header, netlist, vdd, folder, targets[TARGETS_HZ.index(JITTER_HZ)]))
+        figures.update(jitter(header, netlist, vdd, folder, targets[TARGETS_HZ.index(JITTER_HZ)],
+                              thresholds, step_at))
 
     Path(folder, "targets.json").write_text(json.dumps(targets, indent=1) + "\n")
 
@@ -402,7 +648,7 @@ def lock_figures(params, folder):
     return figures
 
 
-def jitter(header, netlist, vdd, folder, target):
+def jitter(header, netlist, vdd, folder, target, thresholds, step_at):
     period = 1 / target["target_hz"]
     kicks = kick_times(period)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
@@ -414,8 +660,6 @@ def jitter(header, netlist, vdd, folder, target):
     positions, sensitivities = noise.kick_response(edges, kicks, KICK_CHARGE)
     coefficients = noise.isf_fit(positions, sensitivities)
     nominal = spacing_errors(time, nodes, vdd, KICK_START / 2, kicks[0] - period)
-    seeded = spacing_seeds(header, netlist, vdd, target["band"], target["fine"], period, folder)
-    spacing = seeded.ravel()
     carrier = 1 / np.mean(np.diff(edges[(edges > KICK_START / 2) & (edges < kicks[0])]))
 
     bias_positions, values = bias_points(time, nodes, KICK_START / 2, kicks[0] - period, BIAS_POINTS)
@@ -423,8 +667,9 @@ def jitter(header, netlist, vdd, folder, target):
 
     offsets = np.geomspace(*OFFSETS_HZ, 400)
     isf = lambda x: noise.isf_value(coefficients, x)  # noqa: E731
-    spectra = noise_spectra(offsets, isf, bias_positions, device_hz, device_psd, spacing,
-                            carrier, target["gain_g"])
+    dither_rms = noise.dither_residual_rms(dither_delays(step_at, 1 / carrier), 1 / carrier)
+    spectra = noise_spectra(offsets, isf, bias_positions, device_hz, device_psd, thresholds,
+                            dither_rms, target["gain_g"])
     total = sum(spectra.values())
 
     rows = ["offset_hz " + " ".join(spectra) + " total"]
@@ -441,8 +686,7 @@ def jitter(header, netlist, vdd, folder, target):
                "dco_noise_10mhz_dbc": 10 * np.log10(free[1] / 2),
                "isf_rms_per_fc": float(np.sqrt(np.mean(isf(np.linspace(0, 1, 256, endpoint=False)) ** 2))) * 1e-15,
                "isf_mean_per_fc": coefficients[0] * 1e-15,
-               "spacing_error_ps": float(np.max(np.abs(spacing))) * 1e12,
-               "spacing_rms_ps": float(np.sqrt(np.mean(spacing ** 2))) * 1e12,
+               "threshold_rms_ps": noise.threshold_rms(thresholds) / carrier * 1e12,
                "spacing_nominal_ps": float(np.max(np.abs(nominal))) * 1e12,
                "carrier_ghz": carrier / 1e9}
     for name, spectrum in spectra.items():

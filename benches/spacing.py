@@ -37,6 +37,7 @@ OFFSET_FIRST     = 0.25e-9
 # A near-threshold input regenerates up to 100 ps after the edge, past the breakpoint window, so
 # the step stays at the 4.8 ps that ran the samplers' decision at ss. A 20 ps step went nan there.
 OFFSET_STEP      = 4.8e-12
+OFFSET_READ_LEAD = 50e-12
 RING_NODE_OHMS   = 500
 RING_NODE_FARADS = 5e-15
 
@@ -166,7 +167,7 @@ def run_offsets(header, netlist, vdd, folder, name):
         changes += [(instant, levels[index - 1]), (instant + 20e-12, levels[index])]
     positive = " ".join(f"{t:.6e} {{vdd/2+{v / 2:.6e}}}" for t, v in changes)
     negative = " ".join(f"{t:.6e} {{vdd/2-{v / 2:.6e}}}" for t, v in changes)
-    stop = OFFSET_FIRST + (len(levels) - 0.3) * OFFSET_PERIOD
+    stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
     width = OFFSET_PERIOD / 2 - system.REFERENCE_EDGE
     outputs = [f"s{k}" for k in range(NODES)]
     lines = [
@@ -225,14 +226,18 @@ def run_offsets(header, netlist, vdd, folder, name):
         names = handle.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     waves = {label.lower(): data[:, column] for column, label in enumerate(names)}
-    falls = tdc.crossings(waves["time"], tdc.wave(waves, "ref_clk"), vdd / 2, rising=False)
-    if len(falls) < len(levels):
-        raise MeasurementError(f"{name}: {len(falls)} reference cycles, {len(levels)} needed")
+    rises = tdc.crossings(waves["time"], tdc.wave(waves, "ref_clk"), vdd / 2, rising=True)
+    if len(rises) < len(levels):
+        raise MeasurementError(f"{name}: {len(rises)} reference cycles, {len(levels)} needed")
+
+    # A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
+    # until the next rise, so each is read just before that rise.
+    reads = rises[:len(levels)] + OFFSET_PERIOD - OFFSET_READ_LEAD
     half = len(levels) // 2
     offsets = []
     for k in range(NODES):
-        bits = [tdc.level_at(waves["time"], tdc.wave(waves, f"s{k}"), fall, vdd)
-                for fall in falls[:len(levels)]]
+        bits = [tdc.level_at(waves["time"], tdc.wave(waves, f"s{k}"), read, vdd)
+                for read in reads]
         if k < NODES // 2:
             offset, _hysteresis = tdc.ramp_offset(levels, bits)
         else:

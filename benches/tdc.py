@@ -3,6 +3,7 @@
 # tdc.py
 # Centred TDC word against the true phase
 # ------------------------------------------------------------------------------------------------
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,15 +22,24 @@ from model import tdc_decode  # noqa: E402
 
 FREQUENCIES      = (4.8e9, 3.6e9)
 RATIO            = 9            # the falling-edge read lies 4.9 periods after the edge
-# ff stopped with a nan 243 ps after a reference edge at 4.8 ps, see the TDC notes
-MAX_STEP         = {"tt": 4.8e-12, "ss": 4.8e-12, "ff": 3.0e-12}
+# ff stopped with a nan 243 ps after a reference edge at 4.8 ps, see the TDC notes. The samplers
+# regenerate 2.3 times slower at ss than at ff, so ss takes a longer step.
+MAX_STEP         = {"tt": 4.8e-12, "ss": 6.0e-12, "ff": 3.0e-12}
 PROBE_STOP       = 3.0e-9       # start-up run that places the sweep
 PROBE_EDGE       = 1.0e-9       # its one reference edge, for the buffer delay
 PERIOD_FROM      = 1.5e-9       # ring period measured after this in the probe
-SWEEP_FROM       = 3.8          # divider edge less reference edge, DCO periods
-SWEEP_TO         = -3.8
-EDGES            = 10           # a step of 0.844 periods spreads them over the DCO period
-LEAD_PERIODS     = 3            # from the probe's last divider edge to the first reference edge
+SWEEP_START      = 1.0e-9       # earliest first reference edge of the sweep
+HIGH_PERIODS     = 9.844        # twice the high time, so the read lies 4.92 periods after the edge
+REACH            = 3.5          # judged offsets must reach this far each way, DCO periods
+
+# Divider edge less reference edge of each sweep edge, in DCO periods. The eight edges fall in the
+# eight whole periods from 3 down to -4, at the eight eighths of the period (the fine code) and at
+# the eight sixteenths within an eighth, so each code, count difference and sub-step position is
+# judged once. The ends lie 0.11 periods inside the judged 3.9.
+SWEEP_CODES      = (6, 3, 0, 5, 2, 7, 4, 1)
+SWEEP_SIXTEENTHS = (5, 9, 1, 13, 3, 15, 7, 11)
+OFFSETS          = tuple(3 - index + (code + sixteenth / 16) / 8 for index, (code, sixteenth)
+                         in enumerate(zip(SWEEP_CODES, SWEEP_SIXTEENTHS)))
 APERTURE_GUESS   = 20e-12       # ref_clk crossing to the samplers' decision, for the plan only
 TOP_BANDS        = (0, 1, 2, 4, 8, 16, 31)  # tried in turn until the counter counts right
 TOP_CYCLES       = 8            # judged reference cycles of the counter run
@@ -64,25 +74,42 @@ def load(path):
 
 
 def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
-             reference_period, first_reference, probes=PROBES):
+             reference_period, first_reference, probes=PROBES, edges=None):
     vectors = " ".join(f"v({probe})" for probe in probes)
     deck = system.system_deck(header, netlist, vdd, band, fine, stop, probes,
                               ["set wr_singlescale", "set wr_vecnames",
                                f"wrdata {name}.dat {vectors}"],
                               max_step=step, ratio=ratio, title=f"tdc word, {name}",
                               reference_period=reference_period,
-                              first_reference=first_reference)
+                              first_reference=first_reference, output_stand_in=True,
+                              reference_edges=edges)
     spice.run(deck, folder, name=name, stop_time=stop)
     return load(Path(folder) / f"{name}.dat")
 
 
-def sweep(header, netlist, vdd, frequency, folder, max_step):
-    """Probe run without reference edges, then the sweep placed on its divider edges."""
+def place_sweep(launch, period, delay):
+    """Reference source edges at OFFSETS from successive divider edges, which follow launch
+    every RATIO periods, the first at or after SWEEP_START."""
+    if period <= 0:
+        raise MeasurementError("no ring period to place the sweep")
+
+    # The divider runs evenly from its second edge, so the sweep may start before the probe's
+    # last divider edge instead of a few periods after it.
+    cycle = RATIO * period
+    divider = launch - math.floor((launch - SWEEP_START) / cycle) * cycle
+    while divider - OFFSETS[0] * period - delay < SWEEP_START:
+        divider += cycle
+    return [divider + index * cycle - offset * period - delay
+            for index, offset in enumerate(OFFSETS)]
+
+
+def sweep(header, netlist, vdd, frequency, folder, max_step, anchors):
+    """Probe run with one reference edge, then the sweep placed on its divider edges."""
     label = f"{frequency / 1e9:.1f}".replace(".", "g")
     run_folder = folder / label
     run_folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(run_folder)
-    band, fine, _step = dco.lock_codes(frequency, header, netlist, run_folder / "lock")
+    band, fine, _step = dco.lock_codes(frequency, header, netlist, run_folder / "lock", anchors)
 
     probe = run_deck(header, netlist, vdd, band, fine, RATIO, PROBE_STOP, max_step, run_folder,
                      "probe", 1.0, PROBE_EDGE)
@@ -97,24 +124,23 @@ def sweep(header, netlist, vdd, frequency, folder, max_step):
         raise MeasurementError(f"{label}: divider did not start in the probe run")
 
     last = launch[launch < divider[-1]][-1]
-    plan = tdc.sweep_plan(last, period, RATIO, SWEEP_FROM, SWEEP_TO, EDGES, LEAD_PERIODS, delay)
-    stop = plan["first"] + (EDGES - 0.4) * plan["reference_period"]
+    edges = place_sweep(last, period, delay)
+    stop = edges[-1] + 0.6 * HIGH_PERIODS * period
     waves = run_deck(header, netlist, vdd, band, fine, RATIO, stop, max_step, run_folder, "sweep",
-                     plan["reference_period"], plan["first"])
-    return waves, period, band, fine, plan["step"]
+                     HIGH_PERIODS * period, edges[0], edges=edges)
+    return waves, period, band, fine
 
 
-def judge(waves, period, vdd, step):
+def judge(waves, period, vdd):
     words = tdc.read_words(waves, vdd)
     sampling = tdc.sampling_delay(waves, words, vdd)
     truth = tdc.true_offsets(waves, words, sampling, vdd)
     decoded = [tdc_decode.decode(*word["bits"]) if word["bits"] is not None else (None, False)
                for word in words]
     result = tdc.word_errors(decoded, truth)
-    reach = tdc.WORD_RANGE - step
-    if result["offset_min"] > -reach or result["offset_max"] < reach:
+    if result["offset_min"] > -REACH or result["offset_max"] < REACH:
         raise MeasurementError(f"sweep reached {result['offset_min']:.2f} to "
-                               f"{result['offset_max']:.2f} periods, not ±{reach:.2f}")
+                               f"{result['offset_max']:.2f} periods, not ±{REACH:.2f}")
     result["aperture_ps"] = sampling * 1e12
     result["counter_delay_eighths"] = tdc.change_delay(
         waves, [f"xtdc.gc{k}" for k in range(3)], "ph0", "ph4", period, vdd) / period * 8
@@ -128,14 +154,20 @@ def top_reference(frequency):
     return periods / frequency
 
 
-def count_at(header, netlist, vdd, band, folder, max_step):
+def count_at(header, netlist, vdd, band, folder, max_step, anchors):
     """Counter, copy and divider capture against the ring at one band and fine code 0."""
     run_folder = folder / f"top{band}"
     run_folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(run_folder)
-    probe = dco.PROBE_FAST if band == 0 else dco.PROBE_SLOW
-    (frequency, _power), = dco.run_points(header, netlist, run_folder,
-                                          [dco.plan_point(band, 0, probe=probe)], name="ring")
+
+    # band 0 at fine 0 is the first anchor, run with the same probe step
+    measured = {(b, f): hz for b, f, hz in anchors}
+    if (band, 0) in measured:
+        frequency = measured[(band, 0)]
+    else:
+        probe = dco.PROBE_FAST if band == 0 else dco.PROBE_SLOW
+        (frequency, _power), = dco.run_points(header, netlist, run_folder,
+                                              [dco.plan_point(band, 0, probe=probe)], name="ring")
     reference_period = top_reference(frequency)
     first = system.FIRST_REFERENCE
     stop = first + (tdc.SETTLE_EDGES + TOP_CYCLES + 1.2) * reference_period
@@ -148,11 +180,11 @@ def count_at(header, netlist, vdd, band, folder, max_step):
     return result
 
 
-def top_count(header, netlist, vdd, folder, max_step):
+def top_count(header, netlist, vdd, folder, max_step, anchors):
     """Band 0 first, then slower bands until the counter counts right."""
     results = {}
     for band in TOP_BANDS:
-        results[band] = count_at(header, netlist, vdd, band, folder, max_step)
+        results[band] = count_at(header, netlist, vdd, band, folder, max_step, anchors)
         if results[band]["reference"] == 0 and results[band]["cd"] == 0:
             return results, band
     return results, None
@@ -167,15 +199,19 @@ def main():
     folder = spice.work_dir("tdc")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
 
+    # one pair of tuning-range ends for both lock searches and the counter run
+    spice.spiceinit(folder)
+    anchors = dco.anchors_for(header, netlist, folder)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         max_step = MAX_STEP[corner["process"]]
-        jobs = {f: pool.submit(sweep, header, netlist, vdd, f, folder, max_step)
+        jobs = {f: pool.submit(sweep, header, netlist, vdd, f, folder, max_step, anchors)
                 for f in FREQUENCIES}
-        top_job = pool.submit(top_count, header, netlist, vdd, folder, max_step)
+        top_job = pool.submit(top_count, header, netlist, vdd, folder, max_step, anchors)
     results = {}
     for frequency, job in jobs.items():
-        waves, period, band, fine, step = job.result()
-        results[frequency] = judge(waves, period, vdd, step)
+        waves, period, band, fine = job.result()
+        results[frequency] = judge(waves, period, vdd)
         results[frequency].update(band=band, fine=fine)
 
     figures = {

@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import spice                       # noqa: E402
 from measure.tdc import (               # noqa: E402
+    RING_NODE_C as PHASE_NODE_C,
+    RING_SOURCE_R as PHASE_SOURCE_R,
     MeasureError,
     aperture,
     check_captures,
@@ -39,8 +41,6 @@ TOP_FREQUENCY    = {"tt": 6.0e9, "ss": 5.1e9, "ff": 7.0e9}                 # rin
 SWEEP_STEPS      = 16                           # reference positions a DCO period
 TOP_STEPS        = 4
 SETTLE_CYCLES    = 2
-PHASE_SOURCE_R   = 500.0                        # ring node output resistance
-PHASE_NODE_C     = 5e-15                        # ring node's own load in the DCO
 REF_SOURCE_R     = 50.0
 REF_EDGE         = 20e-12
 REF_PIN_C        = 10e-15

@@ -2,12 +2,15 @@
 # cases.py
 # Logic-bench cases and their verdicts
 # ------------------------------------------------------------------------------------------------
+import dataclasses
+
 import numpy as np
 
 from cosim import judge
-from cosim.harness import (BAND, CLEAR_LOST, CONTROL, ENABLE, FINE, GAIN, HOLD, MANUAL, RELOCK,
-                           REFERENCE_PS, SELFTEST, SELFTEST_START, START, STATUS, HarnessError,
-                           signed16)
+from cosim.harness import (BAND, CLEAR_LOST, CONTROL, DITHER, ENABLE, FEEDFORWARD_OFF, FINE,
+                           GAIN, HOLD, MANUAL, RELOCK, REFERENCE_PS, SELFTEST, SELFTEST_START,
+                           START, STATUS, HarnessError, signed16)
+from model.plant import DITHER_TRIM_RESET, DITHER_TRIMS, Parameters
 
 REFERENCE_HZ      = 400e6
 GAIN_FRACTION     = 8          # G in Q9.3
@@ -19,11 +22,19 @@ SETTLE_CYCLES     = 64
 END_MARGIN        = 13         # fine codes from an end for the relock target
 CALIBRATION_GAIN  = 10.0       # percent
 SELFTEST_WINDOW   = 32
+SELFTEST_STEPS    = 16         # result steps in an eighth
 HIT_PERIODS       = 2.5
+JUMP_WINDOW       = 24         # cycles after a word write searched for a fine-code jump
+JUMP_SHARE        = 0.5        # share of the expected feed-forward that counts as a jump
+TRIM_WINDOW       = 1024       # cycles of one trim decision in the logic
+TRIM_WINDOWS      = 22         # trim decisions a convergence case runs
+TRIM_SETTLED      = 6          # last decisions that must stay within a code of the best trim
+TRIM_SHARE        = 0.05       # step change a trim code in the plant
 
 COLD_WORDS        = (9.0, 10.0, 10.390625, 11.25, 12.0)
 COLD_CORNERS      = ("tt", "ss", "ff")
 START_PHASES      = 8
+DITHER_PHASES     = 4          # start phases of the cold starts with the dither on
 
 
 def ratio_name(ratio):
@@ -112,13 +123,14 @@ def settled(loop, event, limit):
 
 def start_loop(loop, case, manual):
     """Word, presets and start; return the cycle whose rising edge takes start."""
-    control = ENABLE | RELOCK
+    control = ENABLE | RELOCK | (DITHER if case.get("dither") else 0)
     loop.write_word(case["word"])
     if manual:
         band, fine, gain = preset(loop.plant.params, case["word"], loop.plant.vdd)
+        trim = case.get("trim", DITHER_TRIM_RESET)
         loop.write(BAND, band)
         loop.write(FINE, fine)
-        loop.write(GAIN, int(round(gain * GAIN_FRACTION)))
+        loop.write(GAIN, int(round(gain * GAIN_FRACTION)) | trim << 12)
         control |= MANUAL
     loop.write(CONTROL, control)
     loop.write(CONTROL, control | START)
@@ -296,13 +308,13 @@ def selftest_fault(loop, case, result):
     value = loop.reads.get(SELFTEST)
     if value is None:
         raise HarnessError("self-test register never read")
-    reported = signed16(value)
+    reported = signed16(value) / SELFTEST_STEPS
     truth = judge.selftest_truth(loop.record["phase"], loop.word, SELFTEST_WINDOW, first - 2,
                                  first + 4)
     closest = float(truth[np.argmin(np.abs(truth - reported))])
     misses = []
-    if abs(reported - closest) > 2:
-        misses.append(f"reported {reported}, plant {closest:.1f} eighths")
+    if abs(reported - closest) > 1:
+        misses.append(f"reported {reported}, plant {closest:.2f} eighths")
     if abs(closest) < SELFTEST_WINDOW:
         misses.append(f"fault moved the count by only {closest:.1f} eighths")
     result.update(passed=not misses, figure=float(reported), unit="eighths",
@@ -374,6 +386,67 @@ def word_sequence(loop, case, result):
                   relock_us=np.nan if lock_us is None else lock_us, false_lock_cycles=false)
 
 
+def feedforward_jump(loop, case, result):
+    """A word step with control bit 8 as the case sets it; the fine code jumps only with it clear."""
+    yield from acquire(loop, case, True)
+    control = ENABLE | RELOCK | MANUAL | (FEEDFORWARD_OFF if case["feedforward_off"] else 0)
+    loop.write(CONTROL, control)
+    yield 4
+    band, fine = loop.record["band"][-1], loop.record["fine"][-1]
+    gain = true_gain(loop.plant.params, band, min(fine, 127), loop.plant.vdd)
+    expected = abs(case["step_word"] - case["word"]) * gain
+    loop.write_word(case["step_word"])
+    event = loop.cycle + 1
+    limit = cycles_of(COLD_LIMIT_US)
+    yield (settled(loop, event, limit), limit + 8)
+    codes = np.asarray(loop.record["fine"][event:event + JUMP_WINDOW], dtype=float)
+    jump = float(np.max(np.abs(np.diff(codes))))
+    lock_us, _ = lock_figures(loop, event)
+    misses = []
+    if case["feedforward_off"] and jump > JUMP_SHARE * expected:
+        misses.append(f"code jumped {jump:.0f} of {expected:.1f} codes with feed-forward off")
+    if not case["feedforward_off"] and jump < JUMP_SHARE * expected:
+        misses.append(f"code jumped only {jump:.0f} of {expected:.1f} codes")
+    if lock_us is None:
+        misses.append("no true relock")
+    result.update(passed=not misses, figure=jump, unit="codes", detail="; ".join(misses),
+                  expected_codes=expected, relock_us=np.nan if lock_us is None else lock_us)
+
+
+def best_trim(params):
+    """Trim code whose dither step lies nearest an eighth of a TDC code."""
+    eighth = 1 / 64
+    steps = [params.dither_delay_s(1, trim, 1.0) for trim in range(DITHER_TRIMS)]
+    return int(np.argmin([abs(step - eighth) for step in steps]))
+
+
+def dither_trim(loop, case, result):
+    """Dither on from a trim at one end; the learnt trim must reach the best code and stay."""
+    yield from acquire(loop, case, True)
+    best = best_trim(loop.plant.params)
+    trims = []
+    for _ in range(TRIM_WINDOWS):
+        yield TRIM_WINDOW
+        loop.read(GAIN)
+        yield 2
+        value = loop.reads.pop(GAIN, None)
+        if value is None:
+            raise HarnessError("gain register never read")
+        trims.append(value >> 12)
+    settled_trims = trims[-TRIM_SETTLED:]
+    worst = max(abs(trim - best) for trim in settled_trims)
+    error_pct = 100 * (loop.plant.params.dither_delay_s(1, trims[-1], 1.0) * 64 - 1)
+    misses = []
+    if worst > 1:
+        misses.append(f"trims {settled_trims} against the best {best}")
+    if any(abs(later - earlier) > 1 for earlier, later in zip(trims, trims[1:])):
+        misses.append("trim moved by more than a code in one read")
+    if not truly_locked(loop):
+        misses.append("not locked at the end")
+    result.update(passed=not misses, figure=error_pct, unit="%", detail="; ".join(misses),
+                  trims=trims, best_trim=best)
+
+
 SCENARIOS = {
     "cold_start":     cold_start,
     "word_step":      word_step,
@@ -383,6 +456,8 @@ SCENARIOS = {
     "selftest_fault": selftest_fault,
     "late_divider":   late_divider,
     "word_sequence":  word_sequence,
+    "feedforward":    feedforward_jump,
+    "dither_trim":    dither_trim,
 }
 
 
@@ -390,15 +465,36 @@ SCENARIOS = {
 # Case table
 # ================================================================================================
 
-def cold_start_cases(corners=COLD_CORNERS, words=COLD_WORDS, phases=START_PHASES):
+def cold_start_cases(corners=COLD_CORNERS, words=COLD_WORDS, phases=START_PHASES,
+                     dither=False):
     """Cold starts over corners, words and start phases spread across the reference period."""
     cases = []
+    prefix = "cold_dither" if dither else "cold"
     for corner in corners:
         for word in words:
             for index in range(phases):
-                cases.append(dict(name=f"cold_{corner}_{ratio_name(word)}_p{index}",
-                                  kind="cold_start", corner=corner, word=word,
+                cases.append(dict(name=f"{prefix}_{corner}_{ratio_name(word)}_p{index}",
+                                  kind="cold_start", corner=corner, word=word, dither=dither,
                                   start_phase=word * index / phases + 0.37, seed=index + 1))
+    return cases
+
+
+def dither_plant(corner, share):
+    """Corner plant whose dither step at the reset trim is off by share of an eighth of a code."""
+    params = Parameters.for_corner(corner)
+    params = dataclasses.replace(params, dither_step_periods=(1 + share) / 64,
+                                 dither_trim_share=TRIM_SHARE)
+    return params.to_json()
+
+
+def dither_trim_cases():
+    """Trim learning from either end on plants whose step is 20% short and 20% long."""
+    cases = []
+    for label, share in (("short", -0.2), ("long", 0.2)):
+        for trim in (0, DITHER_TRIMS - 1):
+            cases.append(dict(name=f"dither_trim_{label}_{trim}", kind="dither_trim",
+                              corner="tt", word=10.390625, start_phase=0.37, seed=1,
+                              dither=True, trim=trim, params=dither_plant("tt", share)))
     return cases
 
 
@@ -433,4 +529,12 @@ def bench_cases():
         dict(ss, name="word_while_pending", kind="word_sequence", word=10.875,
              actions=[("word", 11.0), ("word", 11.25)]),
     ]
+
+    cases += dither_trim_cases()
+    cases += cold_start_cases(phases=DITHER_PHASES, dither=True)
+
+    # A step of 40 MHz, as the transistor agreement run takes it
+    for off in (False, True):
+        cases.append(dict(ss, name=f"feedforward_{'off' if off else 'on'}", kind="feedforward",
+                          word=10.875, step_word=10.975, feedforward_off=off))
     return cases

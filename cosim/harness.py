@@ -9,6 +9,8 @@ from collections import deque
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
+from model.plant import DITHER_TRIM_RESET
+
 # ================================================================================================
 # Timing of the plant's ports
 # ================================================================================================
@@ -24,14 +26,15 @@ RESET_CYCLES    = 4
 
 CONTROL, WORD_LOW, WORD_HIGH, STATUS, BAND, FINE, GAIN, SELFTEST = range(8)
 
-ENABLE         = 1 << 0
-START          = 1 << 1
-HOLD           = 1 << 2
-RELOCK         = 1 << 3
-SELFTEST_START = 1 << 4
-SELFTEST_LONG  = 1 << 5
-DITHER         = 1 << 6
-MANUAL         = 1 << 7
+ENABLE          = 1 << 0
+START           = 1 << 1
+HOLD            = 1 << 2
+RELOCK          = 1 << 3
+SELFTEST_START  = 1 << 4
+SELFTEST_LONG   = 1 << 5
+DITHER          = 1 << 6
+MANUAL          = 1 << 7
+FEEDFORWARD_OFF = 1 << 8
 
 LOCKED_BIT  = 0
 LOST_BIT    = 1
@@ -98,6 +101,8 @@ class ClosedLoop:
         self.cycle = -1
         self.band = None
         self.fine = None
+        self.dither = 0
+        self.dither_trim = DITHER_TRIM_RESET
         self.restart = 1
         self.status = 0
         self.tracking = 0
@@ -107,7 +112,7 @@ class ClosedLoop:
         self.reads = {}
         self.record = {name: [] for name in (
             "time_ps", "phase", "error_periods", "valid", "tracking", "locked", "lost", "failed",
-            "state", "band", "fine", "e", "word")}
+            "state", "band", "fine", "e", "word", "dither")}
 
     # --------------------------------------------------------------------------------------------
     # Case-side helpers
@@ -239,17 +244,28 @@ class ClosedLoop:
         else:
             self.reads[self.address] = rdata
 
+        # The dither delay sits ahead of the reference buffer, so it moves the samplers and the
+        # logic's own clock alike. Its code is the one held before this edge, and the true error
+        # stays at the undelayed edge.
+        dither = 0.0
+        applied = self.dither
+        if applied:
+            dither = self.plant.params.dither_delay_s(
+                applied, self.dither_trim, self.plant.frequency(self.plant_time(now)))
+        self._read_dither()
+
         # Codes launched by this edge reach the DCO after the code path, before the sample.
         if (band, fine) != (self.band, self.fine):
             self.band, self.fine = band, fine
-            self.plant.set_codes(self.plant_time(now) + self.plant.params.code_delay_s, band, fine)
+            self.plant.set_codes(self.plant_time(now) + dither + self.plant.params.code_delay_s,
+                                 band, fine)
             self._retime_divider()
 
         # The samplers decide a fixed aperture after ref_clk, which is the effective reference
         # edge. The true phase error is taken there, so that a constant delay that no loop can
         # remove does not count against lock.
         moment = self.plant_time(now)
-        self.push(now + SAMPLE_DELAY_PS, TDC_OUTPUT, self.plant.reference_sample(moment))
+        self.push(now + SAMPLE_DELAY_PS, TDC_OUTPUT, self.plant.reference_sample(moment + dither))
         self.reference_phase = self.plant.phase(moment + self.plant.params.aperture_s)
         self.push(now + REFERENCE_PS // 2, REF_FALL)
         self.push(now + REFERENCE_PS, REF_RISE)
@@ -276,6 +292,12 @@ class ClosedLoop:
         record["fine"].append(fine)
         record["e"].append(signed16(int(dut.e_dbg.value)))
         record["word"].append(self.word)
+        record["dither"].append(applied)
+
+    def _read_dither(self):
+        """Dither code and trim that the logic drives for the coming edge."""
+        self.dither = int(self.dut.dither.value)
+        self.dither_trim = int(self.dut.dither_trim.value)
 
     def set_vdd(self, vdd):
         """Supply of the DCO from the coming falling edge of ref_clk."""

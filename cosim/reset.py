@@ -11,7 +11,7 @@ from measure.spice import SimulationError
 
 ROOT        = Path(__file__).resolve().parents[1]
 TESTBENCH   = ROOT / "tests" / "cases" / "reset_tb.sv"
-OUTPUT_BITS = 181
+OUTPUT_BITS = 188
 STATES      = ("reset_no_clock", "reset_clocked", "released")
 STATE_LINE  = re.compile(r"^state (\S+) ([01xXzZ]+)$")
 

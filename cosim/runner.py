@@ -4,13 +4,14 @@
 # ------------------------------------------------------------------------------------------------
 import json
 import math
-import os
 import shutil
+import sys
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
 TOP      = "adpll_logic"
 EXCLUDED = ("adpll_cosim_bytes.sv",)
+CASES    = "cosim.logic_test"
 
 
 class BenchError(RuntimeError):
@@ -49,10 +50,11 @@ def build(folder, rtl=None):
     return runner
 
 
-def run_cases(cases, folder, rtl=None):
+def run_cases(cases, folder, rtl=None, test_module=CASES):
     """Run the cases in one Icarus process; return one result a case, in order.
 
-    A case that left no result (the simulator stopped on the way) comes back failed.
+    test_module holds the cocotb test that reads the cases. A case that left no result (the
+    simulator stopped on the way) comes back failed.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,11 +64,14 @@ def run_cases(cases, folder, rtl=None):
     case_file.write_text(json.dumps(cases))
     result_file.unlink(missing_ok=True)
 
-    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    # cocotb hands the simulator's interpreter this process's sys.path as its PYTHONPATH, so the
+    # project root goes there, as a whole path, for the test module to import.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     environment = {"LOGIC_CASES": str(case_file), "LOGIC_RESULTS": str(result_file),
-                   "PYTHONPATH": path, "COCOTB_LOG_LEVEL": "WARNING"}
+                   "COCOTB_LOG_LEVEL": "WARNING"}
     try:
-        runner.test(test_module="cosim.logic_test", hdl_toplevel=TOP, test_dir=folder,
+        runner.test(test_module=test_module, hdl_toplevel=TOP, test_dir=folder,
                     extra_env=environment, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log")
     except (SystemExit, Exception) as failure:

@@ -359,3 +359,76 @@ worked cases between the parts. Three faults were shown, all worked by hand.
      - fine range short by one unit
      - Fine codes 0 to 128, all units on at 128.
      - tests/test_logic_loop.py, the dco bench's fine-128 points
+
+6. Review of the landed loop before the split pair
+==================================================
+
+A reviewer who had no part in the work read the landed loop, the specification and the plan and
+worked four cases between the parts, each with a short script. Work of the same stage found three
+more, listed after them. Every case was fixed at its cause, with no limit eased.
+
+.. list-table:: Cases between the parts
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The self-test rounded its result to whole eighths after subtracting 32 times a nominal
+       advance with a fraction, so an ideal TDC read up to 1.4 LSB wrong at N = 10.490625 against
+       a 1 LSB row.
+     - breaks selftest_count
+     - Result in Q11.4 eighths, rounded once to a sixteenth, and the dither code subtracted from
+       the reference count.
+     - tests/test_logic_selftest.py (the 10.490625 case), selftest_count in the loop bench
+   * - 2
+     - The correction sign assumed a start error that shrinks. After a word step from lock the
+       error grows for about 25 cycles on a correct loop, so a right and a wrong sign both read -1.
+     - breaks lock_correction
+     - A step version that compares the error's increments with the open-loop ramp of the step.
+     - tests/test_waveform.py, lock_correction in the loop bench
+   * - 3
+     - Most plant delays (aperture, counter, copy, clk4, divider) were literals of the typical
+       corner, scaled for ss and ff, so a moved delay never reached the model's rows.
+     - gap in verification
+     - The agreement run takes the samplers' delay, the fine step and the DCO frequency that the
+       loop bench measures at its corner. The model bench still uses the literals for the other
+       delays, which is listed below the table.
+     - tests/test_model_agreement.py
+   * - 4
+     - No control switched the feed-forward of a word step off, which the agreement run needs. The
+       only way was a side effect of a gain write in the step's cycle.
+     - gap in verification
+     - CONTROL bit 8, feed-forward off. The ratio and the gain scaling still follow the word.
+     - logic bench cases feedforward_on and feedforward_off
+   * - 5
+     - ngspice's d_cosim dropped an output change when a second clock edge changed other outputs
+       within the same model call. A modulus change from 10 to 11 never left the logic, the
+       divider divided by 10, and a settling run slipped by a period after 109 cycles in lock.
+     - breaks every co-simulated loop run
+     - The logic library is built with ngspice's Verilator shim patched at build time
+       (cosim/shim), which posts again every bit reported within the last 100 ps.
+     - tests/test_cosim_lost_change.py (30 and 32 of 200 changes lost with the stock shim, none
+       with the patch), the saved slipping deck tracked 120 cycles
+   * - 6
+     - The code density of the locked loop is even whatever the TDC's code widths, because the
+       loop tracks the in-band threshold pattern of a near-integer word, so widths cannot be
+       learnt in tracking.
+     - the planned code-width learning would learn nothing
+     - Widths learnt with the loop open and the fine code held off lock, in the model. The spur
+       row passes without it, by 0.6 to 1.3 dB.
+     - tests/test_model_spur.py
+   * - 7
+     - Over the twenty cycles of the transistor leg after its step, a model with a 20% gain error
+       reads only 7 to 10% from the plant it models, so the 20% agreement row cannot see a gain
+       error of that size in so short a run.
+     - gap in verification
+     - No change to the row. The figure is printed beside the gain that the loop bench measures,
+       and the bandwidth rows judge the gain.
+     - tests/test_model_agreement.py (known-plant check)
+
+The model bench still takes the counter, copy, clk4 and divider delays from the plant's literals.
+Its bench would need the counter deck of the tdc bench moved into the measurement library first.

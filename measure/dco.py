@@ -329,9 +329,10 @@ def supply_slopes(header, netlist, folder, codes, anchors, vdd):
             for index in range(len(codes))]
 
 
-def lock_codes(target_hz, header, netlist, folder):
+def lock_codes(target_hz, header, netlist, folder, anchors=None):
     """(band, fine, fine step in Hz) nearest target_hz, band chosen by its fine-mid frequency."""
-    anchors = anchors_for(header, netlist, folder)
+    if anchors is None:
+        anchors = anchors_for(header, netlist, folder)
     guess_mid = guesses([(b, FINE_MID) for b in range(BANDS)], anchors)
     centre = min(range(BANDS), key=lambda b: abs(guess_mid[b] - target_hz))
     bands = [b for b in (centre - 1, centre, centre + 1) if 0 <= b < BANDS]

@@ -31,6 +31,7 @@ OUTPUT_LOAD      = 20e-15
 # the restart and output retime flops (6 and 12 fins) and the other buffer input on clk4.
 CLK0_LOAD_FINS   = 14
 CLK4_LOAD_FINS   = 11
+OUTPUT_GATE_FINS = 2          # first inverter of each output buffer chain
 
 # block, instance supply source, figure
 BLOCKS = (
@@ -93,6 +94,20 @@ def stand_in_lines():
     ]
 
 
+def output_stand_in_lines():
+    """First-stage inverters of the output buffer on clk0 and clk4, the divider kept."""
+    fins = OUTPUT_GATE_FINS
+    lines = ["* output buffer stand-in, its first stage on each tap"]
+    for tap in ("clk0", "clk4"):
+        lines += [
+            f"nout_p_{tap} out_{tap} {tap} sup_load sup_load pmos_lvt l=20n nfin={fins} "
+            f"{junctions(fins)}",
+            f"nout_n_{tap} out_{tap} {tap} 0 0 nmos_lvt l=20n nfin={fins} {junctions(fins)}",
+            f"cout_{tap}_w out_{tap} 0 {{0.15f*cscale*wscale}}",
+        ]
+    return lines
+
+
 def sample_breakpoints(first, period):
     """Sources on their own nets whose corners fall across each reference edge's sampling."""
     lines = []
@@ -106,19 +121,50 @@ def sample_breakpoints(first, period):
     return lines
 
 
+def pwl_lines(name, nets, points):
+    """PWL source over (time, value) points, four to a line."""
+    pairs = [f"{time:.6e} {value}" for time, value in points]
+    lines = [f"{name} {nets} pwl("]
+    for index in range(0, len(pairs), 4):
+        lines.append("+ " + " ".join(pairs[index:index + 4]))
+    lines[-1] += ")"
+    return lines
+
+
+def edge_lines(edges, period):
+    """Reference source rising at each of edges, high for half of period, and the step-control
+    corners after each edge, as two lists of lines."""
+    if len(edges) < 1 or any(later - earlier <= period / 2 + 2 * REFERENCE_EDGE
+                             for earlier, later in zip(edges, edges[1:])):
+        raise MeasurementError("reference edges out of order or closer than their high time")
+    width = period / 2 - REFERENCE_EDGE
+    points, corners = [(0.0, 0)], [(0.0, 0)]
+    start, end = SAMPLE_WINDOW
+    count = int(round((end - start) / SAMPLE_SPACING)) + 1
+    for edge in edges:
+        points += [(edge, 0), (edge + REFERENCE_EDGE, "{vdd}"),
+                   (edge + REFERENCE_EDGE + width, "{vdd}"), (edge + 2 * REFERENCE_EDGE + width, 0)]
+        corners += [(edge + start + SAMPLE_SPACING * index, index % 2) for index in range(count)]
+    return (pwl_lines("vclock", "ref_source 0", points),
+            pwl_lines("vbreak0", "break0 0", corners) + ["rbreak0 break0 0 1k"])
+
+
 def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_step=MAX_STEP,
                 ratio=RATIO, stand_ins=False, title="analog blocks at one code",
-                reference_period=None, first_reference=FIRST_REFERENCE):
+                reference_period=None, first_reference=FIRST_REFERENCE, output_stand_in=False,
+                reference_edges=None):
     """DCO, TDC, divider and both buffers with their loop loads, one supply source each.
 
     With stand_ins the divider and the output buffer are left out, and inverters of the same
-    gate fins load clk0 and clk4 in their place.
+    gate fins load clk0 and clk4 in their place. With output_stand_in only the output buffer is
+    left out, and its first-stage inverters stay on clk0 and clk4. With reference_edges the
+    reference rises at those times alone, high for half of reference_period.
     """
     fine_ports = " ".join(f"f{unit}" for unit in range(dco.FINE_UNITS))
     phases = " ".join(f"ph{k}" for k in range(8))
     period = 1 / REFERENCE_HZ if reference_period is None else reference_period
     width = period / 2 - REFERENCE_EDGE
-    outputs = [] if stand_ins else ["out_p", "out_n"]
+    outputs = [] if stand_ins or output_stand_in else ["out_p", "out_n"]
     bench_nets = (["ref_in", "ref_clk", "clk0", "clk4", "div_clk", "load_div"] + outputs
                   + TDC_OUTPUTS + [f"load_{name}" for name in TDC_OUTPUTS])
 
@@ -141,13 +187,15 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
         "vsup_load sup_load 0 {vdd}",
         "",
         "* reference through its source impedance",
-        f"vclock ref_source 0 pulse(0 {{vdd}} {first_reference:.6e} {REFERENCE_EDGE:.3e} "
-        f"{REFERENCE_EDGE:.3e} {width:.6e} {period:.6e})",
+        *([f"vclock ref_source 0 pulse(0 {{vdd}} {first_reference:.6e} {REFERENCE_EDGE:.3e} "
+           f"{REFERENCE_EDGE:.3e} {width:.6e} {period:.6e})"]
+          if reference_edges is None else edge_lines(reference_edges, period)[0]),
         f"rclock ref_source ref_in {SOURCE_OHMS}",
         f"cpad ref_in 0 {SOURCE_FARADS:.3e}",
         "",
         "* step control only",
-        *sample_breakpoints(first_reference, period),
+        *(sample_breakpoints(first_reference, period)
+          if reference_edges is None else edge_lines(reference_edges, period)[1]),
         "",
         "* blocks",
         "xref ref_in ref_clk sup_ref 0 ref_buffer",
@@ -157,7 +205,8 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
         "+ " + " ".join(TDC_OUTPUTS) + " sup_tdc 0 tdc",
         *(stand_in_lines() if stand_ins else [
             "xdiv clk0 clk4 m0 m1 m2 m3 m4 m5 restart div_clk sup_div 0 divider",
-            "xout clk0 clk4 out_p out_n sup_out 0 out_buffer",
+            *(output_stand_in_lines() if output_stand_in else [
+                "xout clk0 clk4 out_p out_n sup_out 0 out_buffer"]),
         ]),
         "",
         "* logic inputs",

@@ -6,6 +6,9 @@
 
 import numpy as np
 
+from measure import spice, system
+from model import tdc_decode
+
 GRAY = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
 GRAY_INDEX = {code: index for index, code in enumerate(GRAY)}
 
@@ -13,6 +16,12 @@ SETTLE_EDGES = 2            # reference edges left out while the counter settles
 VALID_AFTER  = 150e-12      # outputs valid this long after the clock edge
 HOLD_BEFORE  = 50e-12       # and held until this long before the next one
 LEVEL_MARGIN = 0.2          # fraction of vdd from each rail that counts as a logic level
+
+RING_SOURCE_R    = 500.0               # ring node output resistance, stand-in sources
+RING_NODE_C      = 5e-15               # ring node's own load in the DCO
+DECISION_SPAN    = (0.0, 90e-12)       # ring crossing after the reference source edge, searched
+DECISION_HALVING = 9
+DECISION_EDGE    = 200e-12             # reference source edge of the decision runs
 
 
 class MeasureError(ValueError):
@@ -339,7 +348,8 @@ def aperture(waves, vdd, ref_period):
 WORD_RANGE    = 3.9         # judged offsets, DCO periods either side
 UNREADABLE    = 32.0        # error given to a word whose outputs are not levels at the read
 APERTURE_SPAN = (-20e-12, 80e-12)
-LATE_WINDOW   = 3e-12       # a sample this near its counter's change may stay unresolved
+DECODED_SLACK = 4           # eighths a decoded step may miss the ring by, half a count
+OPEN_BITS     = 2           # phase samples at most not a level at the read, each tried both ways
 APERTURE_STEP = 0.25e-12
 
 
@@ -568,14 +578,6 @@ def step_errors(sampled, instants, rises, guard):
     return wrong
 
 
-def late_steps(sampled, instants, rises, window):
-    """Flag of each step with an unresolved sample taken within window of its counter's change."""
-    rises = np.sort(np.asarray(rises, dtype=float))
-    late = [word is None and bool(np.any(np.abs(rises - instant) <= window))
-            for word, instant in zip(sampled, instants)]
-    return [first or second for first, second in zip(late[:-1], late[1:])]
-
-
 def held_word(waves, prefix, start, stop, vdd):
     bits = [held(waves, f"{prefix}{i}", start, stop, vdd) for i in range(3)]
     if any(bit is None for bit in bits):
@@ -583,10 +585,59 @@ def held_word(waves, prefix, start, stop, vdd):
     return sum(bit << i for i, bit in enumerate(bits))
 
 
-def counter_errors(waves, vdd, aperture):
-    """Wrong reference cycles (cr or ch) and wrong divider cycles (cd), against the ring.
+def phase_readings(waves, read, vdd):
+    """Phase sample words the decoder may read at the read instant, one for each value of a bit
+    that is not a level there; none when more than OPEN_BITS bits are not levels."""
+    time = waves["time"]
+    levels = [level_at(time, wave(waves, f"s{k}"), read, vdd) for k in range(8)]
+    open_bits = [k for k, level in enumerate(levels) if level is None]
+    if len(open_bits) > OPEN_BITS:
+        return []
+    fixed = sum(level << k for k, level in enumerate(levels) if level is not None)
+    return [fixed | sum(((choice >> index) & 1) << k for index, k in enumerate(open_bits))
+            for choice in range(2 ** len(open_bits))]
 
-    The copy is judged against ph4 rises, the edges that clock it.
+
+def decoded_position(samples, cr, ch):
+    """Copy the decoder takes and the reference position it decodes, in eighths modulo 64.
+
+    cr and ch are None where not a held word. The position is None when the taken copy is.
+    """
+    code, _valid = tdc_decode.fine_code(samples)
+    shifted = (code - tdc_decode.COUNT_DELAY) % 8
+    taken = "cr" if 2 <= shifted <= 5 else "ch"
+    if (cr if taken == "cr" else ch) is None:
+        return taken, None
+
+    # the decoder never reads the other copy, so any count stands in for it
+    word, _valid = tdc_decode.decode(samples, cr or 0, ch or 0, 0)
+    return taken, (4 - word) % 64
+
+
+def cycle_wrong(readings_a, readings_b, elapsed, steps_wrong):
+    """A reference cycle is wrong unless every reading at both ends decodes a right step.
+
+    readings are (taken copy, position) pairs, elapsed the ring phase between the two sampling
+    instants in eighths, and steps_wrong names the copies whose own step is wrong.
+    """
+    if not readings_a or not readings_b:
+        return True
+    for taken_a, at_a in readings_a:
+        for taken_b, at_b in readings_b:
+            if at_a is None or at_b is None:
+                return True
+            if abs((at_b - at_a - elapsed + 32) % 64 - 32) > DECODED_SLACK:
+                return True
+            if taken_a == taken_b and taken_a in steps_wrong:
+                return True
+    return False
+
+
+def counter_errors(waves, vdd, aperture):
+    """Wrong reference cycles and wrong divider cycles (cd), against the ring.
+
+    A reference cycle is judged by the copy the decoder takes at each end, so the other copy may
+    be unresolved or wrong. The copy is judged against ph4 rises, the edges that clock it.
     """
     time = waves["time"]
     ph0 = differential_rises(waves, "ph0", "ph4")
@@ -616,12 +667,103 @@ def counter_errors(waves, vdd, aperture):
     captured = [held_word(waves, "cd", edge + VALID_AFTER, following - HOLD_BEFORE, vdd)
                 for edge, following in zip(division[:-1], division[1:])]
     wrong_cd = step_errors(captured, division[:-1] - lag_gc, ph0, guard)
-    # The decoder takes whichever of cr and ch was not changing, so a sample left unresolved by
-    # its own counter's change is excused when the other copy's step is right.
-    late_cr = late_steps(words["cr"], edges + aperture - lag_gc, ph0, LATE_WINDOW)
-    late_ch = late_steps(words["ch"], edges + aperture - lag_gh, ph4, LATE_WINDOW)
-    reference = [(cr and not (cr_late and not ch)) or (ch and not (ch_late and not cr))
-                 for cr, ch, cr_late, ch_late in zip(wrong_cr, wrong_ch, late_cr, late_ch)]
+
+    # decoded positions against the ring
+    falls = crossings(time, wave(waves, "ref_clk"), vdd / 2, rising=False)
+    readings = []
+    for edge, cr, ch in zip(edges, words["cr"], words["ch"]):
+        read = falls[falls > edge]
+        if not len(read):
+            raise MeasureError("reference edge without a falling edge to read at")
+        readings.append([decoded_position(samples, cr, ch)
+                         for samples in phase_readings(waves, read[0], vdd)])
+    if edges[0] + aperture < ph0[0] or edges[-1] + aperture > ph0[-1]:
+        raise MeasureError("reference edges outside the ring's rises")
+    phase = 8 * np.interp(edges + aperture, ph0, np.arange(len(ph0)))
+    reference = []
+    for index in range(len(edges) - 1):
+        steps_wrong = {name for name, flags in (("cr", wrong_cr), ("ch", wrong_ch))
+                       if flags[index]}
+        reference.append(cycle_wrong(readings[index], readings[index + 1],
+                                     phase[index + 1] - phase[index], steps_wrong))
     return {"reference": sum(reference), "cr": sum(wrong_cr),
             "ch": sum(wrong_ch), "cd": sum(wrong_cd), "cycles": len(edges) - 1,
             "captures": len(captured) - 1, "frequency": 1 / period}
+
+
+# ================================================================================================
+# Samplers' decision instant, by halving
+# ================================================================================================
+
+def aperture_deck(header, netlist, vdd, slope, offset):
+    """The reference buffer and the fourteen samplers, one of them on a ring-like pair whose
+    crossing lies offset after the reference source edge."""
+    ramp = vdd / slope
+    cross = DECISION_EDGE + offset
+    rise = f"pwl(0 0 {cross - ramp / 2:.6e} 0 {cross + ramp / 2:.6e} {{vdd}})"
+    fall = f"pwl(0 {{vdd}} {cross - ramp / 2:.6e} {{vdd}} {cross + ramp / 2:.6e} 0)"
+    quiet = "\n".join(f"xidle{k} ref_clk vdd 0 idle{k} vdd 0 tdc_saff\n"
+                       f"cidle{k}_w idle{k} 0 {{0.15f*cscale*wscale}}" for k in range(13))
+    edge = system.REFERENCE_EDGE
+    stop = DECISION_EDGE + 300e-12
+    return f"""tdc sampler aperture
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 {{vdd}}
+vreference reference 0 pulse(0 {{vdd}} {DECISION_EDGE} {edge} {edge} 1e-9 2.5e-9)
+rsource reference ref_in {system.SOURCE_OHMS}
+csource ref_in 0 {system.SOURCE_FARADS}
+xref ref_in ref_clk vdd 0 ref_buffer
+nroot_p root ref_clk vdd vdd pmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8
+nroot_n root ref_clk 0 0 nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8
+cref_w ref_clk 0 {{0.15f*cscale*wscale}}
+croot_w root 0 {{0.15f*cscale*wscale}}
+
+* ring pair through the node's own resistance and load
+vplus plus_source 0 {rise}
+vminus minus_source 0 {fall}
+rplus plus_source plus {RING_SOURCE_R}
+rminus minus_source minus {RING_SOURCE_R}
+cplus plus 0 {{{RING_NODE_C:.3e}*cscale}}
+cminus minus 0 {{{RING_NODE_C:.3e}*cscale}}
+xsample ref_clk plus minus q vdd 0 tdc_saff
+cq_w q 0 {{0.15f*cscale*wscale}}
+{quiet}
+
+.option method=trap
+.control
+tran 0.25p {stop:.4e} 0 0.5p uic
+meas tran edge when v(ref_clk)={{vdd/2}} rise=1
+meas tran level find v(q) at={stop - 20e-12:.4e}
+let tran_end = time[length(time)-1]
+print tran_end
+echo run_complete
+.endc
+.end
+"""
+
+
+def decision_delay(header, netlist, vdd, slope, folder, span=DECISION_SPAN,
+                   halvings=DECISION_HALVING):
+    """Time from the ref_clk crossing to the samplers' decision, by halving the ring crossing's
+    offset between one that reads low and one that reads high."""
+    def decide(offset, index):
+        text = spice.run(aperture_deck(header, netlist, vdd, slope, offset), folder,
+                         f"aperture{index}", stop_time=DECISION_EDGE + 300e-12)
+        found = spice.measures(text, ["edge", "level"])
+        if 0.2 * vdd < found["level"] < 0.8 * vdd:
+            raise spice.SimulationError(f"sampler output {found['level']:.3f} V is not a level")
+        return found["level"] > vdd / 2, found["edge"]
+
+    # a crossing after the sampling instant reads the pair still low
+    early, late = span
+    late_high, _ = decide(late, 0)
+    early_high, edge = decide(early, 1)
+    if late_high or not early_high:
+        raise spice.SimulationError("the sampler does not flip across the searched span")
+    for index in range(halvings):
+        middle = (late + early) / 2
+        high, edge = decide(middle, index + 2)
+        late, early = (late, middle) if high else (middle, early)
+    return DECISION_EDGE + (late + early) / 2 - edge

@@ -9,6 +9,9 @@ import re
 import numpy as np
 
 
+CORRECTION_CYCLES = 10           # cycles after a word step that show the correction
+
+
 class MeasurementError(ValueError):
     """A waveform that cannot give the figure asked of it."""
 
@@ -207,3 +210,78 @@ def correction_sign(error, cycles, least=0.05):
     change = np.mean(np.diff(error[:cycles + 1]))
     return 1 if change * np.sign(error[0]) < 0 else -1
 
+
+
+def cycle_count_errors(oscillator_edges, reference_edges, first, last, ratio):
+    """Periods counted in each reference cycle from edge first to edge last, less ratio."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if not 0 <= first < last < reference_edges.size:
+        raise MeasurementError("reference edge index out of range")
+    phase = phase_at(oscillator_edges, reference_edges[first:last + 1])
+    return np.diff(phase) - ratio
+
+
+def worst(values):
+    """Value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def step_landing(error, logic, step, written, least=0.5):
+    """Tracked cycle at which the divider starts on a new word, from the logic's e.
+
+    error is the waveform error against the old word, logic the logic's own e at the same edges,
+    and step the word step in periods a cycle. After the landing the logic's e, which counts the
+    applied ratios against the new word, gains step each cycle against the waveform error, so
+    the landing is the cycle that best fits that ramp on a constant decode offset.
+    """
+    error = np.asarray(error, dtype=float)
+    logic = np.asarray(logic, dtype=float)
+    if error.shape != logic.shape or error.size <= written + 2:
+        raise MeasurementError("error and logic traces differ in length or end at the step")
+    if not np.all(np.isfinite(error)) or not np.all(np.isfinite(logic)) or step == 0:
+        raise MeasurementError("non-finite trace or no step")
+    difference = logic - error
+    cycles = np.arange(error.size)
+    best = None
+    for landing in range(written, error.size - 2):
+        ramp = step * np.clip(cycles - landing, 0, None)
+        offset = np.mean(difference - ramp)
+        residual = float(np.sqrt(np.mean((difference - ramp - offset) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, landing)
+    if best[0] > least * abs(step) + 0.1:
+        raise MeasurementError(f"logic e does not follow the word step ({best[0]:.3f} periods rms)")
+    return best[1]
+
+
+def stepped_error(error, step, landing):
+    """Error against the new word from tracked cycle landing on, from the error against the
+    old word."""
+    error = np.asarray(error, dtype=float)
+    if not 0 <= landing < error.size:
+        raise MeasurementError("landing outside the trace")
+    cycles = np.arange(error.size)
+    return error + step * np.clip(cycles - landing, 0, None)
+
+
+def step_correction_sign(error, step, landing, cycles=CORRECTION_CYCLES):
+    """+1 when the loop pulls the error back after a word step, -1 when it pushes it on.
+
+    error is against the new word from the landing on, where it starts to grow by step each
+    cycle. Whichever way the fine code moves, the error keeps growing for many cycles after the
+    step, so its sign says nothing. Its increments do: a loop that corrects falls below the
+    open-loop ramp, one that moves the wrong way rises above it.
+    """
+    error = np.asarray(error, dtype=float)
+    if step == 0 or cycles < 2:
+        raise MeasurementError("no step or too few cycles")
+    if landing < 0 or error.size < landing + cycles + 1:
+        raise MeasurementError(f"{error.size} errors, {landing + cycles + 1} needed")
+    window = error[landing:landing + cycles + 1]
+    if not np.all(np.isfinite(window)):
+        raise MeasurementError("non-finite error")
+    excess = np.diff(window) - step
+    return 1 if np.mean(excess) * np.sign(step) < 0 else -1

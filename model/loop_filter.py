@@ -28,9 +28,13 @@ def wrap(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
-def error(d, q):
-    """e = D - 8q, rounded to sixteenths of an eighth and wrapped to +-32 eighths."""
-    return wrap(d - ((wrap(q, 32) + 65536) >> 17), 10)
+def error(d, q, dither=0):
+    """e = D + d/8 - 8q, rounded to sixteenths of an eighth and wrapped to +-32 eighths.
+
+    dither is the code whose delay moved the reference edge of this word, an eighth of a code a
+    step.
+    """
+    return wrap(d + 2 * dither - ((wrap(q, 32) + 65536) >> 17), 10)
 
 
 @dataclass
@@ -38,6 +42,7 @@ class Inputs:
     """Inputs as the RTL sees them at one rising edge; q and live as read on the falling edge."""
     d: int = 0
     d_valid: bool = True
+    dither: int = 0
     q: int = 0
     live: bool = False
     gain_load: bool = False
@@ -68,7 +73,7 @@ class LoopFilter:
 
     def clock(self, inputs):
         """Advance one reference edge; returns e as filtered at that edge."""
-        e = error(inputs.d, inputs.q)
+        e = error(inputs.d, inputs.q, inputs.dither)
         error_used = e if inputs.d_valid and inputs.live else 0
         proportional = (error_used * self.gain * KP_Q20 + 8192) >> 14
         integral = (error_used * self.gain * KI_Q20 + 8192) >> 14

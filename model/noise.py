@@ -139,6 +139,31 @@ def quantisation_rms(step_periods):
     return step_periods / np.sqrt(12)
 
 
+def threshold_rms(thresholds):
+    """rms in periods of TDC code starts against k/8, over every set given.
+
+    thresholds holds one row of eight code starts (periods) a mismatch seed. With the dither and
+    the fractional word spreading the phase over the period, each error is taken as white.
+    """
+    array = np.asarray(thresholds, dtype=float)
+    if array.ndim != 2 or array.shape[1] != 8 or array.shape[0] == 0 \
+            or not np.all(np.isfinite(array)):
+        raise NoiseError("thresholds must be rows of eight finite code starts")
+    return float(np.sqrt(np.mean((array - np.arange(8) / 8) ** 2)))
+
+
+def dither_residual_rms(delays_s, period_s):
+    """rms in periods of the dither delays less the 64ths of the period that the logic subtracts.
+
+    Every code is equally likely, and the delay of code 0 is common to all and left out.
+    """
+    delays = np.asarray(delays_s, dtype=float)
+    if delays.shape != (8,) or not np.all(np.isfinite(delays)) or not period_s > 0:
+        raise NoiseError("dither needs eight finite delays and a positive period")
+    residual = delays - delays[0] - np.arange(8) * period_s / 64
+    return float(np.sqrt(np.mean((residual - residual.mean()) ** 2))) / period_s
+
+
 # ================================================================================================
 # Integration
 # ================================================================================================

@@ -39,13 +39,16 @@ import numpy as np
 # Constants
 # ================================================================================================
 
-BANDS       = 32
-FINE_UNITS  = 128
-PHASES      = 8
-GRAY        = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
-MODULUS_MIN = 4
-MODULUS_MAX = 31
-HISTORY     = 64            # DCO segments kept for look-back
+BANDS             = 32
+FINE_UNITS        = 128
+PHASES            = 8
+GRAY              = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
+MODULUS_MIN       = 4
+MODULUS_MAX       = 31
+HISTORY           = 64      # DCO segments kept for look-back
+DITHER_CODES      = 8
+DITHER_TRIMS      = 16
+DITHER_TRIM_RESET = 8
 
 # Band tables at fine 0 and fine 128 in GHz
 # Band tables begin
@@ -114,7 +117,11 @@ class Parameters:
     k/8 of the period, and sampler_offset_s[k] delays sampler k's rising threshold and advances
     its falling one by that time. Samples and counts that fall within metastable_s of their
     threshold resolve at random from the seed. code_delay_s is the delay from the clock edge
-    that launches a code to the DCO's change, which the caller adds.
+    that launches a code to the DCO's change, which the caller adds, and release_delay_s the delay
+    from the edge that releases restart to the release at the divider, which a fit may make
+    negative. The reference dither delays the reference edge by d steps of dither_step_periods
+    DCO periods at the reset trim of 8, and each trim code above or below it lengthens or
+    shortens the step by dither_trim_share of it.
     """
 
     corner:              str
@@ -132,7 +139,10 @@ class Parameters:
     divider_latency:     int   = 1
     restart_lead:        int   = 1
     code_delay_s:        float = 5e-12
+    release_delay_s:     float = 0.0
     metastable_s:        float = 0.05e-12
+    dither_step_periods: float = 1 / 64
+    dither_trim_share:   float = 0.05
 
     def __post_init__(self):
         for name in ("band_fast_hz", "band_slow_hz"):
@@ -146,7 +156,8 @@ class Parameters:
             raise PlantError("fine 128 is not slower than fine 0 in every band")
         for name in ("vdd_nominal", "supply_sensitivity", "aperture_s", "counter_delay_s",
                      "copy_delay_s", "clk4_delay_s", "divider_delay_s", "code_delay_s",
-                     "metastable_s"):
+                     "release_delay_s", "metastable_s", "dither_step_periods",
+                     "dither_trim_share"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
                 raise PlantError(f"{name} = {value!r} is not a number")
@@ -156,6 +167,10 @@ class Parameters:
                 raise PlantError(f"{name} = {value!r} is not a whole count")
         if self.vdd_nominal <= 0 or self.metastable_s < 0 or self.code_delay_s < 0:
             raise PlantError("supply, metastable window and code delay must be positive")
+        ends = [1 + self.dither_trim_share * (trim - DITHER_TRIM_RESET)
+                for trim in (0, DITHER_TRIMS - 1)]
+        if self.dither_step_periods < 0 or min(ends) <= 0:
+            raise PlantError("the dither step must stay positive at every trim")
 
     @classmethod
     def for_corner(cls, corner):
@@ -249,6 +264,18 @@ class Parameters:
 
     def frequency(self, band, fine, vdd=None):
         return 1 / self.period(band, fine, vdd)
+
+    def dither_delay_s(self, code, trim, frequency_hz):
+        """Delay of the reference edge at dither code d and trim t, with the DCO at frequency_hz."""
+        for value, count, name in ((code, DITHER_CODES, "dither code"),
+                                   (trim, DITHER_TRIMS, "dither trim")):
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) \
+                    or not 0 <= value < count:
+                raise PlantError(f"{name} {value!r} is not in 0 to {count - 1}")
+        if not frequency_hz > 0:
+            raise PlantError("the DCO frequency must be positive")
+        step = self.dither_step_periods * (1 + self.dither_trim_share * (trim - DITHER_TRIM_RESET))
+        return code * step / frequency_hz
 
     def fine_step_hz(self, band, fine, vdd=None):
         """Frequency drop from fine code fine to fine + 1."""
@@ -428,7 +455,7 @@ class Plant:
         next clk4 edge, and the first edge comes restart_lead periods after that one.
         """
         self._observe(time)
-        self._restart_time = time
+        self._restart_time = time + self.params.release_delay_s
         self._pending_index = None
         self._interval = None
 

@@ -5,7 +5,7 @@
 
 module adpll_cosim (
   input  logic [40:0]  din,
-  output logic [180:0] dout
+  output logic [187:0] dout
 );
 
   adpll_logic logic_top (
@@ -26,7 +26,9 @@ module adpll_cosim (
     .e_dbg       (dout[155:140]),
     .fine_code   ({dout[180], dout[162:156]}),
     .tracking    (dout[163]),
-    .reg_rdata   (dout[179:164])
+    .reg_rdata   (dout[179:164]),
+    .dither      (dout[183:181]),
+    .dither_trim (dout[187:184])
   );
 
 endmodule

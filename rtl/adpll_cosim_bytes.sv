@@ -38,12 +38,13 @@ module adpll_cosim_bytes (
   output logic [0:7] dout_19,
   output logic [0:7] dout_20,
   output logic [0:7] dout_21,
-  output logic [0:4] dout_22
+  output logic [0:7] dout_22,
+  output logic [0:3] dout_23
 );
 /* verilator lint_on ASCRANGE */
 
   logic [40:0]  din;
-  logic [180:0] dout;
+  logic [187:0] dout;
 
   // Pin order
   always_comb begin
@@ -78,7 +79,8 @@ module adpll_cosim_bytes (
     for (int bit_index = 0; bit_index < 8; bit_index++) dout_19[bit_index] = dout[152 + bit_index];
     for (int bit_index = 0; bit_index < 8; bit_index++) dout_20[bit_index] = dout[160 + bit_index];
     for (int bit_index = 0; bit_index < 8; bit_index++) dout_21[bit_index] = dout[168 + bit_index];
-    for (int bit_index = 0; bit_index < 5; bit_index++) dout_22[bit_index] = dout[176 + bit_index];
+    for (int bit_index = 0; bit_index < 8; bit_index++) dout_22[bit_index] = dout[176 + bit_index];
+    for (int bit_index = 0; bit_index < 4; bit_index++) dout_23[bit_index] = dout[184 + bit_index];
   end
 
   adpll_cosim wrapped (

@@ -26,7 +26,9 @@ module adpll_logic #(
   output logic [15:0]       e_dbg,
   output logic [7:0]        fine_code,
   output logic              tracking,
-  output logic [15:0]       reg_rdata
+  output logic [15:0]       reg_rdata,
+  output logic [2:0]        dither,
+  output logic [3:0]        dither_trim
 );
 
   localparam logic [27:0] WORD_RESET        = 28'hA00_0000;
@@ -49,6 +51,7 @@ module adpll_logic #(
   logic               selftest_start;
   logic               selftest_long;
   logic               manual;
+  logic               feedforward_off;
   logic               clear_lost;
   logic               word_write;
   logic [27:0]        word_value;
@@ -87,11 +90,9 @@ module adpll_logic #(
   logic               band_step_valid;
   logic [29:0]        band_step;
 
-  // Held for the reference dither delay, which is not placed yet
-  /* verilator lint_off UNUSEDSIGNAL */
   logic               dither_enable;
-  logic [3:0]         dither_gain;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic               dither_trim_load;
+  logic [3:0]         dither_trim_value;
 
   assign rebase                  = sequence_rebase || preset_written;
 
@@ -120,6 +121,7 @@ module adpll_logic #(
     .calibration_gain      (calibration_gain),
     .band_faster           (band_faster),
     .band_slower           (band_slower),
+    .dither_trim           (dither_trim),
     .reg_rdata             (reg_rdata),
     .enable                (enable),
     .start                 (start),
@@ -129,6 +131,7 @@ module adpll_logic #(
     .selftest_long         (selftest_long),
     .dither_enable         (dither_enable),
     .manual                (manual),
+    .feedforward_off       (feedforward_off),
     .clear_lost            (clear_lost),
     .word_write            (word_write),
     .word_value            (word_value),
@@ -138,7 +141,8 @@ module adpll_logic #(
     .fine_value            (fine_value),
     .fine_fraction         (fine_fraction),
     .gain                  (gain),
-    .dither_gain           (dither_gain),
+    .dither_trim_load      (dither_trim_load),
+    .dither_trim_value     (dither_trim_value),
     .preset_written        (preset_written)
   );
 
@@ -267,6 +271,8 @@ module adpll_logic #(
   logic signed [9:0] d;
   logic [9:0]        reference;
   logic signed [9:0] e;
+  logic [2:0]        dither_sample;
+  logic [9:0]        reference_corrected;
 
   tdc_decode #(
     .COUNT_DELAY  (COUNT_DELAY),
@@ -283,6 +289,7 @@ module adpll_logic #(
     .reference (reference)
   );
 
+  // Feed-forward off passes a zero step, so the gain still follows the word.
   /* verilator lint_off PINCONNECTEMPTY */
   loop_filter #(
     .FEEDFORWARD_DELAY (FEEDFORWARD_DELAY)
@@ -291,6 +298,7 @@ module adpll_logic #(
     .rst_n         (rst_n),
     .d             (d),
     .d_valid       (d_valid),
+    .dither        (dither_sample),
     .q             (q),
     .tracking      (tracking),
     .hold          (hold),
@@ -301,7 +309,7 @@ module adpll_logic #(
     .fine_fraction (fine_fraction),
     .step_clear    (rebase),
     .step_valid    (scaled_valid),
-    .step          (scaled_step),
+    .step          (feedforward_off ? 29'sd0 : scaled_step),
     .step_gain     (scaled_gain),
     .shift_valid   (band_faster || band_slower),
     .shift         (band_faster ? $signed({2'b00, band_step}) : -$signed({2'b00, band_step})),
@@ -319,6 +327,7 @@ module adpll_logic #(
     .target          (word_latest[27:11]),
     .band_limit      (band_limit),
     .d               (d),
+    .dither          (dither_sample),
     .rise_gray       (cycle_gray),
     .fall_gray       (cycle_gray_fall),
     .normalising     (calibration_normalising),
@@ -350,12 +359,30 @@ module adpll_logic #(
     .lost_event (lost_event)
   );
 
+  reference_dither reference_delay (
+    .ref_clk       (ref_clk),
+    .rst_n         (rst_n),
+    .enable        (dither_enable),
+    .learn         (tracking && !hold),
+    .word_fraction (word_latest[20:0]),
+    .e             (e),
+    .e_valid       (d_valid),
+    .trim_load     (dither_trim_load),
+    .trim_value    (dither_trim_value),
+    .dither        (dither),
+    .dither_sample (dither_sample),
+    .trim          (dither_trim)
+  );
+
+  // The delayed edge reads later by two sixteenths a dither step
+  assign reference_corrected = reference - 10'({dither_sample, 1'b0});
+
   selftest monitor (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (selftest_start),
     .long_window (selftest_long),
-    .reference   (reference),
+    .reference   (reference_corrected),
     .advance_nominal (word_latest[26:0]),
     .busy        (selftest_busy),
     .result      (selftest_result)

@@ -16,6 +16,7 @@ module calibration #(
   input  logic [16:0]        target,
   input  logic [4:0]         band_limit,
   input  logic signed [9:0]  d,
+  input  logic [2:0]         dither,
   input  logic [7:0]         rise_gray,
   input  logic [7:0]         fall_gray,
   output logic               normalising,
@@ -70,7 +71,9 @@ module calibration #(
   assign cycles     = since_edge < 10'd128 ? gray_to_binary(fall_sample) + 8'd1
                     : since_edge >= 10'd896 ? gray_to_binary(fall_sample)
                     : gray_to_binary(rise_sample);
-  assign position   = {cycles, since_edge};
+  // The dither delayed the reference edge by two sixteenths a step, which is taken off after the
+  // choice of count copy, because that choice depends on where the delayed edge fell.
+  assign position   = {cycles, since_edge} - 18'({dither, 1'b0});
 
 
   // ==============================================================================================

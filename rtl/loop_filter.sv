@@ -14,6 +14,7 @@ module loop_filter #(
   input  logic               rst_n,
   input  logic signed [9:0]  d,
   input  logic               d_valid,
+  input  logic [2:0]         dither,
   input  logic signed [31:0] q,
   input  logic               tracking,
   input  logic               hold,
@@ -54,8 +55,9 @@ module loop_filter #(
     end
   end
 
-  // 8q in sixteenths of an eighth is q >> 17, rounded. Ten bits wrap e to +-32 eighths.
-  assign e = d - 10'((q_sample + 32'sd65536) >>> 17);
+  // 8q in sixteenths of an eighth is q >> 17, rounded. Each dither step delayed the reference
+  // edge by an eighth of a code, two sixteenths, which D lost. Ten bits wrap e to +-32 eighths.
+  assign e = d + 10'({dither, 1'b0}) - 10'((q_sample + 32'sd65536) >>> 17);
 
   // ==============================================================================================
   // Feed-forward delay line

@@ -32,6 +32,7 @@ module registers #(
   input  logic [11:0]        calibration_gain,
   input  logic               band_faster,
   input  logic               band_slower,
+  input  logic [3:0]         dither_trim,
   output logic [15:0]        reg_rdata,
   output logic               enable,
   output logic               start,
@@ -41,6 +42,7 @@ module registers #(
   output logic               selftest_long,
   output logic               dither_enable,
   output logic               manual,
+  output logic               feedforward_off,
   output logic               clear_lost,
   output logic               word_write,
   output logic [27:0]        word_value,
@@ -50,7 +52,8 @@ module registers #(
   output logic [7:0]         fine_value,
   output logic [7:0]         fine_fraction,
   output logic [11:0]        gain,
-  output logic [3:0]         dither_gain,
+  output logic               dither_trim_load,
+  output logic [3:0]         dither_trim_value,
   output logic               preset_written
 );
 
@@ -81,45 +84,49 @@ module registers #(
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable         <= 1'b0;
-      start          <= 1'b0;
-      hold           <= 1'b0;
-      auto_relock    <= 1'b0;
-      selftest_start <= 1'b0;
-      selftest_long  <= 1'b0;
-      dither_enable  <= 1'b0;
-      manual         <= 1'b0;
-      clear_lost     <= 1'b0;
-      word_low       <= WORD_RESET[15:0];
-      word_high      <= WORD_RESET[27:16];
-      word_write     <= 1'b0;
-      band           <= BAND_RESET;
-      band_limit     <= BAND_LIMIT_RESET;
-      fine_load      <= 1'b0;
-      fine_value     <= '0;
-      fine_fraction  <= '0;
-      gain           <= GAIN_RESET;
-      dither_gain    <= '0;
-      preset_written <= 1'b0;
+      enable            <= 1'b0;
+      start             <= 1'b0;
+      hold              <= 1'b0;
+      auto_relock       <= 1'b0;
+      selftest_start    <= 1'b0;
+      selftest_long     <= 1'b0;
+      dither_enable     <= 1'b0;
+      manual            <= 1'b0;
+      feedforward_off   <= 1'b0;
+      clear_lost        <= 1'b0;
+      word_low          <= WORD_RESET[15:0];
+      word_high         <= WORD_RESET[27:16];
+      word_write        <= 1'b0;
+      band              <= BAND_RESET;
+      band_limit        <= BAND_LIMIT_RESET;
+      fine_load         <= 1'b0;
+      fine_value        <= '0;
+      fine_fraction     <= '0;
+      gain              <= GAIN_RESET;
+      dither_trim_load  <= 1'b0;
+      dither_trim_value <= '0;
+      preset_written    <= 1'b0;
     end else begin
-      start          <= 1'b0;
-      selftest_start <= 1'b0;
-      clear_lost     <= 1'b0;
-      word_write     <= 1'b0;
-      fine_load      <= 1'b0;
-      preset_written <= host_write;
+      start             <= 1'b0;
+      selftest_start    <= 1'b0;
+      clear_lost        <= 1'b0;
+      word_write        <= 1'b0;
+      fine_load         <= 1'b0;
+      preset_written    <= host_write;
+      dither_trim_load  <= 1'b0;
 
       if (reg_write) begin
         case (reg_address)
           CONTROL: begin
-            enable         <= reg_wdata[0];
-            start          <= reg_wdata[1];
-            hold           <= reg_wdata[2];
-            auto_relock    <= reg_wdata[3];
-            selftest_start <= reg_wdata[4];
-            selftest_long  <= reg_wdata[5];
-            dither_enable  <= reg_wdata[6];
-            manual         <= reg_wdata[7];
+            enable          <= reg_wdata[0];
+            start           <= reg_wdata[1];
+            hold            <= reg_wdata[2];
+            auto_relock     <= reg_wdata[3];
+            selftest_start  <= reg_wdata[4];
+            selftest_long   <= reg_wdata[5];
+            dither_enable   <= reg_wdata[6];
+            manual          <= reg_wdata[7];
+            feedforward_off <= reg_wdata[8];
           end
           WORD_LOW:  word_low <= reg_wdata;
           WORD_HIGH: begin
@@ -137,8 +144,9 @@ module registers #(
             fine_load     <= 1'b1;
           end
           GAIN: begin
-            gain        <= reg_wdata[11:0];
-            dither_gain <= reg_wdata[15:12];
+            gain              <= reg_wdata[11:0];
+            dither_trim_value <= reg_wdata[15:12];
+            dither_trim_load  <= 1'b1;
           end
           default: ;
         endcase
@@ -169,15 +177,15 @@ module registers #(
 
   always_comb begin
     case (reg_address)
-      CONTROL:   reg_rdata = {8'd0, manual, dither_enable, selftest_long, 1'b0, auto_relock,
-                              hold, 1'b0, enable};
+      CONTROL:   reg_rdata = {7'd0, feedforward_off, manual, dither_enable, selftest_long, 1'b0,
+                              auto_relock, hold, 1'b0, enable};
       WORD_LOW:  reg_rdata = word_low;
       WORD_HIGH: reg_rdata = {4'd0, word_high};
       STATUS:    reg_rdata = {7'd0, selftest_busy, state, word_pending, calibration_failed,
                               lost_lock, locked};
       BAND:      reg_rdata = {3'd0, band_limit, 3'd0, band};
       FINE:      reg_rdata = {8'd0, fine_code};
-      GAIN:      reg_rdata = {dither_gain, gain};
+      GAIN:      reg_rdata = {dither_trim, gain};
       SELFTEST:  reg_rdata = selftest_result;
       default:   reg_rdata = '0;
     endcase

@@ -26,12 +26,12 @@ module selftest (
   logic signed [26:0] deviation;
   logic [9:0]         advance;
   logic signed [34:0] sum_total;
-  logic signed [34:0] sum_rounded;
+  logic signed [34:0] sum_rounded;       // sixteenths of an eighth
 
   assign advance     = reference - previous;
   assign deviation   = $signed({advance, 17'd0} - advance_nominal);
   assign sum_total   = deviation_sum + 35'(deviation);
-  assign sum_rounded = (sum_total + 35'sd1048576) >>> 21;
+  assign sum_rounded = (sum_total + 35'sd65536) >>> 17;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -8,9 +8,11 @@
 import sys
 from pathlib import Path
 
-FINE_UNITS = 128
-BAND_BITS = 5
+FINE_UNITS   = 128
+BAND_BITS    = 5
 MODULUS_BITS = 6
+DITHER_BITS  = 3
+TRIM_BITS    = 4
 
 
 def bits(stem, count):
@@ -38,14 +40,17 @@ def netlist():
     count_ref, count_half, count_div = bits("cr", 3), bits("ch", 3), bits("cd", 3)
     address, wdata, rdata = bits("reg_address", 4), bits("reg_wdata", 16), bits("reg_rdata", 16)
     error, code = bits("e_dbg", 16), bits("fine_code", 8)
+    dither, trim = bits("dither", DITHER_BITS), bits("dither_trim", TRIM_BITS)
 
     ports = (["ref_in", "clk_out_p", "clk_out_n", "rst_n", "reg_write"] + address + wdata
              + rdata + error + code + ["tracking", "vdda", "vss"])
     sensed = ["ref_clk", "div_clk"] + samples + count_ref + count_half + count_div
-    driven = fine + band + modulus + ["restart"]
+    driven = fine + band + modulus + ["restart"] + dither + trim
     din = [f"d_{name}" for name in sensed] + ["rst_n", "reg_write"] + address + wdata
-    # fine_code7 closes the vector, so the bits before it keep their places from the 7-bit code.
-    dout = [f"d_{name}" for name in driven] + error + code[:7] + ["tracking"] + rdata + code[7:]
+    # fine_code7 and then the dither codes close the vector, so the bits before them keep their
+    # places from the 7-bit fine code.
+    dout = ([f"d_{name}" for name in driven[:-len(dither + trim)]] + error + code[:7]
+            + ["tracking"] + rdata + code[7:] + [f"d_{name}" for name in dither + trim])
 
     out = []
     out.append("* " + "-" * 94)
@@ -63,7 +68,9 @@ def netlist():
     out.append("* " + "-" * 94)
     out.append("* The supply net is vdda, because past the 99th node of an instance line ngspice puts")
     out.append("* the value of a .param of the same name (vdd) in place of the node.")
-    out.append("xref ref_in ref_clk vdda vss ref_buffer")
+    out.append(wrap(["xdither", "ref_in", "ref_delayed"] + dither + trim
+                    + ["vdda", "vss", "dither_delay"]))
+    out.append("xref ref_delayed ref_clk vdda vss ref_buffer")
     out.append(wrap(["xdco"] + band + fine + phases + ["clk0", "clk4", "vdda", "vss", "dco"]))
     out.append(wrap(["xtdc", "ref_clk"] + phases + ["clk0", "clk4", "div_clk"] + samples
                     + count_ref + count_half + count_div + ["vdda", "vss", "tdc"]))
@@ -95,8 +102,8 @@ def netlist():
     out.append("* " + "-" * 94)
     out.append("* Wire loads of the top-level nets")
     out.append("* " + "-" * 94)
-    for name in ["ref_clk", "div_clk", "clk0", "clk4", "restart"] + samples + count_ref \
-            + count_half + count_div + modulus:
+    for name in ["ref_delayed", "ref_clk", "div_clk", "clk0", "clk4", "restart"] + samples \
+            + count_ref + count_half + count_div + modulus + dither + trim:
         out.append(f"c{name}_w {name} vss {{0.15f*cscale*wscale}}")
     out.append(".ends adpll_top")
     out.append("")

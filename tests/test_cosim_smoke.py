@@ -10,7 +10,7 @@ from tests.icarus import ROOT
 HIGH = 0.7
 
 # Band 31 from reset, band 21 after the first write, fine code 3 after the second, read back on
-# reg_rdata.
+# reg_rdata. The dither trim sits at 8 from reset.
 EXPECTED = {
     "band_before":   1, "band0_before":  1,
     "band0_after":   1, "band1_after":   0, "band2_after":  1,
@@ -20,6 +20,7 @@ EXPECTED = {
     "fine63_before": 1, "fine63_after":  0,
     "rdata1_fine":   1, "rdata2_fine":   0,
     "restart_out":   1,
+    "trim0_out":     0, "trim3_out":     1,
 }
 
 

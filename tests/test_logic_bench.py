@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from cosim import judge
-from cosim.cases import ElevenAsTwelve, end_ratio, preset, true_gain
+from cosim.cases import ElevenAsTwelve, best_trim, dither_plant, end_ratio, preset, true_gain
 from cosim.harness import WORD_HIGH, WORD_LOW, word_writes
 from cosim.runner import BenchError, collect, lock_times, run_cases
 from model.plant import Parameters
@@ -206,3 +206,14 @@ def test_a_decode_offset_of_one_eighth_is_a_false_lock(tmp_path):
     result = run_cases([case], tmp_path / "run", rtl=tmp_path / "rtl")[0]
     assert not result["passed"]
     assert result["false_lock_cycles"] > 0, result["detail"]
+
+
+# ================================================================================================
+# Dither trim cases
+# ================================================================================================
+
+def test_best_trim_follows_the_plant_step():
+    # 5% of step a trim code: 0.8 needs +25% (13), 1.2 needs -15% (5, 1.02 against 0.96 at 4)
+    assert best_trim(Parameters.from_json(dither_plant("tt", -0.2))) == 13
+    assert best_trim(Parameters.from_json(dither_plant("tt", 0.2))) == 5
+    assert best_trim(Parameters.from_json(dither_plant("tt", 0.0))) == 8

@@ -9,7 +9,7 @@ from tests.icarus import SimulationFailure, records, simulate
 
 FIELDS = ("d", "d_valid", "q", "live", "gain_load", "gain_value", "fine_load", "fine_value",
           "fine_fraction", "step_clear", "step_valid", "step", "step_gain", "shift_valid",
-          "shift")
+          "shift", "dither")
 
 
 def rtl_run(folder, seed, cycles=400):
@@ -27,10 +27,10 @@ def mismatches(inputs, outputs):
     filter_model = model.LoopFilter()
     wrong = []
     for row, out in zip(inputs, outputs):
-        values = dict(zip(FIELDS, row[1:16]))
+        values = dict(zip(FIELDS, row[1:17]))
         e = filter_model.clock(model.Inputs(**values))
         expected = (e, filter_model.gain, filter_model.fine_code, filter_model.fine_code, 1)
-        found = (row[16], out[1], out[2], out[3], out[4])
+        found = (row[17], out[1], out[2], out[3], out[4])
         if expected != found:
             wrong.append((row[0], expected, found))
     return wrong
@@ -77,3 +77,9 @@ def test_error_wraps_and_rounds():
     assert model.error(0, 1 << 24) == -128          # one period of q is 8 eighths
     assert model.error(100, -(3 << 16)) == 101      # 8q of -1.5 sixteenths rounds to -1
     assert model.error(-500, 1 << 25) == 268        # -756 wraps to +268
+
+
+def test_dither_is_added_back_an_eighth_of_a_code_a_step():
+    assert model.error(-14, 0, 7) == 0              # seven steps read 7/8 of a code low
+    assert model.error(100, 0, 1) == 102
+    assert model.error(510, 0, 3) == -508           # 516 wraps to -508

@@ -109,3 +109,35 @@ def test_large_start_word_launches_no_feedforward(tmp_path):
         codes = [row[5] for row in tracked]
         assert max(codes) - min(codes) <= 8, delay
         assert all(abs(row[2]) <= 8 * 16 for row in tracked), delay
+
+
+def largest_code_jump(tracked, cycle, after=30):
+    codes = [row[5] for row in tracked if cycle <= row[0] < cycle + after]
+    return max(abs(later - earlier) for earlier, later in zip(codes, codes[1:]))
+
+
+def test_feedforward_off_keeps_the_code_from_jumping(tmp_path):
+    # 10.375 to 10.875 carries a feed-forward of 0.5 G = 20 codes in one cycle
+    word = (10 << 24) + HIGH_FRACTION
+    jumps = []
+    for off in (0, 1):
+        tracked = closed(tmp_path / f"off{off}", f"step_cycle={STEP_CYCLE}",
+                         f"step_word={word}", f"feedforward_off={off}")
+        jumps.append(largest_code_jump(tracked, STEP_CYCLE))
+    assert jumps[0] >= 15
+    assert jumps[1] <= 4
+
+
+def test_feedforward_off_still_scales_the_gain(tmp_path):
+    lines = simulate("loop_tb.sv", "loop_tb", tmp_path,
+                     [f"fraction={FRACTION}", "closed=1", "cycles=110", "feedforward_off=1",
+                      f"step_cycle={STEP_CYCLE}", f"step_word={(11 << 24) + (1 << 22)}"])
+    applied = records(lines, "registers")[0][5]
+    assert applied == 320 * 2656 ** 2 // 2880 ** 2
+
+
+def test_manual_start_tracks_eleven_cycles_after_the_write(tmp_path):
+    # Row k shows the state after the k-th edge from the one that takes the start write.
+    for plusargs in ((), ("dither=1",), ("feedforward_off=1",)):
+        tracked = closed(tmp_path / "_".join(plusargs or ("plain",)), *plusargs, cycles=20)
+        assert tracked[0][0] == 11, plusargs

@@ -31,7 +31,7 @@ def test_reset_values(tmp_path):
     assert reads[("reset", 3)] & 0x7 == 0               # not locked, no loss, no failure
     assert reads[("reset", 3)] >> 4 & 0xF == STATUS_IDLE
     assert reads[("reset", 4)] == 31                    # slowest band, no search limit
-    assert reads[("reset", 6)] == 800                   # G = 100 in Q9.3
+    assert reads[("reset", 6)] == 0x8320                # dither trim 8, G = 100 in Q9.3
     assert reads[("reset", 7)] == 0
     assert fine["reset"] == [64, 64, 1]
 
@@ -46,7 +46,8 @@ def test_fine_code_reaches_every_unit(tmp_path):
 
 def test_written_values_read_back(tmp_path):
     reads, _, band = run(tmp_path)
-    assert reads[("written", 0)] == 0xE9                # enable, relock, long window, dither, manual
+    assert reads[("written", 0)] == 0x1E9               # enable, relock, long window, dither, manual,
+                                                        # feed-forward off
     assert reads[("written", 1)] == 0x1234
     assert reads[("written", 2)] == 0x0B56
     assert reads[("written", 4)] == 0x1419              # search limit 20, band 25

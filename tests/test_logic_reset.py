@@ -7,7 +7,7 @@ import pytest
 from cosim import reset as bench
 from measure.spice import SimulationError
 
-CLEAN = "0" * 181
+CLEAN = "0" * 188
 
 
 @pytest.fixture(scope="module")
@@ -26,12 +26,14 @@ def test_reset_values(states):
     assert value(128, 132) == 31                        # slowest band
     assert value(139, 139) == 1                         # restart held
     assert value(156, 162) + (value(180, 180) << 7) == 64
-    assert value(164, 164) == 0                         # not tracking
+    assert value(163, 163) == 0                         # not tracking
+    assert value(181, 183) == 0                         # no dither
+    assert value(184, 187) == 8                         # dither trim at mid-span
 
 
 def test_unknown_bits_are_located_and_counted():
-    assert bench.unknown_bits("x" + "0" * 179 + "z") == [0, 180]
-    assert bench.unknown_bits("01" * 90 + "1") == []
+    assert bench.unknown_bits("x" + "0" * 186 + "z") == [0, 187]
+    assert bench.unknown_bits("01" * 94) == []
     lines = [f"state reset_no_clock {'x' * 3 + CLEAN[3:]}", f"state reset_clocked {CLEAN}",
              f"state released {CLEAN[:-1]}z"]
     assert bench.unknown_outputs(bench.parse_states(lines)) == 4

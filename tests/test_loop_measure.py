@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import loop
+from measure import loopdeck as loop
 from measure import waveform
 
 VDD       = 0.7

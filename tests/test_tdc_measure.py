@@ -6,13 +6,12 @@ import numpy as np
 import pytest
 
 from measure import tdc as tm
+from tests.conftest import VDD, digital
 
-VDD = 0.7
 FREQUENCY = 4.8e9
 PERIOD = 1 / FREQUENCY
 REF_PERIOD = (12 + 1 / 16) * PERIOD
 STEP = 0.5e-12
-EDGE = 4e-12
 DELAY = 30e-12
 
 
@@ -22,20 +21,6 @@ DELAY = 30e-12
 
 def grid(stop):
     return np.arange(0, stop, STEP)
-
-
-def digital(time, changes, initial):
-    """Logic waveform with short linear edges at the given (time, level) changes."""
-    points_t, points_v, level = [0.0], [initial * VDD], initial
-    for instant, new in sorted(changes):
-        if new == level:
-            continue
-        points_t += [instant - EDGE / 2, instant + EDGE / 2]
-        points_v += [level * VDD, new * VDD]
-        level = new
-    points_t.append(time[-1])
-    points_v.append(level * VDD)
-    return np.interp(time, points_t, points_v)
 
 
 def ring(time, k):

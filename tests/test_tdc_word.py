@@ -6,30 +6,16 @@ import numpy as np
 import pytest
 
 from measure import tdc as tm
+from tests.conftest import VDD, digital
 
-VDD = 0.7
 FREQUENCY = 4.8e9
 PERIOD = 1 / FREQUENCY
 STEP = 0.25e-12
-EDGE = 4e-12
 
 
 # ================================================================================================
 # Synthetic waveforms
 # ================================================================================================
-
-def digital(time, changes, initial=0):
-    points_t, points_v, level = [0.0], [initial * VDD], initial
-    for instant, new in sorted(changes):
-        if new == level:
-            continue
-        points_t += [instant - EDGE / 2, instant + EDGE / 2]
-        points_v += [level * VDD, new * VDD]
-        level = new
-    points_t.append(time[-1])
-    points_v.append(level * VDD)
-    return np.interp(time, points_t, points_v)
-
 
 def ring_waves(stop, frequency=FREQUENCY):
     time = np.arange(0, stop, STEP)
@@ -282,6 +268,7 @@ def test_crossing_slope_falling_only_fails():
 
 COUNTER_LAG   = 30e-12
 OUTPUT_LAG    = 60e-12
+SAMPLING      = 20e-12
 REFERENCE     = 10.5 * PERIOD
 DIVIDER       = 9 * PERIOD
 
@@ -296,8 +283,13 @@ def word_waves(time, name, instants, counts):
         yield f"v({name}{bit})", digital(time, list(zip(instants[1:], levels[1:])), levels[0])
 
 
-def counter_waves(count=lambda n: n, copy_phase=0.5, garble=None):
-    """Ring and TDC outputs of a counter that shows count(n) after n ring periods."""
+def counter_waves(count=lambda n: n, copy_phase=0.5, garble=(), unresolved=()):
+    """Ring and TDC outputs of a counter that shows count(n) after n ring periods.
+
+    Outputs in garble are left between levels from 3 ns on, those in unresolved through the
+    reference cycle that starts at edge number `unresolved[1]`. The phase samples alternate
+    between fine codes 4 (cr taken) at even edges and 0 (ch taken) at odd ones.
+    """
     edges = 0.3e-9 + REFERENCE * np.arange(12)
     waves = ring_waves(edges[-1] + REFERENCE)
     time = waves["time"]
@@ -321,13 +313,22 @@ def counter_waves(count=lambda n: n, copy_phase=0.5, garble=None):
         instants = np.concatenate([[0.0], clocks + OUTPUT_LAG])
         waves.update(word_waves(time, name, instants,
                                 [0] + [total(t + 20e-12, counted, COUNTER_LAG) for t in clocks]))
-    if garble is not None:
-        waves[f"v({garble})"] = np.where(time > 3e-9, VDD / 2, waves[f"v({garble})"])
+    for k in range(8):
+        levels = [int(np.sin(2 * np.pi * FREQUENCY * (edge + SAMPLING) - 2 * np.pi * k / 8) > 0)
+                  for edge in edges]
+        waves[f"v(s{k})"] = digital(time, list(zip(edges + OUTPUT_LAG, levels)))
+    for name in garble:
+        waves[f"v({name})"] = np.where(time > 3e-9, VDD / 2, waves[f"v({name})"])
+    if unresolved:
+        names, index = unresolved
+        window = (time > edges[index]) & (time < edges[index] + 0.9 * REFERENCE)
+        for name in names:
+            waves[f"v({name})"] = np.where(window, VDD / 2, waves[f"v({name})"])
     return waves
 
 
 def test_counter_errors_right_counter():
-    result = tm.counter_errors(counter_waves(), VDD, 20e-12)
+    result = tm.counter_errors(counter_waves(), VDD, SAMPLING)
     assert (result["reference"], result["cr"], result["ch"], result["cd"]) == (0, 0, 0, 0)
     assert result["cycles"] == 8
     assert result["captures"] >= 10
@@ -335,30 +336,67 @@ def test_counter_errors_right_counter():
 
 
 def test_counter_errors_double_count_fails():
-    result = tm.counter_errors(counter_waves(count=lambda n: 2 * n), VDD, 20e-12)
+    result = tm.counter_errors(counter_waves(count=lambda n: 2 * n), VDD, SAMPLING)
     assert result["reference"] == result["cycles"]
     assert result["cd"] == result["captures"]
 
 
 def test_counter_errors_reversed_count_fails():
-    result = tm.counter_errors(counter_waves(count=lambda n: -n), VDD, 20e-12)
+    result = tm.counter_errors(counter_waves(count=lambda n: -n), VDD, SAMPLING)
     assert result["cr"] == result["cycles"]
     assert result["ch"] == result["cycles"]
     assert result["cd"] == result["captures"]
 
 
+def test_counter_errors_stopped_count_fails():
+    with pytest.raises(tm.MeasureError):
+        tm.counter_errors(counter_waves(count=lambda n: 0), VDD, SAMPLING)
+
+
 def test_counter_errors_garbled_bit_fails():
-    result = tm.counter_errors(counter_waves(garble="cr1"), VDD, 20e-12)
+    result = tm.counter_errors(counter_waves(garble=["cr1"]), VDD, SAMPLING)
     assert result["cr"] == result["cycles"]
     assert result["ch"] == 0
     assert result["reference"] == result["cycles"]
+
+
+def test_counter_errors_garbled_phase_samples_fail():
+    result = tm.counter_errors(counter_waves(garble=["s1", "s3", "s6"]), VDD, SAMPLING)
+    assert (result["cr"], result["ch"]) == (0, 0)
+    assert result["reference"] == result["cycles"]
+
+
+def test_counter_errors_untaken_copy_unresolved_passes():
+    # edge 6 reads fine code 4, so the decoder takes cr there
+    result = tm.counter_errors(counter_waves(unresolved=(["ch0", "ch2"], 6)), VDD, SAMPLING)
+    assert result["ch"] == 2
+    assert result["reference"] == 0
+    result = tm.counter_errors(counter_waves(unresolved=(["cr1"], 7)), VDD, SAMPLING)
+    assert result["cr"] == 2
+    assert result["reference"] == 0
+
+
+def test_counter_errors_taken_copy_unresolved_fails():
+    result = tm.counter_errors(counter_waves(unresolved=(["cr0", "cr2"], 6)), VDD, SAMPLING)
+    assert (result["cr"], result["ch"]) == (2, 0)
+    assert result["reference"] == 2
+    result = tm.counter_errors(counter_waves(unresolved=(["ch1"], 7)), VDD, SAMPLING)
+    assert (result["cr"], result["ch"]) == (0, 2)
+    assert result["reference"] == 2
+
+
+def test_counter_errors_missing_phase_sample_fails():
+    waves = counter_waves()
+    del waves["v(s5)"]
+    with pytest.raises(tm.MeasureError):
+        tm.counter_errors(waves, VDD, SAMPLING)
 
 
 def test_counter_errors_missing_copy_fails():
     waves = counter_waves()
     del waves["v(xtdc.gh0)"]
     with pytest.raises(tm.MeasureError):
-        tm.counter_errors(waves, VDD, 20e-12)
+        tm.counter_errors(waves, VDD, SAMPLING)
 
 
 def test_step_errors_known_and_ambiguous_edge():
@@ -386,9 +424,30 @@ def test_step_errors_blind_spacing_and_garbled_input_fail():
     assert tm.step_errors([None, tm.GRAY[3]], [0.5, 11.5], rises, 0.25) == [True]
 
 
-def test_late_steps_excuse_only_a_sample_caught_on_a_change():
-    instants = [0.0, 10e-12, 20e-12]
-    assert tm.late_steps([1, None, 3], instants, [11e-12], 3e-12) == [True, True]
-    assert tm.late_steps([1, None, 3], instants, [30e-12], 3e-12) == [False, False]
-    assert tm.late_steps([1, 2, 3], instants, [10e-12], 3e-12) == [False, False]
-    assert tm.late_steps([None, 2, 3], instants, [1e-12], 3e-12) == [True, False]
+def test_phase_readings_try_each_open_bit():
+    waves = counter_waves(garble=["s2"])
+    read = 0.3e-9 + 4.25 * REFERENCE
+    assert sorted(tm.phase_readings(waves, read, VDD)) == [0b00011010, 0b00011110]
+    waves = counter_waves(garble=["s2", "s3", "s4"])
+    assert tm.phase_readings(waves, read, VDD) == []
+
+
+def test_decoded_position_takes_copy_by_fine_code():
+    # fine code 4 takes cr, fine code 0 takes ch, and each decodes one count per 8 eighths
+    assert tm.decoded_position(0b00011110, tm.GRAY[2], None) == ("cr", pytest.approx(20.5))
+    assert tm.decoded_position(0b00011110, tm.GRAY[3], tm.GRAY[6]) == ("cr", pytest.approx(28.5))
+    assert tm.decoded_position(0b11100001, None, tm.GRAY[2]) == ("ch", pytest.approx(24.5))
+    assert tm.decoded_position(0b11100001, tm.GRAY[2], None) == ("ch", None)
+
+
+def test_cycle_wrong_by_decoded_step_and_taken_copy():
+    cr_end, ch_end = [("cr", 20.5)], [("ch", 40.5)]
+    assert not tm.cycle_wrong(cr_end, ch_end, 19.7, set())
+    assert tm.cycle_wrong(cr_end, ch_end, 27.7, set())
+    assert tm.cycle_wrong(cr_end, ch_end, 44.3, set())
+    assert not tm.cycle_wrong(ch_end, cr_end, 44.3, set())
+    assert not tm.cycle_wrong(cr_end, ch_end, 19.7, {"cr", "ch"})
+    assert tm.cycle_wrong(cr_end, [("cr", 40.5)], 19.7, {"cr"})
+    assert not tm.cycle_wrong(cr_end, [("cr", 40.5)], 19.7, {"ch"})
+    assert tm.cycle_wrong(cr_end + [("ch", 12.5)], ch_end, 19.7, set())
+    assert tm.cycle_wrong([], ch_end, 19.7, set())

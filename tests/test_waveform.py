@@ -181,7 +181,7 @@ def test_rotation_rejects_a_wait_outside_one_period():
 
 
 def test_preset_code_moves_the_right_way():
-    from benches.loop import preset_code
+    from measure.loopdeck import preset_code
 
     # 3.7 MHz a code: running 7.4 MHz fast needs two more codes of capacitance
     assert preset_code(75, 4.1537e9, 4.1463e9, 3.7e6) == (77, 0)
@@ -190,14 +190,14 @@ def test_preset_code_moves_the_right_way():
 
 
 def test_preset_code_outside_range_fails():
-    from benches.loop import preset_code
+    from measure.loopdeck import preset_code
 
     with pytest.raises(ValueError):
         preset_code(2, 4.0e9, 4.2e9, 3.7e6)
 
 
 def test_register_writes_in_one_cycle_fail(tmp_path):
-    from benches.loop import source_file
+    from measure.loopdeck import source_file
 
     with pytest.raises(ValueError):
         source_file([(3, 4, 1), (3, 5, 2)], tmp_path / "registers.txt")
@@ -208,7 +208,7 @@ def test_register_writes_in_one_cycle_fail(tmp_path):
 
 
 def test_device_count_expands_the_hierarchy(tmp_path):
-    from benches.loop import count_devices
+    from measure.loopdeck import count_devices
 
     cells = tmp_path / "cells.sp"
     cells.write_text(".subckt inv a y vdd vss\nnp y a vdd vdd pmos_lvt\n"
@@ -222,3 +222,77 @@ def test_device_count_expands_the_hierarchy(tmp_path):
     top.write_text(".subckt adpll_top a y vdd vss\nx1 a b vdd vss missing\n.ends adpll_top\n")
     with pytest.raises(ValueError):
         count_devices(cells, top)
+
+
+# ------------------------------------------------------------------------------------------------
+# Transistor leg: counts, word step and correction sign
+# ------------------------------------------------------------------------------------------------
+
+def test_cycle_counts_find_the_worst_cycle_in_either_order():
+    period = 1 / (10.25 * 400e6)
+    reference = 1e-9 + np.arange(12) * 2.5e-9
+    # one cycle 0.2 period long, read as its own cycle whichever end it sits at
+    for slow in (2, 8):
+        shift = np.where(np.arange(12) > slow, 0.2 * period, 0.0)
+        ring = np.arange(0, 160) * period
+        edges = wf.phase_at(ring, reference) * period - shift
+        counts = wf.cycle_count_errors(ring, edges, 0, 11, 10.25)
+        assert counts.size == 11
+        assert wf.worst(counts) == pytest.approx(-0.2, abs=1e-9)
+        assert np.argmax(np.abs(counts)) == slow
+    with pytest.raises(wf.MeasurementError):
+        wf.cycle_count_errors(ring, edges, 5, 5, 10.25)
+    with pytest.raises(wf.MeasurementError):
+        wf.worst([0.1, np.nan])
+
+
+def loop_after_step(step, sign, cycles=34, landing=12, proportional=0.09, integral=0.001):
+    """Error against the new word of a PI loop whose correction has the given sign."""
+    error, total, correction = np.zeros(cycles), 0.0, 0.0
+    for k in range(1, cycles):
+        drive = step if k > landing else 0.0
+        error[k] = error[k - 1] + drive - correction
+        total += error[k - 1]
+        correction = sign * (proportional * error[k - 1] + integral * total)
+    return error
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_step_correction_sign_tells_right_from_wrong(step):
+    right = loop_after_step(step, +1)
+    wrong = loop_after_step(step, -1)
+    # the error grows for many cycles either way, so the sign of the error says nothing
+    assert np.sign(right[20]) == np.sign(wrong[20]) == np.sign(step)
+    assert wf.step_correction_sign(right, step, 12) == 1
+    assert wf.step_correction_sign(wrong, step, 12) == -1
+
+
+def test_step_correction_sign_fails_short_or_without_step():
+    error = loop_after_step(0.1, +1)
+    with pytest.raises(wf.MeasurementError):
+        wf.step_correction_sign(error[:20], 0.1, 12)
+    with pytest.raises(wf.MeasurementError):
+        wf.step_correction_sign(error, 0.0, 12)
+
+
+@pytest.mark.parametrize("landing, step", [(11, 0.1), (14, -0.08)])
+def test_step_landing_from_the_logic_ramp(landing, step):
+    cycles = np.arange(34)
+    error = 0.02 * np.sin(cycles)
+    logic = error + step * np.clip(cycles - landing, 0, None) - 0.05
+    logic = np.round(logic * 8) / 8                         # one TDC step
+    assert wf.step_landing(error, logic, step, 2) == landing
+    stepped = wf.stepped_error(error, step, landing)
+    assert stepped[landing] == pytest.approx(error[landing])
+    assert stepped[landing + 5] == pytest.approx(error[landing + 5] + 5 * step)
+
+
+def test_step_landing_fails_on_garbled_traces():
+    error = np.zeros(30)
+    with pytest.raises(wf.MeasurementError):
+        wf.step_landing(error, np.zeros(29), 0.1, 2)
+    with pytest.raises(wf.MeasurementError):
+        wf.step_landing(error, np.full(30, np.nan), 0.1, 2)
+    noisy = np.random.default_rng(1).normal(0, 1.0, 30)
+    with pytest.raises(wf.MeasurementError):
+        wf.step_landing(error, noisy, 0.1, 2)

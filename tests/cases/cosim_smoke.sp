@@ -59,7 +59,7 @@ alogic [
 + dout144 dout145 dout146 dout147 dout148 dout149 dout150 dout151 dout152 dout153 dout154 dout155
 + dout156 dout157 dout158 dout159 dout160 dout161 dout162 dout163 dout164 dout165 dout166 dout167
 + dout168 dout169 dout170 dout171 dout172 dout173 dout174 dout175 dout176 dout177 dout178 dout179
-+ dout180
++ dout180 dout181 dout182 dout183 dout184 dout185 dout186 dout187
 + ] adpll_logic
 
 aout [
@@ -78,7 +78,7 @@ aout [
 + dout144 dout145 dout146 dout147 dout148 dout149 dout150 dout151 dout152 dout153 dout154 dout155
 + dout156 dout157 dout158 dout159 dout160 dout161 dout162 dout163 dout164 dout165 dout166 dout167
 + dout168 dout169 dout170 dout171 dout172 dout173 dout174 dout175 dout176 dout177 dout178 dout179
-+ dout180
++ dout180 dout181 dout182 dout183 dout184 dout185 dout186 dout187
 + ] [
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11
 + out12 out13 out14 out15 out16 out17 out18 out19 out20 out21 out22 out23
@@ -95,7 +95,7 @@ aout [
 + out144 out145 out146 out147 out148 out149 out150 out151 out152 out153 out154 out155
 + out156 out157 out158 out159 out160 out161 out162 out163 out164 out165 out166 out167
 + out168 out169 out170 out171 out172 out173 out174 out175 out176 out177 out178 out179
-+ out180
++ out180 out181 out182 out183 out184 out185 out186 out187
 + ] from_logic
 
 
@@ -120,6 +120,8 @@ meas tran fine63_after  find v(out63)  at=18n
 meas tran rdata1_fine   find v(out165) at=18n
 meas tran rdata2_fine   find v(out166) at=18n
 meas tran restart_out   find v(out139) at=18n
+meas tran trim0_out     find v(out184) at=18n
+meas tran trim3_out     find v(out187) at=18n
 let tran_end = time[length(time) - 1]
 print tran_end
 echo run_complete

@@ -16,6 +16,7 @@ module loop_filter_tb;
   logic               rst_n         = 1'b0;
   logic signed [9:0]  d             = '0;
   logic               d_valid       = 1'b1;
+  logic [2:0]         dither        = '0;
   logic signed [31:0] q             = '0;
   logic               tracking      = 1'b0;
   logic               hold          = 1'b0;
@@ -50,6 +51,7 @@ module loop_filter_tb;
   task automatic draw();
     d             = 10'(chance(10) != 0 ? spread(511) : spread(40));
     d_valid       = chance(95) != 0;
+    dither        = 3'($urandom_range(7));
     q             = chance(20) != 0 ? spread(1 << 28) : spread(1 << 22);
     tracking      = chance(90) != 0;
     hold          = chance(10) != 0;
@@ -80,10 +82,10 @@ module loop_filter_tb;
     for (int cycle = 0; cycle < cycles; cycle++) begin
       @(posedge ref_clk);
       #1;
-      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                cycle, $signed(d), d_valid, $signed(dut.q_sample), dut.live, gain_load,
                gain_value, fine_load, fine_value, fine_fraction, step_clear, step_valid,
-               $signed(step), step_gain, shift_valid, $signed(shift), $signed(e));
+               $signed(step), step_gain, shift_valid, $signed(shift), dither, $signed(e));
       $display("out %0d %0d %0d %0d %0d", cycle, gain, fine_code, $countones(fine),
                fine == (128'd1 << fine_code) - 128'd1 || (fine_code == 8'd128 && &fine));
       #99 draw();

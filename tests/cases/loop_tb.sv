@@ -50,6 +50,10 @@ module loop_tb;
   int  selftest_cycle = -1;     // reference cycle of a self-test start
   int  selftest_long = 0;       // 1: 256-cycle self-test window
   int  start_delay  = 0;        // reference cycles from the start word to the start write
+  int  feedforward_off = 0;     // 1: control bit 8 in every control write
+  int  dither_on    = 0;        // 1: control bit 6 in every control write
+  int  dither_milli = 1000;     // dither step in thousandths of an eighth of a TDC code
+  int  trim         = 8;        // dither trim preset with the gain
 
   // ==============================================================================================
   // Design
@@ -73,6 +77,8 @@ module loop_tb;
   logic [7:0]   fine_code;
   logic         tracking;
   logic [15:0]  reg_rdata;
+  logic [2:0]   dither;
+  logic [3:0]   dither_trim;
 
   adpll_logic #(.RESTART_LEAD(RESTART_LEAD)) dut (.*);
 
@@ -117,9 +123,12 @@ module loop_tb;
 
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
+  // The dither code driven before this edge delays it by dither_milli thousandths of a
+  // sixty-fourth of a period a step at trim 8, and each trim code changes the step by 5%.
   always @(posedge ref_clk) begin
     real phase;
-    phase = phase_at($realtime);
+    phase = phase_at($realtime)
+          + dither * dither_milli / 64000.0 * (1.0 + 0.05 * (real'(dither_trim) - 8.0));
     #(SAMPLE_DELAY);
     for (int tap = 0; tap < 8; tap++)
       s[tap] = (phase - tap / 8.0) - $floor(phase - tap / 8.0) < 0.5;
@@ -201,7 +210,8 @@ module loop_tb;
     @(negedge ref_clk);
     reg_write   = 1'b1;
     reg_address = address;
-    reg_wdata   = data;
+    reg_wdata   = address != 4'd0 ? data
+                : data | 16'(feedforward_off << 8) | 16'(dither_on << 6);
     @(negedge ref_clk);
     reg_write   = 1'b0;
   endtask
@@ -226,6 +236,10 @@ module loop_tb;
     void'($value$plusargs("selftest_cycle=%d", selftest_cycle));
     void'($value$plusargs("selftest_long=%d", selftest_long));
     void'($value$plusargs("start_delay=%d", start_delay));
+    void'($value$plusargs("feedforward_off=%d", feedforward_off));
+    void'($value$plusargs("dither=%d", dither_on));
+    void'($value$plusargs("dither_milli=%d", dither_milli));
+    void'($value$plusargs("trim=%d", trim));
     if (offset_milli == -9999) offset_milli = closed != 0 ? 50 : 0;
     free_ratio = start_integer + fraction / 16777216.0 + offset_milli / 1000.0;
     fine_step  = banded != 0 ? BANDED_FINE_PS : REF_PERIOD / (free_ratio * free_ratio * DCO_GAIN);
@@ -235,7 +249,7 @@ module loop_tb;
     #(3 * REF_PERIOD) rst_n = 1'b1;
     write_register(4'd1, 16'(fraction));
     write_register(4'd2, 16'((start_integer << 8) + (fraction >> 16)));
-    write_register(4'd6, 16'(int'(DCO_GAIN * 8.0)));
+    write_register(4'd6, 16'(int'(DCO_GAIN * 8.0)) | 16'(trim << 12));
     repeat (start_delay) @(posedge ref_clk);
     if (band_write >= 0) write_register(4'd4, 16'(band_write));
     else if (cold != 0) write_register(4'd4, 16'((band_limit << 8) + 31));
@@ -247,9 +261,10 @@ module loop_tb;
     fork
       for (int cycle = 0; cycle < cycles; cycle++) begin
         @(posedge ref_clk);
-        $display("edge %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, tracking,
-                 $signed(e_dbg), $signed(dut.d), edge_index, fine_code, band, dut.state,
-                 dut.locked, dut.lost_lock, dut.selftest_busy, $signed(dut.selftest_result));
+        $display("edge %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle,
+                 tracking, $signed(e_dbg), $signed(dut.d), edge_index, fine_code, band,
+                 dut.state, dut.locked, dut.lost_lock, dut.selftest_busy,
+                 $signed(dut.selftest_result), dither_trim, dither);
       end
       if (selftest_cycle >= 0) begin
         repeat (selftest_cycle) @(posedge ref_clk);

@@ -10,7 +10,7 @@ module registers_tb;
   localparam real REF_PERIOD = 2500.0;
 
   logic [40:0]  din = '0;
-  logic [180:0] dout;
+  logic [187:0] dout;
 
   adpll_cosim dut (.din(din), .dout(dout));
 
@@ -58,7 +58,7 @@ module registers_tb;
 
     write_register(4'd6, 16'h5FF8);
     write_register(4'd4, 16'h1419);
-    write_register(4'd0, 16'h00E9);
+    write_register(4'd0, 16'h01E9);
     write_register(4'd1, 16'h1234);
     write_register(4'd2, 16'h0B56);
     @(posedge din[0]);

@@ -8,7 +8,7 @@
 module reset_tb;
 
   logic [40:0]  din;
-  logic [180:0] dout;
+  logic [187:0] dout;
 
   adpll_cosim dut (.din(din), .dout(dout));
 

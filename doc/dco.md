@@ -80,23 +80,25 @@ alternate-node state did not start (see the design note on the latched state).
 ## 5. Measured performance
 
 The figures below are schematic figures from the command bench, one run a corner
-(`signoff sim signoff/adpll.toml dco --corner tt`, and the same with `ss` and `ff`). The bench
-runs every (band, fine) point as its own transient from the running-ring preset, with trap
-integration at 50 steps a cycle and never more than 4 ps a step. It counts two periods of ph0
-after one and a half periods of settling. The power is the DCO supply alone, taps included, at
-the code nearest 4.8 GHz. The fine step is the mean step over the 128 codes of each band that
+(`signoff sim -j 1 signoff/adpll.toml dco --corner tt --at wscale=1 --out build/signoff/trim-dco3-tt`,
+the same at ff in build/signoff/trim-dco3-ff, and `--corner ss --out build/signoff/trim-dco3-ss`).
+The bench runs every (band, fine) point as its own transient from the running-ring preset, with
+trap integration at 50 steps a cycle and never more than 4 ps a step, or 8 ps for band-table
+points below 2.5 GHz. A band-table point counts two periods of ph0 after one period of settling,
+and the power and supply points count them after one and a half periods, as the lock search does.
+The power is the DCO supply alone, taps included, at the code nearest 4.8 GHz. The fine step is the mean step over the 128 codes of each band that
 reaches into 3.6 to 4.8 GHz.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| Band 31, fine 128 (GHz) | 1.780 | 1.004 | 3.204 | at most 3.42 at ff |
+| Band 31, fine 128 (GHz) | 1.779 | 1.004 | 3.204 | at most 3.42 at ff |
 | Band 0, fine 0 (GHz) | 7.572 | 5.071 | 10.796 | at least 5.04 at ss |
-| Least band overlap (% of band step) | 46.7 | 46.1 | 47.4 | 50, limit 25 |
-| Fine step, 3.6 to 4.8 GHz (MHz) | 2.26 to 4.23 | 3.89 to 5.35 | 1.14 to 2.11 | 2 to 6 |
+| Least band overlap (% of band step) | 46.7 | 46.2 | 47.4 | 50, limit 25 |
+| Fine step, 3.6 to 4.8 GHz (MHz) | 2.27 to 4.23 | 3.91 to 5.35 | 1.14 to 2.15 | 2 to 6 |
 | Power near 4.8 GHz (mW) | 12.3 | 6.8 | 20.1 | about 12 at tt |
 | Supply sensitivity near 3.6 GHz (MHz/mV) | 7.93 | 8.25 | 6.31 | |
-| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.26 | 8.66 | 8.39 | |
-| Bench CPU (minutes) | 4.5 | 6.3 | 3.0 | |
+| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.26 | 8.66 | 8.41 | |
+| Bench CPU (minutes) | 3.5 | 4.1 | 3.5 | |
 
 Band 0 keeps 5.6% over 4.8 GHz at ss, and band 31 at fine 128 lies 11% under 3.6 GHz at ff.
 The fine step follows the corner, because the switched capacitance is scaled by cscale and the
@@ -106,8 +108,8 @@ Band 0 runs at 10.8 GHz at ff, which is the highest frequency the divider and th
 see.
 
 The bench also runs at the slow process and -40 C and at ss with every wire load doubled
-(`signoff sim signoff/adpll.toml dco --corner ss`, which runs both points after the ss corner).
-The figures are listed below.
+(`signoff sim -j 1 signoff/adpll.toml dco --corner ss --out build/signoff/trim-dco3-ss`, which runs
+both points after the ss corner). The figures are listed below.
 
 | Figure | ss, -40 C | ss, wscale = 2 |
 |---|---|---|
@@ -115,7 +117,7 @@ The figures are listed below.
 | Band 0, fine 0 (GHz) | 6.380 | 5.012 |
 | Least band overlap (% of band step) | 46.1 | 39.1 |
 | Supply sensitivity, larger end (MHz/mV) | 12.48 | 8.63 |
-| Bench CPU (minutes) | 5.5 | 6.4 |
+| Bench CPU (minutes) | 3.7 | 4.6 |
 
 Doubling the wire loads moves band 0 at ss from 5.071 to 5.012 GHz. Its margin over 4.8 GHz
 falls from 5.6% to 4.4%, and the least overlap falls from 46.1% to 39.1%. The ring at -40 C
@@ -152,34 +154,34 @@ doc/plots/dco_tuning.png is drawn from the same three runs by scripts/plot_tunin
 | 1 | 7.160 | 6.343 | 4.754 | 4.105 | 10.323 | 9.421 |
 | 2 | 6.751 | 5.984 | 4.437 | 3.833 | 9.852 | 8.997 |
 | 3 | 6.355 | 5.643 | 4.130 | 3.576 | 9.399 | 8.592 |
-| 4 | 5.971 | 5.317 | 3.831 | 3.333 | 8.954 | 8.199 |
-| 5 | 5.600 | 5.015 | 3.556 | 3.110 | 8.535 | 7.829 |
-| 6 | 5.272 | 4.730 | 3.301 | 2.906 | 8.131 | 7.476 |
-| 7 | 4.960 | 4.468 | 3.070 | 2.722 | 7.754 | 7.147 |
-| 8 | 4.668 | 4.229 | 2.858 | 2.552 | 7.389 | 6.831 |
-| 9 | 4.404 | 4.009 | 2.671 | 2.402 | 7.056 | 6.540 |
-| 10 | 4.161 | 3.806 | 2.503 | 2.265 | 6.717 | 6.266 |
-| 11 | 3.941 | 3.620 | 2.353 | 2.142 | 6.435 | 6.011 |
-| 12 | 3.738 | 3.448 | 2.218 | 2.030 | 6.169 | 5.769 |
-| 13 | 3.554 | 3.292 | 2.097 | 1.929 | 5.921 | 5.547 |
-| 14 | 3.386 | 3.147 | 1.988 | 1.836 | 5.685 | 5.338 |
-| 15 | 3.233 | 3.015 | 1.890 | 1.753 | 5.459 | 5.143 |
-| 16 | 3.088 | 2.890 | 1.798 | 1.674 | 5.253 | 4.943 |
-| 17 | 2.959 | 2.777 | 1.717 | 1.604 | 5.058 | 4.788 |
-| 18 | 2.839 | 2.671 | 1.642 | 1.539 | 4.876 | 4.627 |
-| 19 | 2.728 | 2.573 | 1.573 | 1.479 | 4.717 | 4.477 |
-| 20 | 2.625 | 2.481 | 1.510 | 1.422 | 4.558 | 4.335 |
-| 21 | 2.530 | 2.396 | 1.452 | 1.371 | 4.411 | 4.202 |
-| 22 | 2.441 | 2.317 | 1.397 | 1.323 | 4.272 | 4.076 |
-| 23 | 2.358 | 2.242 | 1.347 | 1.278 | 4.142 | 3.957 |
-| 24 | 2.279 | 2.171 | 1.300 | 1.235 | 4.018 | 3.844 |
-| 25 | 2.207 | 2.106 | 1.256 | 1.196 | 3.902 | 3.738 |
-| 26 | 2.138 | 2.043 | 1.215 | 1.159 | 3.792 | 3.637 |
-| 27 | 2.074 | 1.985 | 1.177 | 1.124 | 3.688 | 3.542 |
-| 28 | 2.013 | 1.929 | 1.141 | 1.091 | 3.589 | 3.450 |
-| 29 | 1.957 | 1.877 | 1.107 | 1.061 | 3.496 | 3.364 |
-| 30 | 1.902 | 1.827 | 1.075 | 1.031 | 3.407 | 3.282 |
-| 31 | 1.851 | 1.780 | 1.045 | 1.004 | 3.322 | 3.204 |
+| 4 | 5.971 | 5.317 | 3.833 | 3.333 | 8.954 | 8.199 |
+| 5 | 5.612 | 5.015 | 3.558 | 3.111 | 8.535 | 7.829 |
+| 6 | 5.274 | 4.733 | 3.303 | 2.907 | 8.131 | 7.476 |
+| 7 | 4.962 | 4.473 | 3.072 | 2.718 | 7.754 | 7.147 |
+| 8 | 4.669 | 4.229 | 2.860 | 2.549 | 7.390 | 6.830 |
+| 9 | 4.405 | 4.009 | 2.669 | 2.399 | 7.056 | 6.540 |
+| 10 | 4.162 | 3.806 | 2.501 | 2.263 | 6.743 | 6.266 |
+| 11 | 3.942 | 3.620 | 2.352 | 2.140 | 6.450 | 6.011 |
+| 12 | 3.738 | 3.448 | 2.216 | 2.028 | 6.175 | 5.769 |
+| 13 | 3.555 | 3.292 | 2.096 | 1.927 | 5.922 | 5.547 |
+| 14 | 3.386 | 3.147 | 1.987 | 1.835 | 5.684 | 5.338 |
+| 15 | 3.233 | 3.015 | 1.888 | 1.752 | 5.464 | 5.143 |
+| 16 | 3.089 | 2.890 | 1.797 | 1.673 | 5.254 | 4.958 |
+| 17 | 2.959 | 2.777 | 1.716 | 1.603 | 5.063 | 4.788 |
+| 18 | 2.839 | 2.671 | 1.641 | 1.538 | 4.884 | 4.627 |
+| 19 | 2.728 | 2.569 | 1.573 | 1.478 | 4.717 | 4.477 |
+| 20 | 2.625 | 2.478 | 1.509 | 1.422 | 4.558 | 4.335 |
+| 21 | 2.526 | 2.393 | 1.451 | 1.370 | 4.411 | 4.202 |
+| 22 | 2.437 | 2.314 | 1.397 | 1.322 | 4.272 | 4.076 |
+| 23 | 2.355 | 2.240 | 1.347 | 1.277 | 4.142 | 3.957 |
+| 24 | 2.277 | 2.169 | 1.299 | 1.235 | 4.018 | 3.844 |
+| 25 | 2.204 | 2.103 | 1.256 | 1.196 | 3.902 | 3.738 |
+| 26 | 2.136 | 2.041 | 1.215 | 1.159 | 3.792 | 3.637 |
+| 27 | 2.072 | 1.983 | 1.177 | 1.124 | 3.688 | 3.542 |
+| 28 | 2.012 | 1.928 | 1.141 | 1.091 | 3.589 | 3.450 |
+| 29 | 1.955 | 1.876 | 1.107 | 1.060 | 3.496 | 3.364 |
+| 30 | 1.901 | 1.826 | 1.075 | 1.031 | 3.407 | 3.282 |
+| 31 | 1.850 | 1.779 | 1.045 | 1.004 | 3.322 | 3.204 |
 
 ## 8. Simulation
 
@@ -188,6 +190,7 @@ A 10 ns transient of the DCO with its bench loads at 4.158 GHz (tt, band 10, fin
 0.15% higher, and at 2.4 ps it took 15.6 s and came within 0.03% of the 1 ps result. These
 runs are in build/dco-timing and were made before the junction geometry was added.
 
-The step is capped at 4 ps because points near 1.3 GHz stopped with "timestep too small" at a
-step of 16 ps (see the design note on the slow-point step). The bench's CPU is listed in
-section 5, and its time-out is 15 minutes.
+The step of the lock search is capped at 4 ps because points near 1.3 GHz stopped with
+"timestep too small" at a step of 16 ps (see the design note on the slow-point step). The band
+table takes up to 8 ps below 2.5 GHz, which halved the time points of its slow bands (see the
+design note on the DCO bench CPU). The bench's CPU is listed in section 5, and its time-out is 10 minutes.

@@ -42,36 +42,46 @@ Each case starts from reset with a new plant. A cold start writes the word and t
 | outside_low_ff, outside_high_ss | cold start at 8.0 at ff (3.2 GHz) and at 15.0 at ss (6.0 GHz), below and above every band | calibration failed set and band 31 after 1000 cycles, lock bit never set |
 | phase_hit | manual start at 10.390625 (tt), lost lock cleared, then 2.5 periods of phase added within 100 ps | lost lock set, lock bit falls and is set again, true lock within 4 us of the hit, no false lock |
 | supply_ramp | DCO supply at 0.735 V, cold start at 10.390625 (tt), then the supply ramped to 0.665 V in 20 us | a band step, lost lock never set, lock bit held, no excursion past 2 periods, locked within 1 us of the end of the ramp |
-| selftest_divider | manual start at 11.0 (tt), then every fourth modulus of 11 divides by 12, and a 32-cycle self-test | self-test result within 2 eighths of the plant's count over its window, and the fault moved that count by at least 32 eighths |
+| selftest_divider | manual start at 11.0 (tt), then every fourth modulus of 11 divides by 12, and a 32-cycle self-test | self-test result (Q11.4 eighths) within one eighth of the plant's count over its window, and the fault moved that count by at least 32 eighths |
 | late_divider_tt, late_divider_ss | cold start with div_clk into the logic 0.75 period late at 10.390625 (tt) and 1 period late at 12.0 (ss), cd unchanged | calibration not failed, G within 10% of the plant's at the lock code |
 | restart_pairing_D | manual start at 10.875 (ss), then 11.0 and a start D cycles later, D of 1 to 5 | locked by the end, no excursion past 2 periods |
 | feedforward_start_D | manual start at 10.875 (ss), then 10.5 and a start D cycles later, D of 8 and 9 | as above |
 | word_in_hold | manual start at 10.875 (ss), hold, 10.5, and hold released 40 cycles later | as above |
 | word_while_pending | manual start at 10.875 (ss), then 11.0 and 11.25 back to back | as above |
+| feedforward_on, feedforward_off | manual start at 10.875 (ss), control bit 8 clear or set, then 10.975 (a 40 MHz step) | the largest change of the fine code in one cycle within 24 cycles of the word is at least half of the step times the plant's G with the bit clear and at most half with it set, and the loop relocks |
+| dither_trim_L_T | manual start at 10.390625 (tt) with the dither on and the trim preset to T (0 or 15), on a plant whose dither step at trim 8 is 20% short (L = short) or 20% long (L = long), with 5% of step a trim code | the trim read after each of 22 windows of 1024 cycles never moves by more than one code between reads, the last 6 reads lie within one code of the best trim (13 short, 5 long), and the loop is locked at the end |
+| cold_dither_C_N_pK | as cold_C_N_pK with the dither on, start phases for k of 0 to 3 | as cold_C_N_pK |
 
-The word cases run at ss, because it is the only corner with one band that holds 10.5, 10.875, 11.0 and 11.25. The plant has no phase input, so the phase hit is a supply pulse of exactly the height that adds 2.5 periods in 100 ps. The G of the plant is the reference frequency over the fine step at the code, in fine codes per DCO period per reference cycle.
+The word cases run at ss, because it is the only corner with one band that holds 10.5, 10.875, 11.0 and 11.25. The plant delays each reference edge by d steps of 1/64 of a DCO period at trim 8, with the dither code and trim that the logic drove before that edge, and judges the true error at the undelayed edge. The trim cases run at 10.390625, where the reference edge sweeps an eighth of a code a cycle and every window closes after 1024 samples. The plant has no phase input, so the phase hit is a supply pulse of exactly the height that adds 2.5 periods in 100 ps. The G of the plant is the reference frequency over the fine step at the code, in fine codes per DCO period per reference cycle.
 
 logic.failures counts the cases that failed. A case that stops on an error, or leaves no result because the simulator stopped, counts as failed, and every failed case stays in the list.
 
 ## 4. Results
 
-The results below come from `signoff sim signoff/adpll.toml logic --corner tt`, which runs the model plant with each case's own corner parameters around the RTL in Icarus. All 137 cases passed (logic.failures = 0), with no false lock in any cold start.
+The results below come from `signoff sim signoff/adpll.toml logic --corner tt`, which runs the model plant with each case's own corner parameters around the RTL in Icarus. All 203 cases passed (logic.failures = 0), with no false lock in any cold start.
 
 | Cases | Figure | Result |
 |---|---|---|
-| cold starts at tt (40) | worst lock time | 1.50 us |
-| cold starts at ss (40) | worst lock time | 1.70 us |
-| cold starts at ff (40) | worst lock time | 1.59 us |
-| cold starts (120) | G against the plant's | -4.7 to +5.0% |
-| step_in_band | relock time | 0.21 us |
+| cold starts at tt (40) | worst lock time | 1.53 us |
+| cold starts at ss (40) | worst lock time | 1.74 us |
+| cold starts at ff (40) | worst lock time | 1.56 us |
+| cold starts (120) | G against the plant's | -5.8 to +4.1% |
+| cold starts with the dither at tt, ss, ff (20 each) | worst lock time | 1.52, 1.67, 1.67 us |
+| cold starts with the dither (60) | G against the plant's | -5.8 to +4.0% |
+| step_in_band | relock time | 0.23 us |
 | outside_low_ff, outside_high_ss | band | 31, calibration failed |
-| phase_hit | relock time after the hit | 0.27 us |
+| phase_hit | relock time after the hit | 0.28 us |
 | supply_ramp | largest excursion | 0.20 period |
-| selftest_divider | self-test result against the plant | 51 against 51.2 eighths |
-| late_divider_tt, late_divider_ss | G error | -1.4%, +2.3% |
-| restart_pairing_1 to 5 | largest excursion | 0.64, 0.64, 0.77, 0.11, 0.02 period |
-| feedforward_start_8, 9 | largest excursion | 0.34, 0.83 period |
-| word_in_hold, word_while_pending | largest excursion | 0.16, 0.03 period |
+| selftest_divider | self-test result against the plant | 51.0 against 50.5 eighths |
+| late_divider_tt, late_divider_ss | G error | -1.6%, +3.5% |
+| restart_pairing_1 to 5 | largest excursion | 0.66, 0.66, 0.76, 0.12, 0.05 period |
+| feedforward_start_8, 9 | largest excursion | 0.37, 0.82 period |
+| word_in_hold, word_while_pending | largest excursion | 0.05, 0.02 period |
+| feedforward_on, feedforward_off | largest code change in a cycle, against a step of 8.2 codes | 8, 1 codes |
+| dither_trim_short_0, short_15 | last trim (best 13), step error there | 14, +4%; 13, 0% |
+| dither_trim_long_0, long_15 | last trim (best 5), step error there | 4, -4%; 5, +2% |
+
+With the dither on, the mean lock time of the 20 starts of a corner was 1.41 us at tt, 1.53 us at ss and 1.45 us at ff, against 1.41, 1.55 and 1.41 us for the same starts without it. Single starts moved by -0.16 to +0.29 us, the largest at ff, 9.0 and k = 3. From an end of the trim range the trim moved one code a window to the best code and then stayed within 2 codes of it.
 
 Runs outside the bench, with the same harness, found calibration within 3% for div_clk delays of up to one DCO period at every corner, and G 30% high at tt with 1.25 periods. The supply ramp leaves a steady tracking error of about 0.18 period, which the integral gain of 0.001 sets for a fine code that must move 0.023 code a cycle.
 
@@ -88,4 +98,4 @@ All runs of one call share one Icarus process, and a cold start takes about 1 s 
 
 ## 6. CPU
 
-The bench runs 137 cases in one Icarus process and took 1.7 to 2.3 CPU-minutes, so its time-out is 10 minutes. The cold starts take about 0.9 s each and the supply ramp about 13 s.
+The bench runs 203 cases in one Icarus process and took 4.1 CPU-minutes, so its time-out is 10 minutes. The cold starts take about 0.7 s each, the supply ramp about 13 s and each trim case 20 to 30 s.

@@ -1,73 +1,184 @@
-# Whole loop
+# Transistor loop
 
 ## 1. Bench
 
-The loop bench (benches/loop.py) simulates the whole PLL in ngspice: the five analog blocks as
-transistors, joined by the generated top level circuits/adpll_top.sp, and the loop logic
-co-simulated through d_cosim from the Verilator library build/logic/adpll_cosim.so. The XSPICE
-bridges stand for the logic's input and output cells, and every sensed net also carries a minimum
-inverter as the logic input's load. The reference comes from a 0-to-vdd pulse with 20 ps edges
-through 50 ohm, with 20 fF of pad and wiring at ref_in, and each output drives 20 fF.
+The loop bench (benches/loop.py) closes the PLL in ngspice with the loop logic co-simulated through
+d_cosim from the Verilator library build/logic/adpll_cosim.so. The deck, the register plan and the
+waveform figures are shared in measure/loopdeck.py. The five analog blocks are joined by the
+generated top level circuits/adpll_top.sp, the XSPICE bridges stand for the logic's input and output
+cells, and every sensed net carries a minimum inverter as the logic input's load. The reference
+comes from a 0-to-vdd pulse with 20 ps edges through 50 ohm, with 20 fF of pad and wiring at ref_in,
+and each output drives 20 fF.
 
-A run goes as follows.
+A whole transistor loop of 100 tracked cycles takes about 80 CPU-minutes, so at every corner under
+signoff the bench runs the split pair instead, in the order below.
 
 1. The DCO search of measure/dco.py finds the band and fine code nearest 4.15625 GHz, and two
    more points 16 codes either side of it give the local fine step, which sets G in Q9.3.
-2. The register port, driven from an XSPICE d_source, resets the logic at 0.2 ns and writes G,
-   the band, the fine code, the word (N = 10.390625) and control with manual, start and enable,
-   one register a reference cycle.
-3. The sequencer runs the divider open loop for 8 cycles, restarts it on a reference edge and
-   closes the loop 11 cycles after the start write.
-4. A preset run of the same deck stops a few cycles into tracking. From it the bench reads the
-   first tracked error, the wait from the restart release to the clk4 edge that takes it, and the
-   DCO frequency at the preset code over the 8 open-loop cycles before the divider starts. It then
-   rotates the ring's initial state by whole eighths so that the main run starts near 0.15 period
-   of phase error, and writes the integrator preset with its fraction (register 5) as tracking
-   begins.
-5. The main run tracks for 80 cycles, within the 200-cycle limit.
+2. The settling run (measure/settling.py) closes the same logic around behavioural DCO, divider
+   and TDC fitted at the corner and runs until two 32-cycle windows are within 10 ps. It gives
+   phase_error_ps, the settled band and fine code, and the samplers' decision delay.
+3. The open-loop run holds the five transistor blocks of measure/system.py, with their loop loads,
+   at the settled code for two reference cycles. The DCO frequency over the last 4 ns sets the
+   integrator preset.
+4. The transistor leg runs every block as transistors in one transient of 52 reference cycles,
+   started in lock (section 2).
+5. The model closes the same logic around the phase-domain plant (model/agreement.py), set from
+   what the leg measured, and runs the same word step from the same first error.
 
-## 2. Figures from the waveform
+With ADPLL_LOOP=whole in the environment the bench runs the whole transistor loop of section 6
+instead (`make loop` at tt, `make loop-corners` at ss and ff).
 
-The lock figures are measured in the waveform, not taken from the logic. The divider's count
-begins at the clk4 edge that takes the restart release. The ideal DCO phase at the k-th reference
-edge after it is the ring's phase at that edge plus k N, because the applied ratios less N add up
-to the divider's own drift. The cancelled phase error is that ideal phase less the DCO phase at
-the reference edge, from interpolated ph0 and ph4 edges and the ref_clk crossings at half supply.
-A positive error is a late divider edge. An offset in the decode, such as a wrong COUNT_DELAY or
-centring, moves the logic's e but not this error, and shows as the spread between the two.
+## 2. Transistor leg
 
-The figures are listed below.
+The register port is driven from an XSPICE d_source, one write a reference cycle, and resets the
+logic at 0.2 ns. The writes and the events of the sequence fall on the reference cycles below,
+counted from the first reference edge at 1 ns.
+
+| Cycle | Event |
+|---|---|
+| 2 to 6 | G, band, settled fine code, WORD_LOW and WORD_HIGH (N = 10.390625) |
+| 7 | CONTROL: manual, start, enable and feed-forward off (bit 8) |
+| 8 | CONTROL: manual, enable, feed-forward off and the 32-cycle self-test (bit 4) |
+| 16 | restart asserted, first stop of the transient (0.5 ns after the edge) |
+| 17 | restart released on the aligned reference edge, integrator preset written to FINE, second stop |
+| 18 | tracked cycle 0: tracking rises, WORD_LOW of the word step |
+| 19 | tracked cycle 1: WORD_HIGH of the word step |
+| 40 | end of the self-test window |
+| 42 to 52 | SELFTEST (address 7) held on the register port, read on reg_rdata |
+
+The leg starts in lock without a preset run. At the first stop, the control block of the deck
+measures the restart's rise and the ring's period over its last eight ph4 periods, predicts the wait
+from the coming release to the clk4 edge that takes it, and delays the reference and the step-corner
+sources so that this wait is half a period. At the second stop, after the divider's count has begun
+on the ph4 rise that follows the release, it predicts the waveform error at the samplers' decision
+on the next reference edge and delays the reference by that error. The divider's start no longer
+moves with the reference, so the first tracked error falls to about zero. The bench fails when the
+first tracked error is more than 0.05 period from zero or the release lies outside 0.25 to 0.75
+period before its clk4 edge.
+
+The preset is the settled code moved by the open-loop frequency's distance from 4.15625 GHz in fine
+steps, written with its fraction in 1/256 of a code. The word step is 40 MHz (0.1 in N) in the
+direction that moves the fine code towards code 64, shrunk where G says the code would come within
+12 codes of an end. With the feed-forward off the step reaches the phase error only through the
+divider, twelve cycles after the WORD_HIGH write, and the error then grows by 0.1 period a cycle
+until the loop's frequency catches up. Both the open-loop run and the leg use `set xtrtol=7`
+(section 4).
+
+## 3. Figures from the waveform
+
+The error is measured in the waveform. The divider's count begins at the clk4 edge that takes the
+restart release. The ideal DCO phase at the k-th reference edge after it is the ring's phase there
+plus the sum of the words of the cycles in between, because the applied ratios less the word add up
+to the divider's own drift. The cancelled phase error is that ideal phase less the DCO phase at the
+samplers' decision, from interpolated ph0 and ph4 edges. A positive error is a late divider edge.
+The cycle at which the divider starts on the new word is the one at which the logic's own e gains
+0.1 period a cycle against the waveform error taken with the old word. The figures of the leg are
+listed below.
 
 | Figure | Meaning |
 |---|---|
-| phase_error_ps | magnitude of the mean cancelled phase error over the last 32 cycles, in ps |
-| count_error_periods | magnitude of the DCO periods between the reference edges that bound the last 32 cycles, less 32 N |
-| settle_cycles | first tracked cycle at which two 32-cycle windows are both within 10 ps; the bench fails if none is |
-| correction_sign | +1 when the start error shrinks over the first 8 tracked cycles, -1 when it grows |
-| start_error_periods | first judged error of the main run |
-| logic_error_ps, logic_spread_ps | the logic's own e over the last 32 cycles, and the waveform's mean less it |
-| main_cpu_minutes, cpu_ms_per_step | CPU of the main transient from getrusage, and per solver time point |
+| count_error_periods | largest magnitude over the ten held tracked cycles of the DCO periods between the samplers' decisions on adjacent reference edges, less N |
+| count_error_hold_periods | the same over the ten cycles together, less 10 N |
+| correction_sign | +1 when the error's increments over the ten cycles after the step lands fall below the open-loop ramp of 0.1 period a cycle, -1 when they rise above it |
+| selftest_error_lsb | magnitude of the SELFTEST read-back (Q11.4 eighths) less the DCO periods counted between the samplers' decisions at the window's ends, less the word of each cycle, in eighths |
+| leg_phase_error_ps | magnitude of the mean error over the ten held cycles |
+| start_error_periods | error at tracked cycle 0 |
+| step_landing_cycle | tracked cycle from which the divider runs on the new word |
+| agreement_pct | rms of the model's error less the leg's from the cycle after the landing to the end, as a share of the leg's rms error there |
+| phase_error_ps, settle_cycles | the settling run's mean error over its last 32 cycles, and the cycle at which two windows are within 10 ps |
+| main_cpu_minutes, cpu_ms_per_step | CPU of the leg's transient from getrusage, and per solver time point |
+| dco_, settling_, open_loop_, agreement_cpu_minutes | CPU of the other parts |
 | cpu_minutes | CPU of every simulation of the bench |
-| devices | transistors in the five blocks and the top level |
 
-The bench exits non-zero when ngspice fails or stops early, when a measure is missing, when the
-loop is not tracking through the measured cycles, or when it has not settled. Under signoff it runs
-at the typical corner only. The slow and fast corners run outside CI with `make loop-corners`.
+The self-test counts from the reference edge whose rising edge takes its CONTROL write to the 32nd
+edge after it, and judges each cycle against the word the logic held for it, so the word step inside
+the window is counted alike on both sides. Where the correction of a step is judged by the sign of
+the error, as the whole loop's correction_sign does with its start error, a correct loop reads -1,
+because the error keeps growing for about 25 cycles after a step whichever way the fine code moves.
 
-## 3. Simulation settings
+The bench exits non-zero when ngspice fails or stops early, when a measure is missing, when the loop
+is not tracking through the leg, when a part of the split pair is not built, or when the leg does
+not start in lock. The settling run's other figures are printed with the prefix settling_.
 
-The transient uses trapezoidal integration with a maximum step of 4.8 ps, 50 steps a DCO period.
-Three pulse sources on nets of their own put step corners every 5 ps from 20 to 75 ps after each
-reference edge, so that the sense-amplifier flops regenerate within steps of 2 ps or less. Without
-them, and without junction geometry on every device, the trapezoidal update of a regenerating
-latch became nearly singular and the run stopped with nan solutions (TDC notes).
+## 4. Simulation settings
 
-## 4. Results
+The transient uses trapezoidal integration with a maximum step of 4.8 ps, 50 steps a DCO period, at
+tt and ss. At ff the five blocks stopped with "timestep too small" at 4.8 ps, so the leg and its
+open-loop run use 3 ps there. Three pulse sources on nets of their own put step corners every 5 ps
+from 20 to 75 ps after each reference edge, so that the sense-amplifier flops regenerate within
+steps of 2 ps or less. The leg moves them with the reference at each shift. Without them, and
+without junction geometry on every device, the trapezoidal update of a regenerating latch became
+nearly singular and the run stopped with nan solutions (TDC notes).
 
-The figures of the typical run are listed below. The simulation is that of
-`signoff sim signoff/adpll.toml loop --corner tt` on the committed deck (schematic, junction
-geometry on every device); its figures were then taken again from the same run folder with the
-committed measurement code (`--measure-only`), which added the samplers' delay.
+ngspice pins the truncation tolerance to 1 in a deck with XSPICE devices. The leg sets
+`set xtrtol=7`, which saves CPU, and the open-loop run, which has no XSPICE device, keeps the
+default of 7 so that both see the same DCO frequency. At tt the open-loop run at band 9 and
+fine code 77 ran at 4.15339 GHz with trtol 7 and at 4.15797 GHz with trtol 1, against the
+4.15779 GHz of the whole loop's preset run at trtol 1, which is 0.06 fine step. The leg's own
+open-loop flush at the settled code ran within 0.2 fine step of the open-loop run.
+
+## 5. Results
+
+The figures of the split pair are listed below. Each column comes from one run of
+`signoff sim -j 1 signoff/adpll.toml loop --corner C` at its corner on the schematic of the
+blocks, with junction geometry on every device and the dither off. The ff leg was run twice and
+has no figures yet (section 4 and the loop notes). The self-test reads the phase at each end of
+its window to an eighth, so it can differ from the waveform count by up to one eighth.
+
+| Figure | tt | ss |
+|---|---|---|
+| settling run: mean error, last 32 cycles (ps) | 0.67 | 3.68 |
+| settling run: settle cycle | 67 | 65 |
+| leg: error at tracked cycle 0 (periods) | +0.0020 | +0.0002 |
+| leg: release to its clk4 edge (periods) | 0.500 | 0.500 |
+| leg: worst held cycle, periods less N | 0.0080 | 0.0102 |
+| leg: ten held cycles, periods less 10 N | 0.0290 | 0.0296 |
+| leg: mean error over the held cycles (ps) | 2.36 | 1.13 |
+| leg: worst held error (ps) | 5.75 | 7.68 |
+| leg: correction of the word step | +1 | +1 |
+| leg: self-test less waveform count (eighths) | 0.75 | 0.02 |
+| leg: SELFTEST read-back (eighths) | -9.8125 | +20.8125 |
+| leg: step landing (tracked cycle) | 13 | 13 |
+| model against the leg after the step (%) | 5.0 | 6.1 |
+| band | 9 | 2 |
+| open-loop DCO at the settled code (GHz) | 4.15337 | 4.15197 |
+| fine step (MHz) | 3.014 | 4.782 |
+| word step (MHz) | +40 | -40 |
+| samplers' decision after ref_clk (ps) | 9.87 | 13.47 |
+| CPU: DCO search (min) | 1.2 | 1.4 |
+| CPU: settling run (min) | 2.6 | 2.1 |
+| CPU: open-loop run (min) | 0.8 | 0.7 |
+| CPU: leg transient (min) | 24.5 | 26.3 |
+| CPU: model run (min) | 0.1 | 0.1 |
+| CPU: whole bench (min) | 29.1 | 30.6 |
+
+The leg starts within 0.002 period of lock at both corners and holds the ten cycles within 8 ps.
+After the word step the error still grows by about 0.03 period a cycle at the end of the run, near
+one period, and the model follows it within 6% of its rms. The tt run holds 929 transistors in the
+five blocks, the dither delay and the top level, and its leg took 48.8 ms a time step. At ff the
+leg's transient took 2280 s at 3 ps (46,626 time points), over the 25 minutes that the leg is
+allowed.
+
+## 6. Whole loop
+
+With ADPLL_LOOP=whole the bench runs every cycle on transistors. After the DCO search and the
+register plan of the leg (without the feed-forward, self-test and step writes), a preset run of the
+same deck stops a few cycles into tracking. From it the bench reads the first tracked error, the
+wait from the restart release to the clk4 edge that takes it, and the DCO frequency at the preset
+code over the 8 open-loop cycles before the divider starts. It then rotates the ring's initial state
+by whole eighths so that the main run starts near 0.15 period of phase error, and writes the
+integrator preset with its fraction as tracking begins. The main run tracks for 80 cycles. Its
+figures are taken over the last 32 cycles: phase_error_ps is the magnitude of the mean cancelled
+phase error, count_error_periods the DCO periods between the reference edges that bound the window
+less 32 N, settle_cycles the first tracked cycle at which two 32-cycle windows are both within 10
+ps, and correction_sign is +1 when the start error shrinks over the first 8 tracked cycles. The
+whole loop runs at tt by `make loop` and at ss and ff by `make loop-corners`, outside CI.
+
+The figures of the whole loop at tt are listed below. They come from the run of
+`signoff sim signoff/adpll.toml loop --corner tt` on the deck of the previous stage (schematic,
+junction geometry on every device, no dither delay), before the split pair replaced it under
+signoff, with the figures taken again from the same run folder by `--measure-only`.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -80,24 +191,16 @@ committed measurement code (`--measure-only`), which added the samplers' delay.
 | correction_sign | +1 | +1 |
 | start_error_periods | +0.231 | |
 | logic_error_ps, logic_spread_ps | -7.52, 8.93 | |
-| preset run | 4.15779 GHz at fine 77, step 3.014 MHz, preset 77 + 130/256, rotation 4 | |
+| preset run | 4.15779 GHz at band 9 and fine 77, step 3.014 MHz, preset 77 + 130/256, rotation 4 | |
 | devices | 895 | |
 | main transient | 90,825 time points, 63 minutes of wall time on one core | |
-| whole bench | about 80 minutes of wall time on one core, with the DCO search and preset run | |
+| whole bench | about 80 minutes of wall time on one core | |
 
-The samplers decide 9.8 ps after ref_clk crosses half supply, measured by the bench's own runs
-of the reference buffer and the fourteen samplers, with one sampler's pair crossing at the ring's
-slope in this run (19.4 mV/ps) and the crossing halved nine times between a late and an early
-reading. The loop aligns the ring with that instant, so at the ref_clk crossing the same window
-reads 11.25 ps. Taking the error at the crossing would count a fixed delay of the reference path
-as phase error, in the same way as the reference buffer's delay would be if the error were taken
-at ref_in.
-
-The logic's own e over the last window is -7.5 ps, a sawtooth of one TDC step that repeats every
-8 cycles, because the reference edge walks through the eighths by 25/64 of a period a cycle. Its
-mean is 8.9 ps below the waveform's, the sum of the quantisation's window mean and the decode's
-offset, and the loop's integrator was still removing a frequency error of about 0.4 fine codes
-from the preset, which the PI zero's 90-cycle time constant leaves at the end of the run.
-
-The plot doc/plots/lock_transient.png shows the DCO frequency from the ph0 edges and both errors
-over the tracked cycles. It was written by scripts/plot_lock.py from this run.
+The samplers decide 9.8 ps after ref_clk crosses half supply, measured on the reference buffer
+and the fourteen samplers with one sampler's pair crossing at the ring's slope (19.4 mV/ps) and
+the crossing halved nine times between a late and an early reading. The loop aligns the ring
+with that instant, so at the ref_clk crossing the same window reads 11.25 ps. The logic's own e
+over the last window is -7.5 ps, a sawtooth of one TDC step that repeats every 8 cycles, because
+the reference edge walks through the eighths by 25/64 of a period a cycle. The plot
+doc/plots/lock_transient.png shows the DCO frequency and both errors over the tracked cycles. It
+was written by scripts/plot_lock.py from this run.

@@ -3,11 +3,12 @@
 ## 1. Design
 
 The model stands for the loop wherever a transistor run would be too long: cold start, relock,
-bandwidth, peaking and jitter. It has three parts, all in Python under model/. The plant
+bandwidth, peaking, jitter and fractional spurs. It has four parts, all in Python under model/. The plant
 (model/plant.py) gives the loop logic, in time, exactly the signals that the DCO, TDC and divider
 give it. The linear loop (model/loop.py) gives the transfers in z at the reference rate. The noise
 model (model/noise.py) turns the simulated impulse sensitivity and device noise into phase noise
-and jitter. Every parameter is measured by the model bench (benches/model.py) at the same corner,
+and jitter. The spur model (model/spur.py) runs the bit-true loop filter against a TDC whose
+thresholds carry the mismatch of simulated seeds. Every parameter is measured by the model bench (benches/model.py) at the same corner,
 through the corner header and netlist that signoff prepares. Jitter and phase noise are estimates
 from simulated sensitivities and device noise, because ngspice devices are silent in transient.
 
@@ -30,6 +31,12 @@ that samples the release. The counter starts from a state drawn from the seed, a
 within 0.05 ps of its threshold resolves at random from the seed. The decode of these outputs by
 model/tdc_decode.py is tested against the true phase to within half an eighth over ±3.9 periods
 at every corner.
+
+The reference dither delays the reference edge ahead of the reference buffer, so the cocotb
+harness moves the samplers' decision and the logic's code launch alike by the delay of the code
+that the logic held before the edge. The true phase error stays at the undelayed edge. The
+agreement run of the loop bench (model/agreement.py) sets the release delay so that the model
+starts from the transistor leg's first tracked error.
 
 The calls of the plant are listed below. Times are in seconds, and calls must come in time order.
 
@@ -55,6 +62,8 @@ measured points (Parameters.with_points). Their sources are listed below.
 | clk4 and retime delays | 9 ps and 22 ps at tt, 15 ps retime at ff; the rest scaled by the copy delay | |
 | spacing and sampler offsets | zero | |
 | divider latency, restart lead | 1 edge, 1 period (divider datasheet, section 3) | |
+| release delay, from the edge that releases restart | zero | |
+| reference dither step | 1/64 of the DCO period at trim 8, growing by 5% of it a trim code | |
 
 ## 3. Linear loop
 
@@ -91,7 +100,8 @@ sources are listed below with their transfers to the output.
 |---|---|---|
 | TDC quantisation, made white by the dither | (2π)^2 (1/8)^2 / 12 · 2 / f_ref | abs(H)^2 |
 | DCO device noise | 8 [mean(Γ^2 S_w) + mean(Γ sqrt(S_fl(f)))^2] / (2πf)^2 | abs(1 - H)^2 |
-| Phase spacing | (2π)^2 e_rms^2 f_DCO^2 · 2 / f_ref | abs(H)^2 |
+| TDC thresholds (spacing and sampler offsets) | (2π)^2 t_rms^2 · 2 / f_ref | abs(H)^2 |
+| Dither steps against the 64ths subtracted | (2π)^2 r_rms^2 · 2 / f_ref | abs(H)^2 |
 | Fine-code quantisation | (2π)^2 (1/G)^2 / 12 · 2 / f_ref, as phase a cycle | z^-1 / (1 - z^-1) · (1 - H) |
 
 Γ(x) is the impulse sensitivity of ph0 over the cycle, kept as Γ / q_max in rad per coulomb, which
@@ -101,7 +111,67 @@ S_fl(x, f) its excess below. White noise reaches the phase through the rms of Γ
 noise through the mean, and the eight nodes add. Jitter is the root of the integral of S(f) from
 10 kHz to 100 MHz over 2π f_DCO.
 
-## 5. Bench
+t_rms is the rms of the code thresholds against k/8, in periods, over the eight codes of the ten
+mismatch seeds (section 5). r_rms is the rms, in periods, of the dither delay of each code less
+the d/64 of a period that the loop filter subtracts for code d, at the trim that the logic
+learns. The dither and the fractional word spread the reference edge over the period, so both
+are taken as white. The quantisation source keeps its step of an eighth, because a subtractive
+dither of eight steps leaves the rms of the error at a step over √12.
+
+## 5. Fractional spur
+
+The divider moves its edge by whole periods, so only the dither delay spreads the reference edge
+within an eighth. Any error of the TDC thresholds then repeats with the fractional word and
+shows as a spur. The spur model (model/spur.py) runs the loop at the reference rate, in DCO
+periods of phase.
+
+- The TDC has eight thresholds a period. Code c begins where sampler c turns to 1, at
+  c/8 + (e_c + o_c) f, with e_c the spacing error of ph(c) and o_c the offset of sampler c as a
+  time. The bubble-corrected decode moves from code c - 1 to c at that instant whichever of
+  samplers c and c - 4 switches first, so the falling thresholds play no part.
+- The reference edge n comes late by the delay of dither code d_n, drawn evenly from 0 to 7, and
+  the loop filter adds 2 d_n sixteenths of an eighth to the word, which stands for d_n/64 of a
+  period. The delays are those of the trim whose least-squares slope over the codes lies nearest
+  a 64th of the period at the word, which is where the logic's correlation settles.
+- The divider edges and q come from the MASH model (model/mash.py), so e = D - 8q holds the
+  TDC's own error alone.
+- The bit-true loop filter (model/loop_filter.py) sets the fine code at each edge, held until
+  the next. The DCO moves by one fine step a code, slower as the code rises, with the lock point
+  0.3 of a code above fine 64. The step at each word follows the bench's fine steps at 3.6,
+  4.15625 and 4.8 GHz, as f^2 times a share interpolated linearly in frequency, and G is set
+  exactly.
+
+The sweep holds 32 words. They lie 2^-9 either side of N = 9, 9.125, ... 9.875 and of
+N = 12, 11.875, ... 11.125, which keeps every word between 3.6 and 4.8 GHz. A word 2^-9 from an
+integer sweeps the thresholds at 781 kHz, well inside the 7.5 MHz bandwidth. Each run settles
+for 1024 reference cycles and records 8192. The DCO phase less the ideal is taken four times a
+reference period (1.6 GHz), windowed by a 4-term Blackman-Harris window and transformed. A spur
+is the power in the main lobe of its peak bin, four bins either side of it, and a tone of peak
+phase deviation β gives (β/2)^2 in each sideband. The bin is 48.8 kHz, the five bins nearest DC
+are left out, and the floor, the median power of a bin, is printed beside the spur. It lies
+about 60 dB under every spur of the sweep. The figure is the worst spur over the words and
+the ten mismatch seeds.
+
+The code widths of the TDC can be learnt by the logic and taken out of the word. They cannot be
+learnt from the code density of the locked loop, because the loop follows the threshold error at
+a near-integer word and the decoded codes come out evenly. With the loop open and the DCO held 5
+fine codes off its lock point for 4096 reference cycles, the phase sweeps the period evenly, and
+code c is hit in proportion to its width. The middle of each code then gives a correction of the
+word in whole sixteenths, with the mean of the eight corrections removed, added to D for that
+code from then on. The model prints the worst spur with this learning as spur_learnt_dbc. The
+logic does not learn the widths yet, so spur_dbc is judged without it.
+
+The following table gives the model's figure for simple threshold patterns at N = 9 + 2^-9,
+3.6 GHz and G = 174, from the tests of the spur model.
+
+| Thresholds | Dither | Widths learnt | Worst spur (dBc) |
+|---|---|---|---|
+| ideal | none | no | -21 |
+| ideal | 64ths of a period | no | below -37 |
+| phases 4 to 7 5 ps late | 64ths of a period | no | -28.5 |
+| phases 4 to 7 5 ps late | 64ths of a period | yes | -36.6 |
+
+## 6. Bench
 
 benches/model.py measures the blocks at its corner and then runs the model. Its steps are:
 
@@ -115,19 +185,45 @@ benches/model.py measures the blocks at its corner and then runs the model. Its 
    left out, and the mean shift of the next three gives Γ / q_max. A Fourier fit of four
    harmonics gives Γ over the cycle. The same run gives the nominal spacing of the eight nodes and
    the node voltages at 16 points of the last period before the kicks.
-3. At tt only, the same DCO deck without kicks runs once for each mismatch seed 1 to 10, with a
-   threshold offset of 15 mV sigma on every DCO transistor (measure/mismatch.py), and gives the
-   spacing error of each node against k/8 of the period after 1 ns of settling, averaged over
-   five periods. The rms over nodes and seeds is the phase-spacing source of the jitter.
-4. At each of the 16 bias points of step 2, a .noise run (`.option sparse`) of the four devices that drive
-   ph0, taken from the corner's netlist and biased at the node voltages, gives their current noise
+3. At every corner, each mismatch seed 1 to 10 draws one netlist with a threshold offset of
+   15 mV sigma on every DCO and TDC transistor (measure/mismatch.py), and two runs of it go side
+   by side. The DCO alone, with its bench loads at the 3.6 GHz codes of step 1, runs for 0.5 ns
+   and three periods at 60 steps a period, and gives the spacing error of each node against k/8
+   of the period, the period, and the slope of ph0 less ph4 at its crossings. The seed's eight
+   phase samplers, clocked at 2.5 GHz through the nominal reference buffer, see one input
+   ph(k) less ph(k+4) stepped between decisions from -80 to +80 mV in 20 mV steps and back. Each
+   decision is read 50 ps before the next clock rise, because one near threshold can regenerate
+   past the clock's fall. The middle of the two levels at which a sampler flips is its threshold
+   in each direction, and the mean of the two is its offset, which the slope turns into a time. The code thresholds of
+   section 5, as shares of the run's own period, feed the spur sweep at every word and the
+   threshold source of the jitter at tt.
+4. The dither delay with the reference buffer and the TDC's sampler load (measure/dither.py)
+   gives the delay of codes 0 and 7 at trims 0 and 15 in one run. The mean step at each end sets
+   the trim law, whose inverse step is a straight line in the trim, and the step is kept even
+   across the codes, as the dither bench finds it.
+5. The spur sweep of section 5 runs for each seed's thresholds, without and with learnt code
+   widths.
+6. At tt only, at each of the 16 bias points of step 2, a .noise run (`.option sparse`) of the
+   four devices that drive ph0, taken from the corner's netlist and biased at the node voltages, gives their current noise
    from 1 kHz to 10 GHz through a 0 V sense source.
-5. The logic's own RTL, in cocotb on Icarus around the plant with this corner's parameters
+7. The logic's own RTL, in cocotb on Icarus around the plant with this corner's parameters
    (cosim.runner.lock_times), runs 16 cold starts at N = 10.0 and 12.0 with eight start phases
    across the reference period, and relocks after the largest in-band step with codes held at
    N = 9.0, 10.390625 and 12.0, with a lock point 13 codes from an end.
 
-The bench prints the figures below, and writes targets.json, isf.txt, phase_noise.txt and
+These are the cheapest transistor runs that give each seed's thresholds. A run of the DCO alone
+costs about 6 s at tt, against about 30 s for the spacing bench's run of the DCO with the TDC
+and the reference buffer, and 60 steps a period move the spacing by under 0.02 ps from 120. The sampler run costs about 0.7 s a decision,
+whatever its time step (9.6 ps in place of 4.8 ps) or clock period (0.3 ns in place of 0.4 ns),
+because the regeneration of the eight samplers sets the steps, so the decisions are few: 18, with
+each threshold known within 10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten
+decks. The spacing is measured at 3.6 GHz only and kept as a share of the period at every word,
+because the stage delays and their mismatch scale together with the band. The thresholds at the
+corner add about 2 CPU-minutes, the dither run about 0.3, and the spur sweep about 1.5 minutes
+of the bench's own process.
+
+The bench prints the figures below, and writes targets.json, isf.txt, phase_noise.txt,
+thresholds.txt (every seed's spacing and offsets), spurs.txt (every word and seed) and
 lock_times.txt in its folder.
 
 | Figure | Meaning |
@@ -140,10 +236,16 @@ lock_times.txt in its folder.
 | jitter_ps and jitter_SOURCE_ps (tt) | integrated jitter, total and by source |
 | dco_noise_1mhz_dbc, dco_noise_10mhz_dbc (tt) | free-running DCO phase noise |
 | isf_rms_per_fc, isf_mean_per_fc (tt) | rms and mean of Γ / q_max, in rad per fC |
-| spacing_error_ps, spacing_rms_ps (tt) | largest and rms node spacing error over the ten seeds |
+| spur_dbc, spur_seed, spur_word, spur_offset_mhz, spur_floor_dbc | worst spur over words and seeds, where it lies, and the floor a bin of that run |
+| spur_learnt_dbc and the like | the same with the code widths learnt |
+| dither_step_3p60_ps | dither step at the trim learnt for 3.6 GHz |
+| spacing_error_ps, spacing_rms_ps | largest and rms node spacing error over the ten seeds at 3.6 GHz |
+| sampler_offset_rms_mv, sampler_offset_max_mv, sampler_offset_rms_ps | rms and largest sampler offset over the ten seeds, and the rms as a time |
+| spacing_carrier_ghz | mean frequency of the seeds' DCO runs |
+| threshold_rms_ps (tt) | rms code threshold error at the jitter frequency |
 | spacing_nominal_ps, carrier_ghz (tt) | largest spacing error without mismatch, and the DCO frequency in the kick run |
 
-## 6. Results
+## 7. Results
 
 The figures below come from the model, with parameters from the schematic of every block, in
 the runs `signoff sim signoff/adpll.toml model --corner C --out build/signoff/h9-C` for C = tt,
@@ -164,23 +266,54 @@ ss and ff.
 At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz), so band search
 counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
 
-The jitter at tt, an estimate from device noise, splits as follows.
+The jitter at tt, an estimate from device noise with the dither in place, splits as follows.
+It comes from `signoff sim -j 1 signoff/adpll.toml model --corner tt --out build/signoff/spur-tt`
+(model, with parameters from the schematic of every block).
 
 | Source | Jitter (ps rms) |
 |---|---|
 | TDC quantisation | 2.07 |
 | Fine-code quantisation | 1.30 |
+| TDC thresholds, ten seeds | 0.39 |
 | DCO device noise | 0.28 |
-| Phase spacing, ten seeds | 0.36 |
+| Dither steps against the 64ths subtracted | 0.006 |
 | Total | 2.49 |
 
 The free-running DCO gives -100.6 dBc/Hz at 1 MHz and -120.6 dBc/Hz at 10 MHz, with Γ / q_max of
-0.92 rad/fC rms and 0.11 rad/fC mean. Over the ten mismatch seeds the node spacing error is
-1.51 ps rms and 3.97 ps at worst, against 0.06 ps without mismatch. doc/plots/phase_noise.png shows the spectra by source, drawn
-by `python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
-doc/plots/phase_noise.png` from the tt run above.
+0.92 rad/fC rms and 0.11 rad/fC mean. The spacing error without mismatch is 0.06 ps.
+doc/plots/phase_noise.png shows the spectra by source, drawn by
+`python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
+doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
 
-## 7. Planted fault
+The spur figures below come from the model, with thresholds, dither steps and fine steps from
+the schematic of every block, in the runs
+`signoff sim -j 1 signoff/adpll.toml model --corner C --out build/signoff/spur-C` for C = tt, ss
+and ff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| spacing_error_ps, spacing_rms_ps (3.6 GHz) | 4.58, 1.76 | 4.45, 1.75 | 4.12, 1.55 |
+| sampler_offset_rms_mv, sampler_offset_max_mv | 21.5, 60 | 21.2, 60 | 21.5, 60 |
+| sampler_offset_rms_ps | 0.66 | 0.72 | 0.63 |
+| dither_step_3p60_ps | 4.39 | 4.37 | 4.36 |
+| spur_dbc | -30.7 | -30.6 | -31.3 |
+| worst seed, word, offset | 6, 12.00195, 781 kHz | 4, 11.99805, 781 kHz | 6, 9.00195, 781 kHz |
+| spur_learnt_dbc | -33.4 | -33.1 | -33.8 |
+| worst seed, word, offset with learnt widths | 3, 9.00195, 781 kHz | 7, 11.50195, 3.27 MHz | 6, 9.00195, 3.13 MHz |
+| CPU of the whole bench (minutes, ngspice and Icarus) | 8.08 | 5.28 | 6.02 |
+
+The spur row is met at every corner with 0.6 to 1.3 dB to spare, and the stretch row of -35 dBc
+is missed by 3.7 to 4.4 dB. The worst spur lies 2^-9 from an integer at 781 kHz, the fundamental
+of the threshold pattern swept by the word, and it is set by seeds whose ring spacing holds
+several nodes late by 2.5 to 4.5 ps together. The sampler offsets add 0.7 ps rms. With the code
+widths learnt the worst spur falls by about 2.6 dB at every corner. The rest is set by the eight
+steps of the dither and the integer fine code. With nominal thresholds and the tt fine steps, the
+spur model gives -34 to -42 dBc at N = 9 ± 2^-9, 9.5 + 2^-9, 12 ± 2^-9 and 11.5 + 2^-9 as the lock
+point moves from 0 to 0.5 of a fine code. The ss figure
+was -29.8 dBc with dither steps of exactly a 64th of the period, before the dither delay's own
+runs fed the bench, whose learnt trim leaves the step about 1% above a 64th at 3.6 GHz.
+
+## 8. Planted fault
 
 tests/faults/fine_unit_capacitor.patch writes the fine unit capacitor as 0.31 fF in place of
 3.1 fF. The fine step falls tenfold, the G that normalisation needs passes 511, and the loop gain
@@ -188,12 +321,14 @@ stays far below one. The fault was checked on a patched copy of the tree with th
 (bandwidth 2.74 MHz, peaking 1.72 dB) and at ff (0.98 MHz, 4.47 dB), and it fails the bandwidth
 row at both.
 
-## 8. Not covered
+## 9. Not covered
 
 The model leaves out the following, and its jitter is the lower for it:
 
-- the sampler offsets, which this bench does not yet measure, so the phase-spacing source holds
-  the ring's mismatch alone and the plant's thresholds are nominal,
-- the reference buffer, the dither delay (not yet built) and its gain error,
-- noise of the header, the band and fine switches and the tap inverters,
-- the spur row, which needs the mismatched thresholds.
+- the plant's thresholds, which stay nominal in the lock runs,
+- the differential errors of the dither steps, which the bench takes as even between codes 0
+  and 7,
+- noise of the reference buffer, the header, the band and fine switches and the tap inverters.
+
+The spur sweep leaves out the DCO's noise, which would spread the threshold error further, and
+the gain error that calibration leaves, which the dither's trim would follow.

@@ -138,17 +138,23 @@ The word bench (`benches/tdc.py`, bench tdc in signoff/adpll.toml) checks the ce
 decoder against the true phase with every block as transistors. The DCO runs at fixed codes from
 the lock search of the DCO bench near 4.8 GHz and near 3.6 GHz, the divider at a static ratio of
 9, and the reference comes through the reference buffer from a 50 ohm source with 20 ps edges and
-20 fF at ref_in. The output buffer drives 20 fF on each side, and every TDC output and div_clk
-drives a two-fin inverter. The maximum step is 4.8 ps, with the step-limiting corners of the nan
-note across each sampling window.
+20 fF at ref_in. The output buffer is replaced by its first-stage inverters (two fins on each of
+clk0 and clk4), because it only loads the taps here, and every TDC output and div_clk drives a
+two-fin inverter. The maximum step is 4.8 ps at tt, 6 ps at ss and 3 ps at ff, with the
+step-limiting corners of the nan note across each sampling window.
 
 A first run of 3 ns with a single reference edge at 1 ns gives the ring period, the delay of the
-reference path and the ph4 rises that clock the divider's output. The reference period is then set
-to 9.844 DCO periods, so that the divider edge less the reference edge falls by 0.844 periods at
-each of ten reference edges, from 3.8 to -3.8 periods. With that
-step the ten edges fall at fine positions 1.25 eighths apart or closer, spread over the whole DCO
-period. The
-second run places its first reference edge from the probe's divider edges.
+reference path and the ph4 rises that clock the divider's output. The divider runs evenly from
+its second edge, so the second run places its reference edges on the divider edges that follow,
+the first edge at 1 ns or later. The eight edges come from a PWL source, one a divider cycle, and
+the divider edge less the reference edge is set as listed below, in DCO periods. Each edge falls
+in its own whole period from 3 to -4, at its own eighth of the period and at its own sixteenth
+within that eighth, so every fine code, every count difference and eight positions within a code
+are judged once at each frequency. The high time of the reference is 4.92 DCO periods.
+
+| Edge | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Offset (periods) | 3.789 | 2.445 | 1.008 | 0.727 | -0.727 | -1.008 | -2.445 | -3.789 |
 
 At each falling edge of ref_clk the bench reads s0 to s7, cr, ch and cd as the decoder does, and
 decodes them with the Python model of the decoder (COUNT_DELAY = 1, DIVIDER_SKEW = 0). The true
@@ -157,7 +163,7 @@ instant, in eighths of the local DCO period. The sampling instant is the ref_clk
 sampling delay that is found from the run itself: the middle of the widest range of delays at
 which the eight phase samples of every edge agree best with the sign of ph(k) less ph(k+4).
 Edges whose true phase lies beyond 3.9 periods either side are not judged, and the bench stops
-when the judged edges do not reach within one step of both ends. An output that is not a logic
+when the judged edges do not reach 3.5 periods each way. An output that is not a logic
 level at the read counts as an error of 32 eighths.
 
 The bench prints the figures below.
@@ -175,27 +181,27 @@ The bench prints the figures below.
 | band_4g8, fine_4g8 (and 3g6) | | DCO codes |
 
 The following table gives the schematic results of the bench under signoff, one run a column:
-`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1` (and ff), the same at ss, and
-`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --at wscale=2`. The ss column comes from a run
-whose sweep ran from 3.85 to -3.85 periods, before the ends were moved to 3.8 periods, because at
-3.85 an end could land just past 3.9 and leave no edge near it. The decoder used COUNT_DELAY = 1.
+`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/trim-tdc-tt8`,
+the same at ff (build/signoff/trim-tdc-ff), and
+`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --out build/signoff/tdcjudge-ss`, which runs
+ss and ss with doubled wires. The decoder used COUNT_DELAY = 1.
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
-| error_lsb (eighths) | 0.50 | 0.49 | stopped | 0.43 |
-| error at 4.8 GHz, 3.6 GHz (eighths) | 0.50, 0.42 | 0.44, 0.49 | - | 0.43, 0.41 |
-| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.27, 0.97 | 1.69, 1.28 | - | 2.02, 1.53 |
-| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 15.8, 17.6 | 19.5, 23.4 | - | 24.0, 26.8 |
-| Judged range at 4.8 GHz (periods) | -3.81 to 3.82 | -3.89 to 3.85 | - | -3.86 to 3.78 |
-| Judged range at 3.6 GHz (periods) | -3.81 to 3.81 | -3.87 to 3.84 | - | -3.83 to 3.77 |
-| Judged edges, invalid words | 20, 0 | 20, 0 | - | 20, 0 |
-| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/48, 4/55 | - | 0/40, 4/49 |
-| CPU (min) | 11.8 | 11.9 | - | 9.8 |
+| error_lsb (eighths) | 0.46 | 0.45 | 0.43 | 0.43 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.46, 0.42 | 0.39, 0.45 | 0.42, 0.43 | 0.43, 0.42 |
+| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.27, 0.97 | 1.69, 1.29 | 1.00, 0.76 | 2.02, 1.54 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 15.0, 18.4 | 16.5, 23.4 | 12.1, 10.1 | 22.9, 28.0 |
+| Judged range at 4.8 GHz (periods) | -3.78 to 3.81 | -3.81 to 3.80 | -3.76 to 3.83 | -3.84 to 3.77 |
+| Judged range at 3.6 GHz (periods) | -3.79 to 3.79 | -3.81 to 3.78 | -3.76 to 3.82 | -3.83 to 3.76 |
+| Judged edges, invalid words | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
+| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/48, 4/55 | 18/40, 27/76 | 0/40, 4/49 |
+| CPU of the bench (min) | 9.3 | 11.1 | 15.7 | 10.4 |
 
-The ff run stopped with a nan solution at 17.74 ns in the 4.8 GHz sweep (see the note on nan
-solutions at the reference edge), so the row is not measured at ff. Every judged word of the
-other runs lies within half an eighth of the true phase, as a centred word should, so the
-row (one eighth at most) is met with half an eighth to spare. The counter changes 0.97 to 2.02
+The ff point runs at 3 ps, because a 4.8 ps step stopped with a nan solution at 17.74 ns in the
+4.8 GHz sweep (see the note on nan solutions at the reference edge). Every judged word lies
+within half an eighth of the true phase, as a centred word should, so the
+row (one eighth at most) is met with half an eighth to spare. The counter changes 0.76 to 2.02
 eighths after a ph0 rise against the decoder's COUNT_DELAY of 1. The decoder takes the reference
 count (cr) only for fine codes 3 to 6 and the copy (ch) elsewhere, so the sample it takes stays
 clear of the change while both delays are below 3 eighths less the samplers' setup time. No word
@@ -207,8 +213,9 @@ The reference buffer has no dither delay yet, so the bench reports no dither spa
 ## 7. Counter at the top of the range
 
 The word bench also runs the counter at band 0 and fine code 0, the highest frequency the logic can
-ask of the DCO. A short DCO run at that code gives the ring frequency, and the reference period of
-the counter run is set to the shortest 8k + 2.5 or 8k + 5.5 ring periods that is at least 0.7 ns.
+ask of the DCO. The first end of the lock search's tuning range, which is that code run with the
+probe step of the DCO search, gives the ring frequency, and the reference period of the counter
+run is set to the shortest 8k + 2.5 or 8k + 5.5 ring periods that is at least 0.7 ns.
 Every reference cycle then holds a count of 2, 3, 5 or 6 periods modulo 8, which a stopped,
 doubled or reversed counter cannot match. The faster reference only shortens the run, because the
 counter does not depend on it. The run uses the deck, divider ratio (9) and maximum step of the
@@ -226,9 +233,16 @@ the samples and the ring edges they are judged against.
 | ch | ref_clk | rising ph4 against ph0, the edges that clock the copy |
 | cd | div_clk | rising ph0 against ph4 |
 
-A reference cycle is wrong when cr or ch steps wrong or is not a held level, except that a sample
-left unresolved within 3 ps of its own counter's change is excused when the other copy's step is
-right, because the decoder then takes the other copy. When band 0 miscounts,
+A reference cycle is judged by the copy the decoder takes at each of its two edges. The phase
+samples, read at the falling edge of ref_clk as the decoder reads them, give the fine code, and the
+decoder takes cr for fine codes 3 to 6 and ch for the others. A phase sample that is not a level at
+the read is tried both ways, and an edge with more than two such samples is wrong. The cycle is
+wrong when the taken copy is not a held level at either edge, when both edges take the same copy
+and its step is wrong, or when the decoded reference position (the decoder's word with cd at 0)
+steps more than 4 eighths away from the ring phase that elapsed between the two sampling
+instants. A count error moves that step by 8 eighths, while a fine code error moves it by one.
+The copy that the decoder does not take may be unresolved or wrong, because the decoder never
+reads it near its change. When band 0 miscounts,
 the bench tries bands 1, 2, 4, 8, 16 and 31 at fine code 0 and reports the first that counts
 right. The bench prints the figures below.
 
@@ -241,31 +255,22 @@ right. The bench prints the figures below.
 | top_ghz | GHz | ring frequency of the counter run at band 0, fine 0 |
 | highest_band | | fastest band tried that counts right, -1 for none |
 
-The following table gives the schematic results of
-`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/h8-tt`
-and the same at ss (build/signoff/h8-ss) and ff (build/signoff/h8-ff).
+The following table gives the schematic results of the runs of section 6 (build/signoff/trim-tdc-tt8,
+tdcjudge-ss and trim-tdc-ff).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| top_ghz | 7.53 | 5.06 | 10.75 |
-| counter_errors, counter_cycles | 0, 8 | 0, 8 | 2, 8 |
-| capture_errors, capture_cycles | 0, 4 | 0, 4 | 0, 11 |
-| highest_band | 0 | 0 | 1 |
-| CPU of the counter run (min) | 2.2 | 2.7 | - |
-| CPU of the whole bench (min) | 12.6 | 12.5 | 26.8 |
+| Figure | tt | ss | ff | ss, wscale 2 |
+|---|---|---|---|---|
+| top_ghz | 7.53 | 5.05 | 10.75 | 4.99 |
+| counter_errors, counter_cycles | 0, 8 | 0, 8 | 0, 8 | 0, 8 |
+| capture_errors, capture_cycles | 0, 4 | 0, 4 | 0, 11 | 0, 4 |
+| highest_band | 0 | 0 | 0 | 0 |
 
-The CPU of the counter run is the wall time of its two single-thread ngspice runs.
-
-At ff (build/signoff/h8-ff) the counter run at band 0 ran at 10.75 GHz and first found 2 wrong
-reference cycles of 8, both from one cr sample taken 2 ps after a counter change that did not
-settle to a level (see the note on the top-band sample). The counter, ch and cd (11 divider
-cycles) counted right, so the bench went on to band 1, which counted right. The judgement was
-then corrected to excuse such a sample, and the saved waves of that run, judged again, give 0
-wrong reference cycles at band 0 (cr 2, ch 0, cd 0), so the table's ff column will read 0 and
-band 0 at the next run of the bench. That rerun was not made here.
+At ff the counter run at band 0 ran at 10.75 GHz and counted right, so no slower band was tried
+(see the note on the top-band sample for the cr sample that an earlier run counted wrong). The ring runs 0.2% slower at ss than in the runs before the 6 ps step (top_ghz
+5.063 GHz then), which the trap integration of a 33-step cycle explains.
 
 ## 8. Not covered
 
 The sweep bench was not run with doubled wire loads or with mismatch, and it drives the phases from
-stand-in sources. The word bench judges ten reference positions a frequency, which is coarser than
-the sixteen positions a period of the sweep bench.
+stand-in sources. The word bench judges eight reference positions a frequency, one in each fine code, which is
+coarser than the sixteen positions a period of the sweep bench.
