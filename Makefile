@@ -3,10 +3,10 @@
 # Build, bench and test targets of wilfrac-adpll
 # ------------------------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/adpll.toml
-LOOP_RUN = build/signoff/adpll.sim.loop/spec/loop/tt/loop
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/adpll.toml
+LOOP_RUN  = build/signoff/adpll.sim.loop/spec/loop/tt/loop
 
 .PHONY: all setup top test pytest signoff loop loop-corners tdc-block clean
 

@@ -16,7 +16,7 @@ from measure import dco as tuning, spice  # noqa: E402
 
 # Points below 2.5 GHz cap their step at 8 ps instead of 4 ps, and every point counts from one
 # guessed period after the preset instead of one and a half. The slow bands ran at up to 190 steps
-# a cycle under the 4 ps cap, while 16 ps stopped at ss and -40 C. Faster points keep 4 ps, so the
+# a cycle under the 4 ps cap, while 16 ps stopped at ss and -40 C. Faster points keep 4 ps. The
 # fine steps and band 0 read as in the lock search. See the note on the DCO bench CPU.
 SLOW_HZ          = 2.5e9
 SLOW_MAX_STEP    = 8e-12

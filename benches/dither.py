@@ -3,8 +3,6 @@
 # dither.py
 # Dither delay step, trim and linearity bench
 # ------------------------------------------------------------------------------------------------
-"""Trim that brings the dither step nearest an eighth of a TDC code at 3.6 and 4.8 GHz."""
-
 import sys
 from pathlib import Path
 
@@ -39,8 +37,7 @@ def split(delays, settings):
 
 
 def search(header, netlist, folder, vdd):
-    """Means at the ends, then a full sweep at each frequency's nearest trim and the mean of its
-    neighbour on the side of the target."""
+    """Sweeps, mean steps, chosen trims, targets and power of the trim search."""
     settings = pair_settings(ENDS[0]) + pair_settings(ENDS[1])
     found, power = dither.run_settings(header, netlist, folder, vdd, settings, "ends")
     sweeps = {}

@@ -48,7 +48,7 @@ def plan_rotation(start_error, release_wait, aim=START_ERROR):
 
     start_error is the first tracked error in periods with the ring unrotated, and release_wait
     the time from the restart release to the next clk4 rise, in periods. Rotating the ring by r
-    eighths moves every DCO edge r/8 period earlier, so the divider starts r/8 later against the
+    eighths moves every DCO edge r/8 period earlier. The divider starts r/8 later against the
     reference, unless the clk4 edge that takes the release passes to the next period.
     Returns (rotation, predicted error, wait after rotation).
     """

@@ -305,7 +305,7 @@ def sampler_offsets(header, netlist, samplers, vdd, folder):
         raise MeasurementError(f"{folder}: {len(rises)} reference cycles, {len(levels)} needed")
 
     # A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
-    # until the next rise, so each is read just before that rise.
+    # until the next rise. Each is read just before that rise.
     reads = rises[:len(levels)] + OFFSET_PERIOD - OFFSET_READ_LEAD
     half = len(levels) // 2
     offsets = []
@@ -391,7 +391,7 @@ def step_law(targets):
 def dither_steps(header, netlist, vdd, folder):
     """Mean dither step (s) as a function of the trim, from codes 0 and 7 at both ends.
 
-    The dither bench finds the steps even across the codes, so the step is kept the same for
+    The dither bench finds the steps even across the codes. The step is kept the same for
     every code. Between the ends the inverse of the step is a straight line in the trim, because
     the starved stage's current falls by one unit a trim code.
     """
@@ -494,7 +494,7 @@ def gain_cases(targets):
     """Loop gain over the exact one at the two ends that calibration and the band can reach.
 
     Calibration sets G within the normalisation error, and the register holds it within its
-    range, so a fine step too large or too small for the register leaves the gain off. The
+    range. A fine step too large or too small for the register leaves the gain off. The
     band's step law then moves it by the ratio of its two halves either way.
     """
     low, high = [], []
@@ -610,7 +610,7 @@ def lock_runs():
 def worst_time(times, label):
     """Largest lock time and the number of runs that never locked.
 
-    With any run unlocked there is no worst time, so the row is left without a figure and
+    With any run unlocked there is no worst time. The row is left without a figure and
     fails, while the count is printed beside it.
     """
     values = [float(value) for value in times]

@@ -34,8 +34,8 @@ OFFSET_LEVELS    = np.arange(-0.1, 0.1001, 0.01)
 OFFSET_PERIOD    = 0.6e-9
 OFFSET_FIRST     = 0.25e-9
 
-# A near-threshold input regenerates up to 100 ps after the edge, past the breakpoint window, so
-# the step stays at the 4.8 ps that ran the samplers' decision at ss. A 20 ps step went nan there.
+# A near-threshold input regenerates up to 100 ps after the edge, past the breakpoint window.
+# The step stays at the 4.8 ps that ran the samplers' decision at ss. A 20 ps step went nan there.
 OFFSET_STEP      = 4.8e-12
 OFFSET_READ_LEAD = 50e-12
 RING_NODE_OHMS   = 500
@@ -231,7 +231,7 @@ def run_offsets(header, netlist, vdd, folder, name):
         raise MeasurementError(f"{name}: {len(rises)} reference cycles, {len(levels)} needed")
 
     # A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
-    # until the next rise, so each is read just before that rise.
+    # until the next rise. Each is read just before that rise.
     reads = rises[:len(levels)] + OFFSET_PERIOD - OFFSET_READ_LEAD
     half = len(levels) // 2
     offsets = []
@@ -258,7 +258,7 @@ def main():
     band, fine, fine_step = dco.lock_codes(TARGET_HZ, header, netlist, folder / "lock")
     nominal, hertz, slope = run_spacing(header, netlist, vdd, band, fine, folder, "nominal")
 
-    # The lock search loads the ring with stand-ins, so one correction step on the real loads
+    # The lock search loads the ring with stand-ins. One correction step on the real loads
     # brings the frequency back to the target.
     correction = int(round((hertz - TARGET_HZ) / fine_step)) if fine_step > 0 else 0
     if correction:

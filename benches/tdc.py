@@ -23,18 +23,18 @@ from model import tdc_decode  # noqa: E402
 FREQUENCIES      = (4.8e9, 3.6e9)
 RATIO            = 9            # the falling-edge read lies 4.9 periods after the edge
 # ff stopped with a nan 243 ps after a reference edge at 4.8 ps, see the TDC notes. The samplers
-# regenerate 2.3 times slower at ss than at ff, so ss takes a longer step.
+# regenerate 2.3 times slower at ss than at ff. The ss corner therefore takes a longer step.
 MAX_STEP         = {"tt": 4.8e-12, "ss": 6.0e-12, "ff": 3.0e-12}
 PROBE_STOP       = 3.0e-9       # start-up run that places the sweep
 PROBE_EDGE       = 1.0e-9       # its one reference edge, for the buffer delay
 PERIOD_FROM      = 1.5e-9       # ring period measured after this in the probe
 SWEEP_START      = 1.0e-9       # earliest first reference edge of the sweep
-HIGH_PERIODS     = 9.844        # twice the high time, so the read lies 4.92 periods after the edge
+HIGH_PERIODS     = 9.844        # twice the high time (read 4.92 periods after the edge)
 REACH            = 3.5          # judged offsets must reach this far each way, DCO periods
 
 # Divider edge less reference edge of each sweep edge, in DCO periods. The eight edges fall in the
 # eight whole periods from 3 down to -4, at the eight eighths of the period (the fine code) and at
-# the eight sixteenths within an eighth, so each code, count difference and sub-step position is
+# the eight sixteenths within an eighth. Each code, count difference and sub-step position is
 # judged once. The ends lie 0.11 periods inside the judged 3.9.
 SWEEP_CODES      = (6, 3, 0, 5, 2, 7, 4, 1)
 SWEEP_SIXTEENTHS = (5, 9, 1, 13, 3, 15, 7, 11)
@@ -45,13 +45,13 @@ TOP_BANDS        = (0, 1, 2, 4, 8, 16, 31)  # tried in turn until the counter co
 TOP_CYCLES       = 8            # judged reference cycles of the counter run
 TOP_REFERENCE    = 0.7e-9       # shortest reference period of the counter run
 # Reference periods of 8k + 2.5 or 8k + 5.5 ring periods keep the count of every cycle off a
-# multiple of 4, so a stopped, doubled or reversed counter cannot match it.
+# multiple of 4. A stopped, doubled or reversed counter cannot match it.
 TOP_PERIODS      = (2.5, 5.5)
 
-OUTPUTS = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
-           + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
-PROBES = ([f"ph{k}" for k in range(8)] + ["ref_clk", "div_clk"] + OUTPUTS
-          + [f"xtdc.gc{k}" for k in range(3)])
+OUTPUTS        = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
+                  + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
+PROBES         = ([f"ph{k}" for k in range(8)] + ["ref_clk", "div_clk"] + OUTPUTS
+                  + [f"xtdc.gc{k}" for k in range(3)])
 COUNTER_PROBES = PROBES + [f"xtdc.gh{k}" for k in range(3)]
 
 
@@ -93,7 +93,7 @@ def place_sweep(launch, period, delay):
     if period <= 0:
         raise MeasurementError("no ring period to place the sweep")
 
-    # The divider runs evenly from its second edge, so the sweep may start before the probe's
+    # The divider runs evenly from its second edge. The sweep may start before the probe's
     # last divider edge instead of a few periods after it.
     cycle = RATIO * period
     divider = launch - math.floor((launch - SWEEP_START) / cycle) * cycle
@@ -104,7 +104,7 @@ def place_sweep(launch, period, delay):
 
 
 def sweep(header, netlist, vdd, frequency, folder, max_step, anchors):
-    """Probe run with one reference edge, then the sweep placed on its divider edges."""
+    """Waves, period and lock codes of a sweep placed on the divider edges of a probe run."""
     label = f"{frequency / 1e9:.1f}".replace(".", "g")
     run_folder = folder / label
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -181,7 +181,7 @@ def count_at(header, netlist, vdd, band, folder, max_step, anchors):
 
 
 def top_count(header, netlist, vdd, folder, max_step, anchors):
-    """Band 0 first, then slower bands until the counter counts right."""
+    """Counter runs from band 0 down to the first band that counts right, and that band."""
     results = {}
     for band in TOP_BANDS:
         results[band] = count_at(header, netlist, vdd, band, folder, max_step, anchors)

@@ -293,7 +293,7 @@ def ramp_levels():
 
 
 def resolution_levels(up, down):
-    """Each step preceded by a large opposite input, so it starts from a known decision."""
+    """Each step preceded by a large opposite input. It starts from a known decision."""
     levels, offsets = [], []
     for magnitude in RESOLUTION_STEPS:
         levels += [-0.1, up + magnitude, 0.1, down - magnitude]

@@ -11,7 +11,7 @@
 * input pair
 npa    a   in   vdd vdd pmos_lvt l=20n nfin=3   asej=1.50e-15 adej=1.50e-15 psej=1.50e-07 pdej=1.50e-07  $ small load on the pad
 nna    a   in   vss vss nmos_lvt l=20n nfin=3   asej=1.50e-15 adej=1.50e-15 psej=1.50e-07 pdej=1.50e-07
-npb    b   a    vdd vdd pmos_lvt l=20n nfin=10  asej=5.00e-15 adej=5.00e-15 psej=5.00e-07 pdej=5.00e-07  $ sharp edge, so the steps do not follow the pad edge
+npb    b   a    vdd vdd pmos_lvt l=20n nfin=10  asej=5.00e-15 adej=5.00e-15 psej=5.00e-07 pdej=5.00e-07  $ sharp edge keeps the steps off the pad edge
 nnb    b   a    vss vss nmos_lvt l=20n nfin=10  asej=5.00e-15 adej=5.00e-15 psej=5.00e-07 pdej=5.00e-07
 
 * starved stage, every leg two high

@@ -261,7 +261,7 @@ def supply_ramp(loop, case, result):
     high, low = case["vdd_range"]
     loop.plant.set_vdd(0.0, high)
 
-    # Calibration measures the band step that tracking needs, so this case starts cold.
+    # Calibration measures the band step that tracking needs. This case starts cold.
     yield from acquire(loop, case, False)
     loop.write(STATUS, CLEAR_LOST)
     yield 2
@@ -340,7 +340,7 @@ class ElevenAsTwelve:
 
 
 def late_divider(loop, case, result):
-    """div_clk into the logic late by a fraction of a period, so counts straddle the edge."""
+    """div_clk into the logic late by a fraction of a period. Counts straddle the edge."""
     limit = cycles_of(COLD_LIMIT_US) + 2 * LOCK_CONFIRM
     start = start_loop(loop, case, False)
     yield (settled(loop, start, limit), limit + 8)

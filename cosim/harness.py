@@ -244,7 +244,7 @@ class ClosedLoop:
         else:
             self.reads[self.address] = rdata
 
-        # The dither delay sits ahead of the reference buffer, so it moves the samplers and the
+        # The dither delay sits ahead of the reference buffer. It moves the samplers and the
         # logic's own clock alike. Its code is the one held before this edge, and the true error
         # stays at the undelayed edge.
         dither = 0.0
@@ -262,7 +262,7 @@ class ClosedLoop:
             self._retime_divider()
 
         # The samplers decide a fixed aperture after ref_clk, which is the effective reference
-        # edge. The true phase error is taken there, so that a constant delay that no loop can
+        # edge. The true phase error is taken there so that a constant delay that no loop can
         # remove does not count against lock.
         moment = self.plant_time(now)
         self.push(now + SAMPLE_DELAY_PS, TDC_OUTPUT, self.plant.reference_sample(moment + dither))
@@ -307,7 +307,7 @@ class ClosedLoop:
     def phase_hit(self, periods, span_ps=100):
         """Advance the DCO phase by periods within span_ps, from the coming falling edge.
 
-        The plant has no phase input, so a supply pulse of exactly the right height stands in.
+        The plant has no phase input. A supply pulse of exactly the right height stands in.
         """
         start = self.plant_time(self.now_ps() + REFERENCE_PS // 2)
         params = self.plant.params
@@ -382,7 +382,7 @@ class ClosedLoop:
         self.divider_event = None
 
         # The edge is the clk4 rise at a whole period plus one half. The retimed edge that the
-        # plant reports lies a fraction of a period later, so the phase is snapped back to it.
+        # plant reports lies a fraction of a period later. The phase is snapped back to it.
         moment = self.plant_time(edge_ps)
         self.divider_phase = math.floor(self.plant.phase(moment) - 0.25) + 0.5
         period_ps = 1e12 / self.plant.frequency(moment)

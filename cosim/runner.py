@@ -64,7 +64,7 @@ def run_cases(cases, folder, rtl=None, test_module=CASES):
     case_file.write_text(json.dumps(cases))
     result_file.unlink(missing_ok=True)
 
-    # cocotb hands the simulator's interpreter this process's sys.path as its PYTHONPATH, so the
+    # cocotb hands the simulator's interpreter this process's sys.path as its PYTHONPATH. The
     # project root goes there, as a whole path, for the test module to import.
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))

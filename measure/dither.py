@@ -156,7 +156,7 @@ def deck(header, netlist, vdd, settings):
 def edge_delays(time, ref_clk, vdd, count):
     """Delay from each measured source edge to the ref_clk rise it caused.
 
-    Every period must hold exactly one rise in its first half and one fall in its second, so a
+    Every period must hold exactly one rise in its first half and one fall in its second. A
     lost falling edge or a glitch on a code change fails the run.
     """
     starts = source_edges(count)
@@ -224,8 +224,8 @@ def step_figures(code_delays, target):
 def trim_model(low, high):
     """Mean step as a function of trim, from the means at trim 0 and trim 15.
 
-    The step is inverse to the starved stage's current, which falls by one unit a trim code,
-    so the inverse of the step is taken as a straight line in the trim.
+    The step is inverse to the starved stage's current, which falls by one unit a trim code.
+    The inverse of the step is therefore taken as a straight line in the trim.
     """
     if not (low > 0 and high > low):
         raise MeasurementError("the step must grow from trim 0 to trim 15")

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # divider.py
-# Divider deck on ideal tap clocks, and its clock delay
+# Divider deck on ideal tap clocks and its delay
 # ------------------------------------------------------------------------------------------------
 import numpy as np
 

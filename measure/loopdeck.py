@@ -58,7 +58,7 @@ MANUAL           = 1 << 7
 FEEDFORWARD_OFF  = 1 << 8
 CONTROL_START    = MANUAL | START | ENABLE
 
-SELFTEST_CYCLES  = 32
+SELFTEST_CYCLES        = 32
 SELFTEST_FRACTION_BITS = 4        # the read-back is in sixteenths of an eighth
 
 
@@ -105,7 +105,7 @@ def source_file(plan, path, read_from=None, read_address=0):
     """d_source vectors: rst_n, reg_write, reg_address[3:0], reg_wdata[15:0].
 
     Each write is set up on the falling edge before the rising edge that takes it. From cycle
-    read_from on, the idle vectors hold read_address on the port, so that reg_rdata shows it.
+    read_from on, the idle vectors hold read_address on the port so that reg_rdata shows it.
     """
     def vector(reset_n, write, address, data):
         bits = [reset_n, write] + [(address >> b) & 1 for b in range(4)] \
@@ -287,10 +287,10 @@ def deck(header, netlist, corner, stop_time, max_step, rotation=0, shift=None, r
 
 * Logic and its bridges
 .model adpll_logic d_cosim simulation="{LOGIC_LIBRARY}" delay=10e-12
-.model logic_in adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
-.model logic_out dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-16
+.model logic_in    adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
+.model logic_out   dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-16
 + t_rise=10p t_fall=10p)
-.model registers d_source (input_file="registers.txt")
+.model registers   d_source (input_file="registers.txt")
 
 * Supply and reference
 vsupply vdd 0 {{vdd}}
@@ -453,7 +453,7 @@ def figures(folder, vdd, ratio, delay=0.0):
     if "tracking" not in signals:
         raise waveform.MeasurementError("tracking flag missing from the VCD")
 
-    # the logic's e lags its sample by a cycle, so both are judged from the second edge on
+    # Both are judged from the second edge on because the logic's e lags its sample by a cycle.
     error, logic, reference = error[1:-1], logic[2:], reference[1:-1]
     if error.size < 2 * WINDOW:
         raise waveform.MeasurementError(f"{error.size} tracked cycles, {2 * WINDOW} needed")
@@ -509,7 +509,8 @@ START_LIMIT      = 0.05           # periods of first tracked error that count as
 WAIT_RANGE       = (0.25, 0.75)   # periods from the restart release to the clk4 edge taking it
 XTRTOL           = 7
 
-# The five blocks stopped with "timestep too small" at ff with a 4.8 ps step, so ff runs at 3 ps.
+# The five blocks stopped with "timestep too small" at ff with a 4.8 ps step. The ff step is
+# therefore 3 ps.
 LEG_MAX_STEP     = {"tt": 4.8e-12, "ss": 4.8e-12, "ff": 3.0e-12}
 OPEN_LOOP_CYCLES = 2              # reference cycles of the open-loop run
 OPEN_LOOP_SKIP   = 1e-9           # ring start-up left out of its frequency
@@ -548,8 +549,8 @@ def leg_schedule(start_cycle):
 def step_ratio(ratio, fine, gain):
     """Word after a step of about STEP_HZ that moves the fine code towards the middle.
 
-    G in Q9.3 is fine codes per period a cycle, so a step of dN moves the settled code by dN G.
-    The code rises with falling frequency, so a lock point below the middle takes a step down.
+    G in Q9.3 is fine codes per period a cycle. A step of dN moves the settled code by dN G.
+    The code rises with falling frequency. A lock point below the middle takes a step down.
     """
     if not 0 <= fine < FINE_CODES or not gain > 0:
         raise ValueError(f"fine code {fine} or gain {gain} out of range")

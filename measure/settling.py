@@ -196,10 +196,10 @@ def deck(header, blocks, corner, stop_time, reference):
 
 * Logic and its bridges
 .model adpll_logic d_cosim simulation="{loopdeck.LOGIC_LIBRARY}" delay=10e-12
-.model logic_in adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
-.model logic_out dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-16
+.model logic_in    adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
+.model logic_out   dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-16
 + t_rise=10p t_fall=10p)
-.model registers d_source (input_file="registers.txt")
+.model registers   d_source (input_file="registers.txt")
 
 * Supply and reference
 vsupply vdd 0 {{vdd}}
@@ -257,7 +257,7 @@ def figures(edges, signals, ratio, delay):
     if "tracking" not in signals:
         raise waveform.MeasurementError("tracking flag missing from the VCD")
 
-    # the logic's e lags its sample by a cycle, so both are judged from the second edge on
+    # Both are judged from the second edge on because the logic's e lags its sample by a cycle.
     error, logic, reference = error[1:-1], logic[2:], reference[1:-1]
     window = loopdeck.WINDOW
     if error.size < 2 * window:
@@ -303,7 +303,7 @@ def figures(edges, signals, ratio, delay):
 def reference_shift(first_error, aim=START_ERROR):
     """Reference delay in DCO periods that moves the first tracked error to +aim or -aim.
 
-    A later reference edge finds the ring further on, so the error falls by the delay. The
+    A later reference edge finds the ring further on. The error falls by the delay. The
     sign of the aim follows the error found, to keep the shift under about half a period.
     """
     if not np.isfinite(first_error) or abs(first_error) > 4:

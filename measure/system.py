@@ -19,7 +19,7 @@ FIRST_REFERENCE  = 0.3e-9
 RATIO            = 12
 MAX_STEP         = 1e-12
 
-# Breakpoints every 5 ps from 20 to 75 ps after each reference source edge, so that the step across
+# Breakpoints every 5 ps from 20 to 75 ps after each reference source edge so that the step across
 # the samplers' decision stays under about 2 ps. A 4.8 ps step that spans the fourteen samplers'
 # regeneration can diverge to nan at ff.
 SAMPLE_WINDOW    = (20e-12, 75e-12)

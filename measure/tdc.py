@@ -2,14 +2,12 @@
 # tdc.py
 # Judging TDC decisions from bench waveforms
 # ------------------------------------------------------------------------------------------------
-"""Checks of the TDC's samples, counter and captures against the waveforms that drove them."""
-
 import numpy as np
 
 from measure import spice, system
 from model import tdc_decode
 
-GRAY = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
+GRAY       = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
 GRAY_INDEX = {code: index for index, code in enumerate(GRAY)}
 
 SETTLE_EDGES = 2            # reference edges left out while the counter settles
@@ -118,8 +116,8 @@ def check_samples(waves, period, vdd, ref_period, guard=None, aperture=0.0):
     An output still between levels after VALID_AFTER is wrong, unless its input was inside the
     guard band, where it is counted as late (the sampler went metastable).
 
-    The samplers decide on the phases as they stand `aperture` after the reference crossing, so
-    the truth is taken there.
+    The samplers decide on the phases as they stand `aperture` after the reference crossing.
+    The truth is taken there.
     """
     if guard is None:
         guard = period / 16
@@ -311,7 +309,7 @@ def sa_tau(waves, edges, levels, vdd):
         if len(after):
             delays.setdefault(abs(level), []).append(after[0] - edge)
     resolved = sorted(m for m, d in delays.items() if len(d) == 2)
-    # the largest step is slew-limited, so it gives the delay and stays out of the fit
+    # The largest step is slew-limited. It gives the delay and stays out of the fit.
     fitted = resolved[:-1]
     if len(fitted) < 3:
         raise MeasureError("fewer than four input levels resolved")
@@ -371,7 +369,7 @@ def sweep_plan(last_divider, period, ratio, first_offset, last_offset, edges, le
                buffer_delay=0.0):
     """Reference period and first source edge for a sweep of the divider-less-reference offset.
 
-    The reference period is longer than the divider's, so the offset falls by the same step at
+    The reference period is longer than the divider's. The offset falls by the same step at
     every edge, from first_offset to last_offset periods, against divider edges that follow
     last_divider every ratio periods.
     """
@@ -543,7 +541,7 @@ def crossing_slope(time, difference, start=0.0):
 def shifted_counts(rises, start, stop, guard):
     """Rises in (start + shift, stop + shift] for every shift within guard, mod 8.
 
-    Both samples of a step share the aperture and counter delay, so one shift moves both ends.
+    Both samples of a step share the aperture and counter delay. One shift moves both ends.
     """
     shifts = [-guard, guard] + [rise - end for end in (start, stop)
                                 for rise in rises[np.abs(rises - end) <= guard]]
@@ -609,7 +607,7 @@ def decoded_position(samples, cr, ch):
     if (cr if taken == "cr" else ch) is None:
         return taken, None
 
-    # the decoder never reads the other copy, so any count stands in for it
+    # Any count stands in for the other copy, which the decoder never reads.
     word, _valid = tdc_decode.decode(samples, cr or 0, ch or 0, 0)
     return taken, (4 - word) % 64
 
@@ -636,7 +634,7 @@ def cycle_wrong(readings_a, readings_b, elapsed, steps_wrong):
 def counter_errors(waves, vdd, aperture):
     """Wrong reference cycles and wrong divider cycles (cd), against the ring.
 
-    A reference cycle is judged by the copy the decoder takes at each end, so the other copy may
+    A reference cycle is judged by the copy the decoder takes at each end. The other copy may
     be unresolved or wrong. The copy is judged against ph4 rises, the edges that clock it.
     """
     time = waves["time"]

@@ -2,8 +2,6 @@
 # waveform.py
 # Edge times, VCD buses and loop figures
 # ------------------------------------------------------------------------------------------------
-"""Measurements of the loop run, kept apart from the deck so that they can be tested."""
-
 import re
 
 import numpy as np
@@ -68,7 +66,7 @@ def cancelled_error(ring_edges, retime_edges, reference_edges, divider_edges, st
     ring_edges are the rising edges of phase 0, which give the DCO phase, and retime_edges those
     of phase 4, on which the divider is retimed. start is the retiming clock edge that took the
     restart release, where the divider's count begins. With the word constant since then, the
-    applied ratios less N add up to the divider's own drift, so the error at reference edge k is
+    applied ratios less N add up to the divider's own drift. The error at reference edge k is
     the phase at the start plus k N, less the DCO phase at that reference edge. A positive error
     is a late divider edge, which must raise the DCO frequency. divider_edges, the divider's edges
     after the start, must fall one to a reference cycle. Returns the errors and the index of the
@@ -197,7 +195,7 @@ def correction_sign(error, cycles, least=0.05):
     """+1 when the error applied at the start shrinks over the first cycles, -1 when it grows.
 
     error is the cancelled error in periods at successive reference edges. The DCO's frequency
-    step against the word moves the error by the same amount each cycle, so the sign of the
+    step against the word moves the error by the same amount each cycle. The sign of the
     mean change, against the sign of the first error, tells which way the fine code moved.
     """
     error = np.asarray(error, dtype=float)
@@ -234,8 +232,8 @@ def step_landing(error, logic, step, written, least=0.5):
 
     error is the waveform error against the old word, logic the logic's own e at the same edges,
     and step the word step in periods a cycle. After the landing the logic's e, which counts the
-    applied ratios against the new word, gains step each cycle against the waveform error, so
-    the landing is the cycle that best fits that ramp on a constant decode offset.
+    applied ratios against the new word, gains step each cycle against the waveform error.
+    The landing is the cycle that best fits that ramp on a constant decode offset.
     """
     error = np.asarray(error, dtype=float)
     logic = np.asarray(logic, dtype=float)
@@ -272,7 +270,7 @@ def step_correction_sign(error, step, landing, cycles=CORRECTION_CYCLES):
 
     error is against the new word from the landing on, where it starts to grow by step each
     cycle. Whichever way the fine code moves, the error keeps growing for many cycles after the
-    step, so its sign says nothing. Its increments do: a loop that corrects falls below the
+    step. Its sign says nothing. Its increments do: a loop that corrects falls below the
     open-loop ramp, one that moves the wrong way rises above it.
     """
     error = np.asarray(error, dtype=float)

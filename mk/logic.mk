@@ -36,7 +36,7 @@ $(SHIM_DIR)/spiceinit: $(SHIM_PATCH) mk/logic.mk
 # Co-simulation library
 # ================================================================================================
 
-# vlnggen names its output after the first .v argument, so the top is linked in as adpll_cosim.v
+# vlnggen names its output after the first .v argument. The top is linked in as adpll_cosim.v
 # and read as SystemVerilog. The -- keeps ngspice from taking Verilator options as its own.
 $(LOGIC_DIR)/adpll_cosim.so: $(LOGIC_SOURCES) rtl/$(LOGIC_TOP).sv mk/logic.mk $(SHIM_DIR)/spiceinit
 	rm -rf $(LOGIC_DIR)/adpll_cosim_obj_dir $@

@@ -2,9 +2,7 @@
 # agreement.py
 # Model against the transistor leg on a word step
 # ------------------------------------------------------------------------------------------------
-"""The model's run of the transistor leg's word step, and the agreement figure.
-
-The leg is described by a dict of what it measured in the same bench run.
+"""The leg is described by a dict of what it measured in the same bench run.
 
 | Key | Meaning |
 |---|---|
@@ -127,7 +125,7 @@ def settled_code(leg):
     """Whole code of the register plan, at which frequency_hz was measured.
 
     A leg without settled_fine computed its preset from it, as the code plus the frequency's
-    offset from the word over the fine step, so the code is recovered from the preset and must
+    offset from the word over the fine step. The code is recovered from the preset and must
     come out whole.
     """
     check_leg(leg)
@@ -210,7 +208,7 @@ def start_for(params, leg, folder, rtl=None):
     """Release delay and start phase that give the leg's first error, centred in the model's range.
 
     The first error falls one for one with the start phase and jumps back by a period where the
-    clk4 edge that takes the release passes the release, so the start phase alone reaches one
+    clk4 edge that takes the release passes the release. The start phase alone reaches one
     period of first errors. Delaying the release by r periods moves that range up by r, and the
     release delay is chosen to put the leg's first error in its middle, which may take a release
     ahead of the edge. The run after the start depends on the first error alone.
@@ -282,7 +280,7 @@ def step_sequence(loop, case, result):
     loop.write(FINE, case["fine"] | case["fine_fraction"] << 8)
     first = loop.cycle + 2
 
-    # WORD_LOW and WORD_HIGH follow the queue one a cycle, so WORD_HIGH is taken on tracked
+    # WORD_LOW and WORD_HIGH follow the queue one a cycle. WORD_HIGH is therefore taken on tracked
     # cycle step_write_cycle.
     if case["cycles"] > case["step_write_cycle"]:
         if case["step_write_cycle"] > 1:

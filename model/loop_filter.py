@@ -2,9 +2,7 @@
 # loop_filter.py
 # Bit-true model of the loop filter RTL
 # ------------------------------------------------------------------------------------------------
-"""PI loop filter of rtl/loop_filter.sv, one call of `clock` per reference edge.
-
-Units follow the RTL. The TDC word d and the error e are in sixteenths of an eighth of a DCO
+"""Units follow the RTL. The TDC word d and the error e are in sixteenths of an eighth of a DCO
 period, q carries 24 fractional bits of a period, G is in eighths of a fine code per period per
 reference cycle, a word step carries 24 fractional bits, and the integrator and a band shift
 carry 16 fractional bits of a fine code.

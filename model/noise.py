@@ -2,11 +2,9 @@
 # noise.py
 # Impulse sensitivity, device noise and integrated jitter
 # ------------------------------------------------------------------------------------------------
-"""Phase noise of the loop from simulated sensitivities and device noise.
-
-Spectra are one-sided phase PSDs in rad^2/Hz of the DCO output, so L(f) = S(f) / 2. The impulse
-sensitivity is kept as Gamma(x) / q_max in rad per coulomb, which is what a charge kick of known
-size measures, so the node charge never has to be estimated. For a noise current on a node with
+"""Spectra are one-sided phase PSDs in rad^2/Hz of the DCO output. L(f) is therefore S(f) / 2. The
+impulse sensitivity is kept as Gamma(x) / q_max in rad per coulomb, which is what a charge kick of
+known size measures. The node charge never has to be estimated. For a noise current on a node with
 one-sided PSD S_i(x, f) at cycle position x, the free-running DCO gives
 
     S(f) = nodes * [ mean_x(Gamma^2 S_white) + mean_x(Gamma sqrt(S_flicker(f)))^2 ] / (2 pi f)^2

@@ -2,13 +2,11 @@
 # plant.py
 # DCO, TDC and divider in time, for the loop logic
 # ------------------------------------------------------------------------------------------------
-"""Time-domain plant that the loop logic is closed around.
-
-Times are in seconds and the DCO phase in periods, with ph0 rising at every integer phase and
+"""Times are in seconds and the DCO phase in periods, with ph0 rising at every integer phase and
 ph(k) at k/8 past it. Calls that change the DCO (set_codes, set_vdd) and calls that observe it
 (reference_sample, phase, frequency, restart, and the edge that next_divider_edge passes) must
 come in non-decreasing time order, and a change dated before the latest observation raises. A
-change acts at the time given, so the caller adds the code path's delay (params.code_delay_s)
+change acts at the time given. The caller adds the code path's delay (params.code_delay_s)
 to the clock edge that launched the codes. A divider edge returned by next_divider_edge is a
 prediction at the codes known so far. A change of codes or supply before that time moves it,
 and pending_divider_edge() gives the edge as it stands.
@@ -112,7 +110,7 @@ class Parameters:
 
     band_fast_hz[b] and band_slow_hz[b] are band b at fine 0 and at fine 128 (all units on), at
     vdd_nominal. The period is linear in the fine code between them, because every unit adds the
-    same capacitance, so the fine step in Hz grows as f^2. A supply change dv scales the frequency
+    same capacitance. The fine step in Hz grows as f^2. A supply change dv scales the frequency
     by 1 + supply_sensitivity * dv. spacing_s[k] is the error of ph(k)'s rising crossing against
     k/8 of the period, and sampler_offset_s[k] delays sampler k's rising threshold and advances
     its falling one by that time. Samples and counts that fall within metastable_s of their
@@ -486,7 +484,7 @@ class Plant:
         """The edge last returned, at the codes known now, as (time, cd)."""
         if self._pending_index is None:
             raise PlantError("no divider edge is pending")
-        # The capture lies half a period from any counter change, so it never resolves at random.
+        # The capture lies half a period from any counter change. It never resolves at random.
         time = self._edge_time(self._pending_index)
         count = math.floor(self._phase_at(time - self.params.counter_delay_s))
         return time, gray(count + self.count_origin)

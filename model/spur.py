@@ -1,15 +1,13 @@
 # ------------------------------------------------------------------------------------------------
 # spur.py
-# Fractional spurs of the bit-true loop with TDC threshold errors
+# Fractional spurs of the bit-true loop from TDC thresholds
 # ------------------------------------------------------------------------------------------------
-"""Phase-domain loop at the reference rate, with the TDC as eight thresholds a DCO period.
-
-Phases are in DCO periods and times in reference periods. The reference edge n comes at
+"""Phases are in DCO periods and times in reference periods. The reference edge n comes at
 n + (delay of dither code d_n), and the fine code the filter gives at that edge holds until the
 next one. Code c of the TDC covers the phase from threshold c to threshold c + 1, where threshold
 k lies at k/8 plus the spacing error of ph(k) and the offset of sampler k, both as shares of the
 period. The divider edges come from the MASH of model/mash.py, and q is its exact accumulated
-error, so e = D - 8q cancels the modulator and leaves the TDC's own error.
+error. e = D - 8q therefore cancels the modulator and leaves the TDC's own error.
 """
 
 import bisect
@@ -85,7 +83,7 @@ def ideal_dither(trim, code, period_s):
 def learnt_trim(delay, trims, period_s):
     """The span trim that correlation settles on, and the eight delays (s) at that trim.
 
-    The loop filter adds two sixteenths of an eighth for each dither step, so the logic trims
+    The loop filter adds two sixteenths of an eighth for each dither step. The logic trims
     the delay until its least-squares slope over the codes is a 64th of the period. delay(trim, code) gives the
     delay of the dither delay in seconds.
     """
@@ -120,13 +118,13 @@ def learnt_corrections(codes):
         raise SpurError("code counts need fine codes 0 to 7")
     counts = np.bincount(codes, minlength=PHASES).astype(float)
     if counts.min() == 0:
-        raise SpurError("a code was never hit, so its width cannot be learnt")
+        raise SpurError("a code was never hit and its width cannot be learnt")
     widths = counts / counts.sum()
     middles = np.cumsum(widths) - widths / 2
     nominal = (np.arange(PHASES) + 0.5) / PHASES
     shift = middles - nominal
     shift -= shift.mean()
-    # a later middle means the decode reads the phase early, so the word D grows
+    # A later middle means that the decode reads the phase early and the word D grows.
     return -np.rint(shift * SIXTEENTHS).astype(int)
 
 
@@ -148,7 +146,7 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
 
     thresholds are code starts in periods (code_thresholds), dither_s the delay of each dither
     code in seconds, and fine_step_hz the DCO step of one fine code at this word. G is set
-    exactly, so the figure holds the TDC and dither errors alone. With learn, the code widths
+    exactly. The figure holds the TDC and dither errors alone. With learn, the code widths
     are learnt over learn_cycles with the loop open and the DCO LEARN_CODES fine codes fast,
     and the word is corrected from the first edge on.
     """
@@ -178,7 +176,7 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
     late = (delays - delays[0]) * reference_hz
     # codes drawn evenly and independently, as the logic's LFSR gives them
     dither = np.random.default_rng(seed).integers(0, DITHER_CODES, total)
-    # every fine unit adds capacitance, so a higher code is slower
+    # A higher code is slower because every fine unit adds capacitance.
     step = 1 / gain
     lock_code = FINE_MIDDLE + LOCK_FRACTION
 
@@ -233,7 +231,7 @@ def _quantise(phase, start, starts):
 def open_loop_codes(thresholds, late, rate, cycles, seed=1):
     """Fine codes of the TDC with the loop open and the DCO at rate periods a reference period.
 
-    With the loop closed the decoded phase follows the reference, so every code is hit equally
+    With the loop closed the decoded phase follows the reference. Every code is hit equally
     often whatever its width, and the density says nothing. Open, the phase sweeps the period
     evenly and each code is hit in proportion to its width.
     """

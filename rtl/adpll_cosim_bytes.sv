@@ -4,9 +4,9 @@
 // ------------------------------------------------------------------------------------------------
 
 // The ngspice shim drives each port bit with a 32-bit shift and cannot take a port wider than 32
-// bits, so the vectors are split into bytes here. Every port is 8 bits or less because Verilator
+// bits. The vectors are split into bytes here. Every port is 8 bits or less because Verilator
 // lists ports grouped by storage width, and only one group keeps the declared order. Ranges
-// ascend, so the shim's most-significant-first order gives d_cosim pin k as din[k] and dout[k].
+// ascend. The shim's most-significant-first order gives d_cosim pin k as din[k] and dout[k].
 
 /* verilator lint_off ASCRANGE */
 module adpll_cosim_bytes (

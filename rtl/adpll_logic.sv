@@ -289,7 +289,7 @@ module adpll_logic #(
     .reference (reference)
   );
 
-  // Feed-forward off passes a zero step, so the gain still follows the word.
+  // Feed-forward off passes a zero step. The gain still follows the word.
   /* verilator lint_off PINCONNECTEMPTY */
   loop_filter #(
     .FEEDFORWARD_DELAY (FEEDFORWARD_DELAY)

@@ -43,7 +43,7 @@ module calibration #(
 
   // With the ratio held at 8 the time since the last divider edge is -D modulo 8 periods, and the
   // divider cycle count supplies the rest. Within a period of a divider edge the rising-edge copy
-  // may be changing, so the falling-edge copy is read, plus one after the edge.
+  // may be changing. The falling-edge copy is read, plus one after the edge.
   function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
     logic [7:0] binary;
     binary[7] = gray[7];
@@ -248,7 +248,7 @@ module calibration #(
             below_band  <= trial_band;
             below_count <= measured;
           end
-          // Band 0 is never a candidate of the search, so it is measured last when band 1 is
+          // Band 0 is never a candidate of the search. It is measured last when band 1 is
           // still too slow. The target can then lie between band 0's fine 0 and its fine 64.
           if (bit_index == 3'd0 && trial_band == 5'd1 && band_limit == '0
               && measured < 18'(target)) begin

@@ -93,7 +93,7 @@ module loop_filter #(
   // PI arithmetic
   // ==============================================================================================
 
-  // Products carry e in sixteenths of an eighth, G in eighths and the gains in 2^-20, so a
+  // Products carry e in sixteenths of an eighth, G in eighths and the gains in 2^-20. A
   // shift of 14 leaves fine codes with 16 fractional bits.
   logic signed [47:0] error_used;
   logic signed [47:0] gain_signed;
@@ -123,7 +123,7 @@ module loop_filter #(
                         + 48'sd2048) >>> 12
                      : 48'sd0;
 
-  // Positive e means a late divider edge, so both terms lower the code to raise the frequency.
+  // Positive e means a late divider edge. Both terms lower the code to raise the frequency.
   always_comb begin
     logic signed [47:0] sum;
     sum = integrator - integral_step - feedforward + shift_used;
@@ -135,7 +135,7 @@ module loop_filter #(
       integrator_next = sum;
   end
 
-  // Outside tracking the last proportional term stays in the code, so a step applied during hold
+  // Outside tracking the last proportional term stays in the code. A step applied during hold
   // or a restart moves the code by the step alone.
   assign control      = integrator_next - (live ? proportional : proportional_held);
   assign code_rounded = (control + (48'sd1 <<< (FRACTION - 1))) >>> FRACTION;

@@ -28,7 +28,7 @@ module reference_dither #(
   // ==============================================================================================
 
   // x^17 + x^14 + 1, stepped three times a cycle so that every code is three new bits. The
-  // period of 131071 steps is prime, so the codes repeat only after 131071 cycles.
+  // period of 131071 steps is prime. The codes repeat only after 131071 cycles.
   logic [16:0] lfsr;
   logic [16:0] lfsr_next;
   logic [2:0]  dither_edge;
@@ -65,12 +65,12 @@ module reference_dither #(
   // ==============================================================================================
 
   // A step shorter than an eighth of a code leaves d (1/8 - step) codes in e after the
-  // correction, so e correlates positively with the code and the trim rises. The delay step
+  // correction. Therefore e correlates positively with the code and the trim rises. The delay step
   // grows with the trim code.
   //
   // The correlation is unbiased only when the reference edge sweeps evenly across the TDC codes.
   // With the edge held within one code, e follows d/8 between the code's ends and the sign always
-  // shows short steps. The edge sweeps 8 |N - nearest eighth| codes a cycle, so a window closes
+  // shows short steps. The edge sweeps 8 |N - nearest eighth| codes a cycle. A window closes
   // only after 8 codes of sweep as well as WINDOW samples, and a word within 2^-20 of an eighth
   // never closes one and keeps its trim.
   localparam int          COUNT_BITS = $clog2(WINDOW_LIMIT) + 1;

@@ -15,7 +15,8 @@ import numpy as np  # noqa: E402
 LABELS = {
     "tdc_quantisation": "TDC quantisation (white)",
     "dco":              "DCO device noise",
-    "spacing":          "phase spacing",
+    "thresholds":       "TDC thresholds (spacing and offsets)",
+    "dither":           "dither steps",
     "fine_code":        "fine-code quantisation",
     "total":            "total",
 }

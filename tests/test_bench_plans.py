@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # test_bench_plans.py
-# Run plans and decks of the DCO and TDC benches
+# DCO and TDC bench run plans and decks
 # ------------------------------------------------------------------------------------------------
 import re
 
@@ -10,7 +10,7 @@ from benches import dco as dco_bench
 from benches import tdc as tdc_bench
 from measure import dco, system
 
-GHZ = 1e9
+GHZ     = 1e9
 ANCHORS = [(0, 0, 5.0 * GHZ), (31, 128, 1.0 * GHZ)]
 
 

@@ -8,7 +8,7 @@ import pytest
 from benches import dither as bench
 from measure import dither, edges
 
-PS = 1e-12
+PS  = 1e-12
 VDD = 0.7
 
 

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # test_logic_bench.py
-# Judging code of the logic bench, and one closed run
+# Logic bench judging code and one closed run
 # ------------------------------------------------------------------------------------------------
 import json
 import math

@@ -63,7 +63,7 @@ def trims_read(rows, first=0):
 
 
 def test_trim_rises_for_short_steps_and_falls_for_long(tmp_path):
-    # At trim 8 the testbench step is 20% off, and each trim code moves it by 5%, so the best
+    # At trim 8 the testbench step is 20% off, and each trim code moves it by 5%. The best
     # trims are 13 (0.8 times 1.25) and 5 (1.2 times 0.85).
     short = run(tmp_path / "short", SWEEPING, 9000, "closed=1", "dither=1", "dither_milli=800")
     long = run(tmp_path / "long", SWEEPING, 9000, "closed=1", "dither=1", "dither_milli=1200")
@@ -78,7 +78,7 @@ def test_trim_holds_on_an_eighth(tmp_path):
 
 
 def test_window_stretches_near_an_eighth(tmp_path):
-    # Eight codes of sweep take 4096 cycles at 10.375 + 2^-12, so the trim moves every 4096.
+    # Eight codes of sweep take 4096 cycles at 10.375 + 2^-12. The trim moves every 4096.
     rows = run(tmp_path, NEAR, 9500, "closed=1", "dither=1", "dither_milli=800", "trim=4")
     steps = np.nonzero(np.diff(rows[:, TRIM]))[0]
     assert len(steps) == 2 and steps[1] - steps[0] == 4 * WINDOW

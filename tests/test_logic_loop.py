@@ -5,12 +5,12 @@
 from tests.icarus import loop_edges, records, simulate
 
 # The testbench DCO has 40 codes per period per cycle at its start word and runs 0.05 fast at
-# code 64. Its fine units add delay, so the code for a word N follows 1/N.
-FRACTION = 6291456        # 0.375
+# code 64. Its fine units add delay. The code for a word N follows 1/N.
+FRACTION      = 6291456   # 0.375
 HIGH_FRACTION = 14680064  # 0.875
-GAIN = 40.0
-OFFSET = 0.05
-STEP_CYCLE = 60
+GAIN          = 40.0
+OFFSET        = 0.05
+STEP_CYCLE    = 60
 
 
 def lock_code(ratio, start=10.375):
@@ -100,7 +100,7 @@ def test_step_written_during_hold_moves_the_code(tmp_path):
 
 
 def test_large_start_word_launches_no_feedforward(tmp_path):
-    # The DCO free ratio follows the start word, so the preset code of 64 is right for it. A
+    # The DCO free ratio follows the start word. The preset code of 64 is right for it. A
     # step of 1.94 from the reset word would move the code by 78.
     for delay in (0, 20):
         tracked = loop_edges(tmp_path / f"delay{delay}", "start_integer=11",

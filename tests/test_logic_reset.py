@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # test_logic_reset.py
-# Reset state of the co-simulated logic and the reset bench's count
+# Co-simulated logic reset state and reset bench count
 # ------------------------------------------------------------------------------------------------
 import pytest
 

@@ -21,7 +21,7 @@ def selftest(folder, *plusargs, fraction=FRACTION, start=20):
     return len(busy), rows[-1][11] / RESOLUTION
 
 
-# The phase at each end of the window is read to an eighth, so the count is within one eighth.
+# The phase at each end of the window is read to an eighth. The count is within one eighth.
 @pytest.mark.parametrize("offset, long_window", [
     (50, 0),               # 0.05 periods fast, 32 cycles of 8 eighths: 12.8
     (50, 1),               # 256 cycles: 102.4

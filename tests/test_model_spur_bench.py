@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # test_model_spur_bench.py
-# Threshold and dither steps of the model bench on known inputs
+# Model bench thresholds and dither steps on known inputs
 # ------------------------------------------------------------------------------------------------
 from pathlib import Path
 

@@ -8,11 +8,11 @@ import pytest
 from measure import tdc as tm
 from tests.conftest import VDD, digital
 
-FREQUENCY = 4.8e9
-PERIOD = 1 / FREQUENCY
+FREQUENCY  = 4.8e9
+PERIOD     = 1 / FREQUENCY
 REF_PERIOD = (12 + 1 / 16) * PERIOD
-STEP = 0.5e-12
-DELAY = 30e-12
+STEP       = 0.5e-12
+DELAY      = 30e-12
 
 
 # ================================================================================================

@@ -9,8 +9,8 @@ from measure import tdc as tm
 from tests.conftest import VDD, digital
 
 FREQUENCY = 4.8e9
-PERIOD = 1 / FREQUENCY
-STEP = 0.25e-12
+PERIOD    = 1 / FREQUENCY
+STEP      = 0.25e-12
 
 
 # ================================================================================================
@@ -367,7 +367,7 @@ def test_counter_errors_garbled_phase_samples_fail():
 
 
 def test_counter_errors_untaken_copy_unresolved_passes():
-    # edge 6 reads fine code 4, so the decoder takes cr there
+    # Edge 6 reads fine code 4, where the decoder takes cr.
     result = tm.counter_errors(counter_waves(unresolved=(["ch0", "ch2"], 6)), VDD, SAMPLING)
     assert result["ch"] == 2
     assert result["reference"] == 0

@@ -164,7 +164,7 @@ def test_rotation_leaves_the_planned_start_error():
 def test_rotation_accounts_for_the_wrap():
     from benches.loop import plan_rotation
 
-    # Shifting past the clk4 edge costs a whole period, so a negative error is raised instead
+    # Shifting past the clk4 edge costs a whole period. A negative error is raised instead.
     rotation, predicted, wait = plan_rotation(-0.6, 0.3, aim=0)
     assert predicted == pytest.approx(-0.6 - rotation / 8 + 1)
     assert abs(predicted) <= 0.125 + 1e-9
@@ -261,7 +261,7 @@ def loop_after_step(step, sign, cycles=34, landing=12, proportional=0.09, integr
 def test_step_correction_sign_tells_right_from_wrong(step):
     right = loop_after_step(step, +1)
     wrong = loop_after_step(step, -1)
-    # the error grows for many cycles either way, so the sign of the error says nothing
+    # The error grows for many cycles either way, and its sign says nothing.
     assert np.sign(right[20]) == np.sign(wrong[20]) == np.sign(step)
     assert wf.step_correction_sign(right, step, 12) == 1
     assert wf.step_correction_sign(wrong, step, 12) == -1

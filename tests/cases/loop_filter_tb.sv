@@ -68,7 +68,7 @@ module loop_filter_tb;
     shift         = spread(100 << 16);
   endtask
 
-  // Inputs change 100 ps after each rising edge, so the falling edge and the next rising edge
+  // Inputs change 100 ps after each rising edge. The falling edge and the next rising edge
   // both see them settled. One picosecond after an edge, e and the sampled q and live are still
   // the values that the edge took.
   initial begin

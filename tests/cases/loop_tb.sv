@@ -94,7 +94,7 @@ module loop_tb;
     return anchor_time + (phase - anchor_phase) * dco_period;
   endfunction
 
-  // The fine array adds delay, so the period is linear in the code and the gain goes as f^2.
+  // The fine array adds delay. The period is linear in the code and the gain goes as f^2.
   function automatic real period_of(int band_code, int code);
     real free_period;
     free_period = banded != 0 ? REF_PERIOD / (BAND31_RATIO * BAND_STEP ** (31 - band_code))
@@ -142,7 +142,7 @@ module loop_tb;
 
   // Edges sit on clk4 rises (k + 1/2 periods). The interval after edge k is the modulus read
   // MODULUS_DELAY after edge k-1, or at the release for the first interval. A restart pulse can
-  // fall inside a wait, so the release is recorded on its own edge.
+  // fall inside a wait. The release is recorded on its own edge.
   real               edge_phase;
   real               release_time;
   int                release_modulus;
@@ -177,7 +177,7 @@ module loop_tb;
       edge_phase   = $ceil(phase_at(release_time) - 0.5) + 0.5 + RESTART_LEAD;
       edge_index   = 0;
       while (restarts == run_restarts) begin
-        // Short waits, so that a period change on the way moves the edge
+        // Short waits so that a period change on the way moves the edge
         while (time_at(edge_phase) + RETIME_DELAY - $realtime > 50.0) #50;
         #(time_at(edge_phase) + RETIME_DELAY - $realtime);
         if (restarts != run_restarts) break;

@@ -1,6 +1,6 @@
 * ------------------------------------------------------------------------------------------------
 * two_flop.sp
-* Two 400 MHz clocks into d_cosim with a swept gap
+* Two 400 MHz clocks into d_cosim, gap swept
 * ------------------------------------------------------------------------------------------------
 
 * ================================================================================================

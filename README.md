@@ -16,8 +16,8 @@ The signal flow is shown below. Each analog block is one file in circuits/, and 
 one file in rtl/.
 
 ```
- ref_in ──► ref_buffer ──► ref_clk ─────────────┬──────────────────────────────────┐
- (50 ohm, 20 ps edges)                          ▼                                  ▼
+ ref_in ──► dither_delay ──► ref_buffer ──► ref_clk ──┬─────────────────────────────┐
+ (50 ohm, 20 ps edges)  ▲ dither[2:0], trim[3:0]       ▼                             ▼
                                ┌─────── tdc ◄── ph[7:0] ─────┐     logic, ref_clk domain
                                │ 14 SA flops, Gray counter   │     tdc_decode, loop_filter
                                │ on clk0, copy on clk4,      │     (e = D - 8q, PI),
@@ -51,33 +51,58 @@ the specification's.
 | range_low_ss_cold, range_high_ss_cold, band_overlap_ss_cold | ss at -40 C | | 1.233 GHz, 6.380 GHz, 46.1% | | as above | dco |
 | (figure) | supply sensitivity (MHz/mV) | 10.26 | 8.66 | 8.39 | none | dco |
 | phase_spacing | worst spacing error at 3.6 GHz, seeds 1 to 10, 15 mV (ps) | | 4.39 | | at most 5 | spacing |
-| power | analog power at 4.8 GHz (mW) | 12.44 | | | at most 32 | power |
+| power | analog power at 4.8 GHz (mW), without the dither delay's 0.05 mW | 12.44 | | | at most 32 | power |
 | divider_ratios | wrong divider cycles at band 0, fine 0 (7.58, 5.08 and 10.80 GHz) | 0 | 0 | 0 | 0 | divider |
-| tdc_error | largest centred-word error over ±3.8 periods at 3.6 and 4.8 GHz (LSB) | 0.50 | 0.49 | 0.42 | at most 1 | tdc |
+| tdc_error | largest centred-word error over ±3.8 periods at 3.6 and 4.8 GHz (LSB) | 0.46 | 0.45 | 0.43 | at most 1 | tdc |
 | output_duty | duty-cycle error at 4.8 GHz into 20 fF (%) | 0.46 | 0.10 | 0.49 | at most 5 | output |
-| lock_typical_phase, lock_phase | mean cancelled phase error, last 32 cycles, from the waveform (ps) | 1.41 | not run | not run | at most 10 | loop |
-| lock_typical_count, lock_count | DCO periods over the last 32 cycles less 32 N | 0.0009 | not run | not run | at most 0.25 | loop |
-| lock_correction | sign of the correction of the start error | +1 | not run | not run | +1 | loop |
-| cold_start | worst cold start to 10 ps over start phases at N = 10.0 and 12.0 (us) | 1.58 | 1.77 | 1.55 | at most 4 | model |
-| relock | largest in-band word step, codes held (us) | 0.50 | 0.74 | 0.34 | at most 1 | model |
+| lock_typical_phase, lock_phase | settling run, mean cancelled phase error over the last 32 cycles, from the waveform (ps) | 0.67 | 3.68 | 2.59 | at most 10 | loop |
+| lock_typical_count, lock_count | transistor leg started in lock, worst of ten held cycles, DCO periods less N | 0.0080 | 0.0102 | 0.0057 | at most 0.25 | loop |
+| lock_correction | transistor leg, sign of the correction of a 40 MHz word step with feed-forward off | +1 | +1 | +1 | +1 | loop |
+| model_agreement | model against the transistor leg after the step, rms difference as a share of the leg's rms error (%) | 4.97 | 6.07 | 3.74 | at most 20 | loop |
+| selftest_count | 32-cycle self-test against the DCO periods counted in the waveform (LSB) | 0.75 | 0.02 | 0.48 | at most 1 | loop |
+| cold_start | worst cold start to 10 ps over start phases at N = 10.0 and 12.0 (us) | 1.53 | 1.75 | 1.40 | at most 4 | model |
+| relock | largest in-band word step, codes held (us) | 0.55 | 0.80 | 0.30 | at most 1 | model |
 | bandwidth | closed-loop bandwidth after normalisation, worst word (MHz) | 6.59 | 6.44 | 6.58 | 6 to 10 | model |
 | peaking | closed-loop peaking (dB) | 0.84 | 0.85 | 0.84 | at most 1.5 | model |
-| jitter | 10 kHz to 100 MHz at 4.15625 GHz, an estimate from device noise (ps rms) | 2.49 | | | at most 5 | model |
-| logic_bench | failed cases of the logic bench around the plant (137 cases) | 0 | | | 0 | logic |
+| jitter | 10 kHz to 100 MHz at 4.15625 GHz with the dither, an estimate from device noise (ps rms) | 2.50 | | | at most 5 | model |
+| spur | worst fractional spur near integer and eighth words at N near 9 and 12, worst of seeds 1 to 10 (dBc) | -30.68 | -30.56 | -31.28 | at most -30 | model |
+| spur_stretch | the same figure against the stretch limit, missed at every corner (dBc) | -30.68 | -30.56 | -31.28 | at most -35 | model |
+| logic_bench | failed cases of the logic bench around the plant (203 cases) | 0 | | | 0 | logic |
 | logic_reset | unknown output bits after reset in Icarus | 0 | | | 0 | logic |
 | modulator_exact, modulator_mean, modulator_slope | RTL against the nested MASH equations | 0, 3.5e-6 LSB, 60.2 dB/decade | | | 0, 0.5, 57 to 63 | mash |
 
-The whole transistor loop at tt holds 895 transistors and runs 98 reference cycles at a 4.8 ps
-maximum step. It settled 73 cycles into tracking, and the cancelled phase error is taken at the
-samplers' decision, 9.8 ps after the ref_clk crossing, which the bench measures on the reference
-buffer and samplers at the ring's own slope (doc/loop.md). At the ref_clk crossing the same window
-reads 11.3 ps. The run takes about 80 CPU-minutes, so under signoff the loop runs at tt only, and
-the ss and ff lock rows wait for the split pair of the plan. The lock transient is
-doc/plots/lock_transient.png, written by `make loop`, and the DCO's tuning curves are
-doc/plots/dco_tuning.png, written by scripts/plot_tuning.py from the dco runs.
+The rows with doubled wire loads (range_low_wire2, range_high_wire2, band_overlap_wire2,
+phase_spacing_wire2, tdc_error_wire2) are met at ss, with 1.004 GHz, 5.012 GHz, 39.1%, 4.53 ps and
+0.43 LSB. doc/wire_loads.md gives how each margin moves from single to doubled wires, and
+doc/crossings.md the block benches at the slow and cold, fast and hot at low supply, and
+passives-against-transistors crossings, where every block met its rows.
 
-The spur and agreement rows, the self-test count on transistors, the flow and the lock rows at ss
-and ff are not built or not run yet. signoff/pending gives the reason for each.
+Under signoff the loop bench runs the split pair at every corner (doc/loop.md). The settling run
+closes the logic around a behavioural DCO, divider and TDC, each fitted at the corner within the
+same bench run to the transistor block, and gives the lock_phase figure. The transistor leg then
+runs every block as transistors with the logic in d_cosim. It starts in lock at the settled codes,
+with the integrator preset from a short open-loop run of the five blocks, holds ten cycles for the
+count, and takes a 40 MHz word step with feed-forward off for the correction, the self-test and the
+model's agreement. Its transient takes about 26 CPU-minutes at tt and ss, and about 39 at ff,
+where the solver needs a 3 ps step. Each column of the loop rows comes from one run of
+`signoff sim -j 1 signoff/adpll.toml loop --corner C` (schematic, dither off).
+
+`make loop`, the main job, runs the whole transistor loop at tt outside CI (doc/loop.md, section 6).
+Its last recorded run, on the deck before the dither delay joined the reference path, settled 73
+cycles into tracking with a mean cancelled phase error of 1.41 ps over the last 32 cycles, a count
+error of 0.0009 period and a correction sign of +1, in about 80 CPU-minutes. The lock transient is
+doc/plots/lock_transient.png, written by `make loop`, and the DCO's tuning curves are
+doc/plots/dco_tuning.png.
+
+The reference dither delay (doc/dither.md) sets its step to an eighth of a TDC code at 3.6 and
+4.8 GHz within 2.5% at every corner through its 4-bit trim, which the logic learns by correlation.
+The spur row uses its steps simulated at the corner. The stretch spur row misses by 3.7 to 4.4 dB.
+Learning the TDC's code widths with the loop open gains about 2.6 dB in the model and is not built.
+
+Three planted faults run under signoff: a wrong input split of the modulator (modulator_exact), a
+fine unit of the wrong size (bandwidth, from the model) and a narrow pull-up in the output buffer
+(output_duty). The layout's fault waits for the flow. The OpenROAD flow and its rows are not built yet, and
+signoff/pending gives the reason for each open item.
 
 ## 3. Tools
 
@@ -118,13 +143,13 @@ The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | dco, tdc, divider, ref_buffer, out_buffer, and the generated top level adpll_top |
+| circuits/ | dco, tdc, divider, dither_delay, ref_buffer, out_buffer, and the generated top level adpll_top |
 | rtl/ | loop logic (decode, filter, calibration, sequencer, lock detector, self-test, registers) and ncmash, one module a file |
-| benches/ | command benches: dco, divider, output, tdc, spacing, power, model, loop, mash and logic |
+| benches/ | command benches: dco, dither, divider, output, tdc, spacing, power, model, loop, mash and logic |
 | measure/ | the ngspice runner and the measurements that several benches share |
 | model/ | the phase-domain model (plant, linear loop, noise), the bit-true loop filter, the nested MASH equations and the TDC decode |
-| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, and the reset check |
-| behavioural/ | XSPICE behavioural stand-ins of the blocks, for bring-up |
+| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, the reset check, and the project's patch to ngspice's Verilator shim |
+| behavioural/ | XSPICE behavioural stand-ins of the blocks, and the fitted stand-ins of the settling run |
 | scripts/ | generators and plots |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

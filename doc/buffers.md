@@ -7,8 +7,8 @@ The reference buffer is a chain of four inverters that turns the 400 MHz referen
 input, which keeps the load on the source small, to 40 fins at the output. The output drives the
 clock inputs of the 14 sense-amplifier flops of the TDC, taken as 6 n fins and 4 p fins of gate
 each (84 and 56 fins in all), and the logic clock root of 5 fF. The block has 8 devices. The even
-number of stages keeps ref_clk in phase with ref_in. The dither delay of the plan is not yet part
-of the block, so no bench reports a dither span.
+number of stages keeps ref_clk in phase with ref_in. The reference dither delay is a leaf circuit of
+its own ahead of this buffer, and its steps and span are given in its datasheet (doc/dither.md).
 
 The devices are listed below. All are LVT at 20 nm length. Every device carries junction geometry
 of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin on each of its source and drain.
@@ -35,7 +35,7 @@ repeated with it.
 | ss | 8.5 | 6.9 | 30.8 | 31.9 | 0.004 |
 | ff | 4.1 | 3.7 | 18.8 | 19.8 | 0.005 |
 
-There is no command bench for this block alone, so these figures are not checked by signoff. The
+There is no command bench for this block alone. These figures are not checked by signoff. The
 tdc bench drives the block from its 50 ohm source and reports the delay from the ref_clk crossing
 to the samplers' decision (aperture_ps_4g8 and aperture_ps_3g6).
 
@@ -75,5 +75,5 @@ by cscale, and measures 40 periods after 10 periods of settling with 200 steps a
 | ff | 50.49 | 50.49 | 0.49 | 0.151 | 0.21 |
 
 Note that the cross-coupling corrects only what the buffer itself adds. A duty error already
-present on complementary inputs passes through: in a hand run at tt with clk0 high for 44.8% of
+present on complementary inputs passes through. In a hand run at tt with clk0 high for 44.8% of
 the period and clk4 its complement, out_p was high for 45.4%.

@@ -6,7 +6,7 @@ The three corners pair slow transistors with low supply, heat and large passives
 transistors with high supply, cold and small passives. The specification's ranges (0.665 to
 0.735 V, -40 to 125 C, passives within 20%) also allow the four crossings below, and each
 block's shortest bench was run once at each of them, outside CI. The circuits hold no resistor
-that rscale scales, so only cscale was moved for the passives.
+that rscale scales. Only cscale was moved for the passives.
 
 | Crossing | Process | Supply (V) | Temperature (C) | cscale | Options |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ doubled-wire point. The runs went through a configuration that includes signoff/
 only patience = 3, which triples every time-out, because they shared two ngspice processes and
 waited for them. Every figure is a schematic figure with junction geometry on every device. The tdc
 runs used the bench's sweep of eight reference edges, one at each code, with a 6 ps step at ss and
-3 ps at ff, so they judge 8 edges a frequency where the ss runs of the doubled-wire record judge
+3 ps at ff. They judge 8 edges a frequency where the ss runs of the doubled-wire record judge
 10.
 
 The blocks and their benches are listed below.
@@ -52,9 +52,9 @@ The DCO figures are listed below, with the binding corner of each row for compar
 | Supply sensitivity, larger end (MHz/mV) | 12.50 | 9.39 | 9.90 | 9.34 | | |
 | Bench CPU (minutes) | 4.0 | 2.3 | 3.2 | 4.1 | | |
 
-Every crossing meets the three DCO rows with more margin than the corners, so the binding points
+Every crossing meets the three DCO rows with more margin than the corners. The binding points
 stay band 0 at ss and 125 C and band 31 at ff and -40 C. The ASAP7 cards show no temperature
-inversion, so cooling the slow process speeds the ring by 26%, and heating the fast process at
+inversion. Cooling the slow process speeds the ring by 26%, and heating the fast process at
 low supply slows it by 28% but leaves band 31 far under 3.6 GHz. The ring at ss and -40 C is the
 most supply-sensitive point seen, at 12.5 MHz/mV.
 
@@ -111,7 +111,7 @@ supply, and the sampling delay is the samplers' decision after that crossing.
 
 Every block worked at every crossing, and every row that its bench judges was met. No crossing
 was kept as a new row, because none came nearer a limit than the corners do. The two ways a
-crossing could break the range are far off: band 31 at ss and -40 C runs at 1.233 GHz, and
+crossing could break the range are far off. Band 31 at ss and -40 C runs at 1.233 GHz, and
 band 0 at ff, 125 C and 0.665 V at 7.801 GHz.
 
 The table below sets the worst value of each figure over the four crossings against its worst
@@ -132,4 +132,4 @@ The divider's latest ratio change at ss with cscale 0.8 lies 5 ps past the 400 p
 contract, because the bench's driver adds its own delay to the scheduled 380 ps, and the divider
 still counted every cycle right. The ring at ss and -40 C is the most supply-sensitive point run
 so far. The supply noise allowance of the DCO datasheet is set at tt, where the jitter row
-stands, so this point does not change it.
+stands. This point does not change it.

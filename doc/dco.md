@@ -4,7 +4,7 @@
 
 The DCO is a four-stage pseudo-differential ring of inverters. Each stage holds two inverters,
 one for each side, and a latch of two inverters between its two outputs. The wiring crosses once
-around the ring, so node ph(k) is driven from ph(k+3) and latched against ph(k+4), and the eight
+around the ring. Node ph(k) is driven from ph(k+3) and latched against ph(k+4), and the eight
 nodes rise T/8 apart in the order ph0 to ph7. Every ring device is drawn at l = 40n because
 flicker noise sets the phase noise of a ring.
 
@@ -13,10 +13,10 @@ to vss. The header drops about 50 mV, which starves the ring lightly. A 1 pF cap
 holds vr through the eight edges of a cycle.
 
 The frequency is set by switched capacitance on the ring nodes. Each switched unit is an ideal
-capacitor in series with an NMOS switch to vss, and the switch gate is the code bit, so a high
+capacitor in series with an NMOS switch to vss, and the switch gate is the code bit. A high
 bit adds the capacitor. The band bank is binary. Bit b adds 2^b × 33 fF on each of the eight
 nodes, in eight equal pieces. The fine array has 128 units of 3.1 fF, and unit k is placed on
-node ph(k mod 8), so a thermometer code loads the nodes in turn. The full fine range is 1.5 band
+node ph(k mod 8). A thermometer code loads the nodes in turn. The full fine range is 1.5 band
 steps. A fixed 68 fF on every node places band 0 at ss about 5% above 4.8 GHz. The fine code
 runs from 0 to 128, and code 128 switches in all 128 units.
 
@@ -130,7 +130,7 @@ build/dco-spacing). The worst error of a ph(k) rising edge from k T/8 after ph0 
 
 ## 6. Supply sensitivity
 
-The ring runs from the supply through its header, with no regulator, so supply noise moves its
+The ring runs from the supply through its header, with no regulator. Supply noise moves its
 frequency directly. The bench measures the frequency at vdd - 10 mV and vdd + 10 mV at the codes
 nearest 3.6 and 4.8 GHz, and the larger slope is printed as dco.supply_mhz_per_mv. At tt it is
 10.3 MHz/mV near 4.8 GHz.

@@ -2,10 +2,10 @@
 
 ## 1. Design
 
-The dither delay is placed between the reference pad and the reference buffer, so that ref_in
+The dither delay is placed between the reference pad and the reference buffer so that ref_in
 reaches the buffer through it. It delays the rising reference edge by d steps for the 3-bit code d
 from the logic, and the 4-bit trim t sets the step. Eight steps must make one TDC code, an eighth
-of a DCO period T, so the step is T/64, which is 3.26 ps at 4.8 GHz and 4.34 ps at 3.6 GHz. The
+of a DCO period T. The step is T/64, which is 3.26 ps at 4.8 GHz and 4.34 ps at 3.6 GHz. The
 logic learns the trim by correlation and raises t when the measured steps are short, because the
 step grows with t.
 
@@ -14,7 +14,7 @@ the next stage a sharp edge. A starved inverter then discharges node x, which ca
 binary-weighted varactors. Each varactor is an n device with its gate on x and its source and
 drain on a code net (c0 to c2), driven by an inverter from its code bit. With the bit high the
 code net is low, and the channel stays inverted while x falls from the supply to the threshold of
-the output inverter, so the varactor adds its gate capacitance to x. With the bit low the code net
+the output inverter. The varactor adds its gate capacitance to x. With the bit low the code net
 is high and the device stays off, leaving only its overlap. The output inverter restores the edge
 for the reference buffer. The four inversions keep the output in phase with ref_in.
 
@@ -22,14 +22,14 @@ x is discharged through stacked pairs of n devices: a base pair of 22 fins and t
 4 and 8 fins, each switched by the complement of its trim bit. The stage current is therefore
 37 - t units, and the step, the varactor charge over that current, grows as 1/(37 - t). It spans
 a ratio of 1.68 from trim 0 to trim 15, and one trim code moves it by 2.8% at trim 0 and by 4.4% at
-trim 15, so the nearest trim always lies within 2.2% of the target. The varactor's inverted charge
-falls with a higher threshold and a lower supply much as the stage current does, so the step
+trim 15. The nearest trim always lies within 2.2% of the target. The varactor's inverted charge
+falls with a higher threshold and a lower supply much as the stage current does. The step
 moves by only about 10% from ff to ss with doubled wires. The span then covers both frequencies
 at every corner.
 
-Each code net carries a capacitor of ten times its varactor. It holds the net while x falls, so
+Each code net carries a capacitor of ten times its varactor. It holds the net while x falls so
 that the varactor and its capacitor act as a fixed series pair whatever the slope of x, and the
-steps stay even. It also slows a code change, so that the change does not couple onto x.
+steps stay even. It also slows a code change so that the change does not couple onto x.
 
 The falling edge is not dithered. The 24-fin pull-up restores x with the varactors in place, and
 the falling edge of ref_clk moves by about 0.8 ps a code, against 3.6 ps for the rising edge.
@@ -78,7 +78,7 @@ trim 0 to code 0 and trim 15 and back, with ref_in held high and held low. x mov
 0.09 V from its rail (ff, ref_in high) and the output by at most 2 mV.
 
 At reset the trim is 8, which gives a step of 3.64 ps at tt. The trims that tt needs are 4.5 for
-4.8 GHz and 12.7 for 3.6 GHz, read between codes from the run of section 5, so trim 8 lies near the
+4.8 GHz and 12.7 for 3.6 GHz, read between codes from the run of section 5. Trim 8 lies near the
 middle.
 
 ## 5. Measured figures

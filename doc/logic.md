@@ -27,9 +27,9 @@ The modules are listed below, one a file in rtl/.
 
 ## 2. Operation
 
-After reset the sequencer holds restart high, the DCO sits at band 31 (the slowest) and fine code 64, and G is 100. A write of control with enable and start set begins a cold start, which runs band search and normalisation with the loop open and then closes the loop. A start with manual (control bit 7) also set skips both and uses the band, fine code and G written by the host. In both cases the divider runs open loop for 8 reference cycles with the current word, so that ncmash (7 divider edges of latency) and the integer delay hold it. Restart is then raised for one cycle and released on a reference edge. The first divider edge lands RESTART_LEAD periods after the release and the ratio after it is shortened by RESTART_LEAD, so the first tracked divider edge falls within a period of the next reference edge. The filter takes its first sample at that edge and tracks from then on. A manual start reaches tracking exactly 11 reference cycles after the edge that takes the start write.
+After reset the sequencer holds restart high, the DCO sits at band 31 (the slowest) and fine code 64, and G is 100. A write of control with enable and start set begins a cold start, which runs band search and normalisation with the loop open and then closes the loop. A start with manual (control bit 7) also set skips both and uses the band, fine code and G written by the host. In both cases the divider runs open loop for 8 reference cycles with the current word so that ncmash (7 divider edges of latency) and the integer delay hold it. Restart is then raised for one cycle and released on a reference edge. The first divider edge lands RESTART_LEAD periods after the release and the ratio after it is shortened by RESTART_LEAD. The first tracked divider edge falls within a period of the next reference edge. The filter takes its first sample at that edge and tracks from then on. A manual start reaches tracking exactly 11 reference cycles after the edge that takes the start write.
 
-In tracking, every reference edge is read on the following falling edge of ref_clk. D, q and the valid flag are captured there, and the new fine code is registered on the next rising edge, so the latency from sampling to the fine array is 1.5 reference cycles. Hold (control bit 2) freezes the integrator and the fine code, except for the feed-forward of a word step. A start written while tracking repeats the aligned restart without the open-loop cycles and keeps the integrator.
+In tracking, every reference edge is read on the following falling edge of ref_clk. D, q and the valid flag are captured there, and the new fine code is registered on the next rising edge. The latency from sampling to the fine array is 1.5 reference cycles. Hold (control bit 2) freezes the integrator and the fine code, except for the feed-forward of a word step. A start written while tracking repeats the aligned restart without the open-loop cycles and keeps the integrator.
 
 The sequencer states, read in status, are listed below.
 
@@ -48,13 +48,13 @@ The sequencer states, read in status, are listed below.
 
 PREPARE holds restart for two cycles while the divider switches between the calibration ratio and the modulator, because divider_control reads that mode without a synchroniser. With automatic relock (control bit 3) set, a loss of lock in TRACK restarts the loop. After a manual start the relock is an aligned restart with the integrator kept, and after a cold start it is a new calibration.
 
-In TRACK, when the fine code falls below 8 and the band is above the search limit, the band is lowered by one (a faster band) and the integrator is raised by the measured band step in fine codes in the same cycle. A code above 120 steps to the next slower band the same way. After a step no other is taken for 32 cycles. The band step is known only after a cold start, so a manual start never steps the band.
+In TRACK, when the fine code falls below 8 and the band is above the search limit, the band is lowered by one (a faster band) and the integrator is raised by the measured band step in fine codes in the same cycle. A code above 120 steps to the next slower band the same way. After a step no other is taken for 32 cycles. The band step is known only after a cold start. A manual start never steps the band.
 
 ## 3. Calibration
 
-Calibration counts the DCO frequency with the loop open. The modulator is held (ncmash enable low) and the divider ratio is 8, so the 3-bit count at the divider edge is the same every cycle. The time of each reference edge since the last divider edge is then -D modulo 8 periods, in sixteenths of an eighth, and the divider cycle count (8 bits, Gray, registered on the rising edge of div_clk) supplies the whole cycles. When -D shows the reference edge within one period of a divider edge (below 8 eighths or at 56 eighths and above), the rising-edge copy may be changing, so the copy registered on the falling edge of div_clk is read instead, plus one below 8 eighths. The falling edge of div_clk must therefore lie 1 to 7 DCO periods after its rising edge. The difference of two such positions 64 reference cycles apart is the exact number of DCO periods in the window, in sixteenths of an eighth, and the target is 8192 N for a word N.
+Calibration counts the DCO frequency with the loop open. The modulator is held (ncmash enable low) and the divider ratio is 8. The 3-bit count at the divider edge is the same every cycle. The time of each reference edge since the last divider edge is then -D modulo 8 periods, in sixteenths of an eighth, and the divider cycle count (8 bits, Gray, registered on the rising edge of div_clk) supplies the whole cycles. When -D shows the reference edge within one period of a divider edge (below 8 eighths or at 56 eighths and above), the rising-edge copy may be changing. The copy registered on the falling edge of div_clk is read instead, plus one below 8 eighths. The falling edge of div_clk must therefore lie 1 to 7 DCO periods after its rising edge. The difference of two such positions 64 reference cycles apart is the exact number of DCO periods in the window, in sixteenths of an eighth, and the target is 8192 N for a word N.
 
-Band search is a successive approximation from band 16. Each step loads the trial band at fine code 64, waits 4 cycles, and counts one window. A band at least as fast as the target keeps its bit. A band faster than the search limit (band register bits 12:8, the fastest band allowed) is passed over as fast enough without being loaded, so it is never visited. Band 0 is never a candidate, so when band 1 is still too slow and the search limit is 0, band 0 is counted at fine code 64 as a sixth step, because the target can lie between its fine codes 0 and 64. The band whose count lies nearest the target is chosen. The two bands that bracket the target are both among those counted, and their difference, when they are adjacent, is kept as the band step.
+Band search is a successive approximation from band 16. Each step loads the trial band at fine code 64, waits 4 cycles, and counts one window. A band at least as fast as the target keeps its bit. A band faster than the search limit (band register bits 12:8, the fastest band allowed) is passed over as fast enough without being loaded. It is never visited. Band 0 is never a candidate. When band 1 is still too slow and the search limit is 0, band 0 is counted at fine code 64 as a sixth step, because the target can lie between its fine codes 0 and 64. The band whose count lies nearest the target is chosen. The two bands that bracket the target are both among those counted, and their difference, when they are adjacent, is kept as the band step.
 
 Normalisation counts one window at fine code 32 and one at code 96 in the chosen band. With the two counts C32 and C96 in sixteenths of an eighth, G in Q9.3 is 2^22 / (C32 - C96), the fine preset is 32 + (C32 - 8192 N) G / 8192 codes with 8 fractional bits, and the band step in integrator units is the band count difference times G in eighths. Calibration fails when the counts do not fall with the code, when G lies outside 50 to 511, or when the preset lies outside 0 to 128. A failure sets calibration failed in status, leaves the DCO at band 31 and fine code 64 and stops the sequencer in FAILED. A target outside every band ends in such a failure, because the nearest band cannot reach it.
 
@@ -70,46 +70,46 @@ The calibration timing is listed below, in reference cycles.
 
 ## 4. Arithmetic
 
-The TDC word is decoded as follows. The eight phase samples must form a rotated run of four ones. The fine code c is the tap at the leading end of the run, so that ring node c rose last. Samples one bit away from a legal run are corrected, and a run of three or five ones takes the tap at its leading end. Any other pattern clears valid, and the filter treats that sample as zero error.
+The TDC word is decoded as follows. The eight phase samples must form a rotated run of four ones. The fine code c is the tap at the leading end of the run (the ring node that rose last). Samples one bit away from a legal run are corrected, and a run of three or five ones takes the tap at its leading end. Any other pattern clears valid, and the filter treats that sample as zero error.
 
 The whole periods come from the counter sample cr when (c - COUNT_DELAY) mod 8 is 2 to 5, from the phase-4 copy ch when it is 6 or 7, and from ch plus one when it is 0 or 1. Each sample is then read at least two eighths from its own change. With n the decoded count and c' = (c - COUNT_DELAY) mod 8, the word is
 
     D = 8 cd + 4 + DIVIDER_SKEW/16 - (8 n + c' + COUNT_DELAY + 1/2)    (eighths, modulo 64)
 
-where cd is the Gray-decoded divider capture. The term 4 places the divider edge on the clk4 rise. D is held in ten bits with four fractional bits, so it wraps to -32 to +32 eighths by itself.
+where cd is the Gray-decoded divider capture. The term 4 places the divider edge on the clk4 rise. D is held in ten bits with four fractional bits. It wraps to -32 to +32 eighths by itself.
 
-The divider domain adds y - x_applied/2^24 to q at every divider edge, with 24 fractional bits, for the modulus that set the interval just ended. The integer word travels through a 7-stage delay that shifts with the ncmash word delay and, like it, is kept through a restart, so the applied integer always belongs to the fraction applied with it. The lead interval before the first edge after restart is not counted. q is cleared by restart.
+The divider domain adds y - x_applied/2^24 to q at every divider edge, with 24 fractional bits, for the modulus that set the interval just ended. The integer word travels through a 7-stage delay that shifts with the ncmash word delay and, like it, is kept through a restart. The applied integer always belongs to the fraction applied with it. The lead interval before the first edge after restart is not counted. q is cleared by restart.
 
 The filter input is e = D + d/8 - 8q, rounded to sixteenths of an eighth and wrapped to -32 to +32 eighths, where d is the dither code that delayed the reference edge of that word (section 6). With phi = e/8 periods and G the applied gain, the integrator I and the fine code are
 
     I    <- clamp(I - G Ki phi - F + S, 0, 128)
     code <- clamp(round(I - G Kp phi), 0, 128)
 
-with Kp = 0.09 and Ki = 0.001, held as 94372 and 1049 in units of 2^-20. I carries 16 fractional bits. F is the feed-forward of a word step dN, applied once as dN (G_before + G_after)/2, and S is the band shift. Outside tracking the last proportional term is kept, so a step applied in hold or during a restart moves the code by F alone. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code, so code 128 turns on all 128 units. model/loop_filter.py is a bit-true model of these equations.
+with Kp = 0.09 and Ki = 0.001, held as 94372 and 1049 in units of 2^-20. I carries 16 fractional bits. F is the feed-forward of a word step dN, applied once as dN (G_before + G_after)/2, and S is the band shift. Outside tracking the last proportional term is kept. A step applied in hold or during a restart moves the code by F alone. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code. Code 128 turns on all 128 units. model/loop_filter.py is a bit-true model of these equations.
 
-The fine step grows as the square of the frequency, so G is scaled for each word step. The applied gain is loaded from the gain register whenever the codes are set for a word (a band, fine or gain write, the end of a calibration, and every cycle before the loop runs). That word is N_cal. For a step to N, gain_scale computes G (N_cal/N)^2 from N in 4.8 fixed point in 6 cycles, and the filter applies it with the step.
+Because the fine step grows as the square of the frequency, G is scaled for each word step. The applied gain is loaded from the gain register whenever the codes are set for a word (a band, fine or gain write, the end of a calibration, and every cycle before the loop runs). That word is N_cal. For a step to N, gain_scale computes G (N_cal/N)^2 from N in 4.8 fixed point in 6 cycles, and the filter applies it with the step.
 
-A word step launches a feed-forward only while the loop runs (FLUSH to HOLD). It is taken from the word that the codes were last set for, so a preset or a calibration launches none for the word it was made for. It is added to the integrator whenever it falls due, in every state from FLUSH to HOLD, with the integrator's clamp.
+A word step launches a feed-forward only while the loop runs (FLUSH to HOLD). It is taken from the word that the codes were last set for. A preset or a calibration launches none for the word it was made for. It is added to the integrator whenever it falls due, in every state from FLUSH to HOLD, with the integrator's clamp.
 
-With feed-forward off (control bit 8) a word step still changes the ratio and still scales G, but the step that reaches the filter is zero, so the integrator is left alone and the loop corrects the step through its PI terms. The bit is read when the scaled step leaves gain_scale, 6 cycles after the launch.
+With feed-forward off (control bit 8) a word step still changes the ratio and still scales G, but the step that reaches the filter is zero. The integrator is left alone and the loop corrects the step through its PI terms. The bit is read when the scaled step leaves gain_scale, 6 cycles after the launch.
 
 ## 5. Lock detection and self-test
 
 The lock detector runs in TRACK. It sums e over windows of 32 cycles. A window is good when every sample lies within one period (8 eighths) and the magnitude of the sum is at most 16.375 N sixteenths of an eighth. That bound is 10 ps of mean error, because 10 ps is 8 N f_ref 10 ps = 0.032 N eighths at the current period, and 32 samples in sixteenths give 16.384 N. It is computed as (N in 2^-12 times 131) >> 15. Locked is set after 4 good windows in a row and is kept through later bad windows. Lost lock is set, and locked cleared, when one sample of e passes two periods or when the fine code sits at 0 or 128 for a whole window. Lost lock is sticky and is cleared by a start from IDLE or FAILED or by writing 1 to status bit 1.
 
-The self-test counts DCO periods from the reference-edge position of the decode alone (Gray count and fine phase, modulo 64 eighths, less the dither delay of d/8 of a code), never from the divider ratios. Each cycle's advance is unwrapped around 8N eighths to within 32 eighths, and the sum of the advances less 8N over the window is the frequency error in eighths. The window is 32 or 256 cycles (control bit 5) and starts on the edge after a write of control bit 4. The result reads in register 7, signed, in sixteenths of an eighth (Q11.4 eighths). It is rounded only once, to a sixteenth, so its error is that of the phase read at the two ends of the window, below one eighth, plus at most a thirty-second of an eighth. A result rounded to whole eighths could be 1.5 eighths wrong, because that rounding adds to the end quantisations. The register holds -2048 to +2047.94 eighths and saturates outside, which a 256-cycle window reaches at one period a cycle.
+The self-test counts DCO periods from the reference-edge position of the decode alone (Gray count and fine phase, modulo 64 eighths, less the dither delay of d/8 of a code), never from the divider ratios. Each cycle's advance is unwrapped around 8N eighths to within 32 eighths, and the sum of the advances less 8N over the window is the frequency error in eighths. The window is 32 or 256 cycles (control bit 5) and starts on the edge after a write of control bit 4. The result reads in register 7, signed, in sixteenths of an eighth (Q11.4 eighths). It is rounded only once, to a sixteenth. Its error is that of the phase read at the two ends of the window, below one eighth, plus at most a thirty-second of an eighth. A result rounded to whole eighths could be 1.5 eighths wrong, because that rounding adds to the end quantisations. The register holds -2048 to +2047.94 eighths and saturates outside, which a 256-cycle window reaches at one period a cycle.
 
 ## 6. Reference dither
 
-The reference edge passes through the dither delay (dither_delay) before the reference buffer, so every edge of ref_clk, and with it every TDC sample, is delayed by d steps of the delay. With dither enable (control bit 6) set, d is a new 3-bit code every reference cycle, taken as three fresh bits of the LFSR x^17 + x^14 + 1, which starts from the fixed seed 0x1ACE1 at reset and advances three steps a cycle while the dither is enabled. Its period is 131071 cycles. With dither enable clear, d is 0. The code is driven on dither[2:0] from the rising edge of ref_clk, so the code set at edge k - 1 delays edge k.
+The reference edge passes through the dither delay (dither_delay) before the reference buffer. Every edge of ref_clk, and with it every TDC sample, is delayed by d steps of the delay. With dither enable (control bit 6) set, d is a new 3-bit code every reference cycle, taken as three fresh bits of the LFSR x^17 + x^14 + 1, which starts from the fixed seed 0x1ACE1 at reset and advances three steps a cycle while the dither is enabled. Its period is 131071 cycles. With dither enable clear, d is 0. The code is driven on dither[2:0] from the rising edge of ref_clk. The code set at edge k - 1 delays edge k.
 
-One step is meant to be an eighth of a TDC code (1/64 of a DCO period), so that the eight codes spread the edge over one code and make the TDC quantisation white. The word D of a delayed edge reads d/8 of a code low, and the logic adds d/8 back, aligned to that word. The sum is exact in the filter's units (two sixteenths of an eighth a step), so e, the lock detector and the self-test see no dither when the step is right. Calibration takes the same amount off each counted position, after the choice between the two divider counts, because that choice depends on where the delayed edge fell.
+One step is meant to be an eighth of a TDC code (1/64 of a DCO period) so that the eight codes spread the edge over one code and make the TDC quantisation white. The word D of a delayed edge reads d/8 of a code low, and the logic adds d/8 back, aligned to that word. The sum is exact in the filter's units (two sixteenths of an eighth a step). Therefore e, the lock detector and the self-test see no dither when the step is right. Calibration takes the same amount off each counted position, after the choice between the two divider counts, because that choice depends on where the delayed edge fell.
 
-The span of the delay is set by the trim code t on dither_trim[3:0]. The delay step must grow with t, so that t = 0 gives the shortest step and t = 15 the longest, and the reset value t = 8 is meant to give an eighth of a code at the middle of the process. The logic learns t by sign-sign correlation in TRACK with the codes not held. Each sample adds sign(e) sign(d - 3.5) to a correlation sum, where an e of exactly 0 counts 0. A step shorter than an eighth of a code leaves d (1/8 - step) codes in e after the correction, so e correlates positively with d - 3.5. A positive sum at the end of a window therefore raises t by one, and a negative sum lowers it, within 0 to 15. A write of the gain register presets t from its bits 15:12 and starts a new window, and a read returns the current t.
+The span of the delay is set by the trim code t on dither_trim[3:0]. The delay step must grow with t so that t = 0 gives the shortest step and t = 15 the longest, and the reset value t = 8 is meant to give an eighth of a code at the middle of the process. The logic learns t by sign-sign correlation in TRACK with the codes not held. Each sample adds sign(e) sign(d - 3.5) to a correlation sum, where an e of exactly 0 counts 0. A step shorter than an eighth of a code leaves d (1/8 - step) codes in e after the correction. Therefore e correlates positively with d - 3.5. A positive sum at the end of a window therefore raises t by one, and a negative sum lowers it, within 0 to 15. A write of the gain register presets t from its bits 15:12 and starts a new window, and a read returns the current t.
 
-The correlation is unbiased only when the reference edge sweeps evenly across the TDC codes. In lock the edge moves 8 |N - N8| codes a cycle, where N8 is the eighth nearest the word N. A window therefore closes after at least 1024 samples and at least 8 codes of sweep. A word within 2^-10 of an eighth takes more than 1024 samples a window (4096 at 2^-12), and a word within 2^-20 of an eighth never closes a window within the limit of 2^20 samples, so it keeps its trim. On a word exactly on an eighth the edge stays within one code, e follows d/8 between the code's ends, and an open window would always show short steps, which is why such a word learns nothing. The trim learnt at a nearby word can be kept or preset there, and its step error is then the ratio of the two DCO frequencies less one.
+The correlation is unbiased only when the reference edge sweeps evenly across the TDC codes. In lock the edge moves 8 |N - N8| codes a cycle, where N8 is the eighth nearest the word N. A window therefore closes after at least 1024 samples and at least 8 codes of sweep. A word within 2^-10 of an eighth takes more than 1024 samples a window (4096 at 2^-12), and a word within 2^-20 of an eighth never closes a window within the limit of 2^20 samples. It keeps its trim. On a word exactly on an eighth the edge stays within one code, e follows d/8 between the code's ends, and an open window would always show short steps, which is why such a word learns nothing. The trim learnt at a nearby word can be kept or preset there, and its step error is then the ratio of the two DCO frequencies less one.
 
-A window of 1024 samples cannot resolve one trim code. The mean correlation is about 4 s W, where s is the step error in codes, against a spread of the square root of W, so near the best code the trim keeps moving by a code or two. In the logic bench (`signoff sim signoff/adpll.toml logic --corner tt`, RTL around the model plant), with the step 20% off at t = 8 and 5% of step a trim code, the trim moved one code a window from either end of its range to the best code and then stayed within 2 codes of it, with a step error of 4% at most at the last read.
+A window of 1024 samples cannot resolve one trim code. The mean correlation is about 4 s W, where s is the step error in codes, against a spread of the square root of W. Near the best code the trim keeps moving by a code or two. In the logic bench (`signoff sim signoff/adpll.toml logic --corner tt`, RTL around the model plant), with the step 20% off at t = 8 and 5% of step a trim code, the trim moved one code a window from either end of its range to the best code and then stayed within 2 codes of it, with a step error of 4% at most at the last read.
 
 ## 7. Parameters and latencies
 
@@ -122,7 +122,7 @@ The fixed skews and latencies are parameters of adpll_logic. Their values are li
 | DIVIDER_LATENCY | 1 | divider edges from a presented modulus to the interval it sets (L), from the divider bench |
 | RESTART_LEAD | 1 | DCO periods from restart release to the first divider edge (P), from the divider bench |
 
-The TDC bench shows the counter changing 0.97 to 2.11 eighths after ph0 and the copy 0.81 to 1.76 eighths after ph4 over the corners, so COUNT_DELAY = 1 keeps at least 0.89 eighth of margin. DIVIDER_LATENCY and RESTART_LEAD are the divider bench's L and P at every corner. The value of RESTART_LEAD must not exceed the integer word less 4, because the shortened ratio drops y to stay within the divider range.
+The TDC bench shows the counter changing 0.97 to 2.11 eighths after ph0 and the copy 0.81 to 1.76 eighths after ph4 over the corners. COUNT_DELAY = 1 therefore keeps at least 0.89 eighth of margin. DIVIDER_LATENCY and RESTART_LEAD are the divider bench's L and P at every corner. The value of RESTART_LEAD must not exceed the integer word less 4, because the shortened ratio drops y to stay within the divider range.
 
 The latencies of the logic are listed below, counted in reference cycles from the rising edge that takes the event.
 
@@ -138,7 +138,7 @@ The latencies of the logic are listed below, counted in reference cycles from th
 | word_high written to feed-forward on the fine code | 11 + L cycles |
 | dither code driven to the reference edge it delays | 1 cycle |
 
-The word is launched by a toggle on the falling edge of ref_clk. In lock every divider edge lies within 4 periods of a reference edge, well clear of that falling edge, so the transfer takes a fixed number of edges and the feed-forward lands in the reference cycle that first sees the new ratio. word_pending stays set from a launch until the divider domain acknowledges it and the gain scaling is done, and a word_high write in that time is queued and launched afterwards. While restart is high no divider edge runs, so the first edge after a release takes the held word directly.
+The word is launched by a toggle on the falling edge of ref_clk. In lock every divider edge lies within 4 periods of a reference edge, well clear of that falling edge. The transfer takes a fixed number of edges and the feed-forward lands in the reference cycle that first sees the new ratio. word_pending stays set from a launch until the divider domain acknowledges it and the gain scaling is done, and a word_high write in that time is queued and launched afterwards. While restart is high no divider edge runs. The first edge after a release takes the held word directly.
 
 ## 8. Registers
 
@@ -148,22 +148,22 @@ The registers are written on the rising edge of ref_clk. The port must change on
 |---|---|---|---|
 | 0 | control | [0] enable, [1] start, [2] hold codes, [3] automatic relock, [4] self-test start, [5] self-test window (0 is 32, 1 is 256), [6] dither enable, [7] manual, [8] feed-forward off | 0 |
 | 1 | word_low | [15:0] fractional bits 15:0 | 0 |
-| 2 | word_high | [7:0] fractional bits 23:16, [11:8] integer bits 3:0; the write applies the whole word | 0x0A00 |
-| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word_pending, [7:4] sequencer state, [8] self-test busy; read only except bit 1 | 0 |
+| 2 | word_high | [7:0] fractional bits 23:16, [11:8] integer bits 3:0 (the write applies the whole word) | 0x0A00 |
+| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word_pending, [7:4] sequencer state, [8] self-test busy, read only except bit 1 | 0 |
 | 4 | band | [4:0] band code, written for a manual start and read after search, [12:8] fastest band that search may visit | 0x001F |
-| 5 | fine | [7:0] fine code 0 to 128 (a larger value is taken as 128), [15:8] integrator fraction in 1/256 code; the write loads the integrator, the read returns the current code | 64 |
-| 6 | gain | [11:0] G in Q9.3, fine codes per DCO period per reference cycle, 50 to 511, read after normalisation; [15:12] dither trim t, preset by the write and read back as learnt | 0x8320 (t = 8, G = 100) |
+| 5 | fine | [7:0] fine code 0 to 128 (a larger value is taken as 128), [15:8] integrator fraction in 1/256 code. The write loads the integrator and the read returns the current code | 64 |
+| 6 | gain | [11:0] G in Q9.3, fine codes per DCO period per reference cycle, 50 to 511, read after normalisation, [15:12] dither trim t, preset by the write and read back as learnt | 0x8320 (t = 8, G = 100) |
 | 7 | selftest | [15:0] signed frequency error over the window in eighths of a period with 4 fractional bits (Q11.4), read only | 0 |
 
-Start and self-test start are pulses and read 0. A band, fine or gain write sets the codes for the current word, so it cancels a feed-forward still on its way. A gain write always presets the dither trim, so a host that sets G alone must write 8 (or the trim it wants to keep) in bits 15:12. The search limit must be written before a cold start with the highest band at which the divider is shown to work at that corner, because its reset value of 0 allows every band.
+Start and self-test start are pulses and read 0. A band, fine or gain write sets the codes for the current word. It cancels a feed-forward still on its way. A gain write always presets the dither trim. A host that sets G alone must write 8 (or the trim it wants to keep) in bits 15:12. The search limit must be written before a cold start with the highest band at which the divider is shown to work at that corner, because its reset value of 0 allows every band.
 
 ## 9. Co-simulation
 
-The library build/logic/adpll_cosim.so is built by `make logic` (mk/logic.mk), which runs `ngspice -- vlnggen` in build/logic with adpll_cosim_bytes as the top. The shim that vlnggen compiles drives and reads each port bit with a 32-bit integer shift, so a port wider than 32 bits does not build or loses its upper bits. The top therefore has byte-wide ports with ascending ranges, and all of them share one storage width, because Verilator groups ports by width and keeps the declared order only within a group. The smoke deck benches/cosim_smoke.sp, run by tests/test_cosim_smoke.py, shows that d_cosim input k is din[k] and output k is dout[k].
+The library build/logic/adpll_cosim.so is built by `make logic` (mk/logic.mk), which runs `ngspice -- vlnggen` in build/logic with adpll_cosim_bytes as the top. The shim that vlnggen compiles drives and reads each port bit with a 32-bit integer shift. A port wider than 32 bits does not build or loses its upper bits. The top therefore has byte-wide ports with ascending ranges, and all of them share one storage width, because Verilator groups ports by width and keeps the declared order only within a group. The smoke deck benches/cosim_smoke.sp, run by tests/test_cosim_smoke.py, shows that d_cosim input k is din[k] and output k is dout[k].
 
 The shim is a patched copy of ngspice's own Verilator shim. Within one model call d_cosim evaluates the model once for each input time, and when a later evaluation also changes an output, the changes made by the earlier one never reach their nets. Two clock edges a few picoseconds apart lost a modulus change in this way, and the loop slipped by one period. `make logic` therefore copies the shim source from the ngspice installation into build/logic/shim, applies cosim/shim/verilator_shim.patch and puts that folder first in the sourcepath of vlnggen. Whenever an evaluation changes an output, the patched shim reports every bit it reported in the last 100 ps again with the other drive strength, and d_cosim posts them at once. The test tests/test_cosim_lost_change.py requires every rise of two 400 MHz clocks, swept from 15 ps apart in one order to 15 ps in the other, to toggle its flop, and ngspice's own shim fails it.
 
-The vector map is as follows. Bit 7 of the fine code and then the dither outputs close the output vector, so every other bit keeps the place it had with a 7-bit code.
+The vector map is as follows. Bit 7 of the fine code and then the dither outputs close the output vector. Every other bit keeps the place it had with a 7-bit code.
 
 | Bits of din | Signal | Bits of dout | Signal |
 |---|---|---|---|
@@ -181,14 +181,14 @@ The vector map is as follows. Bit 7 of the fine code and then the dither outputs
 
 ## 10. Verification
 
-The tests run Icarus from pytest, with the RTL closed around the behavioural DCO, divider and TDC of tests/cases/loop_tb.sv. Its fine units add delay, so the fine step grows as the square of the frequency, and a banded mode places band b at a ratio of 8.5 times 1.041^(31 - b) with 0.121 ps a fine unit. Their results, from `python3 -m pytest -q` on the files named, are listed below.
+The tests run Icarus from pytest, with the RTL closed around the behavioural DCO, divider and TDC of tests/cases/loop_tb.sv. Its fine units add delay. The fine step grows as the square of the frequency, and a banded mode places band b at a ratio of 8.5 times 1.041^(31 - b) with 0.121 ps a fine unit. Their results, from `python3 -m pytest -q` on the files named, are listed below.
 
 | Test | Checks | Result |
 |---|---|---|
 | tests/test_tdc_decode.py | known words in both directions, wrap, bubbles, garbled samples, an unknown input failing the testbench, Python model against RTL | pass |
 | tests/test_logic_cancellation.py | e constant while D moves at N = 10.375, one ratio lengthened by one moves D by 8 eighths and leaves e unchanged | pass |
 | tests/test_logic_loop.py | acquisition sign, word step feed-forward, back-to-back writes, restart 1 to 5 cycles after 10.875 to 11.0, a step due during a restart, a step written in hold, a large start word with no feed-forward, feed-forward off (largest code change in a cycle 2 against 19 with it on, G still scaled) | pass |
-| tests/test_logic_calibration.py | cold start at 9.375, 10.375 and 12.0 picks the nearest band, G within 10%, lock in 4 to 8 windows; search limit never crossed; failure above the limit and below every band; band step in tracking | pass |
+| tests/test_logic_calibration.py | cold start at 9.375, 10.375 and 12.0 picks the nearest band, G within 10%, lock in 4 to 8 windows, search limit never crossed, failure above the limit and below every band, band step in tracking | pass |
 | tests/test_logic_fastest_band.py | cold start at 12.0 on the plant with the ss tuning of bands 0 to 2, where band 0 at fine 64 is slower than the target, locks in band 0 with G within 10% | pass |
 | tests/test_logic_selftest.py | open-loop counts of 0.05, -0.03 and 1.03 periods a cycle over 32 and 256 cycles within one eighth, a locked loop near zero, at 10.490625 and 0.005 periods a cycle fast within one eighth for 7 window starts where whole eighths read 1.28 wrong | pass |
 | tests/test_logic_dither.py | dither codes even over 0 to 7 and uncorrelated from cycle to cycle, 0 when disabled, locked error spread unchanged by the dither, self-test within one eighth with the dither on for 20 window starts, trim rising for a step 20% short and falling for 20% long, held on 10.375, windows of 4096 at 10.375 + 2^-12, trim preset read back | pass |

@@ -17,7 +17,7 @@ Every signal between the logic and the plant is a timed edge. The connections ar
 | reg_write, reg_address, reg_wdata | harness | changed on the falling edge of ref_clk, one write a cycle |
 | reg_rdata | logic | read after each ref_clk rise, with reg_address at status between writes |
 
-The fine code is the number of fine units on, so code 128 turns every unit on. A change of codes or supply moves a divider edge that is already scheduled, and the harness asks the plant again for it.
+The fine code is the number of fine units on. Code 128 turns every unit on. A change of codes or supply moves a divider edge that is already scheduled, and the harness asks the plant again for it.
 
 ## 2. Lock judgement
 
@@ -27,7 +27,7 @@ Lock is judged from the plant's phase, not from the logic's lock bit. At every r
 
 in DCO periods, where P_ref(k) is the DCO phase at the sampling instant (ref_clk plus the plant's sampler aperture), P_div is the phase of the clk4 rise that the last divider edge before the falling edge of ref_clk was retimed from, and q is the logic's accumulated modulator error (q of the divider_control instance) as the filter reads it on that falling edge. The error is positive for a late divider edge, as e is. It is converted to picoseconds at the period of the word.
 
-The sampling instant is used, and not the ref_clk edge, because the aperture (11.2 ps at tt, 16.4 ps at ss) is a constant delay of the effective reference edge that no loop can remove. The whole transistor loop measures from the ref_clk crossing, so its lock figure includes the aperture.
+The sampling instant is used, and not the ref_clk edge, because the aperture (11.2 ps at tt, 16.4 ps at ss) is a constant delay of the effective reference edge that no loop can remove. The whole transistor loop measures from the ref_clk crossing. Its lock figure includes the aperture.
 
 A window is 32 reference cycles in which the loop is tracking. The loop is locked at the last cycle of the first window whose mean lies within 10 ps and after which every window does so up to the end of the run. A run ends at its limit, or once it is 192 cycles past its event, the logic's lock bit has been set for a window and the last 96 windows of the true error are all locked. A false lock is a lock bit that rises on a window outside 10 ps, or that stays set on such windows for more than 128 cycles, the time that the lock detector needs to lock.
 
@@ -52,7 +52,7 @@ Each case starts from reset with a new plant. A cold start writes the word and t
 | dither_trim_L_T | manual start at 10.390625 (tt) with the dither on and the trim preset to T (0 or 15), on a plant whose dither step at trim 8 is 20% short (L = short) or 20% long (L = long), with 5% of step a trim code | the trim read after each of 22 windows of 1024 cycles never moves by more than one code between reads, the last 6 reads lie within one code of the best trim (13 short, 5 long), and the loop is locked at the end |
 | cold_dither_C_N_pK | as cold_C_N_pK with the dither on, start phases for k of 0 to 3 | as cold_C_N_pK |
 
-The word cases run at ss, because it is the only corner with one band that holds 10.5, 10.875, 11.0 and 11.25. The plant delays each reference edge by d steps of 1/64 of a DCO period at trim 8, with the dither code and trim that the logic drove before that edge, and judges the true error at the undelayed edge. The trim cases run at 10.390625, where the reference edge sweeps an eighth of a code a cycle and every window closes after 1024 samples. The plant has no phase input, so the phase hit is a supply pulse of exactly the height that adds 2.5 periods in 100 ps. The G of the plant is the reference frequency over the fine step at the code, in fine codes per DCO period per reference cycle.
+The word cases run at ss, because it is the only corner with one band that holds 10.5, 10.875, 11.0 and 11.25. The plant delays each reference edge by d steps of 1/64 of a DCO period at trim 8, with the dither code and trim that the logic drove before that edge, and judges the true error at the undelayed edge. The trim cases run at 10.390625, where the reference edge sweeps an eighth of a code a cycle and every window closes after 1024 samples. The plant has no phase input. The phase hit is a supply pulse of exactly the height that adds 2.5 periods in 100 ps. The G of the plant is the reference frequency over the fine step at the code, in fine codes per DCO period per reference cycle.
 
 logic.failures counts the cases that failed. A case that stops on an error, or leaves no result because the simulator stopped, counts as failed, and every failed case stays in the list.
 
@@ -98,4 +98,4 @@ All runs of one call share one Icarus process, and a cold start takes about 1 s 
 
 ## 6. CPU
 
-The bench runs 203 cases in one Icarus process and took 4.1 CPU-minutes, so its time-out is 10 minutes. The cold starts take about 0.7 s each, the supply ramp about 13 s and each trim case 20 to 30 s.
+The bench runs 203 cases in one Icarus process and took 4.1 CPU-minutes. Its time-out is 10 minutes. The cold starts take about 0.7 s each, the supply ramp about 13 s and each trim case 20 to 30 s.

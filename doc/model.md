@@ -16,7 +16,7 @@ from simulated sensitivities and device noise, because ngspice devices are silen
 
 The DCO phase is kept in periods, with ph0 rising at every integer and ph(k) at k/8 past it. Its
 period is linear in the fine code between band b at fine 0 and at fine 128 (all units on),
-because every unit adds the same capacitance, so the fine step in hertz grows as f^2:
+because every unit adds the same capacitance. The fine step in hertz grows as f^2:
 
     T(b, c, v) = [T0(b) + c (T128(b) - T0(b)) / 128] / [1 + k_v (v - v_nom)]
 
@@ -32,7 +32,7 @@ within 0.05 ps of its threshold resolves at random from the seed. The decode of 
 model/tdc_decode.py is tested against the true phase to within half an eighth over ±3.9 periods
 at every corner.
 
-The reference dither delays the reference edge ahead of the reference buffer, so the cocotb
+The reference dither delays the reference edge ahead of the reference buffer. The cocotb
 harness moves the samplers' decision and the logic's code launch alike by the delay of the code
 that the logic held before the edge. The true phase error stays at the undelayed edge. The
 agreement run of the loop bench (model/agreement.py) sets the release delay so that the model
@@ -43,11 +43,11 @@ The calls of the plant are listed below. Times are in seconds, and calls must co
 | Call | Returns | Use |
 |---|---|---|
 | Plant(params, start_phase, seed, band, fine, vdd) | | DCO phase at time 0 in periods, seed for the counter state and metastable samples |
-| set_codes(time, band, fine) | | codes from time on, fine 0 to 128; the caller adds params.code_delay_s |
+| set_codes(time, band, fine) | | codes from time on, fine 0 to 128 (the caller adds params.code_delay_s) |
 | set_vdd(time, vdd) | | DCO supply from time on |
 | reference_sample(time) | (s, cr, ch) | TDC outputs at a rising edge of ref_clk, s with bit k for ph(k) |
-| restart(time) | | release of restart; an edge pending is dropped |
-| next_divider_edge(modulus) | (time, cd) | next div_clk edge; modulus is the ratio presented after the latest edge |
+| restart(time) | | release of restart, which drops a pending edge |
+| next_divider_edge(modulus) | (time, cd) | next div_clk edge for the ratio presented after the latest edge (modulus) |
 | pending_divider_edge() | (time, cd) | that edge again, moved by any change of codes or supply since |
 | phase(time), frequency(time) | | DCO phase in periods and frequency |
 
@@ -56,10 +56,10 @@ measured points (Parameters.with_points). Their sources are listed below.
 
 | Parameter | Default source | Refit by the model bench |
 |---|---|---|
-| band table at fine 0 and 128 | DCO datasheet, section 6 (fine 128 extrapolated in period) | fine 0, 64 and 127 of the bands around 3.6, 4.15625 and 4.8 GHz and their neighbours; other bands scaled |
+| band table at fine 0 and 128 | DCO datasheet, section 6 (fine 128 extrapolated in period) | fine 0, 64 and 127 of the bands around 3.6, 4.15625 and 4.8 GHz and their neighbours, with the other bands scaled |
 | supply sensitivity k_v | 9.6, 8.8 and 6.1 MHz/mV at tt, ss and ff from the DCO runs, as a share of the frequency | |
 | aperture, counter and copy delays | TDC datasheet, section 4, mean of 3.6 and 4.8 GHz | |
-| clk4 and retime delays | 9 ps and 22 ps at tt, 15 ps retime at ff; the rest scaled by the copy delay | |
+| clk4 and retime delays | 9 ps and 22 ps at tt, 15 ps retime at ff, with the rest scaled by the copy delay | |
 | spacing and sampler offsets | zero | |
 | divider latency, restart lead | 1 edge, 1 period (divider datasheet, section 3) | |
 | release delay, from the edge that releases restart | zero | |
@@ -70,7 +70,8 @@ measured points (Parameters.with_points). Their sources are listed below.
 The TDC word is the reference phase less the DCO phase, in periods. The PI filter gives a fine
 code of G (Kp e + Ki Σe), the sum including the present sample, and G codes move the DCO by one
 period over a reference cycle. The code is registered one cycle after its sample and held for a
-cycle, which gives the latency of 1.5 reference cycles, so
+cycle, which gives the latency of 1.5 reference cycles. The open-loop gain L and the closed-loop
+response H are therefore
 
     L(z) = g (Kp + Ki / (1 - z^-1)) z^-1 · z^-1 / (1 - z^-1),    H = L / (1 + L)
 
@@ -114,13 +115,13 @@ noise through the mean, and the eight nodes add. Jitter is the root of the integ
 t_rms is the rms of the code thresholds against k/8, in periods, over the eight codes of the ten
 mismatch seeds (section 5). r_rms is the rms, in periods, of the dither delay of each code less
 the d/64 of a period that the loop filter subtracts for code d, at the trim that the logic
-learns. The dither and the fractional word spread the reference edge over the period, so both
+learns. The dither and the fractional word spread the reference edge over the period. Both
 are taken as white. The quantisation source keeps its step of an eighth, because a subtractive
 dither of eight steps leaves the rms of the error at a step over √12.
 
 ## 5. Fractional spur
 
-The divider moves its edge by whole periods, so only the dither delay spreads the reference edge
+The divider moves its edge by whole periods. Only the dither delay spreads the reference edge
 within an eighth. Any error of the TDC thresholds then repeats with the fractional word and
 shows as a spur. The spur model (model/spur.py) runs the loop at the reference rate, in DCO
 periods of phase.
@@ -128,13 +129,13 @@ periods of phase.
 - The TDC has eight thresholds a period. Code c begins where sampler c turns to 1, at
   c/8 + (e_c + o_c) f, with e_c the spacing error of ph(c) and o_c the offset of sampler c as a
   time. The bubble-corrected decode moves from code c - 1 to c at that instant whichever of
-  samplers c and c - 4 switches first, so the falling thresholds play no part.
+  samplers c and c - 4 switches first. The falling thresholds play no part.
 - The reference edge n comes late by the delay of dither code d_n, drawn evenly from 0 to 7, and
   the loop filter adds 2 d_n sixteenths of an eighth to the word, which stands for d_n/64 of a
   period. The delays are those of the trim whose least-squares slope over the codes lies nearest
   a 64th of the period at the word, which is where the logic's correlation settles.
-- The divider edges and q come from the MASH model (model/mash.py), so e = D - 8q holds the
-  TDC's own error alone.
+- The divider edges and q come from the MASH model (model/mash.py), and e = D - 8q
+  therefore holds the TDC's own error alone.
 - The bit-true loop filter (model/loop_filter.py) sets the fine code at each edge, held until
   the next. The DCO moves by one fine step a code, slower as the code rises, with the lock point
   0.3 of a code above fine 64. The step at each word follows the bench's fine steps at 3.6,
@@ -158,8 +159,8 @@ a near-integer word and the decoded codes come out evenly. With the loop open an
 fine codes off its lock point for 4096 reference cycles, the phase sweeps the period evenly, and
 code c is hit in proportion to its width. The middle of each code then gives a correction of the
 word in whole sixteenths, with the mean of the eight corrections removed, added to D for that
-code from then on. The model prints the worst spur with this learning as spur_learnt_dbc. The
-logic does not learn the widths yet, so spur_dbc is judged without it.
+code from then on. The model prints the worst spur with this learning as spur_learnt_dbc. Because
+the logic does not learn the widths yet, spur_dbc is judged without it.
 
 The following table gives the model's figure for simple threshold patterns at N = 9 + 2^-9,
 3.6 GHz and G = 174, from the tests of the spur model.
@@ -215,8 +216,8 @@ These are the cheapest transistor runs that give each seed's thresholds. A run o
 costs about 6 s at tt, against about 30 s for the spacing bench's run of the DCO with the TDC
 and the reference buffer, and 60 steps a period move the spacing by under 0.02 ps from 120. The sampler run costs about 0.7 s a decision,
 whatever its time step (9.6 ps in place of 4.8 ps) or clock period (0.3 ns in place of 0.4 ns),
-because the regeneration of the eight samplers sets the steps, so the decisions are few: 18, with
-each threshold known within 10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten
+because the regeneration of the eight samplers sets the steps. Only 18 decisions are
+needed, with each threshold known within 10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten
 decks. The spacing is measured at 3.6 GHz only and kept as a share of the period at every word,
 because the stage delays and their mismatch scale together with the band. The thresholds at the
 corner add about 2 CPU-minutes, the dither run about 0.3, and the spur sweep about 1.5 minutes
@@ -263,7 +264,7 @@ ss and ff.
 | jitter_ps | 2.49 | | |
 | CPU (minutes) | 6.59 | 1.96 | 2.03 |
 
-At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz), so band search
+At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz). Band search
 counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
 
 The jitter at tt, an estimate from device noise with the dither in place, splits as follows.

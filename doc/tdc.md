@@ -9,20 +9,20 @@ on the rising edge of div_clk. Every output is a static CMOS level that holds un
 its own clock.
 
 Each sampler is a StrongARM latch followed by a NAND set-reset latch. Phase sampler k compares
-ph(k) with the opposite node ph((k+4) mod 8), so s(k) is high when ph(k) is above its complement.
-Every ring node therefore carries two input gates (`nmos_lvt`, l = 20 nm, two fins), one on each
-side of a pair, and all eight nodes carry the same load. The counter samplers are identical flops
-whose inputs are the true and complement nodes of the counter.
+ph(k) with the opposite node ph((k+4) mod 8). The sample s(k) is high when ph(k) is above its
+complement. Every ring node therefore carries two input gates (`nmos_lvt`, l = 20 nm, two fins),
+one on each side of a pair, and all eight nodes carry the same load. The counter samplers are
+identical flops whose inputs are the true and complement nodes of the counter.
 
 The Gray counter is built from three true single-phase flops on clk0, with the next-state logic
 merged into the first stage of each flop. It steps through the reflected sequence 000, 001, 011,
-010, 110, 111, 101, 100. All eight states lie on that cycle, so no reset is needed. Three more
+010, 110, 111, 101, 100. All eight states lie on that cycle. No reset is needed. Three more
 flops on clk4 register the copy. Every flop output drives an inverter with a weak keeper back onto
 the flop node, which keeps the node static while the clock is low and gives the circuit a defined
 state at any clock level.
 
-The capture flops are the same flop with the keeper. div_clk rises shortly after a clk4 edge, so
-the counter, which changes shortly after clk0, is about half a period from changing when it is
+The capture flops are the same flop with the keeper. div_clk rises shortly after a clk4 edge.
+The counter, which changes shortly after clk0, is about half a period from changing when it is
 captured.
 
 ## 2. Ports
@@ -48,7 +48,7 @@ The block contains 377 transistors, listed by function in the following table.
 | Cell | Count | Sizes | Reason |
 |---|---|---|---|
 | StrongARM input pair | 14 x 2 | nmos_lvt, 2 fins | the ring is sized for this load |
-| StrongARM tail | 14 x 1 | 4 fins | twice the pair, so the tail never limits regeneration |
+| StrongARM tail | 14 x 1 | 4 fins | twice the pair, to keep the tail from limiting regeneration |
 | StrongARM cross pair and precharge | 14 x 6 | 2 fins, precharge 1 fin | equal to the pair, and precharge has half a reference period |
 | NAND set-reset latch | 14 x 8 | 1 fin on outn and outp, 2 fins elsewhere | one fin halves the hysteresis from q coupling back |
 | Gray counter flops | 49 | 1 and 2 fins | pull-ups of three and four devices in series are doubled |
@@ -58,14 +58,14 @@ The block contains 377 transistors, listed by function in the following table.
 Every device carries junction geometry of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin
 on each of its source and drain, because the BSIM-CMG cards see no junction capacitance without
 it. Every internal net carries 0.15 fF times cscale times wscale. One sampler loads ref_clk with
-about 0.23 fF (a step through 10 kohm at tt, before the junctions were added), so the block
+about 0.23 fF (a step through 10 kohm at tt, before the junctions were added). The block
 presents about 3.2 fF to the reference buffer.
 clk0, clk4 and div_clk each drive the clock gates of three flops (21 fins, under 1 fF).
 
 ## 4. Timing
 
 The samplers decide on their inputs as they stand a fixed aperture after the 50% crossing of
-ref_clk. The aperture is common to all fourteen samplers, so it delays the effective reference edge
+ref_clk. The aperture is common to all fourteen samplers. It delays the effective reference edge
 and does not change the word. The counter changes a fixed delay after the rising crossing of ph0
 (against ph4), and the copy a fixed delay after the rising crossing of ph4. Both delays include the
 tap buffer, which in the bench is a copy of the DCO tap (one 16-fin inverter on the opposite node
@@ -85,10 +85,10 @@ the stated frequency.
 
 Let p be the reference position in eighths after the rising crossing of ph0, as the fine code gives
 it. A counter sample is safe when p is clear of its word's change, and the two changes lie half a
-period apart, so one of cr and ch is always safe. For p from 0 up to the copy change (4 plus the
-copy delay), ch holds the count from before the latest ph0 edge, so the count at the reference edge
-is its Gray successor. cd holds the count of ph0 edges up to the clk4 edge that launched div_clk, so
-the divider edge lies at p = 4 of the period that cd counts, plus the delay of the tap and the
+period apart. One of cr and ch is always safe. For p from 0 up to the copy change (4 plus the
+copy delay), ch holds the count from before the latest ph0 edge. The count at the reference edge
+is its Gray successor. cd holds the count of ph0 edges up to the clk4 edge that launched div_clk.
+The divider edge lies at p = 4 of the period that cd counts, plus the delay of the tap and the
 divider retime flop.
 
 ## 5. Measured figures
@@ -97,9 +97,9 @@ The bench (`benches/tdc_block.py`) drives the schematic netlist from a stand-in 
 sources through 500 ohm onto 5 fF, with the tap buffers above on every node. ref_clk comes from a
 0 to vdd source with 20 ps edges through 50 ohm and two inverters, loaded with 5 fF for the logic
 clock root. div_clk comes from a flop on clk4. Every output drives an inverter. The supply ramps up
-from zero, so each run also powers the counter up from an arbitrary state.
+from zero. Each run also powers the counter up from an arbitrary state.
 
-The reference period is 12 + 1/16 DCO periods at 4.8 GHz and 9 + 1/16 at 3.6 GHz, so sixteen
+The reference period is 12 + 1/16 DCO periods at 4.8 GHz and 9 + 1/16 at 3.6 GHz. Sixteen
 reference edges step once across a period in sixteenths. A phase sample is judged against the
 phase at the sampling instant (reference crossing plus aperture) and counts as wrong if it differs
 while its crossing lies more than 1/16 period away, or if it is not a full level 150 ps after the
@@ -145,11 +145,11 @@ step-limiting corners of the nan note across each sampling window.
 
 A first run of 3 ns with a single reference edge at 1 ns gives the ring period, the delay of the
 reference path and the ph4 rises that clock the divider's output. The divider runs evenly from
-its second edge, so the second run places its reference edges on the divider edges that follow,
+its second edge. The second run places its reference edges on the divider edges that follow,
 the first edge at 1 ns or later. The eight edges come from a PWL source, one a divider cycle, and
 the divider edge less the reference edge is set as listed below, in DCO periods. Each edge falls
 in its own whole period from 3 to -4, at its own eighth of the period and at its own sixteenth
-within that eighth, so every fine code, every count difference and eight positions within a code
+within that eighth. Every fine code, every count difference and eight positions within a code
 are judged once at each frequency. The high time of the reference is 4.92 DCO periods.
 
 | Edge | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
@@ -160,7 +160,7 @@ At each falling edge of ref_clk the bench reads s0 to s7, cr, ch and cd as the d
 decodes them with the Python model of the decoder (COUNT_DELAY = 1, DIVIDER_SKEW = 0). The true
 phase is the ph4 rise that clocked the last div_clk edge before the read, less the sampling
 instant, in eighths of the local DCO period. The sampling instant is the ref_clk crossing plus a
-sampling delay that is found from the run itself: the middle of the widest range of delays at
+sampling delay that is found from the run itself as the middle of the widest range of delays at
 which the eight phase samples of every edge agree best with the sign of ph(k) less ph(k+4).
 Edges whose true phase lies beyond 3.9 periods either side are not judged, and the bench stops
 when the judged edges do not reach 3.5 periods each way. An output that is not a logic
@@ -200,15 +200,16 @@ ss and ss with doubled wires. The decoder used COUNT_DELAY = 1.
 
 The ff point runs at 3 ps, because a 4.8 ps step stopped with a nan solution at 17.74 ns in the
 4.8 GHz sweep (see the note on nan solutions at the reference edge). Every judged word lies
-within half an eighth of the true phase, as a centred word should, so the
+within half an eighth of the true phase, as a centred word should. The
 row (one eighth at most) is met with half an eighth to spare. The counter changes 0.76 to 2.02
 eighths after a ph0 rise against the decoder's COUNT_DELAY of 1. The decoder takes the reference
-count (cr) only for fine codes 3 to 6 and the copy (ch) elsewhere, so the sample it takes stays
+count (cr) only for fine codes 3 to 6 and the copy (ch) elsewhere. The sample it takes stays
 clear of the change while both delays are below 3 eighths less the samplers' setup time. No word
 missed, and the largest delay (2.02 eighths at ss with doubled wires, 4.8 GHz) leaves about one
 eighth.
 
-The reference buffer has no dither delay yet, so the bench reports no dither span.
+The dither delay ahead of the reference buffer has its own bench, and doc/dither.md gives its steps
+and span at each corner.
 
 ## 7. Counter at the top of the range
 
@@ -265,7 +266,7 @@ tdcjudge-ss and trim-tdc-ff).
 | capture_errors, capture_cycles | 0, 4 | 0, 4 | 0, 11 | 0, 4 |
 | highest_band | 0 | 0 | 0 | 0 |
 
-At ff the counter run at band 0 ran at 10.75 GHz and counted right, so no slower band was tried
+At ff the counter run at band 0 ran at 10.75 GHz and counted right. No slower band was tried
 (see the note on the top-band sample for the cr sample that an earlier run counted wrong). The ring runs 0.2% slower at ss than in the runs before the 6 ps step (top_ghz
 5.063 GHz then), which the trap integration of a 33-step cycle explains.
 

@@ -2,8 +2,8 @@
 
 ## 1. Runs
 
-Nothing in the IP is drawn, so every local net carries an estimated wire load of 0.15 fF times
-cscale times wscale. An extracted ring runs well below its schematic, so the DCO, phase-spacing
+Nothing in the IP is drawn. Every local net carries an estimated wire load of 0.15 fF times
+cscale times wscale. An extracted ring runs well below its schematic. The DCO, phase-spacing
 and TDC benches are repeated at the slow corner with wscale = 2, which doubles every wire load.
 Each bench was run once at ss, and signoff ran the doubled-wire point after the ss point in the
 same run.
@@ -35,14 +35,14 @@ the value to the specification's limit, in the row's unit, and a positive margin
 
 range_high loses the most. Band 0 at ss falls by 1.2%, and its margin over 4.8 GHz shrinks from
 5.6% to 4.4%. Band 31 barely moves, because its band capacitance dwarfs the wires. The doubled
-wires shrink the fine range of every band by about 5% and the band steps by 2% or less, so the
+wires shrink the fine range of every band by about 5% and the band steps by 2% or less. The
 least band overlap falls by 7 points (band 23 against band 24) and keeps 14 points over the limit.
 The spacing error grows by 0.06 ps, which takes a tenth of its margin. The TDC word error is set by
 where the ten reference edges fall against the code boundaries, and at both settings every judged
 word lies within half an eighth of the true phase. Its change of -0.05 LSB is not a trend.
 
 The spacing bench itself stopped at wscale 2, at seed 2, in the sampler-offset run that it makes
-beside each seed's spacing run (see the note on the sampler offset read), so the row
+beside each seed's spacing run (see the note on the sampler offset read). The row
 phase_spacing_wire2 is not measured by the bench. Its value of 4.433 ps comes from the bench's own
 lock search, nominal run and ten seed spacing runs, driven without the offset runs by a script
 outside signoff with the header and netlist of that ss_wscale_2 point (folder

@@ -1,22 +1,31 @@
 # CI over its CPU budget
 
 The whole CI is meant to stay within 200 CPU-minutes, so that it finishes in about 100 minutes on
-a 2-core machine. Adding up the cpu_minutes that each bench printed in its `signoff sim` runs at
-the corners and crossings that its rows name gives about 240 CPU-minutes.
+a 2-core machine. The split pair now runs the loop at every corner, and adding up the cpu_minutes
+that each bench printed in its last `signoff sim` runs at the corners and points that its rows name
+gives about 290 CPU-minutes. The table lists them, with the runs of the previous stage beside them.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| loop | tt, with its DCO search, preset run and sampler-delay runs | about 81 |
-| tdc | tt, ss, ss with doubled wires, ff (3 ps step) | about 48, before the counter run at the DCO's top |
-| dco | tt, ss, ss at -40 C, ss with doubled wires, ff | 25.7 |
-| spacing | ss, ss with doubled wires | 23.3 |
-| model | tt, ss, ff, and again under the fine_unit_capacitor fault | about 21 |
-| divider | tt, ss, ff | 20.3 |
-| power, output, logic, mash and its fault, pytest | | about 15 |
+| Bench | Runs | Previous stage | This stage |
+|---|---|---|---|
+| loop | tt only (whole loop), now tt, ss and ff (split pair) | 81 | 32.2, 31.1 and 45.1 |
+| tdc | tt, ss, ss with doubled wires, ff | 59.5 | 9.3, 11.2, 10.4, 15.7 |
+| model | tt, ss, ff, and again under the fine_unit_capacitor fault | 22 | 8.1, 5.3, 6.0, twice, and about 1.6 a corner of Python |
+| spacing | ss, ss with doubled wires | 22.8 | 13.1, 12.8 on a loaded machine |
+| dco | tt, ss, ss at -40 C, ss with doubled wires, ff | 26.5 | 3.5, 4.1, 3.7, 4.6, 3.5 |
+| divider | tt, ss, ff | 20.9 | about 7 a corner |
+| dither | tt, ss, ff | | 1.7, 2.0, 1.8 |
+| power, output and its fault, logic, mash and its fault, pytest | | about 15 | about 17 |
 
-The whole transistor loop is the one bench past the 15 minutes a corner that a bench may take,
-and it alone is 81 CPU-minutes, because junction geometry on every device raised its cost from 30
-to about 43 ms a solver time point. The split pair of the plan (a settling run with behavioural
-blocks and a short transistor leg at each corner) replaces it under CI, and the tdc bench's sweep
-is the next largest cost. Until then CI fits in its 120 minutes only on a machine with more than two
-cores, where the loop bench is the longest run at about 80 minutes.
+The tdc and dco benches were cut by sharing one DCO run among their searches, starting the sweep
+once the divider runs evenly, fewer but sufficient sweep edges, and a coarser step where the figure
+does not move (doc/notes/tdc-bench-cpu.md, doc/notes/dco-bench-cpu.md). They fell from 86 to about
+66 CPU-minutes. The spacing bench kept its settings, because every cut tried moved a threshold or the
+figure (doc/notes/spacing-bench-cpu.md).
+
+The largest part is now the transistor leg at ff. The five blocks stop with "timestep too small" at
+a 4.8 ps step there, so the leg runs at 3 ps and its transient takes about 38 CPU-minutes, against
+the 25 that the leg is allowed. Finding the device behind that stop and running ff at 4.8 ps would
+bring the loop to about 90. The model bench is run twice because its planted fault reruns every
+corner, and its spur runs (ten mismatch seeds of the ring and samplers at each corner) doubled its
+cost. CI therefore needs about 145 minutes on 2 cores and does not meet the 120 that it is allowed
+there. On this machine's 8 cores the loop at ff, about 50 minutes, is the longest run.

@@ -4,7 +4,7 @@ The first bench run at tt reported trim 15 for both frequencies, a largest step 
 a smallest step of -12 ps. The delay of code 0 equalled that of code 1 in the run of eight codes.
 
 The code sources changed each level a period late, after the edge that should already have used
-it, so every edge was measured with the code of the edge before. The mean step from code 0 to
+it. Every edge was measured with the code of the edge before. The mean step from code 0 to
 code 7 then covered only six steps, and the edges of different trims were paired with the wrong
 trim.
 

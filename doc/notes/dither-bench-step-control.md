@@ -8,8 +8,8 @@ on ref_clk, over a whole 400 MHz period per code.
    TDC. With a 2 ps maximum step it ran, but the truncation error control never cut the step
    below 2 ps across the edge, and the seven steps scattered by 0.1 ps.
 2. Breakpoints every 0.5 ps over the 150 ps after each rising source edge gave steps even to
-   0.01 ps, but cost 1 400 time points a period. ngspice cuts the step after every breakpoint, so
-   a 0.5 ps spacing gives about four points each. One period took 8 CPU-seconds.
+   0.01 ps, but cost 1 400 time points a period. ngspice cuts the step after every breakpoint.
+   A 0.5 ps spacing gives about four points each. One period took 8 CPU-seconds.
 3. A PWL source on a net of its own now sets breakpoints every 2 ps over 130 ps after each rising
    source edge and every 5 ps over 120 ps after each falling edge, with a 25 ps step elsewhere.
    The steps agree with those of the 0.5 ps spacing within 0.025 ps (under 1%), at about

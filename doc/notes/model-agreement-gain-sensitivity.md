@@ -13,7 +13,7 @@ written on tracked cycle 1) gave the figures below.
 
 Without feed-forward, the 40 MHz step ramps the error by 0.1 period a cycle, and the proportional
 path holds it near 0.1 / (Kp g) periods for tens of cycles before the integrator takes over. Over
-17 cycles the trajectories differ mainly in the height of that plateau, so a loop gain 20% off
+17 cycles the trajectories differ mainly in the height of that plateau. A loop gain 20% off
 reads about 10%, inside the 20% limit. With 72 tracked cycles at tt (57 after the landing,
 `python3 -m model.agreement --corner tt --cycles 72`) the same gains read 23.1% and 17.9%.
 

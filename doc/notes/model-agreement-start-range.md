@@ -5,7 +5,7 @@ tt plant, the start phase alone gave first errors from -0.061 to +0.939 period o
 divider starts on the first clk4 edge after the release and the first error jumps back by a period
 where that edge passes the release. A leg that started at -0.042 period was therefore out of
 reach, and the model started at +0.958 instead. The plant releases restart on the reference edge
-itself, without the logic's output delay, so its range sits lower than the transistor's, where
+itself, without the logic's output delay. Its range sits lower than the transistor's, where
 the preset run at tt showed a first error 0.095 period above the release wait.
 
 The plant now has a release delay (Parameters.release_delay_s). The agreement run probes 16 start

@@ -4,7 +4,7 @@ The first spur sweep with the thresholds of mismatch seeds 1 to 10 gave -29.8 dB
 missed the -30 dBc row, and -30.1 dBc at tt. The dither steps were then exactly a 64th of the
 period. The worst spur lies 2^-9 from an integer word, at the 781 kHz beat that sweeps the
 thresholds, and comes from seeds whose ring spacing holds several nodes late together by 2.5 to
-4.5 ps (seeds 4 and 6). The dither spans one code only, so it leaves an error pattern that
+4.5 ps (seeds 4 and 6). The dither spans one code only. It leaves an error pattern that
 spans the period, and the loop passes it at a beat inside its bandwidth.
 
 With the dither delay's own steps, at the trim the logic learns, the sweep gives -30.7, -30.6

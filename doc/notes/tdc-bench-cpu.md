@@ -4,7 +4,7 @@ The word bench took 12.2 to 19.1 CPU-minutes a point, 59.5 over tt, ss, ss with 
 ff, against a budget of about 30. Nearly all of it is the deck of the five blocks, whose time
 points follow the maximum step. The sweeps of the last tt run held 5260 and 6843 time points for
 22.9 and 30.5 ns at 4.8 ps, and the ff sweeps 8117 and 10657 at 3 ps. trtol is the
-default 7, because the decks hold no XSPICE device, and the logs carry no trtol message, so the
+default 7, because the decks hold no XSPICE device, and the logs carry no trtol message. The
 truncation error never shortens a step. The deck holds 893 transistors (DCO 217, divider 227,
 TDC 377, output buffer 28, reference buffer 8, bench loads 36) and costs about 41 ms a time point
 at tt with four Newton iterations each. The DCO-only decks of the lock searches cost about 8 ms a
@@ -24,12 +24,12 @@ At tt the bench spent its time as listed below, in time points.
 The bench now changes five things.
 
 1. One run of the tuning-range ends serves both lock searches and the counter run. Band 0 at fine
-   code 0 is the first end, run with the same probe step, so the counter run takes its frequency
+   code 0 is the first end, run with the same probe step. The counter run takes its frequency
    from it instead of running the same point again.
-2. The output buffer only loads the taps in this bench, so its first-stage inverter (two fins on
+2. The output buffer only loads the taps in this bench. Its first-stage inverter (two fins on
    each of clk0 and clk4) stands in for it. The divider stays, because the word needs div_clk.
 3. The divider runs evenly from its second edge (0.26 ns at 4.8 GHz and 0.33 ns at 3.6 GHz at tt,
-   nine ring periods before the next), so the sweep starts on the earliest divider edge that puts
+   nine ring periods before the next). The sweep starts on the earliest divider edge that puts
    its first reference edge after 1 ns, instead of three periods after the probe's last divider
    edge near 3 ns. That saves about 2.5 ns of start-up a sweep.
 4. The ten evenly stepped edges visited every fine code, two of them twice, but only four
@@ -58,7 +58,7 @@ the same at ff (trim-tdc-ff) and `--corner ss --out build/signoff/trim-tdc-ss`, 
 | ff | 19.1 | 15.7 | 0.42 / 0.41 | 0.42 / 0.43 |
 
 The word error moved by up to 0.05 eighths. A word error near half an eighth belongs to an edge
-near a code boundary, and the judged positions moved by a few hundredths of a period, so this is
+near a code boundary, and the judged positions moved by a few hundredths of a period. This is
 the tolerance to expect of any change of the sweep. The counter delays stayed within 0.01 eighths
 and the counter runs gave the same counts. The sampling delay moved by up to 2.3 ps (18.75 to
 16.5 ps at ss and 4.8 GHz), because eight edges bound the widest agreeing range of delays less
