@@ -56,9 +56,11 @@ signoff: all
 # Main job: the whole transistor loop at 4.15625 GHz, typical
 # ------------------------------------------------------------------------------------------------
 
+# model_agreement and selftest_count come from the split pair's leg alone, so signoff prints them as
+# not measured here and exits with 1. The plot is written before that status is passed on.
 loop: all
-	ADPLL_LOOP=whole $(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
+	ADPLL_LOOP=whole $(SIGNOFF) sim $(CONFIG) loop --corner tt; status=$$?; \
+	    $(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png && exit $$status
 
 # ------------------------------------------------------------------------------------------------
 # Longer sweeps, outside CI

@@ -87,12 +87,15 @@ model's agreement. Its transient takes about 26 CPU-minutes at tt and ss, and ab
 where the solver needs a 3 ps step. Each column of the loop rows comes from one run of
 `signoff sim -j 1 signoff/adpll.toml loop --corner C` (schematic, dither off).
 
-`make loop`, the main job, runs the whole transistor loop at tt outside CI (doc/loop.md, section 6).
-Its last recorded run, on the deck before the dither delay joined the reference path, settled 73
-cycles into tracking with a mean cancelled phase error of 1.41 ps over the last 32 cycles, a count
-error of 0.0009 period and a correction sign of +1, in about 80 CPU-minutes. The lock transient is
-doc/plots/lock_transient.png, written by `make loop`, and the DCO's tuning curves are
-doc/plots/dco_tuning.png.
+`make loop`, the main job, runs the whole transistor loop at tt outside CI (doc/loop.md, section 6),
+with the dither delay in the reference path and 929 transistors. Its last run settled 72 cycles into
+tracking, with a mean cancelled phase error of 1.07 ps over the last 32 cycles at the samplers'
+decision, a count error of 0.0059 period over those cycles and a correction sign of +1 from a start
+error of 0.18 period, in 88 CPU-minutes (`ADPLL_LOOP=whole signoff sim signoff/adpll.toml loop
+--corner tt`, schematic). The model_agreement and selftest_count rows come from the transistor leg
+alone, so under `make loop` signoff prints them as not measured and exits with 1. The lock transient
+is doc/plots/lock_transient.png, written by `make loop` from that run, and the DCO's tuning curves
+are doc/plots/dco_tuning.png.
 
 The reference dither delay (doc/dither.md) sets its step to an eighth of a TDC code at 3.6 and
 4.8 GHz within 2.5% at every corner through its 4-bit trim, which the logic learns by correlation.

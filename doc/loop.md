@@ -175,32 +175,32 @@ less 32 N, settle_cycles the first tracked cycle at which two 32-cycle windows a
 ps, and correction_sign is +1 when the start error shrinks over the first 8 tracked cycles. The
 whole loop runs at tt by `make loop` and at ss and ff by `make loop-corners`, outside CI.
 
-The figures of the whole loop at tt are listed below. They come from the run of
-`signoff sim signoff/adpll.toml loop --corner tt` on the deck of the previous stage (schematic,
-junction geometry on every device, no dither delay), before the split pair replaced it under
-signoff, with the figures taken again from the same run folder by `--measure-only`.
+The figures of the whole loop at tt are listed below. They come from one run of
+`ADPLL_LOOP=whole signoff sim signoff/adpll.toml loop --corner tt` (`make loop`) on the deck of
+this stage (schematic, junction geometry on every device, the dither delay in the reference path
+with the dither off).
 
 | Figure | Value | Limit |
 |---|---|---|
-| phase_error_ps, at the samplers' decision | 1.41 | at most 10 |
-| previous 32-cycle window | 5.27 ps | |
-| error at the ref_clk crossing, last window | 11.25 ps | |
-| sampling_delay_ps | 9.84 | |
-| count_error_periods | 0.0009 | at most 0.25 |
-| settle_cycles | 73 of 80 tracked | |
+| phase_error_ps, at the samplers' decision | 1.07 | at most 10 |
+| previous 32-cycle window | 5.71 ps | |
+| error at the ref_clk crossing, last window | 11.03 ps | |
+| sampling_delay_ps | 9.96 | |
+| count_error_periods | 0.0059 | at most 0.25 |
+| settle_cycles | 72 of 80 tracked | |
 | correction_sign | +1 | +1 |
-| start_error_periods | +0.231 | |
-| logic_error_ps, logic_spread_ps | -7.52, 8.93 | |
-| preset run | 4.15779 GHz at band 9 and fine 77, step 3.014 MHz, preset 77 + 130/256, rotation 4 | |
-| devices | 895 | |
-| main transient | 90,825 time points, 63 minutes of wall time on one core | |
-| whole bench | about 80 minutes of wall time on one core | |
+| start_error_periods | +0.178 | |
+| logic_error_ps, logic_spread_ps | -5.64, 6.71 | |
+| preset run | 4.15781 GHz at band 9 and fine 77, step 3.014 MHz, preset 77 + 133/256, rotation 4 | |
+| devices | 929 | |
+| main transient | 90,758 time points, 69.1 CPU-minutes | |
+| whole bench | 88.1 CPU-minutes | |
 
-The samplers decide 9.8 ps after ref_clk crosses half supply, measured on the reference buffer
+The samplers decide 10.0 ps after ref_clk crosses half supply, measured on the reference buffer
 and the fourteen samplers with one sampler's pair crossing at the ring's slope (19.4 mV/ps) and
 the crossing halved nine times between a late and an early reading. The loop aligns the ring
-with that instant, so at the ref_clk crossing the same window reads 11.25 ps. The logic's own e
-over the last window is -7.5 ps, a sawtooth of one TDC step that repeats every 8 cycles, because
+with that instant, so at the ref_clk crossing the same window reads 11.03 ps. The logic's own e
+over the last window is -5.6 ps, a sawtooth of one TDC step that repeats every 8 cycles, because
 the reference edge walks through the eighths by 25/64 of a period a cycle. The plot
 doc/plots/lock_transient.png shows the DCO frequency and both errors over the tracked cycles. It
 was written by scripts/plot_lock.py from this run.
