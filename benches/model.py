@@ -586,7 +586,13 @@ def main():
         figures[f"gain_g_{label}"] = target["gain_g"]
 
     figures.update(threshold_figures(seeds))
-    figures.update(spur_figures(targets, thresholds, step_at, folder))
+    # A fine step outside the gain register fails calibration, a result of the design that
+    # leaves the spur rows out and keeps the others.
+    try:
+        figures.update(spur_figures(targets, thresholds, step_at, folder))
+    except spur.GainRangeError as outside:
+        print(f"model bench: no spur figure, {outside}", file=sys.stderr)
+        figures["spur_gain_outside"] = 1
     figures["dither_step_3p60_ps"] = dither_delays(step_at, 1 / SPACING_HZ)[1] * 1e12
 
     # noise at the jitter frequency, typical corner

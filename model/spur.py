@@ -44,6 +44,10 @@ class SpurError(ValueError):
     """Thresholds, delays or a run that cannot give a spur figure."""
 
 
+class GainRangeError(SpurError):
+    """A fine step whose gain the register cannot hold, so calibration fails."""
+
+
 # ================================================================================================
 # TDC thresholds and dither delays
 # ================================================================================================
@@ -163,7 +167,7 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
     gain = reference_hz / fine_step_hz
     gain_register = int(round(8 * gain))
     if not 8 * 50 <= gain_register <= 8 * 511:
-        raise SpurError(f"G = {gain:.1f} lies outside the gain register")
+        raise GainRangeError(f"G = {gain:.1f} lies outside the gain register")
 
     total = settle + record
     y, applied = mash.modulate(np.full(total, word, dtype=np.int64))

@@ -153,3 +153,11 @@ def test_garbled_input_fails():
 def test_a_gain_outside_the_register_fails():
     with pytest.raises(spur.SpurError):
         spur.simulate(NEAR_INTEGER, NOMINAL, ideal_delays(), STEP_HZ / 20, REFERENCE_HZ)
+
+
+def test_gain_outside_register_is_its_own_error():
+    delays = np.arange(8) * PERIOD / 64
+    with pytest.raises(spur.GainRangeError):
+        spur.simulate(NEAR_INTEGER, NOMINAL, delays, REFERENCE_HZ / 600, REFERENCE_HZ)
+    with pytest.raises(spur.GainRangeError):
+        spur.simulate(NEAR_INTEGER, NOMINAL, delays, REFERENCE_HZ / 40, REFERENCE_HZ)
