@@ -173,8 +173,19 @@ module loop_filter #(
       gain <= gain_line[FEEDFORWARD_DELAY];
   end
 
-  always_comb begin
-    for (int index = 0; index < 128; index++) fine[index] = 8'(index) < fine_code;
+  // The thermometer array is registered with the code. A decode after the register would let
+  // unequal wire delays show intermediate codes to the DCO at every carry of the code.
+  function automatic logic [127:0] thermometer(input logic [7:0] code);
+    for (int index = 0; index < 128; index++) thermometer[index] = 8'(index) < code;
+  endfunction
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      fine <= thermometer(FINE_RESET);
+    else if (fine_load)
+      fine <= thermometer(fine_value);
+    else if (live || step_due || shift_valid)
+      fine <= thermometer(code_next);
   end
 
 endmodule

@@ -43,33 +43,49 @@ transistors at the same corner, and the jitter is an estimate from simulated sen
 device noise. Each block's datasheet in doc/ names the run folder of its figures. The limits are
 the specification's.
 
-| Row | Figure | tt | ss | ff | Limit | Bench |
-|---|---|---|---|---|---|---|
-| range_low | band 31, fine 128 (GHz) | 1.780 | 1.004 | 3.204 | at most 3.6 | dco |
-| range_high | band 0, fine 0 (GHz) | 7.572 | 5.071 | 10.796 | at least 4.8 | dco |
-| band_overlap | least overlap of adjacent bands (% of a band step) | 46.7 | 46.1 | 47.4 | at least 25 | dco |
-| range_low_ss_cold, range_high_ss_cold, band_overlap_ss_cold | ss at -40 C | | 1.233 GHz, 6.380 GHz, 46.1% | | as above | dco |
-| (figure) | supply sensitivity (MHz/mV) | 10.26 | 8.66 | 8.39 | none | dco |
-| phase_spacing | worst spacing error at 3.6 GHz, seeds 1 to 10, 15 mV (ps) | | 4.39 | | at most 5 | spacing |
-| power | analog power at 4.8 GHz (mW), without the dither delay's 0.05 mW | 12.44 | | | at most 32 | power |
-| divider_ratios | wrong divider cycles at band 0, fine 0 (7.58, 5.08 and 10.80 GHz) | 0 | 0 | 0 | 0 | divider |
-| tdc_error | largest centred-word error over ±3.8 periods at 3.6 and 4.8 GHz (LSB) | 0.46 | 0.45 | 0.43 | at most 1 | tdc |
-| output_duty | duty-cycle error at 4.8 GHz into 20 fF (%) | 0.46 | 0.10 | 0.49 | at most 5 | output |
-| lock_typical_phase, lock_phase | settling run, mean cancelled phase error over the last 32 cycles, from the waveform (ps) | 0.67 | 3.68 | 2.59 | at most 10 | loop |
-| lock_typical_count, lock_count | transistor leg started in lock, worst of ten held cycles, DCO periods less N | 0.0080 | 0.0102 | 0.0057 | at most 0.25 | loop |
-| lock_correction | transistor leg, sign of the correction of a 40 MHz word step with feed-forward off | +1 | +1 | +1 | +1 | loop |
-| model_agreement | model against the transistor leg after the step, rms difference as a share of the leg's rms error (%) | 4.97 | 6.07 | 3.74 | at most 20 | loop |
-| selftest_count | 32-cycle self-test against the DCO periods counted in the waveform (LSB) | 0.75 | 0.02 | 0.48 | at most 1 | loop |
-| cold_start | worst cold start to 10 ps over start phases at N = 10.0 and 12.0 (us) | 1.53 | 1.75 | 1.40 | at most 4 | model |
-| relock | largest in-band word step, codes held (us) | 0.55 | 0.80 | 0.30 | at most 1 | model |
-| bandwidth | closed-loop bandwidth after normalisation, worst word (MHz) | 6.59 | 6.44 | 6.58 | 6 to 10 | model |
-| peaking | closed-loop peaking (dB) | 0.84 | 0.85 | 0.84 | at most 1.5 | model |
-| jitter | 10 kHz to 100 MHz at 4.15625 GHz with the dither, an estimate from device noise (ps rms) | 2.50 | | | at most 5 | model |
-| spur | worst fractional spur near integer and eighth words at N near 9 and 12, worst of seeds 1 to 10 (dBc) | -30.68 | -30.56 | -31.28 | at most -30 | model |
-| spur_stretch | the same figure against the stretch limit, missed at every corner (dBc) | -30.68 | -30.56 | -31.28 | at most -35 | model |
-| logic_bench | failed cases of the logic bench around the plant (203 cases) | 0 | | | 0 | logic |
-| logic_reset | unknown output bits after reset in Icarus | 0 | | | 0 | logic |
-| modulator_exact, modulator_mean, modulator_slope | RTL against the nested MASH equations | 0, 3.5e-6 LSB, 60.2 dB/decade | | | 0, 0.5, 57 to 63 | mash |
+<!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
+| Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.204 | 0.3964 | schematic | ci-19859bd |
+| range_high | at least 4.8 | GHz | 7.572 | 5.071 | 10.8 | 0.2713 | schematic | ci-19859bd |
+| band_overlap | at least 25 | % | 46.65 | 46.19 | 47.4 | 21.19 | schematic | ci-19859bd |
+| cold_start | at most 4 | us | 1.528 | 1.752 | 1.395 | 2.248 | model, parameters from the schematic | ci-19859bd |
+| relock | at most 1 | us | 0.5525 | 0.8025 | 0.295 | 0.1975 | model, parameters from the schematic | ci-19859bd |
+| bandwidth | 6 to 10 | MHz | 6.589 | 6.444 | 6.582 | 0.4444 | model, parameters from the schematic | ci-19859bd |
+| peaking | at most 1.5 | dB | 0.84 | 0.8542 | 0.8407 | 0.6458 | model, parameters from the schematic | ci-19859bd |
+| jitter | at most 5 | ps | 2.495 |  |  | 2.505 | model, parameters from the schematic | ci-19859bd |
+| spur | at most -30 | dBc | -30.68 | -30.56 | -31.28 | 0.5628 | model, parameters from the schematic | ci-19859bd |
+| phase_spacing | at most 5 | ps |  | 4.394 |  | 0.6061 | schematic | ci-19859bd |
+| power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
+| spur_stretch (stretch) | at most -35 | dBc | -30.68 | -30.56 | -31.28 | -4.437 | model, parameters from the schematic | ci-19859bd |
+| modulator_1ghz (stretch) | at least 0 | ps | | | | not measured | | |
+| lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | ci-19859bd |
+| lock_typical_count | at most 0.25 | periods | 0.007996 |  |  | 0.242 | schematic, transistor leg | ci-19859bd |
+| lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | ci-19859bd |
+| lock_count | at most 0.25 | periods | 0.007996 | 0.01017 | 0.005734 | 0.2398 | schematic, transistor leg | ci-19859bd |
+| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | ci-19859bd |
+| model_agreement | at most 20 | % | 4.972 | 6.068 | 3.742 | 13.93 | model against the transistor leg | ci-19859bd |
+| selftest_count | at most 1 | lsb | 0.7481 | 0.0153 | 0.4757 | 0.2519 | schematic, transistor leg | ci-19859bd |
+| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | ci-19859bd |
+| range_high_ss_cold | at least 4.8 | GHz |  | 6.38 |  | 1.58 | schematic | ci-19859bd |
+| band_overlap_ss_cold | at least 25 | % |  | 46.1 |  | 21.1 | schematic | ci-19859bd |
+| tdc_error | at most 1 | lsb | 0.4602 | 0.4479 | 0.4257 | 0.5398 | schematic | ci-19859bd |
+| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | ci-19859bd |
+| output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
+| logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | ci-19859bd |
+| logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | ci-19859bd |
+| modulator_exact | at most 0 | samples | 0 |  |  | 0 | RTL | ci-19859bd |
+| modulator_mean | at most 0.5 | lsb | 3.454e-06 |  |  | 0.5 | RTL | ci-19859bd |
+| modulator_slope | 57 to 63 | dB/decade | 60.17 |  |  | 2.829 | RTL | ci-19859bd |
+| flow_setup | at least 0 | ps | | | | not measured | | |
+| flow_hold | at least 0 | ps | | | | not measured | | |
+| flow_violations | at most 0 | markers | | | | not measured | | |
+| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.003 |  | 2.597 | schematic, doubled wires | ci-19859bd |
+| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.012 |  | 0.2116 | schematic, doubled wires | ci-19859bd |
+| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.1 |  | 14.1 | schematic, doubled wires | ci-19859bd |
+| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.527 |  | 0.4729 | schematic, doubled wires | ci-19859bd |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4291 |  | 0.5709 | schematic, doubled wires | ci-19859bd |
+<!-- end of results table -->
 
 The rows with doubled wire loads (range_low_wire2, range_high_wire2, band_overlap_wire2,
 phase_spacing_wire2, tdc_error_wire2) are met at ss, with 1.004 GHz, 5.012 GHz, 39.1%, 4.53 ps and
