@@ -85,7 +85,7 @@ The filter input is e = D + d/8 - 8q, rounded to sixteenths of an eighth and wra
     I    <- clamp(I - G Ki phi - F + S, 0, 128)
     code <- clamp(round(I - G Kp phi), 0, 128)
 
-with Kp = 0.09 and Ki = 0.001, held as 94372 and 1049 in units of 2^-20. I carries 16 fractional bits. F is the feed-forward of a word step dN, applied once as dN (G_before + G_after)/2, and S is the band shift. Outside tracking the last proportional term is kept. A step applied in hold or during a restart moves the code by F alone. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code. Code 128 turns on all 128 units. model/loop_filter.py is a bit-true model of these equations.
+with Kp = 0.09 and Ki = 0.001, held as 94372 and 1049 in units of 2^-20. I carries 16 fractional bits. F is the feed-forward of a word step dN, applied once as dN (G_before + G_after)/2, and S is the band shift. Outside tracking the last proportional term is kept. A step applied in hold or during a restart moves the code by F alone. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code. Code 128 turns on all 128 units. The thermometer bits are registered together with the code, so that no intermediate code reaches the DCO while a carry ripples through a decoder. model/loop_filter.py is a bit-true model of these equations.
 
 Because the fine step grows as the square of the frequency, G is scaled for each word step. The applied gain is loaded from the gain register whenever the codes are set for a word (a band, fine or gain write, the end of a calibration, and every cycle before the loop runs). That word is N_cal. For a step to N, gain_scale computes G (N_cal/N)^2 from N in 4.8 fixed point in 6 cycles, and the filter applies it with the step.
 
