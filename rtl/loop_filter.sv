@@ -90,38 +90,72 @@ module loop_filter #(
   assign step_due = step_line_valid[FEEDFORWARD_DELAY] && !step_clear;
 
   // ==============================================================================================
+  // Gain products and feed-forward, a cycle ahead
+  // ==============================================================================================
+
+  // G Kp, G Ki and the feed-forward are registered on the edge that makes them current, so the
+  // half cycle from the falling-edge sample to the fine code holds only the products with e.
+  localparam int GAIN_KP_BITS = 12 + $clog2(KP_Q20 + 1);
+  localparam int GAIN_KI_BITS = 12 + $clog2(KI_Q20 + 1);
+
+  logic [11:0]              gain_next;
+  logic [GAIN_KP_BITS-1:0]  gain_kp;
+  logic [GAIN_KI_BITS-1:0]  gain_ki;
+  logic signed [47:0]       feedforward_next;
+  logic signed [47:0]       feedforward_registered;
+  logic signed [47:0]       feedforward;
+
+  assign gain_next = gain_load ? gain_value : step_due ? gain_line[FEEDFORWARD_DELAY] : gain;
+
+  // The step is weighted by the mean of the gains before and after it, because the fine step
+  // grows with the square of the frequency across the step.
+  assign feedforward_next = (48'(step_line[FEEDFORWARD_DELAY-1])
+                             * ($signed({36'd0, gain_next})
+                                + $signed({36'd0, gain_line[FEEDFORWARD_DELAY-1]}))
+                             + 48'sd2048) >>> 12;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain                   <= GAIN_RESET;
+      gain_kp                <= GAIN_KP_BITS'(GAIN_RESET * KP_Q20);
+      gain_ki                <= GAIN_KI_BITS'(GAIN_RESET * KI_Q20);
+      feedforward_registered <= '0;
+    end else begin
+      gain                   <= gain_next;
+      gain_kp                <= GAIN_KP_BITS'(gain_next * KP_Q20);
+      gain_ki                <= GAIN_KI_BITS'(gain_next * KI_Q20);
+      feedforward_registered <= feedforward_next;
+    end
+  end
+
+  assign feedforward = step_due ? feedforward_registered : 48'sd0;
+
+  // ==============================================================================================
   // PI arithmetic
   // ==============================================================================================
 
   // Products carry e in sixteenths of an eighth, G in eighths and the gains in 2^-20. A
   // shift of 14 leaves fine codes with 16 fractional bits.
-  logic signed [47:0] error_used;
-  logic signed [47:0] gain_signed;
-  logic signed [47:0] proportional;
-  logic signed [47:0] integral_step;
-  logic signed [47:0] feedforward;
-  logic signed [47:0] shift_used;
-  logic signed [47:0] integrator;
-  logic signed [47:0] integrator_next;
-  logic signed [47:0] proportional_held;
-  logic signed [47:0] control;
-  logic signed [47:0] code_rounded;
-  logic [7:0]         code_next;
+  logic signed [9:0]                error_used;
+  logic signed [GAIN_KP_BITS+10:0]  proportional_product;
+  logic signed [GAIN_KI_BITS+10:0]  integral_product;
+  logic signed [47:0]               proportional;
+  logic signed [47:0]               integral_step;
+  logic signed [47:0]               shift_used;
+  logic signed [47:0]               integrator;
+  logic signed [47:0]               integrator_next;
+  logic signed [47:0]               proportional_held;
+  logic signed [47:0]               control;
+  logic signed [47:0]               code_rounded;
+  logic [7:0]                       code_next;
 
   // A sample that could not be decoded counts as no error. The loop terms act only while live.
-  assign error_used    = d_valid && live ? 48'(e) : 48'sd0;
-  assign gain_signed   = $signed({36'd0, gain});
-  assign proportional  = (error_used * gain_signed * 48'(KP_Q20) + 48'sd8192) >>> 14;
-  assign integral_step = (error_used * gain_signed * 48'(KI_Q20) + 48'sd8192) >>> 14;
-  assign shift_used    = shift_valid ? 48'(shift) : 48'sd0;
-
-  // The step is weighted by the mean of the gains before and after it, because the fine step
-  // grows with the square of the frequency across the step.
-  assign feedforward = step_due
-                     ? (48'(step_line[FEEDFORWARD_DELAY])
-                        * ($signed({36'd0, gain}) + $signed({36'd0, gain_line[FEEDFORWARD_DELAY]}))
-                        + 48'sd2048) >>> 12
-                     : 48'sd0;
+  assign error_used           = d_valid && live ? e : 10'sd0;
+  assign proportional_product = error_used * $signed({1'b0, gain_kp});
+  assign integral_product     = error_used * $signed({1'b0, gain_ki});
+  assign proportional         = (48'(proportional_product) + 48'sd8192) >>> 14;
+  assign integral_step        = (48'(integral_product) + 48'sd8192) >>> 14;
+  assign shift_used           = shift_valid ? 48'(shift) : 48'sd0;
 
   // Positive e means a late divider edge. Both terms lower the code to raise the frequency.
   always_comb begin
@@ -144,7 +178,7 @@ module loop_filter #(
                       : 8'(code_rounded);
 
   // ==============================================================================================
-  // Integrator, gain and fine code
+  // Integrator and fine code
   // ==============================================================================================
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -162,15 +196,6 @@ module loop_filter #(
       if (live)
         proportional_held <= proportional;
     end
-  end
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      gain <= GAIN_RESET;
-    else if (gain_load)
-      gain <= gain_value;
-    else if (step_due)
-      gain <= gain_line[FEEDFORWARD_DELAY];
   end
 
   // The thermometer array is registered with the code. A decode after the register would let
