@@ -14,37 +14,63 @@ from measure import dco as tuning, spice  # noqa: E402
 # Bench settings
 # ------------------------------------------------------------------------------------------------
 
-# Points below 2.5 GHz cap their step at 8 ps instead of 4 ps, and every point counts from one
-# guessed period after the preset instead of one and a half. The slow bands ran at up to 190 steps
-# a cycle under the 4 ps cap, while 16 ps stopped at ss and -40 C. Faster points keep 4 ps. The
-# fine steps and band 0 read as in the lock search. See the note on the DCO bench CPU.
+# Points below 2.5 GHz cap their step at 8 ps instead of 4 ps. The slow bands ran at up to 190
+# steps a cycle under the 4 ps cap, while 16 ps stopped at ss and -40 C. Faster points keep 4 ps.
+# See the note on the DCO bench CPU.
 SLOW_HZ          = 2.5e9
 SLOW_MAX_STEP    = 8e-12
-TABLE_SETTLE     = 1.0        # guessed periods
+
+# Every point times one period of ph0 from its first rise after settling, and checks that ph4
+# rises halfway. A period that starts on a ph4 rise reads up to 0.7% long at band 0 for the first
+# 0.5 ns after the preset, and one that starts on a ph0 rise is within 0.03% after 0.2 ns. The
+# slow bands are within 0.04% from their first ph0 rise.
+PER_CYCLE        = 2
+SETTLE           = 0.2e-9     # s
+
+# The anchors only plan the table, so they take twice the lock search's step at band 0 and the
+# slow table cap at band 31.
+PROBES           = ((3e-12, tuning.PROBE_FAST[1]), (SLOW_MAX_STEP, tuning.PROBE_SLOW[1]))
 
 
 # ------------------------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------------------------
 
+def plan(band, fine, guess, cap, supply=None):
+    """One point counted on ph0 - ph4, with its step cap."""
+    step = min(1 / (tuning.STEPS_PER_CYCLE * guess), cap)
+    stop = SETTLE + tuning.periods_counted(PER_CYCLE) / (tuning.GUESS_MARGIN * guess)
+    return tuning.Point(band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"), SETTLE, supply,
+                        PER_CYCLE)
+
+
 def table_points(codes, anchors):
     """Planned points of the band table, with the table's step cap and settling time."""
-    points = []
-    for (band, fine), guess in zip(codes, tuning.guesses(codes, anchors)):
-        cap = SLOW_MAX_STEP if guess < SLOW_HZ else tuning.MAX_STEP_S
-        step = min(1 / (tuning.STEPS_PER_CYCLE * guess), cap)
-        settle = TABLE_SETTLE / guess
-        stop = settle + tuning.CROSSINGS / (tuning.GUESS_MARGIN * guess)
-        points.append(tuning.Point(band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"),
-                                   float(f"{settle:.4g}")))
-    return points
+    return [plan(band, fine, guess, SLOW_MAX_STEP if guess < SLOW_HZ else tuning.MAX_STEP_S)
+            for (band, fine), guess in zip(codes, tuning.guesses(codes, anchors))]
+
+
+def supply_points(power_code, slope_codes, anchors, vdd):
+    """The power point at the corner supply, then each slope code below and above it."""
+    runs = [(power_code, None)]
+    runs += [(code, vdd + sign * tuning.SUPPLY_STEP) for code in slope_codes for sign in (-1, 1)]
+    codes = [code for code, _supply in runs]
+    return [plan(band, fine, guess, tuning.MAX_STEP_S, supply)
+            for ((band, fine), supply), guess in zip(runs, tuning.guesses(codes, anchors))]
+
+
+def slopes_from(runs, vdd):
+    """Supply slope of each code from its runs below and above the corner supply."""
+    supplies = [vdd - tuning.SUPPLY_STEP, vdd + tuning.SUPPLY_STEP]
+    return [tuning.supply_slope(list(zip(supplies, runs[index:index + 2])))
+            for index in range(0, len(runs), 2)]
 
 
 def main():
     header, netlist = spice.corner_files()
     vdd = spice.corner_params()["vdd"]
     folder = spice.work_dir("dco")
-    anchors = tuning.anchors_for(header, netlist, folder)
+    anchors = tuning.anchors_for(header, netlist, folder, PROBES, PER_CYCLE, SETTLE)
 
     # band ends
     codes = [(b, 0) for b in range(tuning.BANDS)] + [(b, tuning.FINE_MAX) for b in range(tuning.BANDS)]
@@ -53,13 +79,13 @@ def main():
     fastest, slowest = table[:tuning.BANDS], table[tuning.BANDS:]
     step_min, step_max = tuning.fine_steps(fastest, slowest)
 
-    # power near 4.8 GHz
+    # power near 4.8 GHz, supply sensitivity at both ends of the range
     near_top = tuning.nearest_code(tuning.RANGE_HIGH_HZ, fastest, slowest)
-    (_hz, power), = tuning.measure_with_power(header, netlist, folder, [near_top], anchors, "power")
-
-    # supply sensitivity at both ends of the range
     near_bottom = tuning.nearest_code(tuning.RANGE_LOW_HZ, fastest, slowest)
-    slopes = tuning.supply_slopes(header, netlist, folder, [near_bottom, near_top], anchors, vdd)
+    (_hz, power), *runs = tuning.run_points(
+        header, netlist, folder, supply_points(near_top, [near_bottom, near_top], anchors, vdd),
+        "supply")
+    slopes = slopes_from([hz for hz, _power in runs], vdd)
 
     # tuning curve and figures
     rows = [f"band fine_0_hz fine_{tuning.FINE_MAX}_hz"]

@@ -30,6 +30,11 @@ EARLY_CHANGE   = 0.0
 LATE_CHANGE    = 380e-12     # the driver adds about 20 ps
 LATE_PERIODS   = 3           # ratio 4 gives the register 3.5 periods after an edge
 
+# Sine sources ahead of the tap buffers set no breakpoints, which with pulses forced about 14
+# extra time points a period. 25 steps a period then cut the Newton iterations by 41% against
+# pulses at 40, and 20 stopped with "timestep too small" at ca1.
+STEPS_A_PERIOD = 25
+
 
 def ratio_sweep():
     """Every ratio 4 to 31 once, in rising order."""
@@ -138,7 +143,7 @@ def measure(folder, segments, vdd, period):
 
 def dco_top(header, netlist, folder, band):
     """The DCO's frequency at fine 0 of band, from its own run at this corner."""
-    point = dco.plan_point(band, 0, probe=dco.PROBE_FAST)
+    point = dco.plan_point(band, 0, probe=dco.PROBE_FAST, per_cycle=2)
     (hertz, _power), = dco.run_points(header, netlist, folder, [point], name=f"dco_band{band}")
     return hertz
 
@@ -148,8 +153,8 @@ def divide(header, netlist, folder, frequency, vdd, key):
     period = 1.0 / frequency
     segments, restart, bits, stop = schedule(period, vdd, DIV_CLK_DELAY[key])
     name = f"divider_{frequency / 1e9:.3f}ghz"
-    text = spice.run(deck(header, netlist, period, vdd, restart, bits, stop), folder, name=name,
-                     stop_time=stop)
+    text = spice.run(deck(header, netlist, period, vdd, restart, bits, stop,
+                          steps=STEPS_A_PERIOD, sine=True), folder, name=name, stop_time=stop)
     current = spice.measures(text, ["idiv"])["idiv"]
     wrong, lead, latency, earliest, latest = measure(folder, segments, vdd, period)
     return {

@@ -20,8 +20,9 @@ BAND_IN_FINE_CODES = 85                  # fine codes in one band step, about 12
 CODE_RESISTANCE    = 200                 # ohm, stands for a logic output
 SETTLE_S           = 0.5e-9              # from the preset to the first counted edge, probes
 SETTLE_CYCLES      = 1.5                 # the same in guessed periods, planned points
-CROSSINGS          = 3                   # rising ph0 crossings counted at each point
+CROSSINGS          = 3                   # crossings counted at each point
 PERIOD_SPREAD      = 0.02                # largest period difference within one point
+HALF_SPREAD        = 0.05                # the same for half periods, which ring after a preset
 GUESS_MARGIN       = 0.92                # lowest frequency planned for, against the guess
 SUPPLY_STEP        = 0.01                # V either side of the corner supply
 PROBE_FAST         = (1.5e-12, 3.0e9)    # max step and lowest frequency, band 0 fine 0
@@ -51,21 +52,34 @@ class MeasurementError(spice.SimulationError):
 
 
 class Point(NamedTuple):
-    """One planned run of the ring; supply None is the corner supply."""
-    band:   int
-    fine:   int
-    step:   float
-    stop:   float
-    settle: float = SETTLE_S
-    supply: Optional[float] = None
+    """One planned run of the ring; supply None is the corner supply.
+
+    per_cycle 1 counts rising ph0 crossings. With 2 it counts the zero crossings of ph0 - ph4
+    from its first rise, which times one period and checks that ph4 rises halfway.
+    """
+    band:      int
+    fine:      int
+    step:      float
+    stop:      float
+    settle:    float = SETTLE_S
+    supply:    Optional[float] = None
+    per_cycle: int = 1
+
+
+def periods_counted(per_cycle):
+    """Periods from the end of settling to the last counted crossing, at most."""
+    return (CROSSINGS + per_cycle - 1) / per_cycle
 
 
 # ------------------------------------------------------------------------------------------------
 # Figures from crossings and band tables
 # ------------------------------------------------------------------------------------------------
 
-def frequency(crossings):
-    """Frequency from rising-edge times of one point; uneven periods raise."""
+def frequency(crossings, per_cycle=1):
+    """Frequency from per_cycle evenly spaced crossing times a cycle; uneven spacing raises.
+
+    With two a cycle it is the mean of the whole periods that start at each crossing.
+    """
     try:
         times = [float(t) for t in crossings]
     except (TypeError, ValueError) as garbled:
@@ -75,9 +89,14 @@ def frequency(crossings):
     periods = [later - earlier for earlier, later in zip(times, times[1:])]
     if min(periods) <= 0:
         raise MeasurementError("crossings out of order")
-    if max(periods) / min(periods) - 1 > PERIOD_SPREAD:
+    if max(periods) / min(periods) - 1 > (PERIOD_SPREAD if per_cycle == 1 else HALF_SPREAD):
         raise MeasurementError("periods differ within one point, the ring has not settled")
-    return (len(times) - 1) / (times[-1] - times[0])
+    if per_cycle == 1:
+        return (len(times) - 1) / (times[-1] - times[0])
+    if per_cycle != 2:
+        raise MeasurementError(f"{per_cycle} crossings a cycle, 1 or 2 expected")
+    cycles = [later - earlier for earlier, later in zip(times, times[2:])]
+    return len(cycles) / sum(cycles)
 
 
 def band_overlap(fastest, slowest):
@@ -212,12 +231,14 @@ def deck(header, netlist, vdd, points):
                      f"{junctions}")
         lines.append(f"cout_{tap} out_{tap} 0 {LOAD_OUTPUT}")
 
+    points = [Point(*point) for point in points]
+    saves = "ph0 ph4" if any(point.per_cycle == 2 for point in points) else "ph0"
     presets = " ".join(f"v(ph{node})={vdd if node < 4 else 0}" for node in range(8))
     lines += ["", f".ic {presets} v(xdco.vr)={vdd}", ".option method=trap", "", ".control",
-              "save ph0 vdco#branch"]
+              f"save {saves} vdco#branch"]
     current = {name: 0.0 for name in code_levels(0, 0, vdd)}
     current["vdco"] = vdd
-    for index, point in enumerate(Point(*point) for point in points):
+    for index, point in enumerate(points):
         levels = code_levels(point.band, point.fine, vdd)
         levels["vdco"] = vdd if point.supply is None else point.supply
         for name, value in levels.items():
@@ -225,9 +246,18 @@ def deck(header, netlist, vdd, points):
                 lines.append(f"alter {name} {value:g}")
                 current[name] = value
         lines.append(f"tran {point.step:.4g} {point.stop:.6g} 0 {point.step:.4g} uic")
+        if point.per_cycle == 2:
+            lines.append("let ph0_ph4 = v(ph0) - v(ph4)")
         for crossing in range(1, CROSSINGS + 1):
-            lines.append(f"meas tran p{index}_c{crossing} when v(ph0)={vdd / 2:g} "
-                         f"rise={crossing} td={point.settle:.4g}")
+            if point.per_cycle == 2 and crossing % 2 == 0:
+                lines.append(f"meas tran p{index}_c{crossing} when ph0_ph4=0 "
+                             f"fall={crossing // 2} td=$&p{index}_c1")
+            elif point.per_cycle == 2:
+                lines.append(f"meas tran p{index}_c{crossing} when ph0_ph4=0 "
+                             f"rise={crossing // 2 + 1} td={point.settle:.4g}")
+            else:
+                lines.append(f"meas tran p{index}_c{crossing} when v(ph0)={vdd / 2:g} "
+                             f"rise={crossing} td={point.settle:.4g}")
         lines.append(f"meas tran p{index}_i avg vdco#branch from=$&p{index}_c1 "
                      f"to=$&p{index}_c{CROSSINGS}")
         lines.append(f"let p{index}_end = time[length(time)-1]")
@@ -244,18 +274,19 @@ def deck(header, netlist, vdd, points):
 # Runs
 # ------------------------------------------------------------------------------------------------
 
-def plan_point(band, fine, guess_hz=None, probe=None, supply=None):
+def plan_point(band, fine, guess_hz=None, probe=None, supply=None, per_cycle=1,
+               probe_settle=SETTLE_S):
     """Max step, stop and settling time for a point whose frequency is about guess_hz."""
     if probe:
         step, floor_hz = probe
-        settle = SETTLE_S
-        stop = settle + (CROSSINGS + 1) / floor_hz
+        settle = probe_settle
+        stop = settle + (periods_counted(per_cycle) + 1) / floor_hz
     else:
         step = min(1 / (STEPS_PER_CYCLE * guess_hz), MAX_STEP_S)
         settle = SETTLE_CYCLES / guess_hz
-        stop = settle + CROSSINGS / (GUESS_MARGIN * guess_hz)
+        stop = settle + periods_counted(per_cycle) / (GUESS_MARGIN * guess_hz)
     return Point(band, fine, float(f"{step:.4g}"), float(f"{stop:.6g}"), float(f"{settle:.4g}"),
-                 supply)
+                 supply, per_cycle)
 
 
 def run_points(header, netlist, folder, points, name="points"):
@@ -269,13 +300,14 @@ def run_points(header, netlist, folder, points, name="points"):
 def read_points(text, points, vdd):
     """Frequency and power of each point from the printed measures."""
     results = []
-    for index, (band, fine, _step, stop, *_rest) in enumerate(points):
+    for index, point in enumerate(Point(*point) for point in points):
+        band, fine, stop = point.band, point.fine, point.stop
         names = [f"p{index}_c{crossing}" for crossing in range(1, CROSSINGS + 1)]
         values = spice.measures(text, names + [f"p{index}_i", f"p{index}_end"])
         if values[f"p{index}_end"] < stop * (1 - 1e-4):
             raise MeasurementError(f"point {index} ({band}, {fine}) stopped early")
-        hertz = frequency([values[n] for n in names])
-        supply = Point(*points[index]).supply
+        hertz = frequency([values[n] for n in names], point.per_cycle)
+        supply = point.supply
         results.append((hertz, -values[f"p{index}_i"] * (vdd if supply is None else supply)))
     return results
 
@@ -290,11 +322,13 @@ def guesses(codes, anchors):
     return [1 / (1 / hz_a + slope * (position(b, f) - position(band_a, fine_a))) for b, f in codes]
 
 
-def anchors_for(header, netlist, folder):
+def anchors_for(header, netlist, folder, probes=(PROBE_FAST, PROBE_SLOW), per_cycle=1,
+                settle=SETTLE_S):
     """The two ends of the tuning range, measured with the probe step."""
-    ends = [(0, 0, PROBE_FAST), (BANDS - 1, FINE_MAX, PROBE_SLOW)]
-    results = run_points(header, netlist, folder,
-                         [plan_point(b, f, probe=probe) for b, f, probe in ends], name="ends")
+    ends = [(0, 0, probes[0]), (BANDS - 1, FINE_MAX, probes[1])]
+    points = [plan_point(b, f, probe=probe, per_cycle=per_cycle, probe_settle=settle)
+              for b, f, probe in ends]
+    results = run_points(header, netlist, folder, points, name="ends")
     return [(b, f, hz) for (b, f, _probe), (hz, _power) in zip(ends, results)]
 
 

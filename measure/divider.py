@@ -26,8 +26,26 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def deck(header, netlist, period, vdd, restart, bits, stop, hold=HOLD_PERIODS):
-    step = period / STEPS_A_PERIOD
+def sine_tap_clocks(period, vdd, load):
+    """The tap clocks of edges.tap_clocks from sine sources crossing half supply where its
+    pulses do."""
+    pulses = edges.tap_clocks(period, vdd, EDGE, load)
+    phase = -360 * (period / 2 + EDGE / 2) / period
+    sources = {
+        "va": f"va ca 0 sin({vdd / 2:g} {vdd / 2:g} {1 / period:.6e} 0 0 {phase:.4f})",
+        "vb": f"vb cb 0 sin({vdd / 2:g} {-vdd / 2:g} {1 / period:.6e} 0 0 {phase:.4f})",
+    }
+    lines = [sources.get(line.split(" ", 1)[0], line) for line in pulses.splitlines()]
+    if sum(line in sources.values() for line in lines) != 2:
+        raise spice.SimulationError("tap clock sources not found")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, period, vdd, restart, bits, stop, hold=HOLD_PERIODS,
+         steps=STEPS_A_PERIOD, sine=False):
+    step = period / steps
+    clocks = sine_tap_clocks(period, vdd, CLOCK_LOAD) if sine else \
+        edges.tap_clocks(period, vdd, EDGE, CLOCK_LOAD)
     data = "\n".join(
         f"vm{index} md{index} 0 pwl({pwl([(time, vdd - value) for time, value in bits[index]])})\n"
         f"rm{index} md{index} mi{index} 200\n"
@@ -40,7 +58,7 @@ def deck(header, netlist, period, vdd, restart, bits, stop, hold=HOLD_PERIODS):
 
 vdd  vdd  0 {vdd}
 vdiv vdd_div 0 {vdd}
-{edges.tap_clocks(period, vdd, EDGE, CLOCK_LOAD)}
+{clocks}
 
 * modulus and restart from logic-sized drivers, inverted
 {data}

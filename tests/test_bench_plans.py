@@ -40,11 +40,11 @@ def test_table_keeps_the_search_cap_above_the_slow_limit():
             assert dco.MAX_STEP_S < point.step <= dco_bench.SLOW_MAX_STEP
 
 
-def test_table_stop_leaves_room_for_three_crossings():
+def test_table_stop_leaves_room_for_a_rise_and_one_period():
     for point in dco_bench.table_points([(0, 0), (16, 64), (31, 128)], ANCHORS):
         guess, = dco.guesses([(point.band, point.fine)], ANCHORS)
-        assert point.stop - point.settle >= dco.CROSSINGS / guess
-        assert point.stop - point.settle < (dco.CROSSINGS + 1) / guess
+        assert point.stop - point.settle >= 2 / guess
+        assert point.stop - point.settle < 3 / guess
 
 
 def test_table_points_follow_the_codes_in_order():

@@ -17,7 +17,8 @@ def crossings(hertz, count=7, start=0.61e-9):
 def log_for(points, hertz, current, stops=None):
     """Printed measures of a run, as ngspice writes them."""
     lines = []
-    for index, (_band, _fine, _step, stop, *_rest) in enumerate(points):
+    for index, point in enumerate(dco.Point(*point) for point in points):
+        stop = point.stop
         for k, time in enumerate(crossings(hertz[index], dco.CROSSINGS), start=1):
             lines.append(f"p{index}_c{k}               =  {time:.9e}")
         lines.append(f"p{index}_i                =  {-current[index]:.6e} from= 1e-9 to= 2e-9")
@@ -58,6 +59,28 @@ def test_frequency_too_few_or_garbled_raises():
         dco.frequency(crossings(4.8 * GHZ, count=2))
     with pytest.raises(dco.MeasurementError):
         dco.frequency(["1e-9", "garbled", "2e-9"])
+
+
+def test_frequency_from_half_periods():
+    half = crossings(2 * 4.8 * GHZ, count=3)
+    assert dco.frequency(half, per_cycle=2) == pytest.approx(4.8 * GHZ, rel=1e-9)
+    assert dco.frequency(half) == pytest.approx(9.6 * GHZ, rel=1e-9)
+
+
+def test_frequency_pairs_alternating_half_periods():
+    half = 1 / (2 * 4.8 * GHZ)
+    times = [0.6e-9, 0.6e-9 + 1.005 * half, 0.6e-9 + 2 * half, 0.6e-9 + 3.005 * half]
+    assert dco.frequency(times, per_cycle=2) == pytest.approx(4.8 * GHZ, rel=1e-6)
+    assert dco.frequency(times[1:], per_cycle=2) == pytest.approx(4.8 * GHZ, rel=1e-6)
+
+
+def test_frequency_uneven_half_periods_raise():
+    assert dco.frequency([0.6e-9, 0.702e-9, 0.8e-9], per_cycle=2) == pytest.approx(5 * GHZ)
+    times = [0.6e-9, 0.7e-9, 0.81e-9]
+    with pytest.raises(dco.MeasurementError):
+        dco.frequency(times, per_cycle=2)
+    with pytest.raises(dco.MeasurementError):
+        dco.frequency(crossings(4.8 * GHZ), per_cycle=3)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -142,6 +165,14 @@ def test_read_points_early_stop_raises():
         dco.read_points(text, POINTS, 0.7)
 
 
+def test_read_points_half_periods_known_answer():
+    points = [dco.Point(0, 0, 4e-12, 2.5e-9, per_cycle=2), dco.Point(31, 128, 4e-12, 3.5e-9)]
+    text = log_for(points, [2 * 5.2 * GHZ, 3.3 * GHZ], [10e-3, 12e-3])
+    (fast, _power), (slow, _power) = dco.read_points(text, points, 0.7)
+    assert fast == pytest.approx(5.2 * GHZ, rel=1e-6)
+    assert slow == pytest.approx(3.3 * GHZ, rel=1e-6)
+
+
 def test_header_without_vdd_raises(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text(".temp 25\n.param cscale=1.0\n")
@@ -181,6 +212,28 @@ def test_plan_keeps_fifty_steps_a_cycle_above_the_cap():
 def test_plan_caps_the_step_on_slow_points():
     assert dco.plan_point(31, 128, 1.25 * GHZ).step == pytest.approx(dco.MAX_STEP_S)
     assert dco.plan_point(31, 128, 1.25 * GHZ).step < 1 / (50 * 1.25 * GHZ) / 3
+
+
+def test_plan_on_half_periods_stops_two_periods_after_settling():
+    whole = dco.plan_point(0, 0, 6.0 * GHZ)
+    half = dco.plan_point(0, 0, 6.0 * GHZ, per_cycle=2)
+    assert half.stop - half.settle == pytest.approx((whole.stop - whole.settle) * 2 / 3, rel=1e-3)
+    probe = dco.plan_point(0, 0, probe=dco.PROBE_FAST, per_cycle=2)
+    assert probe.stop == pytest.approx(dco.SETTLE_S + 3 / dco.PROBE_FAST[1], rel=1e-4)
+    early = dco.plan_point(0, 0, probe=dco.PROBE_FAST, per_cycle=2, probe_settle=0.2e-9)
+    assert (early.settle, early.stop) == pytest.approx((0.2e-9, 0.2e-9 + 3 / dco.PROBE_FAST[1]))
+
+
+def test_deck_counts_half_periods_on_the_difference():
+    points = [dco.plan_point(0, 0, 5 * GHZ, per_cycle=2), dco.plan_point(1, 0, 5 * GHZ)]
+    lines = dco.deck("h.sp", "n.sp", 0.7, points).splitlines()
+    assert "save ph0 ph4 vdco#branch" in lines
+    assert "let ph0_ph4 = v(ph0) - v(ph4)" in lines
+    counts = [line.split(" ", 3)[3] for line in lines if line.startswith("meas tran p0_c")]
+    assert counts == ["when ph0_ph4=0 rise=1 td=3e-10", "when ph0_ph4=0 fall=1 td=$&p0_c1",
+                      "when ph0_ph4=0 rise=2 td=3e-10"]
+    assert all("v(ph0)=0.35 rise=" in line for line in lines if line.startswith("meas tran p1_c"))
+    assert "save ph0 vdco#branch" in dco.deck("h.sp", "n.sp", 0.7, points[1:]).splitlines()
 
 
 def test_deck_sets_and_restores_the_supply():

@@ -2,10 +2,13 @@
 # test_divider_bench.py
 # Stimulus and read-back checks of the divider bench
 # ------------------------------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
 from benches import divider
+from measure import divider as divider_deck
 from measure import edges, spice
 
 VDD    = 0.7
@@ -206,3 +209,38 @@ def test_no_passing_band_raises():
     run_band, _ = runs_failing_above(1.0, BAND_GHZ)
     with pytest.raises(spice.SimulationError):
         divider.fastest_passing_band(run_band)
+
+
+# ------------------------------------------------------------------------------------------------
+# Sine tap clocks
+# ------------------------------------------------------------------------------------------------
+
+def sine_sources(text):
+    """(offset, amplitude, frequency, phase in degrees) of va and vb."""
+    found = re.findall(r"^(v[ab]) c[ab] 0 sin\((\S+) (\S+) (\S+) 0 0 (\S+)\)$", text, re.M)
+    return {name: [float(word) for word in words] for name, *words in found}
+
+
+def level_of(source, time):
+    offset, amplitude, frequency, phase = source
+    return offset + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+
+
+def test_sine_clocks_cross_half_supply_at_the_pulse_edges():
+    sources = sine_sources(divider_deck.sine_tap_clocks(PERIOD, VDD, 3e-15))
+    middle = PERIOD / 2 + divider_deck.EDGE / 2
+    assert sources["va"][2] == pytest.approx(1 / PERIOD, rel=1e-6)
+    for time, rising in ((middle, True), (middle + PERIOD / 2, False), (middle + PERIOD, True)):
+        assert level_of(sources["va"], time) == pytest.approx(VDD / 2, abs=1e-6)
+        assert (level_of(sources["va"], time + 1e-12) > VDD / 2) == rising
+        assert (level_of(sources["vb"], time + 1e-12) > VDD / 2) != rising
+
+
+def test_deck_keeps_pulses_unless_asked():
+    bits = [[(0.0, 0.0)] for _ in range(6)]
+    plain = divider_deck.deck("h.sp", "n.sp", PERIOD, VDD, [(0.0, VDD)], bits, 1e-9)
+    sine = divider_deck.deck("h.sp", "n.sp", PERIOD, VDD, [(0.0, VDD)], bits, 1e-9, steps=25,
+                             sine=True)
+    assert "va ca 0 pulse(" in plain and not sine_sources(plain)
+    assert "pulse(" not in sine and set(sine_sources(sine)) == {"va", "vb"}
+    assert f"tran {PERIOD / 25:.4e} " in sine

@@ -80,25 +80,26 @@ alternate-node state did not start (see the design note on the latched state).
 ## 5. Measured performance
 
 The figures below are schematic figures from the command bench, one run a corner
-(`signoff sim -j 1 signoff/adpll.toml dco --corner tt --at wscale=1 --out build/signoff/trim-dco3-tt`,
-the same at ff in build/signoff/trim-dco3-ff, and `--corner ss --out build/signoff/trim-dco3-ss`).
-The bench runs every (band, fine) point as its own transient from the running-ring preset, with
-trap integration at 50 steps a cycle and never more than 4 ps a step, or 8 ps for band-table
-points below 2.5 GHz. A band-table point counts two periods of ph0 after one period of settling,
-and the power and supply points count them after one and a half periods, as the lock search does.
-The power is the DCO supply alone, taps included, at the code nearest 4.8 GHz. The fine step is the mean step over the 128 codes of each band that
+(`signoff sim -j 1 signoff/adpll.toml dco --corner tt --at temp=25 --at wscale=1 --out
+build/signoff/new9-dco-tt`, the same at ff with `--at temp=-40` in build/signoff/new9-dco-ff, and
+`--corner ss --out build/signoff/new9-dco-ss`). The bench runs every (band, fine) point as its
+own transient from the running-ring preset, with trap integration at 50 steps a cycle and never
+more than 4 ps a step, or 8 ps for band-table points below 2.5 GHz. Each point settles for
+0.2 ns and then times one period of ph0 from the first rise of ph0 - ph4, and the two half
+periods of that period must agree within 5%. The power is the DCO supply alone, taps included,
+at the code nearest 4.8 GHz. The fine step is the mean step over the 128 codes of each band that
 reaches into 3.6 to 4.8 GHz.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
 | Band 31, fine 128 (GHz) | 1.779 | 1.004 | 3.204 | at most 3.42 at ff |
-| Band 0, fine 0 (GHz) | 7.572 | 5.071 | 10.796 | at least 5.04 at ss |
-| Least band overlap (% of band step) | 46.7 | 46.2 | 47.4 | 50, limit 25 |
-| Fine step, 3.6 to 4.8 GHz (MHz) | 2.27 to 4.23 | 3.91 to 5.35 | 1.14 to 2.15 | 2 to 6 |
-| Power near 4.8 GHz (mW) | 12.3 | 6.8 | 20.1 | about 12 at tt |
-| Supply sensitivity near 3.6 GHz (MHz/mV) | 7.93 | 8.25 | 6.31 | |
-| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.26 | 8.66 | 8.41 | |
-| Bench CPU (minutes) | 3.5 | 4.1 | 3.5 | |
+| Band 0, fine 0 (GHz) | 7.569 | 5.068 | 10.794 | at least 5.04 at ss |
+| Least band overlap (% of band step) | 46.7 | 46.0 | 47.1 | 50, limit 25 |
+| Fine step, 3.6 to 4.8 GHz (MHz) | 2.27 to 4.23 | 3.91 to 5.34 | 1.15 to 2.15 | 2 to 6 |
+| Power near 4.8 GHz (mW) | 12.3 | 6.8 | 20.2 | about 12 at tt |
+| Supply sensitivity near 3.6 GHz (MHz/mV) | 7.97 | 8.37 | 6.29 | |
+| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.39 | 8.70 | 8.46 | |
+| Bench CPU (minutes) | 3.4 | 3.0 | 2.9 | |
 
 Band 0 keeps 5.6% over 4.8 GHz at ss, and band 31 at fine 128 lies 11% under 3.6 GHz at ff.
 The fine step follows the corner, because the switched capacitance is scaled by cscale and the
@@ -107,20 +108,24 @@ corner.
 Band 0 runs at 10.8 GHz at ff, which is the highest frequency the divider and the counter can
 see.
 
+The bench CPU was read on a machine running about ten processes on eight cores, which slows each
+of them. On the same machine the bench took 3.9, 4.6 and 4.4 minutes at tt, ss and ff before it
+timed one period from a ph0 rise (see the design note on the DCO bench CPU).
+
 The bench also runs at the slow process and -40 C and at ss with every wire load doubled
-(`signoff sim -j 1 signoff/adpll.toml dco --corner ss --out build/signoff/trim-dco3-ss`, which runs
-both points after the ss corner). The figures are listed below.
+(`signoff sim -j 1 signoff/adpll.toml dco --corner ss --out build/signoff/new9-dco-ss`, which
+runs both points after the ss corner). The figures are listed below.
 
 | Figure | ss, -40 C | ss, wscale = 2 |
 |---|---|---|
 | Band 31, fine 128 (GHz) | 1.233 | 1.004 |
-| Band 0, fine 0 (GHz) | 6.380 | 5.012 |
+| Band 0, fine 0 (GHz) | 6.374 | 5.009 |
 | Least band overlap (% of band step) | 46.1 | 39.1 |
-| Supply sensitivity, larger end (MHz/mV) | 12.48 | 8.63 |
-| Bench CPU (minutes) | 3.7 | 4.6 |
+| Supply sensitivity, larger end (MHz/mV) | 12.59 | 8.66 |
+| Bench CPU (minutes) | 3.5 | 3.1 |
 
-Doubling the wire loads moves band 0 at ss from 5.071 to 5.012 GHz. Its margin over 4.8 GHz
-falls from 5.6% to 4.4%, and the least overlap falls from 46.1% to 39.1%. The ring at -40 C
+Doubling the wire loads moves band 0 at ss from 5.068 to 5.009 GHz. Its margin over 4.8 GHz
+falls from 5.6% to 4.4%, and the least overlap falls from 46.0% to 39.1%. The ring at -40 C
 runs 26% faster than at 125 C because the kit shows no temperature inversion. The binding points
 therefore stay ss at 125 C and ff at -40 C.
 
@@ -133,15 +138,15 @@ build/dco-spacing). The worst error of a ph(k) rising edge from k T/8 after ph0 
 The ring runs from the supply through its header, with no regulator. Supply noise moves its
 frequency directly. The bench measures the frequency at vdd - 10 mV and vdd + 10 mV at the codes
 nearest 3.6 and 4.8 GHz, and the larger slope is printed as dco.supply_mhz_per_mv. At tt it is
-10.3 MHz/mV near 4.8 GHz.
+10.4 MHz/mV near 4.8 GHz.
 
 The allowed supply noise is an estimate from this measured slope, not a simulation of noise.
 The loop is taken as an ideal high-pass at its 8 MHz bandwidth, and supply noise is given the
 whole DCO share of the jitter budget, 1.4 ps rms at 4.15625 GHz. White noise on the DCO supply
 must then stay below about 10 nV/√Hz from 8 to 100 MHz, which is about 0.1 mV rms in that band,
 and a single tone at 8 MHz below about 40 µV. Slower supply drift is tracked by the loop. Near
-3.6 GHz at ff the fine range of 128 steps of 1.14 MHz covers about 23 mV of supply at
-6.31 MHz/mV before a band step is needed.
+3.6 GHz at ff the fine range of 128 steps of 1.15 MHz covers about 23 mV of supply at
+6.29 MHz/mV before a band step is needed.
 
 ## 7. Tuning curves
 
@@ -150,37 +155,37 @@ doc/plots/dco_tuning.png is drawn from the same three runs by scripts/plot_tunin
 
 | Band | tt fine 0 | tt fine 128 | ss fine 0 | ss fine 128 | ff fine 0 | ff fine 128 |
 |---|---|---|---|---|---|---|
-| 0 | 7.572 | 6.713 | 5.071 | 4.386 | 10.796 | 9.854 |
-| 1 | 7.160 | 6.343 | 4.754 | 4.105 | 10.323 | 9.421 |
-| 2 | 6.751 | 5.984 | 4.437 | 3.833 | 9.852 | 8.997 |
-| 3 | 6.355 | 5.643 | 4.130 | 3.576 | 9.399 | 8.592 |
-| 4 | 5.971 | 5.317 | 3.833 | 3.333 | 8.954 | 8.199 |
-| 5 | 5.612 | 5.015 | 3.558 | 3.111 | 8.535 | 7.829 |
-| 6 | 5.274 | 4.733 | 3.303 | 2.907 | 8.131 | 7.476 |
-| 7 | 4.962 | 4.473 | 3.072 | 2.718 | 7.754 | 7.147 |
-| 8 | 4.669 | 4.229 | 2.860 | 2.549 | 7.390 | 6.830 |
-| 9 | 4.405 | 4.009 | 2.669 | 2.399 | 7.056 | 6.540 |
-| 10 | 4.162 | 3.806 | 2.501 | 2.263 | 6.743 | 6.266 |
-| 11 | 3.942 | 3.620 | 2.352 | 2.140 | 6.450 | 6.011 |
-| 12 | 3.738 | 3.448 | 2.216 | 2.028 | 6.175 | 5.769 |
-| 13 | 3.555 | 3.292 | 2.096 | 1.927 | 5.922 | 5.547 |
-| 14 | 3.386 | 3.147 | 1.987 | 1.835 | 5.684 | 5.338 |
-| 15 | 3.233 | 3.015 | 1.888 | 1.752 | 5.464 | 5.143 |
-| 16 | 3.089 | 2.890 | 1.797 | 1.673 | 5.254 | 4.958 |
-| 17 | 2.959 | 2.777 | 1.716 | 1.603 | 5.063 | 4.788 |
-| 18 | 2.839 | 2.671 | 1.641 | 1.538 | 4.884 | 4.627 |
-| 19 | 2.728 | 2.569 | 1.573 | 1.478 | 4.717 | 4.477 |
-| 20 | 2.625 | 2.478 | 1.509 | 1.422 | 4.558 | 4.335 |
-| 21 | 2.526 | 2.393 | 1.451 | 1.370 | 4.411 | 4.202 |
-| 22 | 2.437 | 2.314 | 1.397 | 1.322 | 4.272 | 4.076 |
-| 23 | 2.355 | 2.240 | 1.347 | 1.277 | 4.142 | 3.957 |
-| 24 | 2.277 | 2.169 | 1.299 | 1.235 | 4.018 | 3.844 |
+| 0 | 7.569 | 6.711 | 5.068 | 4.385 | 10.794 | 9.849 |
+| 1 | 7.157 | 6.341 | 4.751 | 4.105 | 10.315 | 9.418 |
+| 2 | 6.748 | 5.983 | 4.435 | 3.832 | 9.851 | 8.992 |
+| 3 | 6.353 | 5.643 | 4.129 | 3.576 | 9.396 | 8.590 |
+| 4 | 5.972 | 5.317 | 3.833 | 3.333 | 8.949 | 8.199 |
+| 5 | 5.611 | 5.017 | 3.558 | 3.109 | 8.531 | 7.831 |
+| 6 | 5.275 | 4.733 | 3.302 | 2.905 | 8.134 | 7.476 |
+| 7 | 4.963 | 4.473 | 3.071 | 2.717 | 7.755 | 7.145 |
+| 8 | 4.669 | 4.230 | 2.859 | 2.548 | 7.391 | 6.833 |
+| 9 | 4.405 | 4.010 | 2.668 | 2.398 | 7.058 | 6.541 |
+| 10 | 4.163 | 3.806 | 2.501 | 2.262 | 6.743 | 6.264 |
+| 11 | 3.942 | 3.621 | 2.351 | 2.140 | 6.451 | 6.011 |
+| 12 | 3.739 | 3.448 | 2.216 | 2.027 | 6.174 | 5.769 |
+| 13 | 3.555 | 3.292 | 2.095 | 1.926 | 5.923 | 5.547 |
+| 14 | 3.387 | 3.147 | 1.986 | 1.834 | 5.685 | 5.338 |
+| 15 | 3.233 | 3.015 | 1.888 | 1.751 | 5.463 | 5.143 |
+| 16 | 3.089 | 2.889 | 1.796 | 1.672 | 5.255 | 4.958 |
+| 17 | 2.959 | 2.775 | 1.715 | 1.602 | 5.064 | 4.789 |
+| 18 | 2.838 | 2.670 | 1.640 | 1.537 | 4.884 | 4.628 |
+| 19 | 2.727 | 2.568 | 1.572 | 1.477 | 4.717 | 4.478 |
+| 20 | 2.624 | 2.476 | 1.508 | 1.421 | 4.559 | 4.335 |
+| 21 | 2.525 | 2.392 | 1.450 | 1.370 | 4.412 | 4.202 |
+| 22 | 2.436 | 2.313 | 1.396 | 1.322 | 4.273 | 4.076 |
+| 23 | 2.354 | 2.239 | 1.346 | 1.277 | 4.142 | 3.958 |
+| 24 | 2.276 | 2.168 | 1.299 | 1.235 | 4.018 | 3.843 |
 | 25 | 2.204 | 2.103 | 1.256 | 1.196 | 3.902 | 3.738 |
 | 26 | 2.136 | 2.041 | 1.215 | 1.159 | 3.792 | 3.637 |
 | 27 | 2.072 | 1.983 | 1.177 | 1.124 | 3.688 | 3.542 |
-| 28 | 2.012 | 1.928 | 1.141 | 1.091 | 3.589 | 3.450 |
+| 28 | 2.011 | 1.927 | 1.141 | 1.091 | 3.589 | 3.451 |
 | 29 | 1.955 | 1.876 | 1.107 | 1.060 | 3.496 | 3.364 |
-| 30 | 1.901 | 1.826 | 1.075 | 1.031 | 3.407 | 3.282 |
+| 30 | 1.901 | 1.826 | 1.075 | 1.031 | 3.406 | 3.282 |
 | 31 | 1.850 | 1.779 | 1.045 | 1.004 | 3.322 | 3.204 |
 
 ## 8. Simulation
@@ -192,5 +197,8 @@ runs are in build/dco-timing and were made before the junction geometry was adde
 
 The step of the lock search is capped at 4 ps because points near 1.3 GHz stopped with
 "timestep too small" at a step of 16 ps (see the design note on the slow-point step). The band
-table takes up to 8 ps below 2.5 GHz, which halved the time points of its slow bands (see the
-design note on the DCO bench CPU). The bench's CPU is listed in section 5, and its time-out is 10 minutes.
+table takes up to 8 ps below 2.5 GHz, which halved the time points of its slow bands. Every point
+counts one period of ph0 from its first rise after 0.2 ns, because a period that starts on a ph4
+rise reads long while the half periods ring after the preset (see the design notes on the DCO
+bench CPU and on periods that start on a ph4 rise). The bench's CPU is listed in section 5, and
+its time-out is 8 minutes.

@@ -88,20 +88,28 @@ geometry of nfin times 5.0e-16 m^2 and 5.0e-8 m on source and drain, and every i
 ## 5. Results
 
 The figures below are schematic figures from the command bench, one run a corner
-(`signoff sim signoff/adpll.toml divider --corner tt`, and the same with `ss` and `ff`). The
-bench first runs the corner's own DCO schematic at band 0, fine 0, with a 1.5 ps step, and
-clocks the divider at that frequency, the highest the ring reaches. The clock comes through
-50 ohm and two inverters each way. The bench sweeps every ratio from 4 to 31 once in rising
-order, forces a restart from a running state, and then applies 28 ratios of 6 to 16 from a
-fixed seed, starting with 6, 16, 6, 16. Ratio changes alternate between early and late in the
-window, the late change being the earlier of 380 ps and 3 DCO periods, and the measured extremes
-at the divider's pins are given. A run takes 798 DCO periods at 40 steps a period.
+(`signoff sim -j 1 signoff/adpll.toml divider --corner tt --out build/signoff/new7-div-tt`, and
+the same with `ss` and `ff`). The bench first runs the corner's own DCO schematic at band 0,
+fine 0, with a 1.5 ps step, and clocks the divider at that frequency, the highest the ring
+reaches. The clock comes from sine sources through 50 ohm and two inverters each way, which
+give the divider real edges. The bench sweeps every ratio from 4 to 31 once in rising order,
+forces a restart from a running state, and then applies 28 ratios of 6 to 16 from a fixed seed,
+starting with 6, 16, 6, 16. Ratio changes alternate between early and late in the window, the
+late change being the earlier of 380 ps and 3 DCO periods, and the measured extremes at the
+divider's pins are given. A run takes 798 DCO periods at 25 steps a period.
 
 | Corner | Clock (GHz) | Highest band | Wrong cycles | P | L | Ratio change after div_clk (ps) | Power (mW) | CPU (minutes) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.581 | 0 | 0 | 1 | 1 | 11 to 393 | 0.036 | 6.1 |
-| ss | 5.081 | 0 | 0 | 1 | 1 | 12 to 394 | 0.024 | 6.7 |
-| ff | 10.798 | 0 | 0 | 1 | 1 | 15 to 294 | 0.055 | 7.5 |
+| tt | 7.582 | 0 | 0 | 1 | 1 | 9.7 to 391 | 0.036 | 5.9 |
+| ss | 5.080 | 0 | 0 | 1 | 1 | 8.4 to 389 | 0.024 | 4.7 |
+| ff | 10.797 | 0 | 0 | 1 | 1 | 13.8 to 293 | 0.055 | 5.8 |
+
+The bench took 7.2 to 8.2 CPU-minutes a corner with pulse sources and 40 steps a period, on the
+same loaded machine. The sine sources set no breakpoints, and the tap edges come 2 to 4 ps later
+than with pulses, which moves the early ratio change that much closer to div_clk (see the design
+note on the divider bench CPU). The late change moved by at most 4.4 ps, the power by at most
+0.6% and the clock by 0.02%, and the counts, P and L did not change. The CPU depends on the load
+of the machine, and the same tt deck took 4.8 minutes in an earlier run.
 
 The power is the divider's own supply at the bench's ratio mix and excludes the clock drivers.
 The highest band is printed as divider.highest_band and its frequency as divider.top_ghz. Band

@@ -11,8 +11,8 @@ gives about 290 CPU-minutes. The table lists them, with the runs of the previous
 | tdc | tt, ss, ss with doubled wires, ff | 59.5 | 9.3, 11.2, 10.4, 15.7 |
 | model | tt, ss, ff, and again under the fine_unit_capacitor fault | 22 | 8.1, 5.3, 6.0, twice, and about 1.6 a corner of Python |
 | spacing | ss, ss with doubled wires | 22.8 | 13.1, 12.8 on a loaded machine |
-| dco | tt, ss, ss at -40 C, ss with doubled wires, ff | 26.5 | 3.5, 4.1, 3.7, 4.6, 3.5 |
-| divider | tt, ss, ff | 20.9 | about 7 a corner |
+| dco | tt, ss, ss at -40 C, ss with doubled wires, ff | 22.5 | 3.4, 3.0, 3.5, 3.1, 2.9 on a loaded machine, 2.6 to 2.8 scaled by time-step slots (doc/notes/dco-bench-cpu.md) |
+| divider | tt, ss, ff | 23.7 | 5.9, 4.7, 5.8 on a loaded machine (doc/notes/divider-bench-cpu.md) |
 | dither | tt, ss, ff | | 1.7, 2.0, 1.8 |
 | power, output and its fault, logic, mash and its fault, pytest | | about 15 | about 17 |
 

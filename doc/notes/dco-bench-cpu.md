@@ -37,3 +37,41 @@ The fine steps moved by 1.8% at most (ff, 2.113 to 2.150 MHz), which the shorter
 explains, and the power and supply figures by 0.2% at most. The CPU before is that of the last CI
 run. The runs here shared the machine with other work, and ff read 3.0 minutes before the change
 in an earlier run of the same kind.
+
+## One period from a ph0 rise
+
+The last CI run still gave 4.2, 4.8, 4.75, 4.8 and 3.9 CPU-minutes at the five points, against
+an aim of 3. The tuning table took about 85% of a point, and every table point ran for one
+guessed period of settling and three guessed periods of counting with a margin of 8%, that is
+4.26 periods. Almost every time point was set by the maximum step (231 time points for 213
+steps of band 0 at tt, about 3.9 Newton iterations each).
+
+Each point now settles for 0.2 ns, then times one period of ph0 from the first rise of
+ph0 - ph4, and checks that the two half periods agree within 5%. Its stop allows for two
+guessed periods after settling. The two ends of the range, which only plan the table, settle
+for 0.2 ns too and run band 0 at 3 ps and band 31 at 8 ps instead of 1.5 and 4 ps. The power
+point shares one deck with the four supply points. A period that starts on a ph4 rise reads
+long while the half periods ring after the preset, and the versions that counted from any
+crossing failed or moved band 0 at ss by 0.24% (see the note on periods that start on a ph4
+rise).
+
+The runs `signoff sim -j 1 signoff/adpll.toml dco --corner ss`, and `--corner tt --at temp=25
+--at wscale=1` and `--corner ff --at temp=-40 --at wscale=1`, gave the figures below on the
+schematic, before (from the previous commit) and after (build/signoff/new9-dco-CORNER). Every
+run shared a machine that ran about ten processes on eight cores, which inflates the CPU. The
+maximum-step slots of the decks (stop time over maximum step, summed) do not depend on the
+load, and the last column scales the CPU of the last CI run by them.
+
+| Point | CPU before (min) | CPU after (min) | Slots | f_min_ghz | f_max_ghz | overlap_pct | CI CPU scaled (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.9 | 3.4 | 21994 to 13672 | 1.77905 to 1.77906 | 7.5716 to 7.5686 | 46.65 to 46.75 | 2.6 |
+| ss | 4.6 | 3.0 | 26986 to 15514 | 1.00361 to 1.00362 | 5.0713 to 5.0685 | 46.19 to 45.95 | 2.8 |
+| ss, -40 C | 5.3 | 3.5 | 24359 to 14395 | 1.23265 to 1.23267 | 6.3800 to 6.3739 | 46.10 to 46.08 | 2.8 |
+| ss, wscale 2 | 5.0 | 3.1 | 27045 to 15542 | 1.00349 to 1.00350 | 5.0116 to 5.0087 | 39.10 to 39.14 | 2.8 |
+| ff | 4.4 | 2.9 | 19604 to 13612 | 3.20364 to 3.20361 | 10.7963 to 10.7935 | 47.40 to 47.14 | 2.7 |
+
+Band 0 moved by 0.1% at most (ss at -40 C), which is 0.4% of its margin there, and by 2.8 MHz
+with doubled wires, 1.3% of the margin of range_high_wire2. The least overlap moved by 0.26
+points at most, 1.2% of its margin. The fine steps moved by 0.22% at most and the power by 0.1%.
+The supply slopes moved by up to 1.5% (8.25 to 8.37 MHz/mV near 3.6 GHz at ss), because the
+supply points now settle for 0.2 ns instead of one and a half periods.
