@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from measure import dco, dither, spice, system, tdc  # noqa: E402
 from measure.mismatch import instance_cell, logical_lines, mismatch_netlist, read_subcircuits  # noqa: E402
-from model import loop, noise, spur  # noqa: E402
+from model import loop, mash, noise, spur  # noqa: E402
 from model.plant import Parameters  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
@@ -40,12 +40,12 @@ START_PHASES     = 8
 RELOCK_WORDS     = (9.0, 10.390625, 12.0)
 
 # kick transient
-KICKS            = 24
-KICK_SPACING     = 6                # DCO periods from one kick to the next
+KICKS            = 20
+KICK_SPACING     = 5                # DCO periods from one kick to the next, the least that fits
 KICK_CHARGE      = 10e-15           # about 3% of the node's charge swing
 KICK_WIDTH       = 4e-12
 KICK_START       = 2.0e-9           # ring settled and bias points taken before this
-STEPS_PER_PERIOD = 120
+STEPS_PER_PERIOD = 60
 BIAS_POINTS      = 16
 
 # TDC thresholds with threshold mismatch, 15 mV sigma on every DCO and TDC transistor
@@ -58,7 +58,7 @@ SPACING_STEPS    = 60               # a period, as fine as 120 within 0.02 ps
 OFFSET_LEVELS    = np.arange(-0.08, 0.0801, 0.02)
 OFFSET_PERIOD    = 0.4e-9
 OFFSET_FIRST     = 0.25e-9
-OFFSET_STEP      = 4.8e-12          # the samplers' regeneration diverged at 20 ps
+OFFSET_STEP      = 4.8e-12          # 6 ps stopped a seed at ff, with no breakpoint sources
 OFFSET_READ_LEAD = 50e-12
 RING_NODE_OHMS   = 500
 RING_NODE_FARADS = 5e-15
@@ -81,20 +81,27 @@ class MeasurementError(spice.SimulationError):
 # DCO tuning around the targets
 # ------------------------------------------------------------------------------------------------
 
-def band_for(target_hz, header, netlist, folder, anchors):
-    """Band whose fine-mid frequency lies nearest the target, as band search picks it."""
-    guess = dco.guesses([(b, dco.FINE_MID) for b in range(dco.BANDS)], anchors)
-    centre = min(range(dco.BANDS), key=lambda b: abs(guess[b] - target_hz))
-    bands = [b for b in (centre - 1, centre, centre + 1) if 0 <= b < dco.BANDS]
-    mids = dict(zip(bands, dco.measure(header, netlist, folder, [(b, dco.FINE_MID) for b in bands],
-                                       anchors, f"mids_{target_hz / 1e9:.3f}")))
-    while True:
-        band = min(mids, key=lambda b: abs(mids[b] - target_hz))
-        beyond = band + 1 if band == max(mids) else band - 1 if band == min(mids) else None
-        if beyond is None or not 0 <= beyond < dco.BANDS or beyond in mids:
-            return band
-        mids[beyond], = dco.measure(header, netlist, folder, [(beyond, dco.FINE_MID)], anchors,
-                                    f"mid{beyond}")
+def target_bands(header, netlist, folder, anchors):
+    """Band whose fine-mid frequency lies nearest each target, and every fine-mid frequency met.
+
+    The search stops once each band chosen has both neighbours measured, because band search
+    and its fallback look at them. Every target moves on in the same run, and no band is
+    measured twice.
+    """
+    guess = dco.guesses([(band, dco.FINE_MID) for band in range(dco.BANDS)], anchors)
+    centres = [min(range(dco.BANDS), key=lambda band: abs(guess[band] - target))
+               for target in TARGETS_HZ]
+    mids = {}
+    for search in range(dco.BANDS):
+        wanted = sorted({band + step for band in centres for step in (-1, 0, 1)
+                         if 0 <= band + step < dco.BANDS} - set(mids))
+        if not wanted:
+            return centres, mids
+        found = dco.measure(header, netlist, folder, [(band, dco.FINE_MID) for band in wanted],
+                            anchors, f"mids{search}")
+        mids.update(zip(wanted, found))
+        centres = [min(mids, key=lambda band: abs(mids[band] - target)) for target in TARGETS_HZ]
+    raise MeasurementError("band search did not settle")
 
 
 def band_figures(band, frequencies, target_hz):
@@ -136,7 +143,7 @@ def ring_deck(header, netlist, vdd, band, fine, period, stop, kicks=(), name="ki
     for source, value in dco.code_levels(band, fine, vdd).items():
         if value:
             lines.append(f"alter {source} {value:g}")
-    lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+    lines += [f"tran {step:.4g} {stop:.9g} 0 {step:.4g} uic",
               f"wrdata {name}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdco.vr)",
               "let tran_end = time[length(time)-1]", "print tran_end",
               "echo run_complete", ".endc", ".end", ""]
@@ -255,6 +262,8 @@ def offset_deck(header, netlist, samplers):
     stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
     width = OFFSET_PERIOD / 2 - system.REFERENCE_EDGE
     outputs = [f"s{k}" for k in range(8)]
+    # No breakpoint sources, unlike the system deck. They hold the step near 0.5 ps through each
+    # decision and cost a quarter of the run, and without them one offset of 240 moved, by 10 mV.
     lines = ["* sampler offsets", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}", "", *samplers,
              ".subckt bench_inv in out vdd vss",
@@ -268,7 +277,7 @@ def offset_deck(header, netlist, samplers):
              f"cpad ref_in 0 {system.SOURCE_FARADS:.3e}",
              "xref ref_in ref_clk sup_tdc 0 ref_buffer",
              f"cref_root ref_clk 0 {{{system.LOGIC_ROOT_LOAD:.3e}*cscale}}",
-             *system.sample_breakpoints(OFFSET_FIRST, OFFSET_PERIOD), "",
+             "",
              f"vpos pos_source 0 pwl({positive})", f"vneg neg_source 0 pwl({negative})"]
     for k in range(8):
         source = "pos_source" if k < 4 else "neg_source"
@@ -335,13 +344,12 @@ def threshold_seeds(header, netlist, vdd, band, fine, folder):
         for seed in SEEDS:
             run_folder = Path(folder) / f"seed{seed}"
             run_folder.mkdir(parents=True, exist_ok=True)
-            spice.spiceinit(run_folder)
             mismatched, _values = mismatch_netlist(text, seed, tops=list(MISMATCH_CELLS))
             path = run_folder / "netlist_seed.sp"
             path.write_text(mismatched)
-            ring = pool.submit(ring_seed, header, path, vdd, band, fine, run_folder)
+            ring = pool.submit(ring_seed, header, path, vdd, band, fine, run_folder / "ring")
             offsets = pool.submit(sampler_offsets, header, netlist, seed_samplers(mismatched),
-                                  vdd, run_folder)
+                                  vdd, run_folder / "offsets")
             spacing, period, slope = ring.result()
             rows.append({"seed": seed, "spacing_s": spacing, "offsets_v": offsets.result(),
                          "period_s": period, "slope_v_per_s": slope})
@@ -549,33 +557,27 @@ def main():
     folder = spice.work_dir("model")
     vdd = corner["vdd"]
 
-    # DCO around the targets
+    # DCO around the targets, with the neighbours' ends for the plant. Each point is planned
+    # from the line through the two ends of the range, which fixes its settling and so its
+    # figure, and a point planned alike is measured once.
     anchors = dco.anchors_for(header, netlist, folder)
-    bands = [band_for(target, header, netlist, folder, anchors) for target in TARGETS_HZ]
-
-    # neighbours too, because band search and its fallback look at them
+    bands, mids = target_bands(header, netlist, folder, anchors)
     nearby = sorted({b + d for b in bands for d in (-1, 0, 1) if 0 <= b + d < dco.BANDS})
-    codes = [(band, fine) for band in nearby for fine in FINE_POINTS]
-    measured = dco.measure(header, netlist, folder, codes, anchors, "bands")
-    points = [(b, f, hz) for (b, f), hz in zip(codes, measured)]
-    by_band = {band: measured[3 * index:3 * index + 3] for index, band in enumerate(nearby)}
+    ends = [(band, fine) for band in nearby for fine in FINE_POINTS if fine != dco.FINE_MID]
+    measured = dict(zip(ends, dco.measure(header, netlist, folder, ends, anchors, "bands")))
+    measured.update({(band, dco.FINE_MID): mids[band] for band in nearby})
+    points = [(band, fine, measured[band, fine]) for band in nearby for fine in FINE_POINTS]
     targets = []
     for target, band in zip(TARGETS_HZ, bands):
-        frequencies = by_band[band]
+        frequencies = [measured[band, fine] for fine in FINE_POINTS]
         code, step_hz, ratio = band_figures(band, frequencies, target)
         targets.append({"target_hz": target, "band": band, "fine": code, "step_hz": step_hz,
                         "half_step_ratio": ratio, "gain_g": REFERENCE_HZ / step_hz,
                         "frequencies_hz": frequencies})
+    Path(folder, "targets.json").write_text(json.dumps(targets, indent=1) + "\n")
 
     params = Parameters.for_corner(corner["corner"]).with_points(points)
     Path(folder, "plant_parameters.json").write_text(params.to_json() + "\n")
-
-    # TDC thresholds of the mismatch seeds at the 3.6 GHz codes
-    low = targets[TARGETS_HZ.index(SPACING_HZ)]
-    seeds = threshold_seeds(header, netlist, vdd, low["band"], low["fine"], folder / "thresholds")
-    thresholds = seed_thresholds(seeds)
-    write_thresholds(seeds, folder / "thresholds.txt")
-    step_at = dither_steps(header, netlist, vdd, folder / "dither")
 
     bandwidth, peaking, gain_low, gain_high = loop_figures(targets)
     figures = {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
@@ -585,25 +587,49 @@ def main():
         figures[f"fine_step_{label}_mhz"] = target["step_hz"] / 1e6
         figures[f"gain_g_{label}"] = target["gain_g"]
 
-    figures.update(threshold_figures(seeds))
-    # A fine step outside the gain register fails calibration, a result of the design that
-    # leaves the spur rows out and keeps the others.
-    try:
-        figures.update(spur_figures(targets, thresholds, step_at, folder))
-    except spur.GainRangeError as outside:
-        print(f"model bench: no spur figure, {outside}", file=sys.stderr)
-        figures["spur_gain_outside"] = 1
-    figures["dither_step_3p60_ps"] = dither_delays(step_at, 1 / SPACING_HZ)[1] * 1e12
-
-    # noise at the jitter frequency, typical corner
-    if corner["corner"] == "tt":
-        figures.update(jitter(header, netlist, vdd, folder, targets[TARGETS_HZ.index(JITTER_HZ)],
-                              thresholds, step_at))
-
-    Path(folder, "targets.json").write_text(json.dumps(targets, indent=1) + "\n")
+    # A fine step whose G the register cannot hold fails calibration. That is a result of the
+    # design, which leaves the spur and jitter rows without a figure and keeps the others.
+    # The runs that feed only those rows are then left out.
+    outside = gain_outside(targets)
+    if outside:
+        print(f"model bench: no spur or jitter figure, {outside}", file=sys.stderr)
+        figures["gain_outside"] = 1
+    else:
+        figures.update(spur_and_jitter_figures(header, netlist, vdd, folder, corner["corner"],
+                                               targets))
 
     figures.update(lock_figures(params, folder))
     spice.print_figures(figures, "model")
+
+
+def gain_outside(targets):
+    """Why calibration fails at a sweep word or a target, or None."""
+    law = step_law(targets)
+    frequencies = [word / 2 ** mash.FRACTION_BITS * REFERENCE_HZ for word in spur.sweep_words()]
+    frequencies += [target["target_hz"] for target in targets]
+    try:
+        for hertz in frequencies:
+            spur.register_gain(REFERENCE_HZ / law(hertz))
+    except spur.GainRangeError as failure:
+        return str(failure)
+    return None
+
+
+def spur_and_jitter_figures(header, netlist, vdd, folder, corner_name, targets):
+    """Thresholds of the mismatch seeds, dither steps, spurs, and the jitter at tt."""
+    low = targets[TARGETS_HZ.index(SPACING_HZ)]
+    seeds = threshold_seeds(header, netlist, vdd, low["band"], low["fine"], folder / "thresholds")
+    thresholds = seed_thresholds(seeds)
+    write_thresholds(seeds, folder / "thresholds.txt")
+    step_at = dither_steps(header, netlist, vdd, folder / "dither")
+
+    figures = threshold_figures(seeds)
+    figures.update(spur_figures(targets, thresholds, step_at, folder))
+    figures["dither_step_3p60_ps"] = dither_delays(step_at, 1 / SPACING_HZ)[1] * 1e12
+    if corner_name == "tt":
+        figures.update(jitter(header, netlist, vdd, folder, targets[TARGETS_HZ.index(JITTER_HZ)],
+                              thresholds, step_at))
+    return figures
 
 
 def lock_runs():

@@ -32,7 +32,13 @@ def error(d, q, dither=0):
     dither is the code whose delay moved the reference edge of this word, an eighth of a code a
     step.
     """
-    return wrap(d + 2 * dither - ((wrap(q, 32) + 65536) >> 17), 10)
+    return wrap(d + 2 * dither - rounded_q(q), 10)
+
+
+def rounded_q(q):
+    """8q in sixteenths of an eighth as error() takes it off, from q's low 32 bits; q may be an
+    int or an integer array."""
+    return (((q + (1 << 31)) & 0xFFFFFFFF) - (1 << 31) + 65536) >> 17
 
 
 @dataclass
@@ -107,6 +113,23 @@ class LoopFilter:
         self.line = [entry] + [(valid and not inputs.step_clear, step, gain)
                                for valid, step, gain in self.line[:-1]]
         return e
+
+    def track(self, e):
+        """clock() for a live edge on error e, with a valid word and no step, shift or load.
+
+        The feed-forward line must be empty. The spur sweep runs millions of edges through it.
+        """
+        scaled = e * self.gain
+        proportional = (scaled * KP_Q20 + 8192) >> 14
+        integrator = self.integrator - ((scaled * KI_Q20 + 8192) >> 14)
+        if integrator < 0:
+            integrator = 0
+        elif integrator > INTEGRATOR_TOP:
+            integrator = INTEGRATOR_TOP
+        code = (integrator - proportional + (1 << (FRACTION - 1))) >> FRACTION
+        self.integrator = integrator
+        self.fine_code = 0 if code < 0 else FINE_TOP if code > FINE_TOP else code
+        self.proportional_held = proportional
 
     def thermometer(self):
         """Fine array bits, unit k on below the code."""

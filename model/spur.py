@@ -11,6 +11,7 @@ error. e = D - 8q therefore cancels the modulator and leaves the TDC's own error
 """
 
 import bisect
+import functools
 import math
 from dataclasses import dataclass
 
@@ -165,15 +166,10 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
     if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
         raise SpurError(f"word {ratio} lies outside the divider's range with the modulator")
     gain = reference_hz / fine_step_hz
-    gain_register = int(round(8 * gain))
-    if not 8 * 50 <= gain_register <= 8 * 511:
-        raise GainRangeError(f"G = {gain:.1f} lies outside the gain register")
+    gain_register = register_gain(gain)
 
     total = settle + record
-    y, applied = mash.modulate(np.full(total, word, dtype=np.int64))
-    integer = word >> mash.FRACTION_BITS
-    periods = np.cumsum(integer + y)
-    q = mash.accumulated_error(y, applied)
+    periods, rounded = _divider(word, total)
 
     starts = (thresholds - thresholds[0]).tolist()
     start = float(thresholds[0])
@@ -189,12 +185,16 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
         corrections = list(learnt_corrections(open_loop_codes(
             thresholds, late, ratio + LEARN_CODES * step, learn_cycles, seed)))
 
+    # Error terms other than the count, wrapped with it once a cycle: D's code part with its
+    # correction, and the dither's eighths less 8q.
+    decode = [SIXTEENTHS // 2 - 16 * code - 8 + corrections[code] for code in range(PHASES)]
+    others = (2 * dither - rounded).tolist()
+
     filter_ = loop_filter.LoopFilter(fine_reset=FINE_MIDDLE, gain_reset=gain_register)
-    inputs = loop_filter.Inputs(live=True, dither=0)
-    edge_times, edge_phases, rates, codes = [], [], [], []
+    edge_times, edge_phases, rates, codes = [0.0] * total, [0.0] * total, [0.0] * total, [0] * total
 
     # plain lists, because numpy's element access would double the time of the loop
-    periods, q, dither, late = periods.tolist(), q.tolist(), dither.tolist(), late.tolist()
+    dither, late = dither.tolist(), late.tolist()
 
     # the phase starts where D reads zero
     phase = periods[0] + 0.5 - 1 / (2 * PHASES)
@@ -205,24 +205,37 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
         phase += rate * (edge - time)
         time = edge
 
-        # TDC and decode
-        count, code = _quantise(phase, start, starts)
-        d = SIXTEENTHS * (periods[n] - count) + SIXTEENTHS // 2 - 16 * code - 8
-        d = (d + corrections[code] + 512) % 1024 - 512
-        inputs.d = d
-        inputs.dither = dither[n]
-        inputs.q = q[n]
-        filter_.clock(inputs)
+        # TDC, decode and error
+        shifted = phase - start
+        count = math.floor(shifted)
+        code = bisect.bisect_right(starts, shifted - count) - 1
+        error = SIXTEENTHS * (periods[n] - count) + decode[code] + others[n]
+        filter_.track(((error + 512) & 1023) - 512)
 
         rate = ratio - (filter_.fine_code - lock_code) * step
-        edge_times.append(time)
-        edge_phases.append(phase)
-        rates.append(rate)
-        codes.append(code)
+        edge_times[n], edge_phases[n], rates[n], codes[n] = time, phase, rate, code
 
     phase_error = _phase_samples(np.array(edge_times), np.array(edge_phases), np.array(rates),
                                  ratio, settle)
     return Run(word, phase_error, np.array(codes[settle:]), tuple(int(c) for c in corrections))
+
+
+@functools.lru_cache(maxsize=64)
+def _divider(word, total):
+    """Whole periods counted at each divider edge, and 8q as the loop filter rounds it."""
+    y, applied = mash.modulate(np.full(total, word, dtype=np.int64))
+    periods = np.cumsum((word >> mash.FRACTION_BITS) + y)
+    rounded = loop_filter.rounded_q(mash.accumulated_error(y, applied))
+    rounded.flags.writeable = False
+    return tuple(periods.tolist()), rounded
+
+
+def register_gain(gain):
+    """G in eighths, as the gain register holds it. A G outside 50 to 511 fails calibration."""
+    register = int(round(8 * gain))
+    if not 8 * 50 <= register <= 8 * 511:
+        raise GainRangeError(f"G = {gain:.1f} lies outside the gain register")
+    return register
 
 
 def _quantise(phase, start, starts):

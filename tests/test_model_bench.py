@@ -121,3 +121,65 @@ def test_stage_without_its_devices_fails(tmp_path):
     netlist.write_text("* nothing here\n")
     with pytest.raises(bench.MeasurementError):
         bench.stage_devices(netlist)
+
+
+# ------------------------------------------------------------------------------------------------
+# Band search and the gain register
+# ------------------------------------------------------------------------------------------------
+
+def mid_hz(band):
+    return 1 / (1 / 5.3e9 + 3e-12 * band)
+
+
+def fake_runs(monkeypatch, shift=0):
+    """Fine-mid runs of a DCO 3 ps slower a band, shift bands away from the anchors' line."""
+    runs = []
+
+    def measure(header, netlist, folder, codes, anchors, name):
+        runs.append([band for band, _fine in codes])
+        return [mid_hz(band + shift) for band, _fine in codes]
+
+    monkeypatch.setattr(bench.dco, "measure", measure)
+    return runs
+
+
+def anchors_for_mids():
+    """The ends of the range on the line in period through the fine-mid frequencies."""
+    slope = 3e-12 / bench.dco.BAND_IN_FINE_CODES
+    fast = 1 / (1 / mid_hz(0) - 64 * slope)
+    slow = 1 / (1 / mid_hz(31) + 64 * slope)
+    return [(0, 0, fast), (31, 128, slow)]
+
+
+def nearest_band(target, shift=0):
+    return min(range(32), key=lambda band: abs(mid_hz(band + shift) - target))
+
+
+def test_band_search_picks_the_nearest_mid_with_its_neighbours(monkeypatch):
+    runs = fake_runs(monkeypatch)
+    bands, mids = bench.target_bands("h", "n", "f", anchors_for_mids())
+    assert bands == [nearest_band(target) for target in bench.TARGETS_HZ]
+    for band in bands:
+        assert {band - 1, band, band + 1} <= set(mids)
+        assert mids[band] == mid_hz(band)
+    assert len(runs) == 1
+
+
+def test_band_search_walks_from_a_wrong_guess_and_measures_no_band_twice(monkeypatch):
+    runs = fake_runs(monkeypatch, shift=3)      # the DCO runs three bands slower than the guess
+    bands, mids = bench.target_bands("h", "n", "f", anchors_for_mids())
+    assert bands == [nearest_band(target, 3) for target in bench.TARGETS_HZ]
+    measured = [band for run in runs for band in run]
+    assert len(measured) == len(set(measured)) == len(mids)
+    assert len(runs) >= 3
+
+
+def step_targets(gains):
+    return [{"target_hz": hertz, "step_hz": bench.REFERENCE_HZ / gain}
+            for hertz, gain in zip(bench.TARGETS_HZ, gains)]
+
+
+def test_gain_outside_names_a_gain_beyond_either_end_of_the_register():
+    assert bench.gain_outside(step_targets([174, 134, 101])) is None
+    assert bench.gain_outside(step_targets([2750, 134, 101])).startswith("G = 27")
+    assert bench.gain_outside(step_targets([174, 134, 40])) is not None

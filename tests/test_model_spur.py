@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import noise, spur
+from model import loop_filter, noise, spur
 
 REFERENCE_HZ = 400e6
 PERIOD       = 1 / 3.6e9
@@ -161,3 +161,33 @@ def test_gain_outside_register_is_its_own_error():
         spur.simulate(NEAR_INTEGER, NOMINAL, delays, REFERENCE_HZ / 600, REFERENCE_HZ)
     with pytest.raises(spur.GainRangeError):
         spur.simulate(NEAR_INTEGER, NOMINAL, delays, REFERENCE_HZ / 40, REFERENCE_HZ)
+
+
+def test_register_gain_rounds_to_eighths_and_holds_50_to_511():
+    assert spur.register_gain(174.01) == 1392
+    assert spur.register_gain(50) == 400 and spur.register_gain(511) == 4088
+    for gain in (49.9, 511.1):
+        with pytest.raises(spur.GainRangeError):
+            spur.register_gain(gain)
+
+
+def test_tracking_edge_matches_the_full_filter_bit_for_bit():
+    rng = np.random.default_rng(5)
+    for gain, fine in ((1392, 64), (4088, 2), (400, 126)):
+        full = loop_filter.LoopFilter(fine_reset=fine, gain_reset=gain)
+        lean = loop_filter.LoopFilter(fine_reset=fine, gain_reset=gain)
+        for _cycle in range(3000):
+            d, q, dither = (int(rng.integers(-512, 512)), int(rng.integers(-2 ** 40, 2 ** 40)),
+                            int(rng.integers(0, 8)))
+            e = full.clock(loop_filter.Inputs(d=d, q=q, dither=dither, live=True))
+            lean.track(loop_filter.error(d, q, dither))
+            assert (lean.integrator, lean.fine_code, lean.proportional_held) == \
+                   (full.integrator, full.fine_code, full.proportional_held)
+        assert e == loop_filter.error(d, q, dither)
+
+
+def test_rounded_q_takes_the_low_32_bits_of_q_alike_for_ints_and_arrays():
+    values = [0, 65535, 65536, 131071, -65537, 2 ** 31 + 5, -(2 ** 33) - 70000]
+    expected = [(loop_filter.wrap(value, 32) + 65536) >> 17 for value in values]
+    assert [loop_filter.rounded_q(value) for value in values] == expected
+    assert loop_filter.rounded_q(np.array(values, dtype=np.int64)).tolist() == expected

@@ -176,52 +176,61 @@ The following table gives the model's figure for simple threshold patterns at N 
 
 benches/model.py measures the blocks at its corner and then runs the model. Its steps are:
 
-1. The DCO deck of the DCO bench (measure/dco.py) finds the band nearest each of 3.6, 4.15625 and
-   4.8 GHz by its fine-mid frequency and measures fine 0, 64 and 127 of those bands and their
-   neighbours. The points refit the plant, whose parameters are written to
-   plant_parameters.json.
-2. At tt only, one transient of the DCO at 4.15625 GHz, with its bench loads, gives 24 charge
-   kicks of 10 fC into ph0 (triangles of 4 ps, one every 6 periods) at 120 steps a period. The
+1. The DCO deck of the DCO bench (measure/dco.py) measures the two ends of the range, and the
+   line in period through them plans every other point. Fine 64 of the bands either side of the
+   guess for each of 3.6, 4.15625 and 4.8 GHz runs in one deck, and the search moves on for all
+   three targets together until the band whose fine-mid frequency lies nearest each target has
+   both neighbours measured. One more deck measures fine 0 and 127 of those bands and their
+   neighbours, whose fine-64 points the search already gave. The points refit the plant, whose
+   parameters are written to plant_parameters.json.
+2. The gain register must hold G at every word of the spur sweep and at every target. If it
+   cannot, calibration fails. The bench then prints gain_outside = 1, leaves out steps 3 to 7 with
+   the spur and jitter figures, and goes on to step 8.
+3. At tt only, one transient of the DCO at 4.15625 GHz, with its bench loads, gives 20 charge
+   kicks of 10 fC into ph0 (triangles of 4 ps, one every 5 periods) at 60 steps a period. The
    line through the three ph0 edges before a kick predicts the edges after it, two edges are
    left out, and the mean shift of the next three gives Γ / q_max. A Fourier fit of four
-   harmonics gives Γ over the cycle. The same run gives the nominal spacing of the eight nodes and
-   the node voltages at 16 points of the last period before the kicks.
-3. At every corner, each mismatch seed 1 to 10 draws one netlist with a threshold offset of
+   harmonics gives Γ over the cycle. The same run gives the nominal spacing of the eight nodes
+   and the node voltages at 16 points of the last period before the kicks.
+4. At every corner, each mismatch seed 1 to 10 draws one netlist with a threshold offset of
    15 mV sigma on every DCO and TDC transistor (measure/mismatch.py), and two runs of it go side
-   by side. The DCO alone, with its bench loads at the 3.6 GHz codes of step 1, runs for 0.5 ns
-   and three periods at 60 steps a period, and gives the spacing error of each node against k/8
-   of the period, the period, and the slope of ph0 less ph4 at its crossings. The seed's eight
-   phase samplers, clocked at 2.5 GHz through the nominal reference buffer, see one input
-   ph(k) less ph(k+4) stepped between decisions from -80 to +80 mV in 20 mV steps and back. Each
-   decision is read 50 ps before the next clock rise, because one near threshold can regenerate
-   past the clock's fall. The middle of the two levels at which a sampler flips is its threshold
-   in each direction, and the mean of the two is its offset, which the slope turns into a time. The code thresholds of
-   section 5, as shares of the run's own period, feed the spur sweep at every word and the
-   threshold source of the jitter at tt.
-4. The dither delay with the reference buffer and the TDC's sampler load (measure/dither.py)
+   by side, each in its own folder. The DCO alone, with its bench loads at the 3.6 GHz codes of
+   step 1, runs for 0.5 ns and three periods at 60 steps a period, and gives the spacing error
+   of each node against k/8 of the period, the period, and the slope of ph0 less ph4 at its
+   crossings. The seed's eight phase samplers, clocked at 2.5 GHz through the nominal reference
+   buffer, see one input ph(k) less ph(k+4) stepped between decisions from -80 to +80 mV in
+   20 mV steps and back. Each decision is read 50 ps before the next clock rise, because one near
+   threshold can regenerate past the clock's fall. The middle of the two levels at which a
+   sampler flips is its threshold in each direction, and the mean of the two is its offset,
+   which the slope turns into a time. The code thresholds of section 5, as shares of the run's
+   own period, feed the spur sweep at every word and the threshold source of the jitter at tt.
+5. The dither delay with the reference buffer and the TDC's sampler load (measure/dither.py)
    gives the delay of codes 0 and 7 at trims 0 and 15 in one run. The mean step at each end sets
    the trim law, whose inverse step is a straight line in the trim, and the step is kept even
    across the codes, as the dither bench finds it.
-5. The spur sweep of section 5 runs for each seed's thresholds, without and with learnt code
+6. The spur sweep of section 5 runs for each seed's thresholds, without and with learnt code
    widths.
-6. At tt only, at each of the 16 bias points of step 2, a .noise run (`.option sparse`) of the
-   four devices that drive ph0, taken from the corner's netlist and biased at the node voltages, gives their current noise
-   from 1 kHz to 10 GHz through a 0 V sense source.
-7. The logic's own RTL, in cocotb on Icarus around the plant with this corner's parameters
+7. At tt only, at each of the 16 bias points of step 3, a .noise run (`.option sparse`) of the
+   four devices that drive ph0, taken from the corner's netlist and biased at the node voltages,
+   gives their current noise from 1 kHz to 10 GHz through a 0 V sense source.
+8. The logic's own RTL, in cocotb on Icarus around the plant with this corner's parameters
    (cosim.runner.lock_times), runs 16 cold starts at N = 10.0 and 12.0 with eight start phases
    across the reference period, and relocks after the largest in-band step with codes held at
    N = 9.0, 10.390625 and 12.0, with a lock point 13 codes from an end.
 
-These are the cheapest transistor runs that give each seed's thresholds. A run of the DCO alone
-costs about 6 s at tt, against about 30 s for the spacing bench's run of the DCO with the TDC
-and the reference buffer, and 60 steps a period move the spacing by under 0.02 ps from 120. The sampler run costs about 0.7 s a decision,
-whatever its time step (9.6 ps in place of 4.8 ps) or clock period (0.3 ns in place of 0.4 ns),
-because the regeneration of the eight samplers sets the steps. Only 18 decisions are
-needed, with each threshold known within 10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten
-decks. The spacing is measured at 3.6 GHz only and kept as a share of the period at every word,
-because the stage delays and their mismatch scale together with the band. The thresholds at the
-corner add about 2 CPU-minutes, the dither run about 0.3, and the spur sweep about 1.5 minutes
-of the bench's own process.
+A DCO point starts counting a guessed 1.5 periods after its preset, while the ring still
+settles, so its figure depends on its plan. Every point therefore keeps the plan that the line
+through the two ends gives it, and a fine-64 point of band search serves the band table
+unchanged. The seeds' runs are the cheapest transistor runs that give their thresholds. A run
+of the DCO alone costs about 4.5 CPU-seconds at tt, against about 30 s for the spacing bench's
+run of the DCO with the TDC and the reference buffer, and 60 steps a period move the spacing by
+under 0.02 ps from 120. Only 18 sampler decisions are needed, with each threshold known within
+10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten decks. The sampler deck
+has no breakpoint sources, and most of its time points lie at the 4.8 ps maximum step. The
+spacing is measured at 3.6 GHz only and kept as a share of the period at every word, because
+the stage delays and their mismatch scale together with the band. The spur sweep runs the loop
+filter's tracking path (LoopFilter.track), which gives the same codes as its full clock, and
+it computes the modulator once for each word. Section 7 gives the CPU of each step.
 
 The bench prints the figures below, and writes targets.json, isf.txt, phase_noise.txt,
 thresholds.txt (every seed's spacing and offsets), spurs.txt (every word and seed) and
@@ -234,6 +243,7 @@ lock_times.txt in its folder.
 | fine_step_3p60_mhz and the like, gain_g_3p60 and the like | fine step and exact G at each target code |
 | coldstart_us, relock_us | worst time to a 32-cycle mean true phase error within 10 ps, left out when a run never locks |
 | coldstart_unlocked_runs, relock_unlocked_runs | runs that never locked |
+| gain_outside | 1 when the gain register cannot hold G, printed in place of the spur and jitter figures |
 | jitter_ps and jitter_SOURCE_ps (tt) | integrated jitter, total and by source |
 | dco_noise_1mhz_dbc, dco_noise_10mhz_dbc (tt) | free-running DCO phase noise |
 | isf_rms_per_fc, isf_mean_per_fc (tt) | rms and mean of Γ / q_max, in rad per fC |
@@ -249,27 +259,52 @@ lock_times.txt in its folder.
 ## 7. Results
 
 The figures below come from the model, with parameters from the schematic of every block, in
-the runs `signoff sim signoff/adpll.toml model --corner C --out build/signoff/h9-C` for C = tt,
-ss and ff.
+the runs `signoff sim -j 1 signoff/adpll.toml model --corner C --out build/signoff/h8-model-C`
+for C = tt, ss and ff. Jitter and phase noise are estimates from simulated sensitivities and
+device noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| coldstart_us | 1.53 | 1.75 | 1.40 |
+| relock_us | 0.55 | 0.80 | 0.30 |
 | bandwidth_mhz | 6.59 | 6.44 | 6.58 |
 | peaking_db | 0.84 | 0.85 | 0.84 |
 | gain_low, gain_high | 0.880, 1.125 | 0.861, 1.149 | 0.879, 1.126 |
 | fine step at 3.6, 4.15625, 4.8 GHz (MHz) | 2.30, 3.00, 3.98 | 3.93, 4.73, 5.42 | 1.13, 1.52, 1.97 |
 | G at 3.6, 4.15625, 4.8 GHz | 174, 134, 101 | 102, 84, 74 | 353, 263, 204 |
-| coldstart_us | 1.58 | 1.77 | 1.55 |
-| relock_us | 0.50 | 0.74 | 0.34 |
-| jitter_ps | 2.49 | | |
-| CPU (minutes) | 6.59 | 1.96 | 2.03 |
+| jitter_ps | 2.50 | | |
+| spur_dbc | -30.68 | -30.56 | -31.28 |
+| CPU of ngspice and Icarus (minutes) | 6.34 | 5.83 | 7.03 |
 
 At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz). Band search
 counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
 
-The jitter at tt, an estimate from device noise with the dither in place, splits as follows.
-It comes from `signoff sim -j 1 signoff/adpll.toml model --corner tt --out build/signoff/spur-tt`
-(model, with parameters from the schematic of every block).
+The CPU of each step at tt is given below, for the bench as it was and as it is. Each child
+process was timed by a wrapper around the bench in two runs at tt on the same machine, with
+about eight processes on its eight cores. Such a load makes every run slower. The dither and
+lock runs did not change, and their spread is that of the load. The ss and ff runs above met a
+load of ten, and the bench as it was took 5.75 and 6.80 CPU-minutes there on a lighter load.
+
+| Step at tt | Before (CPU-s) | After (CPU-s) |
+|---|---|---|
+| ends of the range | 28 | 25 |
+| fine-mid points of band search | 57 (15 points in 9 runs) | 37 (10 points in 3 runs) |
+| band table | 100 (24 points) | 53 (16 points) |
+| seed ring and sampler runs | 182 | 149 |
+| dither delay | 21 | 30 |
+| kick transient | 165 | 92 |
+| lock runs (Icarus) | 16 | 22 |
+| total of ngspice and Icarus | 570 | 408 |
+| spur sweep, the bench's own process | 102 | 64 |
+
+The figures of every row are those of the bench before at every corner, apart from the jitter,
+whose kick run now takes 20 kicks one every 5 periods at 60 steps a period in place of 24
+kicks one every 6 periods at 120. It moved jitter_ps from 2.495 to 2.497, Γ / q_max from 0.916
+to 0.918 rad/fC rms, and the DCO noise at 1 MHz from -100.57 to -100.54 dBc/Hz. At ff one
+sampler offset of the 80 moved by 10 mV (section 6), and the spur stayed at -31.28 dBc.
+
+The jitter at tt, an estimate from device noise with the dither in place, splits as follows
+(model, with parameters from the schematic of every block, same run).
 
 | Source | Jitter (ps rms) |
 |---|---|
@@ -277,31 +312,28 @@ It comes from `signoff sim -j 1 signoff/adpll.toml model --corner tt --out build
 | Fine-code quantisation | 1.30 |
 | TDC thresholds, ten seeds | 0.39 |
 | DCO device noise | 0.28 |
-| Dither steps against the 64ths subtracted | 0.006 |
-| Total | 2.49 |
+| Dither steps against the 64ths subtracted | 0.005 |
+| Total | 2.50 |
 
-The free-running DCO gives -100.6 dBc/Hz at 1 MHz and -120.6 dBc/Hz at 10 MHz, with Γ / q_max of
-0.92 rad/fC rms and 0.11 rad/fC mean. The spacing error without mismatch is 0.06 ps.
+The free-running DCO gives -100.5 dBc/Hz at 1 MHz and -120.6 dBc/Hz at 10 MHz, with Γ / q_max of
+0.92 rad/fC rms and 0.13 rad/fC mean. The spacing error without mismatch is 0.07 ps.
 doc/plots/phase_noise.png shows the spectra by source, drawn by
 `python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
 doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
 
-The spur figures below come from the model, with thresholds, dither steps and fine steps from
-the schematic of every block, in the runs
-`signoff sim -j 1 signoff/adpll.toml model --corner C --out build/signoff/spur-C` for C = tt, ss
-and ff.
+The spur figures below come from the same runs, with thresholds, dither steps and fine steps
+from the schematic of every block.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | spacing_error_ps, spacing_rms_ps (3.6 GHz) | 4.58, 1.76 | 4.45, 1.75 | 4.12, 1.55 |
-| sampler_offset_rms_mv, sampler_offset_max_mv | 21.5, 60 | 21.2, 60 | 21.5, 60 |
-| sampler_offset_rms_ps | 0.66 | 0.72 | 0.63 |
+| sampler_offset_rms_mv, sampler_offset_max_mv | 21.5, 60 | 21.2, 60 | 21.6, 60 |
+| sampler_offset_rms_ps | 0.66 | 0.72 | 0.64 |
 | dither_step_3p60_ps | 4.39 | 4.37 | 4.36 |
 | spur_dbc | -30.7 | -30.6 | -31.3 |
 | worst seed, word, offset | 6, 12.00195, 781 kHz | 4, 11.99805, 781 kHz | 6, 9.00195, 781 kHz |
 | spur_learnt_dbc | -33.4 | -33.1 | -33.8 |
 | worst seed, word, offset with learnt widths | 3, 9.00195, 781 kHz | 7, 11.50195, 3.27 MHz | 6, 9.00195, 3.13 MHz |
-| CPU of the whole bench (minutes, ngspice and Icarus) | 8.08 | 5.28 | 6.02 |
 
 The spur row is met at every corner with 0.6 to 1.3 dB to spare, and the stretch row of -35 dBc
 is missed by 3.7 to 4.4 dB. The worst spur lies 2^-9 from an integer at 781 kHz, the fundamental
@@ -318,9 +350,18 @@ runs fed the bench, whose learnt trim leaves the step about 1% above a 64th at 3
 
 tests/faults/fine_unit_capacitor.patch writes the fine unit capacitor as 0.31 fF in place of
 3.1 fF. The fine step falls tenfold, the G that normalisation needs passes 511, and the loop gain
-stays far below one. The fault was checked on a patched copy of the tree with the bench at ss
-(bandwidth 2.74 MHz, peaking 1.72 dB) and at ff (0.98 MHz, 4.47 dB), and it fails the bandwidth
-row at both.
+stays far below one. signoff reruns the bench under the fault at tt, ss and ff. Calibration
+fails at every corner, so the bench leaves out the seed, dither and kick runs (section 6, step
+2), and the lock runs never lock. The runs `signoff sim -j 1 signoff/adpll.toml model --corner
+C` on a patched copy of the tree (model, schematic) gave the figures below, and the bandwidth
+row fails at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz | 1.65 | 2.74 | 0.99 |
+| peaking_db | 2.73 | 1.72 | 4.44 |
+| G at 3.6 GHz | 2750 | 1480 | 6310 |
+| CPU of ngspice and Icarus (minutes) | 2.58 | 2.32 | 2.76 |
 
 ## 9. Not covered
 

@@ -10,3 +10,7 @@ A gain that the register cannot hold is a result of the design, because calibrat
 and not a failed simulation. The spur sweep now raises its own error for it, and the bench leaves
 the spur figures out, prints spur_gain_outside = 1 and keeps every other row, as it already does
 for a run that never locks.
+
+The figure is now gain_outside. The bench checks the gain register at every sweep word and
+target before the seed runs, and with G outside it also leaves out the jitter, the seed, dither
+and kick runs, which feed only the spur and jitter rows.
