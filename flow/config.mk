@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------------------------
+# config.mk
+# ORFS design configuration of the loop logic on ASAP7
+# ------------------------------------------------------------------------------------------------
+
+FLOW_DIR     := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = adpll_logic
+export DESIGN_NICKNAME = adpll_logic
+
+# Every module of rtl/ but the co-simulation wrappers
+export VERILOG_FILES      = $(sort $(filter-out $(PROJECT_ROOT)/rtl/adpll_cosim%, \
+                                                $(wildcard $(PROJECT_ROOT)/rtl/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+
+# Yosys's own ABC pass inside synth spent eight CPU minutes SAT-sweeping the multipliers, and
+# the mapping ABC after it does the logic optimisation anyway.
+export SYNTH_ARGS         = -noabc
+
+export SDC_FILE       = $(FLOW_DIR)/adpll_logic.sdc
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# ================================================================================================
+# Corners
+# ================================================================================================
+
+# Synthesis maps at the slow corner, and every repair after it sees slow and fast at once.
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# ================================================================================================
+# Floorplan and placement
+# ================================================================================================
+
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.60
+
+# Timing-driven placement spent three CPU minutes resizing paths that no sizing closes.
+export GPL_TIMING_DRIVEN = 0
+
+# ================================================================================================
+# Timing repair
+# ================================================================================================
+
+# The port budgets count from the built tree, so the SDC is read again after clock tree
+# synthesis and the repair runs there, in post_cts.tcl.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export ADPLL_SDC              = $(SDC_FILE)
+export HOLD_SLACK_MARGIN      = 20
+export SETUP_SLACK_MARGIN     = 10
+export REMOVE_ABC_BUFFERS     = 1
+export TNS_END_PERCENT        = 5
+export SKIP_LAST_GASP         = 1
+
+# ================================================================================================
+# Run
+# ================================================================================================
+
+export NUM_CORES = 1

@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------------------------------------
+# post_cts.tcl
+# Timing repair against the built clock tree
+# ------------------------------------------------------------------------------------------------
+
+# ORFS unsets SDC_FILE before this step, so the path comes as ADPLL_SDC.
+set ::clock_tree_built 1
+source $::env(ADPLL_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
