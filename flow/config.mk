@@ -41,7 +41,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
 
-# Timing-driven placement spent three CPU minutes resizing paths that no sizing closes.
+# Timing-driven global placement took 189 s of CPU against 46 s without it.
 export GPL_TIMING_DRIVEN = 0
 
 # ================================================================================================
@@ -49,15 +49,14 @@ export GPL_TIMING_DRIVEN = 0
 # ================================================================================================
 
 # The port budgets count from the built tree, so the SDC is read again after clock tree
-# synthesis and the repair runs there, in post_cts.tcl.
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export ADPLL_SDC              = $(SDC_FILE)
-export HOLD_SLACK_MARGIN      = 20
-export SETUP_SLACK_MARGIN     = 10
-export REMOVE_ABC_BUFFERS     = 1
-export TNS_END_PERCENT        = 5
-export SKIP_LAST_GASP         = 1
+# synthesis and the repair runs there, in post_cts.tcl. The setup repairs at floorplan and after
+# global routing are skipped, because the filter's half-cycle path misses by 8 ns.
+export SKIP_CTS_REPAIR_TIMING  = 1
+export POST_CTS_TCL            = $(FLOW_DIR)/post_cts.tcl
+export ADPLL_SDC               = $(SDC_FILE)
+export HOLD_SLACK_MARGIN       = 20
+export REMOVE_ABC_BUFFERS      = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # ================================================================================================
 # Run

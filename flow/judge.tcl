@@ -38,9 +38,17 @@ set_timing_derate -late  1.05
 set setup [expr {[sta::worst_slack_cmd max] * 1e12}]
 set hold  [expr {[sta::worst_slack_cmd min] * 1e12}]
 
-set slew        [sta::max_slew_violation_count]
-set capacitance [sta::max_capacitance_violation_count]
-set fanout      [sta::max_fanout_violation_count]
+# Violators of each limit, one line each in the timer's report
+proc violators {check} {
+  sta::redirect_string_begin
+  report_check_types $check -violators
+  set text [sta::redirect_string_end]
+  return [regexp -all -line {\(VIOLATED\)\s*$} $text]
+}
+
+set slew        [violators -max_slew]
+set capacitance [violators -max_capacitance]
+set fanout      [violators -max_fanout]
 
 # Logic cells and their area, fill, taps and decaps aside
 set block [ord::get_db_block]

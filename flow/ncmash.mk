@@ -28,6 +28,7 @@ export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export ADPLL_SDC              = $(SDC_FILE)
+export ADPLL_REPAIR_SETUP     = 1
 export HOLD_SLACK_MARGIN      = 20
 export SETUP_SLACK_MARGIN     = 10
 
