@@ -7,8 +7,9 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/adpll.toml
 LOOP_RUN  = build/signoff/adpll.sim.loop/spec/loop/tt/loop
+FLOW_GDS  = build/signoff/adpll.sim.flow/spec/flow/tt/flow/orfs/results/asap7/adpll_logic/base/6_final.gds
 
-.PHONY: all setup top test pytest signoff loop loop-corners tdc-block clean
+.PHONY: all setup top test pytest signoff loop loop-corners flow tdc-block clean
 
 all: setup logic top
 
@@ -61,6 +62,14 @@ signoff: all
 loop: all
 	ADPLL_LOOP=whole $(SIGNOFF) sim $(CONFIG) loop --corner tt; status=$$?; \
 	    $(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png && exit $$status
+
+# ------------------------------------------------------------------------------------------------
+# Loop logic through the stock ORFS flow, with the plot of the routed layout
+# ------------------------------------------------------------------------------------------------
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow; status=$$?; \
+	    $${PYTHON_EXE:-python3} scripts/plot_layout.py $(FLOW_GDS) doc/plots/logic_layout.png && exit $$status
 
 # ------------------------------------------------------------------------------------------------
 # Longer sweeps, outside CI

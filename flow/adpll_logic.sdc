@@ -40,7 +40,7 @@ set_load 2 [all_outputs]
 set at_ref [at_mean_arrival ref_clk]
 set at_div [at_mean_arrival div_clk]
 
-# TDC samples and reset settle within 300 ps of the reference edge.
+# The TDC samples and the reset are budgeted 300 ps after the reference edge.
 set_input_delay {*}$at_ref -max 300 [get_ports {rst_n s[*] cr[*] ch[*] cd[*]}]
 set_input_delay {*}$at_ref -min 0   [get_ports {rst_n s[*] cr[*] ch[*] cd[*]}]
 
@@ -62,8 +62,9 @@ set_output_delay {*}$at_div -min 0                          $outputs_div
 
 # Word crossing, with restart and calibrate. The word stays in word_hold from its launch until
 # the divider domain acknowledges it, and word_loaded takes it two divider edges after the
-# toggle, which itself passes two flops. restart and calibrate change only while restart holds
-# div_clk low. The paths are bounded by one divider period instead of the edges' alignment.
+# toggle, which itself passes two flops. calibrate changes only while restart holds the divider,
+# and restart is released several DCO periods before the first divider edge. The paths are
+# bounded by one divider period instead of the edges' alignment.
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div_clk] $div_period
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 

@@ -1,0 +1,104 @@
+# Loop Logic Layout
+
+## 1. Design
+
+The loop logic (top adpll_logic, every module of rtl/ except the co-simulation wrappers adpll_cosim.sv and adpll_cosim_bytes.sv) is taken through the stock OpenROAD-flow-scripts of the ASAP7 kit from synthesis to a routed and filled layout. The design configuration is flow/config.mk, the constraints are flow/adpll_logic.sdc, and flow/run.sh runs the flow into a folder and then times the routed design one corner at a time with flow/judge.tcl. Yosys reads the SystemVerilog with its built-in read_slang. Every step runs on one thread with the flow's fixed seeds.
+
+The floorplan is listed below.
+
+| Item | Value |
+|---|---|
+| Core utilisation | 45% |
+| Aspect ratio | 1 |
+| Core margin | 1 um |
+| Placement density | 0.60 |
+| Routing layers | M2 to M7, the platform's default |
+| Die | 76.9 um square, 5,919 um2 |
+| Cells after global routing | 24,505 instances, 2,749.6 um2, with 460 hold buffers |
+
+The pins are placed by side in flow/pins.tcl, so that each group faces the block it connects to.
+
+| Side | Pins |
+|---|---|
+| Left | ref_clk, rst_n, s, cr, ch, cd, dither, dither_trim (TDC and reference path) |
+| Right | fine, band, fine_code (DCO codes) |
+| Bottom | div_clk, modulus, restart, tracking, e_dbg (divider) |
+| Top | reg_write, reg_address, reg_wdata, reg_rdata (host port) |
+
+scripts/plot_layout.py draws the final GDS with the klayout module into doc/plots/logic_layout.png, and `make flow` runs the bench and then the plot. No run of the logic has reached a final GDS yet (section 4), so the plot is not in the repository.
+
+## 2. Constraints
+
+The SDC is written in ps and fF, the units of the kit's Liberty. ref_clk has a period of 2,500 ps. div_clk has 1,500 ps, the period of the modulator's fastest clock, 667 MHz at the shortest ratio of 6. Both clocks carry 20 ps of uncertainty, and the SDC sets the 5% derate, early and late, that the judge also sets. Every input is driven by a BUFx2 cell and every output carries 2 fF.
+
+The port budgets count from the mean clock arrival at the registers, through the signoff helper that the SDC sources. Before the tree they are plain -clock budgets. After it, the SDC is read again and each budget takes a reference pin. The budgets are listed below.
+
+| Ports | Clock | Budget |
+|---|---|---|
+| s, cr, ch, cd, rst_n | ref_clk | valid 0 to 300 ps after the edge |
+| reg_write, reg_address, reg_wdata | ref_clk | change 1,250 to 1,450 ps after the rising edge (the host changes them on the falling edge) |
+| fine, band, fine_code, restart, tracking, dither, dither_trim, e_dbg, reg_rdata | ref_clk | required 500 ps before the next edge |
+| modulus | div_clk | required within 400 ps of the edge, the divider's timing contract |
+
+The two clocks come from one DCO but have no phase that the timer can know, so the paths between them are given their own exceptions. Each is a set_max_delay -ignore_clock_latency of one divider period with a set_false_path -hold, so that every path keeps a bound.
+
+| Exception | Paths | Reason |
+|---|---|---|
+| Word crossing | ref_clk to div_clk | The word stays in word_hold from its launch until the divider domain acknowledges it, and word_loaded takes it two divider edges after the toggle, which itself passes two flops. calibrate changes only while restart holds the divider, and restart is released several DCO periods before the first divider edge. |
+| Status crossing | div_clk to ref_clk | The acknowledge passes two flops, the calibration reads whichever Gray copy of the divider count is not changing, and q is sampled at a reference edge whose phase to the divider edge the loop sets. |
+
+## 3. Flow Settings
+
+The flow's default corner for ASAP7 is the fast one, so synthesis maps with CORNER = WC, and every later step sees CORNERS = slow fast, with the kit's WC and BC NLDM Liberty lists as SLOW_LIB_FILES and FAST_LIB_FILES. The settings that differ from the flow's defaults are listed below.
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog read by Yosys's built-in read_slang |
+| SYNTH_ARGS | -noabc | the generic ABC pass inside Yosys's synth took eight CPU minutes on the multipliers |
+| GPL_TIMING_DRIVEN | 0 | 189 s of CPU in global placement against 46 s without it |
+| REMOVE_ABC_BUFFERS | 1 | no setup repair at floorplan |
+| SKIP_CTS_REPAIR_TIMING | 1 | repair after the SDC is read again with the built tree, in flow/post_cts.tcl |
+| HOLD_SLACK_MARGIN | 20 ps | hold repaired at both corners with margin for the routed parasitics |
+| SKIP_INCREMENTAL_REPAIR | 1 | no setup repair after global routing |
+| NUM_CORES | 1 | one thread a run |
+
+After the tree, flow/post_cts.tcl sets clock_tree_built, reads the SDC again, repairs hold at both corners, and legalises the placement. The logic gets no setup repair, because its filter path misses the half cycle by about 8 ns and no repair of the flow closes that (section 4).
+
+The judge loads the final database with one corner's Liberty at a time (slow, then fast), extracts the parasitics with the platform's OpenRCX rules, reads the SDC with the built tree, propagates the clocks and sets set_timing_derate -early 0.95 and -late 1.05. It writes the worst setup and hold slack and the violators of max slew, capacitance and fanout. check_antennas runs once, in the slow session. The routing violations are the DRC markers of the last iteration of detailed routing, read from its log.
+
+## 4. Results
+
+No run of the logic has finished. The run `signoff sim signoff/adpll.toml flow` went through synthesis, floorplan, placement, the clock tree with hold repair and global routing, and was stopped 16 minutes into detailed routing, while the router still computed its pin access. Its figures are therefore estimates of the flow itself on the global-routed database, with placement or global-route parasitics, and not the bench's judgement of a routed layout. They are listed below.
+
+| Figure | Value | Source |
+|---|---|---|
+| Synthesised cells | 21,572, 2,527 um2 | Yosys with the flow's speed script of ABC |
+| Worst setup slack, slow and fast in one session (ps) | -8,505 | flow, after global routing |
+| Worst hold slack, slow and fast in one session (ps) | +16.0 | flow, after global routing |
+| Failing setup endpoints | 448 | flow, after global routing |
+| Worst setup slack, fast corner alone (ps) | -3,239 | placement parasitics, 5% derate |
+| Worst hold slack, fast corner alone (ps) | +20.0 | placement parasitics, 5% derate |
+| Antenna violations after global routing | 0 | check_antennas of the flow |
+
+The logic misses setup at both corners, so flow_setup fails. The failing path runs from the TDC samples, which tdc_decode registers on the falling edge of ref_clk, through the decode, the error and the 48-bit products of the loop filter to fine_code on the next rising edge, in 1,250 ps. At the slow corner it is about 180 cells long. The fix belongs in loop_filter (a register stage in the products and operands at their real widths), together with the bit-true model and the loop latency that the benches expect.
+
+The CPU of the stopped run is listed below, in minutes.
+
+| Step | CPU |
+|---|---|
+| Synthesis | 2.4 |
+| Floorplan | 1.6 |
+| Placement | 3.7 |
+| Clock tree and hold repair | 2.8 |
+| Global routing, 17.7 of it in pin access | 19.8 |
+| Detailed routing, stopped in pin access | 16 |
+
+The bench therefore takes well over the CPU that CI allows it, mostly in pin access, which the global and the detailed router each compute for the 234 unique instance patterns.
+
+## 5. Modulator at 1 GHz
+
+@MASH@
+
+## 6. Layout Fault
+
+tests/faults/flow_fast_corner.patch leaves the fast corner out of CORNERS in flow/config.mk, a slip that makes every repair of the flow see the slow Liberty alone. Its flow inserted 4 hold buffers against 460 in the correct one. After global routing, with placement parasitics and the 5% derate, the fast corner's worst hold slack was -0.7 ps against +20.0 ps without the slip. Its run with `signoff sim -j 1 signoff/adpll.toml flow` in a patched copy was stopped in detailed routing with the clean run, so the fault has not yet been shown to fail flow_hold.
