@@ -15,8 +15,8 @@ export VERILOG_FILES      = $(sort $(filter-out $(PROJECT_ROOT)/rtl/adpll_cosim%
                                                 $(wildcard $(PROJECT_ROOT)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 
-# Yosys's own ABC pass inside synth spent eight CPU minutes SAT-sweeping the multipliers, and
-# the mapping ABC after it does the logic optimisation anyway.
+# Yosys's own ABC pass inside synth spent over six CPU minutes SAT-sweeping the multipliers,
+# and the mapping ABC after it does the logic optimisation anyway.
 export SYNTH_ARGS         = -noabc
 
 export SDC_FILE       = $(FLOW_DIR)/adpll_logic.sdc
@@ -41,7 +41,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
 
-# Timing-driven global placement took 189 s of CPU against 46 s without it.
+# global_placement took 189 s timing-driven and 28 s without it.
 export GPL_TIMING_DRIVEN = 0
 
 # ================================================================================================

@@ -3,8 +3,7 @@
 # Routed logic timed at one corner, with antenna and DRV counts
 # ------------------------------------------------------------------------------------------------
 
-# Environment: JUDGE_ODB, JUDGE_SDC, JUDGE_LIBS, JUDGE_CORNER, JUDGE_REPORT, JUDGE_RCX,
-# JUDGE_SETRC, and JUDGE_ANTENNA (1 to run check_antennas)
+# Settings from run.sh
 foreach name {JUDGE_ODB JUDGE_SDC JUDGE_LIBS JUDGE_CORNER JUDGE_REPORT JUDGE_RCX JUDGE_SETRC} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "judge: $name is not set"

@@ -54,8 +54,8 @@ The flow's default corner for ASAP7 is the fast one, so synthesis maps with CORN
 | Setting | Value | Reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog read by Yosys's built-in read_slang |
-| SYNTH_ARGS | -noabc | the generic ABC pass inside Yosys's synth took eight CPU minutes on the multipliers |
-| GPL_TIMING_DRIVEN | 0 | 189 s of CPU in global placement against 46 s without it |
+| SYNTH_ARGS | -noabc | the generic ABC pass inside Yosys's synth took over six CPU minutes on the multipliers |
+| GPL_TIMING_DRIVEN | 0 | global_placement took 189 s timing-driven and 28 s without it |
 | REMOVE_ABC_BUFFERS | 1 | no setup repair at floorplan |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair after the SDC is read again with the built tree, in flow/post_cts.tcl |
 | HOLD_SLACK_MARGIN | 20 ps | hold repaired at both corners with margin for the routed parasitics |
