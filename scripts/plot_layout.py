@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYERS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
-SIZE   = 800
+SIZE   = 500
 
 
 def main(argv=None):

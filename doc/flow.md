@@ -40,7 +40,7 @@ The port budgets count from the mean clock arrival at the registers, through the
 | fine, band, fine_code, restart, tracking, dither, dither_trim, e_dbg, reg_rdata | ref_clk | required 500 ps before the next edge |
 | modulus | div_clk | required within 400 ps of the edge, the divider's timing contract |
 
-The two clocks come from one DCO but have no phase that the timer can know, so the paths between them are given their own exceptions. Each is a set_max_delay -ignore_clock_latency of one divider period with a set_false_path -hold, so that every path keeps a bound.
+div_clk comes from the DCO through the divider and ref_clk from the reference, and their phase is set by the loop, not known to the timer. The paths between them are therefore given their own exceptions. Each is a set_max_delay -ignore_clock_latency of one divider period with a set_false_path -hold, so that every path keeps a bound.
 
 | Exception | Paths | Reason |
 |---|---|---|
@@ -97,7 +97,17 @@ The bench therefore takes well over the CPU that CI allows it, mostly in pin acc
 
 ## 5. Modulator at 1 GHz
 
-@MASH@
+The modulator alone (ncmash, flow/ncmash.mk and flow/ncmash.sdc) goes through the same flow with a 1,000 ps clock, mapped and repaired at the slow corner alone, with setup and hold repair after the tree. Its ports are budgeted 100 ps at each end, as for registers of the divider domain around it. The routed layout was judged at the slow corner with the 5% derate by `signoff sim signoff/adpll.toml mash_flow`, and its figures are listed below.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack (mash_flow.slack_ps, row modulator_1ghz, at least 0) | 468.6 ps |
+| Worst hold slack | 18.3 ps |
+| Cells, fill, taps and decaps aside | 1,776, 242.5 um2 |
+| Routing DRC markers, antenna and design-rule violations | 0, 0, 0 |
+| CPU of the bench | 14.5 minutes |
+
+The modulator therefore meets the stretch goal of 1 GHz at the slow corner with 468 ps to spare, so its longest path of one 6-bit addition leaves room well beyond the 667 MHz that it needs.
 
 ## 6. Layout Fault
 
