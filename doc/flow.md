@@ -87,8 +87,8 @@ The CPU of the stopped run is listed below, in minutes.
 | Step | CPU |
 |---|---|
 | Synthesis | 2.4 |
-| Floorplan | 1.6 |
-| Placement | 3.7 |
+| Floorplan | 1.5 |
+| Placement | 5.4 |
 | Clock tree and hold repair | 2.8 |
 | Global routing, 17.7 of it in pin access | 19.8 |
 | Detailed routing, stopped in pin access | 16 |
@@ -107,7 +107,7 @@ The modulator alone (ncmash, flow/ncmash.mk and flow/ncmash.sdc) goes through th
 | Routing DRC markers, antenna and design-rule violations | 0, 0, 0 |
 | CPU of the bench | 14.5 minutes |
 
-The modulator therefore meets the stretch goal of 1 GHz at the slow corner with 468 ps to spare, so its longest path of one 6-bit addition leaves room well beyond the 667 MHz that it needs.
+The modulator meets the stretch goal of 1 GHz at the slow corner with 468 ps to spare, well beyond the 667 MHz that the divider needs.
 
 ## 6. Layout Fault
 
