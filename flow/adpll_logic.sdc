@@ -41,8 +41,15 @@ set at_ref [at_mean_arrival ref_clk]
 set at_div [at_mean_arrival div_clk]
 
 # The TDC samples and the reset are budgeted 300 ps after the reference edge.
-set_input_delay {*}$at_ref -max 300 [get_ports {rst_n s[*] cr[*] ch[*] cd[*]}]
-set_input_delay {*}$at_ref -min 0   [get_ports {rst_n s[*] cr[*] ch[*] cd[*]}]
+set_input_delay {*}$at_ref -max 300 [get_ports {rst_n s[*] cr[*] ch[*]}]
+set_input_delay {*}$at_ref -min 0   [get_ports {rst_n s[*] cr[*] ch[*]}]
+
+# cd is the counter captured on the divider edge, which the loop keeps within four DCO periods
+# of the reference edge (1,111 ps at 3.6 GHz), so it can change from 1,111 ps before the edge to
+# 1,150 ps after it. It is read on the falling edge, which leaves 100 ps for setup and 139 ps
+# for hold against the next cycle's change.
+set_input_delay {*}$at_ref -max 1150  [get_ports {cd[*]}]
+set_input_delay {*}$at_ref -min -1111 [get_ports {cd[*]}]
 
 # The host changes the register port on the falling edge of ref_clk.
 set host_inputs [get_ports {reg_write reg_address[*] reg_wdata[*]}]
@@ -60,16 +67,19 @@ set_output_delay {*}$at_div -min 0                          $outputs_div
 # Crossings
 # ================================================================================================
 
-# Word crossing, with restart and calibrate. The word stays in word_hold from its launch until
-# the divider domain acknowledges it, and word_loaded takes it two divider edges after the
-# toggle, which itself passes two flops. calibrate changes only while restart holds the divider,
-# and restart is released several DCO periods before the first divider edge. The paths are
-# bounded by one divider period instead of the edges' alignment.
-set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div_clk] $div_period
+# Word crossing. restart clears every divider-domain register and is released one to two DCO
+# periods (208 ps at 4.8 GHz) before the first divider edge, which takes word_hold directly. Every
+# path from ref_clk to div_clk is therefore bounded by 200 ps with the latency of both trees
+# counted. Otherwise the word waits in word_hold for a two-flop toggle and calibrate changes
+# only while restart holds the divider, so no hold check applies across.
+set_max_delay 200 -from [get_clocks ref_clk] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 
-# Status crossing. The acknowledge passes two flops, the calibration reads whichever Gray copy
-# of the divider count is not changing, and q is sampled at a reference edge whose phase to the
-# divider edge the loop sets. The paths are bounded by one divider period.
-set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] $div_period
-set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
+# Status crossing. q is read on the falling edge of ref_clk, which the loop holds at least 4.5
+# DCO periods after the divider edge that launched it (139 ps to spare at 3.6 GHz), and the next
+# divider edge comes at least 139 ps after that falling edge. Calibration reads on the rising edge
+# whichever Gray copy of the divider count lies a DCO period (196 ps at the fastest band searched)
+# from its divider edge. Every path from div_clk to ref_clk is therefore bounded by 120 ps with the
+# latency of both trees counted, and its hold by the 139 ps that the next edge leaves.
+set_max_delay 120  -from [get_clocks div_clk] -to [get_clocks ref_clk]
+set_min_delay -139 -from [get_clocks div_clk] -to [get_clocks ref_clk]

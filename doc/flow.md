@@ -35,17 +35,22 @@ The port budgets count from the mean clock arrival at the registers, through the
 
 | Ports | Clock | Budget |
 |---|---|---|
-| s, cr, ch, cd, rst_n | ref_clk | valid 0 to 300 ps after the edge |
+| s, cr, ch, rst_n | ref_clk | valid 0 to 300 ps after the edge |
+| cd | ref_clk | changes from 1,111 ps before to 1,150 ps after the edge |
 | reg_write, reg_address, reg_wdata | ref_clk | change 1,250 to 1,450 ps after the rising edge (the host changes them on the falling edge) |
 | fine, band, fine_code, restart, tracking, dither, dither_trim, e_dbg, reg_rdata | ref_clk | required 500 ps before the next edge |
 | modulus | div_clk | required within 400 ps of the edge, the divider's timing contract |
 
-div_clk comes from the DCO through the divider and ref_clk from the reference, and their phase is set by the loop, not known to the timer. The paths between them are therefore given their own exceptions. Each is a set_max_delay -ignore_clock_latency of one divider period with a set_false_path -hold, so that every path keeps a bound.
+div_clk comes from the DCO through the divider and ref_clk from the reference. Their phase is set
+by the loop and is not known to the timer, so the paths between them take exceptions that bound
+each path by the time that the loop's phase leaves it, with the latency of both clock trees
+counted. The exceptions are listed below.
 
-| Exception | Paths | Reason |
-|---|---|---|
-| Word crossing | ref_clk to div_clk | The word stays in word_hold from its launch until the divider domain acknowledges it, and word_loaded takes it two divider edges after the toggle, which itself passes two flops. calibrate changes only while restart holds the divider, and restart is released several DCO periods before the first divider edge. |
-| Status crossing | div_clk to ref_clk | The acknowledge passes two flops, the calibration reads whichever Gray copy of the divider count is not changing, and q is sampled at a reference edge whose phase to the divider edge the loop sets. |
+| Exception | Paths | Bound | Reason |
+|---|---|---|---|
+| Word crossing | ref_clk to div_clk | set_max_delay 200 ps, no hold check | restart clears every divider-domain register and is released one to two DCO periods (208 ps at 4.8 GHz) before the first divider edge, which takes word_hold directly. Otherwise the word waits in word_hold for a two-flop toggle, and calibrate changes only while restart holds the divider. |
+| Status crossing | div_clk to ref_clk | set_max_delay 120 ps, set_min_delay -139 ps | q is read on the falling edge of ref_clk, at least 4.5 DCO periods (139 ps to spare at 3.6 GHz) after the divider edge that launched it, and the next divider edge comes at least 139 ps after that falling edge. Calibration reads whichever Gray copy of the divider count lies a DCO period from its divider edge. |
+| cd input | port to ref_clk, falling edge | input delay -1,111 to 1,150 ps | cd is the counter captured on the divider edge, within four DCO periods of the reference edge. |
 
 ## 3. Flow Settings
 
@@ -93,7 +98,7 @@ The CPU of the stopped run is listed below, in minutes.
 | Global routing, 17.7 of it in pin access | 19.8 |
 | Detailed routing, stopped in pin access | 16 |
 
-The bench therefore takes well over the CPU that CI allows it, mostly in pin access, which the global and the detailed router each compute for the 234 unique instance patterns.
+The bench therefore takes well over the CPU that CI allows it, mostly in pin access, which the global and the detailed router each compute for the 234 unique instance patterns. The flow and mash_flow benches are therefore configured in flow/flow.toml, which includes the specification's limits, and run under `make flow` outside CI. The flow rows stay on signoff/pending until the flow fits CI. The runs named in this section were made with the same bench commands while they were configured in signoff/adpll.toml.
 
 ## 5. Modulator at 1 GHz
 
@@ -111,4 +116,4 @@ The modulator meets the stretch goal of 1 GHz at the slow corner with 468 ps to 
 
 ## 6. Layout Fault
 
-tests/faults/flow_fast_corner.patch leaves the fast corner out of CORNERS in flow/config.mk, a slip that makes every repair of the flow see the slow Liberty alone. Its flow inserted 4 hold buffers against 460 in the correct one. After global routing, with placement parasitics and the 5% derate, the fast corner's worst hold slack was -0.7 ps against +20.0 ps without the slip. Its run with `signoff sim -j 1 signoff/adpll.toml flow` in a patched copy was stopped in detailed routing with the clean run, so the fault has not yet been shown to fail flow_hold.
+tests/faults/flow_fast_corner.patch leaves the fast corner out of CORNERS in flow/config.mk, a slip that makes every repair of the flow see the slow Liberty alone. Its flow inserted 4 hold buffers against 460 in the correct one. After global routing, with placement parasitics and the 5% derate, the fast corner's worst hold slack was -0.7 ps against +20.0 ps without the slip. Its run with `signoff sim -j 1 signoff/adpll.toml flow` in a patched copy was stopped in detailed routing with the clean run, so the fault has not yet been shown to fail flow_hold. It enters CI with the flow bench.
