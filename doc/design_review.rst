@@ -432,3 +432,64 @@ more, listed after them. Every case was fixed at its cause, with no limit eased.
 
 The model bench still takes the counter, copy, clk4 and divider delays from the plant's literals.
 Its bench would need the counter deck of the tdc bench moved into the measurement library first.
+
+7. Review of the landed loop before the logic's flow
+====================================================
+
+A reviewer who had no part in the work read the landed loop, the specification and the plan and
+reported three cases between the parts. Work of the same stage found two more, listed after them.
+
+.. list-table:: Cases between the parts
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Paths between ref_clk and div_clk were planned as word and status crossings, but q is read
+       on the falling edge of ref_clk with 139 ps to spare at 3.6 GHz, cd changes within 139 ps of
+       that edge, restart clears the divider domain one to two DCO periods before its first
+       edge, and that edge takes word_hold directly. False paths would leave all of them untimed.
+     - gap in verification
+     - The SDC bounds every path from div_clk to ref_clk by 120 ps and its hold by -139 ps, every
+       path from ref_clk to div_clk by 200 ps, both with the latency of the two trees counted,
+       and budgets cd from 1,111 ps before to 1,150 ps after the reference edge.
+     - flow/adpll_logic.sdc, judged by the flow bench under make flow (not in CI, see case 5)
+   * - 2
+     - The self-test reads the reference-edge phase at both ends of its window in whole eighths,
+       so its error reaches one eighth on an ideal TDC, which equals the 1 LSB limit of
+       selftest_count. Uneven code widths add to it. Two transistor legs at tt read 0.75 and
+       0.17 LSB for nearly the same count.
+     - degrades a margin
+     - Not fixed. Averaging the end phases over several cycles would shrink the error but
+       changes the window that the row compares. The row is measured against the waveform's
+       count of DCO periods, which is kept.
+     - selftest_count in the loop bench (0.75, 0.02, 0.48 LSB at tt, ss, ff)
+   * - 3
+     - The 128 fine bits were decoded from the registered code after the register, so unequal
+       delays would show intermediate codes to the DCO at each carry of the code, up to 64 units
+       for about 30 ps, which no co-simulated run can see.
+     - degrades a margin
+     - The thermometer bits are registered with the code, in the same cycle.
+     - logic bench (203 cases), tests/test_logic_*.py, a 200,000-cycle comparison with the
+       previous filter in Icarus (doc/notes/logic-filter-products-ahead.md)
+   * - 4
+     - The routed logic misses setup by about 8 ns at the slow corner on the path from the
+       falling-edge TDC sample through the decode and the filter's products to the fine code,
+       which has half a reference cycle.
+     - breaks flow_setup
+     - Three attempts (repair after the tree, ABC's speed script, the gain products and
+       feed-forward registered a cycle ahead, bit-identical) left -6,459 ps. A register stage
+       closes it only with a cycle more of loop latency and new filter gains, which is not done.
+     - flow_setup on signoff/pending with its best figure
+   * - 5
+     - The logic's flow spends about 17 CPU-minutes in pin access and about 50 before detailed
+       routing ends, more than CI's whole budget leaves for it, and the modulator's flow 14.5.
+     - the flow rows cannot be judged in CI
+     - The flow benches run from flow/flow.toml under make flow, and the flow rows stay on
+       signoff/pending with that reason. Fewer unique instance patterns or a lighter pin access
+       were not tried.
+     - signoff/pending, doc/flow.md section 4
