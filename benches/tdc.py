@@ -10,8 +10,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import numpy as np  # noqa: E402
-
 from measure import dco, spice, system, tdc  # noqa: E402
 from measure.tdc import MeasureError  # noqa: E402
 from model import tdc_decode  # noqa: E402
@@ -25,10 +23,12 @@ RATIO            = 9            # the falling-edge read lies 4.9 periods after t
 # ff stopped with a nan 243 ps after a reference edge at 4.8 ps, see the TDC notes. The samplers
 # regenerate 2.3 times slower at ss than at ff. The ss corner therefore takes a longer step.
 MAX_STEP         = {"tt": 4.8e-12, "ss": 6.0e-12, "ff": 3.0e-12}
-PROBE_STOP       = 3.0e-9       # start-up run that places the sweep
-PROBE_EDGE       = 1.0e-9       # its one reference edge, for the buffer delay
-PERIOD_FROM      = 1.5e-9       # ring period measured after this in the probe
-SWEEP_START      = 1.0e-9       # earliest first reference edge of the sweep
+# The probe places the sweep from the divider's second edge, which is already on the
+# nine-period grid, and from a period read after 1 ns, within 0.04 ps of the settled period.
+PROBE_STOP       = 2.0e-9       # start-up run that places the sweep
+PROBE_EDGE       = 0.6e-9       # its one reference edge, for the buffer delay
+PERIOD_FROM      = 1.0e-9       # ring period measured after this in the probe
+SWEEP_START      = 0.7e-9       # earliest first reference edge of the sweep
 HIGH_PERIODS     = 9.844        # twice the high time (read 4.92 periods after the edge)
 REACH            = 3.5          # judged offsets must reach this far each way, DCO periods
 
@@ -42,11 +42,12 @@ OFFSETS          = tuple(3 - index + (code + sixteenth / 16) / 8 for index, (cod
                          in enumerate(zip(SWEEP_CODES, SWEEP_SIXTEENTHS)))
 APERTURE_GUESS   = 20e-12       # ref_clk crossing to the samplers' decision, for the plan only
 TOP_BANDS        = (0, 1, 2, 4, 8, 16, 31)  # tried in turn until the counter counts right
-TOP_CYCLES       = 8            # judged reference cycles of the counter run
+TOP_CYCLES       = 4            # judged reference cycles of the counter run
 TOP_REFERENCE    = 0.7e-9       # shortest reference period of the counter run
-# Reference periods of 8k + 2.5 or 8k + 5.5 ring periods keep the count of every cycle off a
-# multiple of 4. A stopped, doubled or reversed counter cannot match it.
-TOP_PERIODS      = (2.5, 5.5)
+# Reference periods of 8k + 2.625 or 8k + 5.625 ring periods keep the count of every cycle off a
+# multiple of 4. A stopped, doubled or reversed counter cannot match it. The edges step by five
+# eighths of a period, and the five judged edges fall in five different eighths.
+TOP_PERIODS      = (2.625, 5.625)
 
 OUTPUTS        = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
                   + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
@@ -63,16 +64,6 @@ class MeasurementError(spice.SimulationError):
 # Runs
 # ------------------------------------------------------------------------------------------------
 
-def load(path):
-    """wrdata columns by vector name, as measure.tdc reads them."""
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise MeasurementError(f"{path}: too few points or columns")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
 def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
              reference_period, first_reference, probes=PROBES, edges=None):
     vectors = " ".join(f"v({probe})" for probe in probes)
@@ -84,7 +75,7 @@ def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
                               first_reference=first_reference, output_stand_in=True,
                               reference_edges=edges)
     spice.run(deck, folder, name=name, stop_time=stop)
-    return load(Path(folder) / f"{name}.dat")
+    return tdc.read_waves(Path(folder) / f"{name}.dat")
 
 
 def place_sweep(launch, period, delay):
@@ -148,7 +139,7 @@ def judge(waves, period, vdd):
 
 
 def top_reference(frequency):
-    """Shortest reference period of 8k + 2.5 or 8k + 5.5 ring periods above TOP_REFERENCE."""
+    """Shortest reference period of 8k plus one of TOP_PERIODS ring periods above TOP_REFERENCE."""
     periods = min(8 * k + fraction for k in range(64) for fraction in TOP_PERIODS
                   if (8 * k + fraction) / frequency >= TOP_REFERENCE)
     return periods / frequency

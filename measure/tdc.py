@@ -2,9 +2,12 @@
 # tdc.py
 # Judging TDC decisions from bench waveforms
 # ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 
 from measure import spice, system
+from measure.mismatch import instance_cell, logical_lines, read_subcircuits
 from model import tdc_decode
 
 GRAY       = (0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100)
@@ -532,6 +535,155 @@ def crossing_slope(time, difference, start=0.0):
     if not slopes:
         raise MeasureError("no crossing inside the waveform")
     return float(np.mean(slopes))
+
+
+# ================================================================================================
+# Phase sampler offsets of a mismatch netlist
+# ================================================================================================
+
+OFFSET_LEVELS    = np.arange(-0.1, 0.1001, 0.01)   # one way of the ramp, V
+OFFSET_PERIOD    = 0.6e-9
+OFFSET_FIRST     = 0.25e-9
+OFFSET_CHANGE    = 20e-12      # input step between two decisions
+# A near-threshold input regenerates up to 100 ps after the edge, past the breakpoint window.
+# The step stays at the 4.8 ps that ran the samplers' decision at ss. A 20 ps step went nan there.
+OFFSET_STEP      = 4.8e-12
+OFFSET_READ_LEAD = 50e-12
+
+
+def phase_samplers(netlist_text):
+    """Subcircuit of each phase sampler xs0 to xs7 in the tdc cell of a netlist."""
+    cells, _outside = read_subcircuits(logical_lines(netlist_text))
+    if "tdc" not in cells:
+        raise MeasureError("no tdc cell in the netlist")
+    samplers = {}
+    for line in cells["tdc"]["body"]:
+        name = line.split()[0].lower()
+        if name in {f"xs{k}" for k in range(8)}:
+            samplers[int(name[2:])] = instance_cell(line)
+    if sorted(samplers) != list(range(8)):
+        raise MeasureError("the tdc cell lacks a phase sampler")
+    return [samplers[k] for k in range(8)]
+
+
+def offset_ramp(levels):
+    """Differential inputs of the successive decisions, up through levels and back down."""
+    levels = [float(level) for level in levels]
+    return levels + levels[::-1]
+
+
+def offset_deck(header, netlist, cells, ramp, period, name):
+    """The eight samplers on one stepped input, clocked through the reference buffer, and the
+    stop time. ph(k) less ph(k+4) is the same input for every pair."""
+    changes = [(0.0, ramp[0])]
+    for index in range(1, len(ramp)):
+        instant = OFFSET_FIRST + (index - 0.4) * period
+        changes += [(instant, ramp[index - 1]), (instant + OFFSET_CHANGE, ramp[index])]
+    positive = " ".join(f"{t:.6e} {{vdd/2+{v / 2:.6e}}}" for t, v in changes)
+    negative = " ".join(f"{t:.6e} {{vdd/2-{v / 2:.6e}}}" for t, v in changes)
+    stop = OFFSET_FIRST + len(ramp) * period
+    width = period / 2 - system.REFERENCE_EDGE
+    outputs = [f"s{k}" for k in range(8)]
+    lines = [
+        f"* sampler offsets, {name}",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        ".subckt bench_inv in out vdd vss",
+        f"npinv out in vdd vdd pmos_lvt l=20n nfin=2 {system.junctions(2)}",
+        f"ninv  out in vss vss nmos_lvt l=20n nfin=2 {system.junctions(2)}",
+        ".ends bench_inv",
+        "",
+        "vsup_tdc sup_tdc 0 {vdd}",
+        "vsup_load sup_load 0 {vdd}",
+        f"vclock ref_source 0 pulse(0 {{vdd}} {OFFSET_FIRST:.4e} {system.REFERENCE_EDGE:.3e} "
+        f"{system.REFERENCE_EDGE:.3e} {width:.6e} {period:.6e})",
+        f"rclock ref_source ref_in {system.SOURCE_OHMS}",
+        f"cpad ref_in 0 {system.SOURCE_FARADS:.3e}",
+        "xref ref_in ref_clk sup_tdc 0 ref_buffer",
+        f"cref_root ref_clk 0 {{{system.LOGIC_ROOT_LOAD:.3e}*cscale}}",
+        *system.sample_breakpoints(OFFSET_FIRST, period),
+        "",
+        f"vpos pos_source 0 pwl({positive})",
+        f"vneg neg_source 0 pwl({negative})",
+    ]
+    for k in range(8):
+        source = "pos_source" if k < 4 else "neg_source"
+        lines += [f"rph{k} {source} ph{k} {RING_SOURCE_R:g}",
+                  f"cph{k} ph{k} 0 {{{RING_NODE_C:.3e}*cscale}}"]
+    for k in range(8):
+        lines += [f"xs{k} ref_clk ph{k} ph{(k + 4) % 8} s{k} sup_tdc 0 {cells[k]}",
+                  f"xload{k} s{k} load{k} sup_load 0 bench_inv",
+                  f"cs{k}_w s{k} 0 {{0.15f*cscale*wscale}}",
+                  f"cload{k}_w load{k} 0 {{0.15f*cscale*wscale}}"]
+    vectors = " ".join(f"v({net})" for net in ["ref_clk"] + outputs)
+    lines += [
+        "cref_in_w ref_in 0 {0.15f*cscale*wscale}",
+        ".option method=trap",
+        ".control",
+        "save ref_clk " + " ".join(outputs),
+        f"tran {OFFSET_STEP:.3e} {stop:.6e} 0 {OFFSET_STEP:.3e} uic",
+        "let tran_end = time[length(time) - 1]",
+        "print tran_end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat {vectors}",
+        "echo run_complete",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), stop
+
+
+def read_offsets(waves, ramp, period, vdd):
+    """Input offset (V) of each of the eight samplers, the mean of its two thresholds."""
+    if len(ramp) < 4 or len(ramp) % 2:
+        raise MeasureError("the ramp must go up and back down")
+    time = waves["time"]
+    rises = crossings(time, wave(waves, "ref_clk"), vdd / 2, rising=True)
+    if len(rises) < len(ramp):
+        raise MeasureError(f"{len(rises)} reference cycles, {len(ramp)} needed")
+
+    # A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
+    # until the next rise. Each is read just before that rise.
+    reads = rises[:len(ramp)] + period - OFFSET_READ_LEAD
+    if reads[-1] > time[-1]:
+        raise MeasureError("the run ends before the last decision is read")
+    half = len(ramp) // 2
+    offsets = []
+    for k in range(8):
+        bits = [level_at(time, wave(waves, f"s{k}"), read, vdd) for read in reads]
+        if k < 4:
+            offset, _hysteresis = ramp_offset(ramp, bits)
+        else:
+            # the opposite samplers see the input reversed, a rising ramp in the second half
+            flipped = [-level for level in ramp[half:] + ramp[:half]]
+            offset, _hysteresis = ramp_offset(flipped, bits[half:] + bits[:half])
+        offsets.append(offset)
+    return np.array(offsets)
+
+
+def read_waves(path):
+    """wrdata columns by vector name, time first."""
+    path = Path(path)
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names) or not names:
+        raise MeasureError(f"{path}: too few points or columns")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def sampler_offsets(header, netlist, vdd, folder, name="offsets", levels=OFFSET_LEVELS,
+                    period=OFFSET_PERIOD):
+    """Input offset (V) of the eight phase samplers of a mismatch netlist's tdc cell, from one
+    run that steps their shared input once a reference period up through levels and back."""
+    cells = phase_samplers(Path(netlist).read_text())
+    ramp = offset_ramp(levels)
+    deck, stop = offset_deck(header, netlist, cells, ramp, period, name)
+    spice.run(deck, folder, name=name, stop_time=stop)
+    return read_offsets(read_waves(Path(folder) / f"{name}.dat"), ramp, period, vdd)
 
 
 # ================================================================================================

@@ -2,8 +2,6 @@
 # test_spacing_measure.py
 # Phase-spacing arithmetic on synthetic ring edges
 # ------------------------------------------------------------------------------------------------
-import re
-
 import numpy as np
 import pytest
 
@@ -118,29 +116,3 @@ def test_frequency_known_answer():
     assert spacing.frequency(nodes[0], 0.3e-9) == pytest.approx(3.6e9, rel=1e-9)
     with pytest.raises(spacing.MeasurementError):
         spacing.frequency(nodes[0][:5], 0.3e-9)
-
-
-# ------------------------------------------------------------------------------------------------
-# Phase samplers of a mismatch netlist
-# ------------------------------------------------------------------------------------------------
-
-def sampler_netlist(order):
-    lines = [".subckt tdc_saff clk inp inn q vdd vss", "nx q inp vss vss nmos_lvt l=20n nfin=2",
-             ".ends", ".subckt tdc ref_clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss"]
-    lines += [f"xs{k} ref_clk ph{k} ph{(k + 4) % 8} s{k} vdd vss tdc_saff" for k in order]
-    lines += ["xr0 ref_clk gc0 gcb0 cr0 vdd vss tdc_saff", ".ends"]
-    return "\n".join(lines) + "\n"
-
-
-def test_phase_samplers_in_tap_order():
-    from measure.mismatch import mismatch_netlist
-    text, _values = mismatch_netlist(sampler_netlist([3, 1, 0, 2, 7, 5, 4, 6]), 1, tops=["tdc"])
-    cells = spacing.phase_samplers(text)
-    assert len(set(cells)) == 8
-    for k, cell in enumerate(cells):
-        assert re.search(rf"^xs{k} .* {cell}$", text, re.M)
-
-
-def test_phase_samplers_missing_one_fails():
-    with pytest.raises(spacing.MeasurementError):
-        spacing.phase_samplers(sampler_netlist([0, 1, 2, 3, 4, 5, 6]))

@@ -39,29 +39,28 @@ the plain device at a gate voltage 15 mV lower, and a test keeps this check.
 
 The run settings are listed below.
 
-| Setting                  | Value                         |
-|--------------------------|-------------------------------|
-| Target frequency         | 3.6 GHz                       |
-| Maximum step             | 2.78 ps (100 a period), trap  |
-| Start-up left out        | 0.5 ns from the ring preset   |
-| Periods averaged         | 8                             |
-| Edge threshold           | vdd/2                         |
-| Seeds                    | 1 to 10, plus a nominal run   |
+| Setting                  | Value                                          |
+|--------------------------|------------------------------------------------|
+| Target frequency         | 3.6 GHz                                        |
+| Maximum step, nominal    | 2.78 ps (100 a period), trap                   |
+| Maximum step, seeds      | 5.56 ps (50 a period), trap                    |
+| Start-up left out        | 0.5 ns from the ring preset                    |
+| Periods averaged         | 8                                              |
+| Edge threshold           | vdd/2                                          |
+| Seeds                    | 1 to 10, two side by side, plus a nominal run  |
 
 For every period between successive rising edges of ph0, the error of node k is the time of its
 nearest rising edge less the ph0 edge plus k/8 of that period. The errors are averaged over the
 eight periods. An edge more than 1/16 of a period away from its slot stops the bench.
 
-The input offsets of the eight phase samplers are measured on the same mismatch netlist of each
-seed, in a second run beside the spacing run. The eight sampler cells of that seed's TDC are
-clocked at 1.67 GHz through the reference buffer, and their inputs come from two stepped sources
-through 500 ohm onto 5 fF, so that ph(k) less ph(k+4) is the same input d for every pair. d steps
-once a reference cycle, between the decisions, from -100 to +100 mV in 10 mV steps and back down,
-with a 4.8 ps maximum step. Each threshold is therefore known within 5 mV.
-The threshold of each direction is the middle of the two levels between which the decision flips,
-and the offset is the mean of the two thresholds, which takes out the hysteresis. Samplers 4 to 7
-see -d. An offset is converted to time with the differential slope of ph0 less ph4 at its rising
-crossings in the nominal spacing run.
+The nominal runs keep the finer step because their frequency sets the fine code. At 50 steps a
+period the ring reads about 0.1% slow, which moved the correction by one fine code. The seed runs
+take the codes as set and measure each node against the ring's own period, where the coarser step
+moved a node error by 0.03 ps at most.
+
+The input offsets of the phase samplers are not measured here. The model bench draws the same
+threshold offsets on the DCO and TDC devices of seeds 1 to 10 and measures the eight samplers of
+each seed at every corner (the phase-domain model datasheet, sections 6 and 7).
 
 The bench prints the figures below.
 
@@ -71,41 +70,30 @@ The bench prints the figures below.
 | error_nominal_ps       | ps    | the same without mismatch                               |
 | frequency_ghz          | GHz   | frequency of the nominal run at the codes used          |
 | band, fine             |       | codes held for every seed                               |
-| sampler_offset_rms_mv  | mV    | rms input offset of the 80 phase samplers of ten seeds  |
-| sampler_offset_max_mv  | mV    | largest absolute offset among them                      |
-| sampler_offset_rms_ps  | ps    | the rms offset divided by the ring's slope              |
-| ring_slope_mv_per_ps   | mV/ps | slope of ph0 less ph4 at its rising crossings, nominal  |
 
-The offsets of each seed are written to sampler_offsets_mv.txt in the run folder.
+The node errors of each seed are written to errors_ps.txt in the run folder.
 
 ## 4. Results
 
 The figures below are schematic results of the bench under signoff, from
-`signoff sim -j 1 signoff/adpll.toml spacing --corner ss`, which runs the ss point and the ss
-point with every wire load doubled. Every transistor carries junction geometry. CPU covers the
-whole bench (the lock search, the nominal runs and twenty seed runs) on a shared machine.
+`signoff sim -j 1 signoff/adpll.toml spacing --corner ss --out build/signoff/after-spacing-ss`,
+which runs the ss point and the ss point with every wire load doubled. Every transistor carries
+junction geometry. CPU covers the whole bench (the lock search, the nominal runs and ten seed
+runs) on a shared machine.
 
 | Corner       | Band | Fine | Frequency (GHz) | error_nominal_ps | error_ps | CPU (min) |
 |--------------|------|------|-----------------|------------------|----------|-----------|
-| ss           | 4    | 55   | 3.601           | 0.17             | 4.39     | 11.4      |
-| ss, wscale 2 | 4    | 49   | 3.600           | 0.25             | 4.53     | 11.9      |
+| ss           | 4    | 55   | 3.601           | 0.17             | 4.36     | 5.4       |
+| ss, wscale 2 | 4    | 49   | 3.600           | 0.25             | 4.50     | 5.5       |
 
-The specification row (5 ps at most) is met at ss with 0.61 ps to spare, and the worst node is ph6
-with seed 8. The doubled-wire row has the same limit and is met with 0.47 ps to spare. Before the
-junction geometry the same row read 4.70 ps, so the junction load moved the margin from 0.30 ps to
-0.61 ps. The tt and ff corners were not run with the junctions.
+The specification row (5 ps at most) is met at ss with 0.64 ps to spare, and the worst node is ph6
+with seed 8. The doubled-wire row has the same limit and is met with 0.50 ps to spare. With the
+seeds at 100 steps a period, the same run read 4.39 ps and 4.53 ps
+(`--out build/signoff/base-spacing-ss`). Before the junction geometry the ss row read 4.70 ps.
+The tt and ff corners were not run with the junctions.
 
-The sampler offsets of the same runs are given below. Each offset is known within 5 mV.
-
-| Corner       | sampler_offset_rms_mv | sampler_offset_max_mv | ring_slope_mv_per_ps | sampler_offset_rms_ps |
-|--------------|-----------------------|-----------------------|----------------------|-----------------------|
-| ss           | 20.7                  | 60                    | 30.2                 | 0.69                  |
-| ss, wscale 2 | 20.6                  | 60                    | 30.3                 | 0.68                  |
-
-The offsets come from transistor runs with 15 mV sigma per device, and their time equivalent is
-the static error that each sampler adds to its phase decision. The rms of the node errors over
-the ten seeds is 1.84 ps at ss (1.87 ps with doubled wires), so the two together give about
-2.0 ps rms of static error per phase decision. The plan budgets 1.0 ps rms of output jitter for
-this line. How much of the static error reaches the output depends on the dither and the loop, so
-the model has to take it from these figures (spacing.sampler_offset_rms_ps and the node errors)
-before the budget can be judged. No circuit change was made for it.
+The rms of the node errors over the ten seeds is 1.83 ps at ss (1.86 ps with doubled wires). With
+the sampler offsets of the model bench at ss (0.72 ps rms as a time), that gives about 2.0 ps rms of
+static error per phase decision. The plan budgets 1.0 ps rms of output jitter for this line. How
+much of the static error reaches the output depends on the dither and the loop, and the model bench
+carries both into its spur figure. No circuit change was made for it.

@@ -143,14 +143,15 @@ clk0 and clk4), because it only loads the taps here, and every TDC output and di
 two-fin inverter. The maximum step is 4.8 ps at tt, 6 ps at ss and 3 ps at ff, with the
 step-limiting corners of the nan note across each sampling window.
 
-A first run of 3 ns with a single reference edge at 1 ns gives the ring period, the delay of the
-reference path and the ph4 rises that clock the divider's output. The divider runs evenly from
-its second edge. The second run places its reference edges on the divider edges that follow,
-the first edge at 1 ns or later. The eight edges come from a PWL source, one a divider cycle, and
-the divider edge less the reference edge is set as listed below, in DCO periods. Each edge falls
-in its own whole period from 3 to -4, at its own eighth of the period and at its own sixteenth
-within that eighth. Every fine code, every count difference and eight positions within a code
-are judged once at each frequency. The high time of the reference is 4.92 DCO periods.
+A first run of 2 ns with a single reference edge at 0.6 ns gives the ring period (from the ph0 rises
+after 1 ns), the delay of the reference path and the ph4 rise that clocked the divider's second
+edge. The divider runs evenly from that edge, and the ring period read after 1 ns lies within 0.04
+ps of the period read from 1.5 to 3 ns. The second run places its reference edges on the divider
+edges that follow, the first edge at 0.7 ns or later. The eight edges come from a PWL source, one a
+divider cycle, and the divider edge less the reference edge is set as listed below, in DCO periods.
+Each edge falls in its own whole period from 3 to -4, at its own eighth of the period and at its own
+sixteenth within that eighth. Every fine code, every count difference and eight positions within a
+code are judged once at each frequency. The high time of the reference is 4.92 DCO periods.
 
 | Edge | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -181,22 +182,22 @@ The bench prints the figures below.
 | band_4g8, fine_4g8 (and 3g6) | | DCO codes |
 
 The following table gives the schematic results of the bench under signoff, one run a column:
-`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/trim-tdc-tt8`,
-the same at ff (build/signoff/trim-tdc-ff), and
-`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --out build/signoff/tdcjudge-ss`, which runs
+`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/after-tdc-tt`,
+the same at ff (build/signoff/after-tdc-ff), and
+`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --out build/signoff/after2-tdc-ss`, which runs
 ss and ss with doubled wires. The decoder used COUNT_DELAY = 1.
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
-| error_lsb (eighths) | 0.46 | 0.45 | 0.43 | 0.43 |
-| error at 4.8 GHz, 3.6 GHz (eighths) | 0.46, 0.42 | 0.39, 0.45 | 0.42, 0.43 | 0.43, 0.42 |
+| error_lsb (eighths) | 0.45 | 0.44 | 0.45 | 0.44 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.45, 0.44 | 0.40, 0.44 | 0.42, 0.45 | 0.43, 0.44 |
 | Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.27, 0.97 | 1.69, 1.29 | 1.00, 0.76 | 2.02, 1.54 |
-| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 15.0, 18.4 | 16.5, 23.4 | 12.1, 10.1 | 22.9, 28.0 |
-| Judged range at 4.8 GHz (periods) | -3.78 to 3.81 | -3.81 to 3.80 | -3.76 to 3.83 | -3.84 to 3.77 |
-| Judged range at 3.6 GHz (periods) | -3.79 to 3.79 | -3.81 to 3.78 | -3.76 to 3.82 | -3.83 to 3.76 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 15.9, 15.8 | 18.4, 21.5 | 11.6, 14.4 | 24.2, 26.1 |
+| Judged range at 4.8 GHz (periods) | -3.78 to 3.81 | -3.81 to 3.80 | -3.76 to 3.83 | -3.84 to 3.78 |
+| Judged range at 3.6 GHz (periods) | -3.77 to 3.80 | -3.79 to 3.79 | -3.78 to 3.81 | -3.80 to 3.77 |
 | Judged edges, invalid words | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
 | Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/48, 4/55 | 18/40, 27/76 | 0/40, 4/49 |
-| CPU of the bench (min) | 9.3 | 11.1 | 15.7 | 10.4 |
+| CPU of the bench (min) | 10.6 | 10.2 | 17.3 | 9.6 |
 
 The ff point runs at 3 ps, because a 4.8 ps step stopped with a nan solution at 17.74 ns in the
 4.8 GHz sweep (see the note on nan solutions at the reference edge). Every judged word lies
@@ -216,11 +217,13 @@ and span at each corner.
 The word bench also runs the counter at band 0 and fine code 0, the highest frequency the logic can
 ask of the DCO. The first end of the lock search's tuning range, which is that code run with the
 probe step of the DCO search, gives the ring frequency, and the reference period of the counter
-run is set to the shortest 8k + 2.5 or 8k + 5.5 ring periods that is at least 0.7 ns.
+run is set to the shortest 8k + 2.625 or 8k + 5.625 ring periods that is at least 0.7 ns.
 Every reference cycle then holds a count of 2, 3, 5 or 6 periods modulo 8, which a stopped,
 doubled or reversed counter cannot match. The faster reference only shortens the run, because the
 counter does not depend on it. The run uses the deck, divider ratio (9) and maximum step of the
-word bench and lasts two settling edges and eight judged reference cycles.
+word bench and lasts two settling edges and four judged reference cycles. The reference edges
+step by five eighths of a ring period, and the five judged edges fall in five different eighths
+of it.
 
 Each step of a sampled word is compared with the ring periods between its two sampling instants.
 An instant is the ref_clk crossing plus 20 ps of aperture less the measured delay from the phase
@@ -256,14 +259,14 @@ right. The bench prints the figures below.
 | top_ghz | GHz | ring frequency of the counter run at band 0, fine 0 |
 | highest_band | | fastest band tried that counts right, -1 for none |
 
-The following table gives the schematic results of the runs of section 6 (build/signoff/trim-tdc-tt8,
-tdcjudge-ss and trim-tdc-ff).
+The following table gives the schematic results of the runs of section 6 (build/signoff/after-tdc-tt,
+after2-tdc-ss and after-tdc-ff).
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
 | top_ghz | 7.53 | 5.05 | 10.75 | 4.99 |
-| counter_errors, counter_cycles | 0, 8 | 0, 8 | 0, 8 | 0, 8 |
-| capture_errors, capture_cycles | 0, 4 | 0, 4 | 0, 11 | 0, 4 |
+| counter_errors, counter_cycles | 0, 4 | 0, 4 | 0, 4 | 0, 4 |
+| capture_errors, capture_cycles | 0, 2 | 0, 2 | 0, 6 | 0, 2 |
 | highest_band | 0 | 0 | 0 | 0 |
 
 At ff the counter run at band 0 ran at 10.75 GHz and counted right. No slower band was tried

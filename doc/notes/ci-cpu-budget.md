@@ -8,9 +8,9 @@ gives about 290 CPU-minutes. The table lists them, with the runs of the previous
 | Bench | Runs | Previous stage | This stage |
 |---|---|---|---|
 | loop | tt only (whole loop), now tt, ss and ff (split pair) | 81 | 32.2, 31.1 and 45.1 |
-| tdc | tt, ss, ss with doubled wires, ff | 59.5 | 9.3, 11.2, 10.4, 15.7 |
+| tdc | tt, ss, ss with doubled wires, ff | 10.3, 8.7, 9.4, 16.1 | 10.6, 10.2, 9.6, 17.3 on a loaded machine |
 | model | tt, ss, ff, and again under the fine_unit_capacitor fault | 22 | 8.1, 5.3, 6.0, twice, and about 1.6 a corner of Python |
-| spacing | ss, ss with doubled wires | 22.8 | 13.1, 12.8 on a loaded machine |
+| spacing | ss, ss with doubled wires | 13.8, 12.2 | 5.4, 5.5 |
 | dco | tt, ss, ss at -40 C, ss with doubled wires, ff | 26.5 | 3.5, 4.1, 3.7, 4.6, 3.5 |
 | divider | tt, ss, ff | 20.9 | about 7 a corner |
 | dither | tt, ss, ff | | 1.7, 2.0, 1.8 |
@@ -19,8 +19,13 @@ gives about 290 CPU-minutes. The table lists them, with the runs of the previous
 The tdc and dco benches were cut by sharing one DCO run among their searches, starting the sweep
 once the divider runs evenly, fewer but sufficient sweep edges, and a coarser step where the figure
 does not move (doc/notes/tdc-bench-cpu.md, doc/notes/dco-bench-cpu.md). They fell from 86 to about
-66 CPU-minutes. The spacing bench kept its settings, because every cut tried moved a threshold or the
-figure (doc/notes/spacing-bench-cpu.md).
+66 CPU-minutes. The spacing bench no longer measures the sampler offsets, which the model bench
+measures for the same seeds at every corner, and its seed runs take 50 steps a period. Its two
+points fell from 30.5 to 10.9 CPU-minutes in runs one after the other here (26.0 in the last CI run,
+the note on the spacing bench CPU). The tdc bench runs a shorter probe and a counter run of four
+cycles. Its five-block time points fell by about a tenth. Its two sweeps, about three quarters of
+them, keep one reference edge a divider cycle, as the plan tests of the sweep require (the note on
+the TDC word bench CPU).
 
 The largest part is now the transistor leg at ff. The five blocks stop with "timestep too small" at
 a 4.8 ps step there, so the leg runs at 3 ps and its transient takes about 38 CPU-minutes, against

@@ -64,3 +64,60 @@ and the counter runs gave the same counts. The sampling delay moved by up to 2.3
 16.5 ps at ss and 4.8 GHz), because eight edges bound the widest agreeing range of delays less
 tightly than ten. No run stopped and no word was invalid. With the whole bench at 41.4
 CPU-minutes, ff alone stays over 10 minutes at 3 ps.
+
+## Second cut
+
+The last CI run gave 10.3 CPU-minutes at tt, 8.7 at ss, 9.4 at ss with doubled wires and 16.1 at
+ff. The five-block decks still take nearly all of it, and the two sweeps most of those. The table
+below gives the time points of each deck at tt, before and after the cut.
+
+| Run | Deck | Before | After |
+|---|---|---|---|
+| Range ends of the lock search | DCO | 2630 | 2630 |
+| Two lock searches | DCO | 5854 | 5854 |
+| Probes | five blocks | 683 twice | 475 twice |
+| Sweeps at 4.8 and 3.6 GHz | five blocks | 3989 and 5182 | 3993 and 5182 |
+| Counter run at band 0 | five blocks | 2365 | 1573 |
+
+Three things changed.
+
+1. The probe runs 2 ns instead of 3 ns, with its reference edge at 0.6 ns. The divider's second
+   edge (0.26 ns at 4.8 GHz and 0.33 ns at 3.6 GHz at tt) is already on the nine-period grid and
+   places the sweep. The ring period read from 1 to 2 ns lies within 0.04 ps of the period read
+   from 1.5 to 3 ns, which moves the last sweep edge by under 3 ps.
+2. The counter run judges four reference cycles instead of eight. Its reference period is now
+   8k + 2.625 or 8k + 5.625 ring periods. The edges step by five eighths of a period, and the
+   five judged edges fall in five different eighths. With 8k + 2.5 the edges came back to two
+   phases of the ring, and eight cycles spread them only through the drift of a ring that ran
+   0.5 to 0.7% slower than on the deck of the lock search.
+3. The sweep may start at 0.7 ns instead of 1 ns. Its first edge lies 3.79 periods before a divider
+   edge, and those fall every nine periods. At tt and ss no divider edge moved the first edge into
+   the earlier window, and the sweeps kept their length.
+
+The table below compares the bench before the cut (run from the previous revision with `signoff sim
+-j 1 signoff/adpll.toml tdc --corner tt --at wscale=1`, the same at ff, and `--corner ss` for ss and
+ss with doubled wires) with the same runs after it (folders after-tdc-tt, after-tdc-ff and
+after2-tdc-ss under build/signoff), on the schematic. The runs went one after the other on a machine
+shared with other work, and the same bench gave 8.5 and 10.2 CPU-minutes at ss in two runs an hour
+apart. The time points of the five-block decks are the steadier measure.
+
+| Point | CPU before (min) | CPU after (min) | Five-block points before, after | error_lsb before, after |
+|---|---|---|---|---|
+| tt | 11.95 | 10.57 | 12902, 11698 | 0.460, 0.447 |
+| ss | 10.25 | 10.20 | 11388, 10160 | 0.448, 0.444 |
+| ss, wscale 2 | 9.57 | 9.63 | 11411, 10174 | 0.429, 0.436 |
+| ff | 19.67 | 17.34 | 20667, 18529 | 0.426, 0.445 |
+
+The five-block time points fell by 9 to 11%, about 1 CPU-minute a point and 2 at ff. The word
+error moved by 0.02 eighths at most, against a margin of 0.55. The counter delays stayed within
+0.01 eighths, every counter run at band 0 counted right, and no word was invalid.
+
+The sweeps are now 78% of the five-block time points at tt and are left as they are. Eight edges on
+successive divider cycles of nine periods, with the offset falling from edge to edge, span 70.6
+periods. Two edges can share a divider cycle when the second lies at least 4.92 periods (the high
+time) and one more period after the first, and each is still read against the divider edge before
+its own read. In the order 2.445, -3.789, -0.727, 0.727, 3.789, -2.445, -1.008, 1.008 the same eight
+offsets span 46.4 periods, which would take about a third off each sweep (about 1.8 CPU-minutes at
+tt). The plan tests of the sweep require one edge a divider cycle in falling order, and that change
+needs them changed first. A longer step at tt was not tried, because the step table is shared with
+the work on the ff step.
