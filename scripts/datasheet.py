@@ -72,15 +72,19 @@ def read_values(path):
     return rows
 
 
-def collect(runs, previous=()):
-    """Figures keyed by (row, where), later runs first to the post."""
+def collect(runs, previous=(), limits=None):
+    """Figures keyed by row and point, a later run replacing an earlier one's figure."""
+    specs, corners = limits if limits is not None else limits_from()
+    by_spec = {spec["name"]: spec for spec in specs}
     figures = {(row["row"], row["where"]): dict(row) for row in previous}
     for label, path in runs:
         for row in read_values(path):
             if row["value"] == "":
                 continue
             float(row["value"])
-            figures[(row["row"], row["where"])] = {**row, "run": label}
+            where = canonical(row["where"], corners)
+            if row["row"] in by_spec and belongs(by_spec[row["row"]], where, corners):
+                figures[(row["row"], where)] = {**row, "where": where, "run": label}
     return [figures[key] for key in sorted(figures)]
 
 
@@ -130,6 +134,46 @@ def limit_text(spec):
     return f"at least {number(spec['min'])}"
 
 
+def point(where):
+    """Corner and the values set apart from it, from a point such as 'ss temp=-40'."""
+    corner, *settings = where.split()
+    values = {}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        if not name or not value:
+            raise DatasheetError(f"point {where!r} is not CORNER NAME=VALUE ...")
+        values[name] = float(value)
+    return corner, values
+
+
+def nominal(corner, corners):
+    """Temperature and parameters of a corner of the limits."""
+    for entry in corners:
+        if entry["name"] == corner:
+            return {"temp": float(entry["temp"]),
+                    **{name: float(value) for name, value in entry.get("params", {}).items()}}
+    raise DatasheetError(f"no corner {corner!r} in the limits")
+
+
+def belongs(spec, where, corners):
+    """Whether a figure at this point is one that the row names."""
+    corner, values = point(where)
+    if corner not in spec.get("corners", CORNERS):
+        return False
+    wanted = {**nominal(corner, corners), **{k: float(v) for k, v in spec.get("at", {}).items()}}
+    return all(wanted.get(name) == value for name, value in values.items()) and all(
+        values.get(name, nominal(corner, corners).get(name)) == value
+        for name, value in wanted.items())
+
+
+def canonical(where, corners):
+    """The point without the settings that equal its corner's own."""
+    corner, values = point(where)
+    own = nominal(corner, corners)
+    extra = [f"{name}={value:g}" for name, value in values.items() if own.get(name) != value]
+    return " ".join([corner] + extra)
+
+
 def column(where):
     corner = where.split()[0]
     if corner not in CORNERS:
@@ -147,11 +191,16 @@ def source(spec, wheres):
     return text
 
 
-def table(specs, figures):
+def table(specs, figures, corners=None):
     """Markdown table of every row, in the order of the limits."""
     by_row = {}
     for figure in figures:
         by_row.setdefault(figure["row"], []).append(figure)
+    if corners is not None:
+        by_spec = {spec["name"]: spec for spec in specs}
+        by_row = {name: [row for row in rows if name in by_spec
+                         and belongs(by_spec[name], row["where"], corners)]
+                  for name, rows in by_row.items()}
     lines = ["| Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
@@ -180,11 +229,12 @@ def replace_between(text, block, path):
     return pattern.sub(lambda _: f"{BEGIN}\n{block}\n{END}", text)
 
 
-def specs_from(path=LIMITS):
-    specs = tomllib.loads(Path(path).read_text()).get("spec", [])
-    if not specs:
-        raise DatasheetError(f"{path}: no [[spec]] rows")
-    return specs
+def limits_from(path=LIMITS):
+    """[[spec]] rows and [[corner]] entries of the limits."""
+    limits = tomllib.loads(Path(path).read_text())
+    if not limits.get("spec") or not limits.get("corner"):
+        raise DatasheetError(f"{path}: no [[spec]] rows or [[corner]] entries")
+    return limits["spec"], limits["corner"]
 
 
 # ================================================================================================
@@ -211,7 +261,8 @@ def main(argv=None):
         write_figures(collect(runs, previous))
         return 0
 
-    block = table(specs_from(), read_figures())
+    specs, corners = limits_from()
+    block = table(specs, read_figures(), corners)
     for path in TARGETS:
         path.write_text(replace_between(path.read_text(), block, path))
     return 0

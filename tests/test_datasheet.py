@@ -33,7 +33,8 @@ def test_margin_takes_the_worst_figure_in_either_order():
 def test_a_later_run_replaces_only_its_own_points(tmp_path):
     first = values(tmp_path, "first.csv", "dco_row,tt,1.0,GHz,schematic\ndco_row,ss,2.0,GHz,schematic\n")
     second = values(tmp_path, "second.csv", "dco_row,ss,3.0,GHz,schematic\n")
-    figures = datasheet.collect([("one", first), ("two", second)])
+    limits = ([{"name": "dco_row"}], [{"name": "tt", "temp": 25}, {"name": "ss", "temp": 125}])
+    figures = datasheet.collect([("one", first), ("two", second)], limits=limits)
     found = {(row["where"], row["value"], row["run"]) for row in figures}
     assert found == {("tt", "1.0", "one"), ("ss", "3.0", "two")}
 
@@ -58,8 +59,28 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         datasheet.read_values(garbled)
     bad = values(tmp_path, "bad.csv", "dco_row,tt,abc,GHz,schematic\n")
     with pytest.raises(ValueError):
-        datasheet.collect([("one", bad)])
+        datasheet.collect([("one", bad)], limits=([{"name": "dco_row"}], [{"name": "tt"}]))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_between("no markers here", "table", "README.md")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.column("corner9")
+
+
+def test_only_the_points_that_a_row_names_are_kept():
+    corners = [{"name": "tt", "temp": 25, "params": {"wscale": 1.0}},
+               {"name": "ss", "temp": 125, "params": {"wscale": 1.0}}]
+    plain = {"name": "range_low"}
+    cold = {"name": "range_low_ss_cold", "corners": ["ss"], "at": {"temp": -40}}
+    assert datasheet.belongs(plain, "tt temp=25.0 wscale=1.0", corners)
+    assert not datasheet.belongs(plain, "ss temp=-40", corners)
+    assert datasheet.belongs(cold, "ss temp=-40", corners)
+    assert not datasheet.belongs(cold, "tt temp=25.0 wscale=1.0", corners)
+    assert not datasheet.belongs(cold, "ss", corners)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.belongs(plain, "ss temp", corners)
+
+
+def test_a_point_at_its_corner_s_own_settings_reads_as_the_corner():
+    corners = [{"name": "ff", "temp": -40, "params": {"wscale": 1.0}}]
+    assert datasheet.canonical("ff temp=-40.0 wscale=1.0", corners) == "ff"
+    assert datasheet.canonical("ff wscale=2", corners) == "ff wscale=2"

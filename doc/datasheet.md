@@ -135,19 +135,19 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 <!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
 | Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.204 | 0.3964 | schematic | ci-19859bd |
-| range_high | at least 4.8 | GHz | 7.572 | 5.071 | 10.8 | 0.2713 | schematic | ci-19859bd |
-| band_overlap | at least 25 | % | 46.65 | 46.19 | 47.4 | 21.19 | schematic | ci-19859bd |
-| cold_start | at most 4 | us | 1.528 | 1.752 | 1.395 | 2.248 | model, parameters from the schematic | ci-19859bd |
-| relock | at most 1 | us | 0.5525 | 0.8025 | 0.295 | 0.1975 | model, parameters from the schematic | ci-19859bd |
-| bandwidth | 6 to 10 | MHz | 6.589 | 6.444 | 6.582 | 0.4444 | model, parameters from the schematic | ci-19859bd |
-| peaking | at most 1.5 | dB | 0.84 | 0.8542 | 0.8407 | 0.6458 | model, parameters from the schematic | ci-19859bd |
-| jitter | at most 5 | ps | 2.495 |  |  | 2.505 | model, parameters from the schematic | ci-19859bd |
-| spur | at most -30 | dBc | -30.68 | -30.56 | -31.28 | 0.5628 | model, parameters from the schematic | ci-19859bd |
-| phase_spacing | at most 5 | ps |  | 4.394 |  | 0.6061 | schematic | ci-19859bd |
+| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.204 | 0.3964 | schematic | blocks-1649d6c |
+| range_high | at least 4.8 | GHz | 7.569 | 5.068 | 10.79 | 0.2685 | schematic | blocks-1649d6c |
+| band_overlap | at least 25 | % | 46.75 | 45.95 | 47.14 | 20.95 | schematic | blocks-1649d6c |
+| cold_start | at most 4 | us | 1.528 | 1.752 | 1.395 | 2.248 | model, parameters from the schematic | model-b71100a |
+| relock | at most 1 | us | 0.5525 | 0.8025 | 0.295 | 0.1975 | model, parameters from the schematic | model-b71100a |
+| bandwidth | 6 to 10 | MHz | 6.589 | 6.444 | 6.582 | 0.4444 | model, parameters from the schematic | model-b71100a |
+| peaking | at most 1.5 | dB | 0.84 | 0.8542 | 0.8407 | 0.6458 | model, parameters from the schematic | model-b71100a |
+| jitter | at most 5 | ps | 2.497 |  |  | 2.503 | model, parameters from the schematic | model-b71100a |
+| spur | at most -30 | dBc | -30.68 | -30.56 | -31.28 | 0.5628 | model, parameters from the schematic | model-b71100a |
+| phase_spacing | at most 5 | ps |  | 4.361 |  | 0.6391 | schematic | tdc-09d3e80 |
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
-| spur_stretch (stretch) | at most -35 | dBc | -30.68 | -30.56 | -31.28 | -4.437 | model, parameters from the schematic | ci-19859bd |
-| modulator_1ghz (stretch) | at least 0 | ps | | | | not measured | | |
+| spur_stretch (stretch) | at most -35 | dBc | -30.68 | -30.56 | -31.28 | -4.437 | model, parameters from the schematic | model-b71100a |
+| modulator_1ghz (stretch) | at least 0 | ps | 468.6 |  |  | 468.6 | routed modulator | flow-224a9e3 |
 | lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | ci-19859bd |
 | lock_typical_count | at most 0.25 | periods | 0.007996 |  |  | 0.242 | schematic, transistor leg | ci-19859bd |
 | lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | ci-19859bd |
@@ -155,25 +155,25 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | ci-19859bd |
 | model_agreement | at most 20 | % | 4.972 | 6.068 | 3.742 | 13.93 | model against the transistor leg | ci-19859bd |
 | selftest_count | at most 1 | lsb | 0.7481 | 0.0153 | 0.4757 | 0.2519 | schematic, transistor leg | ci-19859bd |
-| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | ci-19859bd |
-| range_high_ss_cold | at least 4.8 | GHz |  | 6.38 |  | 1.58 | schematic | ci-19859bd |
-| band_overlap_ss_cold | at least 25 | % |  | 46.1 |  | 21.1 | schematic | ci-19859bd |
-| tdc_error | at most 1 | lsb | 0.4602 | 0.4479 | 0.4257 | 0.5398 | schematic | ci-19859bd |
-| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | ci-19859bd |
+| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
+| range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
+| band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
+| tdc_error | at most 1 | lsb | 0.4473 | 0.4443 | 0.4454 | 0.5527 | schematic | tdc-09d3e80 |
+| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
-| logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | ci-19859bd |
-| logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | ci-19859bd |
+| logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-86500dd |
+| logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | logic-86500dd |
 | modulator_exact | at most 0 | samples | 0 |  |  | 0 | RTL | ci-19859bd |
 | modulator_mean | at most 0.5 | lsb | 3.454e-06 |  |  | 0.5 | RTL | ci-19859bd |
 | modulator_slope | 57 to 63 | dB/decade | 60.17 |  |  | 2.829 | RTL | ci-19859bd |
 | flow_setup | at least 0 | ps | | | | not measured | | |
 | flow_hold | at least 0 | ps | | | | not measured | | |
 | flow_violations | at most 0 | markers | | | | not measured | | |
-| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.003 |  | 2.597 | schematic, doubled wires | ci-19859bd |
-| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.012 |  | 0.2116 | schematic, doubled wires | ci-19859bd |
-| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.1 |  | 14.1 | schematic, doubled wires | ci-19859bd |
-| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.527 |  | 0.4729 | schematic, doubled wires | ci-19859bd |
-| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4291 |  | 0.5709 | schematic, doubled wires | ci-19859bd |
+| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.004 |  | 2.596 | schematic, doubled wires | blocks-1649d6c |
+| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.009 |  | 0.2087 | schematic, doubled wires | blocks-1649d6c |
+| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.14 |  | 14.14 | schematic, doubled wires | blocks-1649d6c |
+| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.5 |  | 0.4999 | schematic, doubled wires | tdc-09d3e80 |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4358 |  | 0.5642 | schematic, doubled wires | tdc-09d3e80 |
 <!-- end of results table -->
 
 ## 6. Supply
@@ -227,7 +227,15 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 
 | Run | What was run |
 |---|---|
-| ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic) |
+| ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output, power and mash benches have not changed since. |
+| blocks-1649d6c | `signoff sim -j 1 signoff/adpll.toml dco --corner C` and `... divider --corner C` for C = tt, ss and ff at commit 1649d6c (schematic), with the ss -40 C and doubled-wire points of the dco bench |
+| model-b71100a | `signoff sim -j 1 signoff/adpll.toml model --corner C` for C = tt, ss and ff at commit b71100a (model, with parameters from the schematic) |
+| tdc-09d3e80 | `signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff and `... spacing --corner ss` at commit 09d3e80 (schematic), with their doubled-wire points at ss |
+| logic-86500dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit 86500dd (RTL in Icarus around the model plant) |
+| flow-224a9e3 | `signoff sim -j 1 signoff/adpll.toml mash_flow` at commit 224a9e3, when the bench was configured there (routed modulator, slow corner with the 5% derate) |
+
+The flow rows and modulator_1ghz are judged at the flow's own slow and fast corners and stand in
+the tt column, where the limits place them.
 
 ## 9. Open items
 
