@@ -26,7 +26,6 @@ from measure.loopdeck import (  # noqa: E402
 
 CI_CORNERS       = ("tt",)        # the whole loop's other corners run by make loop-corners
 RUN_CYCLES       = 80             # tracked cycles of the whole loop, within the 200-cycle limit
-MAX_STEP         = 4.8e-12        # 50 a period, with step corners across each sampling decision
 START_ERROR      = 0.15           # periods, the phase error the whole loop starts from
 PRESET_CYCLES    = 8              # open-loop cycles before the divider start, for the preset
 
@@ -106,6 +105,7 @@ def whole_loop(args, header, netlist, corner):
 
     total_cycles = start_cycle + SEQUENCE_CYCLES + args.cycles
     stop_time = FIRST_EDGE + (total_cycles + 0.25) * REFERENCE_PERIOD
+    max_step = leg_max_step(corner["corner"])
     spice.spiceinit(folder)
 
     # Short run to the first tracked cycles: the ring's start phase and the integrator preset
@@ -115,7 +115,7 @@ def whole_loop(args, header, netlist, corner):
         spice.spiceinit(preset)
         source_file(plan, preset / "registers.txt")
         preset_stop = FIRST_EDGE + (start_cycle + SEQUENCE_CYCLES + 3.25) * REFERENCE_PERIOD
-        spice.run(deck(header, netlist, corner, f"{preset_stop:.6e}", f"{MAX_STEP:.4e}", 0),
+        spice.run(deck(header, netlist, corner, f"{preset_stop:.6e}", f"{max_step:.4e}", 0),
                   preset, "preset", stop_time=preset_stop)
         start_error, release_wait, first_tracked, frequency = start_point(
             preset, corner["vdd"], ratio)
@@ -133,7 +133,7 @@ def whole_loop(args, header, netlist, corner):
         cpu_seconds = float("nan")
     else:
         before = spice.child_cpu_seconds()
-        text = spice.run(deck(header, netlist, corner, f"{stop_time:.6e}", f"{MAX_STEP:.4e}",
+        text = spice.run(deck(header, netlist, corner, f"{stop_time:.6e}", f"{max_step:.4e}",
                               rotation),
                          folder, "loop", stop_time=stop_time)
         cpu_seconds = spice.child_cpu_seconds() - before
@@ -214,7 +214,8 @@ def leg_run(header, netlist, corner, folder, plan, schedule, delay, ratio, frequ
             measure_only):
     """The leg's one transient with its reference shifts; returns its log and CPU seconds."""
     stop_time = FIRST_EDGE + (schedule["end"] + 0.25) * REFERENCE_PERIOD
-    shift = shift_lines(corner["vdd"], schedule["release"], delay, ratio, 1 / frequency)
+    shift = shift_lines(corner["vdd"], schedule["release"], delay, ratio, 1 / frequency,
+                        corner["corner"])
     if measure_only:
         return (folder / "leg.log").read_text(), float("nan")
     spice.spiceinit(folder)
@@ -289,7 +290,8 @@ def split_pair(args, header, netlist, corner):
                                                   "ratios": ratios}, indent=1) + "\n")
     text, cpu_seconds = leg_run(header, netlist, corner, folder, plan, schedule, delay,
                                 ratios[0], frequency, args.measure_only)
-    stops = shift_lines(corner["vdd"], schedule["release"], delay, ratios[0], 1 / frequency)[1]
+    stops = shift_lines(corner["vdd"], schedule["release"], delay, ratios[0], 1 / frequency,
+                        corner["corner"])[1]
     start = printed_shift(text, 1 / frequency, stops)
     period_ps = 1e12 / (ratios[0] * REFERENCE_HZ)
     leg, applied, logic = leg_figures(folder, corner["vdd"], ratios, schedule, delay, period_ps)

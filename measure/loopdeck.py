@@ -21,9 +21,12 @@ REFERENCE_HZ     = 400e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FIRST_EDGE       = 1e-9
 RESET_EDGE       = 0.2e-9         # d_source drops changes in the first 0.1 ns or so
+FIRST_WRITE      = 2              # reference cycle of the first register write
 EDGE_TIME        = 20e-12
 SOURCE_OHMS      = 50
 SOURCE_FARADS    = 20e-15         # the source's wiring and pad at ref_in, see the loop notes
+CORNER_DELAY     = 20e-12         # dither delay ahead of the samplers, added to the step corners
+CORNER_PROCESSES = ("ff",)        # where the samplers regenerate within one step
 OUTPUT_LOAD      = 20e-15
 
 FRACTION_BITS    = 24
@@ -93,10 +96,11 @@ def word_writes(word):
     return [(WORD_LOW, fraction & 0xFFFF), (WORD_HIGH, (integer << 8) | (fraction >> 16))]
 
 
-def register_plan(band, fine, gain, word, control=CONTROL_START):
+def register_plan(band, fine, gain, word, control=CONTROL_START, first=FIRST_WRITE):
     """Register writes, one a reference cycle, and the cycle of the start write."""
+    if first < 1:
+        raise ValueError(f"first write in cycle {first}, before the reset is released")
     writes = [(GAIN, gain), (BAND, band), (FINE, fine), *word_writes(word), (CONTROL, control)]
-    first = 2
     plan = [(first + index, address, data) for index, (address, data) in enumerate(writes)]
     return plan, first + len(writes) - 1
 
@@ -113,22 +117,25 @@ def source_file(plan, path, read_from=None, read_address=0):
         return " ".join(f"{b}s" for b in bits)
 
     # A falling edge on rst_n at once resets the logic before its outputs reach the blocks.
-    lines = [f"0 {vector(1, 0, 0, 0)}", f"{RESET_EDGE:.6e} {vector(0, 0, 0, 0)}"]
-    lines.append(f"{FIRST_EDGE + 0.5 * REFERENCE_PERIOD:.6e} {vector(1, 0, 0, 0)}")
+    # The release at cycle 1's set-up instant may carry that cycle's write.
+    vectors = {0.0: vector(1, 0, 0, 0), RESET_EDGE: vector(0, 0, 0, 0)}
     taken = {cycle: (address, data) for cycle, address, data in plan}
     if len(taken) != len(plan):
         raise ValueError("two register writes in one reference cycle")
+    if min(taken) < 1:
+        raise ValueError(f"write in cycle {min(taken)}, before the reset is released")
     if read_from is not None and read_from <= max(taken):
         raise ValueError(f"read from cycle {read_from} before the last write")
     last = max(taken) + 1 if read_from is None else read_from
-    for cycle in range(min(taken), last + 1):
+    for cycle in range(1, last + 1):
         when = FIRST_EDGE + (cycle - 0.5) * REFERENCE_PERIOD
         if cycle in taken:
-            lines.append(f"{when:.6e} {vector(1, 1, *taken[cycle])}")
+            vectors[when] = vector(1, 1, *taken[cycle])
         elif read_from is not None and cycle >= read_from:
-            lines.append(f"{when:.6e} {vector(1, 0, read_address, 0)}")
+            vectors[when] = vector(1, 0, read_address, 0)
         else:
-            lines.append(f"{when:.6e} {vector(1, 0, 0, 0)}")
+            vectors[when] = vector(1, 0, 0, 0)
+    lines = [f"{when:.6e} {bits}" if when else f"0 {bits}" for when, bits in vectors.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -168,15 +175,23 @@ def top_ports(path=TOP):
     return ports
 
 
-def break_sources(first=FIRST_EDGE):
+def step_corners(process, first=FIRST_EDGE):
+    """Step-corner sources across the samplers' decisions, which the dither delay puts later
+    than in the block decks, or none where the samplers regenerate over several steps."""
+    if process not in ("tt", "ss", "ff"):
+        raise ValueError(f"no step corners set for corner {process}")
+    if process not in CORNER_PROCESSES:
+        return []
+    return system.sample_breakpoints(first + CORNER_DELAY, REFERENCE_PERIOD)
+
+
+def break_sources(process, first=FIRST_EDGE):
     """Name and delay of each step-corner source of the deck."""
     found = []
-    for line in system.sample_breakpoints(first, REFERENCE_PERIOD):
+    for line in step_corners(process, first):
         match = re.match(r"(vbreak\d+)\s+\S+\s+\S+\s+pulse\(\s*\S+\s+\S+\s+(\S+)", line)
         if match:
             found.append((match.group(1), float(match.group(2))))
-    if not found:
-        raise ValueError("no step-corner sources in the deck")
     return found
 
 
@@ -192,7 +207,7 @@ def ring_period_lines(name, vdd, period_guess):
     ]
 
 
-def alter_lines(vdd, offset):
+def alter_lines(vdd, offset, process):
     """Control lines that move the reference and every step-corner source by vector offset."""
     high = REFERENCE_PERIOD / 2 - EDGE_TIME
     spacing = system.SAMPLE_SPACING
@@ -201,14 +216,14 @@ def alter_lines(vdd, offset):
         f"alter @vreference[pulse] = [ 0 {vdd:g} $&reference_delay {EDGE_TIME:.3e} "
         f"{EDGE_TIME:.3e} {high:.6e} {REFERENCE_PERIOD:.6e} ]",
     ]
-    for index, (name, delay) in enumerate(break_sources()):
+    for index, (name, delay) in enumerate(break_sources(process)):
         lines.append(f"let break_delay{index} = {delay:.6e} + {offset}")
         lines.append(f"alter @{name}[pulse] = [ 0 1 $&break_delay{index} {spacing:.2e} "
                      f"{spacing:.2e} {spacing:.2e} {REFERENCE_PERIOD:.6e} ]")
     return lines
 
 
-def shift_lines(vdd, release_cycle, sampling_delay, ratio, period_guess):
+def shift_lines(vdd, release_cycle, sampling_delay, ratio, period_guess, process):
     """Control lines and stop times of the leg's two reference shifts.
 
     The first stop falls in the cycle before the restart release. From the restart's rise, one
@@ -229,7 +244,7 @@ def shift_lines(vdd, release_cycle, sampling_delay, ratio, period_guess):
         "let periods_due = (release_due - early_last) / early_period",
         "let release_wait = 1 - (periods_due - floor(periods_due))",
         "let settle_shift = (release_wait - 0.5) * early_period",
-        *alter_lines(vdd, "settle_shift"),
+        *alter_lines(vdd, "settle_shift", process),
         "print restart_rise early_period release_wait settle_shift",
         "delete all",
         f"stop when time > {second_stop:.6e}",
@@ -242,7 +257,7 @@ def shift_lines(vdd, release_cycle, sampling_delay, ratio, period_guess):
         f"let first_error = {ratio:.10f} - (decision - anchor) / ring_period",
         "let shift = first_error * ring_period",
         "let total_shift = settle_shift + shift",
-        *alter_lines(vdd, "total_shift"),
+        *alter_lines(vdd, "total_shift", process),
         "let anchor_wait = (anchor - release) / ring_period",
         "print release refclk_last anchor anchor_wait ring_period first_error shift total_shift",
         "delete all",
@@ -268,7 +283,7 @@ def deck(header, netlist, corner, stop_time, max_step, rotation=0, shift=None, r
         observed += [port for port in ports if re.match(r"reg_rdata\d+$", port)]
     observed += ["tracking", "rst_n", "xtop.d_restart"]
     high = REFERENCE_PERIOD / 2 - EDGE_TIME
-    breakpoints = "\n".join(system.sample_breakpoints(FIRST_EDGE, REFERENCE_PERIOD))
+    breakpoints = "\n".join(step_corners(corner["corner"])) or "* none at this corner"
     settings = [f"set xtrtol={xtrtol:g}"] if xtrtol is not None else []
     settings += ["set wr_singlescale", "set wr_vecnames"]
     if shift is None:
@@ -502,22 +517,24 @@ HOLD_CYCLES      = 10             # tracked cycles in lock before the step lands
 STEP_HZ          = 40e6           # word step, towards the middle of the fine range
 STEP_MARGIN      = 12             # fine codes kept clear of either end after the step
 STEP_WRITE       = 1              # tracked cycle whose edge takes WORD_HIGH of the step
-LEG_CYCLES       = 52             # reference cycles of the leg, from the first reference edge
+LEG_FIRST_WRITE  = 1              # the leg writes from the edge after the reset release
+LEG_TRACKED      = 26             # tracked cycles of the leg
+READ_CYCLES      = 2              # reference cycles after the self-test before its read
 SHIFT_AFTER      = 0.5e-9         # stop this long after the release edge's source edge
 SHIFT_RANGE      = (-0.3, 1.3)    # DCO periods of reference shift the leg accepts
 START_LIMIT      = 0.05           # periods of first tracked error that count as in lock
 WAIT_RANGE       = (0.25, 0.75)   # periods from the restart release to the clk4 edge taking it
 XTRTOL           = 7
 
-# The five blocks stopped with "timestep too small" at ff with a 4.8 ps step. The ff step is
-# therefore 3 ps.
-LEG_MAX_STEP     = {"tt": 4.8e-12, "ss": 4.8e-12, "ff": 3.0e-12}
+# At ff a 4.8 ps step stopped the five blocks on a nan solution as clk4 finished a rise (loop
+# notes). ff takes 60 steps a period there.
+LEG_MAX_STEP     = {"tt": 4.8e-12, "ss": 4.8e-12, "ff": 4.0e-12}
 OPEN_LOOP_CYCLES = 2              # reference cycles of the open-loop run
 OPEN_LOOP_SKIP   = 1e-9           # ring start-up left out of its frequency
 
 
 def leg_max_step(corner):
-    """Maximum time step of the leg and its open-loop run at a corner."""
+    """Maximum time step of the leg, its open-loop run and the whole loop at a corner."""
     if corner not in LEG_MAX_STEP:
         raise ValueError(f"no leg time step for corner {corner}")
     return LEG_MAX_STEP[corner]
@@ -527,22 +544,21 @@ def leg_schedule(start_cycle):
     """Reference cycles of the leg's events, counted from the first reference edge."""
     release = start_cycle + RELEASE_CYCLES
     tracked = release + 1
-    selftest = start_cycle + 1
     schedule = {
         "start": start_cycle,
-        "selftest": selftest,
+        "selftest": start_cycle,
         "release": release,
         "preset": release,
         "tracked": tracked,
         "step_low": tracked + STEP_WRITE - 1,
         "step_high": tracked + STEP_WRITE,
-        "read": selftest + SELFTEST_CYCLES + 2,
-        "end": LEG_CYCLES,
+        "read": start_cycle + SELFTEST_CYCLES + READ_CYCLES,
+        "end": tracked + LEG_TRACKED,
     }
     if schedule["step_low"] <= schedule["preset"]:
         raise ValueError("the step write would come before the preset write")
-    if schedule["read"] >= schedule["end"]:
-        raise ValueError("the self-test window does not end within the leg")
+    if schedule["read"] + 1 >= schedule["end"]:
+        raise ValueError("the self-test is not read within the leg")
     return schedule
 
 
@@ -567,14 +583,14 @@ def step_ratio(ratio, fine, gain):
 
 def leg_plan(band, fine, gain, word_before, word_after, preset):
     """Register plan of the leg and its schedule: the lock codes, the word, manual start with
-    the feed-forward off, the self-test, the integrator preset and the word step."""
+    the feed-forward off and the self-test, the integrator preset and the word step."""
     plan, start_cycle = register_plan(band, fine, gain, word_before,
-                                      CONTROL_START | FEEDFORWARD_OFF)
+                                      CONTROL_START | FEEDFORWARD_OFF | SELFTEST_RUN,
+                                      first=LEG_FIRST_WRITE)
     schedule = leg_schedule(start_cycle)
     whole, fraction = preset
     low, high = word_writes(word_after)
     plan += [
-        (schedule["selftest"], CONTROL, MANUAL | ENABLE | SELFTEST_RUN | FEEDFORWARD_OFF),
         (schedule["preset"], FINE, whole | (fraction << 8)),
         (schedule["step_low"], *low),
         (schedule["step_high"], *high),

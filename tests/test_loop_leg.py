@@ -24,9 +24,10 @@ def test_leg_plan_orders_start_selftest_preset_and_step():
     plan, schedule = loopdeck.leg_plan(9, 77, 1062, before, after, (78, 130))
     taken = writes(plan)
     start = schedule["start"]
-    assert taken[start] == (loopdeck.CONTROL, 0b1_1000_0011)
-    assert taken[schedule["selftest"]] == (loopdeck.CONTROL, 0b1_1001_0001)
-    assert schedule["selftest"] == start + 1
+    assert min(taken) == 1 and start == 6
+    assert taken[start] == (loopdeck.CONTROL, 0b1_1001_0011)
+    assert schedule["selftest"] == start
+    assert [address for address, _data in taken.values()].count(loopdeck.CONTROL) == 1
     assert taken[schedule["preset"]] == (loopdeck.FINE, 78 | 130 << 8)
     assert schedule["tracked"] == schedule["release"] + 1 == start + loopdeck.SEQUENCE_CYCLES
     assert taken[schedule["step_high"]][0] == loopdeck.WORD_HIGH
@@ -47,6 +48,21 @@ def test_read_back_holds_the_selftest_address(tmp_path):
     assert 7 not in [a for a, w in zip(address, writing) if w]
     with pytest.raises(ValueError):
         loopdeck.source_file([(2, 6, 1), (6, 0, 3)], path, read_from=5, read_address=7)
+
+
+def test_first_write_rides_on_the_reset_release(tmp_path):
+    path = tmp_path / "registers.txt"
+    loopdeck.source_file([(1, 6, 5), (2, 4, 3)], path)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    times = [float(row[0]) for row in rows]
+    assert times == sorted(set(times))
+    release = [row for row in rows if float(row[0]) == pytest.approx(1e-9 + 0.5 * 2.5e-9)]
+    assert len(release) == 1 and release[0][1:3] == ["1s", "1s"]
+    assert [row[1] for row in rows[:3]] == ["1s", "0s", "1s"]
+    with pytest.raises(ValueError):
+        loopdeck.source_file([(0, 6, 5)], path)
+    with pytest.raises(ValueError):
+        loopdeck.register_plan(9, 77, 1062, (10, 0), first=0)
 
 
 def test_step_moves_the_code_towards_the_middle():
@@ -114,8 +130,19 @@ def test_release_wait_from_the_restart_rise():
         loopdeck.predict_release_wait(edges, rise, 5 * period, period)
 
 
+def test_step_corners_only_at_ff_and_after_the_dither_delay():
+    assert loopdeck.step_corners("tt") == [] and loopdeck.step_corners("ss") == []
+    delays = [delay - loopdeck.FIRST_EDGE for _name, delay in loopdeck.break_sources("ff")]
+    assert len(delays) == 3
+    assert delays[0] == pytest.approx(40e-12) and delays[-1] == pytest.approx(80e-12)
+    with pytest.raises(ValueError):
+        loopdeck.step_corners("nokit")
+    lines, _stops = loopdeck.shift_lines(0.7, 17, 9.8e-12, RATIO, PERIOD, "tt")
+    assert not any("vbreak" in line for line in lines)
+
+
 def test_shift_lines_stop_around_the_release_and_move_every_source():
-    lines, stops = loopdeck.shift_lines(0.7, 17, 9.8e-12, RATIO, PERIOD)
+    lines, stops = loopdeck.shift_lines(0.7, 17, 9.8e-12, RATIO, PERIOD, "ff")
     release_edge = loopdeck.FIRST_EDGE + 17 * loopdeck.REFERENCE_PERIOD
     assert stops[0] < release_edge < stops[1] < release_edge + loopdeck.REFERENCE_PERIOD / 2
     assert lines.count("resume") == 2
@@ -125,7 +152,7 @@ def test_shift_lines_stop_around_the_release_and_move_every_source():
     for stage, offset in ((first, "settle_shift"), (second, "total_shift")):
         assert f"let reference_delay = {loopdeck.FIRST_EDGE:.6e} + {offset}" in stage
         assert "alter @vreference[pulse]" in stage
-        for name, _delay in loopdeck.break_sources():
+        for name, _delay in loopdeck.break_sources("ff"):
             assert f"alter @{name}[pulse]" in stage
     assert "rise=last" in first and "fall=last" in second
     assert f"{RATIO:.10f}" in second
@@ -189,6 +216,9 @@ def test_agreement_leg_carries_the_agreed_keys():
 
 
 def test_leg_step_is_set_for_every_corner_and_no_other():
-    assert loopdeck.leg_max_step("ff") < loopdeck.leg_max_step("tt") == 4.8e-12
+    period = 1 / loopdeck.TARGET_HZ
+    for corner in ("tt", "ss"):
+        assert period / 51 < loopdeck.leg_max_step(corner) <= period / 50
+    assert period / 61 < loopdeck.leg_max_step("ff") < period / 50
     with pytest.raises(ValueError):
         loopdeck.leg_max_step("nokit")

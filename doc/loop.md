@@ -21,7 +21,7 @@ signoff the bench runs the split pair instead, in the order below.
 3. The open-loop run holds the five transistor blocks of measure/system.py, with their loop loads,
    at the settled code for two reference cycles. The DCO frequency over the last 4 ns sets the
    integrator preset.
-4. The transistor leg runs every block as transistors in one transient of 52 reference cycles,
+4. The transistor leg runs every block as transistors in one transient of 43 reference cycles,
    started in lock (section 2).
 5. The model closes the same logic around the phase-domain plant (model/agreement.py), set from
    what the leg measured, and runs the same word step from the same first error.
@@ -31,21 +31,25 @@ instead (`make loop` at tt, `make loop-corners` at ss and ff).
 
 ## 2. Transistor leg
 
-The register port is driven from an XSPICE d_source, one write a reference cycle, and resets the
-logic at 0.2 ns. The writes and the events of the sequence fall on the reference cycles below,
-counted from the first reference edge at 1 ns.
+The register port is driven from an XSPICE d_source, one write a reference cycle. It resets the
+logic at 0.2 ns and releases the reset at 2.25 ns with the first write already on the port. The
+writes and the events of the sequence fall on the reference cycles below, counted from the first
+reference edge at 1 ns.
 
 | Cycle | Event |
 |---|---|
-| 2 to 6 | G, band, settled fine code, WORD_LOW and WORD_HIGH (N = 10.390625) |
-| 7 | CONTROL: manual, start, enable and feed-forward off (bit 8) |
-| 8 | CONTROL: manual, enable, feed-forward off and the 32-cycle self-test (bit 4) |
-| 16 | restart asserted, first stop of the transient (0.5 ns after the edge) |
-| 17 | restart released on the aligned reference edge, integrator preset written to FINE, second stop |
-| 18 | tracked cycle 0: tracking rises, WORD_LOW of the word step |
-| 19 | tracked cycle 1: WORD_HIGH of the word step |
-| 40 | end of the self-test window |
-| 42 to 52 | SELFTEST (address 7) held on the register port, read on reg_rdata |
+| 1 to 5 | G, band, settled fine code, WORD_LOW and WORD_HIGH (N = 10.390625) |
+| 6 | CONTROL: manual, start, enable, the 32-cycle self-test (bit 4) and feed-forward off (bit 8) |
+| 15 | restart asserted, first stop of the transient (0.5 ns after the edge) |
+| 16 | restart released on the aligned reference edge, integrator preset written to FINE, second stop |
+| 17 | tracked cycle 0: tracking rises, WORD_LOW of the word step |
+| 18 | tracked cycle 1: WORD_HIGH of the word step |
+| 38 | end of the self-test window |
+| 40 to 43 | SELFTEST (address 7) held on the register port, read on reg_rdata at the edge of cycle 41 |
+
+The run ends after 26 tracked cycles. The divider runs on the new word from tracked cycle 13,
+three cycles after the ten held cycles, and 13 cycles follow for the correction and the model's
+agreement.
 
 The leg starts in lock without a preset run. At the first stop, the control block of the deck
 measures the restart's rise and the ring's period over its last eight ph4 periods, predicts the wait
@@ -104,12 +108,18 @@ not start in lock. The settling run's other figures are printed with the prefix 
 ## 4. Simulation settings
 
 The transient uses trapezoidal integration with a maximum step of 4.8 ps, 50 steps a DCO period, at
-tt and ss. At ff the five blocks stopped with "timestep too small" at 4.8 ps. The leg and its
-open-loop run use 3 ps there. Three pulse sources on nets of their own put step corners every 5 ps
-from 20 to 75 ps after each reference edge so that the sense-amplifier flops regenerate within
-steps of 2 ps or less. The leg moves them with the reference at each shift. Without them, and
-without junction geometry on every device, the trapezoidal update of a regenerating latch became
-nearly singular and the run stopped with nan solutions (TDC notes).
+tt and ss. At ff a 4.8 ps step stopped the five blocks on a nan solution in the step in which clk4
+finished a rise, and the leg, its open-loop run and the whole loop use 4 ps there, 60 steps a
+period (loop notes).
+
+At ff three pulse sources on nets of their own put step corners every 5 ps from 40 to 95 ps after
+each reference source edge, so that the sense-amplifier flops regenerate within steps of 2 ps or
+less. The leg moves them with the reference at each shift. Because the dither delay sits ahead of
+the reference buffer, ref_clk crosses half supply 55 to 59 ps after the source edge at ff and the
+samplers decide about 7 ps later, at the end of the 20 to 75 ps that the block decks cover. At tt
+and ss the samplers regenerate over several 4.8 ps steps, and the deck has no corners there.
+Without corners at ff, and without junction geometry on every device, the trapezoidal update of a
+regenerating latch became nearly singular and the run stopped with nan solutions (TDC notes).
 
 ngspice pins the truncation tolerance to 1 in a deck with XSPICE devices. The leg sets
 `set xtrtol=7`, which saves CPU, and the open-loop run, which has no XSPICE device, keeps the
@@ -122,43 +132,50 @@ open-loop flush at the settled code ran within 0.2 fine step of the open-loop ru
 
 The figures of the split pair are listed below. Each column comes from one run of
 `signoff sim -j 1 signoff/adpll.toml loop --corner C` at its corner on the schematic of the
-blocks, with junction geometry on every device and the dither off. The same command was run again
-at each corner on the committed deck and gave the same figures, with 32.2, 31.1 and 45.1
-CPU-minutes for the whole bench. The self-test reads the phase at each end of
-its window to an eighth, so it can differ from the waveform count by up to one eighth.
+blocks, with junction geometry on every device and the dither off. The self-test reads the phase at
+each end of its window to an eighth, so it can differ from the waveform count by up to one eighth.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | settling run: mean error, last 32 cycles (ps) | 0.67 | 3.68 | 2.59 |
 | settling run: settle cycle | 67 | 65 | 67 |
-| leg: error at tracked cycle 0 (periods) | +0.0020 | +0.0002 | +0.0020 |
-| leg: release to its clk4 edge (periods) | 0.500 | 0.500 | 0.490 |
-| leg: worst held cycle, periods less N | 0.0080 | 0.0102 | 0.0057 |
-| leg: ten held cycles, periods less 10 N | 0.0290 | 0.0296 | 0.0199 |
-| leg: mean error over the held cycles (ps) | 2.36 | 1.13 | 1.85 |
-| leg: worst held error (ps) | 5.75 | 7.68 | 3.98 |
+| leg: error at tracked cycle 0 (periods) | +0.0025 | +0.0009 | -0.0001 |
+| leg: release to its clk4 edge (periods) | 0.500 | 0.500 | 0.500 |
+| leg: worst held cycle, periods less N | 0.0080 | 0.0107 | 0.0067 |
+| leg: ten held cycles, periods less 10 N | 0.0324 | 0.0332 | 0.0195 |
+| leg: mean error over the held cycles (ps) | 2.75 | 1.58 | 1.51 |
+| leg: worst held error (ps) | 6.53 | 8.52 | 3.96 |
 | leg: correction of the word step | +1 | +1 | +1 |
-| leg: self-test less waveform count (eighths) | 0.75 | 0.02 | 0.48 |
-| leg: SELFTEST read-back (eighths) | -9.8125 | +20.8125 | -11.8125 |
+| leg: self-test less waveform count (eighths) | 0.51 | 0.23 | 0.43 |
+| leg: SELFTEST read-back (eighths) | -12 | +17 | -9 |
 | leg: step landing (tracked cycle) | 13 | 13 | 13 |
-| model against the leg after the step (%) | 5.0 | 6.1 | 3.7 |
+| model against the leg after the step (%) | 6.9 | 7.9 | 3.3 |
 | band | 9 | 2 | 22 |
-| open-loop DCO at the settled code (GHz) | 4.15337 | 4.15197 | 4.15849 |
+| open-loop DCO at the settled code (GHz) | 4.15337 | 4.15197 | 4.15645 |
 | fine step (MHz) | 3.014 | 4.782 | 1.527 |
 | word step (MHz) | +40 | -40 | +40 |
 | samplers' decision after ref_clk (ps) | 9.87 | 13.47 | 7.28 |
-| CPU: DCO search (min) | 1.2 | 1.4 | 1.6 |
-| CPU: settling run (min) | 2.6 | 2.1 | 3.3 |
-| CPU: open-loop run (min) | 0.8 | 0.7 | 1.5 |
-| CPU: leg transient (min) | 24.5 | 26.3 | 38.6 |
+| leg: maximum step (ps) | 4.8 | 4.8 | 4.0 |
+| leg: time points | 23,425 | 23,416 | 29,796 |
+| leg: CPU a time point (ms) | 56.3 | 58.4 | 59.5 |
+| CPU: DCO search (min) | 1.4 | 1.5 | 1.7 |
+| CPU: settling run (min) | 3.3 | 3.3 | 3.7 |
+| CPU: open-loop run (min) | 1.0 | 1.0 | 1.3 |
+| CPU: leg transient (min) | 22.0 | 22.8 | 29.6 |
 | CPU: model run (min) | 0.1 | 0.1 | 0.1 |
-| CPU: whole bench (min) | 29.1 | 30.6 | 45.1 |
+| CPU: whole bench (min) | 27.8 | 28.7 | 36.4 |
 
-The leg starts within 0.002 period of lock at every corner and holds the ten cycles within 8 ps.
-After the word step the error still grows by about 0.03 period a cycle at the end of the run, near
-one period, and the model follows it within 6.1% of its rms. The tt run holds 929 transistors in the
-five blocks, the dither delay and the top level, and its leg took 48.8 ms a time step. At ff the
-leg's transient took 38.6 CPU-minutes at 3 ps, over the 25 minutes that the leg is allowed.
+The leg starts within 0.003 period of lock at every corner and holds the ten cycles within 9 ps.
+After the word step the error still grows at the end of the run, and the model follows it within
+7.9% of its rms. The tt run holds 929 transistors in the five blocks, the dither delay and the top
+level.
+
+These runs shared the machine with other simulations, and a time point of the leg cost 56 to 60 ms
+of CPU. The last runs under CI, with the leg of 52 cycles and 3 ps at ff, took 47.8, 46.5 and
+41.7 ms a time point at tt, ss and ff, over 30,176, 30,174 and 46,669 time points. At those costs
+the leg's transient of this section would take about 18.7, 18.1 and 20.7 CPU-minutes, an estimate
+from the time points counted here. Without step corners the tt leg took 7% fewer time points a
+reference cycle than with them (25,756 time points for one more cycle).
 
 ## 6. Whole loop
 
@@ -178,7 +195,8 @@ whole loop runs at tt by `make loop` and at ss and ff by `make loop-corners`, ou
 The figures of the whole loop at tt are listed below. They come from one run of
 `ADPLL_LOOP=whole signoff sim signoff/adpll.toml loop --corner tt` (`make loop`) on the deck of
 this stage (schematic, junction geometry on every device, the dither delay in the reference path
-with the dither off).
+with the dither off). That deck still had step corners from 20 to 75 ps at tt, which section 4 no
+longer places there.
 
 | Figure | Value | Limit |
 |---|---|---|
