@@ -36,12 +36,12 @@ one file in rtl/.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/adpll.toml BENCH --corner C` runs of the committed
-benches, on the schematic of the blocks with junction geometry on every device (nothing is drawn
-yet). Model rows come from the phase-domain model with parameters that its bench measures on the
-transistors at the same corner, and the jitter is an estimate from simulated sensitivities and
-device noise. Each block's datasheet in doc/ names the run folder of its figures. The limits are
-the specification's.
+The figures below come from the runs named in the last column, which the datasheet lists
+(doc/datasheet.md, section 8), on the schematic of the blocks with junction geometry on every
+device (nothing is drawn yet). Model rows come from the phase-domain model with parameters that its
+bench measures on the transistors at the same corner, and the jitter is an estimate from simulated
+sensitivities and device noise. The limits are the specification's. The table is written by
+scripts/datasheet.py into this file and the datasheet alike.
 
 <!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
 | Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
@@ -59,13 +59,13 @@ the specification's.
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
 | spur_stretch (stretch) | at most -35 | dBc | -30.68 | -30.56 | -31.28 | -4.437 | model, parameters from the schematic | model-b71100a |
 | modulator_1ghz (stretch) | at least 0 | ps | 468.6 |  |  | 468.6 | routed modulator | flow-224a9e3 |
-| lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | ci-19859bd |
-| lock_typical_count | at most 0.25 | periods | 0.007996 |  |  | 0.242 | schematic, transistor leg | ci-19859bd |
-| lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | ci-19859bd |
-| lock_count | at most 0.25 | periods | 0.007996 | 0.01017 | 0.005734 | 0.2398 | schematic, transistor leg | ci-19859bd |
-| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | ci-19859bd |
-| model_agreement | at most 20 | % | 4.972 | 6.068 | 3.742 | 13.93 | model against the transistor leg | ci-19859bd |
-| selftest_count | at most 1 | lsb | 0.7481 | 0.0153 | 0.4757 | 0.2519 | schematic, transistor leg | ci-19859bd |
+| lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | step-057515d |
+| lock_typical_count | at most 0.25 | periods | 0.007952 |  |  | 0.242 | schematic, transistor leg | step-057515d |
+| lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | step-057515d |
+| lock_count | at most 0.25 | periods | 0.007952 | 0.01068 | 0.006685 | 0.2393 | schematic, transistor leg | step-057515d |
+| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | step-057515d |
+| model_agreement | at most 20 | % | 6.923 | 7.88 | 3.333 | 12.12 | model against the transistor leg | step-057515d |
+| selftest_count | at most 1 | lsb | 0.515 | 0.2268 | 0.43 | 0.485 | schematic, transistor leg | step-057515d |
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
 | band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
@@ -87,11 +87,10 @@ the specification's.
 | tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4358 |  | 0.5642 | schematic, doubled wires | tdc-09d3e80 |
 <!-- end of results table -->
 
-The rows with doubled wire loads (range_low_wire2, range_high_wire2, band_overlap_wire2,
-phase_spacing_wire2, tdc_error_wire2) are met at ss, with 1.004 GHz, 5.012 GHz, 39.1%, 4.53 ps and
-0.43 LSB. doc/wire_loads.md gives how each margin moves from single to doubled wires, and
-doc/crossings.md the block benches at the slow and cold, fast and hot at low supply, and
-passives-against-transistors crossings, where every block met its rows.
+The rows ending _wire2 double every estimated wire load at ss. doc/wire_loads.md gives how each
+margin moves from single to doubled wires, and doc/crossings.md the block benches at the slow and
+cold, fast and hot at low supply, and passives-against-transistors crossings, where every block met
+its rows.
 
 Under signoff the loop bench runs the split pair at every corner (doc/loop.md). The settling run
 closes the logic around a behavioural DCO, divider and TDC, each fitted at the corner within the
@@ -99,8 +98,9 @@ same bench run to the transistor block, and gives the lock_phase figure. The tra
 runs every block as transistors with the logic in d_cosim. It starts in lock at the settled codes,
 with the integrator preset from a short open-loop run of the five blocks, holds ten cycles for the
 count, and takes a 40 MHz word step with feed-forward off for the correction, the self-test and the
-model's agreement. Its transient takes about 26 CPU-minutes at tt and ss, and about 39 at ff,
-where the solver needs a 3 ps step. Each column of the loop rows comes from one run of
+model's agreement. Its transient took about 22 to 23 CPU-minutes at tt and ss and about 30 at ff,
+where the solver needs a 4 ps step, on a shared machine (about 19 and 21 at the last CI run's cost
+a time step, an estimate). Each column of the loop rows comes from one run of
 `signoff sim -j 1 signoff/adpll.toml loop --corner C` (schematic, dither off).
 
 `make loop`, the main job, runs the whole transistor loop at tt outside CI (doc/loop.md, section 6),
@@ -120,8 +120,15 @@ Learning the TDC's code widths with the loop open gains about 2.6 dB in the mode
 
 Three planted faults run under signoff: a wrong input split of the modulator (modulator_exact), a
 fine unit of the wrong size (bandwidth, from the model) and a narrow pull-up in the output buffer
-(output_duty). The layout's fault waits for the flow. The OpenROAD flow and its rows are not built yet, and
-signoff/pending gives the reason for each open item.
+(output_duty).
+
+The logic goes through the kit's stock OpenROAD flow by flow/run.sh (doc/flow.md). Its filter
+path misses the half cycle from the falling-edge TDC sample to the fine code by about 6.5 ns at the
+slow corner, which only a register stage and a cycle more of loop latency would close, and the
+flow takes more CPU than CI has. The flow benches therefore run under `make flow` from
+flow/flow.toml, the flow rows and the layout fault stand in signoff/pending, and the modulator
+alone meets 1 GHz at the slow corner with 469 ps to spare. The datasheet (doc/datasheet.md) gives
+the ports, registers, operating sequence, supply requirements and plots.
 
 ## 3. Tools
 
@@ -137,6 +144,8 @@ Debian and Python packages and stops if a tool is missing.
 | Yosys with read_slang | RTL lint |
 | Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb | benches, model, the logic bench and tests |
 | ASAP7 under $PDK_ROOT | BSIM-CMG models through OSDI |
+| OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME | the logic's flow (`make flow`), with the kit's ASAP7 platform |
+| KLayout's Python module ($PYTHON_EXE) | the plot of the routed logic |
 
 `signoff run signoff/adpll.toml` judges every bench against the locked specification table
 (signoff/adpll.limits.toml, a copy of the lock that must not be edited). Its last line is the
@@ -151,6 +160,7 @@ Two commands do all the set-up on a machine with the tools of section 3, includi
 |---|---|
 | `make loop` | the main job: the whole transistor loop at the typical corner, locking at 4.15625 GHz from preset codes and a start phase error, printing its lock figures and writing doc/plots/lock_transient.png |
 | `make test` | the tests: pytest, then `signoff run signoff/adpll.toml` whole |
+| `make flow` | the logic and the modulator alone through the stock OpenROAD flow (flow/flow.toml), outside CI, writing doc/plots/logic_layout.png |
 
 Other targets are `make logic` (the co-simulation library), `make rtl-lint`, `make pytest` and
 `make signoff`. A single bench at one corner runs with
@@ -163,8 +173,9 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | circuits/ | dco, tdc, divider, dither_delay, ref_buffer, out_buffer, and the generated top level adpll_top |
+| flow/ | the logic's ORFS configuration, constraints, flow script and judge, and the flow benches' configuration |
 | rtl/ | loop logic (decode, filter, calibration, sequencer, lock detector, self-test, registers) and ncmash, one module a file |
-| benches/ | command benches: dco, dither, divider, output, tdc, spacing, power, model, loop, mash and logic |
+| benches/ | command benches: dco, dither, divider, output, tdc, spacing, power, model, loop, mash, logic, flow and mash_flow |
 | measure/ | the ngspice runner and the measurements that several benches share |
 | model/ | the phase-domain model (plant, linear loop, noise), the bit-true loop filter, the nested MASH equations and the TDC decode |
 | cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, the reset check, and the project's patch to ngspice's Verilator shim |
@@ -172,4 +183,4 @@ The repository is laid out as follows.
 | scripts/ | generators and plots |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | block datasheets, the design review and design notes |
+| doc/ | the IP's datasheet, block datasheets, the design review and design notes |

@@ -147,14 +147,15 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | phase_spacing | at most 5 | ps |  | 4.361 |  | 0.6391 | schematic | tdc-09d3e80 |
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
 | spur_stretch (stretch) | at most -35 | dBc | -30.68 | -30.56 | -31.28 | -4.437 | model, parameters from the schematic | model-b71100a |
-| modulator_1ghz (stretch) | at least 0 | ps | 468.6 |  |  | 468.6 | routed modulator | flow-224a9e3 |
-| lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | ci-19859bd |
-| lock_typical_count | at most 0.25 | periods | 0.007996 |  |  | 0.242 | schematic, transistor leg | ci-19859bd |
-| lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | ci-19859bd |
-| lock_count | at most 0.25 | periods | 0.007996 | 0.01017 | 0.005734 | 0.2398 | schematic, transistor leg | ci-19859bd |
-| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | ci-19859bd |
-| model_agreement | at most 20 | % | 4.972 | 6.068 | 3.742 | 13.93 | model against the transistor leg | ci-19859bd |
-| selftest_count | at most 1 | lsb | 0.7481 | 0.0153 | 0.4757 | 0.2519 | schematic, transistor leg | ci-19859bd |
+| modulator_1ghz (stretch) | at least 0 | ps | 468.6 |  |  | 468.6 | routed modulator | step-057515d | `signoff sim -j 1 signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit 057515d (schematic, the split pair with the dither off: the settling run with fitted stand-ins, the transistor leg and the model's agreement run) |
+| flow-224a9e3 |
+| lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | step-057515d |
+| lock_typical_count | at most 0.25 | periods | 0.007952 |  |  | 0.242 | schematic, transistor leg | step-057515d |
+| lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | step-057515d |
+| lock_count | at most 0.25 | periods | 0.007952 | 0.01068 | 0.006685 | 0.2393 | schematic, transistor leg | step-057515d |
+| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | step-057515d |
+| model_agreement | at most 20 | % | 6.923 | 7.88 | 3.333 | 12.12 | model against the transistor leg | step-057515d |
+| selftest_count | at most 1 | lsb | 0.515 | 0.2268 | 0.43 | 0.485 | schematic, transistor leg | step-057515d |
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
 | band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
