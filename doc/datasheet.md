@@ -3,8 +3,8 @@
 wilfrac-adpll is a fractional-N all-digital PLL for the sampling clock of a wideband receiver's
 ADC. It multiplies a 400 MHz reference to any frequency from 3.6 to 4.8 GHz in steps of 23.8 Hz and
 drives a differential clock into 20 fF on each side. A four-stage pseudo-differential ring DCO gives
-eight phases. A TDC of sense-amplifier flops samples them on the reference edge, so one TDC code is
-an eighth of the DCO's own period at every corner and needs no gain calibration. The divider of four
+eight phases. A TDC of sense-amplifier flops samples them on the reference edge. One TDC code is
+therefore an eighth of the DCO's own period at every corner and needs no gain calibration. The divider of four
 TSPC 2/3 cells is set by a four-level nested cascaded MASH 1-1-1 with 6-bit clocked adders, whose
 accumulated error is subtracted exactly from the TDC word before a PI filter that drives the DCO's
 128-unit fine array. A 3-bit reference dither delay, whose span the logic learns by correlation,
@@ -13,7 +13,7 @@ self-test run in the logic.
 
 The IP is pre-layout, on the ASAP7 predictive FinFET kit at 0.7 V. The analog blocks are
 hand-written ngspice subcircuits with junction geometry and estimated wire loads on every net. The
-logic is synthesisable SystemVerilog, taken through the kit's OpenROAD flow to a routed layout.
+logic is synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow (doc/flow.md).
 
 ## 1. Block diagram
 
