@@ -32,14 +32,19 @@ SWEEP_START      = 0.7e-9       # earliest first reference edge of the sweep
 HIGH_PERIODS     = 9.844        # twice the high time (read 4.92 periods after the edge)
 REACH            = 3.5          # judged offsets must reach this far each way, DCO periods
 
-# Divider edge less reference edge of each sweep edge, in DCO periods. The eight edges fall in the
-# eight whole periods from 3 down to -4, at the eight eighths of the period (the fine code) and at
-# the eight sixteenths within an eighth. Each code, count difference and sub-step position is
-# judged once. The ends lie 0.11 periods inside the judged 3.9.
-SWEEP_CODES      = (6, 3, 0, 5, 2, 7, 4, 1)
-SWEEP_SIXTEENTHS = (5, 9, 1, 13, 3, 15, 7, 11)
-OFFSETS          = tuple(3 - index + (code + sixteenth / 16) / 8 for index, (code, sixteenth)
-                         in enumerate(zip(SWEEP_CODES, SWEEP_SIXTEENTHS)))
+# Divider edge less reference edge of each sweep edge, in DCO periods, in time order. The eight
+# edges fall in the eight whole periods from -4 to 3, at the eight eighths of the period (the fine
+# code) and at the eight sixteenths within an eighth. Each code, count difference and sub-step
+# position is judged once. The ends lie 0.11 periods inside the judged 3.9.
+SWEEP_WHOLE      = (0, 2, -4, -2, 1, 3, -3, -1)
+SWEEP_CODES      = (5, 3, 1, 7, 0, 6, 4, 2)
+SWEEP_SIXTEENTHS = (13, 9, 11, 15, 1, 5, 7, 3)
+OFFSETS          = tuple(whole + (code + sixteenth / 16) / 8 for whole, code, sixteenth
+                         in zip(SWEEP_WHOLE, SWEEP_CODES, SWEEP_SIXTEENTHS))
+# Each edge takes the earliest divider cycle that leaves LOW_PERIODS of low reference after the
+# high time of the edge before, and two edges can share a cycle. This order keeps 1.3 periods of
+# low time at least and spans 46.5 periods, against 70.6 for one edge a cycle.
+LOW_PERIODS      = 1.0
 APERTURE_GUESS   = 20e-12       # ref_clk crossing to the samplers' decision, for the plan only
 TOP_BANDS        = (0, 1, 2, 4, 8, 16, 31)  # tried in turn until the counter counts right
 TOP_CYCLES       = 4            # judged reference cycles of the counter run
@@ -78,9 +83,21 @@ def run_deck(header, netlist, vdd, band, fine, ratio, stop, step, folder, name,
     return tdc.read_waves(Path(folder) / f"{name}.dat")
 
 
+def divider_cycles(offsets):
+    """Divider cycle of each sweep edge, counted from the first edge's."""
+    gap = HIGH_PERIODS / 2 + LOW_PERIODS
+    cycles = [0]
+    for earlier, later in zip(offsets, offsets[1:]):
+        cycles.append(math.ceil((cycles[-1] * RATIO - earlier + later + gap) / RATIO))
+    return tuple(cycles)
+
+
+SWEEP_CYCLES = divider_cycles(OFFSETS)
+
+
 def place_sweep(launch, period, delay):
-    """Reference source edges at OFFSETS from successive divider edges, which follow launch
-    every RATIO periods, the first at or after SWEEP_START."""
+    """Reference source edges at OFFSETS from the divider edges of SWEEP_CYCLES, which follow
+    launch every RATIO periods, the first edge at or after SWEEP_START."""
     if period <= 0:
         raise MeasurementError("no ring period to place the sweep")
 
@@ -90,8 +107,8 @@ def place_sweep(launch, period, delay):
     divider = launch - math.floor((launch - SWEEP_START) / cycle) * cycle
     while divider - OFFSETS[0] * period - delay < SWEEP_START:
         divider += cycle
-    return [divider + index * cycle - offset * period - delay
-            for index, offset in enumerate(OFFSETS)]
+    return [divider + count * cycle - offset * period - delay
+            for count, offset in zip(SWEEP_CYCLES, OFFSETS)]
 
 
 def sweep(header, netlist, vdd, frequency, folder, max_step, anchors):

@@ -78,12 +78,21 @@ def test_sweep_starts_early_on_divider_edges(frequency, launch):
     period, delay = 1 / frequency, 20e-12
     edges = tdc_bench.place_sweep(launch, period, delay)
     assert tdc_bench.SWEEP_START <= edges[0] < tdc_bench.SWEEP_START + 9 * period
-    for index, (edge, offset) in enumerate(zip(edges, tdc_bench.OFFSETS)):
-        cycles = (edge + delay + offset * period - launch) / (9 * period)
-        assert cycles == pytest.approx(round(cycles), abs=1e-6)
-        if index:
-            assert cycles == pytest.approx(previous + 1, abs=1e-6)
-        previous = cycles
+    cycles = [(edge + delay + offset * period - launch) / (9 * period)
+              for edge, offset in zip(edges, tdc_bench.OFFSETS)]
+    assert cycles == pytest.approx([round(cycle) for cycle in cycles], abs=1e-6)
+    counts = [round(cycle - cycles[0]) for cycle in cycles]
+    assert counts == [0, 1, 1, 2, 3, 4, 4, 5]
+
+
+@pytest.mark.parametrize("frequency", [4.8e9, 3.6e9])
+def test_sweep_keeps_a_period_of_low_reference(frequency):
+    period = 1 / frequency
+    edges = tdc_bench.place_sweep(2.13e-9, period, 20e-12)
+    gaps = [(later - earlier) / period for earlier, later in zip(edges, edges[1:])]
+    assert min(gaps) >= 4.92 + 1.0
+    assert max(gaps) < 7.3
+    assert (edges[-1] - edges[0]) / period == pytest.approx(46.45, abs=0.01)
 
 
 def test_sweep_depends_on_the_divider_phase_alone():
@@ -97,11 +106,17 @@ def test_sweep_offsets_cover_every_code_count_and_sixteenth():
     offsets = tdc_bench.OFFSETS
     assert len(offsets) == 8
     assert max(abs(offset) for offset in offsets) < 3.9 - 0.1
+    assert min(offsets) < -3.5 and max(offsets) > 3.5
     assert sorted(int(offset // 1) for offset in offsets) == list(range(-4, 4))
     eighths = [(offset % 1) * 8 for offset in offsets]
     assert sorted(int(eighth) for eighth in eighths) == list(range(8))
     assert sorted(round((eighth % 1) * 16) for eighth in eighths) == list(range(1, 16, 2))
-    assert all(earlier > later for earlier, later in zip(offsets, offsets[1:]))
+
+
+def test_divider_cycles_leave_a_period_of_low_reference():
+    assert tdc_bench.divider_cycles((0.5, -0.5)) == (0, 1)
+    assert tdc_bench.divider_cycles((3.5, -3.5)) == (0, 0)
+    assert tdc_bench.divider_cycles((-3.5, 3.5)) == (0, 2)
 
 
 def test_sweep_without_a_period_fails():

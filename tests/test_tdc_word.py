@@ -33,17 +33,19 @@ def clock(time, rises, width):
     return digital(time, changes)
 
 
-def placed_waves(offsets, sampling=0.0, flip=None):
+def placed_waves(offsets, sampling=0.0, flip=None, cycles=None, high=6.0, divider=13):
     """Reference edges whose sampling instant lies `offsets` periods before a ph4 rise.
 
     Every divider edge rises 30 ps after its ph4 rise, and the phase samples are those of the
-    ring at the sampling instant, with one bit flipped at flip = (edge, tap).
+    ring at the sampling instant, with one bit flipped at flip = (edge, tap). cycles gives the
+    divider cycle of each edge, one a cycle by default.
     """
-    launches = (20 + 13 * np.arange(len(offsets)) + 0.5) * PERIOD
-    edges = launches - np.array(offsets) * PERIOD - sampling
+    cycles = np.arange(len(offsets)) if cycles is None else np.array(cycles)
+    launches = (20 + divider * np.arange(cycles[-1] + 2) + 0.5) * PERIOD
+    edges = launches[cycles] - np.array(offsets) * PERIOD - sampling
     waves = ring_waves(edges[-1] + 14 * PERIOD)
     time = waves["time"]
-    waves["v(ref_clk)"] = clock(time, edges, 6 * PERIOD)
+    waves["v(ref_clk)"] = clock(time, edges, high * PERIOD)
     waves["v(div_clk)"] = clock(time, launches + 30e-12, 2 * PERIOD)
 
     for k in range(8):
@@ -109,6 +111,14 @@ def test_sweep_plan_rising_offsets_fail():
 def test_true_offsets_known():
     offsets = [-3.7, -1.2, 0.3, 2.6, 3.8]
     waves, truth = placed_waves(offsets)
+    words = tm.read_words(waves, VDD)
+    found = tm.true_offsets(waves, words, 0.0, VDD)
+    assert found == pytest.approx(truth, abs=0.01)
+
+
+def test_true_offsets_two_edges_on_one_divider_edge():
+    offsets = [3.0, -3.5, -1.25]
+    waves, truth = placed_waves(offsets, cycles=[0, 0, 1], high=4.92, divider=9)
     words = tm.read_words(waves, VDD)
     found = tm.true_offsets(waves, words, 0.0, VDD)
     assert found == pytest.approx(truth, abs=0.01)

@@ -147,15 +147,26 @@ A first run of 2 ns with a single reference edge at 0.6 ns gives the ring period
 after 1 ns), the delay of the reference path and the ph4 rise that clocked the divider's second
 edge. The divider runs evenly from that edge, and the ring period read after 1 ns lies within 0.04
 ps of the period read from 1.5 to 3 ns. The second run places its reference edges on the divider
-edges that follow, the first edge at 0.7 ns or later. The eight edges come from a PWL source, one a
-divider cycle, and the divider edge less the reference edge is set as listed below, in DCO periods.
-Each edge falls in its own whole period from 3 to -4, at its own eighth of the period and at its own
-sixteenth within that eighth. Every fine code, every count difference and eight positions within a
-code are judged once at each frequency. The high time of the reference is 4.92 DCO periods.
+edges that follow, the first edge at 0.7 ns or later. The eight edges come from a PWL source, and
+the divider edge less the reference edge is set as listed below, in DCO periods. Each edge falls in
+its own whole period from 3 to -4, at its own eighth of the period and at its own sixteenth within
+that eighth. Every fine code, every count difference and eight positions within a code are judged
+once at each frequency. The high time of the reference is 4.92 DCO periods. Each edge takes the
+earliest divider cycle that leaves at least one period of low reference after the high time of
+the edge before. Two edges can therefore share a divider cycle, one before its divider edge and
+one after it. The order below leaves 1.30 periods of low time at least, and the eight edges span 46.5
+periods (70.6 with one edge a divider cycle).
 
 | Edge | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Offset (periods) | 3.789 | 2.445 | 1.008 | 0.727 | -0.727 | -1.008 | -2.445 | -3.789 |
+| Offset (periods) | 0.727 | 2.445 | -3.789 | -1.008 | 1.008 | 3.789 | -2.445 | -0.727 |
+| Divider cycle | 0 | 1 | 1 | 2 | 3 | 4 | 4 | 5 |
+| Time after edge 1 (periods) | 0 | 7.28 | 13.52 | 19.73 | 26.72 | 32.94 | 39.17 | 46.45 |
+
+Every read lies 4.92 periods after its edge, between the divider edge that the offset names and
+the next one. An edge that shares a divider cycle is judged against the same divider edge as it
+would be alone. The shortest low time (1.30 periods, 270 ps at 4.8 GHz) is far below the 1.25 ns
+of the loop, and the samplers' precharge is judged at a harder point than the loop asks of it.
 
 At each falling edge of ref_clk the bench reads s0 to s7, cr, ch and cd as the decoder does, and
 decodes them with the Python model of the decoder (COUNT_DELAY = 1, DIVIDER_SKEW = 0). The true
@@ -182,31 +193,31 @@ The bench prints the figures below.
 | band_4g8, fine_4g8 (and 3g6) | | DCO codes |
 
 The following table gives the schematic results of the bench under signoff, one run a column:
-`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/after-tdc-tt`,
-the same at ff (build/signoff/after-tdc-ff), and
-`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --out build/signoff/after2-tdc-ss`, which runs
+`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/tdc2-tt`,
+the same at ff (build/signoff/tdc2-ff), and
+`signoff sim -j 1 signoff/adpll.toml tdc --corner ss --out build/signoff/tdc2-ss`, which runs
 ss and ss with doubled wires. The decoder used COUNT_DELAY = 1.
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
-| error_lsb (eighths) | 0.45 | 0.44 | 0.45 | 0.44 |
-| error at 4.8 GHz, 3.6 GHz (eighths) | 0.45, 0.44 | 0.40, 0.44 | 0.42, 0.45 | 0.43, 0.44 |
-| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.27, 0.97 | 1.69, 1.29 | 1.00, 0.76 | 2.02, 1.54 |
-| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 15.9, 15.8 | 18.4, 21.5 | 11.6, 14.4 | 24.2, 26.1 |
-| Judged range at 4.8 GHz (periods) | -3.78 to 3.81 | -3.81 to 3.80 | -3.76 to 3.83 | -3.84 to 3.78 |
-| Judged range at 3.6 GHz (periods) | -3.77 to 3.80 | -3.79 to 3.79 | -3.78 to 3.81 | -3.80 to 3.77 |
+| error_lsb (eighths) | 0.45 | 0.46 | 0.43 | 0.43 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.45, 0.43 | 0.46, 0.44 | 0.43, 0.43 | 0.41, 0.43 |
+| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.28, 0.97 | 1.70, 1.29 | 1.01, 0.76 | 2.03, 1.54 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 16.3, 15.8 | 19.3, 21.4 | 12.9, 10.9 | 23.4, 26.1 |
+| Judged range at 4.8 GHz (periods) | -3.77 to 3.80 | -3.78 to 3.78 | -3.76 to 3.82 | -3.80 to 3.76 |
+| Judged range at 3.6 GHz (periods) | -3.77 to 3.81 | -3.79 to 3.79 | -3.76 to 3.82 | -3.81 to 3.77 |
 | Judged edges, invalid words | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
 | Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/48, 4/55 | 18/40, 27/76 | 0/40, 4/49 |
-| CPU of the bench (min) | 10.6 | 10.2 | 17.3 | 9.6 |
+| CPU of the bench (min) | 10.2 | 8.4 | 13.5 | 8.1 |
 
 The ff point runs at 3 ps, because a 4.8 ps step stopped with a nan solution at 17.74 ns in the
 4.8 GHz sweep (see the note on nan solutions at the reference edge). Every judged word lies
 within half an eighth of the true phase, as a centred word should. The
-row (one eighth at most) is met with half an eighth to spare. The counter changes 0.76 to 2.02
+row (one eighth at most) is met with half an eighth to spare. The counter changes 0.76 to 2.03
 eighths after a ph0 rise against the decoder's COUNT_DELAY of 1. The decoder takes the reference
 count (cr) only for fine codes 3 to 6 and the copy (ch) elsewhere. The sample it takes stays
 clear of the change while both delays are below 3 eighths less the samplers' setup time. No word
-missed, and the largest delay (2.02 eighths at ss with doubled wires, 4.8 GHz) leaves about one
+missed, and the largest delay (2.03 eighths at ss with doubled wires, 4.8 GHz) leaves about one
 eighth.
 
 The dither delay ahead of the reference buffer has its own bench, and doc/dither.md gives its steps
@@ -259,8 +270,8 @@ right. The bench prints the figures below.
 | top_ghz | GHz | ring frequency of the counter run at band 0, fine 0 |
 | highest_band | | fastest band tried that counts right, -1 for none |
 
-The following table gives the schematic results of the runs of section 6 (build/signoff/after-tdc-tt,
-after2-tdc-ss and after-tdc-ff).
+The following table gives the schematic results of the runs of section 6 (build/signoff/tdc2-tt,
+tdc2-ss and tdc2-ff).
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|

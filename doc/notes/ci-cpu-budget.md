@@ -8,7 +8,7 @@ gives about 290 CPU-minutes. The table lists them, with the runs of the previous
 | Bench | Runs | Previous stage | This stage |
 |---|---|---|---|
 | loop | tt only (whole loop), now tt, ss and ff (split pair) | 81 | 32.2, 31.1 and 45.1 |
-| tdc | tt, ss, ss with doubled wires, ff | 10.3, 8.7, 9.4, 16.1 | 10.6, 10.2, 9.6, 17.3 on a loaded machine |
+| tdc | tt, ss, ss with doubled wires, ff | 10.3, 8.7, 9.4, 16.1 | 10.2, 8.4, 8.1, 13.5 on a loaded machine, with two sweep edges sharing a divider cycle (the note on the TDC word bench CPU) |
 | model | tt, ss, ff, and again under the fine_unit_capacitor fault | 22 | 8.1, 5.3, 6.0, twice, and about 1.6 a corner of Python |
 | spacing | ss, ss with doubled wires | 13.8, 12.2 | 5.4, 5.5 |
 | dco | tt, ss, ss at -40 C, ss with doubled wires, ff | 22.5 | 3.4, 3.0, 3.5, 3.1, 2.9 on a loaded machine, 2.6 to 2.8 scaled by time-step slots (doc/notes/dco-bench-cpu.md) |

@@ -112,12 +112,43 @@ The five-block time points fell by 9 to 11%, about 1 CPU-minute a point and 2 at
 error moved by 0.02 eighths at most, against a margin of 0.55. The counter delays stayed within
 0.01 eighths, every counter run at band 0 counted right, and no word was invalid.
 
-The sweeps are now 78% of the five-block time points at tt and are left as they are. Eight edges on
-successive divider cycles of nine periods, with the offset falling from edge to edge, span 70.6
-periods. Two edges can share a divider cycle when the second lies at least 4.92 periods (the high
-time) and one more period after the first, and each is still read against the divider edge before
-its own read. In the order 2.445, -3.789, -0.727, 0.727, 3.789, -2.445, -1.008, 1.008 the same eight
-offsets span 46.4 periods, which would take about a third off each sweep (about 1.8 CPU-minutes at
-tt). The plan tests of the sweep require one edge a divider cycle in falling order, and that change
-needs them changed first. A longer step at tt was not tried, because the step table is shared with
-the work on the ff step.
+The sweeps were then 78% of the five-block time points at tt. A longer step at tt was not tried,
+because the step table is shared with the work on the ff step.
+
+## Third cut
+
+Eight edges on successive divider cycles of nine periods, with the offset falling from edge to
+edge, span 70.6 periods. An edge needs only the high time of the edge before (4.92 periods) and
+some low time after it, and each read still falls between the divider edge that its offset names
+and the next one. Each edge now takes the earliest divider cycle that leaves at least one period
+of low reference, and two edges can share a divider cycle. Of the orders of the same eight offsets,
+the shortest span 46.44 periods with 1.02 periods of low time at least. The order 0.727, 2.445,
+-3.789, -1.008, 1.008, 3.789, -2.445, -0.727 spans 46.45 periods and keeps 1.30 periods of low time
+at least, and the bench uses it. Averaged over the divider phase, the first offset of an order does
+not move the end of the sweep.
+
+The sweeps fell from 17.2 to 12.8 ns at 4.8 GHz and from 23.0 to 17.1 ns at 3.6 GHz at tt. The
+table below compares the runs of the second cut with
+`signoff sim -j 1 signoff/adpll.toml tdc --corner tt --at wscale=1 --out build/signoff/tdc2-tt`,
+the same at ff (tdc2-ff) and `--corner ss --out build/signoff/tdc2-ss`, on the schematic. The
+runs went one after the other, each with its two ngspice processes, on a machine shared with other
+work.
+
+| Point | CPU before (min) | CPU after (min) | Five-block points before, after | error_lsb before, after |
+|---|---|---|---|---|
+| tt | 10.57 | 10.16 | 11698, 9556 | 0.447, 0.446 |
+| ss | 10.20 | 8.39 | 10160, 8451 | 0.444, 0.455 |
+| ss, wscale 2 | 9.63 | 8.08 | 10174, 8465 | 0.436, 0.427 |
+| ff | 17.34 | 13.54 | 18529, 15115 | 0.445, 0.435 |
+
+The five-block time points fell by 17 to 18% at every point, as the shorter sweeps predict. The CPU
+fell by 1.6 to 3.8 minutes at ss and ff but by only 0.4 at tt, where a five-block time point cost
+about 57 ms against 48 ms in the earlier run. At the earlier cost, the tt point would take about 8.8
+CPU-minutes. The word error moved by 0.011 eighths at most, against a margin of 0.55. Within a
+frequency it moved by up to 0.055 (ss, 4.8 GHz, 0.40 to 0.46), the tolerance of any change of the
+sweep, because the largest error belongs to an edge placed 1/16 of an eighth from a code boundary
+and the judged positions move by a few hundredths of a period. The counter delays stayed within 0.01
+eighths, every counter run at band 0 counted right, and no word was invalid. The sampling delay
+moved by up to 3.5 ps (14.4 to 10.9 ps at ff and 3.6 GHz), because eight edges bound the widest
+agreeing range of delays loosely and the edges now sit at other positions of the ring. The bench's
+`minutes` is 28, twice the 13.5 CPU-minutes of ff.
