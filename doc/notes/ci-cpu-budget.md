@@ -9,7 +9,7 @@ this stage, which were made on a shared machine and read high by up to about a q
 | Bench | Points | CI run of 19859bd | This stage |
 |---|---|---|---|
 | loop | tt, ss, ff | 29.8, 28.8, 38.6 | 27.8, 28.7, 36.4 (leg of 43 cycles, ff at 4 ps) |
-| tdc | tt, ss, ss with doubled wires, ff | 10.3, 8.7, 9.4, 16.1 | 10.6, 10.2, 9.6, 17.3 |
+| tdc | tt, ss, ss with doubled wires, ff | 10.3, 8.7, 9.4, 16.1 | 10.2, 8.4, 8.1, 13.5 (sweep edges paired within divider cycles) |
 | spacing | ss, ss with doubled wires | 13.8, 12.2 | 5.4, 5.5 (no sampler offsets, seeds at 50 steps a period) |
 | model | tt, ss, ff | 9.0, 5.8, 6.8 | 6.3, 5.8, 7.0, and about 1 a corner of Python |
 | model under fine_unit_capacitor | tt, ss, ff | about 21 | 7.7 (a gain outside the register skips the spur and jitter runs) |
@@ -18,7 +18,7 @@ this stage, which were made on a shared machine and read high by up to about a q
 | logic, mash, output, power, their faults, pytest and the build | | about 17 | about 18 |
 
 Scaled by the ratio of each bench's runs before and after its cut on the same machine, the CI run
-of 19859bd would have come to about 200 CPU-minutes. That is an estimate at the edge of the
+of 19859bd would have come to about 195 CPU-minutes. That is an estimate at the edge of the
 budget. The CPU that .ci/run prints is the figure that counts.
 
 The logic's OpenROAD flow is not in CI. Its run spent about 17 CPU-minutes in pin access alone and
