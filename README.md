@@ -69,7 +69,7 @@ scripts/datasheet.py into this file and the datasheet alike.
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
 | band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
-| tdc_error | at most 1 | lsb | 0.4473 | 0.4443 | 0.4454 | 0.5527 | schematic | tdc-09d3e80 |
+| tdc_error | at most 1 | lsb | 0.4461 | 0.4555 | 0.4349 | 0.5445 | schematic | tdc-1061242 |
 | divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
 | logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-86500dd |
@@ -84,7 +84,7 @@ scripts/datasheet.py into this file and the datasheet alike.
 | range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.009 |  | 0.2087 | schematic, doubled wires | blocks-1649d6c |
 | band_overlap_wire2 (stretch) | at least 25 | % |  | 39.14 |  | 14.14 | schematic, doubled wires | blocks-1649d6c |
 | phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.5 |  | 0.4999 | schematic, doubled wires | tdc-09d3e80 |
-| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4358 |  | 0.5642 | schematic, doubled wires | tdc-09d3e80 |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4268 |  | 0.5732 | schematic, doubled wires | tdc-1061242 |
 <!-- end of results table -->
 
 The rows ending _wire2 double every estimated wire load at ss. doc/wire_loads.md gives how each

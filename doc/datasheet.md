@@ -147,8 +147,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | phase_spacing | at most 5 | ps |  | 4.361 |  | 0.6391 | schematic | tdc-09d3e80 |
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
 | spur_stretch (stretch) | at most -35 | dBc | -30.68 | -30.56 | -31.28 | -4.437 | model, parameters from the schematic | model-b71100a |
-| modulator_1ghz (stretch) | at least 0 | ps | 468.6 |  |  | 468.6 | routed modulator | step-057515d | `signoff sim -j 1 signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit 057515d (schematic, the split pair with the dither off: the settling run with fitted stand-ins, the transistor leg and the model's agreement run) |
-| flow-224a9e3 |
+| modulator_1ghz (stretch) | at least 0 | ps | 468.6 |  |  | 468.6 | routed modulator | flow-224a9e3 |
 | lock_typical_phase | at most 10 | ps | 0.6744 |  |  | 9.326 | schematic, settling run with fitted stand-ins | step-057515d |
 | lock_typical_count | at most 0.25 | periods | 0.007952 |  |  | 0.242 | schematic, transistor leg | step-057515d |
 | lock_phase | at most 10 | ps | 0.6744 | 3.68 | 2.59 | 6.32 | schematic, settling run with fitted stand-ins | step-057515d |
@@ -159,7 +158,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
 | band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
-| tdc_error | at most 1 | lsb | 0.4473 | 0.4443 | 0.4454 | 0.5527 | schematic | tdc-09d3e80 |
+| tdc_error | at most 1 | lsb | 0.4461 | 0.4555 | 0.4349 | 0.5445 | schematic | tdc-1061242 |
 | divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
 | logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-86500dd |
@@ -174,7 +173,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.009 |  | 0.2087 | schematic, doubled wires | blocks-1649d6c |
 | band_overlap_wire2 (stretch) | at least 25 | % |  | 39.14 |  | 14.14 | schematic, doubled wires | blocks-1649d6c |
 | phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.5 |  | 0.4999 | schematic, doubled wires | tdc-09d3e80 |
-| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4358 |  | 0.5642 | schematic, doubled wires | tdc-09d3e80 |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4268 |  | 0.5732 | schematic, doubled wires | tdc-1061242 |
 <!-- end of results table -->
 
 ## 6. Supply
@@ -231,7 +230,8 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 | ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output, power and mash benches have not changed since. |
 | blocks-1649d6c | `signoff sim -j 1 signoff/adpll.toml dco --corner C` and `... divider --corner C` for C = tt, ss and ff at commit 1649d6c (schematic), with the ss -40 C and doubled-wire points of the dco bench |
 | model-b71100a | `signoff sim -j 1 signoff/adpll.toml model --corner C` for C = tt, ss and ff at commit b71100a (model, with parameters from the schematic) |
-| tdc-09d3e80 | `signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff and `... spacing --corner ss` at commit 09d3e80 (schematic), with their doubled-wire points at ss |
+| tdc-09d3e80 | `signoff sim -j 1 signoff/adpll.toml spacing --corner ss` at commit 09d3e80 (schematic), with its doubled-wire point |
+| tdc-1061242 | `signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff at commit 1061242 (schematic), with the doubled-wire point at ss |
 | logic-86500dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit 86500dd (RTL in Icarus around the model plant) |
 | flow-224a9e3 | `signoff sim -j 1 signoff/adpll.toml mash_flow` at commit 224a9e3, when the bench was configured there (routed modulator, slow corner with the 5% derate) |
 
