@@ -437,7 +437,7 @@ Its bench would need the counter deck of the tdc bench moved into the measuremen
 ====================================================
 
 A reviewer who had no part in the work read the landed loop, the specification and the plan and
-reported three cases between the parts. Work of the same stage found two more, listed after them.
+reported three cases between the parts. Work of the same stage found three more, listed after them.
 
 .. list-table:: Cases between the parts
    :header-rows: 1
@@ -493,3 +493,12 @@ reported three cases between the parts. Work of the same stage found two more, l
        signoff/pending with that reason. Fewer unique instance patterns or a lighter pin access
        were not tried.
      - signoff/pending, doc/flow.md section 4
+   * - 6
+     - The ff leg's 3 ps step was a workaround for a stop first met with a one-resistor stand-in
+       of the dither delay. With the transistor dither delay the five blocks still stop at a
+       4.8 ps step, at 25.4 or 28.5 ns, in the step after clk4 passes 0.70 V while the divider's
+       retime flops switch, with no single device named.
+     - costs CPU at ff
+     - The leg, its open-loop run and the whole loop run at 4 ps at ff, and the leg is 43
+       reference cycles in place of 52.
+     - doc/notes/loop-leg-ff-timestep.md, lock rows of the loop bench at ff
