@@ -124,7 +124,7 @@ fine unit of the wrong size (bandwidth, from the model) and a narrow pull-up in 
 
 The logic goes through the kit's stock OpenROAD flow by flow/run.sh (doc/flow.md). Its filter
 path misses the half cycle from the falling-edge TDC sample to the fine code by about 6.5 ns at the
-slow corner, which only a register stage and a cycle more of loop latency would close, and the
+slow corner (synthesised, ideal clocks), which only a register stage and a cycle more of loop latency would close, and the
 flow takes more CPU than CI has. The flow benches therefore run under `make flow` from
 flow/flow.toml, the flow rows and the layout fault stand in signoff/pending, and the modulator
 alone meets 1 GHz at the slow corner with 469 ps to spare. The datasheet (doc/datasheet.md) gives
