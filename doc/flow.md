@@ -25,7 +25,7 @@ The pins are placed by side in flow/pins.tcl, so that each group faces the block
 | Bottom | div_clk, modulus, restart, tracking, e_dbg (divider) |
 | Top | reg_write, reg_address, reg_wdata, reg_rdata (host port) |
 
-scripts/plot_layout.py draws the final GDS with the klayout module into doc/plots/logic_layout.png, and `make flow` runs the bench and then the plot. No run of the logic has reached a final GDS yet (section 4), so the plot is not in the repository.
+scripts/plot_layout.py draws the metal layers of the final GDS with the klayout module into doc/plots/logic_layout.png, and `make flow` runs the benches and then the plot. The committed plot comes from the routed run of section 4.1.
 
 ## 2. Constraints
 
@@ -73,7 +73,7 @@ The judge loads the final database with one corner's Liberty at a time (slow, th
 
 ## 4. Results
 
-No run of the logic has finished. The run `signoff sim signoff/adpll.toml flow` went through synthesis, floorplan, placement, the clock tree with hold repair and global routing, and was stopped 16 minutes into detailed routing, while the router still computed its pin access. Its figures are therefore estimates of the flow itself on the global-routed database, with placement or global-route parasitics, and not the bench's judgement of a routed layout. They are listed below.
+The first run of the bench, `signoff sim signoff/adpll.toml flow`, went through synthesis, floorplan, placement, the clock tree with hold repair and global routing, and was stopped 16 minutes into detailed routing, while the router still computed its pin access. Its figures are therefore estimates of the flow itself on the global-routed database, with placement or global-route parasitics, and not the bench's judgement of a routed layout. They are listed below.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -99,6 +99,28 @@ The CPU of the stopped run is listed below, in minutes.
 | Detailed routing, stopped in pin access | 16 |
 
 The bench therefore takes well over the CPU that CI allows it, mostly in pin access, which the global and the detailed router each compute for the 234 unique instance patterns. The flow and mash_flow benches are therefore configured in flow/flow.toml, which includes the specification's limits, and run under `make flow` outside CI. The flow rows stay on signoff/pending until the flow fits CI. The runs named in this section were made with the same bench commands while they were configured in signoff/adpll.toml.
+
+### 4.1 Routed run
+
+A later run reached a routed and filled layout. It was `flow/run.sh FOLDER logic` at commit
+ab5e7b7 (the loop filter with its gain products registered a cycle ahead, and the bounded
+crossings of section 2), run outside signoff with NUM_CORES = 4 added to the flow's make line for
+its wall time, and judged by flow/judge.tcl at each corner as the bench does. Its figures are
+listed below.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ps) | -5,937 | -2,236 |
+| Worst hold slack (ps) | +29.9 | +2.5 |
+| Max slew, capacitance and fanout violators | 0 | 0 |
+| Antenna violations | 0 | |
+| Detailed-route DRC markers | 0 | |
+| Cells, fill, taps and decaps aside | 24,730, 2,882 um2 | |
+
+The routed logic meets hold at both corners and has no violation, and it misses setup at both by
+the filter's half-cycle path. The run took 57 minutes of wall time and 167 CPU-minutes on four
+threads, of which detailed routing took 34 minutes and 121 CPU-minutes. doc/plots/logic_layout.png
+shows its metal layers, drawn by `$PYTHON_EXE scripts/plot_layout.py` from its final GDS.
 
 ## 5. Modulator at 1 GHz
 
