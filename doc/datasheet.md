@@ -236,7 +236,9 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 | flow-224a9e3 | `signoff sim -j 1 signoff/adpll.toml mash_flow` at commit 224a9e3, when the bench was configured there (routed modulator, slow corner with the 5% derate) |
 
 The flow rows and modulator_1ghz are judged at the flow's own slow and fast corners and stand in
-the tt column, where the limits place them.
+the tt column, where the limits place them. The logic's flow is not run in CI (doc/flow.md,
+section 4). Its routed run outside signoff met hold (+2.5 ps) with no violation and missed setup
+by 5,937 ps at the slow corner.
 
 ## 9. Open items
 
