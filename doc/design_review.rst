@@ -469,7 +469,7 @@ reported three cases between the parts. Work of the same stage found three more,
        count of DCO periods, which is kept.
      - selftest_count in the loop bench (0.75, 0.02, 0.48 LSB at tt, ss, ff)
    * - 3
-     - The 128 fine bits were decoded from the registered code after the register, so unequal
+     - The 128 fine bits were decoded from the registered code after the register. Unequal
        delays would show intermediate codes to the DCO at each carry of the code, up to 64 units
        for about 30 ps, which no co-simulated run can see.
      - degrades a margin

@@ -45,7 +45,7 @@ set_input_delay {*}$at_ref -max 300 [get_ports {rst_n s[*] cr[*] ch[*]}]
 set_input_delay {*}$at_ref -min 0   [get_ports {rst_n s[*] cr[*] ch[*]}]
 
 # cd is the counter captured on the divider edge, which the loop keeps within four DCO periods
-# of the reference edge (1,111 ps at 3.6 GHz), so it can change from 1,111 ps before the edge to
+# of the reference edge (1,111 ps at 3.6 GHz). It can change from 1,111 ps before the edge to
 # 1,150 ps after it. It is read on the falling edge, which leaves 100 ps for setup and 139 ps
 # for hold against the next cycle's change.
 set_input_delay {*}$at_ref -max 1150  [get_ports {cd[*]}]
@@ -71,7 +71,7 @@ set_output_delay {*}$at_div -min 0                          $outputs_div
 # periods (208 ps at 4.8 GHz) before the first divider edge, which takes word_hold directly. Every
 # path from ref_clk to div_clk is therefore bounded by 200 ps with the latency of both trees
 # counted. Otherwise the word waits in word_hold for a two-flop toggle and calibrate changes
-# only while restart holds the divider, so no hold check applies across.
+# only while restart holds the divider. No hold check applies across.
 set_max_delay 200 -from [get_clocks ref_clk] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 

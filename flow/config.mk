@@ -48,7 +48,7 @@ export GPL_TIMING_DRIVEN = 0
 # Timing repair
 # ================================================================================================
 
-# The port budgets count from the built tree, so the SDC is read again after clock tree
+# The port budgets count from the built tree. The SDC is therefore read again after clock tree
 # synthesis and the repair runs there, in post_cts.tcl. The setup repairs at floorplan and after
 # global routing are skipped, because the filter's half-cycle path misses by 8 ns.
 export SKIP_CTS_REPAIR_TIMING  = 1

@@ -14,7 +14,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 export SDC_FILE           = $(FLOW_DIR)/ncmash.sdc
 
-# The stretch row is judged at the slow corner alone, so the flow repairs that one.
+# The stretch row is judged at the slow corner alone, and the flow repairs that one.
 export CORNER         = WC
 export CORNERS        = slow
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)

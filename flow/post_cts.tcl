@@ -3,7 +3,7 @@
 # Timing repair against the built clock tree
 # ------------------------------------------------------------------------------------------------
 
-# ORFS unsets SDC_FILE before this step, so the path comes as ADPLL_SDC.
+# ORFS unsets SDC_FILE before this step. The path comes as ADPLL_SDC instead.
 set ::clock_tree_built 1
 source $::env(ADPLL_SDC)
 estimate_parasitics -placement

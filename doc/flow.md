@@ -16,7 +16,7 @@ The floorplan is listed below.
 | Die | 76.9 um square, 5,919 um2 |
 | Cells after global routing | 24,505 instances, 2,749.6 um2, with 460 hold buffers |
 
-The pins are placed by side in flow/pins.tcl, so that each group faces the block it connects to.
+The pins are placed by side in flow/pins.tcl, each group facing the block it connects to.
 
 | Side | Pins |
 |---|---|
@@ -42,7 +42,7 @@ The port budgets count from the mean clock arrival at the registers, through the
 | modulus | div_clk | required within 400 ps of the edge, the divider's timing contract |
 
 div_clk comes from the DCO through the divider and ref_clk from the reference. Their phase is set
-by the loop and is not known to the timer, so the paths between them take exceptions that bound
+by the loop and is not known to the timer. The paths between them therefore take exceptions that bound
 each path by the time that the loop's phase leaves it, with the latency of both clock trees
 counted. The exceptions are listed below.
 
@@ -54,7 +54,7 @@ counted. The exceptions are listed below.
 
 ## 3. Flow Settings
 
-The flow's default corner for ASAP7 is the fast one, so synthesis maps with CORNER = WC, and every later step sees CORNERS = slow fast, with the kit's WC and BC NLDM Liberty lists as SLOW_LIB_FILES and FAST_LIB_FILES. The settings that differ from the flow's defaults are listed below.
+The flow's default corner for ASAP7 is the fast one. Synthesis therefore maps with CORNER = WC, and every later step sees CORNERS = slow fast, with the kit's WC and BC NLDM Liberty lists as SLOW_LIB_FILES and FAST_LIB_FILES. The settings that differ from the flow's defaults are listed below.
 
 | Setting | Value | Reason |
 |---|---|---|
@@ -85,7 +85,7 @@ The first run of the bench, `signoff sim signoff/adpll.toml flow`, went through 
 | Worst hold slack, fast corner alone (ps) | +20.0 | placement parasitics, 5% derate |
 | Antenna violations after global routing | 0 | check_antennas of the flow |
 
-The logic misses setup at both corners, so flow_setup fails. The failing path runs from the TDC samples, which tdc_decode registers on the falling edge of ref_clk, through the decode, the error and the 48-bit products of the loop filter to fine_code on the next rising edge, in 1,250 ps. At the slow corner it is about 180 cells long. The fix belongs in loop_filter (a register stage in the products and operands at their real widths), together with the bit-true model and the loop latency that the benches expect.
+The logic misses setup at both corners, and flow_setup fails. The failing path runs from the TDC samples, which tdc_decode registers on the falling edge of ref_clk, through the decode, the error and the 48-bit products of the loop filter to fine_code on the next rising edge, in 1,250 ps. At the slow corner it is about 180 cells long. The fix belongs in loop_filter (a register stage in the products and operands at their real widths), together with the bit-true model and the loop latency that the benches expect.
 
 The CPU of the stopped run is listed below, in minutes.
 
@@ -138,4 +138,4 @@ The modulator meets the stretch goal of 1 GHz at the slow corner with 468 ps to 
 
 ## 6. Layout Fault
 
-tests/faults/flow_fast_corner.patch leaves the fast corner out of CORNERS in flow/config.mk, a slip that makes every repair of the flow see the slow Liberty alone. Its flow inserted 4 hold buffers against 460 in the correct one. After global routing, with placement parasitics and the 5% derate, the fast corner's worst hold slack was -0.7 ps against +20.0 ps without the slip. Its run with `signoff sim -j 1 signoff/adpll.toml flow` in a patched copy was stopped in detailed routing with the clean run, so the fault has not yet been shown to fail flow_hold. It enters CI with the flow bench.
+tests/faults/flow_fast_corner.patch leaves the fast corner out of CORNERS in flow/config.mk, a slip that makes every repair of the flow see the slow Liberty alone. Its flow inserted 4 hold buffers against 460 in the correct one. After global routing, with placement parasitics and the 5% derate, the fast corner's worst hold slack was -0.7 ps against +20.0 ps without the slip. Its run with `signoff sim -j 1 signoff/adpll.toml flow` in a patched copy was stopped in detailed routing with the clean run. The fault has therefore not yet been shown to fail flow_hold. It enters CI with the flow bench.
