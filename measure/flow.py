@@ -61,9 +61,11 @@ def read_judge(path, corner, antenna=False, setup_groups=(), hold_groups=()):
         raise FlowError(f"{path}: no {', '.join(missing)}")
 
     # The groups must hold the design's worst paths, or a miss could sit outside all of them
-    for check, names in (("setup", setup_groups), ("hold", hold_groups)):
+    for check in ("setup", "hold"):
         slacks = [value for name, value in groups.items() if name.startswith(f"{check}_")]
-        if names and abs(min(slacks) - values[f"{check}_slack_ps"]) > 0.001:
+        if not slacks:
+            raise FlowError(f"{path}: no {check} group")
+        if abs(min(slacks) - values[f"{check}_slack_ps"]) > 0.001:
             raise FlowError(f"{path}: worst {check} slack {values[f'{check}_slack_ps']:g} ps "
                             f"lies outside every group")
     values["groups"] = groups

@@ -180,13 +180,23 @@ def test_garbled_judge_report_fails(tmp_path, text):
 
 
 def test_worst_path_outside_every_group_fails(tmp_path):
-    # An input-to-output path at 37.3 ps under groups whose worst is 47.4 ps
+    # worst setup at -20 ps under groups whose worst is -12.5 ps, then the same for hold
     text = SLOW.replace("setup_slack_ps -12.500", "setup_slack_ps -20.000")
     with pytest.raises(flow.FlowError, match="outside every group"):
         read(tmp_path, "slow.txt", text, "slow", antenna=True)
     text = SLOW.replace("hold_slack_ps 4.250", "hold_slack_ps 1.000")
     with pytest.raises(flow.FlowError, match="outside every group"):
         read(tmp_path, "slow.txt", text, "slow", antenna=True)
+
+
+def test_group_check_without_named_groups(tmp_path):
+    # the modulator's bench names no groups and must still see a worst path left outside
+    text = SLOW.replace("setup_slack_ps -12.500", "setup_slack_ps -20.000")
+    with pytest.raises(flow.FlowError, match="outside every group"):
+        flow.read_judge(write(tmp_path, "slow.txt", text), "slow", antenna=True)
+    text = "".join(line + "\n" for line in SLOW.splitlines() if "_ref_" not in line)
+    with pytest.raises(flow.FlowError, match="no setup group"):
+        flow.read_judge(write(tmp_path, "bare.txt", text), "slow", antenna=True)
 
 
 def test_unfinished_routing_fails(tmp_path):

@@ -228,7 +228,8 @@ worsen a setup path, leaves hold unrepaired. Its [[fault]] entry is aimed at mod
 because a planted fault judges only rows that bind, and modulator_1ghz is a stretch row. Run as
 signoff runs the bench on a copy of commit 4a41061, the routed modulator had -12.6 ps of hold
 slack and, judged again by the judge of commit d594c33, -16.2 ps (x[2] into the word delay),
-against +26.3 ps in the correct flow. `signoff run` plants it in every CI run.
+against +26.3 ps in the correct flow. `signoff run` plants it in every CI run. The clean-clone CI
+of commit 50a3678, with the judge that asks every endpoint's worst path, read -19.461 ps.
 
 An earlier candidate, the fast corner left out of the logic flow's repair, was judged only with
 placement parasitics (-3.3 ps of fast hold after global routing, against +16.8 ps), and was
