@@ -72,6 +72,11 @@ NOISE_STOP_HZ    = 1e10
 NOISE_PER_DECADE = 5
 NODE_DEVICES     = ("nmpn", "nmnn", "nlpp", "nlnp")     # every device that drives ph0
 
+# supply noise allowance at the jitter carrier, against the specification's jitter and spur rows
+JITTER_LIMIT_S   = 5e-12
+SPUR_LIMIT_DBC   = -30
+SUPPLY_TONES_HZ  = (100e3, 1e6, 3e6, 8e6, 30e6, 100e6)
+
 
 class MeasurementError(spice.SimulationError):
     """A run or a figure that cannot feed the model."""
@@ -704,10 +709,14 @@ def jitter(header, netlist, vdd, folder, target, thresholds, step_at):
                             dither_rms, target["gain_g"])
     total = sum(spectra.values())
 
-    rows = ["offset_hz " + " ".join(spectra) + " total"]
+    supply, allowance = supply_figures(header, netlist, vdd, folder, target, offsets, total,
+                                       carrier)
+
+    # The supply column is the allowance, kept out of the device total
+    rows = ["offset_hz " + " ".join(spectra) + " total supply_allowance"]
     for index, offset in enumerate(offsets):
         rows.append(f"{offset:.6e} " + " ".join(f"{s[index]:.6e}" for s in spectra.values())
-                    + f" {total[index]:.6e}")
+                    + f" {total[index]:.6e} {allowance[index]:.6e}")
     Path(folder, "phase_noise.txt").write_text("\n".join(rows) + "\n")
     rows = ["position gamma_per_coulomb"] + [f"{p:.6f} {s:.6e}" for p, s in zip(positions, sensitivities)]
     Path(folder, "isf.txt").write_text("\n".join(rows) + "\n")
@@ -716,14 +725,77 @@ def jitter(header, netlist, vdd, folder, target, thresholds, step_at):
     figures = {"jitter_ps": noise.jitter_s(offsets, total, carrier, *JITTER_BAND) * 1e12,
                "dco_noise_1mhz_dbc": 10 * np.log10(free[0] / 2),
                "dco_noise_10mhz_dbc": 10 * np.log10(free[1] / 2),
-               "isf_rms_per_fc": float(np.sqrt(np.mean(isf(np.linspace(0, 1, 256, endpoint=False)) ** 2))) * 1e-15,
-               "isf_mean_per_fc": coefficients[0] * 1e-15,
+               "isf_rms_per_pc": float(np.sqrt(np.mean(isf(np.linspace(0, 1, 256, endpoint=False)) ** 2))) * 1e-12,
+               "isf_mean_per_pc": coefficients[0] * 1e-12,
                "threshold_rms_ps": noise.threshold_rms(thresholds) / carrier * 1e12,
                "spacing_nominal_ps": float(np.max(np.abs(nominal))) * 1e12,
                "carrier_ghz": carrier / 1e9}
     for name, spectrum in spectra.items():
         figures[f"jitter_{name}_ps"] = noise.jitter_s(offsets, spectrum, carrier, *JITTER_BAND) * 1e12
+    figures.update(supply)
     return figures
+
+
+def supply_sensitivity(header, netlist, vdd, folder, target):
+    """DCO frequency change in Hz/V at the target's codes, from runs at vdd -+ 10 mV.
+
+    The fine ends of the target's own band plan both runs, so that they share one plan and
+    the settling error of the short count cancels in the difference.
+    """
+    band, fine = target["band"], target["fine"]
+    frequencies = target["frequencies_hz"]
+    anchors = [(band, FINE_POINTS[0], frequencies[0]), (band, FINE_POINTS[-1], frequencies[-1])]
+    slope, = dco.supply_slopes(header, netlist, folder, [(band, fine)], anchors, vdd)
+    if not slope > 0:
+        raise MeasurementError(f"DCO frequency falls with its supply ({slope:.4g} Hz/V)")
+    return slope
+
+
+def supply_allowance(offsets, device_psd, sensitivity, carrier, gain=1.0,
+                     pipeline=loop.PIPELINE):
+    """White supply density that takes the jitter to the row's limit, and its output PSD.
+
+    The device PSD is integrated as it is, and the supply noise passes the loop's own error
+    transfer at the logic's gains and latency.
+    """
+    kp, ki = loop.filter_gains()
+    transfer = loop.error_transfer(offsets, kp, ki, gain, pipeline)
+    device = noise.jitter_s(offsets, device_psd, carrier, *JITTER_BAND)
+    density = noise.supply_allowance(offsets, transfer, sensitivity, carrier, device,
+                                     JITTER_LIMIT_S, *JITTER_BAND)
+    spectrum = noise.supply_phase_noise(offsets, density, sensitivity) * np.abs(transfer) ** 2
+    return density, spectrum
+
+
+def supply_tones(sensitivity, frequencies, gain=1.0, pipeline=loop.PIPELINE):
+    """Amplitude in V of a supply tone at each frequency whose sidebands reach the spur row."""
+    kp, ki = loop.filter_gains()
+    return np.array([noise.supply_tone(hertz, loop.error_transfer(hertz, kp, ki, gain, pipeline),
+                                       sensitivity, SPUR_LIMIT_DBC) for hertz in frequencies])
+
+
+def supply_figures(header, netlist, vdd, folder, target, offsets, device_psd, carrier):
+    """Supply allowance at the jitter carrier, and its PSD at the output."""
+    sensitivity = supply_sensitivity(header, netlist, vdd, folder, target)
+    density, spectrum = supply_allowance(offsets, device_psd, sensitivity, carrier)
+    below = noise.integrate(offsets, spectrum, JITTER_BAND[0], CENTRE_HZ) \
+        / noise.integrate(offsets, spectrum, *JITTER_BAND)
+
+    # least tone over the jitter band, on the spectrum's own grid
+    inside = offsets[(offsets >= JITTER_BAND[0]) & (offsets <= JITTER_BAND[1])]
+    tones = supply_tones(sensitivity, inside)
+    least = int(np.argmin(tones))
+
+    figures = {"supply_sensitivity_mhz_per_mv": sensitivity / 1e9,
+               "supply_allowance_nv_per_rthz": density * 1e9,
+               "supply_allowance_rms_uv": density * np.sqrt(JITTER_BAND[1] - JITTER_BAND[0]) * 1e6,
+               "supply_share_below_8mhz_pct": below * 100,
+               "supply_tone_least_uv": tones[least] * 1e6,
+               "supply_tone_least_mhz": inside[least] / 1e6}
+    for hertz, amplitude in zip(SUPPLY_TONES_HZ, supply_tones(sensitivity, SUPPLY_TONES_HZ)):
+        label = f"{hertz / 1e6:g}mhz" if hertz >= 1e6 else f"{hertz / 1e3:g}khz"
+        figures[f"supply_tone_{label}_uv"] = amplitude * 1e6
+    return figures, spectrum
 
 
 if __name__ == "__main__":

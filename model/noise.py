@@ -186,3 +186,57 @@ def integrate(offsets_hz, psd, low_hz, high_hz):
 def jitter_s(offsets_hz, psd, carrier_hz, low_hz, high_hz):
     """rms jitter in seconds of a phase PSD integrated over low_hz to high_hz."""
     return np.sqrt(integrate(offsets_hz, psd, low_hz, high_hz)) / (TWO_PI * carrier_hz)
+
+
+# ================================================================================================
+# Supply noise
+# ================================================================================================
+
+def supply_phase_noise(offsets_hz, density_v, sensitivity_hz_per_v):
+    """Free-running DCO phase PSD (rad^2/Hz) from white supply noise of density_v (V/sqrt(Hz)).
+
+    The supply moves the frequency by sensitivity_hz_per_v, and a frequency PSD S_f gives a
+    phase PSD of S_f / f^2.
+    """
+    offsets = np.asarray(offsets_hz, dtype=float)
+    if not np.isfinite(density_v) or density_v < 0:
+        raise NoiseError(f"supply density {density_v!r} is not a finite positive density")
+    if not np.isfinite(sensitivity_hz_per_v) or sensitivity_hz_per_v == 0:
+        raise NoiseError(f"supply sensitivity {sensitivity_hz_per_v!r} is not finite and non-zero")
+    if offsets.size == 0 or not np.all(offsets > 0):
+        raise NoiseError("offsets must be positive frequencies")
+    return (sensitivity_hz_per_v * density_v / offsets) ** 2
+
+
+def supply_allowance(offsets_hz, error_transfer, sensitivity_hz_per_v, carrier_hz,
+                     device_jitter_s, limit_s, low_hz, high_hz):
+    """White supply density (V/sqrt(Hz)) that brings the jitter from device_jitter_s to limit_s.
+
+    error_transfer holds the loop's E(f) at offsets_hz, which takes the free-running DCO phase
+    to the output. The two jitters add as squares.
+    """
+    transfer = np.abs(np.asarray(error_transfer))
+    if transfer.shape != np.shape(offsets_hz) or not np.all(np.isfinite(transfer)):
+        raise NoiseError("error transfer must be finite and given at every offset")
+    if not 0 <= device_jitter_s < limit_s:
+        raise NoiseError(f"device jitter {device_jitter_s!r} leaves no room under {limit_s!r}")
+    offsets = np.asarray(offsets_hz, dtype=float)
+    if not np.any(transfer[(offsets >= low_hz) & (offsets <= high_hz)] > 0):
+        raise NoiseError("the loop passes no supply noise in the band")
+    room = np.sqrt(limit_s ** 2 - device_jitter_s ** 2)
+    psd = supply_phase_noise(offsets, 1.0, sensitivity_hz_per_v) * transfer ** 2
+    return room / jitter_s(offsets, psd, carrier_hz, low_hz, high_hz)
+
+
+def supply_tone(frequency_hz, error_transfer, sensitivity_hz_per_v, spur_dbc):
+    """Amplitude (V) of a supply tone at frequency_hz whose two sidebands each reach spur_dbc.
+
+    A tone of amplitude A gives a peak frequency deviation of K A |E|, and while the phase
+    deviation beta stays small each sideband is beta / 2 of the carrier.
+    """
+    gain = abs(complex(error_transfer))
+    if not frequency_hz > 0 or not np.isfinite(gain) or gain == 0:
+        raise NoiseError("a tone needs a positive frequency and a finite non-zero transfer")
+    if not np.isfinite(sensitivity_hz_per_v) or sensitivity_hz_per_v == 0:
+        raise NoiseError(f"supply sensitivity {sensitivity_hz_per_v!r} is not finite and non-zero")
+    return 2 * 10 ** (spur_dbc / 20) * frequency_hz / (abs(sensitivity_hz_per_v) * gain)

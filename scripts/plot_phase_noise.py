@@ -18,7 +18,13 @@ LABELS = {
     "thresholds":       "TDC thresholds (spacing and offsets)",
     "dither":           "dither steps",
     "fine_code":        "fine-code quantisation",
-    "total":            "total",
+    "total":            "total, supply left out",
+    "supply_allowance": "supply noise at its allowance",
+}
+
+STYLES = {
+    "total":            dict(color="black", linewidth=2),
+    "supply_allowance": dict(color="gray", linewidth=1.5, linestyle="--"),
 }
 
 
@@ -32,8 +38,8 @@ def main(run_folder, target):
     figure, axis = plt.subplots(figsize=(7, 4))
     for column, name in enumerate(names[1:], start=1):
         level = 10 * np.log10(data[:, column] / 2)
-        style = dict(color="black", linewidth=2) if name == "total" else dict(linewidth=1)
-        axis.semilogx(data[:, 0], level, label=LABELS.get(name, name), **style)
+        axis.semilogx(data[:, 0], level, label=LABELS.get(name, name),
+                      **STYLES.get(name, dict(linewidth=1)))
     axis.axvspan(1e4, 1e8, color="gray", alpha=0.1)
     axis.set_ylim(-170, -80)
     axis.set_xlabel("offset (Hz)")
