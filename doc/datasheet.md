@@ -147,7 +147,8 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | phase_spacing | at most 5 | ps |  | 4.361 |  | 0.6391 | schematic | tdc-09d3e80 |
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
 | spur_stretch (stretch) | at most -35 | dBc | -30.25 | -30.09 | -30.63 | -4.906 | model, parameters from the schematic | model-a5e05dd |
-| modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | mash-flow-e2b1008 |
+| modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | supply-model-tt-8ae3f78 | `signoff sim signoff/adpll.toml model --corner tt` at commit 8ae3f78 (model, with parameters from the schematic), for the supply allowance of section 6 and the phase-noise plot |
+| mash-flow-e2b1008 |
 | lock_typical_phase | at most 10 | ps | 4.701 |  |  | 5.299 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
 | lock_typical_count | at most 0.25 | periods | 0.007584 |  |  | 0.2424 | schematic, transistor leg | loop-a5e05dd |
 | lock_phase | at most 10 | ps | 4.701 | 4.573 | 4.82 | 5.18 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
@@ -182,20 +183,28 @@ The IP needs one supply of 0.7 V within 5% (0.665 to 0.735 V) from -40 to 125 C.
 4.8 GHz is given in section 5, and the logic adds its own share (Loop Logic Layout).
 
 The ring DCO is the part most sensitive to its supply. The DCO bench measured 10.26 MHz per mV at
-tt (`signoff sim signoff/adpll.toml dco --corner tt`, schematic). The loop high-passes the
-resulting frequency noise at its bandwidth. The jitter row leaves 4.51 ps rms of its 5 ps for the
-supply after the 2.15 ps estimated from device noise. The figures below come from
-`python3 scripts/supply_budget.py --sensitivity-mhz-per-mv 10.26 --device-jitter-ps 2.15` at commit
-fd4d02c, which uses the model's loop transfer with the filter gains and latency of the logic.
+tt near 4.8 GHz (`signoff sim signoff/adpll.toml dco --corner tt`, schematic), and the model bench
+9.11 MHz per mV at the codes of the jitter target, 4.15625 GHz. The loop passes the resulting
+phase noise through its own error transfer, with the filter gains and latency of the logic, and
+62% of it lies below the 8 MHz bandwidth. The allowances below are estimates from that simulated
+sensitivity and the model's loop response, not simulations of noise. White noise takes the
+4.51 ps rms that the jitter row leaves after the 2.15 ps estimated from device noise, and a tone
+is allowed up to the amplitude whose sidebands reach the spur row's -30 dBc. The jitter figure of
+section 5 leaves supply noise out. The allowances at tt are given in the following table, from
+the run supply-model-tt-8ae3f78 (model, with parameters from the schematic).
 
-| Supply noise | Allowed |
+| Supply noise on the DCO, 4.15625 GHz, tt | Allowed |
 |---|---|
-| white noise density, 10 kHz to 100 MHz | 17.4 nV per root Hz (174 uV rms over the band) |
-| ripple giving -30 dBc sidebands at 100 kHz | 209 uV |
-| ripple giving -30 dBc sidebands at 1 MHz | 33 uV |
-| ripple giving -30 dBc sidebands at 8 MHz | 43 uV |
-| ripple giving -30 dBc sidebands at 30 MHz | 155 uV |
-| ripple giving -30 dBc sidebands at 100 MHz | 640 uV |
+| white noise density, 10 kHz to 100 MHz | 19.6 nV per root Hz (196 uV rms over the band) |
+| tone at 100 kHz | 235 uV |
+| tone at 1 MHz | 36.8 uV |
+| tone at 2.18 MHz, the least from 10 kHz to 100 MHz | 31.8 uV |
+| tone at 3 MHz | 32.5 uV |
+| tone at 8 MHz | 48.3 uV |
+| tone at 30 MHz | 175 uV |
+| tone at 100 MHz | 721 uV |
+
+A tone's allowance falls in proportion to the sensitivity, to about 0.9 of the table near 4.8 GHz.
 
 A slow drift of the supply after calibration is tracked by the fine array. The fine range of a
 band is about 380 MHz (128 steps of 3.0 MHz at 4.16 GHz at tt), and the lock point lies near code
@@ -209,7 +218,9 @@ The plots are in doc/plots/. The DCO's tuning curves over bands and fine codes a
 dco_tuning.png, from the DCO bench on the schematic. The lock transient of the whole transistor
 loop at tt, from `make loop` (schematic, the logic in d_cosim), is in lock_transient.png. The
 phase noise by source at tt, an estimate from device noise through the model, is in
-phase_noise.png. The routed logic from the OpenROAD flow is in logic_layout.png (Loop Logic Layout).
+phase_noise.png (run supply-model-tt-8ae3f78), with the supply noise at its allowance dashed
+and left out of the total. The routed logic from the OpenROAD flow is in logic_layout.png (Loop
+Logic Layout).
 
 ![DCO tuning](plots/dco_tuning.png)
 
@@ -235,6 +246,7 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 | logic-a5e05dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit a5e05dd (RTL in Icarus around the model plant) |
 | loop-a5e05dd | `signoff sim -j 1 signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit a5e05dd (schematic, the settling run with fitted stand-ins and then the transistor leg) |
 | flow-a5e05dd | `signoff sim signoff/adpll.toml flow` at commit a5e05dd (routed logic with OpenRCX parasitics, judged at the slow and fast corners with the 5% derate, four threads). The same bench on one thread at commit fc7d29f routed the same layout, cell for cell and slack for slack, and its path groups were judged again by the judge of the landed commit (Loop Logic Layout, section 4). |
+| supply-model-tt-8ae3f78 | `signoff sim signoff/adpll.toml model --corner tt` at commit 8ae3f78 (model, with parameters from the schematic), for the supply allowance of section 6 and the phase-noise plot |
 | mash-flow-e2b1008 | `signoff sim signoff/adpll.toml mash_flow` at commit e2b1008 (routed modulator with OpenRCX parasitics, slow corner with the 5% derate, one thread) |
 
 The flow rows and modulator_1ghz are judged at the flow's own slow and fast corners and stand in

@@ -137,16 +137,41 @@ build/dco-spacing). The worst error of a ph(k) rising edge from k T/8 after ph0 
 
 The ring runs from the supply through its header, with no regulator. Supply noise moves its
 frequency directly. The bench measures the frequency at vdd - 10 mV and vdd + 10 mV at the codes
-nearest 3.6 and 4.8 GHz, and the larger slope is printed as dco.supply_mhz_per_mv. At tt it is
-10.4 MHz/mV near 4.8 GHz.
+nearest 3.6 and 4.8 GHz, and the larger slope is printed as dco.supply_mhz_per_mv (section 5).
+The model bench repeats the two runs at the codes of the jitter target, band 9 and fine 77 at
+tt, where it measured 9.11 MHz/mV.
 
-The allowed supply noise is an estimate from this measured slope, not a simulation of noise.
-The loop is taken as an ideal high-pass at its 8 MHz bandwidth, and supply noise is given the
-whole DCO share of the jitter budget, 1.4 ps rms at 4.15625 GHz. White noise on the DCO supply
-must then stay below about 10 nV/√Hz from 8 to 100 MHz, which is about 0.1 mV rms in that band,
-and a single tone at 8 MHz below about 40 µV. Slower supply drift is tracked by the loop. Near
-3.6 GHz at ff the fine range of 128 steps of 1.15 MHz covers about 23 mV of supply at
-6.29 MHz/mV before a band step is needed.
+The supply noise allowed is an estimate from that simulated sensitivity and the model's loop
+response, not a simulation of noise. White noise on the DCO supply gives a frequency noise that
+the loop passes through its own error transfer, with the logic's filter gains and its latency of
+3.5 reference cycles (Phase-domain model, sections 3 and 4). That transfer is no ideal high-pass
+at 8 MHz. It leaves 61.7% of the supply's phase power from 10 kHz to 100 MHz below 8 MHz and
+peaks at 2.1 dB near 16 MHz, and an ideal high-pass would allow about twice the density. The
+white allowance is the density that brings the total jitter from 10 kHz to 100 MHz at
+4.15625 GHz to the specification's 5 ps, with the device and TDC sources at their estimate of
+2.15 ps. A tone is allowed up to the amplitude whose sidebands reach the specification's
+-30 dBc. The jitter row's own figure is the device-noise estimate and leaves supply noise out.
+
+The allowance at tt is given in the following table, from the run supply-model-tt-8ae3f78
+(`signoff sim signoff/adpll.toml model --corner tt` at commit 8ae3f78, model with parameters
+from the schematic).
+
+| Supply noise on the DCO, 4.15625 GHz, tt | Allowed |
+|---|---|
+| White density, 10 kHz to 100 MHz | 19.6 nV/√Hz (196 µV rms over the band) |
+| Tone at 100 kHz | 235 µV |
+| Tone at 1 MHz | 36.8 µV |
+| Tone at 2.18 MHz, the least from 10 kHz to 100 MHz | 31.8 µV |
+| Tone at 3 MHz | 32.5 µV |
+| Tone at 8 MHz | 48.3 µV |
+| Tone at 30 MHz | 175 µV |
+| Tone at 100 MHz | 721 µV |
+
+Each allowance falls in proportion to the sensitivity. The spur row holds across the range, and
+near 4.8 GHz at tt, where the DCO bench measured 10.39 MHz/mV, a tone is allowed 0.88 of the
+amplitudes above. Slower supply drift is tracked by the loop. Near 3.6 GHz at ff the fine range
+of 128 steps of 1.15 MHz covers about 23 mV of supply at 6.29 MHz/mV before a band step is
+needed.
 
 ## 7. Tuning curves
 

@@ -106,6 +106,7 @@ sources are listed below with their transfers to the output.
 | TDC thresholds (spacing and sampler offsets) | (2π)^2 t_rms^2 · 2 / f_ref | abs(H)^2 |
 | Dither steps against the 64ths subtracted | (2π)^2 r_rms^2 · 2 / f_ref | abs(H)^2 |
 | Fine-code quantisation | (2π)^2 (1/G)^2 / 12 · 2 / f_ref, as phase a cycle | z^-1 · (1 - H), the residue fed back |
+| Supply noise, white, of density v_n on the DCO supply | (K_s v_n / f)^2 | abs(1 - H)^2 |
 
 Γ(x) is the impulse sensitivity of ph0 over the cycle, kept as Γ / q_max in rad per coulomb, which
 is what a kick of known charge measures. S_w(x) is the current noise of the four devices that
@@ -120,6 +121,18 @@ the d/64 of a period that the loop filter subtracts for code d, at the trim that
 learns. The dither and the fractional word spread the reference edge over the period. Both
 are taken as white. The quantisation source keeps its step of an eighth, because a subtractive
 dither of eight steps leaves the rms of the error at a step over √12.
+
+K_s is the DCO's supply sensitivity in Hz/V at the jitter target's codes. The supply source is
+not part of the jitter figure, which stays an estimate from device noise. The bench gives
+instead the allowance v_n that brings the total jitter from 10 kHz to 100 MHz to the
+specification's 5 ps, with every other source as it is. A supply tone of amplitude A at f_m
+moves the DCO phase by β = K_s A abs(1 - H(f_m)) / f_m at its peak, and each sideband lies at
+β / 2 of the carrier while β is small. The tone allowance is the A at which a sideband reaches
+the specification's -30 dBc. H is the loop of section 3 at g = 1, with its latency of 3.5
+reference cycles. It does not cut the supply noise off at the bandwidth. Of the supply's phase
+power from 10 kHz to 100 MHz, 61.7% lies below 8 MHz (supply_share_below_8mhz_pct in the run of
+section 7), and 1 - H peaks at 2.1 dB near 16 MHz. An ideal 8 MHz high-pass would allow about
+twice the density.
 
 ## 5. Fractional spur
 
@@ -214,7 +227,10 @@ benches/model.py measures the blocks at its corner and then runs the model. Its 
    widths.
 7. At tt only, at each of the 16 bias points of step 3, a .noise run (`.option sparse`) of the
    four devices that drive ph0, taken from the corner's netlist and biased at the node voltages,
-   gives their current noise from 1 kHz to 10 GHz through a 0 V sense source.
+   gives their current noise from 1 kHz to 10 GHz through a 0 V sense source. Two runs of the
+   DCO deck of step 1 at the jitter target's codes, with the DCO supply 10 mV below and above
+   the corner's, give K_s. Both are planned from the fine ends of the target's own band, so
+   that the settling error of their short count cancels in the difference.
 8. The logic's own RTL, in cocotb on Icarus around the plant with this corner's parameters
    (cosim.runner.lock_times), runs 16 cold starts at N = 10.0 and 12.0 with eight start phases
    across the reference period, and relocks after the largest in-band step with codes held at
@@ -236,7 +252,8 @@ it computes the modulator once for each word. Section 7 gives the CPU of each st
 
 The bench prints the figures below, and writes targets.json, isf.txt, phase_noise.txt,
 thresholds.txt (every seed's spacing and offsets), spurs.txt (every word and seed) and
-lock_times.txt in its folder.
+lock_times.txt in its folder. phase_noise.txt holds each source at the output, their total, and
+the supply noise at its allowance in a column of its own, left out of the total.
 
 | Figure | Meaning |
 |---|---|
@@ -248,7 +265,12 @@ lock_times.txt in its folder.
 | gain_outside | 1 when the gain register cannot hold G, printed in place of the spur and jitter figures |
 | jitter_ps and jitter_SOURCE_ps (tt) | integrated jitter, total and by source |
 | dco_noise_1mhz_dbc, dco_noise_10mhz_dbc (tt) | free-running DCO phase noise |
-| isf_rms_per_fc, isf_mean_per_fc (tt) | rms and mean of Γ / q_max, in rad per fC |
+| isf_rms_per_pc, isf_mean_per_pc (tt) | rms and mean of Γ / q_max, in rad per pC |
+| supply_sensitivity_mhz_per_mv (tt) | K_s at the jitter target's codes |
+| supply_allowance_nv_per_rthz, supply_allowance_rms_uv (tt) | white supply noise allowed by the jitter row, as a density and as its rms from 10 kHz to 100 MHz |
+| supply_share_below_8mhz_pct (tt) | share of the supply noise's phase power from 10 kHz to 100 MHz that lies below 8 MHz |
+| supply_tone_3mhz_uv and the like (tt) | supply tone allowed by the spur row at 100 kHz, 1, 3, 8, 30 and 100 MHz |
+| supply_tone_least_uv, supply_tone_least_mhz (tt) | the least tone allowed from 10 kHz to 100 MHz, and its frequency |
 | spur_dbc, spur_seed, spur_word, spur_offset_mhz, spur_floor_dbc | worst spur over words and seeds, where it lies, and the floor a bin of that run |
 | spur_learnt_dbc and the like | the same with the code widths learnt |
 | dither_step_3p60_ps | dither step at the trim learnt for 3.6 GHz |
@@ -301,7 +323,7 @@ stage met a load of ten, and the bench as it was took 5.75 and 6.80 CPU-minutes 
 The figures of every row are those of the bench before at every corner, apart from the jitter,
 whose kick run now takes 20 kicks one every 5 periods at 60 steps a period in place of 24
 kicks one every 6 periods at 120. It moved jitter_ps from 2.495 to 2.497, Γ / q_max from 0.916
-to 0.918 rad/fC rms, and the DCO noise at 1 MHz from -100.57 to -100.54 dBc/Hz. At ff one
+to 0.918 rad/pC rms, and the DCO noise at 1 MHz from -100.57 to -100.54 dBc/Hz. At ff one
 sampler offset of the 80 moved by 10 mV (section 6), and the spur stayed at -31.28 dBc.
 
 The jitter at tt, an estimate from device noise with the dither in place, splits as follows
@@ -319,10 +341,14 @@ residue of each fine code carried into the next).
 | Total | 2.15 |
 
 The free-running DCO gives -100.5 dBc/Hz at 1 MHz and -120.6 dBc/Hz at 10 MHz, with Γ / q_max of
-0.92 rad/fC rms and 0.13 rad/fC mean. The spacing error without mismatch is 0.07 ps.
-doc/plots/phase_noise.png shows the spectra by source, drawn by
-`python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
-doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
+0.92 rad/pC rms and 0.13 rad/pC mean. The spacing error without mismatch is 0.07 ps.
+
+The run supply-model-tt-8ae3f78 (`signoff sim signoff/adpll.toml model --corner tt` at commit
+8ae3f78, model with parameters from the schematic) gave the same figures as those above, and
+measured K_s = 9.11 MHz/mV at band 9, fine 77. Its supply allowance is tabled in the DCO
+datasheet (DCO, section 6). doc/plots/phase_noise.png shows its spectra by source, with the
+supply noise at its allowance dashed and left out of the total, drawn from that run's folder
+RUN by `python3 scripts/plot_phase_noise.py RUN/spec/model/tt/model doc/plots/phase_noise.png`.
 
 The spur figures below come from the model bench at each corner at commit fd4d02c, with thresholds, dither steps and fine steps
 from the schematic of every block.
