@@ -74,6 +74,7 @@ NODE_DEVICES     = ("nmpn", "nmnn", "nlpp", "nlnp")     # every device that driv
 
 # supply noise allowance at the jitter carrier, against the specification's jitter and spur rows
 JITTER_LIMIT_S   = 5e-12
+SUPPLY_BUDGET_S  = 1.4e-12                               # the DCO line of the jitter budget
 SPUR_LIMIT_DBC   = -30
 SUPPLY_TONES_HZ  = (100e3, 1e6, 3e6, 8e6, 30e6, 100e6)
 
@@ -786,7 +787,14 @@ def supply_figures(header, netlist, vdd, folder, target, offsets, device_psd, ca
     tones = supply_tones(sensitivity, inside)
     least = int(np.argmin(tones))
 
+    # the density that alone takes the DCO line of the budget, the datasheet's allowance
+    kp, ki = loop.filter_gains()
+    transfer = loop.error_transfer(offsets, kp, ki, 1.0, loop.PIPELINE)
+    budget = noise.supply_allowance(offsets, transfer, sensitivity, carrier, 0.0, SUPPLY_BUDGET_S,
+                                    *JITTER_BAND)
+
     figures = {"supply_sensitivity_mhz_per_mv": sensitivity / 1e9,
+               "supply_budget_nv_per_rthz": budget * 1e9,
                "supply_allowance_nv_per_rthz": density * 1e9,
                "supply_allowance_rms_uv": density * np.sqrt(JITTER_BAND[1] - JITTER_BAND[0]) * 1e6,
                "supply_share_below_8mhz_pct": below * 100,
