@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
 # power.py
-# Supply power of the five analog blocks
+# Supply power of the six analog blocks
 # ------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -75,6 +75,16 @@ def supply_power_mw(currents, vdd):
     return powers
 
 
+def block_powers(currents, vdd):
+    """Power of every block in BLOCKS and their sum, in mW; a block left out raises."""
+    missing = [figure for _block, _source, figure in BLOCKS if figure not in currents]
+    extra = sorted(set(currents) - {figure for _block, _source, figure in BLOCKS})
+    if missing or extra:
+        raise MeasurementError(f"supply currents missing {missing}, unknown {extra}")
+    powers = supply_power_mw(currents, vdd)
+    return {"analog_mw": sum(powers.values()), **powers}
+
+
 def window(reference_edges, settle, cycles):
     """Start and end of whole reference cycles after settle cycles."""
     try:
@@ -120,11 +130,12 @@ def main():
     probes = (["v(ph0)", "v(ref_clk)"] + [f"i({source})" for source in sources]
               + ["v(div_clk)"])
     measures = ["wrdata supplies.txt " + " ".join(probes)]
+    # Every dither bit changes each cycle, which is the most that the dither delay can draw.
     deck = system.system_deck(header, netlist, vdd, band, fine, stop,
                               ["ph0", "ref_clk", "div_clk"]
                               + [f"{source}#branch" for source in sources],
                               measures, max_step=1 / (STEPS_PER_PERIOD * TARGET_HZ),
-                              title="power of the analog blocks")
+                              title="power of the analog blocks", dither_toggled=True)
     spice.run(deck, folder, name="power", stop_time=stop)
 
     # whole cycles of the buffered reference
@@ -137,7 +148,7 @@ def main():
 
     currents = {figure: mean_current(time, data[:, 5 + 2 * index], start, end)
                 for index, (_block, _source, figure) in enumerate(BLOCKS)}
-    powers = supply_power_mw(currents, vdd)
+    figures = block_powers(currents, vdd)
 
     ring = edges.crossings(time, data[:, 1], vdd / 2)
     ratio = divided_ratio(ring, edges.crossings(time, data[:, -1], vdd / 2), start, end)
@@ -147,8 +158,6 @@ def main():
     if ring.size < 2:
         raise MeasurementError("ring did not run through the power window")
 
-    figures = {"analog_mw": sum(powers.values())}
-    figures.update(powers)
     figures["frequency_ghz"] = (ring.size - 1) / (ring[-1] - ring[0]) / 1e9
     figures["divider_ratio"] = ratio
     figures["band"] = band

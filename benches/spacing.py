@@ -21,7 +21,7 @@ from measure.mismatch import mismatch_netlist  # noqa: E402
 TARGET_HZ        = 3.6e9
 SEEDS            = range(1, 11)
 SIGMA_V          = 0.015
-CELLS            = ("dco", "tdc", "ref_buffer")
+CELLS            = ("dco", "tdc", "ref_buffer", "dither_delay")
 NODES            = 8
 SETTLE_S         = 0.5e-9
 PERIODS          = 8

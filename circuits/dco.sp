@@ -34,7 +34,7 @@ cbottom_w bottom vss    {0.15f*cscale*wscale}
 .ends dco_fine
 
 .subckt dco_band node gate vss weight=1
-cunit     node   bottom {weight*33.0f*cscale} $ band step near 7% at the top of each corner
+cunit     node   bottom {weight*33.0f*cscale} $ band step 4.4 to 6.3% at the top of each corner
 nsw       bottom gate vss vss nmos_lvt l=20n nfin={weight*16} asej={weight*16*5.0e-16} adej={weight*16*5.0e-16} psej={weight*16*5.0e-8} pdej={weight*16*5.0e-8}  $ RC about 11 ps at tt
 cbottom_w bottom vss    {0.15f*cscale*wscale}
 .ends dco_band
@@ -44,7 +44,7 @@ cbottom_w bottom vss    {0.15f*cscale*wscale}
 * --------------------------------------------------------------------------------------------------
 
 .subckt dco_tap in out vdd vss
-nmp out in vdd vdd pmos_lvt l=20n nfin=16 asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07  $ edge about 17 ps into 6 fF at tt
+nmp out in vdd vdd pmos_lvt l=20n nfin=16 asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07  $ edge about 7 ps into 2.3 fF at tt
 nmn out in vss vss nmos_lvt l=20n nfin=16 asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07
 .ends dco_tap
 
@@ -67,7 +67,7 @@ nmn out in vss vss nmos_lvt l=20n nfin=16 asej=8.0e-15 adej=8.0e-15 psej=8.0e-07
 
 * header and virtual supply
 nhead  vr vss vdd vdd pmos_lvt l=20n nfin=2600 asej=1.3e-12 adej=1.3e-12 psej=1.3e-04 pdej=1.3e-04  $ drops about 50 mV, a light starve
-cdecap vr vss {1000f*cscale} $ holds vr through the eight edges of a cycle
+cdecap vr vss {1000f*cscale} $ 2.8 ps with the header's 2.8 ohm, which holds vr
 cvr_w  vr vss {0.15f*cscale*wscale}
 
 * ring, one inversion in the wiring
@@ -259,12 +259,14 @@ xtap6 ph6 tap2 vdd vss dco_tap
 xtap7 ph7 tap3 vdd vss dco_tap
 
 * dummy tap loads
-ctap1   tap1 vss {6f*cscale} $ what clk0 and clk4 drive outside
-ctap2   tap2 vss {6f*cscale}
-ctap3   tap3 vss {6f*cscale}
-ctap5   tap5 vss {6f*cscale}
-ctap6   tap6 vss {6f*cscale}
-ctap7   tap7 vss {6f*cscale}
+* Taps on ph5 to ph7 carry the gate load of clk0 and taps on ph1 to ph3 that of clk4, the side
+* of the ring that each shares with ph4 or ph0.
+ctap1   tap1 vss {2.16f*cscale} $ clk0 gates: counter, divider cell 0, output buffer
+ctap2   tap2 vss {2.16f*cscale}
+ctap3   tap3 vss {2.16f*cscale}
+ctap5   tap5 vss {1.92f*cscale} $ clk4 gates: counter copy, divider retimes, output buffer
+ctap6   tap6 vss {1.92f*cscale}
+ctap7   tap7 vss {1.92f*cscale}
 
 * fixed load
 cfixed0 ph0 vss {68f*cscale} $ band 0 at ss near 5.08 GHz, 5% over 4.8 with the junctions

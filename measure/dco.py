@@ -40,7 +40,7 @@ MAX_STEP_S         = 4e-12
 
 # outside loads
 SA_INPUT           = "nmos_lvt l=20n nfin=2 asej=1.0e-15 adej=1.0e-15 psej=1.0e-07 pdej=1.0e-07"
-TAP_LOAD_FINS      = 110                 # inverter of about 6 fF on clk0 and clk4
+TAP_LOAD_FINS      = {"clk0": 19, "clk4": 17}   # inverters of 2.2 and 2.0 fF, the gates on each
 
 # Give the load inverter outputs a fanout load. With 1 fF their sub-picosecond edges stop
 # trap integration with "timestep too small".
@@ -222,14 +222,13 @@ def deck(header, netlist, vdd, points):
     lines.append("nsa_tail sa_tail vddl 0 0 nmos_lvt l=20n nfin=16 "
                  "asej=8.0e-15 adej=8.0e-15 psej=8.0e-07 pdej=8.0e-07")
     lines += ["", "* tap loads"]
-    junctions = (f"asej={TAP_LOAD_FINS * 5e-16:.3g} adej={TAP_LOAD_FINS * 5e-16:.3g} "
-                 f"psej={TAP_LOAD_FINS * 5e-8:.3g} pdej={TAP_LOAD_FINS * 5e-8:.3g}")
-    for tap in ("clk0", "clk4"):
-        lines.append(f"nlp_{tap} out_{tap} {tap} vddl vddl pmos_lvt l=20n nfin={TAP_LOAD_FINS} "
-                     f"{junctions}")
-        lines.append(f"nln_{tap} out_{tap} {tap} 0 0 nmos_lvt l=20n nfin={TAP_LOAD_FINS} "
-                     f"{junctions}")
+    for tap, fins in TAP_LOAD_FINS.items():
+        junctions = (f"asej={fins * 5e-16:.3g} adej={fins * 5e-16:.3g} "
+                     f"psej={fins * 5e-8:.3g} pdej={fins * 5e-8:.3g}")
+        lines.append(f"nlp_{tap} out_{tap} {tap} vddl vddl pmos_lvt l=20n nfin={fins} {junctions}")
+        lines.append(f"nln_{tap} out_{tap} {tap} 0 0 nmos_lvt l=20n nfin={fins} {junctions}")
         lines.append(f"cout_{tap} out_{tap} 0 {LOAD_OUTPUT}")
+        lines.append(f"c{tap}_w {tap} 0 {{0.15f*cscale*wscale}}")
 
     points = [Point(*point) for point in points]
     saves = "ph0 ph4" if any(point.per_cycle == 2 for point in points) else "ph0"

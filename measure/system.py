@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # system.py
-# Deck of the five analog blocks at one code
+# Deck of the six analog blocks at one code
 # ------------------------------------------------------------------------------------------------
 from pathlib import Path
 
@@ -33,17 +33,26 @@ CLK0_LOAD_FINS   = 14
 CLK4_LOAD_FINS   = 11
 OUTPUT_GATE_FINS = 2          # first inverter of each output buffer chain
 
+# dither delay codes
+DITHER_CODE      = 0          # dither off
+DITHER_TRIM      = 8          # trim at reset
+DITHER_BITS      = 3
+TRIM_BITS        = 4
+DITHER_CHANGE    = 0.2e-9     # after each reference source edge, where the logic changes it
+
 # block, instance supply source, figure
 BLOCKS = (
-    ("dco",        "vsup_dco", "dco_mw"),
-    ("tdc",        "vsup_tdc", "tdc_mw"),
-    ("divider",    "vsup_div", "divider_mw"),
-    ("ref_buffer", "vsup_ref", "ref_buffer_mw"),
-    ("out_buffer", "vsup_out", "out_buffer_mw"),
+    ("dco",          "vsup_dco",  "dco_mw"),
+    ("tdc",          "vsup_tdc",  "tdc_mw"),
+    ("divider",      "vsup_div",  "divider_mw"),
+    ("ref_buffer",   "vsup_ref",  "ref_buffer_mw"),
+    ("out_buffer",   "vsup_out",  "out_buffer_mw"),
+    ("dither_delay", "vsup_dith", "dither_delay_mw"),
 )
 
 TDC_OUTPUTS = ([f"s{k}" for k in range(8)] + [f"cr{k}" for k in range(3)]
                + [f"ch{k}" for k in range(3)] + [f"cd{k}" for k in range(3)])
+DITHER_NETS = [f"d{bit}" for bit in range(DITHER_BITS)] + [f"t{bit}" for bit in range(TRIM_BITS)]
 
 
 class MeasurementError(spice.SimulationError):
@@ -58,22 +67,36 @@ def junctions(fins):
 
 
 # ------------------------------------------------------------------------------------------------
-# Deck of the five blocks running together
+# Deck of the six blocks running together
 # ------------------------------------------------------------------------------------------------
 
-def code_lines(band, fine, ratio):
-    """Logic outputs on the code, modulus and restart inputs, each through its own resistor."""
+def code_lines(band, fine, ratio, dither=DITHER_CODE, trim=DITHER_TRIM):
+    """Logic outputs on the code, modulus, restart, dither and trim inputs, each through its own
+    resistor. With dither None the dither bits are left to the caller."""
     if not (0 <= band < dco.BANDS and 0 <= fine <= dco.FINE_UNITS and 4 <= ratio <= 31):
         raise MeasurementError(f"band {band}, fine {fine}, ratio {ratio} out of range")
+    if not ((dither is None or 0 <= dither < 2 ** DITHER_BITS) and 0 <= trim < 2 ** TRIM_BITS):
+        raise MeasurementError(f"dither {dither}, trim {trim} out of range")
     levels = [(f"b{bit}", (band >> bit) & 1) for bit in range(5)]
     levels += [(f"f{unit}", unit < fine) for unit in range(dco.FINE_UNITS)]
     levels += [(f"m{bit}", (ratio >> bit) & 1) for bit in range(6)]
     levels += [("restart", 0)]
+    if dither is not None:
+        levels += [(f"d{bit}", (dither >> bit) & 1) for bit in range(DITHER_BITS)]
+    levels += [(f"t{bit}", (trim >> bit) & 1) for bit in range(TRIM_BITS)]
     lines = ["vlogic_high logic_high 0 {vdd}", "vlogic_low  logic_low  0 0"]
     for net, level in levels:
         source = "logic_high" if level else "logic_low"
         lines.append(f"r{net} {source} {net} {dco.CODE_RESISTANCE}")
     return lines
+
+
+def toggled_dither_lines(first, period):
+    """Dither code from 0 to 7 and back at each reference cycle, every bit changing each time."""
+    width = period - REFERENCE_EDGE
+    return [f"vdither dither_drive 0 pulse(0 {{vdd}} {first + DITHER_CHANGE:.6e} "
+            f"{REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} {width:.6e} {2 * period:.6e})",
+            *[f"rd{bit} dither_drive d{bit} {dco.CODE_RESISTANCE}" for bit in range(DITHER_BITS)]]
 
 
 def stand_in_lines():
@@ -152,21 +175,26 @@ def edge_lines(edges, period):
 def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_step=MAX_STEP,
                 ratio=RATIO, stand_ins=False, title="analog blocks at one code",
                 reference_period=None, first_reference=FIRST_REFERENCE, output_stand_in=False,
-                reference_edges=None):
-    """DCO, TDC, divider and both buffers with their loop loads, one supply source each.
+                reference_edges=None, dither_toggled=False):
+    """DCO, TDC, divider, dither delay and both buffers with their loop loads, one supply source
+    each. The dither delay sits between ref_in and the reference buffer, as in the top level.
 
     With stand_ins the divider and the output buffer are left out, and inverters of the same
     gate fins load clk0 and clk4 in their place. With output_stand_in only the output buffer is
     left out, and its first-stage inverters stay on clk0 and clk4. With reference_edges the
-    reference rises at those times alone, high for half of reference_period.
+    reference rises at those times alone, high for half of reference_period. With dither_toggled
+    every dither bit changes after each reference edge, and otherwise the dither is off.
     """
+    if dither_toggled and reference_edges is not None:
+        raise MeasurementError("a toggled dither needs the periodic reference")
     fine_ports = " ".join(f"f{unit}" for unit in range(dco.FINE_UNITS))
     phases = " ".join(f"ph{k}" for k in range(8))
     period = 1 / REFERENCE_HZ if reference_period is None else reference_period
     width = period / 2 - REFERENCE_EDGE
     outputs = [] if stand_ins or output_stand_in else ["out_p", "out_n"]
-    bench_nets = (["ref_in", "ref_clk", "clk0", "clk4", "div_clk", "load_div"] + outputs
-                  + TDC_OUTPUTS + [f"load_{name}" for name in TDC_OUTPUTS])
+    bench_nets = (["ref_in", "ref_delayed", "ref_clk", "clk0", "clk4", "div_clk", "load_div"]
+                  + outputs + TDC_OUTPUTS + [f"load_{name}" for name in TDC_OUTPUTS]
+                  + DITHER_NETS)
 
     lines = [
         f"* {title}",
@@ -198,7 +226,8 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
           if reference_edges is None else edge_lines(reference_edges, period)[1]),
         "",
         "* blocks",
-        "xref ref_in ref_clk sup_ref 0 ref_buffer",
+        "xdith ref_in ref_delayed " + " ".join(DITHER_NETS) + " sup_dith 0 dither_delay",
+        "xref ref_delayed ref_clk sup_ref 0 ref_buffer",
         f"xdco b0 b1 b2 b3 b4 {fine_ports}",
         f"+ {phases} clk0 clk4 sup_dco 0 dco",
         f"xtdc ref_clk {phases} clk0 clk4 div_clk",
@@ -210,7 +239,8 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
         ]),
         "",
         "* logic inputs",
-        *code_lines(band, fine, ratio),
+        *code_lines(band, fine, ratio, dither=None if dither_toggled else DITHER_CODE),
+        *(toggled_dither_lines(first_reference, period) if dither_toggled else []),
         "",
         "* loads",
         f"cref_root ref_clk 0 {{{LOGIC_ROOT_LOAD:.3e}*cscale}}",

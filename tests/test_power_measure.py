@@ -2,6 +2,8 @@
 # test_power_measure.py
 # Supply power arithmetic on synthetic currents
 # ------------------------------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
@@ -105,11 +107,81 @@ def test_window_needs_enough_rising_edges():
 def test_code_lines_levels():
     lines = system.code_lines(band=5, fine=3, ratio=12)
     high = {line.split()[2] for line in lines if line.startswith("r") and "logic_high" in line}
-    assert {"b0", "b2", "f0", "f1", "f2", "m2", "m3"} == high
+    assert {"b0", "b2", "f0", "f1", "f2", "m2", "m3", "t3"} == high
     assert "rrestart logic_low restart 200" in lines
-    assert sum(1 for line in lines if line.startswith("r")) == 5 + 128 + 6 + 1
+    assert sum(1 for line in lines if line.startswith("r")) == 5 + 128 + 6 + 1 + 3 + 4
     with pytest.raises(system.MeasurementError):
         system.code_lines(band=32, fine=0, ratio=12)
+
+
+def test_code_lines_dither_and_trim():
+    lines = system.code_lines(band=0, fine=0, ratio=12, dither=5, trim=3)
+    high = {line.split()[2] for line in lines if line.startswith("r") and "logic_high" in line}
+    assert {"d0", "d2", "t0", "t1"} <= high and not {"d1", "t2", "t3"} & high
+    left = system.code_lines(band=0, fine=0, ratio=12, dither=None)
+    assert not any(line.split()[2].startswith("d") for line in left if line.startswith("r"))
+    with pytest.raises(system.MeasurementError):
+        system.code_lines(band=0, fine=0, ratio=12, dither=8)
+    with pytest.raises(system.MeasurementError):
+        system.code_lines(band=0, fine=0, ratio=12, trim=16)
+
+
+# ------------------------------------------------------------------------------------------------
+# Six blocks
+# ------------------------------------------------------------------------------------------------
+
+def test_every_block_has_its_own_supply():
+    assert [block for block, _source, _figure in system.BLOCKS] == [
+        "dco", "tdc", "divider", "ref_buffer", "out_buffer", "dither_delay"]
+    assert len({source for _block, source, _figure in system.BLOCKS}) == 6
+    deck = system.system_deck("header.sp", "netlist.sp", 0.7, 3, 60, 1e-9, ["ph0"])
+    for block, source, _figure in system.BLOCKS:
+        assert re.search(rf"^{source} {source[1:]} 0 {{vdd}}$", deck, re.M)
+        assert re.search(rf"^[x+].* {source[1:]} 0 {block}$", deck, re.M)
+
+
+def test_dither_delay_sits_ahead_of_the_reference_buffer():
+    deck = system.system_deck("header.sp", "netlist.sp", 0.7, 3, 60, 1e-9, ["ph0"])
+    assert re.search(r"^xdith ref_in ref_delayed d0 d1 d2 t0 t1 t2 t3 sup_dith 0 dither_delay$",
+                     deck, re.M)
+    assert re.search(r"^xref ref_delayed ref_clk sup_ref 0 ref_buffer$", deck, re.M)
+    assert not re.search(r"^xref ref_in ", deck, re.M)
+
+
+def test_toggled_dither_changes_every_bit_each_cycle():
+    deck = system.system_deck("header.sp", "netlist.sp", 0.7, 3, 60, 1e-9, ["ph0"],
+                              dither_toggled=True)
+    pulse = re.search(r"^vdither dither_drive 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$",
+                      deck, re.M)
+    assert pulse
+    delay, _rise, _fall, width, period = (float(value) for value in pulse.groups())
+    assert delay == pytest.approx(system.FIRST_REFERENCE + system.DITHER_CHANGE)
+    assert period == pytest.approx(2 / system.REFERENCE_HZ)
+    assert width == pytest.approx(1 / system.REFERENCE_HZ - system.REFERENCE_EDGE)
+    assert sorted(re.findall(r"^rd(\d) dither_drive d\1 ", deck, re.M)) == ["0", "1", "2"]
+    assert not re.search(r"^rd\d logic_", deck, re.M)
+    with pytest.raises(system.MeasurementError):
+        system.system_deck("header.sp", "netlist.sp", 0.7, 3, 60, 1e-9, ["ph0"],
+                           reference_edges=[1e-9], dither_toggled=True)
+
+
+def test_block_powers_add_all_six():
+    currents = {figure: -1e-3 * (index + 1)
+                for index, (_block, _source, figure) in enumerate(system.BLOCKS)}
+    figures = power.block_powers(currents, 0.7)
+    assert figures["dither_delay_mw"] == pytest.approx(4.2)
+    assert figures["analog_mw"] == pytest.approx(0.7 * 21)
+
+
+def test_block_powers_with_a_block_left_out_fail():
+    currents = {figure: -1e-3 for _block, _source, figure in system.BLOCKS}
+    del currents["dither_delay_mw"]
+    with pytest.raises(power.MeasurementError):
+        power.block_powers(currents, 0.7)
+    currents["dither_delay_mw"] = -1e-3
+    currents["spare_mw"] = -1e-3
+    with pytest.raises(power.MeasurementError):
+        power.block_powers(currents, 0.7)
 
 
 # ------------------------------------------------------------------------------------------------
