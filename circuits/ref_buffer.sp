@@ -19,7 +19,7 @@ np3    n3      n2     vdd vdd pmos_lvt l=20n nfin=14 asej=7.0e-15 adej=7.0e-15 p
 nn3    n3      n2     vss vss nmos_lvt l=20n nfin=14 asej=7.0e-15 adej=7.0e-15 psej=7.0e-07 pdej=7.0e-07
 
 * output stage
-np4    ref_clk n3     vdd vdd pmos_lvt l=20n nfin=40 asej=2.0e-14 adej=2.0e-14 psej=2.0e-06 pdej=2.0e-06  $ 14 SA-flop clocks and the logic root, near 20 fF
+np4    ref_clk n3     vdd vdd pmos_lvt l=20n nfin=40 asej=2.0e-14 adej=2.0e-14 psej=2.0e-06 pdej=2.0e-06  $ 14 sampler clocks of 4.5 fF and the 5 fF logic root
 nn4    ref_clk n3     vss vss nmos_lvt l=20n nfin=40 asej=2.0e-14 adej=2.0e-14 psej=2.0e-06 pdej=2.0e-06
 
 * local net loads

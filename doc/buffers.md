@@ -5,8 +5,8 @@
 The reference buffer is a chain of four inverters that turns the 400 MHz reference, from a
 50 ohm source with 20 ps edges, into ref_clk. The stages taper by about three, from 2 fins at the
 input, which keeps the load on the source small, to 40 fins at the output. The output drives the
-clock inputs of the 14 sense-amplifier flops of the TDC, taken as 6 n fins and 4 p fins of gate
-each (84 and 56 fins in all), and the logic clock root of 5 fF. The block has 8 devices. The even
+clock inputs of the 14 sense-amplifier flops of the TDC, 4 n fins and 2 p fins of gate each (56
+and 28 fins in all), and the logic clock root of 5 fF. The block has 8 devices. The even
 number of stages keeps ref_clk in phase with ref_in. The reference dither delay is a leaf circuit of
 its own ahead of this buffer, and its steps and span are given in its datasheet (document "Reference dither delay").
 
@@ -18,10 +18,23 @@ of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin on each of its source a
 | 1 | 2 | 2 | small load on the 50 ohm source |
 | 2 | 5 | 5 | taper of about three |
 | 3 | 14 | 14 | taper of about three |
-| 4 | 40 | 40 | 14 flop clocks and the logic root, near 20 fF |
+| 4 | 40 | 40 | 14 sampler clocks of 4.5 fF and the 5 fF logic root |
+
+The load on ref_clk was measured in the six-block deck at 4.8 GHz and tt, as the charge that the
+buffer delivers through a 0 V source in each transition over the supply (scripts/clock_loads.py,
+run power-loads-new-tt, schematic). The following table gives it.
+
+| Load on ref_clk | fF |
+|---|---|
+| Whole net, rising and falling | 9.68 |
+| Logic clock root, a capacitor | 5.00 |
+| Wire | 0.15 |
+| Gates of the 14 samplers | 4.53 |
+
+At that load ref_clk rises in 5.8 ps and falls in 5.0 ps, 20 to 80%.
 
 The benches that run the reference path (tdc, spacing, power and loop) place 20 fF at ref_in for
-the pad and its wiring.
+the pad and its wiring, and drive the buffer through the dither delay, as in the top level.
 
 The figures below come from a hand run of one deck a corner on the schematic (folder
 build/div-ref, decks ref_tt.sp, ref_ss.sp and ref_ff.sp), with the load above made of transistor

@@ -9,8 +9,12 @@ nodes rise T/8 apart in the order ph0 to ph7. Every ring device is drawn at l = 
 flicker noise sets the phase noise of a ring.
 
 The ring and its latches run from a virtual supply (vr) behind a PMOS header whose gate is tied
-to vss. The header drops about 50 mV, which starves the ring lightly. A 1 pF capacitor
-holds vr through the eight edges of a cycle.
+to vss. The header drops about 50 mV, which starves the ring lightly, and its on-resistance of
+2.8 ohm holds vr. With the 1 pF capacitor on vr it has a time constant of 2.8 ps, a ninth of the
+time between edges at 4.8 GHz, so vr follows each edge's current with 6.8 mV of ripple at tt.
+The resistance is the drop over the DCO's mean current in the six-block deck at 4.8 GHz and tt
+(49 mV and 17.4 mA), and an operating point of the 2600-fin header alone at that drop gives
+2.97 ohm small-signal (run power-loads-new-tt).
 
 The frequency is set by switched capacitance on the ring nodes. Each switched unit is an ideal
 capacitor in series with an NMOS switch to vss, and the switch gate is the code bit. A high
@@ -21,11 +25,20 @@ steps. A fixed 68 fF on every node places band 0 at ss about 5% above 4.8 GHz. T
 runs from 0 to 128, and code 128 switches in all 128 units.
 
 Eight identical tap inverters sit on the eight nodes. The inverter on ph4 gives clk0, which
-rises with ph0, and the inverter on ph0 gives clk4. The other six drive 6 fF dummies, the load
-that clk0 and clk4 were designed for (three counter flops, three copy flops, the first divider
-cell, its retime flop and one output buffer input on the two taps together). At tt near
-4.8 GHz, clk0 rises 9 ps after ph0 with 20 to 80% edges of 16 to 18 ps (run in build/dco-taps,
-before the junction geometry was added).
+rises with ph0, and the inverter on ph0 gives clk4. The other six drive dummies of the gate load
+that clk0 and clk4 carry, so every ring node sees the same tap. The taps of ph5 to ph7 carry
+2.16 fF, as clk0 does from ph4, and the taps of ph1 to ph3 carry 1.92 fF, as clk4 does from ph0.
+The loads are listed below. Each net also carries 0.15 fF of wire, which is not counted.
+
+| Net | Gates | Gate fins | Load (fF) |
+|---|---|---|---|
+| clk0 | Gray counter (3 flops), divider cell 0 (2 flops), output buffer input | 49 | 2.15 |
+| clk4 | counter copy (3 flops), divider restart and output retime flops, output buffer input | 43 | 1.91 |
+
+A load is the charge that the tap delivers through a 0 V source in each transition, over the
+supply, in the six-block deck at 4.8 GHz and tt (scripts/clock_loads.py, run
+power-loads-new-tt, schematic). The rising and falling charges agree within 0.4%. At that point
+clk0 rises in 6.7 ps and falls in 5.8 ps, 20 to 80%.
 
 ## 2. Ports
 
@@ -36,7 +49,7 @@ The ports are listed below in subcircuit order.
 | b0 to b4 | in | band code, binary, 1 adds capacitance, band 0 is the fastest |
 | f0 to f127 | in | fine thermometer, fine code c (0 to 128) drives f0 to f(c-1) high |
 | ph0 to ph7 | out | ring nodes, ph(k) rises kT/8 after ph0 |
-| clk0, clk4 | out | buffered taps rising with ph0 and ph4, 6 fF each |
+| clk0, clk4 | out | buffered taps rising with ph0 and ph4, for 2.15 and 1.91 fF of gates |
 | vdd, vss | supply | 0.7 V |
 
 The net on the vdd port of a dco instance must not be named vdd, or any other parameter name.
@@ -45,7 +58,8 @@ node name that matches it, and the DCO is then left without a supply.
 
 Outside the DCO, each ring node must be loaded only by the TDC's two sampler input gates
 (nmos_lvt, l = 20n, nfin = 2, one on each side of a differential sampler), the same on all
-eight nodes. The DCO bench loads the ring that way.
+eight nodes. The DCO bench loads the ring that way. It loads clk0 and clk4 with inverters of
+19 and 17 fins and 0.15 fF of wire each, whose gates measured 2.19 and 1.95 fF.
 
 ## 3. Devices
 
@@ -55,10 +69,10 @@ The DCO holds 217 transistors. Their sizes and reasons are listed in the followi
 |---|---|---|---|---|---|
 | Ring inverters | nmos_lvt, pmos_lvt | 40n | 448 | 16 | twice minimum length for flicker, width sets the ring power |
 | Latch inverters | nmos_lvt, pmos_lvt | 40n | 336 | 16 | 3/4 of the ring inverter, which breaks the latched state of the even single-ended loop |
-| Header | pmos_lvt | 20n | 2600 | 1 | drops about 50 mV, under a tenth of the supply |
+| Header | pmos_lvt | 20n | 2600 | 1 | 2.8 ohm, drops about 50 mV, under a tenth of the supply |
 | Band switches | nmos_lvt | 20n | 16 × 2^b | 40 | RC of about 11 ps at tt |
 | Fine switches | nmos_lvt | 20n | 4 | 128 | RC of about 4 ps at tt |
-| Tap inverters | nmos_lvt, pmos_lvt | 20n | 16 | 16 | edges of about 17 ps into 6 fF at tt |
+| Tap inverters | nmos_lvt, pmos_lvt | 20n | 16 | 16 | edges of about 7 ps into 2.3 fF at tt |
 
 Every transistor carries its junction geometry, nfin times 5.0e-16 m^2 of area and 5.0e-8 m of
 perimeter on each of source and drain (one fin is 27 nm of pitch by 18.5 nm of diffusion).
@@ -80,9 +94,8 @@ alternate-node state did not start (see the design note on the latched state).
 ## 5. Measured performance
 
 The figures below are schematic figures from the command bench, one run a corner
-(`signoff sim -j 1 signoff/adpll.toml dco --corner tt --at temp=25 --at wscale=1 --out
-build/signoff/new9-dco-tt`, the same at ff with `--at temp=-40` in build/signoff/new9-dco-ff, and
-`--corner ss --out build/signoff/new9-dco-ss`). The bench runs every (band, fine) point as its
+(`signoff sim -j 1 signoff/adpll.toml dco --corner C` for C = tt, ss and ff at commit 764cbc9, run
+taps-764cbc9). The bench runs every (band, fine) point as its
 own transient from the running-ring preset, with trap integration at 50 steps a cycle and never
 more than 4 ps a step, or 8 ps for band-table points below 2.5 GHz. Each point settles for
 0.2 ns and then times one period of ph0 from the first rise of ph0 - ph4, and the two half
@@ -92,40 +105,44 @@ reaches into 3.6 to 4.8 GHz.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| Band 31, fine 128 (GHz) | 1.779 | 1.004 | 3.204 | at most 3.42 at ff |
-| Band 0, fine 0 (GHz) | 7.569 | 5.068 | 10.794 | at least 5.04 at ss |
-| Least band overlap (% of band step) | 46.7 | 46.0 | 47.1 | 50, limit 25 |
-| Fine step, 3.6 to 4.8 GHz (MHz) | 2.27 to 4.23 | 3.91 to 5.34 | 1.15 to 2.15 | 2 to 6 |
-| Power near 4.8 GHz (mW) | 12.3 | 6.8 | 20.2 | about 12 at tt |
-| Supply sensitivity near 3.6 GHz (MHz/mV) | 7.97 | 8.37 | 6.29 | |
-| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.39 | 8.70 | 8.46 | |
-| Bench CPU (minutes) | 3.4 | 3.0 | 2.9 | |
+| Band 31, fine 128 (GHz) | 1.779 | 1.004 | 3.203 | at most 3.42 at ff |
+| Band 0, fine 0 (GHz) | 7.566 | 5.067 | 10.789 | at least 5.04 at ss |
+| Least band overlap (% of band step) | 46.6 | 46.0 | 47.2 | 50, limit 25 |
+| Fine step, 3.6 to 4.8 GHz (MHz) | 2.27 to 4.23 | 3.90 to 5.34 | 1.14 to 2.15 | 2 to 6 |
+| Power near 4.8 GHz (mW) | 12.2 | 6.7 | 20.0 | about 12 at tt |
+| Supply sensitivity near 3.6 GHz (MHz/mV) | 7.97 | 8.36 | 6.32 | |
+| Supply sensitivity near 4.8 GHz (MHz/mV) | 10.38 | 8.69 | 8.47 | |
+| Bench CPU (minutes) | 1.06 | 1.11 | 1.34 | |
 
 Band 0 keeps 5.6% over 4.8 GHz at ss, and band 31 at fine 128 lies 11% under 3.6 GHz at ff.
+The band step at the top of each corner, from band 0 to band 1, is 5.4% of band 0 at tt, 6.3%
+at ss and 4.4% at ff. Over the bands that reach into 3.6 to 4.8 GHz it is 4.9 to 5.9% at tt,
+6.3 to 7.2% at ss and 2.7 to 3.5% at ff.
 The fine step follows the corner, because the switched capacitance is scaled by cscale and the
 ring drive moves by about 2.4 from ss to ff. The loop gain must therefore be normalised at each
 corner.
 Band 0 runs at 10.8 GHz at ff, which is the highest frequency the divider and the counter can
 see.
 
-The bench CPU was read on a machine running about ten processes on eight cores, which slows each
-of them. On the same machine the bench took 3.9, 4.6 and 4.4 minutes at tt, ss and ff before it
-timed one period from a ph0 rise (see the design note on the DCO bench CPU).
+Against the runs with 6 fF dummies and 110-fin tap loads (the clean-clone CI of commit 50a3678),
+band 0 at ss moved from 5.068 to 5.067 GHz, a move of 2 MHz towards the range_high limit, and
+band 31 at ff from 3.204 to 3.203 GHz. The power near 4.8 GHz fell by 0.1 mW at tt and ss. A tap
+whose output switches during its input edge puts more Miller charge on the ring node, so the
+lighter taps slowed the ring slightly.
 
-The bench also runs at the slow process and -40 C and at ss with every wire load doubled
-(`signoff sim -j 1 signoff/adpll.toml dco --corner ss --out build/signoff/new9-dco-ss`, which
-runs both points after the ss corner). The figures are listed below.
+The bench also runs at the slow process and -40 C and at ss with every wire load doubled, as
+points of the ss run. The figures are listed below.
 
 | Figure | ss, -40 C | ss, wscale = 2 |
 |---|---|---|
-| Band 31, fine 128 (GHz) | 1.233 | 1.004 |
-| Band 0, fine 0 (GHz) | 6.374 | 5.009 |
+| Band 31, fine 128 (GHz) | 1.233 | 1.003 |
+| Band 0, fine 0 (GHz) | 6.372 | 5.007 |
 | Least band overlap (% of band step) | 46.1 | 39.1 |
-| Supply sensitivity, larger end (MHz/mV) | 12.59 | 8.66 |
-| Bench CPU (minutes) | 3.5 | 3.1 |
+| Supply sensitivity, larger end (MHz/mV) | 12.62 | 8.66 |
+| Bench CPU (minutes) | 1.13 | 1.13 |
 
-Doubling the wire loads moves band 0 at ss from 5.068 to 5.009 GHz. Its margin over 4.8 GHz
-falls from 5.6% to 4.4%, and the least overlap falls from 46.0% to 39.1%. The ring at -40 C
+Doubling the wire loads moves band 0 at ss from 5.067 to 5.007 GHz. Its margin over 4.8 GHz
+falls from 5.6% to 4.3%, and the least overlap falls from 46.0% to 39.1%. The ring at -40 C
 runs 26% faster than at 125 C because the kit shows no temperature inversion. The binding points
 therefore stay ss at 125 C and ff at -40 C.
 
@@ -145,8 +162,8 @@ The loop is taken as an ideal high-pass at its 8 MHz bandwidth, and supply noise
 whole DCO share of the jitter budget, 1.4 ps rms at 4.15625 GHz. White noise on the DCO supply
 must then stay below about 10 nV/√Hz from 8 to 100 MHz, which is about 0.1 mV rms in that band,
 and a single tone at 8 MHz below about 40 µV. Slower supply drift is tracked by the loop. Near
-3.6 GHz at ff the fine range of 128 steps of 1.15 MHz covers about 23 mV of supply at
-6.29 MHz/mV before a band step is needed.
+3.6 GHz at ff the fine range of 128 steps of 1.14 MHz covers about 23 mV of supply at
+6.32 MHz/mV before a band step is needed.
 
 ## 7. Tuning curves
 
@@ -155,38 +172,38 @@ doc/plots/dco_tuning.png is drawn from the same three runs by scripts/plot_tunin
 
 | Band | tt fine 0 | tt fine 128 | ss fine 0 | ss fine 128 | ff fine 0 | ff fine 128 |
 |---|---|---|---|---|---|---|
-| 0 | 7.569 | 6.711 | 5.068 | 4.385 | 10.794 | 9.849 |
-| 1 | 7.157 | 6.341 | 4.751 | 4.105 | 10.315 | 9.418 |
-| 2 | 6.748 | 5.983 | 4.435 | 3.832 | 9.851 | 8.992 |
-| 3 | 6.353 | 5.643 | 4.129 | 3.576 | 9.396 | 8.590 |
-| 4 | 5.972 | 5.317 | 3.833 | 3.333 | 8.949 | 8.199 |
-| 5 | 5.611 | 5.017 | 3.558 | 3.109 | 8.531 | 7.831 |
-| 6 | 5.275 | 4.733 | 3.302 | 2.905 | 8.134 | 7.476 |
-| 7 | 4.963 | 4.473 | 3.071 | 2.717 | 7.755 | 7.145 |
-| 8 | 4.669 | 4.230 | 2.859 | 2.548 | 7.391 | 6.833 |
-| 9 | 4.405 | 4.010 | 2.668 | 2.398 | 7.058 | 6.541 |
-| 10 | 4.163 | 3.806 | 2.501 | 2.262 | 6.743 | 6.264 |
-| 11 | 3.942 | 3.621 | 2.351 | 2.140 | 6.451 | 6.011 |
-| 12 | 3.739 | 3.448 | 2.216 | 2.027 | 6.174 | 5.769 |
-| 13 | 3.555 | 3.292 | 2.095 | 1.926 | 5.923 | 5.547 |
-| 14 | 3.387 | 3.147 | 1.986 | 1.834 | 5.685 | 5.338 |
-| 15 | 3.233 | 3.015 | 1.888 | 1.751 | 5.463 | 5.143 |
-| 16 | 3.089 | 2.889 | 1.796 | 1.672 | 5.255 | 4.958 |
-| 17 | 2.959 | 2.775 | 1.715 | 1.602 | 5.064 | 4.789 |
-| 18 | 2.838 | 2.670 | 1.640 | 1.537 | 4.884 | 4.628 |
-| 19 | 2.727 | 2.568 | 1.572 | 1.477 | 4.717 | 4.478 |
-| 20 | 2.624 | 2.476 | 1.508 | 1.421 | 4.559 | 4.335 |
-| 21 | 2.525 | 2.392 | 1.450 | 1.370 | 4.412 | 4.202 |
-| 22 | 2.436 | 2.313 | 1.396 | 1.322 | 4.273 | 4.076 |
-| 23 | 2.354 | 2.239 | 1.346 | 1.277 | 4.142 | 3.958 |
-| 24 | 2.276 | 2.168 | 1.299 | 1.235 | 4.018 | 3.843 |
-| 25 | 2.204 | 2.103 | 1.256 | 1.196 | 3.902 | 3.738 |
-| 26 | 2.136 | 2.041 | 1.215 | 1.159 | 3.792 | 3.637 |
+| 0 | 7.566 | 6.709 | 5.067 | 4.384 | 10.789 | 9.847 |
+| 1 | 7.154 | 6.339 | 4.749 | 4.103 | 10.311 | 9.415 |
+| 2 | 6.745 | 5.981 | 4.433 | 3.831 | 9.848 | 8.989 |
+| 3 | 6.351 | 5.641 | 4.128 | 3.575 | 9.392 | 8.588 |
+| 4 | 5.970 | 5.315 | 3.832 | 3.332 | 8.946 | 8.194 |
+| 5 | 5.609 | 5.015 | 3.557 | 3.108 | 8.529 | 7.829 |
+| 6 | 5.273 | 4.732 | 3.301 | 2.905 | 8.132 | 7.474 |
+| 7 | 4.962 | 4.472 | 3.070 | 2.717 | 7.752 | 7.143 |
+| 8 | 4.667 | 4.229 | 2.858 | 2.548 | 7.389 | 6.832 |
+| 9 | 4.404 | 4.009 | 2.668 | 2.397 | 7.056 | 6.540 |
+| 10 | 4.162 | 3.805 | 2.500 | 2.261 | 6.742 | 6.265 |
+| 11 | 3.941 | 3.620 | 2.351 | 2.139 | 6.450 | 6.008 |
+| 12 | 3.738 | 3.448 | 2.216 | 2.027 | 6.172 | 5.769 |
+| 13 | 3.555 | 3.292 | 2.095 | 1.926 | 5.921 | 5.546 |
+| 14 | 3.386 | 3.147 | 1.986 | 1.834 | 5.684 | 5.336 |
+| 15 | 3.233 | 3.015 | 1.887 | 1.750 | 5.464 | 5.142 |
+| 16 | 3.088 | 2.888 | 1.796 | 1.672 | 5.254 | 4.958 |
+| 17 | 2.959 | 2.775 | 1.715 | 1.602 | 5.063 | 4.788 |
+| 18 | 2.838 | 2.669 | 1.640 | 1.537 | 4.884 | 4.627 |
+| 19 | 2.727 | 2.568 | 1.572 | 1.477 | 4.717 | 4.477 |
+| 20 | 2.624 | 2.477 | 1.508 | 1.421 | 4.559 | 4.334 |
+| 21 | 2.525 | 2.393 | 1.450 | 1.370 | 4.411 | 4.202 |
+| 22 | 2.436 | 2.313 | 1.396 | 1.322 | 4.272 | 4.076 |
+| 23 | 2.354 | 2.239 | 1.346 | 1.277 | 4.142 | 3.957 |
+| 24 | 2.276 | 2.169 | 1.299 | 1.235 | 4.017 | 3.844 |
+| 25 | 2.204 | 2.103 | 1.256 | 1.195 | 3.902 | 3.738 |
+| 26 | 2.136 | 2.041 | 1.215 | 1.158 | 3.792 | 3.637 |
 | 27 | 2.072 | 1.983 | 1.177 | 1.124 | 3.688 | 3.542 |
-| 28 | 2.011 | 1.927 | 1.141 | 1.091 | 3.589 | 3.451 |
-| 29 | 1.955 | 1.876 | 1.107 | 1.060 | 3.496 | 3.364 |
-| 30 | 1.901 | 1.826 | 1.075 | 1.031 | 3.406 | 3.282 |
-| 31 | 1.850 | 1.779 | 1.045 | 1.004 | 3.322 | 3.204 |
+| 28 | 2.011 | 1.927 | 1.141 | 1.091 | 3.589 | 3.450 |
+| 29 | 1.955 | 1.875 | 1.107 | 1.060 | 3.496 | 3.364 |
+| 30 | 1.901 | 1.826 | 1.075 | 1.031 | 3.407 | 3.282 |
+| 31 | 1.850 | 1.779 | 1.045 | 1.004 | 3.322 | 3.203 |
 
 ## 8. Simulation
 

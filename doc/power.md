@@ -2,12 +2,17 @@
 
 ## 1. Bench
 
-The power bench runs the five analog blocks together at 4.8 GHz and reports the mean power drawn
+The power bench runs the six analog blocks together at 4.8 GHz and reports the mean power drawn
 from the supply of each block. The DCO codes come from the lock search of the DCO bench for
 4.8 GHz. The reference is a 400 MHz source of 0 to vdd with 20 ps edges behind 50 ohm, with 20 fF
-at ref_in for the pad, and it reaches the TDC through the reference buffer. The divider runs at a static ratio of 12 with restart
-low, and the output buffer drives 20 fF on each side. The band, fine, modulus and restart inputs
-are driven through 200 ohm from logic levels, to stand for logic outputs.
+at ref_in for the pad, and it reaches the TDC through the dither delay and the reference buffer,
+as in the top level. The divider runs at a static ratio of 12 with restart low, and the output
+buffer drives 20 fF on each side. The band, fine, modulus, restart and trim inputs are driven
+through 200 ohm from logic levels, to stand for logic outputs, and the trim is 8, its reset value.
+The dither code changes from 0 to 7 and back 200 ps after each reference source edge, through
+200 ohm with 20 ps edges, so every dither bit changes in every cycle. This is the most that the
+dither delay can draw. The logic's LFSR changes each bit on half of the cycles on average, and the
+dither bench, whose code counts from 0 to 7, measured 52.3 uW at tt.
 
 Every block has its own supply source at vdd, so its share is read apart from the others. A
 two-fin inverter on div_clk and on each TDC output stands for a logic input, and these inverters
@@ -34,34 +39,40 @@ stops when the ratio is not 12.
 
 The bench prints the figures below.
 
-| Figure         | Unit | Meaning                                            |
-|----------------|------|----------------------------------------------------|
-| analog_mw      | mW   | sum of the five blocks                             |
-| dco_mw         | mW   | DCO, taps included                                 |
-| tdc_mw         | mW   | TDC, samplers and Gray counter                     |
-| divider_mw     | mW   | divider                                            |
-| ref_buffer_mw  | mW   | reference buffer                                   |
-| out_buffer_mw  | mW   | output buffer into 20 fF each side                 |
-| frequency_ghz  | GHz  | DCO frequency in the window                        |
-| divider_ratio  |      | DCO periods per divider period in the window       |
-| band, fine     |      | codes used                                         |
+| Figure          | Unit | Meaning                                            |
+|-----------------|------|----------------------------------------------------|
+| analog_mw       | mW   | sum of the six blocks                              |
+| dco_mw          | mW   | DCO, taps included                                 |
+| tdc_mw          | mW   | TDC, samplers and Gray counter                     |
+| divider_mw      | mW   | divider                                            |
+| ref_buffer_mw   | mW   | reference buffer                                   |
+| out_buffer_mw   | mW   | output buffer into 20 fF each side                 |
+| dither_delay_mw | mW   | dither delay, every code bit changing each cycle   |
+| frequency_ghz   | GHz  | DCO frequency in the window                        |
+| divider_ratio   |      | DCO periods per divider period in the window       |
+| band, fine      |      | codes used                                         |
 
 ## 3. Results
 
 The figures below are schematic results of `signoff sim -j 1 signoff/adpll.toml power --corner tt`
-(band 7, fine 39, 4.798 GHz, divider ratio 12), with junction geometry on every transistor. The
-bench took 3.3 minutes of CPU, lock search included.
+at commit 764cbc9 (run taps-764cbc9, band 7, fine 39, 4.798 GHz,
+divider ratio 12), with junction geometry on every transistor. The bench took 2.05 minutes of CPU,
+lock search included. The figures before the dither delay was counted and the dummy taps were set
+to the measured clock loads come from the clean-clone CI of commit 50a3678.
 
-| Figure         | tt      |
-|----------------|---------|
-| analog_mw      | 12.44   |
-| dco_mw         | 12.23   |
-| tdc_mw         | 0.023   |
-| divider_mw     | 0.023   |
-| ref_buffer_mw  | 0.005   |
-| out_buffer_mw  | 0.155   |
+| Figure          | Before  | tt      |
+|-----------------|---------|---------|
+| analog_mw       | 12.438  | 12.471  |
+| dco_mw          | 12.231  | 12.176  |
+| tdc_mw          | 0.0235  | 0.0239  |
+| divider_mw      | 0.0233  | 0.0232  |
+| ref_buffer_mw   | 0.0045  | 0.0045  |
+| out_buffer_mw   | 0.155   | 0.155   |
+| dither_delay_mw |         | 0.0887  |
 
 The DCO takes nearly all of the power. Its tap buffers drive the clock inputs of the TDC, the
-divider and the output buffer, so the clock load of those blocks is counted in dco_mw. The
-specification row (32 mW at most) is met at tt with 19.6 mW to spare. It is judged at tt only,
+divider and the output buffer, so the clock load of those blocks is counted in dco_mw. The dummy
+taps now carry the measured clock loads of 2.16 and 1.92 fF instead of 6 fF, which took 0.055 mW
+off the DCO, and the dither delay added 0.089 mW. The row moved 0.033 mW towards its limit.
+The specification row (32 mW at most) is met at tt with 19.5 mW to spare. It is judged at tt only,
 and the ss and ff corners were not run.

@@ -57,9 +57,9 @@ The block contains 377 transistors, listed by function in the following table.
 
 Every device carries junction geometry of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin
 on each of its source and drain, because the BSIM-CMG cards see no junction capacitance without
-it. Every internal net carries 0.15 fF times cscale times wscale. One sampler loads ref_clk with
-about 0.23 fF (a step through 10 kohm at tt, before the junctions were added). The block
-presents about 3.2 fF to the reference buffer.
+it. Every internal net carries 0.15 fF times cscale times wscale. The fourteen samplers load
+ref_clk with 4.53 fF, about 0.32 fF each, measured as the charge of each ref_clk edge in the
+six-block deck at 4.8 GHz and tt (run power-loads-new-tt, schematic).
 clk0, clk4 and div_clk each drive the clock gates of three flops (21 fins, under 1 fF).
 
 ## 4. Timing
