@@ -253,6 +253,11 @@ def system_deck(header, netlist, vdd, band, fine, stop, saves, measures=(), max_
         "",
     ]
     presets = " ".join(f"v(ph{k})={vdd if k < 4 else 0:g}" for k in range(8))
+
+    # Start the dither delay as it stands with the reference low and the dither off. From 0 V its
+    # output rises before x charges, and ref_clk gave a false edge 7 ps into the run.
+    presets += (f" v(xdith.a)={vdd:g} v(xdith.b)=0 v(xdith.x)={vdd:g} v(ref_delayed)=0 "
+                + " ".join(f"v(xdith.c{bit})={vdd:g}" for bit in range(DITHER_BITS)))
     lines += [
         f".ic {presets} v(xdco.vr)={vdd:g}",
         ".option method=trap",

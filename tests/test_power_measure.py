@@ -148,6 +148,14 @@ def test_dither_delay_sits_ahead_of_the_reference_buffer():
     assert not re.search(r"^xref ref_in ", deck, re.M)
 
 
+def test_dither_delay_starts_with_the_reference_low():
+    deck = system.system_deck("header.sp", "netlist.sp", 0.7, 3, 60, 1e-9, ["ph0"])
+    preset = re.search(r"^\.ic (.*)$", deck, re.M).group(1).split()
+    for node, level in (("xdith.a", "0.7"), ("xdith.b", "0"), ("xdith.x", "0.7"),
+                        ("ref_delayed", "0"), ("xdith.c0", "0.7"), ("xdith.c2", "0.7")):
+        assert f"v({node})={level}" in preset
+
+
 def test_toggled_dither_changes_every_bit_each_cycle():
     deck = system.system_deck("header.sp", "netlist.sp", 0.7, 3, 60, 1e-9, ["ph0"],
                               dither_toggled=True)

@@ -22,7 +22,7 @@ of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin on each of its source a
 
 The load on ref_clk was measured in the six-block deck at 4.8 GHz and tt, as the charge that the
 buffer delivers through a 0 V source in each transition over the supply (scripts/clock_loads.py,
-run power-loads-new-tt, schematic). The following table gives it.
+run loads-15f0540, schematic). The following table gives it.
 
 | Load on ref_clk | fF |
 |---|---|

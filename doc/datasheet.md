@@ -179,7 +179,20 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 ## 6. Supply
 
 The IP needs one supply of 0.7 V within 5% (0.665 to 0.735 V) from -40 to 125 C. Analog power at
-4.8 GHz is given in section 5, and the logic adds its own share (Loop Logic Layout).
+4.8 GHz is given in section 5, and the logic adds its own share (Loop Logic Layout). The analog
+power divides among the six blocks as in the following table, from the power bench at tt and
+4.8 GHz (run taps-764cbc9, schematic). The dither code changes every bit in every cycle in that
+run, which is the most that the dither delay can draw.
+
+| Block | Power (mW) |
+|---|---|
+| DCO, tap buffers included | 12.176 |
+| Output buffer, 20 fF each side | 0.155 |
+| Dither delay | 0.089 |
+| TDC | 0.024 |
+| Divider | 0.023 |
+| Reference buffer | 0.005 |
+| Sum (power row) | 12.471 |
 
 The ring DCO is the part most sensitive to its supply. The DCO bench measured 10.26 MHz per mV at
 tt (`signoff sim signoff/adpll.toml dco --corner tt`, schematic). The loop high-passes the
@@ -227,7 +240,9 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 
 | Run | What was run |
 |---|---|
-| ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output, power and mash benches have not changed since. |
+| ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output and mash benches have not changed since. |
+| taps-764cbc9 | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 764cbc9 (schematic), with the dither delay in the reference path and the DCO's dummy taps at the measured clock loads: dco at tt, ss and ff with the -40 C and doubled-wire points of each, spacing at ss and tt, tdc, divider and power at tt |
+| loads-15f0540 | `python3 scripts/clock_loads.py 7 39 FOLDER` at commit 15f0540 with the tt header and the six cells (schematic), the clock loads on clk0, clk4 and ref_clk and the DCO header's resistance at 4.8 GHz |
 | blocks-1649d6c | `signoff sim -j 1 signoff/adpll.toml dco --corner C` and `... divider --corner C` for C = tt, ss and ff at commit 1649d6c (schematic), with the ss -40 C and doubled-wire points of the dco bench |
 | model-a5e05dd | `signoff sim -j 1 signoff/adpll.toml model --corner C` for C = tt, ss and ff at commit a5e05dd (model, with parameters from the schematic, and the logic in Icarus for the lock times) |
 | tdc-09d3e80 | `signoff sim -j 1 signoff/adpll.toml spacing --corner ss` at commit 09d3e80 (schematic), with its doubled-wire point |

@@ -14,7 +14,7 @@ to vss. The header drops about 50 mV, which starves the ring lightly, and its on
 time between edges at 4.8 GHz, so vr follows each edge's current with 6.8 mV of ripple at tt.
 The resistance is the drop over the DCO's mean current in the six-block deck at 4.8 GHz and tt
 (49 mV and 17.4 mA), and an operating point of the 2600-fin header alone at that drop gives
-2.97 ohm small-signal (run power-loads-new-tt).
+2.97 ohm small-signal (run loads-15f0540).
 
 The frequency is set by switched capacitance on the ring nodes. Each switched unit is an ideal
 capacitor in series with an NMOS switch to vss, and the switch gate is the code bit. A high
@@ -36,8 +36,8 @@ The loads are listed below. Each net also carries 0.15 fF of wire, which is not 
 | clk4 | counter copy (3 flops), divider restart and output retime flops, output buffer input | 43 | 1.91 |
 
 A load is the charge that the tap delivers through a 0 V source in each transition, over the
-supply, in the six-block deck at 4.8 GHz and tt (scripts/clock_loads.py, run
-power-loads-new-tt, schematic). The rising and falling charges agree within 0.4%. At that point
+supply, in the six-block deck at 4.8 GHz and tt (scripts/clock_loads.py, run loads-15f0540,
+schematic). The rising and falling charges agree within 0.4%. At that point
 clk0 rises in 6.7 ps and falls in 5.8 ps, 20 to 80%.
 
 ## 2. Ports

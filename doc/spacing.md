@@ -2,7 +2,8 @@
 
 ## 1. Bench
 
-The spacing bench runs the DCO with the TDC and the reference buffer at fixed codes near 3.6 GHz
+The spacing bench runs the DCO with the TDC, the dither delay and the reference buffer at fixed
+codes near 3.6 GHz
 and measures where each of the eight ring nodes rises within the period. The codes come from the
 lock search of the DCO bench on the nominal netlist. That search loads the ring with stand-in
 devices, so the bench measures the frequency on its own deck and moves the fine code once by the
@@ -10,8 +11,8 @@ measured fine step. The same codes are then kept for the nominal run and for all
 seeds, and the figure is untrimmed.
 
 Each ring node is loaded as in the loop. The eight sense-amplifier flop inputs are those of the
-TDC itself, clocked at 400 MHz through the reference buffer from a 50 ohm source with 20 ps edges
-and 20 fF at ref_in. clk0 and clk4 drive the Gray counter and copy flops of the TDC and an
+TDC itself, clocked at 400 MHz through the dither delay (dither off, trim 8) and the reference
+buffer from a 50 ohm source with 20 ps edges and 20 fF at ref_in, as in the top level. clk0 and clk4 drive the Gray counter and copy flops of the TDC and an
 inverter each whose gate fins equal the clock gates of the rest of the loop (14 fins a side on
 clk0 for the first divider cell and the output buffer input, 11 on clk4 for the restart and
 output retime flops and the other buffer input). div_clk is held low through 200 ohm, and every
@@ -26,8 +27,10 @@ Every transistor instance receives a threshold offset through the BSIM-CMG insta
 to 10. A value written inside a subcircuit would be shared by all its instances, so every
 subcircuit instance below a top cell is first given its own renamed copy. Each transistor of the
 flattened circuit then has its own draw, taken in the order of the device lines of the rewritten
-netlist (`netlist_seed<k>.sp` in the run folder). The draws cover the DCO, the TDC and the
-reference buffer, in that order (602 transistors), and the load devices of the bench have none.
+netlist (`netlist_seed<k>.sp` in the run folder). The draws cover the DCO, the TDC, the
+reference buffer and the dither delay, in that order (636 transistors), and the load devices of
+the bench have none. The dither delay comes last, so the other cells keep the draws that they
+had before it was added.
 One draw of 15 mV sigma is used for every instance whatever its width, which is pessimistic for
 the 448-fin ring devices.
 
@@ -76,21 +79,24 @@ The node errors of each seed are written to errors_ps.txt in the run folder.
 ## 4. Results
 
 The figures below are schematic results of the bench under signoff, from
-`signoff sim -j 1 signoff/adpll.toml spacing --corner ss --out build/signoff/after-spacing-ss`,
-which runs the ss point and the ss point with every wire load doubled. Every transistor carries
-junction geometry. CPU covers the whole bench (the lock search, the nominal runs and ten seed
-runs) on a shared machine.
+`signoff sim -j 1 signoff/adpll.toml spacing --corner C` for C = ss and tt at commit 764cbc9 (run
+taps-764cbc9), each of which also runs its point with every wire load doubled. Every transistor
+carries junction geometry. CPU covers the whole bench (the lock search, the nominal runs and ten
+seed runs, two at a time).
 
 | Corner       | Band | Fine | Frequency (GHz) | error_nominal_ps | error_ps | CPU (min) |
 |--------------|------|------|-----------------|------------------|----------|-----------|
-| ss           | 4    | 55   | 3.601           | 0.17             | 4.36     | 5.4       |
-| ss, wscale 2 | 4    | 49   | 3.600           | 0.25             | 4.50     | 5.5       |
+| ss           | 4    | 55   | 3.600           | 0.17             | 4.37     | 2.8       |
+| ss, wscale 2 | 4    | 49   | 3.599           | 0.25             | 4.50     | 3.0       |
+| tt           | 12   | 58   | 3.601           | 0.06             | 4.55     | 3.1       |
+| tt, wscale 2 | 12   | 53   | 3.601           | 0.05             | 4.58     | 2.8       |
 
-The specification row (5 ps at most) is met at ss with 0.64 ps to spare, and the worst node is ph6
-with seed 8. The doubled-wire row has the same limit and is met with 0.50 ps to spare. With the
-seeds at 100 steps a period, the same run read 4.39 ps and 4.53 ps
-(`--out build/signoff/base-spacing-ss`). Before the junction geometry the ss row read 4.70 ps.
-The tt and ff corners were not run with the junctions.
+The specification row (5 ps at most, judged at ss) is met with 0.63 ps to spare, and the
+doubled-wire row with 0.50 ps. Before the dither delay was placed in the deck and the DCO's dummy
+taps were set to the measured clock loads, the clean-clone CI of commit 50a3678 read 4.361 ps and
+4.500 ps at ss. The row moved 0.006 ps towards its limit and the doubled-wire row 0.004 ps. The
+tt point, which no row judges, reads 4.55 ps, closer to the limit than ss. The ff corner was not
+run.
 
 The rms of the node errors over the ten seeds is 1.83 ps at ss (1.86 ps with doubled wires). With
 the sampler offsets of the model bench at ss (0.72 ps rms as a time), that gives about 2.0 ps rms of

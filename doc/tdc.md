@@ -59,7 +59,7 @@ Every device carries junction geometry of 5.0e-16 m^2 of area and 5.0e-8 m of pe
 on each of its source and drain, because the BSIM-CMG cards see no junction capacitance without
 it. Every internal net carries 0.15 fF times cscale times wscale. The fourteen samplers load
 ref_clk with 4.53 fF, about 0.32 fF each, measured as the charge of each ref_clk edge in the
-six-block deck at 4.8 GHz and tt (run power-loads-new-tt, schematic).
+six-block deck at 4.8 GHz and tt (run loads-15f0540, schematic).
 clk0, clk4 and div_clk each drive the clock gates of three flops (21 fins, under 1 fF).
 
 ## 4. Timing
