@@ -46,17 +46,17 @@ scripts/datasheet.py into this file and the datasheet alike.
 <!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
 | Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.204 | 0.3964 | schematic | blocks-1649d6c |
-| range_high | at least 4.8 | GHz | 7.569 | 5.068 | 10.79 | 0.2685 | schematic | blocks-1649d6c |
-| band_overlap | at least 25 | % | 46.75 | 45.95 | 47.14 | 20.95 | schematic | blocks-1649d6c |
+| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.203 | 0.3966 | schematic | taps-764cbc9 |
+| range_high | at least 4.8 | GHz | 7.566 | 5.066 | 10.79 | 0.2665 | schematic | taps-764cbc9 |
+| band_overlap | at least 25 | % | 46.61 | 45.96 | 47.19 | 20.96 | schematic | taps-764cbc9 |
 | cold_start | at most 4 | us | 1.49 | 1.827 | 1.74 | 2.173 | model, parameters from the schematic | model-a5e05dd |
 | relock | at most 1 | us | 0.5275 | 0.785 | 0.3325 | 0.215 | model, parameters from the schematic | model-a5e05dd |
 | bandwidth | 6 to 10 | MHz | 6.58 | 6.407 | 6.571 | 0.4073 | model, parameters from the schematic | model-a5e05dd |
 | peaking | at most 1.5 | dB | 1.065 | 1.081 | 1.065 | 0.4192 | model, parameters from the schematic | model-a5e05dd |
 | jitter | at most 5 | ps | 2.154 |  |  | 2.846 | model, parameters from the schematic | model-a5e05dd |
 | spur | at most -30 | dBc | -30.25 | -30.09 | -30.63 | 0.0941 | model, parameters from the schematic | model-a5e05dd |
-| phase_spacing | at most 5 | ps |  | 4.361 |  | 0.6391 | schematic | tdc-09d3e80 |
-| power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
+| phase_spacing | at most 5 | ps |  | 4.367 |  | 0.6334 | schematic | six-0fb7cde |
+| power | at most 32 | mW | 12.47 |  |  | 19.53 | schematic | six-0fb7cde |
 | spur_stretch (stretch) | at most -35 | dBc | -30.25 | -30.09 | -30.63 | -4.906 | model, parameters from the schematic | model-a5e05dd |
 | modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | mash-flow-e2b1008 |
 | lock_typical_phase | at most 10 | ps | 4.701 |  |  | 5.299 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
@@ -66,11 +66,11 @@ scripts/datasheet.py into this file and the datasheet alike.
 | lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-a5e05dd |
 | model_agreement | at most 20 | % | 5.549 | 6.518 | 3.383 | 13.48 | model against the transistor leg | loop-a5e05dd |
 | selftest_count | at most 1 | lsb | 0.1008 | 0.5531 | 0.03674 | 0.4469 | schematic, transistor leg | loop-a5e05dd |
-| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
-| range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
-| band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
-| tdc_error | at most 1 | lsb | 0.4461 | 0.4555 | 0.4349 | 0.5445 | schematic | tdc-1061242 |
-| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c |
+| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | taps-764cbc9 |
+| range_high_ss_cold | at least 4.8 | GHz |  | 6.372 |  | 1.572 | schematic | taps-764cbc9 |
+| band_overlap_ss_cold | at least 25 | % |  | 46.09 |  | 21.09 | schematic | taps-764cbc9 |
+| tdc_error | at most 1 | lsb | 0.4324 | 0.4555 | 0.4349 | 0.5445 | schematic | six-0fb7cde, tdc-1061242 |
+| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c, taps-764cbc9 |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
 | logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
 | logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
@@ -80,10 +80,10 @@ scripts/datasheet.py into this file and the datasheet alike.
 | flow_setup | at least 0 | ps | 37.34 |  |  | 37.34 | routed logic | flow-a5e05dd |
 | flow_hold | at least 0 | ps | 17.17 |  |  | 17.17 | routed logic | flow-a5e05dd |
 | flow_violations | at most 0 | markers | 0 |  |  | 0 | routed logic | flow-a5e05dd |
-| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.004 |  | 2.596 | schematic, doubled wires | blocks-1649d6c |
-| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.009 |  | 0.2087 | schematic, doubled wires | blocks-1649d6c |
-| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.14 |  | 14.14 | schematic, doubled wires | blocks-1649d6c |
-| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.5 |  | 0.4999 | schematic, doubled wires | tdc-09d3e80 |
+| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.003 |  | 2.597 | schematic, doubled wires | taps-764cbc9 |
+| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.007 |  | 0.2069 | schematic, doubled wires | taps-764cbc9 |
+| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.13 |  | 14.13 | schematic, doubled wires | taps-764cbc9 |
+| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.504 |  | 0.4959 | schematic, doubled wires | six-0fb7cde |
 | tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4268 |  | 0.5732 | schematic, doubled wires | tdc-1061242 |
 <!-- end of results table -->
 

@@ -135,17 +135,17 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 <!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
 | Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.204 | 0.3964 | schematic | blocks-1649d6c |
-| range_high | at least 4.8 | GHz | 7.569 | 5.068 | 10.79 | 0.2685 | schematic | blocks-1649d6c |
-| band_overlap | at least 25 | % | 46.75 | 45.95 | 47.14 | 20.95 | schematic | blocks-1649d6c |
+| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.203 | 0.3966 | schematic | taps-764cbc9 |
+| range_high | at least 4.8 | GHz | 7.566 | 5.066 | 10.79 | 0.2665 | schematic | taps-764cbc9 |
+| band_overlap | at least 25 | % | 46.61 | 45.96 | 47.19 | 20.96 | schematic | taps-764cbc9 |
 | cold_start | at most 4 | us | 1.49 | 1.827 | 1.74 | 2.173 | model, parameters from the schematic | model-a5e05dd |
 | relock | at most 1 | us | 0.5275 | 0.785 | 0.3325 | 0.215 | model, parameters from the schematic | model-a5e05dd |
 | bandwidth | 6 to 10 | MHz | 6.58 | 6.407 | 6.571 | 0.4073 | model, parameters from the schematic | model-a5e05dd |
 | peaking | at most 1.5 | dB | 1.065 | 1.081 | 1.065 | 0.4192 | model, parameters from the schematic | model-a5e05dd |
 | jitter | at most 5 | ps | 2.154 |  |  | 2.846 | model, parameters from the schematic | model-a5e05dd |
 | spur | at most -30 | dBc | -30.25 | -30.09 | -30.63 | 0.0941 | model, parameters from the schematic | model-a5e05dd |
-| phase_spacing | at most 5 | ps |  | 4.361 |  | 0.6391 | schematic | tdc-09d3e80 |
-| power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
+| phase_spacing | at most 5 | ps |  | 4.367 |  | 0.6334 | schematic | six-0fb7cde |
+| power | at most 32 | mW | 12.47 |  |  | 19.53 | schematic | six-0fb7cde |
 | spur_stretch (stretch) | at most -35 | dBc | -30.25 | -30.09 | -30.63 | -4.906 | model, parameters from the schematic | model-a5e05dd |
 | modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | mash-flow-e2b1008 |
 | lock_typical_phase | at most 10 | ps | 4.701 |  |  | 5.299 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
@@ -155,11 +155,11 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-a5e05dd |
 | model_agreement | at most 20 | % | 5.549 | 6.518 | 3.383 | 13.48 | model against the transistor leg | loop-a5e05dd |
 | selftest_count | at most 1 | lsb | 0.1008 | 0.5531 | 0.03674 | 0.4469 | schematic, transistor leg | loop-a5e05dd |
-| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
-| range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
-| band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
-| tdc_error | at most 1 | lsb | 0.4461 | 0.4555 | 0.4349 | 0.5445 | schematic | tdc-1061242 |
-| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c |
+| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | taps-764cbc9 |
+| range_high_ss_cold | at least 4.8 | GHz |  | 6.372 |  | 1.572 | schematic | taps-764cbc9 |
+| band_overlap_ss_cold | at least 25 | % |  | 46.09 |  | 21.09 | schematic | taps-764cbc9 |
+| tdc_error | at most 1 | lsb | 0.4324 | 0.4555 | 0.4349 | 0.5445 | schematic | six-0fb7cde, tdc-1061242 |
+| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c, taps-764cbc9 |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
 | logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
 | logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
@@ -169,10 +169,10 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | flow_setup | at least 0 | ps | 37.34 |  |  | 37.34 | routed logic | flow-a5e05dd |
 | flow_hold | at least 0 | ps | 17.17 |  |  | 17.17 | routed logic | flow-a5e05dd |
 | flow_violations | at most 0 | markers | 0 |  |  | 0 | routed logic | flow-a5e05dd |
-| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.004 |  | 2.596 | schematic, doubled wires | blocks-1649d6c |
-| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.009 |  | 0.2087 | schematic, doubled wires | blocks-1649d6c |
-| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.14 |  | 14.14 | schematic, doubled wires | blocks-1649d6c |
-| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.5 |  | 0.4999 | schematic, doubled wires | tdc-09d3e80 |
+| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.003 |  | 2.597 | schematic, doubled wires | taps-764cbc9 |
+| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.007 |  | 0.2069 | schematic, doubled wires | taps-764cbc9 |
+| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.13 |  | 14.13 | schematic, doubled wires | taps-764cbc9 |
+| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.504 |  | 0.4959 | schematic, doubled wires | six-0fb7cde |
 | tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4268 |  | 0.5732 | schematic, doubled wires | tdc-1061242 |
 <!-- end of results table -->
 
@@ -181,7 +181,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 The IP needs one supply of 0.7 V within 5% (0.665 to 0.735 V) from -40 to 125 C. Analog power at
 4.8 GHz is given in section 5, and the logic adds its own share (Loop Logic Layout). The analog
 power divides among the six blocks as in the following table, from the power bench at tt and
-4.8 GHz (run taps-764cbc9, schematic). The dither code changes every bit in every cycle in that
+4.8 GHz (run six-0fb7cde, schematic). The dither code changes every bit in every cycle in that
 run, which is the most that the dither delay can draw.
 
 | Block | Power (mW) |
@@ -192,7 +192,7 @@ run, which is the most that the dither delay can draw.
 | TDC | 0.024 |
 | Divider | 0.023 |
 | Reference buffer | 0.005 |
-| Sum (power row) | 12.471 |
+| Sum (power row) | 12.472 |
 
 The ring DCO is the part most sensitive to its supply. The DCO bench measured 10.26 MHz per mV at
 tt (`signoff sim signoff/adpll.toml dco --corner tt`, schematic). The loop high-passes the
@@ -241,11 +241,11 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 | Run | What was run |
 |---|---|
 | ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output and mash benches have not changed since. |
-| taps-764cbc9 | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 764cbc9 (schematic), with the dither delay in the reference path and the DCO's dummy taps at the measured clock loads: dco at tt, ss and ff with the -40 C and doubled-wire points of each, spacing at ss and tt, tdc, divider and power at tt |
+| taps-764cbc9 | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 764cbc9 (schematic), with the DCO's dummy taps and the DCO bench's tap loads at the measured clock loads: dco at tt, ss and ff with the -40 C and doubled-wire points of each, and divider at tt |
+| six-0fb7cde | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 0fb7cde (schematic), the six blocks with the dither delay in the reference path and the DCO's dummy taps at the measured clock loads: spacing at ss and tt with the doubled-wire point of each, tdc and power at tt |
 | loads-15f0540 | `python3 scripts/clock_loads.py 7 39 FOLDER` at commit 15f0540 with the tt header and the six cells (schematic), the clock loads on clk0, clk4 and ref_clk and the DCO header's resistance at 4.8 GHz |
 | blocks-1649d6c | `signoff sim -j 1 signoff/adpll.toml dco --corner C` and `... divider --corner C` for C = tt, ss and ff at commit 1649d6c (schematic), with the ss -40 C and doubled-wire points of the dco bench |
 | model-a5e05dd | `signoff sim -j 1 signoff/adpll.toml model --corner C` for C = tt, ss and ff at commit a5e05dd (model, with parameters from the schematic, and the logic in Icarus for the lock times) |
-| tdc-09d3e80 | `signoff sim -j 1 signoff/adpll.toml spacing --corner ss` at commit 09d3e80 (schematic), with its doubled-wire point |
 | tdc-1061242 | `signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff at commit 1061242 (schematic), with the doubled-wire point at ss |
 | logic-a5e05dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit a5e05dd (RTL in Icarus around the model plant) |
 | loop-a5e05dd | `signoff sim -j 1 signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit a5e05dd (schematic, the settling run with fitted stand-ins and then the transistor leg) |

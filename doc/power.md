@@ -30,6 +30,10 @@ The run settings are listed below.
 | Start-up left out        | 1 reference cycle                      |
 | Averaging window         | 4 reference cycles (10 ns)             |
 
+The dither delay starts from its state with the reference low. Started from 0 V, its output rose
+before its internal node charged and clocked a false ref_clk edge 7 ps into the run, which moved the
+averaging window one reference cycle earlier.
+
 Pulse sources on nets of their own cut the step to 2 ps or less across each sampling window, as in
 the note on nan solutions at the reference edge. The window starts at a rising edge of the buffered
 reference and spans whole reference cycles, so the sampling of the TDC is counted the same number of
@@ -55,24 +59,24 @@ The bench prints the figures below.
 ## 3. Results
 
 The figures below are schematic results of `signoff sim -j 1 signoff/adpll.toml power --corner tt`
-at commit 764cbc9 (run taps-764cbc9, band 7, fine 39, 4.798 GHz,
-divider ratio 12), with junction geometry on every transistor. The bench took 2.05 minutes of CPU,
+at commit 0fb7cde (run six-0fb7cde, band 7, fine 39, 4.798 GHz,
+divider ratio 12), with junction geometry on every transistor. The bench took 1.76 minutes of CPU,
 lock search included. The figures before the dither delay was counted and the dummy taps were set
 to the measured clock loads come from the clean-clone CI of commit 50a3678.
 
 | Figure          | Before  | tt      |
 |-----------------|---------|---------|
-| analog_mw       | 12.438  | 12.471  |
+| analog_mw       | 12.438  | 12.472  |
 | dco_mw          | 12.231  | 12.176  |
-| tdc_mw          | 0.0235  | 0.0239  |
-| divider_mw      | 0.0233  | 0.0232  |
+| tdc_mw          | 0.0235  | 0.0238  |
+| divider_mw      | 0.0233  | 0.0233  |
 | ref_buffer_mw   | 0.0045  | 0.0045  |
 | out_buffer_mw   | 0.155   | 0.155   |
-| dither_delay_mw |         | 0.0887  |
+| dither_delay_mw |         | 0.0886  |
 
 The DCO takes nearly all of the power. Its tap buffers drive the clock inputs of the TDC, the
 divider and the output buffer, so the clock load of those blocks is counted in dco_mw. The dummy
 taps now carry the measured clock loads of 2.16 and 1.92 fF instead of 6 fF, which took 0.055 mW
-off the DCO, and the dither delay added 0.089 mW. The row moved 0.033 mW towards its limit.
+off the DCO, and the dither delay added 0.089 mW. The row moved 0.034 mW towards its limit.
 The specification row (32 mW at most) is met at tt with 19.5 mW to spare. It is judged at tt only,
 and the ss and ff corners were not run.

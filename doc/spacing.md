@@ -79,22 +79,23 @@ The node errors of each seed are written to errors_ps.txt in the run folder.
 ## 4. Results
 
 The figures below are schematic results of the bench under signoff, from
-`signoff sim -j 1 signoff/adpll.toml spacing --corner C` for C = ss and tt at commit 764cbc9 (run
-taps-764cbc9), each of which also runs its point with every wire load doubled. Every transistor
+`signoff sim -j 1 signoff/adpll.toml spacing --corner C` for C = ss and tt at commit 0fb7cde (run
+six-0fb7cde), each of which also runs its point with every wire load doubled. Every transistor
 carries junction geometry. CPU covers the whole bench (the lock search, the nominal runs and ten
 seed runs, two at a time).
 
 | Corner       | Band | Fine | Frequency (GHz) | error_nominal_ps | error_ps | CPU (min) |
 |--------------|------|------|-----------------|------------------|----------|-----------|
-| ss           | 4    | 55   | 3.600           | 0.17             | 4.37     | 2.8       |
-| ss, wscale 2 | 4    | 49   | 3.599           | 0.25             | 4.50     | 3.0       |
-| tt           | 12   | 58   | 3.601           | 0.06             | 4.55     | 3.1       |
-| tt, wscale 2 | 12   | 53   | 3.601           | 0.05             | 4.58     | 2.8       |
+| ss           | 4    | 55   | 3.600           | 0.17             | 4.37     | 2.1       |
+| ss, wscale 2 | 4    | 49   | 3.599           | 0.25             | 4.50     | 2.2       |
+| tt           | 12   | 58   | 3.601           | 0.06             | 4.55     | 2.3       |
+| tt, wscale 2 | 12   | 53   | 3.601           | 0.05             | 4.57     | 2.3       |
 
 The specification row (5 ps at most, judged at ss) is met with 0.63 ps to spare, and the
 doubled-wire row with 0.50 ps. Before the dither delay was placed in the deck and the DCO's dummy
 taps were set to the measured clock loads, the clean-clone CI of commit 50a3678 read 4.361 ps and
-4.500 ps at ss. The row moved 0.006 ps towards its limit and the doubled-wire row 0.004 ps. The
+4.500 ps at ss, against 4.367 and 4.504 ps now. The row moved 0.006 ps towards its limit and the
+doubled-wire row 0.004 ps. The
 tt point, which no row judges, reads 4.55 ps, closer to the limit than ss. The ff corner was not
 run.
 

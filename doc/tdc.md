@@ -137,8 +137,8 @@ The figures of this section predate the junction geometry. The sweep was not run
 The word bench (`benches/tdc.py`, bench tdc in signoff/adpll.toml) checks the centred word of the
 decoder against the true phase with every block as transistors. The DCO runs at fixed codes from
 the lock search of the DCO bench near 4.8 GHz and near 3.6 GHz, the divider at a static ratio of
-9, and the reference comes through the reference buffer from a 50 ohm source with 20 ps edges and
-20 fF at ref_in. The output buffer is replaced by its first-stage inverters (two fins on each of
+9, and the reference comes through the dither delay (dither off, trim 8) and the reference buffer,
+as in the top level, from a 50 ohm source with 20 ps edges and 20 fF at ref_in. The output buffer is replaced by its first-stage inverters (two fins on each of
 clk0 and clk4), because it only loads the taps here, and every TDC output and div_clk drives a
 two-fin inverter. The maximum step is 4.8 ps at tt, 6 ps at ss and 3 ps at ff, with the
 step-limiting corners of the nan note across each sampling window.
@@ -220,8 +220,26 @@ clear of the change while both delays are below 3 eighths less the samplers' set
 missed, and the largest delay (2.03 eighths at ss with doubled wires, 4.8 GHz) leaves about one
 eighth.
 
-The dither delay ahead of the reference buffer has its own bench, and the document "Reference
-dither delay" gives its steps and span at each corner.
+The table above was run before the dither delay was placed in the bench deck and before the DCO's
+dummy taps were set to the measured clock loads. The tt column was run again with both in place
+(`signoff sim -j 1 signoff/adpll.toml tdc --corner tt` at commit 0fb7cde, run six-0fb7cde,
+schematic), which also runs tt with doubled wires. The figures are listed below.
+
+| Figure | tt | tt, wscale 2 |
+|---|---|---|
+| error_lsb (eighths) | 0.43 | 0.45 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.43, 0.43 | 0.44, 0.45 |
+| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.28, 0.97 | 1.47, 1.12 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 16.8, 15.8 | 16.4, 20.3 |
+| Judged edges, invalid words | 16, 0 | 16, 0 |
+| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 7/33, 12/53 |
+| CPU of the bench (min) | 3.6 | 3.8 |
+
+The row at tt moved from 0.446 to 0.432 eighths, away from its limit. The ss and ff columns were
+not run again.
+
+The dither delay has its own bench, and the document "Reference dither delay" gives its steps and
+span at each corner.
 
 ## 7. Counter at the top of the range
 
