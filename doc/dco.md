@@ -37,8 +37,8 @@ The loads are listed below. Each net also carries 0.15 fF of wire, which is not 
 
 A load is the charge that the tap delivers through a 0 V source in each transition, over the
 supply, in the six-block deck at 4.8 GHz and tt (scripts/clock_loads.py, run loads-15f0540,
-schematic). The rising and falling charges agree within 0.4%. At that point
-clk0 rises in 6.7 ps and falls in 5.8 ps, 20 to 80%.
+schematic). The rising and falling charges agree within 0.4%. At that point clk0 rises in 6.7 ps
+and falls in 5.8 ps, 20 to 80%.
 
 ## 2. Ports
 
@@ -95,9 +95,9 @@ alternate-node state did not start (see the design note on the latched state).
 
 The figures below are schematic figures from the command bench, one run a corner
 (`signoff sim -j 1 signoff/adpll.toml dco --corner C` for C = tt, ss and ff at commit 764cbc9, run
-taps-764cbc9). The bench runs every (band, fine) point as its
-own transient from the running-ring preset, with trap integration at 50 steps a cycle and never
-more than 4 ps a step, or 8 ps for band-table points below 2.5 GHz. Each point settles for
+taps-764cbc9). The bench runs every (band, fine) point as its own transient from the running-ring
+preset, with trap integration at 50 steps a cycle and never more than 4 ps a step, or 8 ps for
+band-table points below 2.5 GHz. Each point settles for
 0.2 ns and then times one period of ph0 from the first rise of ph0 - ph4, and the two half
 periods of that period must agree within 5%. The power is the DCO supply alone, taps included,
 at the code nearest 4.8 GHz. The fine step is the mean step over the 128 codes of each band that
