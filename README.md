@@ -69,7 +69,7 @@ scripts/datasheet.py into this file and the datasheet alike.
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | taps-764cbc9 |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.372 |  | 1.572 | schematic | taps-764cbc9 |
 | band_overlap_ss_cold | at least 25 | % |  | 46.09 |  | 21.09 | schematic | taps-764cbc9 |
-| tdc_error | at most 1 | lsb | 0.4324 | 0.4555 | 0.4349 | 0.5445 | schematic | six-0fb7cde, tdc-1061242 |
+| tdc_error | at most 1 | lsb | 0.4324 | 0.4615 | 0.4386 | 0.5385 | schematic | six-0fb7cde |
 | divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c, taps-764cbc9 |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
 | logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
@@ -84,7 +84,7 @@ scripts/datasheet.py into this file and the datasheet alike.
 | range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.007 |  | 0.2069 | schematic, doubled wires | taps-764cbc9 |
 | band_overlap_wire2 (stretch) | at least 25 | % |  | 39.13 |  | 14.13 | schematic, doubled wires | taps-764cbc9 |
 | phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.504 |  | 0.4959 | schematic, doubled wires | six-0fb7cde |
-| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4268 |  | 0.5732 | schematic, doubled wires | tdc-1061242 |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4427 |  | 0.5573 | schematic, doubled wires | six-0fb7cde |
 <!-- end of results table -->
 
 The rows ending _wire2 double every estimated wire load at ss. The document "Doubled Wire Loads"

@@ -158,7 +158,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | taps-764cbc9 |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.372 |  | 1.572 | schematic | taps-764cbc9 |
 | band_overlap_ss_cold | at least 25 | % |  | 46.09 |  | 21.09 | schematic | taps-764cbc9 |
-| tdc_error | at most 1 | lsb | 0.4324 | 0.4555 | 0.4349 | 0.5445 | schematic | six-0fb7cde, tdc-1061242 |
+| tdc_error | at most 1 | lsb | 0.4324 | 0.4615 | 0.4386 | 0.5385 | schematic | six-0fb7cde |
 | divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c, taps-764cbc9 |
 | output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
 | logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
@@ -173,7 +173,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.007 |  | 0.2069 | schematic, doubled wires | taps-764cbc9 |
 | band_overlap_wire2 (stretch) | at least 25 | % |  | 39.13 |  | 14.13 | schematic, doubled wires | taps-764cbc9 |
 | phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.504 |  | 0.4959 | schematic, doubled wires | six-0fb7cde |
-| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4268 |  | 0.5732 | schematic, doubled wires | tdc-1061242 |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4427 |  | 0.5573 | schematic, doubled wires | six-0fb7cde |
 <!-- end of results table -->
 
 ## 6. Supply
@@ -242,11 +242,10 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 |---|---|
 | ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output and mash benches have not changed since. |
 | taps-764cbc9 | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 764cbc9 (schematic), with the DCO's dummy taps and the DCO bench's tap loads at the measured clock loads: dco at tt, ss and ff with the -40 C and doubled-wire points of each, and divider at tt |
-| six-0fb7cde | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 0fb7cde (schematic), the six blocks with the dither delay in the reference path and the DCO's dummy taps at the measured clock loads: spacing at ss and tt with the doubled-wire point of each, tdc and power at tt |
+| six-0fb7cde | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 0fb7cde (schematic), the six blocks with the dither delay in the reference path and the DCO's dummy taps at the measured clock loads: spacing at ss and tt and tdc at tt, ss and ff, with the doubled-wire point of each, and power at tt. The tdc runs at ss and ff were made at commit ee9e0a4, whose code is that of 0fb7cde. |
 | loads-15f0540 | `python3 scripts/clock_loads.py 7 39 FOLDER` at commit 15f0540 with the tt header and the six cells (schematic), the clock loads on clk0, clk4 and ref_clk and the DCO header's resistance at 4.8 GHz |
 | blocks-1649d6c | `signoff sim -j 1 signoff/adpll.toml dco --corner C` and `... divider --corner C` for C = tt, ss and ff at commit 1649d6c (schematic), with the ss -40 C and doubled-wire points of the dco bench |
 | model-a5e05dd | `signoff sim -j 1 signoff/adpll.toml model --corner C` for C = tt, ss and ff at commit a5e05dd (model, with parameters from the schematic, and the logic in Icarus for the lock times) |
-| tdc-1061242 | `signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff at commit 1061242 (schematic), with the doubled-wire point at ss |
 | logic-a5e05dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit a5e05dd (RTL in Icarus around the model plant) |
 | loop-a5e05dd | `signoff sim -j 1 signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit a5e05dd (schematic, the settling run with fitted stand-ins and then the transistor leg) |
 | flow-a5e05dd | `signoff sim signoff/adpll.toml flow` at commit a5e05dd (routed logic with OpenRCX parasitics, judged at the slow and fast corners with the 5% derate, four threads). The same bench on one thread at commit fc7d29f routed the same layout, cell for cell and slack for slack, and its path groups were judged again by the judge of the landed commit (Loop Logic Layout, section 4). |

@@ -221,22 +221,23 @@ missed, and the largest delay (2.03 eighths at ss with doubled wires, 4.8 GHz) l
 eighth.
 
 The table above was run before the dither delay was placed in the bench deck and before the DCO's
-dummy taps were set to the measured clock loads. The tt column was run again with both in place
-(`signoff sim -j 1 signoff/adpll.toml tdc --corner tt` at commit 0fb7cde, run six-0fb7cde,
-schematic), which also runs tt with doubled wires. The figures are listed below.
+dummy taps were set to the measured clock loads. The bench was run again with both in place
+(`signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff, run six-0fb7cde,
+schematic), and each run also covers its corner with doubled wires. The figures are listed below.
 
-| Figure | tt | tt, wscale 2 |
-|---|---|---|
-| error_lsb (eighths) | 0.43 | 0.45 |
-| error at 4.8 GHz, 3.6 GHz (eighths) | 0.43, 0.43 | 0.44, 0.45 |
-| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.28, 0.97 | 1.47, 1.12 |
-| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 16.8, 15.8 | 16.4, 20.3 |
-| Judged edges, invalid words | 16, 0 | 16, 0 |
-| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 7/33, 12/53 |
-| CPU of the bench (min) | 3.6 | 3.8 |
+| Figure | tt | ss | ff | ss, wscale 2 |
+|---|---|---|---|---|
+| error_lsb (eighths) | 0.43 | 0.46 | 0.44 | 0.44 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.43, 0.43 | 0.46, 0.44 | 0.44, 0.44 | 0.42, 0.44 |
+| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.28, 0.97 | 1.70, 1.29 | 1.01, 0.76 | 2.02, 1.54 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 16.8, 15.8 | 18.5, 21.9 | 9.9, 11.0 | 23.8, 25.6 |
+| Judged edges, invalid words | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
+| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/47, 4/55 | 18/39, 27/75 | 0/40, 4/48 |
+| CPU of the corner's point (min) | 3.6 | 3.3 | 5.3 | 2.9 |
 
-The row at tt moved from 0.446 to 0.432 eighths, away from its limit. The ss and ff columns were
-not run again.
+Against the table above, the row moved from 0.446 to 0.432 eighths at tt, away from its limit,
+and from 0.455 to 0.461 at ss and 0.435 to 0.439 at ff, towards it. The doubled-wire row at ss
+moved from 0.427 to 0.443. Every judged word still lies within half an eighth of the true phase.
 
 The dither delay has its own bench, and the document "Reference dither delay" gives its steps and
 span at each corner.
