@@ -57,9 +57,9 @@ The block contains 377 transistors, listed by function in the following table.
 
 Every device carries junction geometry of 5.0e-16 m^2 of area and 5.0e-8 m of perimeter per fin
 on each of its source and drain, because the BSIM-CMG cards see no junction capacitance without
-it. Every internal net carries 0.15 fF times cscale times wscale. One sampler loads ref_clk with
-about 0.23 fF (a step through 10 kohm at tt, before the junctions were added). The block
-presents about 3.2 fF to the reference buffer.
+it. Every internal net carries 0.15 fF times cscale times wscale. The fourteen samplers load
+ref_clk with 4.53 fF, about 0.32 fF each, measured as the charge of each ref_clk edge in the
+six-block deck at 4.8 GHz and tt (run loads-15f0540, schematic).
 clk0, clk4 and div_clk each drive the clock gates of three flops (21 fins, under 1 fF).
 
 ## 4. Timing
@@ -137,8 +137,8 @@ The figures of this section predate the junction geometry. The sweep was not run
 The word bench (`benches/tdc.py`, bench tdc in signoff/adpll.toml) checks the centred word of the
 decoder against the true phase with every block as transistors. The DCO runs at fixed codes from
 the lock search of the DCO bench near 4.8 GHz and near 3.6 GHz, the divider at a static ratio of
-9, and the reference comes through the reference buffer from a 50 ohm source with 20 ps edges and
-20 fF at ref_in. The output buffer is replaced by its first-stage inverters (two fins on each of
+9, and the reference comes through the dither delay (dither off, trim 8) and the reference buffer,
+as in the top level, from a 50 ohm source with 20 ps edges and 20 fF at ref_in. The output buffer is replaced by its first-stage inverters (two fins on each of
 clk0 and clk4), because it only loads the taps here, and every TDC output and div_clk drives a
 two-fin inverter. The maximum step is 4.8 ps at tt, 6 ps at ss and 3 ps at ff, with the
 step-limiting corners of the nan note across each sampling window.
@@ -220,8 +220,27 @@ clear of the change while both delays are below 3 eighths less the samplers' set
 missed, and the largest delay (2.03 eighths at ss with doubled wires, 4.8 GHz) leaves about one
 eighth.
 
-The dither delay ahead of the reference buffer has its own bench, and the document "Reference
-dither delay" gives its steps and span at each corner.
+The table above was run before the dither delay was placed in the bench deck and before the DCO's
+dummy taps were set to the measured clock loads. The bench was run again with both in place
+(`signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff, run six-0fb7cde,
+schematic), and each run also covers its corner with doubled wires. The figures are listed below.
+
+| Figure | tt | ss | ff | ss, wscale 2 |
+|---|---|---|---|---|
+| error_lsb (eighths) | 0.43 | 0.46 | 0.44 | 0.44 |
+| error at 4.8 GHz, 3.6 GHz (eighths) | 0.43, 0.43 | 0.46, 0.44 | 0.44, 0.44 | 0.42, 0.44 |
+| Counter delay at 4.8 GHz, 3.6 GHz (eighths) | 1.28, 0.97 | 1.70, 1.29 | 1.01, 0.76 | 2.02, 1.54 |
+| Sampling delay at 4.8 GHz, 3.6 GHz (ps) | 16.8, 15.8 | 18.5, 21.9 | 9.9, 11.0 | 23.8, 25.6 |
+| Judged edges, invalid words | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
+| Codes at 4.8 GHz, 3.6 GHz (band/fine) | 7/39, 12/58 | 0/47, 4/55 | 18/39, 27/75 | 0/40, 4/48 |
+| CPU of the corner's point (min) | 3.6 | 3.3 | 5.3 | 2.9 |
+
+Against the table above, the row moved from 0.446 to 0.432 eighths at tt, away from its limit,
+and from 0.455 to 0.461 at ss and 0.435 to 0.439 at ff, towards it. The doubled-wire row at ss
+moved from 0.427 to 0.443. Every judged word still lies within half an eighth of the true phase.
+
+The dither delay has its own bench, and the document "Reference dither delay" gives its steps and
+span at each corner.
 
 ## 7. Counter at the top of the range
 
