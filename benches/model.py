@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -56,12 +57,18 @@ SPACING_SETTLE   = 0.5e-9
 SPACING_PERIODS  = 3
 SPACING_STEPS    = 60               # a period, as fine as 120 within 0.02 ps
 OFFSET_LEVELS    = np.arange(-0.08, 0.0801, 0.02)
+OFFSET_COARSE    = 0.02             # step of OFFSET_LEVELS
+OFFSET_FINE      = 0.002
 OFFSET_PERIOD    = 0.4e-9
 OFFSET_FIRST     = 0.25e-9
 OFFSET_STEP      = 4.8e-12          # 6 ps stopped a seed at ff, with no breakpoint sources
 OFFSET_READ_LEAD = 50e-12
 RING_NODE_OHMS   = 500
 RING_NODE_FARADS = 5e-15
+
+# spur sources, spectra written up to this offset
+PHASES           = 8
+SOURCE_PLOT_HZ   = 50e6
 
 # dither delay, codes 0 and 7 at both ends of the trim range
 DITHER_ENDS      = (0, dither.TRIMS - 1)
@@ -246,20 +253,17 @@ def offset_levels():
     return list(OFFSET_LEVELS) + list(OFFSET_LEVELS[::-1])
 
 
-def offset_deck(header, netlist, samplers):
-    """The eight samplers of one seed, clocked through the reference buffer, on a stepped input.
+def offset_deck(header, netlist, samplers, pair_levels):
+    """The eight samplers of one seed, clocked through the reference buffer, on stepped inputs.
 
-    ph(k) less ph(k+4) is the same input for every pair, stepped once a reference cycle between
-    the decisions, up and back down.
+    Pair p drives ph(p) and ph(p+4) from its own sources, with ph(p) less ph(p+4) stepped to
+    pair_levels[p][i] between decisions i and i + 1. Sampler p sees the level and sampler p + 4
+    its negative.
     """
-    levels = offset_levels()
-    changes = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        instant = OFFSET_FIRST + (index - 0.4) * OFFSET_PERIOD
-        changes += [(instant, levels[index - 1]), (instant + 20e-12, levels[index])]
-    positive = " ".join(f"{t:.6e} {{vdd/2+{v / 2:.6e}}}" for t, v in changes)
-    negative = " ".join(f"{t:.6e} {{vdd/2-{v / 2:.6e}}}" for t, v in changes)
-    stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
+    count = len(pair_levels[0])
+    if len(pair_levels) != 4 or any(len(levels) != count for levels in pair_levels):
+        raise MeasurementError("every pair needs the same number of input levels")
+    stop = OFFSET_FIRST + count * OFFSET_PERIOD
     width = OFFSET_PERIOD / 2 - system.REFERENCE_EDGE
     outputs = [f"s{k}" for k in range(8)]
     # No breakpoint sources, unlike the system deck. They hold the step near 0.5 ps through each
@@ -277,10 +281,18 @@ def offset_deck(header, netlist, samplers):
              f"cpad ref_in 0 {system.SOURCE_FARADS:.3e}",
              "xref ref_in ref_clk sup_tdc 0 ref_buffer",
              f"cref_root ref_clk 0 {{{system.LOGIC_ROOT_LOAD:.3e}*cscale}}",
-             "",
-             f"vpos pos_source 0 pwl({positive})", f"vneg neg_source 0 pwl({negative})"]
+             ""]
+    for pair, levels in enumerate(pair_levels):
+        changes = [(0.0, levels[0])]
+        for index in range(1, count):
+            instant = OFFSET_FIRST + (index - 0.4) * OFFSET_PERIOD
+            changes += [(instant, levels[index - 1]), (instant + 20e-12, levels[index])]
+        positive = " ".join(f"{t:.6e} {{vdd/2+{v / 2:.6e}}}" for t, v in changes)
+        negative = " ".join(f"{t:.6e} {{vdd/2-{v / 2:.6e}}}" for t, v in changes)
+        lines += [f"vpos{pair} pos_source{pair} 0 pwl({positive})",
+                  f"vneg{pair} neg_source{pair} 0 pwl({negative})"]
     for k in range(8):
-        source = "pos_source" if k < 4 else "neg_source"
+        source = f"pos_source{k}" if k < 4 else f"neg_source{k - 4}"
         lines += [f"rph{k} {source} ph{k} {RING_NODE_OHMS}",
                   f"cph{k} ph{k} 0 {{{RING_NODE_FARADS:.3e}*cscale}}",
                   f"xs{k} ref_clk ph{k} ph{(k + 4) % 8} s{k} sup_tdc 0 sampler{k}",
@@ -297,9 +309,13 @@ def offset_deck(header, netlist, samplers):
     return "\n".join(lines), stop
 
 
-def sampler_offsets(header, netlist, samplers, vdd, folder):
-    """Input offset (V) of each of the eight samplers, the mean of its two thresholds."""
-    deck, stop = offset_deck(header, netlist, samplers)
+def offset_decisions(header, netlist, samplers, pair_levels, vdd, folder):
+    """Decision of each sampler at each step, read just before the next clock rise.
+
+    A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
+    until the next rise.
+    """
+    deck, stop = offset_deck(header, netlist, samplers, pair_levels)
     spice.run(deck, folder, name="offsets", stop_time=stop)
     path = Path(folder) / "offsets.dat"
     with open(path) as handle:
@@ -308,27 +324,115 @@ def sampler_offsets(header, netlist, samplers, vdd, folder):
     if data.shape[1] != len(names):
         raise MeasurementError(f"{path} is garbled")
     waves = {label.lower(): data[:, column] for column, label in enumerate(names)}
-    levels = offset_levels()
+    count = len(pair_levels[0])
     rises = tdc.crossings(waves["time"], tdc.wave(waves, "ref_clk"), vdd / 2, rising=True)
-    if len(rises) < len(levels):
-        raise MeasurementError(f"{folder}: {len(rises)} reference cycles, {len(levels)} needed")
+    if len(rises) < count:
+        raise MeasurementError(f"{folder}: {len(rises)} reference cycles, {count} needed")
+    reads = rises[:count] + OFFSET_PERIOD - OFFSET_READ_LEAD
+    return [[tdc.level_at(waves["time"], tdc.wave(waves, f"s{k}"), read, vdd) for read in reads]
+            for k in range(8)]
 
-    # A decision near threshold regenerates slowly, past the ref_clk fall, and the latch holds it
-    # until the next rise. Each is read just before that rise.
-    reads = rises[:len(levels)] + OFFSET_PERIOD - OFFSET_READ_LEAD
+
+def coarse_thresholds(levels, decisions):
+    """Rising and falling thresholds (V) of each sampler, as each sees its own input."""
     half = len(levels) // 2
-    offsets = []
-    for k in range(8):
-        bits = [tdc.level_at(waves["time"], tdc.wave(waves, f"s{k}"), read, vdd)
-                for read in reads]
+    found = []
+    for k, bits in enumerate(decisions):
         if k < 4:
-            offset, _hysteresis = tdc.ramp_offset(levels, bits)
+            offset, hysteresis = tdc.ramp_offset(levels, bits)
         else:
             # samplers 4 to 7 see the input reversed, a rising ramp in the second half
             flipped = [-level for level in levels[half:] + levels[:half]]
-            offset, _hysteresis = tdc.ramp_offset(flipped, bits[half:] + bits[:half])
-        offsets.append(offset)
-    return np.array(offsets)
+            offset, hysteresis = tdc.ramp_offset(flipped, bits[half:] + bits[:half])
+        found.append((offset + hysteresis / 2, offset - hysteresis / 2))
+    return found
+
+
+def fine_levels(threshold):
+    """Levels inside the coarse bracket of a threshold, OFFSET_FINE apart, lowest first."""
+    half = OFFSET_COARSE / 2
+    count = int(round(OFFSET_COARSE / OFFSET_FINE))
+    return [threshold - half + index * OFFSET_FINE for index in range(1, count)]
+
+
+def fine_plan(coarse):
+    """Input levels of each pair for the fine run, and where each sampler's levels lie.
+
+    A pair's input starts low, rises through the rising bracket of sampler p and the falling
+    bracket of sampler p + 4, jumps high, and falls through the other two. Each part is padded
+    with its own far end, so that every pair has as many levels. plan[k][direction] lists
+    (step, own level) in the order the sampler meets them.
+    """
+    low, high = OFFSET_LEVELS[0], OFFSET_LEVELS[-1]
+    rising, falling = [], []
+    for pair in range(4):
+        up, down = coarse[pair]
+        other_up, other_down = coarse[pair + 4]
+        rising.append(sorted({round(v, 7) for v in fine_levels(up)}
+                             | {round(-v, 7) for v in fine_levels(other_down)}))
+        falling.append(sorted({round(v, 7) for v in fine_levels(down)}
+                              | {round(-v, 7) for v in fine_levels(other_up)}, reverse=True))
+    length = max(len(levels) for levels in rising + falling)
+    pair_levels = []
+    for pair in range(4):
+        up_part = rising[pair] + [high] * (length - len(rising[pair]))
+        down_part = falling[pair] + [low] * (length - len(falling[pair]))
+        pair_levels.append([low] + up_part + [high] + down_part)
+    return pair_levels
+
+
+def fine_threshold(pair_levels, bits, k, coarse_level, rising_input):
+    """A sampler's threshold from the fine run, or None when its decisions do not flip once.
+
+    rising_input: whether the sampler's own input rises through this threshold. The bracket's
+    ends are known from the coarse run, below and above the flip.
+    """
+    pair, sign = k % 4, (1 if k < 4 else -1)
+    levels = pair_levels[pair]
+    length = (len(levels) - 2) // 2
+    # the sampler's own input rises in the pair's first part for p, and in the second for p + 4
+    first_part = (k < 4) == rising_input
+    steps = range(1, 1 + length) if first_part else range(2 + length, 2 + 2 * length)
+    inside = [round(v, 7) for v in fine_levels(coarse_level)]
+    seen = [(sign * levels[step], bits[step]) for step in steps
+            if round(sign * levels[step], 7) in inside]
+    half = OFFSET_COARSE / 2
+    before, after = (0, 1) if rising_input else (1, 0)
+    ends = [(coarse_level - half, before), (coarse_level + half, after)]
+    if not rising_input:
+        ends = [(coarse_level + half, before), (coarse_level - half, after)]
+    path = [ends[0]] + seen + [ends[1]]
+    if len(seen) != len(inside) or any(bit is None for _level, bit in path):
+        return None
+    changes = [index for index in range(1, len(path)) if path[index][1] != path[index - 1][1]]
+    if len(changes) != 1:
+        return None
+    return (path[changes[0]][0] + path[changes[0] - 1][0]) / 2
+
+
+def sampler_offsets(header, netlist, samplers, vdd, folder):
+    """Input offset (V) of each of the eight samplers, the mean of its two thresholds, and the
+    number of thresholds that the fine run could not place and that keep their coarse value.
+
+    A ramp of OFFSET_COARSE steps up and back down brackets each threshold, and a second run
+    steps each bracket OFFSET_FINE at a time, approached from the same side as in the first.
+    """
+    levels = offset_levels()
+    coarse = coarse_thresholds(levels, offset_decisions(header, netlist, samplers,
+                                                        [levels] * 4, vdd, Path(folder)))
+    pair_levels = fine_plan(coarse)
+    bits = offset_decisions(header, netlist, samplers, pair_levels, vdd, Path(folder) / "fine")
+    offsets, misses = [], 0
+    for k in range(8):
+        found = []
+        for rising_input, coarse_level in zip((True, False), coarse[k]):
+            fine = fine_threshold(pair_levels, bits[k], k, coarse_level, rising_input)
+            if fine is None:
+                misses += 1
+                fine = coarse_level
+            found.append(fine)
+        offsets.append(sum(found) / 2)
+    return np.array(offsets), misses
 
 
 def threshold_seeds(header, netlist, vdd, band, fine, folder):
@@ -351,8 +455,9 @@ def threshold_seeds(header, netlist, vdd, band, fine, folder):
             offsets = pool.submit(sampler_offsets, header, netlist, seed_samplers(mismatched),
                                   vdd, run_folder / "offsets")
             spacing, period, slope = ring.result()
-            rows.append({"seed": seed, "spacing_s": spacing, "offsets_v": offsets.result(),
-                         "period_s": period, "slope_v_per_s": slope})
+            found, misses = offsets.result()
+            rows.append({"seed": seed, "spacing_s": spacing, "offsets_v": found,
+                         "period_s": period, "slope_v_per_s": slope, "offset_misses": misses})
     return rows
 
 
@@ -381,6 +486,8 @@ def threshold_figures(rows):
             "sampler_offset_rms_mv": float(np.sqrt(np.mean(offsets ** 2))) * 1e3,
             "sampler_offset_max_mv": float(np.max(np.abs(offsets))) * 1e3,
             "sampler_offset_rms_ps": float(np.sqrt(np.mean(times ** 2))) * 1e12,
+            "sampler_offset_step_mv": OFFSET_FINE * 1e3,
+            "sampler_offset_misses": sum(row.get("offset_misses", 0) for row in rows),
             "spacing_carrier_ghz":   1e-9 / float(np.mean([row["period_s"] for row in rows]))}
 
 
@@ -417,21 +524,69 @@ def dither_delays(step_at, period_s):
     return spur.learnt_trim(delay, range(dither.TRIMS), period_s)[1]
 
 
-def spur_figures(targets, thresholds, step_at, folder):
-    """Worst spur over the sweep and the seeds, as the logic stands and with learnt widths."""
-    figures, rows = {}, ["learnt seed word offset_hz spur_dbc floor_dbc"]
+def spur_figures(targets, seeds, step_at, folder):
+    """Worst spur by the staged search, as the logic stands and with learnt widths."""
+    searcher = spur.Search(seed_thresholds(seeds), lambda period: dither_delays(step_at, period),
+                           step_law(targets), REFERENCE_HZ)
+    figures, rows = {}, ["learnt seed word dither_offset lock_fraction gain_error offset_hz "
+                         "spur_dbc floor_dbc"]
     for learn, prefix in ((False, "spur"), (True, "spur_learnt")):
-        worst, results = spur.sweep(thresholds, lambda period: dither_delays(step_at, period),
-                                    step_law(targets), REFERENCE_HZ, learn=learn)
-        level, index, word, offset, floor = worst
-        figures.update({f"{prefix}_dbc": level, f"{prefix}_seed": SEEDS[index],
-                        f"{prefix}_word": word / 2 ** 24, f"{prefix}_offset_mhz": offset / 1e6,
-                        f"{prefix}_floor_dbc": floor})
-        rows += [f"{int(learn)} {SEEDS[seed]} {run_word / 2 ** 24:.9f} {run_offset:.6e} "
-                 f"{run_level:.2f} {run_floor:.2f}"
-                 for run_level, seed, run_word, run_offset, run_floor in results]
+        worst, results = spur.search(searcher, learn)
+        level, case, offset, floor = worst
+        figures.update({f"{prefix}_dbc": level, f"{prefix}_seed": SEEDS[case.seed],
+                        f"{prefix}_word": case.word / 2 ** 24,
+                        f"{prefix}_dither_offset": case.dither_offset,
+                        f"{prefix}_dither_state": spur.lfsr_state(case.dither_offset),
+                        f"{prefix}_lock_fraction": case.lock_fraction,
+                        f"{prefix}_gain_error": case.gain_error,
+                        f"{prefix}_offset_mhz": offset / 1e6, f"{prefix}_floor_dbc": floor,
+                        f"{prefix}_runs": len(results)})
+        rows += [f"{int(learn)} {SEEDS[run.seed]} {run.word / 2 ** 24:.9f} {run.dither_offset} "
+                 f"{run.lock_fraction:g} {run.gain_error:g} {run_offset:.6e} {run_level:.2f} "
+                 f"{run_floor:.2f}" for run_level, run, run_offset, run_floor in results]
+        if not learn:
+            spur_sources(searcher, seeds, case, folder)
     Path(folder, "spurs.txt").write_text("\n".join(rows) + "\n")
+    steps = ["trim step_s"] + [f"{trim} {step_at(trim):.6e}" for trim in range(dither.TRIMS)]
+    Path(folder, "dither_steps.txt").write_text("\n".join(steps) + "\n")
     return figures
+
+
+def spur_sources(searcher, seeds, case, folder):
+    """The worst case again with one error source at a time, written to spur_sources.txt.
+
+    Every run keeps the integer fine code. The quantisation run has ideal thresholds and dither
+    steps of exactly a 64th of the period, and each other source is added to it alone.
+    """
+    row = seeds[case.seed]
+    nothing = np.zeros(PHASES)
+    frequency = case.word / 2 ** 24 * REFERENCE_HZ
+    ideal = [spur.ideal_dither(0, code, 1 / frequency) for code in range(PHASES)]
+    nominal = spur.code_thresholds(nothing, nothing, row["period_s"])
+    sources = {
+        "spacing":      (spur.code_thresholds(row["spacing_s"], nothing, row["period_s"]), ideal),
+        "offsets":      (spur.code_thresholds(nothing, row["offsets_v"] / row["slope_v_per_s"],
+                                              row["period_s"]), ideal),
+        "dither":       (nominal, None),
+        "quantisation": (nominal, ideal),
+        "all":          (None, None),
+    }
+    spectra, levels = {}, []
+    for name, (thresholds, delays) in sources.items():
+        run = searcher.run(case, thresholds=thresholds, dither_s=delays)
+        offsets, power, _bins = spur.lobe_spectrum(run.phase, spur.SUBSAMPLES * REFERENCE_HZ)
+        spectra[name] = power
+        level, offset, _floor = spur.worst_spur(run.phase, spur.SUBSAMPLES * REFERENCE_HZ)
+        levels.append(f"# {name} {level:.2f} dBc at {offset / 1e6:.4f} MHz")
+    kept = (offsets <= SOURCE_PLOT_HZ) & (np.arange(offsets.size) > spur.DC_BINS)
+    lines = [f"# seed {SEEDS[case.seed]} word {case.word / 2 ** 24:.9f} dither_offset "
+             f"{case.dither_offset} lock_fraction {case.lock_fraction:g} gain_error "
+             f"{case.gain_error:g}", *levels, "offset_hz " + " ".join(spectra)]
+    for index in np.flatnonzero(kept):
+        lines.append(f"{offsets[index]:.6e} "
+                     + " ".join(f"{10 * np.log10(max(power[index], 1e-30)):.2f}"
+                                for power in spectra.values()))
+    Path(folder, "spur_sources.txt").write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -599,6 +754,8 @@ def main():
                                                targets))
 
     figures.update(lock_figures(params, folder))
+    # cpu_minutes counts the child runs only, and this the bench's own process
+    figures["process_cpu_minutes"] = time.process_time() / 60
     spice.print_figures(figures, "model")
 
 
@@ -624,7 +781,9 @@ def spur_and_jitter_figures(header, netlist, vdd, folder, corner_name, targets):
     step_at = dither_steps(header, netlist, vdd, folder / "dither")
 
     figures = threshold_figures(seeds)
-    figures.update(spur_figures(targets, thresholds, step_at, folder))
+    started = time.process_time()
+    figures.update(spur_figures(targets, seeds, step_at, folder))
+    figures["spur_cpu_minutes"] = (time.process_time() - started) / 60
     figures["dither_step_3p60_ps"] = dither_delays(step_at, 1 / SPACING_HZ)[1] * 1e12
     if corner_name == "tt":
         figures.update(jitter(header, netlist, vdd, folder, targets[TARGETS_HZ.index(JITTER_HZ)],

@@ -26,16 +26,23 @@ FINE_MIDDLE      = 64
 LOCK_FRACTION    = 0.3                # lock point above fine 64, between two codes
 SETTLE_CYCLES    = 1024
 RECORD_CYCLES    = 1 << 13
-LEARN_CYCLES     = 1 << 12
-LEARN_CODES      = 5                  # fine codes off lock while the widths are learnt, loop open
+LEARN_CYCLES     = 1 << 9             # W, the learning window
+LEARN_CODES      = 5                  # fine codes below lock while the widths are learnt, loop open
 OPEN_START       = 0.123
 SUBSAMPLES       = 4                  # DCO phase samples a reference period, to 2 f_ref / 2
 LOBE_BINS        = 4                  # main lobe of the 4-term Blackman-Harris window, each side
 DC_BINS          = 5
 LOCK_LIMIT       = 0.5                # periods of phase error that count as lost lock
 NEAR_WORD        = 2 ** -9            # offset from an integer or an eighth, a 781 kHz beat
-SWEEP_BASES      = ((9, 1), (12, -1)) # 9 to 9.875 and 12 down to 11.125, inside 3.6 to 4.8 GHz
+WORD_RANGE       = (9.0, 12.0)        # 3.6 to 4.8 GHz
 RATIO_RANGE      = (8, 28)            # 4 to 31 less the modulator's reach
+
+# reference dither LFSR, x^17 + x^14 + 1 stepped three times a cycle
+LFSR_BITS        = 17
+LFSR_TAPS        = (17, 14)
+LFSR_RESET       = 0x1ACE1
+LFSR_PERIOD      = (1 << LFSR_BITS) - 1
+LFSR_STEPS       = 3
 
 # 4-term Blackman-Harris, sidelobes 92 dB down
 WINDOW_TERMS     = (0.35875, 0.48829, 0.14128, 0.01168)
@@ -108,29 +115,131 @@ def learnt_trim(delay, trims, period_s):
 
 
 # ================================================================================================
+# Reference dither sequence
+# ================================================================================================
+
+@functools.lru_cache(maxsize=1)
+def _lfsr_bits():
+    """One period of the LFSR's bit stream, the 17 reset bits first, oldest at index 0.
+
+    The state holds bits t - 16 to t, bit 0 the newest. Each step shifts left and brings in
+    bit 16 xor bit 13, so x(t + 1) = x(t - 16) xor x(t - 13).
+    """
+    length = LFSR_BITS + LFSR_STEPS * LFSR_PERIOD + LFSR_STEPS
+    bits = np.zeros(length, dtype=np.uint8)
+    bits[:LFSR_BITS] = [(LFSR_RESET >> (LFSR_BITS - 1 - index)) & 1 for index in range(LFSR_BITS)]
+    long_tap, short_tap = LFSR_TAPS
+    block = short_tap
+    for first in range(LFSR_BITS, length, block):
+        last = min(first + block, length)
+        bits[first:last] = (bits[first - long_tap:last - long_tap]
+                            ^ bits[first - short_tap:last - short_tap])
+    bits.flags.writeable = False
+    return bits
+
+
+@functools.lru_cache(maxsize=1)
+def _lfsr_codes():
+    """Dither code of every cycle of one period, lfsr_next[2:0] after each three steps."""
+    bits = _lfsr_bits().astype(np.int64)
+    cycles = np.arange(LFSR_PERIOD)
+    head = LFSR_BITS + LFSR_STEPS * cycles
+    codes = 4 * bits[head] + 2 * bits[head + 1] + bits[head + 2]
+    codes.flags.writeable = False
+    return codes
+
+
+def dither_codes(offset, count):
+    """Codes of count cycles from the LFSR state offset cycles after reset (offset 0 gives the
+    first code that the RTL sets after reset)."""
+    if count < 0:
+        raise SpurError("a negative number of dither codes")
+    indices = (int(offset) + np.arange(count)) % LFSR_PERIOD
+    return _lfsr_codes()[indices]
+
+
+def lfsr_state(offset):
+    """The 17-bit LFSR state offset cycles after reset."""
+    bits = _lfsr_bits()
+    last = LFSR_BITS - 1 + LFSR_STEPS * (int(offset) % LFSR_PERIOD)
+    return int(sum(int(bits[last - index]) << index for index in range(LFSR_BITS)))
+
+
+def spread_offsets(count):
+    """count start states spread evenly over the LFSR period, as cycles after reset."""
+    if count < 1:
+        raise SpurError("at least one dither start state is needed")
+    return [index * LFSR_PERIOD // count for index in range(count)]
+
+
+# ================================================================================================
 # Code-width learning
 # ================================================================================================
 
-def learnt_corrections(codes):
-    """Sixteenths to add to the word for each fine code, from the code density.
-
-    Over a window in which the fractional word and the dither spread the phase evenly, code c is
-    hit in proportion to its width. The widths give each code's middle, placed so that the
-    corrections average to zero, and the word moves by the middle's distance from c + 1/2.
-    """
+def code_counts(codes):
+    """Hits of each fine code 0 to 7 over a window."""
     codes = np.asarray(codes)
     if codes.ndim != 1 or codes.size == 0 or codes.min() < 0 or codes.max() >= PHASES:
         raise SpurError("code counts need fine codes 0 to 7")
-    counts = np.bincount(codes, minlength=PHASES).astype(float)
-    if counts.min() == 0:
-        raise SpurError("a code was never hit and its width cannot be learnt")
-    widths = counts / counts.sum()
-    middles = np.cumsum(widths) - widths / 2
-    nominal = (np.arange(PHASES) + 0.5) / PHASES
-    shift = middles - nominal
-    shift -= shift.mean()
-    # A later middle means that the decode reads the phase early and the word D grows.
-    return -np.rint(shift * SIXTEENTHS).astype(int)
+    return tuple(int(count) for count in np.bincount(codes, minlength=PHASES))
+
+
+def _checked_counts(counts):
+    try:
+        counts = [int(count) for count in counts]
+    except (TypeError, ValueError):
+        raise SpurError(f"code counts {counts!r} are not integers") from None
+    if len(counts) != PHASES or min(counts) < 0:
+        raise SpurError("code counts must be eight counts of zero or more")
+    if sum(counts) != LEARN_CYCLES:
+        raise SpurError(f"code counts add up to {sum(counts)}, not {LEARN_CYCLES}")
+    return counts
+
+
+def code_missed(counts):
+    """The status bit: a fine code never hit in the window."""
+    return min(_checked_counts(counts)) == 0
+
+
+def code_corrections(counts):
+    """Sixteenths that the decode adds to D for each fine code, from the window's counts.
+
+    This is the logic's integer arithmetic. A_c = 8 (2 cum_c + n_c) - sum n_k (15 - 2k) and
+    corr_c = 16 c - 56 - floor((A_c + 32) / 64), which with W = 512 equals
+    -floor(s_c - mean(s) + 1/2) for s_c, the middle of code c less c + 1/2 in sixteenths. A code
+    never hit leaves every correction at zero.
+    """
+    counts = _checked_counts(counts)
+    if min(counts) == 0:
+        return (0,) * PHASES
+    total = sum(count * (15 - 2 * code) for code, count in enumerate(counts))
+    corrections, below = [], 0
+    for code, count in enumerate(counts):
+        weighted = 8 * (2 * below + count) - total
+        corrections.append(16 * code - 56 - ((weighted + 32) >> 6))
+        below += count
+    return tuple(corrections)
+
+
+def open_loop_codes(thresholds, late, rate, dither_offset=0, cycles=LEARN_CYCLES,
+                    start=OPEN_START, dithered=True):
+    """Fine codes of the TDC over the window, loop open and the DCO at rate periods a cycle.
+
+    late[d] is the delay of dither code d in reference periods, and the codes run from the LFSR
+    state dither_offset cycles after reset, or stay at 0 unless dithered. The phase at the first
+    undelayed edge is start.
+    """
+    thresholds = _eight(thresholds, "thresholds")
+    starts = (thresholds - thresholds[0]).tolist()
+    dither = dither_codes(dither_offset, cycles).tolist() if dithered else [0] * cycles
+    late, first = list(late), float(thresholds[0])
+    return np.array([_quantise(start + rate * (n + late[dither[n]]), first, starts)[1]
+                     for n in range(cycles)])
+
+
+def window_codes(thresholds, late, rate, dither_offset=0):
+    """The window's LEARN_CYCLES fine codes, as the logic counts them."""
+    return open_loop_codes(thresholds, late, rate, dither_offset, LEARN_CYCLES)
 
 
 # ================================================================================================
@@ -143,17 +252,23 @@ class Run:
     phase: np.ndarray          # DCO phase less the ideal, periods, SUBSAMPLES a reference period
     codes: np.ndarray          # fine code of the TDC at each recorded edge
     corrections: tuple
+    counts: tuple              # window counts, empty without learning
 
 
-def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, learn=False,
-             record=RECORD_CYCLES, settle=SETTLE_CYCLES, learn_cycles=LEARN_CYCLES):
+def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, dither_offset=0,
+             lock_fraction=LOCK_FRACTION, gain_error=1.0, learn=False, record=RECORD_CYCLES,
+             settle=SETTLE_CYCLES, learn_cycles=LEARN_CYCLES, learn_dithered=True,
+             learn_codes=LEARN_CODES):
     """Run the loop locked on a 4.24 word and return the DCO phase over the record.
 
     thresholds are code starts in periods (code_thresholds), dither_s the delay of each dither
-    code in seconds, and fine_step_hz the DCO step of one fine code at this word. G is set
-    exactly. The figure holds the TDC and dither errors alone. With learn, the code widths
-    are learnt over learn_cycles with the loop open and the DCO LEARN_CODES fine codes fast,
-    and the word is corrected from the first edge on.
+    code in seconds, and fine_step_hz the DCO's true step of one fine code at this word. The
+    register holds G times gain_error. The LFSR runs from the state dither_offset cycles after
+    reset at the first tracked edge. lock_fraction places the lock point between fine 64 and 65.
+    With learn, the window of learn_cycles just before tracking runs with the loop open and the
+    DCO LEARN_CODES fine codes fast, and its corrections hold from the first edge on.
+    learn_cycles other than LEARN_CYCLES, learn_dithered off or learn_codes other than
+    LEARN_CODES depart from the logic's window and serve only to study it.
     """
     word = mash.check_word(word)
     thresholds = _eight(thresholds, "thresholds")
@@ -162,11 +277,14 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
         raise SpurError("dither delays must be eight finite times")
     if not (fine_step_hz > 0 and reference_hz > 0):
         raise SpurError("fine step and reference frequency must be positive")
+    if not (0 <= lock_fraction <= 1 and 0.5 <= gain_error <= 2):
+        raise SpurError(f"lock point {lock_fraction} or gain error {gain_error} out of range")
     ratio = word / 2 ** mash.FRACTION_BITS
     if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
         raise SpurError(f"word {ratio} lies outside the divider's range with the modulator")
     gain = reference_hz / fine_step_hz
-    gain_register = register_gain(gain)
+    register_gain(gain)
+    gain_register = clipped_gain(gain * gain_error)
 
     total = settle + record
     periods, rounded = _divider(word, total)
@@ -174,16 +292,20 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
     starts = (thresholds - thresholds[0]).tolist()
     start = float(thresholds[0])
     late = (delays - delays[0]) * reference_hz
-    # codes drawn evenly and independently, as the logic's LFSR gives them
-    dither = np.random.default_rng(seed).integers(0, DITHER_CODES, total)
+    dither = dither_codes(dither_offset, total)
     # A higher code is slower because every fine unit adds capacitance.
     step = 1 / gain
-    lock_code = FINE_MIDDLE + LOCK_FRACTION
+    lock_code = FINE_MIDDLE + lock_fraction
 
-    corrections = [0] * PHASES
+    corrections, counts = (0,) * PHASES, ()
     if learn:
-        corrections = list(learnt_corrections(open_loop_codes(
-            thresholds, late, ratio + LEARN_CODES * step, learn_cycles, seed)))
+        counts = code_counts(open_loop_codes(thresholds, late, ratio + learn_codes * step,
+                                             dither_offset - learn_cycles, learn_cycles,
+                                             dithered=learn_dithered))
+        if learn_cycles == LEARN_CYCLES:
+            corrections = code_corrections(counts)
+        else:
+            corrections = scaled_corrections(counts)
 
     # Error terms other than the count, wrapped with it once a cycle: D's code part with its
     # correction, and the dither's eighths less 8q.
@@ -217,7 +339,23 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, seed=1, lea
 
     phase_error = _phase_samples(np.array(edge_times), np.array(edge_phases), np.array(rates),
                                  ratio, settle)
-    return Run(word, phase_error, np.array(codes[settle:]), tuple(int(c) for c in corrections))
+    return Run(word, phase_error, np.array(codes[settle:]), tuple(int(c) for c in corrections),
+               counts)
+
+
+def scaled_corrections(counts):
+    """Corrections of a window of any length, rounded as code_corrections rounds them.
+
+    Only the study of other window lengths uses this; the logic's window is LEARN_CYCLES.
+    """
+    counts = np.asarray(counts, dtype=float)
+    if counts.shape != (PHASES,) or counts.min() < 0:
+        raise SpurError("code counts must be eight counts of zero or more")
+    if counts.min() == 0:
+        return (0,) * PHASES
+    middles = (2 * (np.cumsum(counts) - counts) + counts) * 64 / counts.sum()
+    middles -= 16 * np.arange(PHASES) + 8
+    return tuple(int(-math.floor(value + 0.5)) for value in middles - middles.mean())
 
 
 @functools.lru_cache(maxsize=64)
@@ -238,26 +376,16 @@ def register_gain(gain):
     return register
 
 
+def clipped_gain(gain):
+    """G in eighths with a calibration error, held at the register's ends."""
+    return min(max(int(round(8 * gain)), 8 * 50), 8 * 511)
+
+
 def _quantise(phase, start, starts):
     """Whole periods and fine code of a phase, against code starts relative to code 0."""
     shifted = phase - start
     count = math.floor(shifted)
     return count, bisect.bisect_right(starts, shifted - count) - 1
-
-
-def open_loop_codes(thresholds, late, rate, cycles, seed=1):
-    """Fine codes of the TDC with the loop open and the DCO at rate periods a reference period.
-
-    With the loop closed the decoded phase follows the reference. Every code is hit equally
-    often whatever its width, and the density says nothing. Open, the phase sweeps the period
-    evenly and each code is hit in proportion to its width.
-    """
-    thresholds = _eight(thresholds, "thresholds")
-    starts = (thresholds - thresholds[0]).tolist()
-    dither = np.random.default_rng(seed + 1).integers(0, DITHER_CODES, cycles).tolist()
-    late, start = list(late), float(thresholds[0])
-    return np.array([_quantise(OPEN_START + rate * (n + late[dither[n]]), start, starts)[1]
-                     for n in range(cycles)])
 
 
 def _phase_samples(edge_times, edge_phases, rates, ratio, first):
@@ -284,15 +412,12 @@ def window(length):
                for order, term in enumerate(WINDOW_TERMS))
 
 
-def worst_spur(phase_periods, rate_hz):
-    """Largest spur of a phase record, in dBc, its offset (Hz) and the median floor a bin.
+def lobe_spectrum(phase_periods, rate_hz):
+    """Offsets (Hz) and the power of a tone centred on each bin, in carrier units.
 
-    The record is windowed by a 4-term Blackman-Harris, and a spur's power is the sum over its
-    main lobe (LOBE_BINS each side of the peak bin), which holds for a tone anywhere between
-    bins. A tone of peak phase deviation beta rad gives sidebands of (beta / 2)^2 each. Bins up
-    to DC_BINS are left out with the mean. The floor, the median power of a bin, is the
-    dithered quantisation noise at this record's bin width (49 kHz with the default record at
-    400 MHz), given so that a spur can be told from noise.
+    The record is windowed by a 4-term Blackman-Harris, and a tone's power is the sum over its
+    main lobe (LOBE_BINS each side of the bin), which holds for a tone anywhere between bins. A
+    tone of peak phase deviation beta rad gives sidebands of (beta / 2)^2 each.
     """
     phase = np.asarray(phase_periods, dtype=float)
     if phase.ndim != 1 or phase.size < 64 or not np.all(np.isfinite(phase)):
@@ -303,24 +428,34 @@ def worst_spur(phase_periods, rate_hz):
     spectrum = np.abs(np.fft.rfft(2 * np.pi * (phase - phase.mean()) * weights)) ** 2
     scale = phase.size * np.sum(weights ** 2)
     lobes = np.convolve(spectrum, np.ones(2 * LOBE_BINS + 1), mode="same") / scale
-    peak = DC_BINS + LOBE_BINS + int(np.argmax(spectrum[DC_BINS + LOBE_BINS:]))
-    level = lobes[peak]
-    floor = float(np.median(spectrum[DC_BINS:]) / scale)
-    return 10 * np.log10(level), peak * rate_hz / phase.size, 10 * np.log10(floor)
+    return np.arange(spectrum.size) * rate_hz / phase.size, lobes, spectrum / scale
+
+
+def worst_spur(phase_periods, rate_hz):
+    """Largest spur of a phase record, in dBc, its offset (Hz) and the median floor a bin.
+
+    Bins up to DC_BINS are left out with the mean. The floor, the median power of a bin, is the
+    dithered quantisation noise at this record's bin width (49 kHz with the default record at
+    400 MHz), given so that a spur can be told from noise.
+    """
+    offsets, lobes, bins = lobe_spectrum(phase_periods, rate_hz)
+    peak = DC_BINS + LOBE_BINS + int(np.argmax(bins[DC_BINS + LOBE_BINS:]))
+    floor = float(np.median(bins[DC_BINS:]))
+    return 10 * np.log10(lobes[peak]), offsets[peak], 10 * np.log10(floor)
 
 
 # ================================================================================================
 # Sweep
 # ================================================================================================
 
-def sweep_words(bases=SWEEP_BASES, near=NEAR_WORD):
-    """4.24 words near each integer and eighth from each base, both sides."""
+def sweep_words(low=WORD_RANGE[0], high=WORD_RANGE[1], near=NEAR_WORD):
+    """4.24 words near every integer and eighth from low to high, each side that lies inside."""
     words = []
-    for base, direction in bases:
-        for eighth in range(PHASES):
-            centre = base + direction * eighth / PHASES
-            for side in (-1, 1):
-                words.append(int(round((centre + side * near) * 2 ** mash.FRACTION_BITS)))
+    for eighth in range(int(round(low * PHASES)), int(round(high * PHASES)) + 1):
+        for side in (-1, 1):
+            ratio = eighth / PHASES + side * near
+            if low <= ratio <= high:
+                words.append(int(round(ratio * 2 ** mash.FRACTION_BITS)))
     return words
 
 
@@ -335,20 +470,88 @@ def worst_over(figures):
     return max(figures, key=lambda figure: figure[0])
 
 
-def sweep(thresholds_by_seed, dither_s_at, step_hz_at, reference_hz, words=None, learn=False,
-          record=RECORD_CYCLES):
-    """Worst spur over words and seeds, as (dBc, seed index, word, offset Hz, floor dBc).
+@dataclass(frozen=True)
+class Case:
+    seed: int                  # index into the thresholds
+    word: int
+    dither_offset: int         # cycles after reset
+    lock_fraction: float
+    gain_error: float
 
-    thresholds_by_seed holds one set of code starts a seed, dither_s_at(period_s) the dither
-    delays at the trim learnt for that period, and step_hz_at(frequency_hz) the fine step there.
+
+@dataclass(frozen=True)
+class Plan:
+    """The staged search. Every seed and word meets each screen setting, and the worst pairs
+    then meet every combination of the dense settings."""
+    screen: tuple = ((0, 0.1, 0.9), (LFSR_PERIOD // 4, 0.4, 1.0),
+                     (LFSR_PERIOD // 2, 0.7, 1.1), (3 * LFSR_PERIOD // 4, 0.95, 1.0))
+    pairs: int = 6
+    offsets: int = 16
+    locks: tuple = (0.05, 0.4, 0.75)
+    gains: tuple = (0.9, 1.0, 1.1)
+
+
+class Search:
+    """Runs spur cases of one set of thresholds, dither law and fine-step law."""
+
+    def __init__(self, thresholds_by_seed, dither_s_at, step_hz_at, reference_hz,
+                 record=RECORD_CYCLES, learn_cycles=LEARN_CYCLES, learn_dithered=True,
+                 learn_codes=LEARN_CODES):
+        self.thresholds = list(thresholds_by_seed)
+        self.dither_s_at = dither_s_at
+        self.step_hz_at = step_hz_at
+        self.reference_hz = reference_hz
+        self.record = record
+        self.learn_cycles = learn_cycles
+        self.learn_dithered = learn_dithered
+        self.learn_codes = learn_codes
+
+    def inputs(self, word):
+        frequency = word / 2 ** mash.FRACTION_BITS * self.reference_hz
+        return self.dither_s_at(1 / frequency), self.step_hz_at(frequency)
+
+    def run(self, case, learn=False, thresholds=None, dither_s=None):
+        delays, step = self.inputs(case.word)
+        return simulate(case.word, self.thresholds[case.seed] if thresholds is None else thresholds,
+                        delays if dither_s is None else dither_s, step, self.reference_hz,
+                        case.dither_offset, case.lock_fraction, case.gain_error, learn=learn,
+                        record=self.record, learn_cycles=self.learn_cycles,
+                        learn_dithered=self.learn_dithered, learn_codes=self.learn_codes)
+
+    def figure(self, case, learn=False):
+        """(dBc, case, offset Hz, floor dBc) of one case."""
+        run = self.run(case, learn)
+        level, offset, floor = worst_spur(run.phase, SUBSAMPLES * self.reference_hz)
+        return level, case, offset, floor
+
+
+def search(searcher, learn=False, words=None, plan=Plan()):
+    """Worst spur by the staged search, and every figure taken on the way.
+
+    Stage 1 runs every seed and word at each screen setting (dither offset, lock point, gain
+    error). Stage 2 takes the plan's number of seed and word pairs whose worst screen figure is
+    highest, and runs each at every combination of plan.offsets start states spread over the
+    LFSR period, the lock points and the gain errors.
     """
     words = sweep_words() if words is None else list(words)
     results = []
-    for index, thresholds in enumerate(thresholds_by_seed):
+    for seed in range(len(searcher.thresholds)):
         for word in words:
-            frequency = word / 2 ** mash.FRACTION_BITS * reference_hz
-            run = simulate(word, thresholds, dither_s_at(1 / frequency), step_hz_at(frequency),
-                           reference_hz, learn=learn, record=record)
-            level, offset, floor = worst_spur(run.phase, SUBSAMPLES * reference_hz)
-            results.append((level, index, word, offset, floor))
+            for offset, lock, gain in plan.screen:
+                results.append(searcher.figure(Case(seed, word, offset, lock, gain), learn))
+
+    pair_worst = {}
+    for level, case, _offset, _floor in results:
+        key = (case.seed, case.word)
+        pair_worst[key] = max(pair_worst.get(key, -math.inf), level)
+    ranked = sorted(pair_worst, key=lambda key: pair_worst[key], reverse=True)[:plan.pairs]
+    screened = {(case.seed, case.word, case.dither_offset, case.lock_fraction, case.gain_error)
+                for _level, case, _offset, _floor in results}
+    for seed, word in ranked:
+        for offset in spread_offsets(plan.offsets):
+            for lock in plan.locks:
+                for gain in plan.gains:
+                    if (seed, word, offset, lock, gain) not in screened:
+                        results.append(searcher.figure(Case(seed, word, offset, lock, gain),
+                                                       learn))
     return worst_over(results), results

@@ -181,5 +181,6 @@ def step_targets(gains):
 
 def test_gain_outside_names_a_gain_beyond_either_end_of_the_register():
     assert bench.gain_outside(step_targets([174, 134, 101])) is None
-    assert bench.gain_outside(step_targets([2750, 134, 101])).startswith("G = 27")
+    # the first sweep word, 9 + 2^-9, lies a little above the 3.6 GHz target
+    assert bench.gain_outside(step_targets([2750, 134, 101])).startswith("G = 26")
     assert bench.gain_outside(step_targets([174, 134, 40])) is not None

@@ -74,16 +74,21 @@ def test_without_dither_a_near_integer_word_gives_the_quantiser_tone():
 def test_half_the_thresholds_late_give_the_computed_tone():
     # A step of d periods over half the cycle has a fundamental of 2d/pi, which the loop passes
     # at the beat of the word with its gain there: 20 log10(2 pi d / pi) dBc + 20 log10 |H|.
-    # 5 ps at 3.6 GHz gives -28.9 dBc, and the loop 0.7 dB more. The dither's draw moves the
-    # figure by about a decibel either way.
+    # 5 ps at 3.6 GHz gives -28.9 dBc, and the loop 0.7 dB more. One LFSR start state moves the
+    # figure by up to 3 dB either way, so the mean over eight start states is compared.
     beat = 2 ** -9 * REFERENCE_HZ
     passed = 20 * np.log10(np.abs(loop.closed_loop(beat, *loop.filter_gains())))
     for late_s in (5e-12, 2.5e-12):
         share = late_s / PERIOD
         expected = 20 * np.log10(2 * np.pi * (2 * share / np.pi) / 2) + passed
-        level, offset, _floor = spur_of(late_half(late_s))
-        assert level == pytest.approx(expected, abs=1.5)
-        assert offset == pytest.approx(2 ** -9 * REFERENCE_HZ, rel=0.01)
+        levels = []
+        for offset in spur.spread_offsets(8):
+            run = spur.simulate(NEAR_INTEGER, late_half(late_s), ideal_delays(), STEP_HZ,
+                                REFERENCE_HZ, dither_offset=offset)
+            level, found, _floor = spur.worst_spur(run.phase, spur.SUBSAMPLES * REFERENCE_HZ)
+            assert found == pytest.approx(beat, rel=0.01)
+            levels.append(level)
+        assert np.mean(levels) == pytest.approx(expected, abs=1.0)
 
 
 def test_the_dither_takes_the_quantiser_tone_down():
@@ -103,9 +108,16 @@ def test_closed_loop_density_hides_the_widths_and_the_open_loop_one_shows_them()
     run = spur.simulate(NEAR_INTEGER, thresholds, ideal_delays(), STEP_HZ, REFERENCE_HZ)
     counts = np.bincount(run.codes, minlength=8) / run.codes.size
     assert np.abs(counts - 1 / 8).max() < 0.01
-    corrections = spur.learnt_corrections(spur.open_loop_codes(
-        thresholds, [0.0] * 8, 9 + 5 * STEP_HZ / REFERENCE_HZ, spur.LEARN_CYCLES))
-    assert list(corrections) == [1, 1, 1, 0, -1, -1, -1, 0]
+    counts = spur.code_counts(spur.window_codes(thresholds, [0.0] * 8,
+                                                9 + 5 * STEP_HZ / REFERENCE_HZ))
+    assert sum(counts) == spur.LEARN_CYCLES
+
+    # Codes 0 to 2 sit 1.15 sixteenths early against the mean and codes 4 to 6 as late. The
+    # window's last part pass leaves each count within one of its share.
+    corrections = np.array(spur.code_corrections(counts))
+    truth = np.array([1, 1, 1, 0, -1, -1, -1, 0]) * 1.152
+    assert np.abs(corrections - truth).max() <= 1
+    assert (np.sign(corrections[[0, 1, 2, 4, 5, 6]]) == np.sign(truth[[0, 1, 2, 4, 5, 6]])).all()
 
 
 def test_learnt_trim_picks_the_trim_nearest_a_64th():
@@ -145,7 +157,11 @@ def test_garbled_input_fails():
     with pytest.raises(spur.SpurError):
         spur.simulate(NEAR_INTEGER, NOMINAL, [0.0] * 7, STEP_HZ, REFERENCE_HZ)
     with pytest.raises(spur.SpurError):
-        spur.learnt_corrections([0, 1, 2, 3, 4, 5, 6])
+        spur.code_corrections([64] * 7)
+    with pytest.raises(spur.SpurError):
+        spur.code_corrections([64] * 7 + [65])
+    with pytest.raises(spur.SpurError):
+        spur.code_corrections([64] * 7 + ["x"])
     with pytest.raises(spur.SpurError):
         spur.worst_over([])
     with pytest.raises(ValueError):

@@ -59,3 +59,68 @@ def test_dither_delays_take_the_trim_nearest_a_64th():
         nearest = min(steps, key=lambda step: abs(step - 1 / hertz / 64))
         assert delays[1] == pytest.approx(nearest)
         assert delays == pytest.approx(np.arange(8) * nearest)
+
+
+# ------------------------------------------------------------------------------------------------
+# Sampler offsets to a fine step
+# ------------------------------------------------------------------------------------------------
+
+def latch_decisions(pair_levels, rising, falling):
+    """Decisions of eight samplers with known thresholds (V) on the pairs' inputs.
+
+    A sampler holds its last decision between its two thresholds, as a latch with hysteresis.
+    """
+    decisions = []
+    for k in range(8):
+        sign, state, bits = (1 if k < 4 else -1), 0, []
+        for level in pair_levels[k % 4]:
+            own = sign * level
+            state = 1 if own > rising[k] else 0 if own < falling[k] else state
+            bits.append(state)
+        decisions.append(bits)
+    return decisions
+
+
+def fine_offsets(rising, falling):
+    levels = bench.offset_levels()
+    coarse = bench.coarse_thresholds(levels, latch_decisions([levels] * 4, rising, falling))
+    pair_levels = bench.fine_plan(coarse)
+    bits = latch_decisions(pair_levels, rising, falling)
+    found = [[bench.fine_threshold(pair_levels, bits[k], k, level, up)
+              for up, level in zip((True, False), coarse[k])] for k in range(8)]
+    return coarse, found, pair_levels
+
+
+def test_fine_run_places_each_threshold_within_a_millivolt():
+    rng = np.random.default_rng(4)
+    offsets = rng.normal(0, 0.025, 8).clip(-0.06, 0.06)
+    hysteresis = rng.uniform(0, 0.012, 8)
+    rising, falling = offsets + hysteresis / 2, offsets - hysteresis / 2
+    coarse, found, pair_levels = fine_offsets(rising, falling)
+    assert len({len(levels) for levels in pair_levels}) == 1
+    for k in range(8):
+        assert abs(coarse[k][0] - rising[k]) <= 0.010 + 1e-9
+        assert found[k][0] == pytest.approx(rising[k], abs=0.001 + 1e-9)
+        assert found[k][1] == pytest.approx(falling[k], abs=0.001 + 1e-9)
+    assert max(abs(k[0] - r) for k, r in zip(coarse, rising)) > 0.002
+
+
+def test_fine_run_reads_reversed_samplers_with_their_own_sign():
+    rising = np.array([0.013, -0.021, 0.0, 0.031, 0.017, -0.043, 0.005, -0.009])
+    falling = rising - 0.004
+    _coarse, found, _levels = fine_offsets(rising, falling)
+    offsets = [(up + down) / 2 for up, down in found]
+    assert offsets == pytest.approx((rising + falling) / 2, abs=0.001 + 1e-9)
+
+
+def test_fine_run_that_flips_twice_gives_no_threshold():
+    rising = np.full(8, 0.013)
+    falling = np.full(8, 0.009)
+    levels = bench.offset_levels()
+    coarse = bench.coarse_thresholds(levels, latch_decisions([levels] * 4, rising, falling))
+    pair_levels = bench.fine_plan(coarse)
+    bits = latch_decisions(pair_levels, rising, falling)
+    step = pair_levels[0].index(min(v for v in pair_levels[0][1:] if v > 0.013)) + 1
+    bits[0][step] = 0
+    assert bench.fine_threshold(pair_levels, bits[0], 0, coarse[0][0], True) is None
+    assert bench.fine_threshold(pair_levels, bits[1], 1, coarse[1][0], True) is not None

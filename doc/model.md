@@ -132,47 +132,79 @@ periods of phase.
   c/8 + (e_c + o_c) f, with e_c the spacing error of ph(c) and o_c the offset of sampler c as a
   time. The bubble-corrected decode moves from code c - 1 to c at that instant whichever of
   samplers c and c - 4 switches first. The falling thresholds play no part.
-- The reference edge n comes late by the delay of dither code d_n, drawn evenly from 0 to 7, and
-  the loop filter adds 2 d_n sixteenths of an eighth to the word, which stands for d_n/64 of a
-  period. The delays are those of the trim whose least-squares slope over the codes lies nearest
-  a 64th of the period at the word, which is where the logic's correlation settles.
+- The reference edge n comes late by the delay of dither code d_n, and the loop filter adds
+  2 d_n sixteenths of an eighth to the word, which stands for d_n/64 of a period. The codes are
+  the logic's own (rtl/reference_dither.sv): an LFSR of x^17 + x^14 + 1 stepped three times a
+  cycle, whose code is bits 2 to 0 of the stepped state, from 17'h1ACE1 at reset. The code
+  sequence repeats after 131071 cycles. The state at lock is arbitrary, so a run starts from
+  a given number of cycles after reset (its dither offset). A test runs the module in Icarus
+  and compares 300 codes and states. The delays are those of the trim whose least-squares slope
+  over the codes lies nearest a 64th of the period at the word, which is where the logic's
+  correlation settles.
 - The divider edges and q come from the MASH model (model/mash.py), and e = D - 8q
   therefore holds the TDC's own error alone.
 - The bit-true loop filter (model/loop_filter.py) sets the fine code at each edge, held until
-  the next. The DCO moves by one fine step a code, slower as the code rises, with the lock point
-  0.3 of a code above fine 64. The step at each word follows the bench's fine steps at 3.6,
-  4.15625 and 4.8 GHz, as f^2 times a share interpolated linearly in frequency, and G is set
-  exactly.
+  the next. The DCO moves by one true fine step a code, slower as the code rises, with the lock
+  point a given fraction of a code above fine 64. The step at each word follows the bench's
+  fine steps at 3.6, 4.15625 and 4.8 GHz, as f^2 times a share interpolated linearly in
+  frequency. The gain register holds the exact G times a gain error, because calibration leaves
+  G within 10% either way, held at the register's ends of 50 and 511.
 
-The sweep holds 32 words. They lie 2^-9 either side of N = 9, 9.125, ... 9.875 and of
-N = 12, 11.875, ... 11.125, which keeps every word between 3.6 and 4.8 GHz. A word 2^-9 from an
-integer sweeps the thresholds at 781 kHz, well inside the 7.5 MHz bandwidth. Each run settles
-for 1024 reference cycles and records 8192. The DCO phase less the ideal is taken four times a
-reference period (1.6 GHz), windowed by a 4-term Blackman-Harris window and transformed. A spur
-is the power in the main lobe of its peak bin, four bins either side of it, and a tone of peak
-phase deviation β gives (β/2)^2 in each sideband. The bin is 48.8 kHz, the five bins nearest DC
-are left out, and the floor, the median power of a bin, is printed beside the spur. It lies
-about 60 dB under every spur of the sweep. The figure is the worst spur over the words and
-the ten mismatch seeds.
+Each run settles for 1024 reference cycles and records 8192. The DCO phase less the ideal is
+taken four times a reference period (1.6 GHz), windowed by a 4-term Blackman-Harris window and
+transformed. A spur is the power in the main lobe of its peak bin, four bins either side of it,
+and a tone of peak phase deviation β gives (β/2)^2 in each sideband. The bin is 48.8 kHz, the
+five bins nearest DC are left out, and the floor, the median power of a bin, is printed beside
+the spur. A word 2^-9 from an integer sweeps the thresholds at 781 kHz, well inside the loop
+bandwidth, and sets the worst spur.
+
+The words are every integer and every eighth from N = 9 to 12, each 2^-9 to both sides where
+the word lies inside the range, which gives 48 words (9 - 2^-9 and 12 + 2^-9 are left out). The
+figure is the worst spur of a staged search over the words, the ten mismatch seeds, the dither
+offset, the lock point and the gain error. The search is as follows.
+
+| Stage | Seeds and words | Dither offset (cycles after reset) | Lock point | Gain error | Runs |
+|---|---|---|---|---|---|
+| 1 | all 480 pairs | 0 | 0.1 | 0.9 | 480 |
+| 1 | all 480 pairs | 32767 | 0.4 | 1.0 | 480 |
+| 1 | all 480 pairs | 65535 | 0.7 | 1.1 | 480 |
+| 1 | all 480 pairs | 98303 | 0.95 | 1.0 | 480 |
+| 2 | the 6 pairs whose worst stage-1 figure is highest | 16 offsets, k 131071 / 16 for k = 0 to 15 | 0.05, 0.4, 0.75 | 0.9, 1.0, 1.1 | 6 times 144, less those already run |
+
+That is 2,778 runs for each of spur_dbc and spur_learnt_dbc, which search alike and apart. The
+dither offset moves one run's figure most, by up to 3 dB either way at a fixed seed and word
+(5 ps of error on half the codes gives -27.5 to -29.7 dBc over eight offsets), against about
+0.5 dB for the lock point and the gain. A worst case that lies at a seed and word whose four
+stage-1 runs all read low is not found, and a test of the search keeps that as a listed miss.
 
 The code widths of the TDC can be learnt by the logic and taken out of the word. They cannot be
 learnt from the code density of the locked loop, because the loop follows the threshold error at
-a near-integer word and the decoded codes come out evenly. With the loop open and the DCO held 5
-fine codes off its lock point for 4096 reference cycles, the phase sweeps the period evenly, and
-code c is hit in proportion to its width. The middle of each code then gives a correction of the
-word in whole sixteenths, with the mean of the eight corrections removed, added to D for that
-code from then on. The model prints the worst spur with this learning as spur_learnt_dbc. Because
-the logic does not learn the widths yet, spur_dbc is judged without it.
+a near-integer word and the decoded codes come out evenly. The widths are therefore learnt with
+the loop open, in a window of W = 512 reference cycles in the cold start, after the gain
+normalisation. The fine code is held 5 codes below the normalised code, so the phase sweeps the
+period 15 to 25 times, and the dither runs from its LFSR. n_c, the hits of fine code c over the
+window, give the correction in sixteenths added to D for code c from then on:
+
+    A_c    = 8 (2 cum_c + n_c) - sum over k of n_k (15 - 2k),   cum_c = n_0 + ... + n_(c-1)
+    corr_c = 16 c - 56 - floor((A_c + 32) / 64)
+
+This equals -floor(s_c - m + 1/2), with s_c the middle of code c less c + 1/2 in sixteenths and m
+the mean of the eight. A code never hit leaves every correction at zero and sets a status bit.
+model/spur.py gives the logic's arithmetic as code_corrections (eight counts in, eight
+corrections out) and the window's codes for a threshold set as window_codes. In the model the
+window is the 512 cycles of dither just before tracking starts. The model prints the worst spur
+with this learning as spur_learnt_dbc. Because the logic does not learn the widths yet,
+spur_dbc is judged without it.
 
 The following table gives the model's figure for simple threshold patterns at N = 9 + 2^-9,
-3.6 GHz and G = 174, from the tests of the spur model.
+3.6 GHz and G = 174, the worst over eight dither offsets, with the lock point 0.3 and G exact.
 
-| Thresholds | Dither | Widths learnt | Worst spur (dBc) |
+| Thresholds | Dither steps | Widths learnt | Worst spur (dBc) |
 |---|---|---|---|
-| ideal | none | no | -21 |
-| ideal | 64ths of a period | no | below -37 |
-| phases 4 to 7 5 ps late | 64ths of a period | no | -28.5 |
-| phases 4 to 7 5 ps late | 64ths of a period | yes | -36.6 |
+| ideal | zero delay | no | -23.7 |
+| ideal | 64ths of a period | no | -39.0 |
+| phases 4 to 7 5 ps late | 64ths of a period | no | -27.2 |
+| phases 4 to 7 5 ps late | 64ths of a period | yes | -30.2 |
 
 ## 6. Bench
 
@@ -202,16 +234,22 @@ benches/model.py measures the blocks at its corner and then runs the model. Its 
    crossings. The seed's eight phase samplers, clocked at 2.5 GHz through the nominal reference
    buffer, see one input ph(k) less ph(k+4) stepped between decisions from -80 to +80 mV in
    20 mV steps and back. Each decision is read 50 ps before the next clock rise, because one near
-   threshold can regenerate past the clock's fall. The middle of the two levels at which a
-   sampler flips is its threshold in each direction, and the mean of the two is its offset,
-   which the slope turns into a time. The code thresholds of section 5, as shares of the run's
+   threshold can regenerate past the clock's fall. The two levels at which a sampler flips
+   bracket its threshold in each direction. A second run of the same samplers steps each
+   bracket in 2 mV steps, approached from the same side as in the first run, after a decision
+   at the far end of the ramp that sets the latch. Each pair of samplers k and k + 4 has its own
+   input there, which rises through one bracket of each and then falls through the other two.
+   The middle of the two fine levels at which a sampler flips is its threshold, within 1 mV,
+   and the mean of the two thresholds is its offset, which the slope turns into a time. A
+   threshold whose fine decisions do not flip exactly once keeps its coarse value and is counted
+   in sampler_offset_misses. The code thresholds of section 5, as shares of the run's
    own period, feed the spur sweep at every word and the threshold source of the jitter at tt.
 5. The dither delay with the reference buffer and the TDC's sampler load (measure/dither.py)
    gives the delay of codes 0 and 7 at trims 0 and 15 in one run. The mean step at each end sets
    the trim law, whose inverse step is a straight line in the trim, and the step is kept even
    across the codes, as the dither bench finds it.
-6. The spur sweep of section 5 runs for each seed's thresholds, without and with learnt code
-   widths.
+6. The staged spur search of section 5 runs without and with learnt code widths. The worst case
+   without learning then runs again with one error source at a time (section 7).
 7. At tt only, at each of the 16 bias points of step 3, a .noise run (`.option sparse`) of the
    four devices that drive ph0, taken from the corner's netlist and biased at the node voltages,
    gives their current noise from 1 kHz to 10 GHz through a 0 V sense source.
@@ -226,8 +264,9 @@ through the two ends gives it, and a fine-64 point of band search serves the ban
 unchanged. The seeds' runs are the cheapest transistor runs that give their thresholds. A run
 of the DCO alone costs about 4.5 CPU-seconds at tt, against about 30 s for the spacing bench's
 run of the DCO with the TDC and the reference buffer, and 60 steps a period move the spacing by
-under 0.02 ps from 120. Only 18 sampler decisions are needed, with each threshold known within
-10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten decks. The sampler deck
+under 0.02 ps from 120. The coarse sampler run needs 18 decisions and the fine one 38, with each
+threshold known within 1 mV (about 0.03 ps). One deck for all ten seeds cost the same as ten
+decks. The sampler deck
 has no breakpoint sources, and most of its time points lie at the 4.8 ps maximum step. The
 spacing is measured at 3.6 GHz only and kept as a share of the period at every word, because
 the stage delays and their mismatch scale together with the band. The spur sweep runs the loop
@@ -235,7 +274,8 @@ filter's tracking path (LoopFilter.track), which gives the same codes as its ful
 it computes the modulator once for each word. Section 7 gives the CPU of each step.
 
 The bench prints the figures below, and writes targets.json, isf.txt, phase_noise.txt,
-thresholds.txt (every seed's spacing and offsets), spurs.txt (every word and seed) and
+thresholds.txt (every seed's spacing and offsets), spurs.txt (every run of the spur search),
+spur_sources.txt (the worst case by source), dither_steps.txt (the dither step at each trim) and
 lock_times.txt in its folder.
 
 | Figure | Meaning |
@@ -249,11 +289,16 @@ lock_times.txt in its folder.
 | jitter_ps and jitter_SOURCE_ps (tt) | integrated jitter, total and by source |
 | dco_noise_1mhz_dbc, dco_noise_10mhz_dbc (tt) | free-running DCO phase noise |
 | isf_rms_per_fc, isf_mean_per_fc (tt) | rms and mean of Γ / q_max, in rad per fC |
-| spur_dbc, spur_seed, spur_word, spur_offset_mhz, spur_floor_dbc | worst spur over words and seeds, where it lies, and the floor a bin of that run |
+| spur_dbc, spur_offset_mhz, spur_floor_dbc | worst spur of the search, its offset, and the floor a bin of that run |
+| spur_seed, spur_word, spur_dither_offset, spur_dither_state, spur_lock_fraction, spur_gain_error | the case that gives it, with the LFSR state at the first tracked edge in decimal |
+| spur_runs | runs of the search |
 | spur_learnt_dbc and the like | the same with the code widths learnt |
+| spur_cpu_minutes | CPU of both spur searches and the source runs, in the bench's own process |
+| process_cpu_minutes, cpu_minutes | CPU of the bench's own process, and of its child runs (ngspice and Icarus) |
 | dither_step_3p60_ps | dither step at the trim learnt for 3.6 GHz |
 | spacing_error_ps, spacing_rms_ps | largest and rms node spacing error over the ten seeds at 3.6 GHz |
 | sampler_offset_rms_mv, sampler_offset_max_mv, sampler_offset_rms_ps | rms and largest sampler offset over the ten seeds, and the rms as a time |
+| sampler_offset_step_mv, sampler_offset_misses | step of the fine run, and thresholds left at their coarse value |
 | spacing_carrier_ghz | mean frequency of the seeds' DCO runs |
 | threshold_rms_ps (tt) | rms code threshold error at the jitter frequency |
 | spacing_nominal_ps, carrier_ghz (tt) | largest spacing error without mismatch, and the DCO frequency in the kick run |

@@ -1,0 +1,34 @@
+# Spur sweep that passed on its settings
+
+The spur row read -30.25, -30.09 and -30.63 dBc at tt, ss and ff, at most 0.09 dB inside its
+limit. The sweep behind it ran each seed and word once, with one fixed draw of random dither
+codes, a lock point 0.3 of a code above fine 64 and the exact G. Its 32 words lay near 9 to
+9.875 and 12 down to 11.125, so 10.x and 11.0 were never run. Each of these settings left
+worse cases out:
+
+- The words near 10 and 11 set the worst spur at every corner once they are run.
+- The logic's dither is an LFSR whose state at lock is arbitrary. The segment of its sequence
+  that a run sees moves the spur by up to 3 dB either way at a fixed seed and word.
+- The lock point between two fine codes and a gain register up to 10% off the exact G each
+  move it by about 0.5 dB.
+- The sampler offsets were known only to 10 mV.
+
+The model now runs the logic's own LFSR from a start state given as cycles after reset, the
+gain register at 0.9, 1.0 and 1.1 of the exact G with the plant's true fine step, and a lock
+point anywhere across a code. The bench sweeps 48 words, every integer and eighth from 9 to 12
+at 2^-9 on each side that lies inside, and searches in two stages: every seed and word at four
+settings, then the six worst pairs at 16 start states, three lock points and three gains. The
+offsets are found to 1 mV. The row is now missed at every corner (runs spur-model-C, model with
+parameters from the schematic).
+
+| Corner | spur_dbc | Seed | Word | Dither offset | Lock point | Gain error |
+|---|---|---|---|---|---|---|
+| tt | -27.61 | 6 | 11 + 2^-9 | 0 | 0.75 | 1.1 |
+| ss | -28.32 | 4 | 11 + 2^-9 | 106495 | 0.05 | 1.1 |
+| ff | FF_DBC | FF_SEED | FF_WORD | FF_OFFSET | FF_LOCK | FF_GAIN |
+
+At tt the worst of the old sweep's words is now -28.24 dBc (9 + 2^-9), so the added words cost
+0.6 dB and the dither, lock point and gain the rest. The ring spacing sets the spur. With the
+spacing of the worst seed alone the spur is -27.98 dBc at tt and -29.27 dBc at ss, against
+-37.5 to -39.4 dBc for the sampler offsets alone. The code-width learning that the logic is to
+carry does not bring the row back (Code-width learning window, the note of that name).
