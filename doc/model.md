@@ -320,7 +320,7 @@ simulated sensitivities and device noise.
 | fine step at 3.6, 4.15625, 4.8 GHz (MHz) | 2.30, 3.00, 3.98 | 3.93, 4.73, 5.42 | 1.13, 1.52, 1.97 |
 | G at 3.6, 4.15625, 4.8 GHz | 174, 134, 101 | 102, 84, 74 | 353, 263, 204 |
 | jitter_ps | 2.15 | | |
-| spur_dbc | -30.25 | -30.09 | -30.63 |
+| spur_dbc, the sweep before the staged search | -30.25 | -30.09 | -30.63 |
 
 At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz). Band search
 counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
@@ -369,30 +369,44 @@ doc/plots/phase_noise.png shows the spectra by source, drawn by
 `python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
 doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
 
-The spur figures below come from the model bench at each corner at commit fd4d02c, with thresholds, dither steps and fine steps
-from the schematic of every block.
+The spur figures below come from the model bench at each corner (runs spur-model-tt,
+spur-model-ss and spur-model-ff, `signoff sim signoff/adpll.toml model --corner C`, of the tree
+committed as 70e2496), with thresholds, dither steps and fine steps from the schematic of every
+block. The CPU is that of the bench's own process and of its child runs together.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | spacing_error_ps, spacing_rms_ps (3.6 GHz) | 4.58, 1.76 | 4.45, 1.75 | 4.12, 1.55 |
-| sampler_offset_rms_mv, sampler_offset_max_mv | 21.5, 60 | 21.2, 60 | 21.6, 60 |
-| sampler_offset_rms_ps | 0.66 | 0.72 | 0.64 |
+| sampler_offset_rms_mv, sampler_offset_max_mv | 20.7, 60 | 20.7, 60 | 20.7, 59 |
+| sampler_offset_rms_ps | 0.64 | 0.70 | 0.61 |
 | dither_step_3p60_ps | 4.39 | 4.37 | 4.36 |
-| spur_dbc | -30.25 | -30.09 | -30.63 |
-| worst seed, word, offset | 4, 11.99805, 781 kHz | 3, 11.99805, 781 kHz | 4, 8.99805, 781 kHz |
-| spur_learnt_dbc | -33.8 | -34.6 | -34.2 |
-| worst seed, word, offset with learnt widths | 8, 8.99805, 1.56 MHz | 10, 9.00195, 781 kHz | 10, 9.00195, 2.34 MHz |
+| spur_dbc | -27.61 | -28.32 | -28.38 |
+| seed, word | 6, 11 + 2^-9 | 4, 11 + 2^-9 | 6, 10 + 2^-9 |
+| dither offset, lock point, gain error | 0, 0.75, 1.1 | 106495, 0.05, 1.1 | 0, 0.4, 0.9 |
+| spur_learnt_dbc | -26.98 | -27.79 | -25.00 |
+| seed, word with learnt widths | 6, 11 + 2^-9 | 4, 12 - 2^-9 | 6, 9 + 2^-9 |
+| dither offset, lock point, gain error with learnt widths | 98303, 0.75, 1.1 | 65535, 0.75, 0.9 | 106495, 0.75, 0.9 |
+| spur_cpu_minutes | 1.70 | 1.87 | 1.89 |
+| process_cpu_minutes plus cpu_minutes | 1.73 + 4.29 | 1.90 + 3.85 | 1.93 + 4.10 |
 
-The spur row is met at every corner with 0.09 to 0.63 dB to spare at the filter's latency of 3.5
-cycles (commit fd4d02c), and the stretch row of -35 dBc is missed by 4.4 to 4.9 dB. The worst spur lies 2^-9 from an integer at 781 kHz, the fundamental
-of the threshold pattern swept by the word, and it is set by seeds whose ring spacing holds
-several nodes late by 2.5 to 4.5 ps together. The sampler offsets add 0.7 ps rms. With the code
-widths learnt the worst spur falls by 3.5 to 4.5 dB. The rest is set by the eight
-steps of the dither and the integer fine code. With nominal thresholds and the tt fine steps, the
-spur model gives -34 to -42 dBc at N = 9 ± 2^-9, 9.5 + 2^-9, 12 ± 2^-9 and 11.5 + 2^-9 as the lock
-point moves from 0 to 0.5 of a fine code. The ss figure
-was -29.8 dBc with dither steps of exactly a 64th of the period, before the dither delay's own
-runs fed the bench, whose learnt trim leaves the step about 1% above a 64th at 3.6 GHz.
+Every worst spur lies 2^-9 from an integer at 781 kHz, the fundamental of the threshold pattern
+swept by the word. The spur row is missed at every corner, by 1.6 to 2.4 dB, and the stretch row
+by 6.6 to 7.4 dB. The learning window of the logic's contract makes the worst spur higher, not
+lower, because the dither scatters the 512 samples of the window (note "Code-width learning
+window"). The spur by source at the worst case of tt is given below, from spur_sources.txt of
+run spur-model-tt. Every run keeps the integer fine code. The dither steps lie within 1% of a
+64th of the period at the learnt trim, so their error changes no TDC decision of that run.
+
+| Source | Worst spur (dBc) |
+|---|---|
+| ring spacing alone | -27.98 |
+| sampler offsets alone | -39.43 |
+| dither step error alone | -40.81 |
+| fine-code quantisation alone, ideal thresholds | -40.81 |
+| all together | -27.61 |
+
+doc/plots/spur_sources.png shows these spectra, drawn by `python3 scripts/plot_spur_sources.py
+RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from that run.
 
 ## 8. Planted fault
 
@@ -420,5 +434,6 @@ The model leaves out the following, and its jitter is the lower for it:
   and 7,
 - noise of the reference buffer, the header, the band and fine switches and the tap inverters.
 
-The spur sweep leaves out the DCO's noise, which would spread the threshold error further, and
-the gain error that calibration leaves, which the dither's trim would follow.
+The spur search leaves out the DCO's noise, which would spread the threshold error further. It
+runs each case for 8192 cycles, and a longer record would average over more of the LFSR
+sequence.

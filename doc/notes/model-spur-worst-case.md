@@ -25,10 +25,10 @@ parameters from the schematic).
 |---|---|---|---|---|---|---|
 | tt | -27.61 | 6 | 11 + 2^-9 | 0 | 0.75 | 1.1 |
 | ss | -28.32 | 4 | 11 + 2^-9 | 106495 | 0.05 | 1.1 |
-| ff | FF_DBC | FF_SEED | FF_WORD | FF_OFFSET | FF_LOCK | FF_GAIN |
+| ff | -28.38 | 6 | 10 + 2^-9 | 0 | 0.4 | 0.9 |
 
 At tt the worst of the old sweep's words is now -28.24 dBc (9 + 2^-9), so the added words cost
 0.6 dB and the dither, lock point and gain the rest. The ring spacing sets the spur. With the
-spacing of the worst seed alone the spur is -27.98 dBc at tt and -29.27 dBc at ss, against
+spacing of the worst seed alone the spur is -27.98, -29.27 and -28.90 dBc at tt, ss and ff, against
 -37.5 to -39.4 dBc for the sampler offsets alone. The code-width learning that the logic is to
-carry does not bring the row back (Code-width learning window, the note of that name).
+carry does not bring the row back (note "Code-width learning window").
