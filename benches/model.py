@@ -67,7 +67,6 @@ RING_NODE_OHMS   = 500
 RING_NODE_FARADS = 5e-15
 
 # spur sources, spectra written up to this offset
-PHASES           = 8
 SOURCE_PLOT_HZ   = 50e6
 
 # dither delay, codes 0 and 7 at both ends of the trim range
@@ -559,9 +558,9 @@ def spur_sources(searcher, seeds, case, folder):
     steps of exactly a 64th of the period, and each other source is added to it alone.
     """
     row = seeds[case.seed]
-    nothing = np.zeros(PHASES)
+    nothing = np.zeros(spur.PHASES)
     frequency = case.word / 2 ** 24 * REFERENCE_HZ
-    ideal = [spur.ideal_dither(0, code, 1 / frequency) for code in range(PHASES)]
+    ideal = [spur.ideal_dither(0, code, 1 / frequency) for code in range(spur.PHASES)]
     nominal = spur.code_thresholds(nothing, nothing, row["period_s"])
     sources = {
         "spacing":      (spur.code_thresholds(row["spacing_s"], nothing, row["period_s"]), ideal),

@@ -9,6 +9,7 @@ import pytest
 
 from benches import model as bench
 from measure import dither
+from model import spur
 from measure.mismatch import mismatch_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,3 +125,28 @@ def test_fine_run_that_flips_twice_gives_no_threshold():
     bits[0][step] = 0
     assert bench.fine_threshold(pair_levels, bits[0], 0, coarse[0][0], True) is None
     assert bench.fine_threshold(pair_levels, bits[1], 1, coarse[1][0], True) is not None
+
+
+# ------------------------------------------------------------------------------------------------
+# Spur by source
+# ------------------------------------------------------------------------------------------------
+
+def test_spur_sources_put_a_spacing_tone_on_the_spacing_alone(tmp_path):
+    period = 1 / 3.6e9
+    row = {"seed": 1, "spacing_s": np.array([0, 0, 0, 0] + [5e-12] * 4),
+           "offsets_v": np.zeros(8), "period_s": period, "slope_v_per_s": 30e9}
+    thresholds = bench.seed_thresholds([row])
+    searcher = spur.Search(thresholds, lambda p: np.arange(8) * p / 64 * 1.05,
+                           lambda hertz: 2.3e6, 400e6)
+    word = int(round((9 + 2 ** -9) * 2 ** 24))
+    bench.spur_sources(searcher, [row], spur.Case(0, word, 0, 0.3, 1.0), tmp_path)
+    lines = (tmp_path / "spur_sources.txt").read_text().splitlines()
+    levels = {line.split()[1]: float(line.split()[2]) for line in lines[1:6]}
+    assert list(levels) == ["spacing", "offsets", "dither", "quantisation", "all"]
+    assert levels["spacing"] > levels["offsets"] + 6
+    assert levels["spacing"] > levels["quantisation"] + 6
+    assert levels["all"] == pytest.approx(levels["spacing"], abs=1)
+    header = lines[6].split()
+    assert header == ["offset_hz", *levels]
+    first = [float(value) for value in lines[7].split()]
+    assert first[0] > spur.DC_BINS * 1.6e9 / (4 * spur.RECORD_CYCLES)
