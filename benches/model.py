@@ -540,6 +540,9 @@ def spur_figures(targets, seeds, step_at, folder):
                         f"{prefix}_gain_error": case.gain_error,
                         f"{prefix}_offset_mhz": offset / 1e6, f"{prefix}_floor_dbc": floor,
                         f"{prefix}_runs": len(results)})
+        longest, mean, _levels = spur.long_check(searcher, case, learn)
+        figures.update({f"{prefix}_long_dbc": longest[0], f"{prefix}_long_mean_dbc": mean,
+                        f"{prefix}_long_dither_offset": longest[1].dither_offset})
         rows += [f"{int(learn)} {SEEDS[run.seed]} {run.word / 2 ** 24:.9f} {run.dither_offset} "
                  f"{run.lock_fraction:g} {run.gain_error:g} {run_offset:.6e} {run_level:.2f} "
                  f"{run_floor:.2f}" for run_level, run, run_offset, run_floor in results]

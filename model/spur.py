@@ -26,6 +26,8 @@ FINE_MIDDLE      = 64
 LOCK_FRACTION    = 0.3                # lock point above fine 64, between two codes
 SETTLE_CYCLES    = 1024
 RECORD_CYCLES    = 1 << 13
+LONG_CYCLES      = 1 << 17            # record of the long check of the worst case
+LONG_OFFSETS     = 32
 LEARN_CYCLES     = 1 << 9             # W, the learning window
 LEARN_CODES      = 5                  # fine codes below lock while the widths are learnt, loop open
 OPEN_START       = 0.123
@@ -555,3 +557,21 @@ def search(searcher, learn=False, words=None, plan=Plan()):
                         results.append(searcher.figure(Case(seed, word, offset, lock, gain),
                                                        learn))
     return worst_over(results), results
+
+
+def long_check(searcher, case, learn=False, record=LONG_CYCLES, offsets=LONG_OFFSETS):
+    """The worst case's seed, word, lock point and gain again, with a long record from start
+    states spread over the LFSR period, as (worst figure, mean dBc, every level).
+
+    Over a short record the noise in a spur's main lobe moves its figure by about a decibel
+    either way from one start state to the next. A long record narrows the lobe and shows the
+    tone nearer its own level.
+    """
+    longer = Search(searcher.thresholds, searcher.dither_s_at, searcher.step_hz_at,
+                    searcher.reference_hz, record, searcher.learn_cycles,
+                    searcher.learn_dithered, searcher.learn_codes)
+    figures = [longer.figure(Case(case.seed, case.word, offset, case.lock_fraction,
+                                  case.gain_error), learn)
+               for offset in spread_offsets(offsets)]
+    levels = [figure[0] for figure in figures]
+    return worst_over(figures), float(np.mean(levels)), levels

@@ -204,3 +204,15 @@ def test_search_misses_a_setting_outside_the_worst_pairs():
                (1, WORDS[5], spur.spread_offsets(4)[1], 0.1, 1.1): -20.0}
     worst, _results = spur.search(Table(2, planted), words=WORDS, plan=PLAN)
     assert worst[0] == -32.0
+
+
+def test_long_check_reads_the_computed_tone_of_half_the_thresholds_late():
+    # 5 ps late over half the codes: -28.9 dBc and the loop's 0.7 dB at the beat, -28.1 dBc
+    thresholds = spur.code_thresholds([0, 0, 0, 0] + [5e-12] * 4, [0] * 8, PERIOD)
+    searcher = spur.Search([thresholds], lambda period: np.arange(8) * period / 64,
+                           lambda hertz: STEP_HZ, REFERENCE_HZ)
+    worst, mean, levels = spur.long_check(searcher, spur.Case(0, NEAR_INTEGER, 0, 0.3, 1.0),
+                                          record=1 << 15, offsets=4)
+    assert len(levels) == 4 and worst[0] == max(levels)
+    assert mean == pytest.approx(-28.1, abs=0.7)
+    assert max(levels) - min(levels) < 2
