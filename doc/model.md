@@ -177,13 +177,23 @@ dither offset moves one run's figure most, by up to 3 dB either way at a fixed s
 0.5 dB for the lock point and the gain. A worst case that lies at a seed and word whose four
 stage-1 runs all read low is not found, and a test of the search keeps that as a listed miss.
 
+The dither offset moves the figure because the phase carries noise near the spur, about -40 dBc
+in a main lobe below 1 MHz with a record of 8192 cycles, which adds to the tone or takes from
+it. A one-cycle change of offset moved the worst tt case by 0.7 dB. The worst of many offsets
+is therefore the tone with the noise in phase. The worst case's seed, word, lock point and gain
+error are run again from 32 offsets spread over the period with a record of 2^17 cycles
+(bin 3 kHz), which narrows the lobe and shows the tone nearer its own level. The worst and the
+mean of those runs are printed as spur_long_dbc and spur_long_mean_dbc. The row is judged on
+spur_dbc.
+
 The code widths of the TDC can be learnt by the logic and taken out of the word. They cannot be
 learnt from the code density of the locked loop, because the loop follows the threshold error at
 a near-integer word and the decoded codes come out evenly. The widths are therefore learnt with
 the loop open, in a window of W = 512 reference cycles in the cold start, after the gain
 normalisation. The fine code is held 5 codes below the normalised code, so the phase sweeps the
-period 15 to 25 times, and the dither runs from its LFSR. n_c, the hits of fine code c over the
-window, give the correction in sixteenths added to D for code c from then on:
+period 7 to 35 times (G of 353 to 74 over the corners), and the dither runs from its LFSR.
+n_c, the hits of fine code c over the window, give the correction in sixteenths added to D for
+code c from then on:
 
     A_c    = 8 (2 cum_c + n_c) - sum over k of n_k (15 - 2k),   cum_c = n_0 + ... + n_(c-1)
     corr_c = 16 c - 56 - floor((A_c + 32) / 64)
@@ -292,6 +302,7 @@ lock_times.txt in its folder.
 | spur_dbc, spur_offset_mhz, spur_floor_dbc | worst spur of the search, its offset, and the floor a bin of that run |
 | spur_seed, spur_word, spur_dither_offset, spur_dither_state, spur_lock_fraction, spur_gain_error | the case that gives it, with the LFSR state at the first tracked edge in decimal |
 | spur_runs | runs of the search |
+| spur_long_dbc, spur_long_mean_dbc, spur_long_dither_offset | worst and mean of the long-record runs of the worst case, and the offset of the worst |
 | spur_learnt_dbc and the like | the same with the code widths learnt |
 | spur_cpu_minutes | CPU of both spur searches and the source runs, in the bench's own process |
 | process_cpu_minutes, cpu_minutes | CPU of the bench's own process, and of its child runs (ngspice and Icarus) |
@@ -369,10 +380,10 @@ doc/plots/phase_noise.png shows the spectra by source, drawn by
 `python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
 doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
 
-The spur figures below come from the model bench at each corner (runs spur-model-tt,
-spur-model-ss and spur-model-ff, `signoff sim signoff/adpll.toml model --corner C`, of the tree
-committed as 70e2496), with thresholds, dither steps and fine steps from the schematic of every
-block. The CPU is that of the bench's own process and of its child runs together.
+The spur figures below come from the model bench at each corner (runs spur-model2-tt,
+spur-model2-ss and spur-model2-ff, `signoff sim signoff/adpll.toml model --corner C` at commit
+de62bc0), with thresholds, dither steps and fine steps from the schematic of every block. The
+runs spur-model-C of the tree committed as 70e2496 gave the same search figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -383,19 +394,26 @@ block. The CPU is that of the bench's own process and of its child runs together
 | spur_dbc | -27.61 | -28.32 | -28.38 |
 | seed, word | 6, 11 + 2^-9 | 4, 11 + 2^-9 | 6, 10 + 2^-9 |
 | dither offset, lock point, gain error | 0, 0.75, 1.1 | 106495, 0.05, 1.1 | 0, 0.4, 0.9 |
+| spur_long_dbc, spur_long_mean_dbc | -29.91, -31.09 | -30.42, -30.78 | -31.35, -31.68 |
 | spur_learnt_dbc | -26.98 | -27.79 | -25.00 |
 | seed, word with learnt widths | 6, 11 + 2^-9 | 4, 12 - 2^-9 | 6, 9 + 2^-9 |
 | dither offset, lock point, gain error with learnt widths | 98303, 0.75, 1.1 | 65535, 0.75, 0.9 | 106495, 0.75, 0.9 |
-| spur_cpu_minutes | 1.70 | 1.87 | 1.89 |
-| process_cpu_minutes plus cpu_minutes | 1.73 + 4.29 | 1.90 + 3.85 | 1.93 + 4.10 |
+| spur_learnt_long_dbc, spur_learnt_long_mean_dbc | -28.91, -35.14 | -30.11, -36.52 | -24.99, -29.33 |
+| spur_cpu_minutes | 1.85 | 1.78 | 1.79 |
+| process_cpu_minutes plus cpu_minutes | 1.87 + 3.67 | 1.81 + 3.00 | 1.82 + 3.51 |
 
 Every worst spur lies 2^-9 from an integer at 781 kHz, the fundamental of the threshold pattern
-swept by the word. The spur row is missed at every corner, by 1.6 to 2.4 dB, and the stretch row
-by 6.6 to 7.4 dB. The learning window of the logic's contract makes the worst spur higher, not
-lower, because the dither scatters the 512 samples of the window (note "Code-width learning
-window"). The spur by source at the worst case of tt is given below, from spur_sources.txt of
-run spur-model-tt. Every run keeps the integer fine code. The dither steps lie within 1% of a
-64th of the period at the learnt trim, so their error changes no TDC decision of that run.
+swept by the word. The spur row is missed at every corner, by 1.6 to 2.4 dB, and the stretch row by
+6.6 to 7.4 dB. The bench took 4.8 to 5.5 CPU-minutes a corner, its own process and its child runs
+together. Over a record of 2^17 cycles the same cases give -29.9 dBc at worst and -30.8 to -31.7 dBc
+on the mean of 32 start states, so the tone itself lies near the limit and the noise in its lobe
+over 8192 cycles takes the row over. The learning window of the logic's contract makes the worst
+spur higher, not lower, because the dither scatters the 512 samples of the window (note "Code-width
+learning window"). With learnt widths the worst of the long runs of one case lies 4.3 to 6.4 dB
+above their mean, because each start state learns from its own window. The spur by source at the
+worst case of tt is given below, from spur_sources.txt of run spur-model2-tt. Every run keeps the
+integer fine code. The dither steps lie within 1% of a 64th of the period at the learnt trim, so
+their error changes no TDC decision of that run.
 
 | Source | Worst spur (dBc) |
 |---|---|
@@ -406,7 +424,8 @@ run spur-model-tt. Every run keeps the integer fine code. The dither steps lie w
 | all together | -27.61 |
 
 doc/plots/spur_sources.png shows these spectra, drawn by `python3 scripts/plot_spur_sources.py
-RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from that run.
+RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from run spur-model-tt, whose
+spur_sources.txt is the same.
 
 ## 8. Planted fault
 

@@ -11,7 +11,7 @@ near a code edge then falls on either side, so each count scatters like a random
 start states of the LFSR at the worst tt case (seed 6, 11 + 2^-9), the counts of the window erred
 by 4.8 rms against W times the true widths, and the corrections by 0.69 sixteenths rms and up
 to 1.9, as much as the threshold errors that they should take out. With the dither held at code
-0 the phase visits a near-even lattice, but 5 codes give only 8 to 25 sweeps of the period in
+0 the phase visits a near-even lattice, but 5 codes give only 7 to 35 sweeps of the period in
 512 cycles. The last, partial sweep adds one hit to some codes, and the count error at ff
 (seed 6, 9 + 2^-9) was still 4.1 rms. Held 20 codes below, it fell to 0.5 to 0.7, and the
 corrections erred by 0.25 sixteenths rms, no more than their own rounding to a sixteenth.

@@ -18,8 +18,8 @@ gain register at 0.9, 1.0 and 1.1 of the exact G with the plant's true fine step
 point anywhere across a code. The bench sweeps 48 words, every integer and eighth from 9 to 12
 at 2^-9 on each side that lies inside, and searches in two stages: every seed and word at four
 settings, then the six worst pairs at 16 start states, three lock points and three gains. The
-offsets are found to 1 mV. The row is now missed at every corner (runs spur-model-C, model with
-parameters from the schematic).
+offsets are found to 1 mV. The row is now missed at every corner (runs spur-model2-C at commit
+de62bc0, model with parameters from the schematic).
 
 | Corner | spur_dbc | Seed | Word | Dither offset | Lock point | Gain error |
 |---|---|---|---|---|---|---|
@@ -32,3 +32,10 @@ At tt the worst of the old sweep's words is now -28.24 dBc (9 + 2^-9), so the ad
 spacing of the worst seed alone the spur is -27.98, -29.27 and -28.90 dBc at tt, ss and ff, against
 -37.5 to -39.4 dBc for the sampler offsets alone. The code-width learning that the logic is to
 carry does not bring the row back (note "Code-width learning window").
+
+The spread over start states comes from noise near the tone, about -40 dBc in a main lobe below
+1 MHz over a record of 8192 cycles, which adds to the tone in some runs. A one-cycle change of
+start state moved the tt case by 0.7 dB. Run again from 32 start states with a record of 2^17
+cycles, the worst cases give -29.91, -30.42 and -31.35 dBc at worst and -31.09, -30.78 and
+-31.68 dBc on the mean at tt, ss and ff. The bench prints these as spur_long_dbc and
+spur_long_mean_dbc beside the judged figure.
