@@ -18,8 +18,10 @@ corrections erred by 0.25 sixteenths rms, no more than their own rounding to a s
 
 Each window below was tried in the model with the staged search of the spur row, on the
 thresholds, dither steps and fine steps of runs spur-model-tt, spur-model-ss and spur-model-ff
-(thresholds as written to thresholds.txt, to 0.1 mV and 0.001 ps). The first two rows are the
-bench's own figures. The limit is -30 dBc.
+(thresholds as written to thresholds.txt, to 0.1 mV and 0.001 ps), by
+`scripts/spur_window_study.py RUN/spec/model/C/model --cycles W [--held] --codes K`. The first
+two rows are the bench's own figures, which the script gives again from the same files. The
+limit is -30 dBc.
 
 | Window (cycles) | Dither in the window | Fine codes below | tt (dBc) | ss (dBc) | ff (dBc) |
 |---|---|---|---|---|---|
