@@ -21,8 +21,7 @@ thresholds, dither steps and fine steps of runs spur-model-tt, spur-model-ss and
 (thresholds as written to thresholds.txt, to 0.1 mV and 0.001 ps), by
 `scripts/spur_window_study.py RUN/spec/model/C/model --cycles W [--held] --codes K`. The first
 two rows are the bench's own figures, and the script gave the ff figure of the second again from
-the same files. The
-limit is -30 dBc.
+the same files. The limit is -30 dBc.
 
 | Window (cycles) | Dither in the window | Fine codes below | tt (dBc) | ss (dBc) | ff (dBc) |
 |---|---|---|---|---|---|
