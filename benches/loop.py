@@ -325,8 +325,8 @@ def split_pair(args, header, netlist, corner):
         try:
             model_error = np.asarray(agreement.run(measured,
                                                    folder=spice.work_dir("loop-agreement")))
-            first = leg["step_landing_cycle"] + 1
-            results["agreement_pct"] = agreement.agreement_pct(applied, model_error, first)
+            results["agreement_pct"] = agreement.agreement_pct(
+                applied, model_error, ratios[1] - ratios[0], leg["step_landing_cycle"])
             np.savetxt(folder / "agreement.txt", np.column_stack([applied, model_error]),
                        fmt="%.5f", header="transistor_periods model_periods")
         except (ValueError, spice.SimulationError) as failure:

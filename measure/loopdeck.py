@@ -511,7 +511,10 @@ def figures(folder, vdd, ratio, delay=0.0):
     }
     # a run started near zero error shows no correction, and prints no sign for its row
     if abs(error[0]) >= CORRECTION_LEAST:
-        results["correction_sign"] = waveform.correction_sign(error, CORRECTION, CORRECTION_LEAST)
+        counts = waveform.cycle_count_errors(edges["ph0"], edges["ref_clk"] + delay,
+                                             last - WINDOW, last, ratio)
+        results["correction_sign"] = waveform.correction_sign(
+            error, CORRECTION, waveform.sign_floor(counts), CORRECTION_LEAST)
     return results, error_ps, logic_ps
 
 
@@ -716,10 +719,15 @@ def leg_figures(folder, vdd, ratios, schedule, delay, period_ps):
                                          tracked + HOLD_CYCLES, ratios[0])
     selftest, result, counted = selftest_error(edges, signals, schedule, ratios, delay)
     held = applied[:HOLD_CYCLES] * period_ps
+    floor = waveform.sign_floor(counts)
+    cycles = waveform.CORRECTION_CYCLES
     figures = {
         "count_error_periods": abs(waveform.worst(counts)),
         "count_error_hold_periods": abs(counts.sum()),
-        "correction_sign": waveform.step_correction_sign(applied, step, landing),
+        "correction_sign": waveform.step_correction_sign(applied, step, landing, floor),
+        "correction_excess_periods": float(applied[landing + cycles] - applied[landing]
+                                           - cycles * step),
+        "correction_floor_periods": floor,
         "selftest_error_lsb": abs(selftest),
         "selftest_eighths": result,
         "selftest_counted_eighths": counted,

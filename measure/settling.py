@@ -291,8 +291,10 @@ def figures(edges, signals, ratio, delay):
         "tracked_cycles": error.size,
     }
     if abs(error[0]) >= loopdeck.CORRECTION_LEAST:
-        results["correction_sign"] = waveform.correction_sign(error, loopdeck.CORRECTION,
-                                                              loopdeck.CORRECTION_LEAST)
+        counts = waveform.cycle_count_errors(edges["ph0"], edges["ref_clk"] + delay,
+                                             last - window, last, ratio)
+        results["correction_sign"] = waveform.correction_sign(
+            error, loopdeck.CORRECTION, waveform.sign_floor(counts), loopdeck.CORRECTION_LEAST)
     return results, error_ps, logic_ps, reference
 
 

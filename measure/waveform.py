@@ -8,6 +8,8 @@ import numpy as np
 
 
 CORRECTION_CYCLES = 10           # cycles after a word step that show the correction
+SIGN_FLOOR        = 5            # rms count errors that the excess must pass to show a sign
+COUNT_RESOLUTION  = 1e-3         # periods, the least count error the waveform resolves
 
 
 class MeasurementError(ValueError):
@@ -191,12 +193,20 @@ def settle_cycle(error_ps, window, bound_ps):
     return None
 
 
-def correction_sign(error, cycles, least=0.05):
-    """+1 when the error applied at the start shrinks over the first cycles, -1 when it grows.
+def sign_floor(counts):
+    """Least excess in periods that shows a sign, from the rms count error of held cycles."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.size < 2 or not np.all(np.isfinite(counts)):
+        raise MeasurementError("the floor needs two or more finite count errors")
+    return SIGN_FLOOR * max(float(np.sqrt(np.mean(counts ** 2))), COUNT_RESOLUTION)
 
-    error is the cancelled error in periods at successive reference edges. The DCO's frequency
-    step against the word moves the error by the same amount each cycle. The sign of the
-    mean change, against the sign of the first error, tells which way the fine code moved.
+
+def correction_sign(error, cycles, floor, least=0.05):
+    """+1 when the error applied at the start shrinks over the first cycles, -1 when it grows,
+    0 when it moves by less than floor periods.
+
+    error is the cancelled error in periods at successive reference edges. The sign of the
+    change, against the sign of the first error, tells which way the fine code moved.
     """
     error = np.asarray(error, dtype=float)
     if error.size < cycles + 1 or cycles < 1:
@@ -205,9 +215,12 @@ def correction_sign(error, cycles, least=0.05):
         raise MeasurementError("non-finite error")
     if abs(error[0]) < least:
         raise MeasurementError(f"start error {error[0]:+.3f} period too small to show a sign")
-    change = np.mean(np.diff(error[:cycles + 1]))
+    if not floor > 0:
+        raise MeasurementError("the sign floor must be positive")
+    change = error[cycles] - error[0]
+    if abs(change) <= floor:
+        return 0
     return 1 if change * np.sign(error[0]) < 0 else -1
-
 
 
 def cycle_count_errors(oscillator_edges, reference_edges, first, last, ratio):
@@ -265,21 +278,27 @@ def stepped_error(error, step, landing):
     return error + step * np.clip(cycles - landing, 0, None)
 
 
-def step_correction_sign(error, step, landing, cycles=CORRECTION_CYCLES):
-    """+1 when the loop pulls the error back after a word step, -1 when it pushes it on.
+def step_correction_sign(error, step, landing, floor, cycles=CORRECTION_CYCLES):
+    """+1 when the loop pulls the error back after a word step, -1 when it pushes it on, 0 when
+    it stays within floor periods of the open-loop ramp.
 
     error is against the new word from the landing on, where it starts to grow by step each
     cycle. Whichever way the fine code moves, the error keeps growing for many cycles after the
-    step. Its sign says nothing. Its increments do: a loop that corrects falls below the
-    open-loop ramp, one that moves the wrong way rises above it.
+    step, so its sign says nothing. The excess over the open-loop ramp at the end of the cycles
+    does: a loop that corrects falls below the ramp, one that moves the wrong way rises above
+    it, and a dead loop stays on it.
     """
     error = np.asarray(error, dtype=float)
     if step == 0 or cycles < 2:
         raise MeasurementError("no step or too few cycles")
     if landing < 0 or error.size < landing + cycles + 1:
         raise MeasurementError(f"{error.size} errors, {landing + cycles + 1} needed")
+    if not floor > 0:
+        raise MeasurementError("the sign floor must be positive")
     window = error[landing:landing + cycles + 1]
     if not np.all(np.isfinite(window)):
         raise MeasurementError("non-finite error")
-    excess = np.diff(window) - step
-    return 1 if np.mean(excess) * np.sign(step) < 0 else -1
+    excess = (window[-1] - window[0] - cycles * step) * np.sign(step)
+    if abs(excess) <= floor:
+        return 0
+    return 1 if excess < 0 else -1

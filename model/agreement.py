@@ -73,11 +73,19 @@ class AgreementError(ValueError):
 # Agreement figure
 # ================================================================================================
 
-def agreement_pct(transistor, model, first):
-    """rms of model less transistor over the rms of the transistor, from cycle first on, in %.
+def open_loop_ramp(size, step, landing):
+    """Error that a word step of step periods a cycle, landing on that cycle, builds with the
+    loop open."""
+    return step * np.clip(np.arange(size) - landing, 0, None)
 
-    transistor is the leg's error still to be corrected, in periods at each tracked cycle, and
-    model the model's at the same cycles.
+
+def agreement_pct(transistor, model, step, landing):
+    """rms of model less transistor over the rms of the transistor's error still to be
+    corrected, after the landing cycle, in %.
+
+    transistor and model are errors against the new word in periods at each tracked cycle. The
+    open-loop ramp of the step is taken off both before the rms, because it is forced on every
+    loop alike and would otherwise set the scale.
     """
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
@@ -85,13 +93,19 @@ def agreement_pct(transistor, model, first):
         raise AgreementError(f"trajectories of {transistor.shape} and {model.shape} cycles")
     if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
         raise AgreementError("a trajectory holds a value that is not a number")
-    if isinstance(first, bool) or not isinstance(first, numbers.Integral) \
-            or not 0 <= first < transistor.size:
-        raise AgreementError(f"first cycle {first!r} is not inside {transistor.size} cycles")
-    scale = math.sqrt(np.mean(transistor[first:] ** 2))
+    if isinstance(landing, bool) or not isinstance(landing, numbers.Integral) \
+            or not 0 <= landing < transistor.size - 1:
+        raise AgreementError(f"landing cycle {landing!r} is not inside {transistor.size} cycles")
+    if isinstance(step, bool) or not isinstance(step, numbers.Real) or not math.isfinite(step):
+        raise AgreementError(f"step {step!r} is not a number")
+    ramp = open_loop_ramp(transistor.size, step, landing)
+    first = landing + 1
+    left = transistor[first:] - ramp[first:]
+    scale = math.sqrt(np.mean(left ** 2))
     if scale == 0:
         raise AgreementError("the transistor run has no error left to correct")
-    return 100 * math.sqrt(np.mean((model[first:] - transistor[first:]) ** 2)) / scale
+    difference = (model[first:] - ramp[first:]) - left
+    return 100 * math.sqrt(np.mean(difference ** 2)) / scale
 
 
 # ================================================================================================
@@ -346,19 +360,21 @@ def landing(error, least=0.05):
     return int(moves[0]) + 1
 
 
-def known_check(corner, folder, cycles=32, gains=(1.0, 0.8, 1.2), start_phase=0.45):
+def known_check(corner, folder, cycles=32, gains=(1.0, 0.7, 1.3), start_phase=0.45):
     """Agreement with the known plant's own run, with the model's fine step off by each gain."""
     params = Parameters.for_corner(corner)
     leg = known_leg(params, tracked_cycles=cycles)
     truth, = trajectories(params, leg, [start_phase], Path(folder) / "truth")
     leg["start_error_periods"] = float(truth[0])
-    first = landing(truth) + 1
-    figures = {"landing_cycle": first - 1}
+    # the first cycle that moves is one after the landing, as in the leg
+    landed = landing(truth) - 1
+    step = leg["word_after"] - leg["word_before"]
+    figures = {"landing_cycle": landed}
     for gain in gains:
         model = run(dict(leg, fine_step_hz=gain * leg["fine_step_hz"]),
                     Path(folder) / f"gain{gain:g}")
-        figures[f"agreement_gain_{gain:g}_pct".replace(".", "p")] = agreement_pct(truth, model,
-                                                                                  first)
+        figures[f"agreement_gain_{gain:g}_pct".replace(".", "p")] = agreement_pct(
+            truth, model, step, landed)
     return figures
 
 

@@ -201,16 +201,25 @@ def test_register_plan_writes_word_high_after_low():
 
 def test_correction_sign_follows_the_error():
     shrinking = 0.3 * 0.9 ** np.arange(12)
-    assert waveform.correction_sign(shrinking, 8) == 1
-    assert waveform.correction_sign(-shrinking, 8) == 1
-    assert waveform.correction_sign(shrinking[::-1], 8) == -1
-    assert waveform.correction_sign(-shrinking[::-1], 8) == -1
+    assert waveform.correction_sign(shrinking, 8, 0.01) == 1
+    assert waveform.correction_sign(-shrinking, 8, 0.01) == 1
+    assert waveform.correction_sign(shrinking[::-1], 8, 0.01) == -1
+    assert waveform.correction_sign(-shrinking[::-1], 8, 0.01) == -1
+
+
+def test_a_start_error_that_stays_reads_no_sign():
+    held = 0.3 + 0.002 * np.random.default_rng(5).standard_normal(12)
+    floor = waveform.sign_floor(np.diff(held))
+    assert waveform.correction_sign(held, 8, floor) == 0
+    assert waveform.correction_sign(-held, 8, floor) == 0
 
 
 def test_correction_sign_needs_an_error_and_cycles():
     with pytest.raises(waveform.MeasurementError):
-        waveform.correction_sign(np.full(12, 0.01), 8)
+        waveform.correction_sign(np.full(12, 0.01), 8, 0.01)
     with pytest.raises(waveform.MeasurementError):
-        waveform.correction_sign(np.full(5, 0.3), 8)
+        waveform.correction_sign(np.full(5, 0.3), 8, 0.01)
     with pytest.raises(waveform.MeasurementError):
-        waveform.correction_sign([0.3, np.nan] + [0.1] * 10, 8)
+        waveform.correction_sign(np.full(12, 0.3), 8, 0.0)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.correction_sign([0.3, np.nan] + [0.1] * 10, 8, 0.01)

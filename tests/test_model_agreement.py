@@ -23,39 +23,58 @@ WORD = 10.390625
 # Agreement figure
 # ================================================================================================
 
-def test_a_tenth_too_large_reads_ten_percent_after_first():
-    transistor = np.array([5.0, -7.0, 0.2, 0.5, -0.4, 0.1])
-    model = 1.1 * transistor
+RAMP_STEP = 0.1
+
+
+def with_ramp(left, landing, step=RAMP_STEP):
+    left = np.asarray(left, dtype=float)
+    return left + agreement.open_loop_ramp(left.size, step, landing)
+
+
+def test_a_tenth_too_large_reads_ten_percent_after_the_landing():
+    left = np.array([5.0, -7.0, -0.2, -0.5, -0.4, -0.1])
+    model = 1.1 * left
     model[:2] = 0.0
-    assert agreement_pct(transistor, model, 2) == pytest.approx(10.0)
+    assert agreement_pct(with_ramp(left, 1), with_ramp(model, 1), RAMP_STEP, 1) \
+        == pytest.approx(10.0)
+
+
+def test_the_ramp_sets_no_scale():
+    left = -np.array([0.0, 0.0, 0.01, 0.03, 0.06, 0.09, 0.11, 0.12])
+    for step in (0.1, 0.4, -0.3):
+        transistor, model = with_ramp(left, 1, step), with_ramp(0.7 * left, 1, step)
+        assert agreement_pct(transistor, model, step, 1) == pytest.approx(30.0)
 
 
 def test_the_transistor_run_sets_the_scale_in_either_order():
-    transistor = np.array([0.0, 0.4, 0.8, 0.6])
-    half = transistor / 2
-    assert agreement_pct(transistor, half, 0) == pytest.approx(50.0)
-    assert agreement_pct(half, transistor, 0) == pytest.approx(100.0)
+    left = np.array([0.0, -0.4, -0.8, -0.6])
+    assert agreement_pct(with_ramp(left, 0), with_ramp(left / 2, 0), RAMP_STEP, 0) \
+        == pytest.approx(50.0)
+    assert agreement_pct(with_ramp(left / 2, 0), with_ramp(left, 0), RAMP_STEP, 0) \
+        == pytest.approx(100.0)
 
 
 def test_an_offset_counts_against_a_zero_mean_error():
-    transistor = np.array([0.3, -0.3, 0.3, -0.3])
-    assert agreement_pct(transistor, transistor + 0.03, 0) == pytest.approx(10.0)
-    assert agreement_pct(transistor, transistor - 0.03, 0) == pytest.approx(10.0)
+    left = np.array([0.3, -0.3, 0.3, -0.3, 0.3])
+    transistor = with_ramp(left, 0)
+    assert agreement_pct(transistor, transistor + 0.03, RAMP_STEP, 0) == pytest.approx(10.0)
+    assert agreement_pct(transistor, transistor - 0.03, RAMP_STEP, 0) == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("transistor, model, first", [
-    ([0.1, 0.2, 0.3], [0.1, 0.2], 0),
-    ([0.1, 0.2], [0.1, 0.2, 0.3], 0),
-    ([0.1, math.nan, 0.3], [0.1, 0.2, 0.3], 0),
-    ([0.1, 0.2, 0.3], [0.1, 0.2, math.inf], 0),
-    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], 3),
-    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], -1),
-    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], True),
-    ([0.1, 0.0, 0.0], [0.1, 0.2, 0.3], 1),
+@pytest.mark.parametrize("transistor, model, step, landing", [
+    ([0.1, 0.2, 0.3], [0.1, 0.2], 0.1, 0),
+    ([0.1, 0.2], [0.1, 0.2, 0.3], 0.1, 0),
+    ([0.1, math.nan, 0.3], [0.1, 0.2, 0.3], 0.1, 0),
+    ([0.1, 0.2, 0.3], [0.1, 0.2, math.inf], 0.1, 0),
+    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], 0.1, 2),
+    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], 0.1, -1),
+    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], 0.1, True),
+    ([0.1, 0.2, 0.3], [0.1, 0.2, 0.3], math.nan, 0),
+    ([0.0, 0.1, 0.2], [0.1, 0.2, 0.3], 0.1, 0),
 ])
-def test_unequal_lengths_nan_a_bad_first_cycle_or_no_error_fail(transistor, model, first):
+def test_unequal_lengths_nan_a_bad_landing_or_no_error_fail(transistor, model, step, landing):
     with pytest.raises(AgreementError):
-        agreement_pct(transistor, model, first)
+        agreement_pct(transistor, model, step, landing)
 
 
 # ================================================================================================
@@ -157,20 +176,13 @@ def test_the_step_lands_where_the_error_first_moves_either_way():
         landing([0.01, 0.02, 0.0])
 
 
-def test_the_model_agrees_with_its_own_plant_and_not_with_a_fifth_more_gain(tmp_path):
-    params = Parameters.for_corner("tt")
-    leg = known_leg(params)
-    truth, = agreement.trajectories(params, leg, [0.45], tmp_path / "truth")
-    leg["start_error_periods"] = float(truth[0])
-    first = landing(truth) + 1
-    assert 10 <= first <= 20
-
-    model = agreement.run(leg, tmp_path / "same")
-    assert model[0] == pytest.approx(truth[0], abs=agreement.START_MATCH)
-    assert agreement_pct(truth, model, first) < 1.0
-
-    steeper = dict(leg, fine_step_hz=1.2 * leg["fine_step_hz"])
-    assert agreement_pct(truth, agreement.run(steeper, tmp_path / "steeper"), first) > 5.0
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_model_agrees_with_its_own_plant_and_not_with_three_tenths_off(corner, tmp_path):
+    figures = agreement.known_check(corner, tmp_path)
+    assert 10 <= figures["landing_cycle"] <= 20
+    assert figures["agreement_gain_1_pct"] < 1.0
+    assert figures["agreement_gain_0p7_pct"] > 20.0
+    assert figures["agreement_gain_1p3_pct"] > 20.0
 
 
 def test_the_logic_takes_off_the_dither_code_that_delayed_its_sample(tmp_path):

@@ -257,22 +257,51 @@ def loop_after_step(step, sign, cycles=34, landing=12, proportional=0.09, integr
     return error
 
 
+HELD_COUNTS = 0.002 * np.array([1, -1, 0.5, -0.5, 1, -1, 0.5, -0.5, 1, -1])
+
+
 @pytest.mark.parametrize("step", [0.1, -0.1])
 def test_step_correction_sign_tells_right_from_wrong(step):
     right = loop_after_step(step, +1)
     wrong = loop_after_step(step, -1)
+    floor = wf.sign_floor(HELD_COUNTS)
     # The error grows for many cycles either way, and its sign says nothing.
     assert np.sign(right[20]) == np.sign(wrong[20]) == np.sign(step)
-    assert wf.step_correction_sign(right, step, 12) == 1
-    assert wf.step_correction_sign(wrong, step, 12) == -1
+    assert wf.step_correction_sign(right, step, 12, floor) == 1
+    assert wf.step_correction_sign(wrong, step, 12, floor) == -1
 
 
-def test_step_correction_sign_fails_short_or_without_step():
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_a_dead_loop_reads_no_sign(step):
+    dead = loop_after_step(step, 0)
+    assert wf.step_correction_sign(dead, step, 12, wf.sign_floor(HELD_COUNTS)) == 0
+
+
+def test_a_noisy_dead_loop_reads_no_sign_and_a_noisy_loop_its_own():
+    rng = np.random.default_rng(7)
+    signs = {"dead": [], "right": []}
+    for draw in range(200):
+        step = 0.1 if draw % 2 else -0.1
+        for name, sign in (("dead", 0), ("right", +1)):
+            error = loop_after_step(step, sign) + 0.002 * rng.standard_normal(34)
+            floor = wf.sign_floor(np.diff(error[:11]))
+            signs[name].append(wf.step_correction_sign(error, step, 12, floor))
+    assert signs["dead"].count(0) == 200
+    assert signs["right"].count(1) == 200
+
+
+def test_step_correction_sign_fails_short_without_step_or_floor():
     error = loop_after_step(0.1, +1)
     with pytest.raises(wf.MeasurementError):
-        wf.step_correction_sign(error[:20], 0.1, 12)
+        wf.step_correction_sign(error[:20], 0.1, 12, 0.01)
     with pytest.raises(wf.MeasurementError):
-        wf.step_correction_sign(error, 0.0, 12)
+        wf.step_correction_sign(error, 0.0, 12, 0.01)
+    with pytest.raises(wf.MeasurementError):
+        wf.step_correction_sign(error, 0.1, 12, 0.0)
+    with pytest.raises(wf.MeasurementError):
+        wf.sign_floor([0.001])
+    with pytest.raises(wf.MeasurementError):
+        wf.sign_floor([0.001, np.nan])
 
 
 @pytest.mark.parametrize("landing, step", [(11, 0.1), (14, -0.08)])
