@@ -170,10 +170,6 @@ def buffers():
 
 FITTED_STEP     = 1e-12          # gate and bridge delay where none is fitted
 FITTED_EDGE     = 1e-12          # analog edge of every stand-in output
-SAMPLE_OUTPUT   = 30e-12         # sampler clock to output
-DITHER_DELAY    = 20e-12         # fixed reference delay in place of the dither delay line
-BUFFER_DELAY    = 10e-12         # reference buffer
-TAP_DELAY       = 10e-12         # ring phase to clk0 and clk4
 POSITION_SPAN   = (-BAND_IN_FINE_CODES, FINE_UNITS + BAND_IN_FINE_CODES)
 
 # Digital nets shared by the stand-ins, outside their ports. clk0, clk4, ref_clk and div_clk
@@ -181,8 +177,9 @@ POSITION_SPAN   = (-BAND_IN_FINE_CODES, FINE_UNITS + BAND_IN_FINE_CODES)
 # it only to within its time step. The stand-ins time each other on these nets instead.
 SHARED_NETS     = {"clk0": "fit_clk0", "clk4": "fit_clk4", "ref_delayed": "fit_ref_delayed",
                    "ref_clk": "fit_ref_clk", "div_clk": "fit_div_clk"}
-FITTED_FIELDS   = ("vdd", "band", "period_ps", "eighth", "sampler_delay", "count_delay",
-                   "divider_delay")
+DELAY_FIELDS    = ("sampler_delay", "sample_output", "count_delay", "copy_delay", "tap0_delay",
+                   "tap4_delay", "divider_delay", "buffer_delay", "dither_delay")
+FITTED_FIELDS   = ("vdd", "band", "period_ps", "eighth") + DELAY_FIELDS
 
 
 def check_fit(fit):
@@ -205,11 +202,17 @@ def check_fit(fit):
                              f"{position} outside 100 to 1000 ps")
     if period_ps(period, POSITION_SPAN[1]) <= period_ps(period, POSITION_SPAN[0]):
         raise ValueError("fitted period does not rise with the code")
-    for name in ("vdd", "eighth", "sampler_delay", "count_delay", "divider_delay"):
-        if not values[name] > 0:
+    for name in ("vdd", "eighth") + DELAY_FIELDS:
+        if name.startswith("tap"):
+            if not values[name] > -FITTED_STEP / 2:
+                raise ValueError(f"{name} more than half a gate step ahead of its phase")
+        elif not values[name] > 0:
             raise ValueError(f"{name} must be positive")
-    if values["count_delay"] <= 3 * FITTED_STEP or values["divider_delay"] <= 4 * FITTED_STEP:
-        raise ValueError("counter or divider delay shorter than the gates' own")
+    least = {"count_delay": 3, "divider_delay": 4, "copy_delay": 1, "sample_output": 1,
+             "dither_delay": 1}
+    for name, steps in least.items():
+        if values[name] <= steps * FITTED_STEP:
+            raise ValueError(f"{name} shorter than the gates' own")
     return dict(fit, band=int(values["band"]), period_ps=period,
                 **{name: values[name] for name in FITTED_FIELDS
                    if name not in ("band", "period_ps")})
@@ -221,7 +224,7 @@ def period_ps(coefficients, position):
     return constant + position * (linear + position * square)
 
 
-def fitted_models(vdd):
+def fitted_models(vdd, sample_output):
     # d_dff adds its rise or fall delay to clk_delay
     step = f"rise_delay={FITTED_STEP:.3g} fall_delay={FITTED_STEP:.3g}"
     flop = f"set_delay={FITTED_STEP:.3g} reset_delay={FITTED_STEP:.3g}"
@@ -232,7 +235,7 @@ def fitted_models(vdd):
         f"+ input_load=1e-16 t_rise={FITTED_EDGE:.3g} t_fall={FITTED_EDGE:.3g})",
         f".model fit_ff d_dff (clk_delay={FITTED_STEP:.3g} {flop} ic=0 {step})",
         f".model fit_ff_set d_dff (clk_delay={FITTED_STEP:.3g} {flop} ic=1 {step})",
-        f".model fit_sample d_dff (clk_delay={SAMPLE_OUTPUT - FITTED_STEP:.3g} {flop} ic=0 {step})",
+        f".model fit_sample d_dff (clk_delay={sample_output - FITTED_STEP:.6e} {flop} ic=0 {step})",
         f".model fit_not d_inverter ({step})",
         f".model fit_and d_and ({step})",
         f".model fit_or d_or ({step})",
@@ -249,7 +252,7 @@ def delay_model(name, delay, inverting=False):
     return f".model {name} {kind} (rise_delay={delay:.6e} fall_delay={delay:.6e})"
 
 
-def fitted_dco(vdd, band, coefficients, eighth):
+def fitted_dco(vdd, band, coefficients, eighth, tap0_delay, tap4_delay):
     """Oscillator whose period follows the fitted polynomial, phases one eighth apart.
 
     The ring phases and taps stay digital. clk0 and clk4 are held low, and the divider reads the
@@ -279,17 +282,20 @@ def fitted_dco(vdd, band, coefficients, eighth):
         out.append(f"aphase{k} ring ph{k} fit_phase{k}")
         out.append(f"aphase{k + 4} ring ph{k + 4} fit_phase{k + 4}")
     out.append("* Taps")
-    out.append(delay_model("fit_tap", TAP_DELAY))
-    out.append(f"atap0 ph0 {SHARED_NETS['clk0']} fit_tap")
-    out.append(f"atap4 ph4 {SHARED_NETS['clk4']} fit_tap")
+    out.append("* Taps from the oscillator itself, so that a tap may cross ahead of its phase")
+    out.append(delay_model("fit_tap0", FITTED_STEP + tap0_delay))
+    out.append(delay_model("fit_tap4", FITTED_STEP + tap4_delay, inverting=True))
+    out.append(f"atap0 ring {SHARED_NETS['clk0']} fit_tap0")
+    out.append(f"atap4 ring {SHARED_NETS['clk4']} fit_tap4")
     out.append("rclk0 clk0 vss 1k")
     out.append("rclk4 clk4 vss 1k")
     out.append(".ends dco")
     return out
 
 
-def fitted_tdc(sampler_delay, count_delay):
-    """Samples at the fitted decision instant, the Gray counter changing count_delay after ph0.
+def fitted_tdc(sampler_delay, count_delay, copy_delay):
+    """Samples at the fitted decision instant, the Gray counter changing count_delay after ph0
+    and its copy copy_delay after ph4.
 
     The samplers and counters take their clocks from the phases and the shared nets.
     """
@@ -301,6 +307,9 @@ def fitted_tdc(sampler_delay, count_delay):
     # ref_clk crosses half supply half an edge after its shared net
     out.append(delay_model("fit_decision", sampler_delay + FITTED_EDGE / 2))
     out.append(f".model fit_count d_dff (clk_delay={count_delay - 3 * FITTED_STEP:.6e} "
+               f"set_delay={FITTED_STEP:.3g} reset_delay={FITTED_STEP:.3g} ic=0 "
+               f"rise_delay={FITTED_STEP:.3g} fall_delay={FITTED_STEP:.3g})")
+    out.append(f".model fit_copy d_dff (clk_delay={copy_delay - FITTED_STEP:.6e} "
                f"set_delay={FITTED_STEP:.3g} reset_delay={FITTED_STEP:.3g} ic=0 "
                f"rise_delay={FITTED_STEP:.3g} fall_delay={FITTED_STEP:.3g})")
     out.append(f"adecision {SHARED_NETS['ref_clk']} decide fit_decision")
@@ -320,7 +329,7 @@ def fitted_tdc(sampler_delay, count_delay):
     out.append("agray2b g2n g2 fit_not")
     out.append("* Copy on ph4, samples at the decision, capture on div_clk")
     for k in range(3):
-        out.append(f"acopy{k} g{k} ph4 NULL NULL h{k} NULL fit_count")
+        out.append(f"acopy{k} g{k} ph4 NULL NULL h{k} NULL fit_copy")
         out.append(f"acount{k} g{k} decide NULL NULL q_cr{k} NULL fit_sample")
         out.append(f"ahalf{k} h{k} decide NULL NULL q_ch{k} NULL fit_sample")
         out.append(f"acapture{k} g{k} {SHARED_NETS['div_clk']} NULL NULL q_cd{k} NULL fit_ff")
@@ -349,17 +358,17 @@ def fitted_divider(divider_delay):
     return out
 
 
-def fitted_buffers():
+def fitted_buffers(buffer_delay, dither_delay):
     return [
         "* The reference path runs on the shared nets, its analog outputs only drive the loads.",
         ".subckt ref_buffer ref_in ref_clk vdd vss",
-        delay_model("fit_buffer", BUFFER_DELAY),
+        delay_model("fit_buffer", buffer_delay),
         f"adelay {SHARED_NETS['ref_delayed']} {SHARED_NETS['ref_clk']} fit_buffer",
         f"aoutput [{SHARED_NETS['ref_clk']}] [ref_clk] fit_out",
         ".ends ref_buffer",
         "",
         ".subckt dither_delay in out d0 d1 d2 t0 t1 t2 t3 vdd vss",
-        delay_model("fit_dither", DITHER_DELAY - FITTED_STEP),
+        delay_model("fit_dither", dither_delay - FITTED_STEP),
         "ainput [in] [d_in] fit_in",
         f"adelay d_in {SHARED_NETS['ref_delayed']} fit_dither",
         f"aoutput [{SHARED_NETS['ref_delayed']}] [out] fit_out",
@@ -379,14 +388,15 @@ def fitted_netlist(fit):
     constant, linear, square = fit["period_ps"]
     out = [RULE, "* Fitted stand-ins from XSPICE primitives", RULE,
            f"* DCO band {fit['band']}: period {constant:.4f} + {linear:.6f} x + {square:.3e} x^2 ps",
-           f"* sampler decision {fit['sampler_delay'] * 1e12:.2f} ps, counter "
-           f"{fit['count_delay'] * 1e12:.2f} ps, clk4 to div_clk {fit['divider_delay'] * 1e12:.2f} ps",
+           "* delays in ps measured on the transistor blocks at this corner:",
+           *[f"*   {name:<14} {fit[name] * 1e12:8.2f}" for name in DELAY_FIELDS],
            ""]
-    out += fitted_models(fit["vdd"]) + [""]
-    out += fitted_dco(fit["vdd"], fit["band"], fit["period_ps"], fit["eighth"]) + [""]
-    out += fitted_tdc(fit["sampler_delay"], fit["count_delay"]) + [""]
+    out += fitted_models(fit["vdd"], fit["sample_output"]) + [""]
+    out += fitted_dco(fit["vdd"], fit["band"], fit["period_ps"], fit["eighth"], fit["tap0_delay"],
+                      fit["tap4_delay"]) + [""]
+    out += fitted_tdc(fit["sampler_delay"], fit["count_delay"], fit["copy_delay"]) + [""]
     out += fitted_divider(fit["divider_delay"]) + [""]
-    out += fitted_buffers()
+    out += fitted_buffers(fit["buffer_delay"], fit["dither_delay"])
     return "\n".join(out) + "\n"
 
 

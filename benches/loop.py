@@ -20,9 +20,9 @@ from measure.loopdeck import (  # noqa: E402
     FIRST_EDGE, LOGIC_LIBRARY, OPEN_LOOP_CYCLES, REFERENCE_HZ,
     REFERENCE_PERIOD, SELFTEST, SEQUENCE_CYCLES, SHIFT_RANGE, START_LIMIT, WAIT_RANGE,
     TARGET_HZ, TOP, XTRTOL, agreement_leg, count_devices, leg_max_step, cpu_figures, deck,
-    divider_start, figures, gain_field, leg_figures, leg_plan, lock_point, open_loop_frequency,
-    preset_code, read_run, register_plan, ring_slope, shift_lines, source_file, step_ratio,
-    tracked_error, word_fields, word_ratio)
+    divider_start, figures, first_tracked_edge, gain_field, leg_figures, leg_plan, lock_point,
+    open_loop_frequency, preset_code, read_run, register_plan, ring_slope, shift_lines,
+    source_file, step_ratio, tracked_error, word_fields, word_ratio)
 
 CI_CORNERS       = ("tt",)        # the whole loop's other corners run by make loop-corners
 RUN_CYCLES       = 80             # tracked cycles of the whole loop, within the 200-cycle limit
@@ -77,13 +77,7 @@ def start_point(folder, vdd, ratio):
     error, _logic, reference = tracked_error(edges, signals, ratio)
     release, start = divider_start(edges, signals)
     period = 1 / (ratio * REFERENCE_HZ)
-    if "tracking" not in signals:
-        raise waveform.MeasurementError("tracking flag missing from the VCD")
-    tracked = edges["ref_clk"][waveform.sample(signals["tracking"], edges["ref_clk"]) == 1]
-    if tracked.size == 0:
-        raise waveform.MeasurementError("the loop never started tracking")
-    first = int(np.searchsorted(edges["ref_clk"], tracked[0]))
-    paired = int(np.searchsorted(edges["ref_clk"], reference[0]))
+    first, paired = first_tracked_edge(edges, signals, reference)
     window = edges["ref_clk"][paired - PRESET_CYCLES:paired + 1]
     if window.size < 2 or paired < PRESET_CYCLES:
         raise waveform.MeasurementError("too few open-loop cycles before the divider start")
@@ -193,6 +187,19 @@ def settling_run(header, netlist, corner, codes):
     if "phase_error_ps" not in named:
         raise spice.SimulationError("the settling run printed no phase_error_ps")
     return named, settled_codes(settled)
+
+
+def stand_in_delays(results):
+    """The settling run's measured delays in the model's terms, in seconds."""
+    names = {"counter_delay_s": "settling_counter_delay_ps", "copy_delay_s": "settling_copy_delay_ps",
+             "clk4_delay_s": "settling_tap4_delay_ps"}
+    if not all(name in results for name in list(names.values()) + ["settling_divider_delay_ps"]):
+        return {}
+    delays = {key: results[name] * 1e-12 for key, name in names.items()}
+    # the model's divider delay runs from the ph4 rise, through the clk4 tap
+    delays["divider_delay_s"] = (results["settling_tap4_delay_ps"]
+                                 + results["settling_divider_delay_ps"]) * 1e-12
+    return delays
 
 
 def open_loop_run(header, netlist, corner, band, fine):
@@ -315,7 +322,8 @@ def split_pair(args, header, netlist, corner):
     # Model on the same step
     since = spice.child_cpu_seconds()
     measured = agreement_leg(corner["corner"], band, preset, gain, ratios, frequency,
-                             fine_step_hz, leg["start_error_periods"], applied.size, delay)
+                             fine_step_hz, leg["start_error_periods"], applied.size, delay,
+                             stand_in_delays(results))
     (folder / "agreement_leg.json").write_text(json.dumps(measured, indent=1) + "\n")
     try:
         from model import agreement

@@ -464,6 +464,19 @@ def tracked_error(edges, signals, ratio, delay=0.0):
     return error, logic, reference
 
 
+def first_tracked_edge(edges, signals, reference):
+    """Index of the first ref_clk rise taken with tracking high, and of the edge paired with the
+    divider start, reference[0]."""
+    if "tracking" not in signals:
+        raise waveform.MeasurementError("tracking flag missing from the VCD")
+    tracked = edges["ref_clk"][waveform.sample(signals["tracking"], edges["ref_clk"]) == 1]
+    if tracked.size == 0:
+        raise waveform.MeasurementError("the loop never started tracking")
+    first = int(np.searchsorted(edges["ref_clk"], tracked[0]))
+    paired = int(np.searchsorted(edges["ref_clk"], reference[0]))
+    return first, paired
+
+
 # ------------------------------------------------------------------------------------------------
 # Whole-loop figures
 # ------------------------------------------------------------------------------------------------
@@ -744,7 +757,7 @@ def leg_figures(folder, vdd, ratios, schedule, delay, period_ps):
 
 
 def agreement_leg(corner, band, preset, gain, ratios, frequency, fine_step_hz, start_error,
-                  tracked_cycles, delay):
+                  tracked_cycles, delay, delays=None):
     """What the leg measured, for the model's run of the same step.
 
     | Key | Meaning |
@@ -761,9 +774,11 @@ def agreement_leg(corner, band, preset, gain, ratios, frequency, fine_step_hz, s
     | tracked_cycles | tracked cycles measured |
     | sampling_delay_s | ref_clk crossing to the samplers' decision |
 
-    The open-loop frequency is taken at the settled whole code, which the register plan writes
-    as fine before the start; the preset then moves it by fine_fraction and the whole-code
-    difference.
+    delays adds the counter, copy, clk4 tap and divider delays that the settling run measured
+    (counter_delay_s, copy_delay_s, clk4_delay_s, divider_delay_s), in place of the model's
+    corner figures. The open-loop frequency is taken at the settled whole code, which the
+    register plan writes as fine before the start. The preset then moves it by fine_fraction
+    and the whole-code difference.
     """
     whole, fraction = preset
     return {
@@ -780,4 +795,5 @@ def agreement_leg(corner, band, preset, gain, ratios, frequency, fine_step_hz, s
         "start_error_periods": float(start_error),
         "tracked_cycles": int(tracked_cycles),
         "sampling_delay_s": float(delay),
+        **{key: float(value) for key, value in (delays or {}).items()},
     }

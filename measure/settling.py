@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from behavioural import gen_blocks
-from measure import dco, divider, loopdeck, spice, tdc, waveform
+from measure import dco, dither, divider, loopdeck, spice, system, tdc, waveform
 from measure.edges import restart_lead as lead_periods
 
 # ------------------------------------------------------------------------------------------------
@@ -21,8 +21,17 @@ FIT_TOLERANCE    = 0.1            # fine steps, largest fit residual at the meas
 STAND_IN_LIMIT   = 0.15           # fine steps, stand-in frequency against the transistor points
 STAND_IN_PERIODS = 40             # DCO periods counted at each stand-in code
 DIVIDER_RATIO    = 6
-DECISION_HALVING = 8              # halvings of the samplers' search span, 0.35 ps
-COUNT_DELAY      = 1              # eighths from a ph0 rise to the counter change, as decoded
+
+# Delay run: the DCO, TDC and reference buffer as transistors at the lock code, with reference
+# edges spread over the ring period by a golden-ratio step
+DELAY_EDGES      = 24
+DELAY_SPACING    = 1.0e-9         # about, rounded to whole ring periods plus the step
+DELAY_FIRST      = 1.5e-9         # after the ring's start-up
+DELAY_GOLDEN     = 0.381966       # periods added to each spacing
+DELAY_SPAN       = (0.0, 60e-12)  # decision delays searched after the ref_clk crossing
+DELAY_RESOLUTION = 0.1e-12
+DELAY_MISSES     = 2              # sample bits that may disagree with the ring at the best delay
+DITHER_SETTING   = (0, 0)         # trim and code of the loop runs, dither off
 
 REFERENCE_EDGE   = 1e-12
 MAX_STEP         = 100e-12        # no DCO edge reaches the analog solver
@@ -164,6 +173,177 @@ def stand_in_frequencies(folder, blocks, vdd, band, codes, guess_hz):
         raise FitError("a stand-in segment ends before its periods are counted")
     return [STAND_IN_PERIODS / (found[f"s{index}_last"] - found[f"s{index}_first"])
             for index in range(len(codes))]
+
+
+# ------------------------------------------------------------------------------------------------
+# Stand-in delays measured on the transistor blocks
+# ------------------------------------------------------------------------------------------------
+
+DELAY_NETS = (["ph0", "ph4", "clk0", "clk4", "ref_clk"] + [f"s{k}" for k in range(8)]
+              + [f"xtdc.gc{k}" for k in range(3)] + [f"xtdc.gh{k}" for k in range(3)])
+
+
+def delay_edges(frequency, count=DELAY_EDGES):
+    """Reference edges that fall at well spread phases of a ring near frequency."""
+    if not frequency > 0:
+        raise FitError("ring frequency must be positive")
+    spacing = (round(DELAY_SPACING * frequency) + DELAY_GOLDEN) / frequency
+    return [DELAY_FIRST + index * spacing for index in range(count)]
+
+
+def decision_delay(ph0_rises, reference_rises, samples, span=DELAY_SPAN,
+                   resolution=DELAY_RESOLUTION):
+    """Delay after each ref_clk crossing at which the phase samples best match the ring, and the
+    bits that disagree there.
+
+    The ring's phase comes from ph0's own rising crossings, as the loop's waveform error takes
+    it, and tap k is taken high from k/8 to k/8 + 1/2 of a period. The middle of the widest run of
+    delays with the fewest disagreements is returned.
+    """
+    reference_rises = np.asarray(reference_rises, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != (reference_rises.size, 8) or reference_rises.size < 4:
+        raise FitError("four or more reference edges with eight samples each are needed")
+    if not np.all((samples == 0) | (samples == 1)):
+        raise FitError("a phase sample is not a logic level")
+    delays = np.arange(span[0], span[1] + resolution / 2, resolution)
+    taps = np.arange(8) / 8
+    misses = []
+    for delay in delays:
+        phase = waveform.phase_at(ph0_rises, reference_rises + delay)
+        expected = np.mod(phase[:, None] - taps[None, :], 1.0) < 0.5
+        misses.append(int(np.count_nonzero(expected != samples.astype(bool))))
+    misses = np.array(misses)
+    fewest = misses.min()
+    if fewest > DELAY_MISSES:
+        raise FitError(f"the phase samples miss the ring by {fewest} bits at best")
+    best = np.append(misses == fewest, False)
+    runs, start = [], None
+    for index, flag in enumerate(best):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start, index - 1))
+            start = None
+    _length, first, last = max(runs)
+    if first == 0 or last == delays.size - 1:
+        raise FitError("the best decision delay lies at an end of the searched span")
+    return float((delays[first] + delays[last]) / 2), int(fewest)
+
+
+def change_after(clock_rises, changes, period):
+    """Mean delay from each clock rise to the next change within a period."""
+    changes = np.sort(np.asarray(changes, dtype=float))
+    delays = []
+    for edge in clock_rises:
+        after = changes[(changes > edge) & (changes < edge + period)]
+        if after.size:
+            delays.append(after[0] - edge)
+    if not delays:
+        raise FitError("no change follows the clock within a period")
+    return float(np.mean(delays))
+
+
+def tap_delay(phase_rises, tap_rises, period):
+    """Median delay of each tap rise from the nearest phase rise, which may be negative."""
+    phase_rises = np.asarray(phase_rises, dtype=float)
+    found = []
+    for rise in tap_rises:
+        nearest = phase_rises[np.argmin(np.abs(phase_rises - rise))]
+        if abs(rise - nearest) < period / 4:
+            found.append(rise - nearest)
+    if not found:
+        raise FitError("no tap rise near a phase rise")
+    return float(np.median(found))
+
+
+def block_figures(waves, edges, vdd):
+    """Samplers, counter, copy and tap delays from the delay run's waveforms."""
+    time = waves["time"]
+    middle = vdd / 2
+    rises = {net: tdc.crossings(time, tdc.wave(waves, net), middle, rising=True)
+             for net in ("ph0", "ph4", "clk0", "clk4", "ref_clk")}
+    ph0 = rises["ph0"][rises["ph0"] > DELAY_FIRST / 2]
+    period = float(np.median(np.diff(ph0)))
+    reference = []
+    for edge in edges:
+        near = rises["ref_clk"][(rises["ref_clk"] > edge) & (rises["ref_clk"] < edge + 0.3e-9)]
+        if near.size != 1:
+            raise FitError(f"{near.size} ref_clk rises after the source edge at {edge:.4e} s")
+        reference.append(near[0])
+    reference = np.array(reference)
+
+    # samples read well after the decision
+    levels = [[tdc.level_at(time, tdc.wave(waves, f"s{k}"), rise + tdc.VALID_AFTER, vdd)
+               for k in range(8)] for rise in reference]
+    words = np.array([[np.nan if level is None else level for level in word] for word in levels])
+    sampler, misses = decision_delay(ph0, reference, words)
+    outputs = np.concatenate([tdc.crossings(time, tdc.wave(waves, f"s{k}"), middle)
+                              for k in range(8)])
+    latency = [change - rise for rise in reference
+               for change in outputs[(outputs > rise) & (outputs < rise + 0.5e-9)]]
+    if not latency:
+        raise FitError("no phase sample changes after a reference edge")
+
+    counter = np.concatenate([tdc.crossings(time, tdc.wave(waves, f"xtdc.gc{k}"), middle)
+                              for k in range(3)])
+    copy = np.concatenate([tdc.crossings(time, tdc.wave(waves, f"xtdc.gh{k}"), middle)
+                           for k in range(3)])
+    ph4 = rises["ph4"][rises["ph4"] > DELAY_FIRST / 2]
+    return {"sampler_delay": sampler, "sampler_misses": misses,
+            "sample_output": float(np.median(latency)),
+            "count_delay": change_after(ph0, counter, period),
+            "copy_delay": change_after(ph4, copy, period),
+            "tap0_delay": tap_delay(ph0, rises["clk0"], period),
+            "tap4_delay": tap_delay(ph4, rises["clk4"], period),
+            "ring_period": period}
+
+
+def block_delays(header, netlist, corner, folder, band, fine, frequency):
+    """Samplers, counter, copy and tap delays of the transistor DCO and TDC at one code."""
+    edges = delay_edges(frequency)
+    stop = edges[-1] + 0.5e-9
+    names = " ".join(f"v({net})" for net in DELAY_NETS)
+    text = system.system_deck(
+        header, netlist, corner["vdd"], band, fine, stop, [f"v({net})" for net in DELAY_NETS],
+        measures=["set wr_singlescale", "set wr_vecnames", f"wrdata delays.txt {names}"],
+        max_step=loopdeck.leg_max_step(corner["corner"]), stand_ins=True,
+        reference_period=DELAY_SPACING, reference_edges=edges,
+        title="stand-in delays of the DCO and TDC")
+    spice.run(text, folder, "delays", stop_time=stop)
+    return block_figures(tdc.read_waves(Path(folder) / "delays.txt"), edges, corner["vdd"])
+
+
+def path_delays(header, netlist, folder, vdd):
+    """Reference pad to dither delay output, and dither delay output to ref_clk, at the loop's
+    trim and code."""
+    text, stop = dither.deck(header, netlist, vdd, [DITHER_SETTING])
+    saved = "save v(ref_clk) i(vsup_dither)"
+    written = "wrdata dither.txt v(ref_clk)"
+    if saved not in text or written not in text:
+        raise FitError("the dither deck no longer saves ref_clk as expected")
+    text = text.replace(saved, "save v(ref_in) v(ref_dither) v(ref_clk) i(vsup_dither)")
+    text = text.replace(written, "set wr_singlescale\nset wr_vecnames\n"
+                                 "wrdata path.txt v(ref_in) v(ref_dither) v(ref_clk)")
+    spice.run(text, folder, "path", stop_time=stop)
+    waves = tdc.read_waves(Path(folder) / "path.txt")
+    return reference_path(waves, vdd, dither.source_edges(1)[-1])
+
+
+def reference_path(waves, vdd, source_edge):
+    """Dither and buffer delays of the rise that follows source_edge."""
+    time = waves["time"]
+    found = []
+    for net in ("ref_in", "ref_dither", "ref_clk"):
+        rises = tdc.crossings(time, tdc.wave(waves, net), vdd / 2, rising=True)
+        rises = rises[(rises > source_edge - 0.1e-9) & (rises < source_edge + 0.5e-9)]
+        if rises.size != 1:
+            raise FitError(f"{rises.size} rises of {net} after the measured source edge")
+        found.append(rises[0])
+    dither_delay, buffer_delay = np.diff(found)
+    if not (dither_delay > 0 and buffer_delay > 0):
+        raise FitError("the reference path's delays are not positive")
+    return {"dither_delay": float(dither_delay), "buffer_delay": float(buffer_delay)}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -321,13 +501,7 @@ def first_tracked(folder, ratio, delay):
     error, _logic, reference = loopdeck.tracked_error(edges, signals, ratio, delay)
     if error.size < 2:
         raise waveform.MeasurementError("fewer than two tracked errors in the preset run")
-    if "tracking" not in signals:
-        raise waveform.MeasurementError("tracking flag missing from the VCD")
-    tracked = edges["ref_clk"][waveform.sample(signals["tracking"], edges["ref_clk"]) == 1]
-    if tracked.size == 0:
-        raise waveform.MeasurementError("the loop never started tracking")
-    first = int(np.searchsorted(edges["ref_clk"], tracked[0]))
-    paired = int(np.searchsorted(edges["ref_clk"], reference[0]))
+    first, paired = loopdeck.first_tracked_edge(edges, signals, reference)
     return float(error[1]), paired + 1, first - 1
 
 
@@ -372,18 +546,28 @@ def fit_blocks(header, netlist, corner, folder, target_hz, codes):
     delay, lead = divider.measure_delay(header, netlist, spice_folder(folder / "divider"),
                                         target_hz, vdd, DIVIDER_RATIO)
     cpu.append(spice.child_cpu_seconds())
-    sampler = tdc.decision_delay(header, netlist, vdd, slope, spice_folder(folder / "aperture"),
-                                 halvings=DECISION_HALVING)
+    measured = block_delays(header, netlist, corner, spice_folder(folder / "delays"), band, fine,
+                            target_hz)
+    measured.update(path_delays(header, netlist, spice_folder(folder / "path"), vdd))
     cpu.append(spice.child_cpu_seconds())
     eighth = 1 / (8 * target_hz)
     fit = {"vdd": vdd, "band": band, "period_ps": coefficients, "eighth": eighth,
-           "sampler_delay": sampler, "count_delay": COUNT_DELAY * eighth,
-           "divider_delay": delay}
+           "divider_delay": delay,
+           **{name: measured[name] for name in gen_blocks.DELAY_FIELDS if name in measured}}
     figures = {"fit_residual_steps": residual / step, "fit_position": position,
                "fine_step_mhz": step / 1e6, "divider_delay_ps": delay * 1e12,
-               "divider_lead_periods": lead, "sampling_delay_ps": sampler * 1e12,
+               "divider_lead_periods": lead, "sampling_delay_ps": measured["sampler_delay"] * 1e12,
+               "sampler_misses": measured["sampler_misses"],
+               "sample_output_ps": measured["sample_output"] * 1e12,
+               "counter_delay_ps": measured["count_delay"] * 1e12,
+               "counter_delay_eighths": measured["count_delay"] / eighth,
+               "copy_delay_ps": measured["copy_delay"] * 1e12,
+               "tap0_delay_ps": measured["tap0_delay"] * 1e12,
+               "tap4_delay_ps": measured["tap4_delay"] * 1e12,
+               "buffer_delay_ps": measured["buffer_delay"] * 1e12,
+               "dither_delay_ps": measured["dither_delay"] * 1e12,
                "ring_slope_mv_per_ps": slope * 1e-9}
-    for name, first, last in zip(("dco_fit", "divider_fit", "sampler_fit"), cpu, cpu[1:]):
+    for name, first, last in zip(("dco_fit", "divider_fit", "delay_fit"), cpu, cpu[1:]):
         figures[f"{name}_cpu_minutes"] = (last - first) / 60
     return fit, frequencies, figures
 

@@ -300,3 +300,86 @@ def test_restart_lead_without_a_divider_edge_fails():
     clk4 = np.arange(40) * PERIOD + TAP
     with pytest.raises(waveform.MeasurementError):
         settling.restart_lead({"clk4": clk4, "div_clk": np.array([1e-9])}, RELEASE, 3.2e-9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Stand-in delays from the transistor runs
+# ------------------------------------------------------------------------------------------------
+
+def sampled_ring(delay, edges=24, period=240e-12, spacing=1.0e-9):
+    """ph0 rises, reference crossings at spread phases, and the eight samples taken delay after
+    each crossing."""
+    ph0 = np.arange(0, 200) * period
+    reference = np.array(settling.delay_edges(1 / period, edges)) + 7e-12
+    reference = reference[reference < ph0[-2]]
+    phase = (reference + delay) / period
+    taps = np.arange(8) / 8
+    samples = (np.mod(phase[:, None] - taps[None, :], 1.0) < 0.5).astype(float)
+    return ph0, reference, samples
+
+
+@pytest.mark.parametrize("delay", [9.8e-12, 23.4e-12])
+def test_sampling_delay_known_answer(delay):
+    found, misses = settling.decision_delay(*sampled_ring(delay))
+    assert misses == 0
+    assert found == pytest.approx(delay, abs=1.5e-12)
+
+
+def test_sampling_delay_reads_the_taps_in_order():
+    ph0, reference, samples = sampled_ring(15e-12)
+    with pytest.raises(settling.FitError):
+        settling.decision_delay(ph0, reference, samples[:, ::-1])
+
+
+def test_sampling_delay_refuses_garbled_samples():
+    ph0, reference, samples = sampled_ring(15e-12)
+    samples[3, 2] = np.nan
+    with pytest.raises(settling.FitError):
+        settling.decision_delay(ph0, reference, samples)
+    with pytest.raises(settling.FitError):
+        settling.decision_delay(ph0, reference[:3], samples[:3])
+    with pytest.raises(settling.FitError):
+        settling.decision_delay(*sampled_ring(70e-12))
+
+
+def test_delay_edges_spread_over_the_ring_period():
+    period = 1 / 4.15625e9
+    edges = np.array(settling.delay_edges(4.15625e9))
+    phases = np.sort(np.mod(edges / period, 1.0))
+    assert edges.size == settling.DELAY_EDGES
+    assert np.max(np.diff(np.append(phases, phases[0] + 1))) < 2.5 / edges.size
+    with pytest.raises(settling.FitError):
+        settling.delay_edges(0.0)
+
+
+def test_counter_and_tap_delays_known_answer_either_sign():
+    period = 240e-12
+    ph0 = np.arange(10, 60) * period
+    changes = ph0 + 41.3e-12
+    assert settling.change_after(ph0, changes, period) == pytest.approx(41.3e-12)
+    assert settling.tap_delay(ph0, ph0 + 1.4e-12, period) == pytest.approx(1.4e-12)
+    assert settling.tap_delay(ph0, ph0 - 2.0e-12, period) == pytest.approx(-2.0e-12)
+    with pytest.raises(settling.FitError):
+        settling.change_after(ph0, [], period)
+    with pytest.raises(settling.FitError):
+        settling.tap_delay(ph0, ph0 + period / 2, period)
+
+
+def ramp(time, start, vdd=0.7, edge=20e-12):
+    return np.clip((time - start) / edge, 0.0, 1.0) * vdd
+
+
+def test_reference_path_splits_dither_and_buffer():
+    time = np.arange(0, 4e-9, 1e-12)
+    source = 3.0e-9
+    waves = {"time": time, "v(ref_in)": ramp(time, source), "v(ref_dither)": ramp(time, source + 52e-12),
+             "v(ref_clk)": ramp(time, source + 71e-12)}
+    found = settling.reference_path(waves, 0.7, source)
+    assert found["dither_delay"] == pytest.approx(52e-12, abs=0.1e-12)
+    assert found["buffer_delay"] == pytest.approx(19e-12, abs=0.1e-12)
+    waves["v(ref_dither)"], waves["v(ref_clk)"] = waves["v(ref_clk)"], waves["v(ref_dither)"]
+    with pytest.raises(settling.FitError):
+        settling.reference_path(waves, 0.7, source)
+    del waves["v(ref_clk)"]
+    with pytest.raises(tdc.MeasureError):
+        settling.reference_path(waves, 0.7, source)

@@ -10,7 +10,9 @@ from measure import settling
 from measure.settling import gen_blocks
 
 FIT = {"vdd": 0.7, "band": 9, "period_ps": (227.0, 0.177, -1.4e-5), "eighth": 30.075e-12,
-       "sampler_delay": 9.84e-12, "count_delay": 30.075e-12, "divider_delay": 24.04e-12}
+       "sampler_delay": 17.2e-12, "sample_output": 38.0e-12, "count_delay": 41.3e-12,
+       "copy_delay": 34.3e-12, "tap0_delay": 1.4e-12, "tap4_delay": 1.3e-12,
+       "divider_delay": 24.04e-12, "buffer_delay": 19.0e-12, "dither_delay": 52.0e-12}
 
 
 def subcircuit(text, name):
@@ -53,6 +55,22 @@ def test_phases_one_eighth_apart_and_samplers_at_the_decision():
     assert delay_of(text, "fit_decision") == pytest.approx(decision)
 
 
+def test_every_measured_delay_reaches_its_stand_in():
+    text = gen_blocks.fitted_netlist(FIT)
+    step = gen_blocks.FITTED_STEP
+    assert delay_of(text, "fit_tap0") == pytest.approx(step + FIT["tap0_delay"])
+    assert delay_of(text, "fit_tap4") == pytest.approx(step + FIT["tap4_delay"])
+    assert delay_of(text, "fit_buffer") == pytest.approx(FIT["buffer_delay"])
+    assert delay_of(text, "fit_dither") == pytest.approx(FIT["dither_delay"] - step)
+    for model, name in (("fit_sample", "sample_output"), ("fit_copy", "copy_delay")):
+        found = re.search(rf"^\.model {model} d_dff \(clk_delay=(\S+) ", text, re.M)
+        assert float(found.group(1)) == pytest.approx(FIT[name] - step)
+    found = re.search(r"^\.model fit_count d_dff \(clk_delay=(\S+) ", text, re.M)
+    assert float(found.group(1)) == pytest.approx(FIT["count_delay"] - 3 * step)
+    tdc = subcircuit(text, "tdc")
+    assert "acopy0 g0 ph4 NULL NULL h0 NULL fit_copy" in tdc
+
+
 def test_divider_output_carries_the_fitted_delay():
     text = gen_blocks.fitted_netlist(FIT)
     launch = FIT["divider_delay"] - 3 * gen_blocks.FITTED_STEP - gen_blocks.FITTED_EDGE / 2
@@ -78,7 +96,8 @@ def test_default_stand_in_divides_by_128_units():
 @pytest.mark.parametrize("change", [
     {"band": 40}, {"band": 9.5}, {"eighth": float("nan")}, {"sampler_delay": -1e-12},
     {"period_ps": (227.0, 0.177)}, {"period_ps": (227.0, -0.177, 0.0)},
-    {"divider_delay": "fast"}, {"count_delay": 1e-12},
+    {"divider_delay": "fast"}, {"count_delay": 1e-12}, {"tap4_delay": -0.6e-12},
+    {"dither_delay": 0.5e-12}, {"buffer_delay": 0.0}, {"copy_delay": float("inf")},
 ])
 def test_garbled_fit_refused(change):
     with pytest.raises(ValueError):
