@@ -15,12 +15,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import spice, system, tdc, waveform  # noqa: E402
+from measure import spice, system, waveform  # noqa: E402
 from measure.loopdeck import (  # noqa: E402
-    FIRST_EDGE, LOGIC_LIBRARY, OPEN_LOOP_CYCLES, REFERENCE_HZ,
-    REFERENCE_PERIOD, SELFTEST, SEQUENCE_CYCLES, SHIFT_RANGE, START_LIMIT, WAIT_RANGE,
-    TARGET_HZ, TOP, XTRTOL, agreement_leg, count_devices, leg_max_step, cpu_figures, deck,
-    divider_start, figures, first_tracked_edge, gain_field, leg_figures, leg_plan, lock_point,
+    FIRST_EDGE, LOGIC_LIBRARY, OPEN_LOOP_CYCLES, REFERENCE_HZ, REFERENCE_PERIOD, SELFTEST,
+    SEQUENCE_CYCLES, SHIFT_RANGE, START_LIMIT, WAIT_RANGE, TARGET_HZ, TOP, XTRTOL, agreement_leg,
+    analog_edges, count_devices, cpu_figures, deck, divider_start, figures, first_tracked_edge,
+    gain_field, leg_decision, leg_figures, leg_max_step, leg_plan, lock_point,
     open_loop_frequency, preset_code, read_run, register_plan, ring_slope, shift_lines,
     source_file, step_ratio, tracked_error, word_fields, word_ratio)
 
@@ -32,6 +32,15 @@ PRESET_CYCLES    = 8              # open-loop cycles before the divider start, f
 
 class MissingPart(RuntimeError):
     """A part of the split pair that is not built yet or did not pass."""
+
+
+def sampler_delay(header, netlist, corner, band, fine):
+    """Samplers' decision after the ref_clk crossing, on the transistor DCO and TDC."""
+    from measure import settling
+
+    folder = settling.spice_folder(spice.work_dir("loop-delays"))
+    return settling.block_delays(header, netlist, corner, folder, band, fine,
+                                 TARGET_HZ)["sampler_delay"]
 
 
 def child_minutes(since):
@@ -132,10 +141,9 @@ def whole_loop(args, header, netlist, corner):
                          folder, "loop", stop_time=stop_time)
         cpu_seconds = spice.child_cpu_seconds() - before
 
-    # the samplers' own delay from the ref_clk crossing, at the ring's slope in this run
+    # the samplers' decision against the ring's own ph0 crossings, as the settling run takes it
     slope = ring_slope(spice.work_dir("loop-preset"), corner["vdd"])
-    delay = tdc.decision_delay(header, netlist, corner["vdd"], slope,
-                               spice.work_dir("loop-aperture"))
+    delay = sampler_delay(header, netlist, corner, band, fine)
     results, error_ps, logic_ps = figures(folder, corner["vdd"], ratio, delay)
     results["rotation"] = rotation if rotation is not None else -1
     np.savetxt(folder / "phase_error_ps.txt", np.column_stack([error_ps, logic_ps]),
@@ -231,7 +239,7 @@ def leg_run(header, netlist, corner, folder, plan, schedule, delay, ratio, frequ
     max_step = leg_max_step(corner["corner"])
     text = spice.run(deck(header, netlist, corner, f"{stop_time:.6e}", f"{max_step:.4e}",
                           shift=shift, read_back=True, xtrtol=XTRTOL,
-                          title="transistor leg"),
+                          title="transistor leg", samples=True),
                      folder, "leg", stop_time=stop_time)
     return text, spice.child_cpu_seconds() - before
 
@@ -282,8 +290,7 @@ def split_pair(args, header, netlist, corner):
         delay = results["settling_sampling_delay_ps"] * 1e-12
     else:
         since = spice.child_cpu_seconds()
-        delay = tdc.decision_delay(header, netlist, corner["vdd"], slope,
-                                   spice.work_dir("loop-aperture"))
+        delay = sampler_delay(header, netlist, corner, band, fine)
         results["aperture_cpu_minutes"] = child_minutes(since)
 
     # Transistor leg
@@ -300,6 +307,11 @@ def split_pair(args, header, netlist, corner):
     stops = shift_lines(corner["vdd"], schedule["release"], delay, ratios[0], 1 / frequency,
                         corner["corner"])[1]
     start = printed_shift(text, 1 / frequency, stops)
+
+    # The leg's own samplers set its sampling instant. At ss their decision moved by several ps
+    # with the step control across it, so the delay run's figure only places the start.
+    planned = delay
+    delay, misses = leg_decision(folder, corner["vdd"], analog_edges(folder, corner["vdd"]))
     period_ps = 1e12 / (ratios[0] * REFERENCE_HZ)
     leg, applied, logic = leg_figures(folder, corner["vdd"], ratios, schedule, delay, period_ps)
     np.savetxt(folder / "leg_error.txt", np.column_stack([applied, logic]), fmt="%.5f",
@@ -313,7 +325,8 @@ def split_pair(args, header, netlist, corner):
         "predicted_start_periods": start["first_error"],
         "release_wait_periods": start["anchor_wait"],
         "reference_shift_ps": (start["settle_shift"] + start["shift"]) * 1e12,
-        "sampling_delay_ps": delay * 1e12, "ring_slope_mv_per_ps": slope * 1e-9,
+        "sampling_delay_ps": delay * 1e12, "planned_sampling_delay_ps": planned * 1e12,
+        "leg_sampler_misses": misses, "ring_slope_mv_per_ps": slope * 1e-9,
         "devices": count_devices(netlist, TOP),
     })
     if abs(leg["start_error_periods"]) > START_LIMIT:

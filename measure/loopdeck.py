@@ -271,11 +271,12 @@ def shift_lines(vdd, release_cycle, sampling_delay, ratio, period_guess, process
 
 
 def deck(header, netlist, corner, stop_time, max_step, rotation=0, shift=None, read_back=False,
-         xtrtol=None, title="whole loop"):
+         xtrtol=None, title="whole loop", samples=False):
     """The five blocks as transistors in the generated top level, with the logic in d_cosim.
 
     shift is None or the control lines and stop times of shift_lines, read_back adds reg_rdata
-    to the VCD, and xtrtol sets the truncation tolerance that XSPICE devices otherwise pin to 1.
+    to the VCD, xtrtol sets the truncation tolerance that XSPICE devices otherwise pin to 1, and
+    samples writes ref_clk and the eight phase samples to samples.txt.
     """
     vdd = corner["vdd"]
     ports = top_ports()
@@ -290,6 +291,8 @@ def deck(header, netlist, corner, stop_time, max_step, rotation=0, shift=None, r
     breakpoints = "\n".join(step_corners(corner["corner"])) or "* none at this corner"
     settings = [f"set xtrtol={xtrtol:g}"] if xtrtol is not None else []
     settings += ["set wr_singlescale", "set wr_vecnames"]
+    written = ("wrdata samples.txt v(xtop.ref_clk) "
+               + " ".join(f"v(xtop.s{k})" for k in range(8))) if samples else ""
     if shift is None:
         transient = [f"tran {max_step} {stop_time} 0 {max_step} uic"]
     else:
@@ -335,6 +338,7 @@ cload_n clk_out_n 0 {OUTPUT_LOAD}
 let tran_end = time[length(time)-1]
 print tran_end
 wrdata analog.txt v(xtop.ph0) v(xtop.ref_clk) v(xtop.div_clk) v(xtop.clk4) v(xtop.ph4) i(vsupply)
+{written}
 eprvcd {' '.join(observed)} > digital.vcd
 rusage all
 echo run_complete
@@ -427,6 +431,20 @@ def read_run(folder, vdd):
     edges = analog_edges(folder, vdd)
     signals = waveform.read_vcd((Path(folder) / "digital.vcd").read_text())
     return edges, signals
+
+
+def leg_decision(folder, vdd, edges, skip=FIRST_EDGE):
+    """The samplers' decision after the ref_clk crossing as the run's own samplers took it, and
+    the sample bits that miss the ring there."""
+    data = np.loadtxt(Path(folder) / "samples.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 10:
+        raise waveform.MeasurementError(f"samples.txt has {data.shape[1]} columns, 10 expected")
+    time = data[:, 0]
+    rises = waveform.rising_edges(time, data[:, 1], vdd / 2)
+    last = min(edges["ph0"][-1], time[-1]) - waveform.SAMPLE_READ - REFERENCE_PERIOD / 4
+    rises = rises[(rises > skip) & (rises < last)]
+    words = waveform.sample_words(time, data[:, 2:], rises, vdd)
+    return waveform.decision_delay(edges["ph0"], rises, words)
 
 
 def restart_release(signals):

@@ -28,9 +28,6 @@ DELAY_EDGES      = 24
 DELAY_SPACING    = 1.0e-9         # about, rounded to whole ring periods plus the step
 DELAY_FIRST      = 1.5e-9         # after the ring's start-up
 DELAY_GOLDEN     = 0.381966       # periods added to each spacing
-DELAY_SPAN       = (0.0, 60e-12)  # decision delays searched after the ref_clk crossing
-DELAY_RESOLUTION = 0.1e-12
-DELAY_MISSES     = 2              # sample bits that may disagree with the ring at the best delay
 DITHER_SETTING   = (0, 0)         # trim and code of the loop runs, dither off
 
 REFERENCE_EDGE   = 1e-12
@@ -191,46 +188,6 @@ def delay_edges(frequency, count=DELAY_EDGES):
     return [DELAY_FIRST + index * spacing for index in range(count)]
 
 
-def decision_delay(ph0_rises, reference_rises, samples, span=DELAY_SPAN,
-                   resolution=DELAY_RESOLUTION):
-    """Delay after each ref_clk crossing at which the phase samples best match the ring, and the
-    bits that disagree there.
-
-    The ring's phase comes from ph0's own rising crossings, as the loop's waveform error takes
-    it, and tap k is taken high from k/8 to k/8 + 1/2 of a period. The middle of the widest run of
-    delays with the fewest disagreements is returned.
-    """
-    reference_rises = np.asarray(reference_rises, dtype=float)
-    samples = np.asarray(samples, dtype=float)
-    if samples.shape != (reference_rises.size, 8) or reference_rises.size < 4:
-        raise FitError("four or more reference edges with eight samples each are needed")
-    if not np.all((samples == 0) | (samples == 1)):
-        raise FitError("a phase sample is not a logic level")
-    delays = np.arange(span[0], span[1] + resolution / 2, resolution)
-    taps = np.arange(8) / 8
-    misses = []
-    for delay in delays:
-        phase = waveform.phase_at(ph0_rises, reference_rises + delay)
-        expected = np.mod(phase[:, None] - taps[None, :], 1.0) < 0.5
-        misses.append(int(np.count_nonzero(expected != samples.astype(bool))))
-    misses = np.array(misses)
-    fewest = misses.min()
-    if fewest > DELAY_MISSES:
-        raise FitError(f"the phase samples miss the ring by {fewest} bits at best")
-    best = np.append(misses == fewest, False)
-    runs, start = [], None
-    for index, flag in enumerate(best):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            runs.append((index - start, start, index - 1))
-            start = None
-    _length, first, last = max(runs)
-    if first == 0 or last == delays.size - 1:
-        raise FitError("the best decision delay lies at an end of the searched span")
-    return float((delays[first] + delays[last]) / 2), int(fewest)
-
-
 def change_after(clock_rises, changes, period):
     """Mean delay from each clock rise to the next change within a period."""
     changes = np.sort(np.asarray(changes, dtype=float))
@@ -273,11 +230,12 @@ def block_figures(waves, edges, vdd):
         reference.append(near[0])
     reference = np.array(reference)
 
-    # samples read well after the decision
-    levels = [[tdc.level_at(time, tdc.wave(waves, f"s{k}"), rise + tdc.VALID_AFTER, vdd)
-               for k in range(8)] for rise in reference]
-    words = np.array([[np.nan if level is None else level for level in word] for word in levels])
-    sampler, misses = decision_delay(ph0, reference, words)
+    samples = np.column_stack([tdc.wave(waves, f"s{k}") for k in range(8)])
+    words = waveform.sample_words(time, samples, reference, vdd)
+    try:
+        sampler, misses = waveform.decision_delay(ph0, reference, words)
+    except waveform.MeasurementError as failure:
+        raise FitError(str(failure)) from None
     outputs = np.concatenate([tdc.crossings(time, tdc.wave(waves, f"s{k}"), middle)
                               for k in range(8)])
     latency = [change - rise for rise in reference

@@ -20,9 +20,6 @@ LEVEL_MARGIN = 0.2          # fraction of vdd from each rail that counts as a lo
 
 RING_SOURCE_R    = 500.0               # ring node output resistance, stand-in sources
 RING_NODE_C      = 5e-15               # ring node's own load in the DCO
-DECISION_SPAN    = (0.0, 90e-12)       # ring crossing after the reference source edge, searched
-DECISION_HALVING = 9
-DECISION_EDGE    = 200e-12             # reference source edge of the decision runs
 
 
 class MeasureError(ValueError):
@@ -840,80 +837,3 @@ def counter_errors(waves, vdd, aperture):
             "ch": sum(wrong_ch), "cd": sum(wrong_cd), "cycles": len(edges) - 1,
             "captures": len(captured) - 1, "frequency": 1 / period}
 
-
-# ================================================================================================
-# Samplers' decision instant, by halving
-# ================================================================================================
-
-def aperture_deck(header, netlist, vdd, slope, offset):
-    """The reference buffer and the fourteen samplers, one of them on a ring-like pair whose
-    crossing lies offset after the reference source edge."""
-    ramp = vdd / slope
-    cross = DECISION_EDGE + offset
-    rise = f"pwl(0 0 {cross - ramp / 2:.6e} 0 {cross + ramp / 2:.6e} {{vdd}})"
-    fall = f"pwl(0 {{vdd}} {cross - ramp / 2:.6e} {{vdd}} {cross + ramp / 2:.6e} 0)"
-    quiet = "\n".join(f"xidle{k} ref_clk vdd 0 idle{k} vdd 0 tdc_saff\n"
-                       f"cidle{k}_w idle{k} 0 {{0.15f*cscale*wscale}}" for k in range(13))
-    edge = system.REFERENCE_EDGE
-    stop = DECISION_EDGE + 300e-12
-    return f"""tdc sampler aperture
-.include {header}
-.include {netlist}
-
-vsupply vdd 0 {{vdd}}
-vreference reference 0 pulse(0 {{vdd}} {DECISION_EDGE} {edge} {edge} 1e-9 2.5e-9)
-rsource reference ref_in {system.SOURCE_OHMS}
-csource ref_in 0 {system.SOURCE_FARADS}
-xref ref_in ref_clk vdd 0 ref_buffer
-nroot_p root ref_clk vdd vdd pmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8
-nroot_n root ref_clk 0 0 nmos_lvt l=20n nfin=1 asej=5.0e-16 adej=5.0e-16 psej=5.0e-8 pdej=5.0e-8
-cref_w ref_clk 0 {{0.15f*cscale*wscale}}
-croot_w root 0 {{0.15f*cscale*wscale}}
-
-* ring pair through the node's own resistance and load
-vplus plus_source 0 {rise}
-vminus minus_source 0 {fall}
-rplus plus_source plus {RING_SOURCE_R}
-rminus minus_source minus {RING_SOURCE_R}
-cplus plus 0 {{{RING_NODE_C:.3e}*cscale}}
-cminus minus 0 {{{RING_NODE_C:.3e}*cscale}}
-xsample ref_clk plus minus q vdd 0 tdc_saff
-cq_w q 0 {{0.15f*cscale*wscale}}
-{quiet}
-
-.option method=trap
-.control
-tran 0.25p {stop:.4e} 0 0.5p uic
-meas tran edge when v(ref_clk)={{vdd/2}} rise=1
-meas tran level find v(q) at={stop - 20e-12:.4e}
-let tran_end = time[length(time)-1]
-print tran_end
-echo run_complete
-.endc
-.end
-"""
-
-
-def decision_delay(header, netlist, vdd, slope, folder, span=DECISION_SPAN,
-                   halvings=DECISION_HALVING):
-    """Time from the ref_clk crossing to the samplers' decision, by halving the ring crossing's
-    offset between one that reads low and one that reads high."""
-    def decide(offset, index):
-        text = spice.run(aperture_deck(header, netlist, vdd, slope, offset), folder,
-                         f"aperture{index}", stop_time=DECISION_EDGE + 300e-12)
-        found = spice.measures(text, ["edge", "level"])
-        if 0.2 * vdd < found["level"] < 0.8 * vdd:
-            raise spice.SimulationError(f"sampler output {found['level']:.3f} V is not a level")
-        return found["level"] > vdd / 2, found["edge"]
-
-    # a crossing after the sampling instant reads the pair still low
-    early, late = span
-    late_high, _ = decide(late, 0)
-    early_high, edge = decide(early, 1)
-    if late_high or not early_high:
-        raise spice.SimulationError("the sampler does not flip across the searched span")
-    for index in range(halvings):
-        middle = (late + early) / 2
-        high, edge = decide(middle, index + 2)
-        late, early = (late, middle) if high else (middle, early)
-    return DECISION_EDGE + (late + early) / 2 - edge

@@ -7,9 +7,13 @@ import re
 import numpy as np
 
 
-CORRECTION_CYCLES = 10           # cycles after a word step that show the correction
-SIGN_FLOOR        = 5            # rms count errors that the excess must pass to show a sign
-COUNT_RESOLUTION  = 1e-3         # periods, the least count error the waveform resolves
+CORRECTION_CYCLES   = 10              # cycles after a word step that show the correction
+SIGN_FLOOR          = 5               # rms count errors that the excess must pass to show a sign
+COUNT_RESOLUTION    = 1e-3            # periods, the least count error the waveform resolves
+DECISION_SPAN       = (0.0, 60e-12)   # samplers' decision delays searched after ref_clk
+DECISION_RESOLUTION = 0.1e-12
+DECISION_MISSES     = 2               # sample bits that may miss the ring at the best delay
+SAMPLE_READ         = 300e-12         # after ref_clk, past a slow metastable decision
 
 
 class MeasurementError(ValueError):
@@ -106,6 +110,57 @@ def count_error(oscillator_edges, reference_edges, first, last, ratio):
         raise MeasurementError("reference edge index out of range")
     start, stop = phase_at(oscillator_edges, reference_edges[[first, last]])
     return (stop - start) - (last - first) * ratio
+
+
+def decision_delay(ph0_rises, reference_rises, samples, span=DECISION_SPAN,
+                   resolution=DECISION_RESOLUTION):
+    """Delay after each ref_clk crossing at which the phase samples best match the ring, and the
+    bits that disagree there.
+
+    The ring's phase comes from ph0's own rising crossings, as the loop's waveform error takes
+    it, and tap k is taken high from k/8 to k/8 + 1/2 of a period. The middle of the widest run of
+    delays with the fewest disagreements is returned.
+    """
+    reference_rises = np.asarray(reference_rises, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != (reference_rises.size, 8) or reference_rises.size < 4:
+        raise MeasurementError("four or more reference edges with eight samples each are needed")
+    if not np.all((samples == 0) | (samples == 1)):
+        raise MeasurementError("a phase sample is not a logic level")
+    delays = np.arange(span[0], span[1] + resolution / 2, resolution)
+    taps = np.arange(8) / 8
+    misses = []
+    for delay in delays:
+        phase = phase_at(ph0_rises, reference_rises + delay)
+        expected = np.mod(phase[:, None] - taps[None, :], 1.0) < 0.5
+        misses.append(int(np.count_nonzero(expected != samples.astype(bool))))
+    misses = np.array(misses)
+    fewest = misses.min()
+    if fewest > DECISION_MISSES:
+        raise MeasurementError(f"the phase samples miss the ring by {fewest} bits at best")
+    best = np.append(misses == fewest, False)
+    runs, start = [], None
+    for index, flag in enumerate(best):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start, index - 1))
+            start = None
+    _length, first, last = max(runs)
+    if first == 0 or last == delays.size - 1:
+        raise MeasurementError("the best decision delay lies at an end of the searched span")
+    return float((delays[first] + delays[last]) / 2), int(fewest)
+
+
+def sample_words(time, samples, reference_rises, vdd, read=SAMPLE_READ):
+    """The eight phase samples as 0 or 1 read after each ref_clk rise, NaN between the levels."""
+    time = np.asarray(time, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape != (time.size, 8):
+        raise MeasurementError("eight sample columns, one value a time point, are needed")
+    levels = np.column_stack([np.interp(np.asarray(reference_rises) + read, time, samples[:, k])
+                              for k in range(8)])
+    return np.where(levels > 0.8 * vdd, 1.0, np.where(levels < 0.2 * vdd, 0.0, np.nan))
 
 
 # ------------------------------------------------------------------------------------------------

@@ -229,3 +229,30 @@ def test_leg_step_is_set_for_every_corner_and_no_other():
     assert period / 61 < loopdeck.leg_max_step("ff") < period / 50
     with pytest.raises(ValueError):
         loopdeck.leg_max_step("nokit")
+
+
+def write_samples(path, delay, period=240.6e-12, columns=8):
+    """samples.txt of a run whose samplers decide delay after each ref_clk crossing."""
+    time = np.arange(0, 40e-9, 2e-12)
+    ref_clk = np.where(np.mod(time - 1e-9, 2.5e-9) < 1.25e-9, 0.7, 0.0) * (time >= 1e-9)
+    rises = 1e-9 + 2.5e-9 * np.arange(16) + 1e-12
+    last = np.searchsorted(rises, time, side="right") - 1
+    decided = np.where(last >= 0, (rises[np.maximum(last, 0)] + delay) / period, 0.0)
+    taps = np.arange(columns) / 8
+    samples = 0.7 * (np.mod(decided[:, None] - taps[None, :], 1.0) < 0.5)
+    np.savetxt(path / "samples.txt", np.column_stack([time, ref_clk, samples]),
+               header="time ref_clk samples", comments="")
+    return {"ph0": np.arange(0, 200) * period}
+
+
+def test_leg_decision_reads_the_leg_samplers(tmp_path):
+    edges = write_samples(tmp_path, 26.5e-12)
+    delay, misses = loopdeck.leg_decision(tmp_path, 0.7, edges)
+    assert misses == 0
+    assert delay == pytest.approx(26.5e-12 + 1e-12, abs=2.5e-12)
+
+
+def test_leg_decision_without_every_sample_fails(tmp_path):
+    edges = write_samples(tmp_path, 26.5e-12, columns=7)
+    with pytest.raises(waveform.MeasurementError):
+        loopdeck.leg_decision(tmp_path, 0.7, edges)

@@ -262,32 +262,6 @@ def test_divider_steady_stimulus_refuses_a_ratio_out_of_range():
         divider.steady_stimulus(240e-12, 0.7, 3)
 
 
-def fake_sampler(monkeypatch, instant):
-    """Stand-in for the aperture runs: the sampler reads high when the ring crosses before
-    instant after the ref_clk crossing, which lies 30 ps after the source edge."""
-    edge = tdc.DECISION_EDGE + 30e-12
-
-    def run(deck, folder, name, stop_time=None):
-        cross = float(deck.split("vplus plus_source 0 pwl(0 0 ")[1].split()[0])
-        cross += 0.5 * 0.7 / 20e9
-        level = 0.7 if cross - edge < instant else 0.0
-        return f"edge = {edge:.6e}\nlevel = {level}\n"
-
-    monkeypatch.setattr(tdc.spice, "run", run)
-
-
-def test_decision_delay_halving_known_answer(monkeypatch, tmp_path):
-    fake_sampler(monkeypatch, 9.8e-12)
-    delay = tdc.decision_delay("h.sp", "c.sp", 0.7, 20e9, tmp_path)
-    assert delay == pytest.approx(9.8e-12, abs=0.2e-12)
-
-
-def test_decision_delay_without_a_flip_fails(monkeypatch, tmp_path):
-    fake_sampler(monkeypatch, 95e-12)
-    with pytest.raises(spice.SimulationError):
-        tdc.decision_delay("h.sp", "c.sp", 0.7, 20e9, tmp_path)
-
-
 @pytest.mark.parametrize("periods", [0, 1, 2])
 def test_restart_lead_counts_whole_periods(periods):
     clk4 = np.arange(40) * PERIOD + TAP
@@ -320,26 +294,38 @@ def sampled_ring(delay, edges=24, period=240e-12, spacing=1.0e-9):
 
 @pytest.mark.parametrize("delay", [9.8e-12, 23.4e-12])
 def test_sampling_delay_known_answer(delay):
-    found, misses = settling.decision_delay(*sampled_ring(delay))
+    found, misses = waveform.decision_delay(*sampled_ring(delay))
     assert misses == 0
     assert found == pytest.approx(delay, abs=1.5e-12)
 
 
 def test_sampling_delay_reads_the_taps_in_order():
     ph0, reference, samples = sampled_ring(15e-12)
-    with pytest.raises(settling.FitError):
-        settling.decision_delay(ph0, reference, samples[:, ::-1])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.decision_delay(ph0, reference, samples[:, ::-1])
 
 
 def test_sampling_delay_refuses_garbled_samples():
     ph0, reference, samples = sampled_ring(15e-12)
     samples[3, 2] = np.nan
-    with pytest.raises(settling.FitError):
-        settling.decision_delay(ph0, reference, samples)
-    with pytest.raises(settling.FitError):
-        settling.decision_delay(ph0, reference[:3], samples[:3])
-    with pytest.raises(settling.FitError):
-        settling.decision_delay(*sampled_ring(70e-12))
+    with pytest.raises(waveform.MeasurementError):
+        waveform.decision_delay(ph0, reference, samples)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.decision_delay(ph0, reference[:3], samples[:3])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.decision_delay(*sampled_ring(70e-12))
+
+
+def test_sample_words_read_levels_after_the_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    samples = np.zeros((time.size, 8))
+    samples[:, 3] = ramp(time, 1.5e-9)
+    samples[:, 5] = 0.35
+    words = waveform.sample_words(time, samples, [1.0e-9, 1.5e-9], 0.7)
+    assert words[0, 3] == 0 and words[1, 3] == 1
+    assert np.isnan(words[0, 5])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.sample_words(time, samples[:, :7], [1.0e-9], 0.7)
 
 
 def test_delay_edges_spread_over_the_ring_period():
