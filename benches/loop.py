@@ -309,9 +309,12 @@ def split_pair(args, header, netlist, corner):
     start = printed_shift(text, 1 / frequency, stops)
 
     # The leg's own samplers set its sampling instant. At ss their decision moved by several ps
-    # with the step control across it, so the delay run's figure only places the start.
+    # with the step control across it, so the delay run's figure only places the start. Edges
+    # before the start write are left out, because the band and fine writes move the ring's
+    # frequency within a period there.
     planned = delay
-    delay, misses = leg_decision(folder, corner["vdd"], analog_edges(folder, corner["vdd"]))
+    delay, misses = leg_decision(folder, corner["vdd"], analog_edges(folder, corner["vdd"]),
+                                 FIRST_EDGE + (schedule["start"] + 1) * REFERENCE_PERIOD)
     period_ps = 1e12 / (ratios[0] * REFERENCE_HZ)
     leg, applied, logic = leg_figures(folder, corner["vdd"], ratios, schedule, delay, period_ps)
     np.savetxt(folder / "leg_error.txt", np.column_stack([applied, logic]), fmt="%.5f",
