@@ -59,13 +59,13 @@ scripts/datasheet.py into this file and the datasheet alike.
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
 | spur_stretch (stretch) | at most -35 | dBc | -30.25 | -30.09 | -30.63 | -4.906 | model, parameters from the schematic | model-a5e05dd |
 | modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | mash-flow-e2b1008 |
-| lock_typical_phase | at most 10 | ps | 4.701 |  |  | 5.299 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
-| lock_typical_count | at most 0.25 | periods | 0.007584 |  |  | 0.2424 | schematic, transistor leg | loop-a5e05dd |
-| lock_phase | at most 10 | ps | 4.701 | 4.573 | 4.82 | 5.18 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
-| lock_count | at most 0.25 | periods | 0.007584 | 0.0105 | 0.003335 | 0.2395 | schematic, transistor leg | loop-a5e05dd |
-| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-a5e05dd |
-| model_agreement | at most 20 | % | 5.549 | 6.518 | 3.383 | 13.48 | model against the transistor leg | loop-a5e05dd |
-| selftest_count | at most 1 | lsb | 0.1008 | 0.5531 | 0.03674 | 0.4469 | schematic, transistor leg | loop-a5e05dd |
+| lock_typical_phase | at most 10 | ps | 4.584 |  |  | 5.416 | schematic, settling run with fitted stand-ins | loop-423ace4 |
+| lock_typical_count | at most 0.25 | periods | 0.00787 |  |  | 0.2421 | schematic, transistor leg | loop-423ace4 |
+| lock_phase | at most 10 | ps | 4.584 | 4.893 | 4.053 | 5.107 | schematic, settling run with fitted stand-ins | loop-423ace4 |
+| lock_count | at most 0.25 | periods | 0.00787 | 0.001852 | 0.004569 | 0.2421 | schematic, transistor leg | loop-423ace4 |
+| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-423ace4 |
+| model_agreement | at most 20 | % | 7.112 | 3.854 | 3.895 | 12.89 | model against the transistor leg | loop-423ace4 |
+| selftest_count | at most 1 | lsb | 0.169 | 0.5326 | 0.08299 | 0.4674 | schematic, transistor leg | loop-423ace4 |
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
 | band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
@@ -93,19 +93,24 @@ Ranges" the block benches at the slow and cold, fast and hot at low supply, and
 passives-against-transistors crossings, where every block met its rows.
 
 Under signoff the loop bench runs the split pair at every corner (Transistor loop). The settling run
-closes the logic around a behavioural DCO, divider and TDC, each fitted at the corner within the
-same bench run to the transistor block, and gives the lock_phase figure. The transistor leg then
-runs every block as transistors with the logic in d_cosim. It starts in lock at the settled codes,
-with the integrator preset from a short open-loop run of the five blocks, holds ten cycles for the
-count, and takes a 40 MHz word step with feed-forward off for the correction, the self-test and the
-model's agreement. The logic's filter is pipelined, so the fine code follows the TDC sample by 3.5
-reference cycles, with Kp = 0.075 and Ki = 0.00083 chosen in the model for that latency
-(note "Filter gains at a latency of 3.5 cycles"). The leg's transient took 13.0, 12.5 and 16.6
-CPU-minutes at tt, ss and ff, where the solver needs a 4 ps step. Each column of the loop rows
-comes from one run of `signoff sim -j 1 signoff/adpll.toml loop --corner C` (schematic, dither
-off) at commit a5e05dd.
+closes the logic around stand-ins of the DCO, divider, TDC, reference buffer and dither delay, built
+from XSPICE primitives, and gives the lock_phase figure. The DCO's period against the fine code and
+every delay of the stand-ins (the samplers' decision and clock-to-output, the counter and its copy,
+the clk0 and clk4 taps, the divider, the reference buffer and the dither delay) are measured on the
+transistor blocks within the same bench run at that corner. The output buffer has no stand-in, and
+its outputs are held low. The transistor leg then runs every block as transistors with the logic in
+d_cosim. It starts in lock at the settled codes, with the integrator preset from a short open-loop
+run of the five blocks, holds ten cycles for the count, and takes a 40 MHz word step with
+feed-forward off for the correction, the self-test and the model's agreement. The leg's figures are
+taken at the sampling instant that its own samplers show, and the model runs the step with the
+same instant and the settling run's delays. The logic's filter is pipelined, so the fine code
+follows the TDC sample by 3.5 reference cycles, with Kp = 0.075 and Ki = 0.00083 chosen in the model
+for that latency (note "Filter gains at a latency of 3.5 cycles"). The whole bench took 11.6, 11.0
+and 14.6 CPU-minutes at tt, ss and ff, of which the leg's transient took 8.2, 7.8 and 10.6, where
+the solver needs a 4 ps step. Each column of the loop rows comes from one run of
+`signoff sim signoff/adpll.toml loop --corner C` (schematic, dither off) at commit 423ace4.
 
-`make loop`, the main job, runs the whole transistor loop at tt outside CI (Transistor loop, section 6),
+`make loop`, the main job, runs the whole transistor loop at tt outside CI (Transistor loop, section 7),
 with the dither delay in the reference path and 929 transistors. Its last run, made on the logic
 before the filter was pipelined, settled 72 cycles into tracking, with a mean cancelled phase
 error of 1.07 ps over the last 32 cycles at the samplers' decision, a count error of 0.0059 period

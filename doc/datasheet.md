@@ -148,13 +148,13 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 | power | at most 32 | mW | 12.44 |  |  | 19.56 | schematic | ci-19859bd |
 | spur_stretch (stretch) | at most -35 | dBc | -30.25 | -30.09 | -30.63 | -4.906 | model, parameters from the schematic | model-a5e05dd |
 | modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | mash-flow-e2b1008 |
-| lock_typical_phase | at most 10 | ps | 4.701 |  |  | 5.299 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
-| lock_typical_count | at most 0.25 | periods | 0.007584 |  |  | 0.2424 | schematic, transistor leg | loop-a5e05dd |
-| lock_phase | at most 10 | ps | 4.701 | 4.573 | 4.82 | 5.18 | schematic, settling run with fitted stand-ins | loop-a5e05dd |
-| lock_count | at most 0.25 | periods | 0.007584 | 0.0105 | 0.003335 | 0.2395 | schematic, transistor leg | loop-a5e05dd |
-| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-a5e05dd |
-| model_agreement | at most 20 | % | 5.549 | 6.518 | 3.383 | 13.48 | model against the transistor leg | loop-a5e05dd |
-| selftest_count | at most 1 | lsb | 0.1008 | 0.5531 | 0.03674 | 0.4469 | schematic, transistor leg | loop-a5e05dd |
+| lock_typical_phase | at most 10 | ps | 4.584 |  |  | 5.416 | schematic, settling run with fitted stand-ins | loop-423ace4 |
+| lock_typical_count | at most 0.25 | periods | 0.00787 |  |  | 0.2421 | schematic, transistor leg | loop-423ace4 |
+| lock_phase | at most 10 | ps | 4.584 | 4.893 | 4.053 | 5.107 | schematic, settling run with fitted stand-ins | loop-423ace4 |
+| lock_count | at most 0.25 | periods | 0.00787 | 0.001852 | 0.004569 | 0.2421 | schematic, transistor leg | loop-423ace4 |
+| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-423ace4 |
+| model_agreement | at most 20 | % | 7.112 | 3.854 | 3.895 | 12.89 | model against the transistor leg | loop-423ace4 |
+| selftest_count | at most 1 | lsb | 0.169 | 0.5326 | 0.08299 | 0.4674 | schematic, transistor leg | loop-423ace4 |
 | range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | blocks-1649d6c |
 | range_high_ss_cold | at least 4.8 | GHz |  | 6.374 |  | 1.574 | schematic | blocks-1649d6c |
 | band_overlap_ss_cold | at least 25 | % |  | 46.08 |  | 21.08 | schematic | blocks-1649d6c |
@@ -233,7 +233,7 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 | tdc-09d3e80 | `signoff sim -j 1 signoff/adpll.toml spacing --corner ss` at commit 09d3e80 (schematic), with its doubled-wire point |
 | tdc-1061242 | `signoff sim -j 1 signoff/adpll.toml tdc --corner C` for C = tt, ss and ff at commit 1061242 (schematic), with the doubled-wire point at ss |
 | logic-a5e05dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit a5e05dd (RTL in Icarus around the model plant) |
-| loop-a5e05dd | `signoff sim -j 1 signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit a5e05dd (schematic, the settling run with fitted stand-ins and then the transistor leg) |
+| loop-423ace4 | `signoff sim signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit 423ace4 (schematic, the settling run with stand-ins fitted and timed on the transistor blocks, then the transistor leg and the model on its step) |
 | flow-a5e05dd | `signoff sim signoff/adpll.toml flow` at commit a5e05dd (routed logic with OpenRCX parasitics, judged at the slow and fast corners with the 5% derate, four threads). The same bench on one thread at commit fc7d29f routed the same layout, cell for cell and slack for slack, and its path groups were judged again by the judge of the landed commit (Loop Logic Layout, section 4). |
 | mash-flow-e2b1008 | `signoff sim signoff/adpll.toml mash_flow` at commit e2b1008 (routed modulator with OpenRCX parasitics, slow corner with the 5% derate, one thread) |
 

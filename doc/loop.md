@@ -15,18 +15,20 @@ signoff the bench runs the split pair instead, in the order below.
 
 1. The DCO search of measure/dco.py finds the band and fine code nearest 4.15625 GHz, and two
    more points 16 codes either side of it give the local fine step, which sets G in Q9.3.
-2. The settling run (measure/settling.py) closes the same logic around behavioural DCO, divider
-   and TDC fitted at the corner and runs until two 32-cycle windows are within 10 ps. It gives
-   phase_error_ps, the settled band and fine code, and the samplers' decision delay.
+2. The settling run (measure/settling.py) closes the same logic around stand-ins of the DCO,
+   divider, TDC, reference buffer and dither delay, each fitted at the corner to the transistor
+   block (section 3), and runs until two 32-cycle windows are within 10 ps. It gives
+   phase_error_ps, the settled band and fine code, and every stand-in delay.
 3. The open-loop run holds the five transistor blocks of measure/system.py, with their loop loads,
    at the settled code for two reference cycles. The DCO frequency over the last 4 ns sets the
    integrator preset.
 4. The transistor leg runs every block as transistors in one transient of 44 reference cycles,
    started in lock (section 2).
 5. The model closes the same logic around the phase-domain plant (model/agreement.py), set from
-   what the leg measured, and runs the same word step from the same first error.
+   what the leg and the settling run measured, and runs the same word step from the same first
+   error.
 
-With ADPLL_LOOP=whole in the environment the bench runs the whole transistor loop of section 6
+With ADPLL_LOOP=whole in the environment the bench runs the whole transistor loop of section 7
 instead (`make loop` at tt, `make loop-corners` at ss and ff).
 
 ## 2. Transistor leg
@@ -84,16 +86,48 @@ divider, twelve cycles after the WORD_HIGH write, and the error then grows by 0.
 until the loop's frequency catches up. The fine code answers a sample
 three cycles after it, so the first four of the ten increments that judge the correction follow
 the open-loop ramp and the other six carry the correction. Both the open-loop run and the leg use
-`set xtrtol=7` (section 4).
+`set xtrtol=7` (section 5).
 
-## 3. Figures from the waveform
+## 3. Stand-ins of the settling run
+
+The stand-ins are XSPICE primitives written by behavioural/gen_blocks.py into fitted_blocks.sp of
+the run folder, with the measured delays listed at its head. No delay in them is a literal except
+the 1 ps of each gate and bridge. The output buffer is left out, its outputs held low, because no
+figure of the settling run reads them. The figures come from short transistor runs of the same
+bench at the same corner, as listed below.
+
+| Stand-in | Figure | Run |
+|---|---|---|
+| DCO | period as a quadratic in the fine code, from five codes of the band | DCO search deck at codes 0, 32, 64, 96 and 128 |
+| DCO taps | clk0 after the rise of ph0, clk4 after the rise of ph4 | delay run |
+| TDC samplers | decision after the ref_clk crossing, and clock to output | delay run |
+| TDC counter and copy | Gray count change after the rise of ph0, copy change after the rise of ph4 | delay run |
+| divider | div_clk after clk4, and whole periods from a restart release to the first div_clk | divider deck at a ratio of 6 |
+| reference buffer, dither delay | dither delay output after ref_in, ref_clk after the dither delay output, at trim 0 and code 0 | reference path run |
+
+The delay run holds the DCO, the TDC and the reference buffer as transistors at the lock code, with
+the clock loads of the divider and output buffer, and takes 24 reference edges spaced about 1 ns
+apart, each a golden-ratio fraction of a ring period later than whole periods. The samplers'
+decision is the delay after the ref_clk crossing at which the eight samples, read 300 ps after it,
+best match the ring phase read from ph0's own half-supply crossings, with tap k high from k/8 to
+k/8 + 1/2 of a period. The waveform error takes the DCO phase at that instant. The deck places step
+corners every 5 ps across each decision. The reference path run is the dither bench's deck of the
+dither delay and the reference buffer loaded by the fourteen samplers.
+
+The model's run of the leg's step gets the counter, copy and clk4 tap delays, the ph4 to div_clk
+delay (tap and divider) and, as its aperture, the leg's own sampling instant (section 4).
+
+## 4. Figures from the waveform
 
 The error is measured in the waveform. The divider's count begins at the clk4 edge that takes the
 restart release. The ideal DCO phase at the k-th reference edge after it is the ring's phase there
 plus the sum of the words of the cycles in between, because the applied ratios less the word add up
 to the divider's own drift. The cancelled phase error is that ideal phase less the DCO phase at the
 samplers' decision, from interpolated ph0 and ph4 edges. A positive error is a late divider edge.
-The cycle at which the divider starts on the new word is the one at which the logic's own e gains
+In the leg the samplers' decision is the one that the leg's own eight samples show, from the
+start write to the end of the run, found as in the delay run (section 3). At ss it lay 5.9 ps
+before the delay run's, because the leg has no step corners across the decision at ss (note
+"Transistor decode read behind the waveform"). The cycle at which the divider starts on the new word is the one at which the logic's own e gains
 0.1 period a cycle against the waveform error taken with the old word. The figures of the leg are
 listed below.
 
@@ -101,12 +135,14 @@ listed below.
 |---|---|
 | count_error_periods | largest magnitude over the ten held tracked cycles of the DCO periods between the samplers' decisions on adjacent reference edges, less N |
 | count_error_hold_periods | the same over the ten cycles together, less 10 N |
-| correction_sign | +1 when the error's increments over the ten cycles after the step lands fall below the open-loop ramp of 0.1 period a cycle, -1 when they rise above it |
+| correction_sign | +1 when the error ten cycles after the step lands has fallen below the open-loop ramp of 0.1 period a cycle, -1 when it has risen above it, 0 when it lies within the floor of the ramp |
+| correction_excess_periods, correction_floor_periods | that error less the ramp, and the floor, five times the rms count error of the ten held cycles (at least 0.005 period) |
 | selftest_error_lsb | magnitude of the SELFTEST read-back (Q11.4 eighths) less the DCO periods counted between the samplers' decisions at the window's ends, less the word of each cycle, in eighths |
 | leg_phase_error_ps | magnitude of the mean error over the ten held cycles |
 | start_error_periods | error at tracked cycle 0 |
 | step_landing_cycle | tracked cycle from which the divider runs on the new word |
-| agreement_pct | rms of the model's error less the leg's from the cycle after the landing to the end, as a share of the leg's rms error there |
+| agreement_pct | rms of the model's error less the leg's from the cycle after the landing to the end, as a share of the rms of the leg's error there less the open-loop ramp, the error still to be corrected |
+| sampling_delay_ps, planned_sampling_delay_ps | the leg's own sampling instant after the ref_clk crossing, and the delay run's, which placed the leg's start |
 | phase_error_ps, settle_cycles | the settling run's mean error over its last 32 cycles, and the cycle at which two windows are within 10 ps |
 | main_cpu_minutes, cpu_ms_per_step | CPU of the leg's transient from getrusage, and per solver time point |
 | dco_, settling_, open_loop_, agreement_cpu_minutes | CPU of the other parts |
@@ -117,12 +153,15 @@ edge after it, and judges each cycle against the word the logic held for it. The
 the window is counted alike on both sides. Where the correction of a step is judged by the sign of
 the error, as the whole loop's correction_sign does with its start error, a correct loop reads -1,
 because the error keeps growing for about 25 cycles after a step whichever way the fine code moves.
+A loop that never moves its fine code stays on the ramp and reads 0, which fails the row (note
+"Dead loop read a correction of +1"). The whole loop and the settling run take the floor of their
+start-error sign from the count errors of their last 32 cycles.
 
 The bench exits non-zero when ngspice fails or stops early, when a measure is missing, when the loop
 is not tracking through the leg, when a part of the split pair is not built, or when the leg does
 not start in lock. The settling run's other figures are printed with the prefix settling_.
 
-## 4. Simulation settings
+## 5. Simulation settings
 
 The transient uses trapezoidal integration with a maximum step of 4.8 ps, 50 steps a DCO period, at
 tt and ss. At ff a 4.8 ps step stopped the five blocks on a nan solution in the step in which clk4
@@ -145,68 +184,79 @@ fine code 77 ran at 4.15339 GHz with trtol 7 and at 4.15797 GHz with trtol 1, ag
 4.15779 GHz of the whole loop's preset run at trtol 1, which is 0.06 fine step. The leg's own
 open-loop flush at the settled code ran within 0.2 fine step of the open-loop run.
 
-## 5. Results
+## 6. Results
 
 The figures of the split pair are listed below. Each column comes from one run of
-`signoff sim -j 1 signoff/adpll.toml loop --corner C` at commit a5e05dd, on the schematic of
-the blocks with junction geometry on every device, the dither off and the logic at its latency
-of 3.5 cycles with the reset synchronisers and the registered readers of e. The self-test reads
-the phase at each end of its window to an eighth, so it can differ from the waveform count by up
-to one eighth.
+`signoff sim signoff/adpll.toml loop --corner C` at commit 423ace4, on the schematic of the blocks
+with junction geometry on every device, the dither off and the logic at its latency of 3.5 cycles
+with the reset synchronisers and the registered readers of e. The settling run's figures are from
+the stand-ins, the leg's from the transistors, and the agreement compares the model with the leg.
+The self-test reads the phase at each end of its window to an eighth, so it can differ from the
+waveform count by up to one eighth.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settling run: mean error, last 32 cycles (ps) | -4.70 | -4.57 | -4.82 |
-| settling run: mean error, the 32 cycles before (ps) | -0.82 | -1.02 | -1.95 |
-| settling run: settle cycle | 66 | 65 | 66 |
-| leg: error at tracked cycle 0 (periods) | +0.0018 | +0.0010 | +0.0001 |
+| settling run: mean error, last 32 cycles (ps) | -4.58 | -4.89 | -4.05 |
+| settling run: mean error, the 32 cycles before (ps) | -0.60 | -1.14 | -1.58 |
+| settling run: settle cycle | 67 | 65 | 66 |
+| settling run: mean waveform error less e, last 32 cycles (ps) | -0.82 | -1.13 | -0.29 |
+| delay run: samplers' decision after ref_clk (ps) | 19.35 | 30.15 | 14.10 |
+| delay run: samples' clock to output (ps) | 33.5 | 49.1 | 24.2 |
+| delay run: counter after ph0 (ps) | 30.7 | 41.2 | 23.8 |
+| delay run: counter after ph0 (eighths) | 1.02 | 1.37 | 0.79 |
+| delay run: copy after ph4 (ps) | 22.8 | 31.1 | 17.0 |
+| delay run: clk0 after ph0, clk4 after ph4 (ps) | 1.83, 1.50 | 2.18, 1.79 | 1.38, 1.10 |
+| divider run: div_clk after clk4 (ps) | 24.0 | 36.3 | 16.5 |
+| reference path run: buffer, dither delay (ps) | 22.1, 35.2 | 29.9, 45.7 | 17.0, 27.6 |
+| leg: own samplers' decision after ref_clk (ps) | 19.90 | 24.25 | 14.20 |
+| leg: error at tracked cycle 0 (periods) | -0.0002 | +0.0260 | -0.0005 |
 | leg: release to its clk4 edge (periods) | 0.501 | 0.500 | 0.500 |
-| leg: worst held cycle, periods less N | 0.0076 | 0.0105 | 0.0033 |
-| leg: ten held cycles, periods less 10 N | 0.0172 | 0.0221 | 0.0044 |
-| leg: mean error over the held cycles (ps) | 1.66 | 1.10 | 0.38 |
-| leg: worst held error (ps) | 2.76 | 5.78 | 1.21 |
+| leg: worst held cycle, periods less N | 0.0079 | 0.0019 | 0.0046 |
+| leg: ten held cycles, periods less 10 N | 0.0019 | 0.0146 | 0.0029 |
+| leg: mean error over the held cycles (ps) | 1.13 | 4.71 | 0.24 |
+| leg: worst held error (ps) | 2.37 | 6.26 | 1.00 |
+| leg: error less the open-loop ramp ten cycles after the landing (period) | -0.159 | +0.161 | -0.157 |
+| leg: floor of the correction sign (period) | 0.0178 | 0.0074 | 0.0104 |
 | leg: correction of the word step | +1 | +1 | +1 |
-| leg: mean increment after the landing, below the open-loop ramp (period) | 0.014 | 0.017 | 0.016 |
-| leg: self-test less waveform count (eighths) | 0.10 | 0.55 | 0.04 |
+| leg: self-test less waveform count (eighths) | 0.17 | 0.53 | 0.08 |
 | leg: SELFTEST read-back (eighths) | -13 | +20 | -8 |
 | leg: step landing (tracked cycle) | 13 | 13 | 13 |
-| model against the leg after the step (%) | 5.5 | 6.5 | 3.4 |
+| model against the leg after the step (%) | 7.1 | 3.9 | 3.9 |
 | band | 9 | 2 | 22 |
 | open-loop DCO at the settled code (GHz) | 4.15337 | 4.15197 | 4.15645 |
 | fine step (MHz) | 3.014 | 4.782 | 1.527 |
 | word step (MHz) | +40 | -40 | +40 |
-| samplers' decision after ref_clk (ps) | 9.87 | 13.47 | 7.28 |
 | leg: maximum step (ps) | 4.8 | 4.8 | 4.0 |
-| leg: time points | 23,959 | 23,963 | 30,353 |
-| leg: CPU a time point (ms) | 32.5 | 31.2 | 32.8 |
-| CPU: DCO search (min) | 1.1 | 0.6 | 0.7 |
-| CPU: settling run (min) | 1.8 | 1.9 | 2.0 |
-| CPU: open-loop run (min) | 0.5 | 0.5 | 0.8 |
-| CPU: leg transient (min) | 13.0 | 12.5 | 16.6 |
-| CPU: model run (min) | 0.05 | 0.05 | 0.05 |
-| CPU: whole bench (min) | 16.3 | 15.5 | 20.1 |
+| leg: CPU a time point (ms) | 20.6 | 19.5 | 21.0 |
+| CPU: DCO search (min) | 0.6 | 0.5 | 0.6 |
+| CPU: settling run, of which the delay and reference path runs (min) | 2.4, 1.4 | 2.3, 1.2 | 2.9, 1.9 |
+| CPU: open-loop run (min) | 0.3 | 0.3 | 0.5 |
+| CPU: leg transient (min) | 8.2 | 7.8 | 10.6 |
+| CPU: model run (min) | 0.03 | 0.03 | 0.04 |
+| CPU: whole bench (min) | 11.6 | 11.0 | 14.6 |
 
-The leg starts within 0.002 period of lock at every corner and holds the ten cycles within 6 ps.
-After the word step the error still grows at the end of the run, and the model follows it within
-6.5% of its rms. The tt run holds 929 transistors in the five blocks, the dither delay and the top
-level.
+Every row is met at every corner. The error less the open-loop ramp has the opposite sign to the
+step at every corner, and 8.9 to 22 times the floor, so a loop that corrects reads +1 with room.
+At ss the leg started 0.026 period (6.3 ps) from lock at its own samplers' decision, because the
+start was placed with the delay run's decision, 5.9 ps later. The first error is taken at the
+leg's own instant and the model starts from it.
 
-The settling run ends 4.6 to 4.8 ps below lock at every corner, against 0.7 to 3.7 ps with the
-filter of 0.5 cycles. The run starts 0.15 period from lock, the error overshoots, and it returns on
-the filter's slow pole, about Ki/Kp = 0.011 a cycle, so the last window lies on that tail. The
-window before it reads -0.8 to -1.9 ps, and over the last 48 cycles the 16-cycle means lie between
--3.4 and -5.0 ps. The logic's own e over the last window is -2 sixteenths of an eighth (-3.76 ps) at
-every corner, a sawtooth of one TDC code in steps of 2 sixteenths, because the reference edge walks
-through the eighths by 25/64 of a period a cycle.
+The settling run ends 4.1 to 4.9 ps below lock at every corner. The run starts 0.15 period from
+lock, the error overshoots, and it returns on the filter's slow pole, about Ki/Kp = 0.011 a cycle,
+so the last window lies on that tail. The window before it reads -0.6 to -1.6 ps. The logic's own
+e over the last window is -2 sixteenths of an eighth (-3.76 ps) at every corner, a sawtooth of one
+TDC code in steps of 2 sixteenths, because the reference edge walks through the eighths by 25/64 of
+a period a cycle. With the stand-ins at the measured delays instead of the earlier literals, the
+settling run moved by +0.12, -0.32 and +0.77 ps at tt, ss and ff (runs of commit a5e05dd against
+these).
 
-The leg is one reference cycle longer than with the earlier reset, 44 cycles in all. These runs
-shared the machine with up to six other simulations, and a time point of the leg cost 31 to 33 ms
-of CPU. The same time points cost 52 to 56 ms in the runs of commit 6673175, also made beside other
-benches, so a bench's CPU varies with the machine's load and not only with the deck.
-Without step corners the tt leg took 7% fewer time points a reference cycle than with them (25,756
-time points for one more cycle, at an earlier stage).
+The model's agreement with the open-loop ramp taken off both runs reads 7.1, 3.9 and 3.9%. The
+runs of commit a5e05dd, scored the same way, read 41.2, 25.9 and 21.8% (note "Agreement after the
+ramp is taken off"). These runs shared the machine with up to four other simulations, and a time
+point of the leg cost 20 to 21 ms of CPU, against 31 to 33 ms in the runs of commit a5e05dd, so a
+bench's CPU varies with the machine's load and not only with the deck.
 
-## 6. Whole loop
+## 7. Whole loop
 
 With ADPLL_LOOP=whole the bench runs every cycle on transistors. After the DCO search and the
 register plan of the leg (without the feed-forward, self-test and step writes), a preset run of the
@@ -224,7 +274,7 @@ whole loop runs at tt by `make loop` and at ss and ff by `make loop-corners`, ou
 The figures of the whole loop at tt are listed below. They come from one run of
 `ADPLL_LOOP=whole signoff sim signoff/adpll.toml loop --corner tt` (`make loop`) on the deck of
 this stage (schematic, junction geometry on every device, the dither delay in the reference path
-with the dither off). That deck still had step corners from 20 to 75 ps at tt, which section 4 no
+with the dither off). That deck still had step corners from 20 to 75 ps at tt, which section 5 no
 longer places there.
 
 | Figure | Value | Limit |
@@ -243,9 +293,10 @@ longer places there.
 | main transient | 90,758 time points, 69.1 CPU-minutes | |
 | whole bench | 88.1 CPU-minutes | |
 
-The samplers decide 10.0 ps after ref_clk crosses half supply, measured on the reference buffer
-and the fourteen samplers with one sampler's pair crossing at the ring's slope (19.4 mV/ps) and
-the crossing halved nine times between a late and an early reading. The loop aligns the ring
+In that run the samplers' delay, 10.0 ps after ref_clk crosses half supply, came from an aperture
+deck of the reference buffer and the fourteen samplers, with one sampler's pair crossing at the
+ring's slope (19.4 mV/ps). The whole loop now takes its instant from the delay run of section 3,
+which reads about 19.4 ps at tt, and it has not been run since. The loop aligns the ring
 with that instant, so at the ref_clk crossing the same window reads 11.03 ps. The logic's own e
 over the last window is -5.6 ps, a sawtooth of one TDC step that repeats every 8 cycles, because
 the reference edge walks through the eighths by 25/64 of a period a cycle. The plot

@@ -20,9 +20,23 @@ the model's run take the same figures. Two short transistor runs are added to th
    fourteen samplers, give the pad-to-dither and dither-to-ref_clk delays.
 
 The divider's clk4 to div_clk delay comes from its own run as before. The model gets the counter,
-copy, clk4 tap and ph4 to div_clk delays, with the samplers' decision as its aperture.
+copy, clk4 tap and ph4 to div_clk delays, with the leg's own samplers' decision as its aperture.
 
-At tt the first run measured the samplers' decision 19.35 ps after ref_clk, against 9.87 ps from
-the earlier aperture deck, and the counter 30.7 ps (1.02 eighths) after ph0. The taps read 1.8 and
-1.5 ps, the buffer 22.1 ps and the dither delay 35.2 ps. The two runs add about 1.8 CPU-minutes at
-tt, and the aperture deck's 0.6 CPU-minutes are gone.
+The runs of commit 423ace4 measured the figures below. The two runs took 1.4, 1.2 and 1.9
+CPU-minutes at tt, ss and ff, and the aperture deck's 0.6 CPU-minutes are gone.
+
+| Delay (ps) | tt | ss | ff |
+|---|---|---|---|
+| samplers' decision after ref_clk, earlier aperture deck | 9.87 | 13.47 | 7.28 |
+| samplers' decision after ref_clk, delay run | 19.35 | 30.15 | 14.10 |
+| samples' clock to output (literal 30) | 33.5 | 49.1 | 24.2 |
+| counter after ph0 (literal one eighth, 30.1) | 30.7 | 41.2 | 23.8 |
+| copy after ph4 (literal one eighth) | 22.8 | 31.1 | 17.0 |
+| clk0 after ph0, clk4 after ph4 (literal 10) | 1.8, 1.5 | 2.2, 1.8 | 1.4, 1.1 |
+| reference buffer (literal 10) | 22.1 | 29.9 | 17.0 |
+| dither delay at code 0 (literal 20) | 35.2 | 45.7 | 27.6 |
+| div_clk after clk4, divider run | 24.0 | 36.3 | 16.5 |
+
+The samplers' decision moved most, and the waveform error takes the DCO phase at it (note
+"Transistor decode read behind the waveform"). The settling run's lock moved by +0.12, -0.32 and
++0.77 ps at tt, ss and ff.

@@ -8,8 +8,8 @@ read 22.5, 11.2, 7.4, 7.7, 17.7 and 27.3%.
 
 The open-loop ramp of the step is now taken off both trajectories before the rms. The scale is
 then the error that the transistor loop still has to correct, and the difference is unchanged.
-The known-plant check (`python3 -m model.agreement --corner C`, 32 tracked cycles) gives the
-figures below.
+The known-plant check (known_check in model/agreement.py, 32 tracked cycles, run with the
+gains below) gives the figures below.
 
 | Fine step of the model | tt | ss | ff |
 |---|---|---|---|
