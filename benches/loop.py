@@ -199,8 +199,9 @@ def settling_run(header, netlist, corner, codes):
 
 def stand_in_delays(results):
     """The settling run's measured delays in the model's terms, in seconds."""
-    names = {"counter_delay_s": "settling_counter_delay_ps", "copy_delay_s": "settling_copy_delay_ps",
-             "clk4_delay_s": "settling_tap4_delay_ps"}
+    names = {"counter_delay_s": "settling_counter_delay_ps",
+             "copy_delay_s":    "settling_copy_delay_ps",
+             "clk4_delay_s":    "settling_tap4_delay_ps"}
     if not all(name in results for name in list(names.values()) + ["settling_divider_delay_ps"]):
         return {}
     delays = {key: results[name] * 1e-12 for key, name in names.items()}

@@ -358,8 +358,8 @@ def ramp(time, start, vdd=0.7, edge=20e-12):
 def test_reference_path_splits_dither_and_buffer():
     time = np.arange(0, 4e-9, 1e-12)
     source = 3.0e-9
-    waves = {"time": time, "v(ref_in)": ramp(time, source), "v(ref_dither)": ramp(time, source + 52e-12),
-             "v(ref_clk)": ramp(time, source + 71e-12)}
+    waves = {"time": time, "v(ref_in)": ramp(time, source),
+             "v(ref_dither)": ramp(time, source + 52e-12), "v(ref_clk)": ramp(time, source + 71e-12)}
     found = settling.reference_path(waves, 0.7, source)
     assert found["dither_delay"] == pytest.approx(52e-12, abs=0.1e-12)
     assert found["buffer_delay"] == pytest.approx(19e-12, abs=0.1e-12)
