@@ -110,7 +110,8 @@ the clock loads of the divider and output buffer, and takes 24 reference edges s
 apart, each a golden-ratio fraction of a ring period later than whole periods. The samplers'
 decision is the delay after the ref_clk crossing at which the eight samples, read 300 ps after it,
 best match the ring phase read from ph0's own half-supply crossings, with tap k high from k/8 to
-k/8 + 1/2 of a period. The waveform error takes the DCO phase at that instant. The deck places step
+k/8 + 1/2 of a period. The settling run's waveform error takes the DCO phase at that instant. The
+deck places step
 corners every 5 ps across each decision. The reference path run is the dither bench's deck of the
 dither delay and the reference buffer loaded by the fourteen samplers.
 
@@ -127,8 +128,9 @@ samplers' decision, from interpolated ph0 and ph4 edges. A positive error is a l
 In the leg the samplers' decision is the one that the leg's own eight samples show, from the
 start write to the end of the run, found as in the delay run (section 3). At ss it lay 5.9 ps
 before the delay run's, because the leg has no step corners across the decision at ss (note
-"Transistor decode read behind the waveform"). The cycle at which the divider starts on the new word is the one at which the logic's own e gains
-0.1 period a cycle against the waveform error taken with the old word. The figures of the leg are
+"Transistor decode read behind the waveform"). The cycle at which the divider starts on the new
+word is the one at which the logic's own e gains 0.1 period a cycle against the waveform error
+taken with the old word. The figures of the leg are
 listed below.
 
 | Figure | Meaning |
