@@ -111,9 +111,8 @@ apart, each a golden-ratio fraction of a ring period later than whole periods. T
 decision is the delay after the ref_clk crossing at which the eight samples, read 300 ps after it,
 best match the ring phase read from ph0's own half-supply crossings, with tap k high from k/8 to
 k/8 + 1/2 of a period. The settling run's waveform error takes the DCO phase at that instant. The
-deck places step
-corners every 5 ps across each decision. The reference path run is the dither bench's deck of the
-dither delay and the reference buffer loaded by the fourteen samplers.
+deck places step corners every 5 ps across each decision. The reference path run is the dither
+bench's deck of the dither delay and the reference buffer loaded by the fourteen samplers.
 
 The model's run of the leg's step gets the counter, copy and clk4 tap delays, the ph4 to div_clk
 delay (tap and divider) and, as its aperture, the leg's own sampling instant (section 4).
