@@ -271,11 +271,12 @@ def shift_lines(vdd, release_cycle, sampling_delay, ratio, period_guess, process
 
 
 def deck(header, netlist, corner, stop_time, max_step, rotation=0, shift=None, read_back=False,
-         xtrtol=None, title="whole loop"):
+         xtrtol=None, title="whole loop", samples=False):
     """The five blocks as transistors in the generated top level, with the logic in d_cosim.
 
     shift is None or the control lines and stop times of shift_lines, read_back adds reg_rdata
-    to the VCD, and xtrtol sets the truncation tolerance that XSPICE devices otherwise pin to 1.
+    to the VCD, xtrtol sets the truncation tolerance that XSPICE devices otherwise pin to 1, and
+    samples writes ref_clk and the eight phase samples to samples.txt.
     """
     vdd = corner["vdd"]
     ports = top_ports()
@@ -290,6 +291,8 @@ def deck(header, netlist, corner, stop_time, max_step, rotation=0, shift=None, r
     breakpoints = "\n".join(step_corners(corner["corner"])) or "* none at this corner"
     settings = [f"set xtrtol={xtrtol:g}"] if xtrtol is not None else []
     settings += ["set wr_singlescale", "set wr_vecnames"]
+    written = ("wrdata samples.txt v(xtop.ref_clk) "
+               + " ".join(f"v(xtop.s{k})" for k in range(8))) if samples else ""
     if shift is None:
         transient = [f"tran {max_step} {stop_time} 0 {max_step} uic"]
     else:
@@ -335,6 +338,7 @@ cload_n clk_out_n 0 {OUTPUT_LOAD}
 let tran_end = time[length(time)-1]
 print tran_end
 wrdata analog.txt v(xtop.ph0) v(xtop.ref_clk) v(xtop.div_clk) v(xtop.clk4) v(xtop.ph4) i(vsupply)
+{written}
 eprvcd {' '.join(observed)} > digital.vcd
 rusage all
 echo run_complete
@@ -429,6 +433,20 @@ def read_run(folder, vdd):
     return edges, signals
 
 
+def leg_decision(folder, vdd, edges, skip=FIRST_EDGE):
+    """The samplers' decision after the ref_clk crossing as the run's own samplers took it, and
+    the sample bits that miss the ring there."""
+    data = np.loadtxt(Path(folder) / "samples.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 10:
+        raise waveform.MeasurementError(f"samples.txt has {data.shape[1]} columns, 10 expected")
+    time = data[:, 0]
+    rises = waveform.rising_edges(time, data[:, 1], vdd / 2)
+    last = min(edges["ph0"][-1], time[-1]) - waveform.SAMPLE_READ - REFERENCE_PERIOD / 4
+    rises = rises[(rises > skip) & (rises < last)]
+    words = waveform.sample_words(time, data[:, 2:], rises, vdd)
+    return waveform.decision_delay(edges["ph0"], rises, words)
+
+
 def restart_release(signals):
     """Time of the last restart release in the VCD, at the logic output's mid-swing."""
     if "xtop.d_restart" not in signals:
@@ -462,6 +480,19 @@ def tracked_error(edges, signals, ratio, delay=0.0):
     # filter took on that edge.
     logic = waveform.bus(signals, "e_dbg", 16, reference + E_DBG_READ, signed=True) / 16.0 / 8
     return error, logic, reference
+
+
+def first_tracked_edge(edges, signals, reference):
+    """Index of the first ref_clk rise taken with tracking high, and of the edge paired with the
+    divider start, reference[0]."""
+    if "tracking" not in signals:
+        raise waveform.MeasurementError("tracking flag missing from the VCD")
+    tracked = edges["ref_clk"][waveform.sample(signals["tracking"], edges["ref_clk"]) == 1]
+    if tracked.size == 0:
+        raise waveform.MeasurementError("the loop never started tracking")
+    first = int(np.searchsorted(edges["ref_clk"], tracked[0]))
+    paired = int(np.searchsorted(edges["ref_clk"], reference[0]))
+    return first, paired
 
 
 # ------------------------------------------------------------------------------------------------
@@ -511,7 +542,10 @@ def figures(folder, vdd, ratio, delay=0.0):
     }
     # a run started near zero error shows no correction, and prints no sign for its row
     if abs(error[0]) >= CORRECTION_LEAST:
-        results["correction_sign"] = waveform.correction_sign(error, CORRECTION, CORRECTION_LEAST)
+        counts = waveform.cycle_count_errors(edges["ph0"], edges["ref_clk"] + delay,
+                                             last - WINDOW, last, ratio)
+        results["correction_sign"] = waveform.correction_sign(
+            error, CORRECTION, waveform.sign_floor(counts), CORRECTION_LEAST)
     return results, error_ps, logic_ps
 
 
@@ -716,10 +750,15 @@ def leg_figures(folder, vdd, ratios, schedule, delay, period_ps):
                                          tracked + HOLD_CYCLES, ratios[0])
     selftest, result, counted = selftest_error(edges, signals, schedule, ratios, delay)
     held = applied[:HOLD_CYCLES] * period_ps
+    floor = waveform.sign_floor(counts)
+    cycles = waveform.CORRECTION_CYCLES
     figures = {
         "count_error_periods": abs(waveform.worst(counts)),
         "count_error_hold_periods": abs(counts.sum()),
-        "correction_sign": waveform.step_correction_sign(applied, step, landing),
+        "correction_sign": waveform.step_correction_sign(applied, step, landing, floor),
+        "correction_excess_periods": float(applied[landing + cycles] - applied[landing]
+                                           - cycles * step),
+        "correction_floor_periods": floor,
         "selftest_error_lsb": abs(selftest),
         "selftest_eighths": result,
         "selftest_counted_eighths": counted,
@@ -736,7 +775,7 @@ def leg_figures(folder, vdd, ratios, schedule, delay, period_ps):
 
 
 def agreement_leg(corner, band, preset, gain, ratios, frequency, fine_step_hz, start_error,
-                  tracked_cycles, delay):
+                  tracked_cycles, delay, delays=None):
     """What the leg measured, for the model's run of the same step.
 
     | Key | Meaning |
@@ -753,9 +792,11 @@ def agreement_leg(corner, band, preset, gain, ratios, frequency, fine_step_hz, s
     | tracked_cycles | tracked cycles measured |
     | sampling_delay_s | ref_clk crossing to the samplers' decision |
 
-    The open-loop frequency is taken at the settled whole code, which the register plan writes
-    as fine before the start; the preset then moves it by fine_fraction and the whole-code
-    difference.
+    delays adds the counter, copy, clk4 tap and divider delays that the settling run measured
+    (counter_delay_s, copy_delay_s, clk4_delay_s, divider_delay_s), in place of the model's
+    corner figures. The open-loop frequency is taken at the settled whole code, which the
+    register plan writes as fine before the start. The preset then moves it by fine_fraction
+    and the whole-code difference.
     """
     whole, fraction = preset
     return {
@@ -772,4 +813,5 @@ def agreement_leg(corner, band, preset, gain, ratios, frequency, fine_step_hz, s
         "start_error_periods": float(start_error),
         "tracked_cycles": int(tracked_cycles),
         "sampling_delay_s": float(delay),
+        **{key: float(value) for key, value in (delays or {}).items()},
     }
