@@ -10,6 +10,8 @@ from cosim import judge
 from cosim.harness import (BAND, CLEAR_LOST, CONTROL, DITHER, ENABLE, FEEDFORWARD_OFF, FINE,
                            GAIN, HOLD, MANUAL, RELOCK, REFERENCE_PS, SELFTEST, SELFTEST_START,
                            START, STATUS, HarnessError, signed16)
+from cosim.register_map import (CORRECTION_PAIRS, LEARN, LEARN_ENABLE, LEARNING, MISSED_BIT,
+                                corrections_of)
 from model.plant import DITHER_TRIM_RESET, DITHER_TRIMS, Parameters
 
 REFERENCE_HZ      = 400e6
@@ -30,6 +32,12 @@ TRIM_WINDOW       = 1024       # cycles of one trim decision in the logic
 TRIM_WINDOWS      = 22         # trim decisions a convergence case runs
 TRIM_SETTLED      = 6          # last decisions that must stay within a code of the best trim
 TRIM_SHARE        = 0.05       # step change a trim code in the plant
+
+LEARN_WINDOW      = 512        # samples of the code-width window
+LEARN_SETTLE      = 24         # cycles from the window's end to the last correction written
+LATE_PHASES_S     = (0.0,) * 4 + (5e-12,) * 4
+MISSED_OFFSET_S   = 32e-12     # sampler 2's offset that leaves code 2 without width near 4 GHz
+WORD_RANGE        = 1024       # D in sixteenths of an eighth, modulo 64 eighths
 
 COLD_WORDS        = (9.0, 10.0, 10.390625, 11.25, 12.0)
 COLD_CORNERS      = ("tt", "ss", "ff")
@@ -447,6 +455,111 @@ def dither_trim(loop, case, result):
                   trims=trims, best_trim=best)
 
 
+# ================================================================================================
+# Code-width learning
+# ================================================================================================
+
+def contract_corrections(counts):
+    """Corrections in sixteenths from the eight code counts of a 512-sample window.
+
+    Integer form of the contract between the model and the logic (Loop logic, section 3.1). A
+    code never hit gives eight zeros and True.
+    """
+    counts = [int(count) for count in counts]
+    if len(counts) != 8 or sum(counts) != LEARN_WINDOW or min(counts) < 0:
+        raise HarnessError(f"code counts {counts} are not eight counts of {LEARN_WINDOW}")
+    if min(counts) == 0:
+        return [0] * 8, True
+    spread = sum(count * (15 - 2 * code) for code, count in enumerate(counts))
+    corrections, below = [], 0
+    for code, count in enumerate(counts):
+        middle = 8 * (2 * below + count) - spread
+        corrections.append(16 * code - 56 - ((middle + 32) >> 6))
+        below += count
+    return corrections, False
+
+
+def wrapped(word):
+    return (word + WORD_RANGE // 2) % WORD_RANGE - WORD_RANGE // 2
+
+
+def word_misses(loop, corrections, first):
+    """Cycles where D differs from the model's decode plus the correction of its code.
+
+    Cycles before first are held to the decode alone, because no correction is written yet.
+    """
+    record = loop.record
+    misses = 0
+    for cycle, (word, model, code) in enumerate(zip(record["d"], record["d_model"],
+                                                     record["code"])):
+        if np.isnan(word) or first is not None and first <= cycle < first + LEARN_SETTLE:
+            continue
+        added = corrections[code] if first is not None and cycle >= first else 0
+        misses += int(word) != wrapped(int(model) + added)
+    return misses
+
+
+def code_widths(loop, case, result):
+    """Cold start with the learning window, against the contract's corrections bit for bit."""
+    learn = case.get("learn", True)
+    if not learn:
+        loop.write(LEARN, 0)
+    limit = cycles_of(COLD_LIMIT_US) + 2 * LOCK_CONFIRM
+    start = start_loop(loop, case, False)
+    if case.get("lock", True):
+        yield (settled(loop, start, limit), limit + 8)
+    else:
+        yield (lambda run: run.cycle > start + 8 and run.state not in (LEARNING,)
+               and any(state == LEARNING for state in run.record["state"][start:])
+               or run.cycle > start + limit, limit + 8)
+        yield LOCK_CONFIRM
+    for address in (LEARN, *CORRECTION_PAIRS):
+        loop.read(address)
+    yield len(CORRECTION_PAIRS) + 3
+
+    record = loop.record
+    window = np.flatnonzero(record["window"])
+    counts = np.bincount(np.asarray(record["code"])[window], minlength=8)
+    learnt = corrections_of(loop.reads)
+    missed_status = bool(loop.bit(MISSED_BIT))
+    missed_read = bool(loop.reads[LEARN] & 2)
+    misses = []
+    if learn:
+        if window.size != LEARN_WINDOW or window[-1] - window[0] != LEARN_WINDOW - 1:
+            raise HarnessError(f"window of {window.size} samples, not {LEARN_WINDOW} in a row")
+        expected, missed = contract_corrections(counts)
+        if learnt != expected:
+            misses.append(f"corrections {learnt}, contract {expected}")
+        if not missed and not any(expected):
+            misses.append("contract corrections all zero, so the case cannot tell")
+        if missed_status != missed or missed_read != missed:
+            misses.append(f"missed status {missed_status} and read {missed_read}, counts {counts}")
+        if case.get("expect_missed", False) != missed:
+            misses.append(f"counts {counts.tolist()}")
+        first = int(window[-1]) + 1
+    else:
+        expected = [0] * 8
+        if window.size or LEARNING in record["state"]:
+            misses.append("learning ran while disabled")
+        if any(learnt) or missed_status:
+            misses.append(f"corrections {learnt} with learning off")
+        first = None
+    word_errors = word_misses(loop, learnt, first)
+    if word_errors:
+        misses.append(f"D off the decode and correction in {word_errors} cycles")
+
+    figure, unit = float(sum(abs(value) for value in learnt)), "sixteenths"
+    if case.get("lock", True):
+        lock_us, false = lock_figures(loop, start)
+        lock_verdict(result, lock_us, false, COLD_LIMIT_US)
+        if result["detail"]:
+            misses.append(result["detail"])
+        figure, unit = result["figure"], "us"
+    result.update(passed=not misses, figure=figure, unit=unit, detail="; ".join(misses),
+                  counts=counts.tolist(), corrections=learnt, contract=expected,
+                  word_cycles=sum(not np.isnan(word) for word in record["d"]))
+
+
 SCENARIOS = {
     "cold_start":     cold_start,
     "word_step":      word_step,
@@ -458,6 +571,7 @@ SCENARIOS = {
     "word_sequence":  word_sequence,
     "feedforward":    feedforward_jump,
     "dither_trim":    dither_trim,
+    "code_widths":    code_widths,
 }
 
 
@@ -498,6 +612,33 @@ def dither_trim_cases():
     return cases
 
 
+def threshold_plant(corner, spacing_s=(0.0,) * 8, offsets_s=(0.0,) * 8):
+    params = dataclasses.replace(Parameters.for_corner(corner), spacing_s=tuple(spacing_s),
+                                 sampler_offset_s=tuple(offsets_s))
+    return params.to_json()
+
+
+def learning_cases():
+    """Code-width learning on plants whose TDC thresholds are off their eighths."""
+    spread = np.random.default_rng(6)
+    spacing = tuple(float(value) for value in spread.normal(0.0, 3e-12, 8))
+    offsets = tuple(float(value) for value in spread.normal(0.0, 2e-12, 8))
+    missed = tuple(MISSED_OFFSET_S if node == 2 else 0.0 for node in range(8))
+    base = dict(kind="code_widths", start_phase=0.37, seed=1)
+    return [
+        dict(base, name="learn_late_phases_tt", corner="tt", word=10.390625,
+             params=threshold_plant("tt", LATE_PHASES_S)),
+        dict(base, name="learn_spread_ss", corner="ss", word=11.25,
+             params=threshold_plant("ss", spacing, offsets)),
+        dict(base, name="learn_spread_dither_ff", corner="ff", word=9.0, dither=True,
+             params=threshold_plant("ff", spacing, offsets)),
+        dict(base, name="learn_missed_code_tt", corner="tt", word=10.0, lock=False,
+             expect_missed=True, params=threshold_plant("tt", offsets_s=missed)),
+        dict(base, name="learn_off_tt", corner="tt", word=10.390625, learn=False,
+             params=threshold_plant("tt", LATE_PHASES_S)),
+    ]
+
+
 def bench_cases():
     """Every case of the logic bench, in the order that it prints them."""
     tt = dict(corner="tt", start_phase=0.37, seed=1)
@@ -531,6 +672,7 @@ def bench_cases():
     ]
 
     cases += dither_trim_cases()
+    cases += learning_cases()
     cases += cold_start_cases(phases=DITHER_PHASES, dither=True)
 
     # A step of 40 MHz, as the transistor agreement run takes it

@@ -9,7 +9,12 @@ from collections import deque
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
+from cosim.register_map import (  # noqa: F401
+    BAND, BUSY_BIT, CLEAR_LOST, CONTROL, DITHER, ENABLE, FAILED_BIT, FEEDFORWARD_OFF, FINE, GAIN,
+    HOLD, LOCKED_BIT, LOST_BIT, MANUAL, MISSED_BIT, RELOCK, SELFTEST, SELFTEST_LONG, SELFTEST_START,
+    START, STATE_SHIFT, STATUS, WORD_HIGH, WORD_LOW)
 from model.plant import DITHER_TRIM_RESET
+from model.tdc_decode import decode, fine_code
 
 # ================================================================================================
 # Timing of the plant's ports
@@ -20,28 +25,6 @@ SAMPLE_DELAY_PS = 50      # reference edge to the TDC outputs
 DIVIDER_HIGH    = 2       # DCO periods that div_clk stays high
 RESET_CYCLES    = 4
 SYNC_EDGES      = 2       # reference edges that the logic's reset synchroniser takes
-
-# ================================================================================================
-# Register map
-# ================================================================================================
-
-CONTROL, WORD_LOW, WORD_HIGH, STATUS, BAND, FINE, GAIN, SELFTEST = range(8)
-
-ENABLE          = 1 << 0
-START           = 1 << 1
-HOLD            = 1 << 2
-RELOCK          = 1 << 3
-SELFTEST_START  = 1 << 4
-SELFTEST_LONG   = 1 << 5
-DITHER          = 1 << 6
-MANUAL          = 1 << 7
-FEEDFORWARD_OFF = 1 << 8
-
-LOCKED_BIT  = 0
-LOST_BIT    = 1
-FAILED_BIT  = 2
-BUSY_BIT    = 8
-CLEAR_LOST  = 1 << 1
 
 WORD_ONE = 1 << 24
 
@@ -114,7 +97,9 @@ class ClosedLoop:
         self.reads = {}
         self.record = {name: [] for name in (
             "time_ps", "phase", "error_periods", "valid", "tracking", "locked", "lost", "failed",
-            "state", "band", "fine", "e", "word", "dither")}
+            "state", "band", "fine", "e", "word", "dither", "code", "window", "d",
+            "d_model")}
+        self.decode_inputs = None
 
     # --------------------------------------------------------------------------------------------
     # Case-side helpers
@@ -159,7 +144,7 @@ class ClosedLoop:
 
     @property
     def state(self):
-        return (self.status >> 4) & 0xF
+        return (self.status >> STATE_SHIFT) & 0xF
 
     # --------------------------------------------------------------------------------------------
     # Scheduler
@@ -242,6 +227,7 @@ class ClosedLoop:
         calibrate = int(dut.calibrate.value)
         self.tracking = int(dut.tracking.value)
         rdata = int(dut.reg_rdata.value)
+        self._read_word()
         if self.address == STATUS:
             self.status = rdata
         else:
@@ -268,7 +254,8 @@ class ClosedLoop:
         # edge. The true phase error is taken there so that a constant delay that no loop can
         # remove does not count against lock.
         moment = self.plant_time(now)
-        self.push(now + SAMPLE_DELAY_PS, TDC_OUTPUT, self.plant.reference_sample(moment + dither))
+        sample = self.plant.reference_sample(moment + dither)
+        self.push(now + SAMPLE_DELAY_PS, TDC_OUTPUT, sample)
         self.reference_phase = self.plant.phase(moment + self.plant.params.aperture_s)
         self.push(now + REFERENCE_PS // 2, REF_FALL)
         self.push(now + REFERENCE_PS, REF_RISE)
@@ -303,6 +290,21 @@ class ClosedLoop:
         record["word"].append(self.word)
         record["dither"].append(applied)
 
+        # Fine code of this edge's samples, and whether the learning window counts it
+        record["code"].append(fine_code(sample[0])[0])
+        record["window"].append(int(dut.widths.window.value))
+        record["d"].append(math.nan)
+        record["d_model"].append(math.nan)
+
+    def _read_word(self):
+        """D that the last falling edge registered, beside the model's decode of its inputs."""
+        if self.decode_inputs is None:
+            return
+        word, _valid = decode(*self.decode_inputs)
+        self.record["d"][-1] = self.dut.decode.d.value.to_signed()
+        self.record["d_model"][-1] = round(16 * word)
+        self.decode_inputs = None
+
     def _read_dither(self):
         """Dither code and trim that the logic drives for the coming edge."""
         self.dither = int(self.dut.dither.value)
@@ -330,6 +332,9 @@ class ClosedLoop:
 
     def _reference_fall(self):
         dut = self.dut
+        if self.record["d"]:
+            self.decode_inputs = (int(dut.s.value), int(dut.cr.value), int(dut.ch.value),
+                                  int(dut.cd.value))
         dut.ref_clk.value = 0
 
         # The filter pairs this reference edge with the last divider edge and q as read here.

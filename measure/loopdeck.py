@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from cosim.register_map import (BAND, CONTROL, ENABLE, FEEDFORWARD_OFF, FINE, GAIN,  # noqa: F401
+                                MANUAL, SELFTEST, START, WORD_HIGH, WORD_LOW)
+from cosim.register_map import SELFTEST_START as SELFTEST_RUN
 from measure import dco, spice, system, waveform
 
 ROOT          = Path(__file__).resolve().parents[1]
@@ -47,20 +50,6 @@ GAIN_FRACTION    = 3              # G in Q9.3
 GAIN_RANGE       = (50, 511)
 FINE_CODES       = 128
 
-# register map
-CONTROL          = 0
-WORD_LOW         = 1
-WORD_HIGH        = 2
-BAND             = 4
-FINE             = 5
-GAIN             = 6
-SELFTEST         = 7
-
-ENABLE           = 1 << 0
-START            = 1 << 1
-SELFTEST_RUN     = 1 << 4
-MANUAL           = 1 << 7
-FEEDFORWARD_OFF  = 1 << 8
 CONTROL_START    = MANUAL | START | ENABLE
 
 SELFTEST_CYCLES        = 32

@@ -34,6 +34,7 @@ module adpll_logic #(
   localparam logic [27:0] WORD_RESET        = 28'hA00_0000;
   localparam int          MODULATOR_LATENCY = 7;
   localparam int          SCALE_LATENCY     = 6;
+  localparam logic [7:0]  LEARN_CODES       = 8'd5;
 
   // A launched word reaches the divider on the fourth divider edge, enters ncmash on the fifth
   // and sets a ratio DIVIDER_LATENCY edges after it leaves the modulator. The gain scaling
@@ -118,6 +119,17 @@ module adpll_logic #(
   logic               dither_trim_load;
   logic [3:0]         dither_trim_value;
 
+  logic               learn_enable;
+  logic               learn_clear;
+  logic               learn_start;
+  logic               learning;
+  logic               learn_done;
+  logic               learn_missed;
+  logic               learn_fine_load;
+  logic               learn_fine_offset;
+  logic [55:0]        corrections;
+  logic [2:0]         tdc_code;
+
   assign rebase                  = sequence_rebase || preset_written;
 
   registers #(
@@ -146,6 +158,8 @@ module adpll_logic #(
     .band_faster           (band_faster),
     .band_slower           (band_slower),
     .dither_trim           (dither_trim),
+    .learn_missed          (learn_missed),
+    .corrections           (corrections),
     .reg_rdata             (reg_rdata),
     .enable                (enable),
     .start                 (start),
@@ -167,7 +181,9 @@ module adpll_logic #(
     .gain                  (gain),
     .dither_trim_load      (dither_trim_load),
     .dither_trim_value     (dither_trim_value),
-    .preset_written        (preset_written)
+    .preset_written        (preset_written),
+    .learn_enable          (learn_enable),
+    .learn_clear           (learn_clear)
   );
 
   sequencer control (
@@ -183,6 +199,8 @@ module adpll_logic #(
     .calibration_done        (calibration_done),
     .calibration_failed      (calibration_failed),
     .band_step_valid         (band_step_valid),
+    .learn_enable            (learn_enable),
+    .learn_done              (learn_done),
     .fine_code               (fine_code),
     .band                    (band),
     .band_limit              (band_limit),
@@ -192,6 +210,8 @@ module adpll_logic #(
     .calibrate               (calibrate),
     .tracking                (tracking),
     .calibration_start       (calibration_start),
+    .learn_start             (learn_start),
+    .learning                (learning),
     .rebase                  (sequence_rebase),
     .lock_active             (lock_active),
     .lock_clear              (lock_clear),
@@ -344,16 +364,46 @@ module adpll_logic #(
     .COUNT_DELAY  (COUNT_DELAY),
     .DIVIDER_SKEW (DIVIDER_SKEW)
   ) decode (
-    .ref_clk   (ref_clk),
-    .rst_n     (ref_rst_n),
-    .s         (s),
-    .cr        (cr),
-    .ch        (ch),
-    .cd        (cd),
-    .valid     (d_valid),
-    .d         (d),
-    .reference (reference)
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .s           (s),
+    .cr          (cr),
+    .ch          (ch),
+    .cd          (cd),
+    .corrections (corrections),
+    .valid       (d_valid),
+    .sample_code (tdc_code),
+    .d           (d),
+    .reference   (reference)
   );
+
+  // ==============================================================================================
+  // Code-width learning
+  // ==============================================================================================
+
+  // The window holds the fine code LEARN_CODES below the normalised one, so that the DCO runs
+  // fast and its phase sweeps the reference period. Its end loads the normalised code again.
+  logic       filter_fine_load;
+  logic [7:0] filter_fine_value;
+
+  code_learning widths (
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .start       (learn_start),
+    .active      (learning),
+    .clear       (calibration_start || learn_clear),
+    .code        (tdc_code),
+    .fine_load   (learn_fine_load),
+    .fine_offset (learn_fine_offset),
+    .done        (learn_done),
+    .missed      (learn_missed),
+    .corrections (corrections)
+  );
+
+  assign filter_fine_load  = fine_load || learn_fine_load;
+  assign filter_fine_value = !learn_fine_offset      ? fine_value
+                           : fine_value < LEARN_CODES ? 8'd0
+                           :                            fine_value - LEARN_CODES;
 
   // Feed-forward off passes a zero step. The gain still follows the word.
   /* verilator lint_off PINCONNECTEMPTY */
@@ -370,8 +420,8 @@ module adpll_logic #(
     .hold          (hold),
     .gain_load     (rebase),
     .gain_value    (gain),
-    .fine_load     (fine_load),
-    .fine_value    (fine_value),
+    .fine_load     (filter_fine_load),
+    .fine_value    (filter_fine_value),
     .fine_fraction (fine_fraction),
     .step_clear    (rebase),
     .step_valid    (scaled_valid),

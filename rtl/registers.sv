@@ -33,6 +33,8 @@ module registers #(
   input  logic               band_faster,
   input  logic               band_slower,
   input  logic [3:0]         dither_trim,
+  input  logic               learn_missed,
+  input  logic [55:0]        corrections,
   output logic [15:0]        reg_rdata,
   output logic               enable,
   output logic               start,
@@ -54,7 +56,9 @@ module registers #(
   output logic [11:0]        gain,
   output logic               dither_trim_load,
   output logic [3:0]         dither_trim_value,
-  output logic               preset_written
+  output logic               preset_written,
+  output logic               learn_enable,
+  output logic               learn_clear
 );
 
   // ==============================================================================================
@@ -69,6 +73,11 @@ module registers #(
   localparam logic [3:0] FINE      = 4'd5;
   localparam logic [3:0] GAIN      = 4'd6;
   localparam logic [3:0] SELFTEST  = 4'd7;
+  localparam logic [3:0] LEARN     = 4'd8;
+  localparam logic [3:0] CORRECT01 = 4'd9;
+  localparam logic [3:0] CORRECT23 = 4'd10;
+  localparam logic [3:0] CORRECT45 = 4'd11;
+  localparam logic [3:0] CORRECT67 = 4'd12;
 
   // ==============================================================================================
   // Writes
@@ -106,6 +115,8 @@ module registers #(
       dither_trim_load  <= 1'b0;
       dither_trim_value <= '0;
       preset_written    <= 1'b0;
+      learn_enable      <= 1'b1;
+      learn_clear       <= 1'b0;
     end else begin
       start             <= 1'b0;
       selftest_start    <= 1'b0;
@@ -114,6 +125,7 @@ module registers #(
       fine_load         <= 1'b0;
       preset_written    <= host_write;
       dither_trim_load  <= 1'b0;
+      learn_clear       <= 1'b0;
 
       if (reg_write) begin
         case (reg_address)
@@ -148,6 +160,10 @@ module registers #(
             dither_trim_value <= reg_wdata[15:12];
             dither_trim_load  <= 1'b1;
           end
+          LEARN: begin
+            learn_enable <= reg_wdata[0];
+            learn_clear  <= reg_wdata[1];
+          end
           default: ;
         endcase
       end
@@ -175,19 +191,41 @@ module registers #(
   // Reads
   // ==============================================================================================
 
+  // Two banks of eight, so that the new addresses add one select level and no decode to the
+  // read path, which has the least setup margin of the logic.
+  logic [15:0] low_bank;
+  logic [15:0] high_bank;
+
+  function automatic logic [15:0] correction_pair(input logic [13:0] pair);
+    return {pair[13], pair[13:7], pair[6], pair[6:0]};
+  endfunction
+
   always_comb begin
-    case (reg_address)
-      CONTROL:   reg_rdata = {7'd0, feedforward_off, manual, dither_enable, selftest_long, 1'b0,
-                              auto_relock, hold, 1'b0, enable};
-      WORD_LOW:  reg_rdata = word_low;
-      WORD_HIGH: reg_rdata = {4'd0, word_high};
-      STATUS:    reg_rdata = {7'd0, selftest_busy, state, word_pending, calibration_failed,
-                              lost_lock, locked};
-      BAND:      reg_rdata = {3'd0, band_limit, 3'd0, band};
-      FINE:      reg_rdata = {8'd0, fine_code};
-      GAIN:      reg_rdata = {dither_trim, gain};
-      SELFTEST:  reg_rdata = selftest_result;
-      default:   reg_rdata = '0;
+    case (reg_address[2:0])
+      LEARN[2:0]:     high_bank = {14'd0, learn_missed, learn_enable};
+      CORRECT01[2:0]: high_bank = correction_pair(corrections[13:0]);
+      CORRECT23[2:0]: high_bank = correction_pair(corrections[27:14]);
+      CORRECT45[2:0]: high_bank = correction_pair(corrections[41:28]);
+      CORRECT67[2:0]: high_bank = correction_pair(corrections[55:42]);
+      default:        high_bank = '0;
+    endcase
+  end
+
+  assign reg_rdata = reg_address[3] ? high_bank : low_bank;
+
+  always_comb begin
+    case ({1'b0, reg_address[2:0]})
+      CONTROL:   low_bank = {7'd0, feedforward_off, manual, dither_enable, selftest_long, 1'b0,
+                             auto_relock, hold, 1'b0, enable};
+      WORD_LOW:  low_bank = word_low;
+      WORD_HIGH: low_bank = {4'd0, word_high};
+      STATUS:    low_bank = {6'd0, learn_missed, selftest_busy, state, word_pending,
+                             calibration_failed, lost_lock, locked};
+      BAND:      low_bank = {3'd0, band_limit, 3'd0, band};
+      FINE:      low_bank = {8'd0, fine_code};
+      GAIN:      low_bank = {dither_trim, gain};
+      SELFTEST:  low_bank = selftest_result;
+      default:   low_bank = '0;
     endcase
   end
 

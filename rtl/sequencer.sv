@@ -20,6 +20,8 @@ module sequencer #(
   input  logic       calibration_done,
   input  logic       calibration_failed,
   input  logic       band_step_valid,
+  input  logic       learn_enable,
+  input  logic       learn_done,
   input  logic [7:0] fine_code,
   input  logic [4:0] band,
   input  logic [4:0] band_limit,
@@ -29,6 +31,8 @@ module sequencer #(
   output logic       calibrate,
   output logic       tracking,
   output logic       calibration_start,
+  output logic       learn_start,
+  output logic       learning,
   output logic       rebase,
   output logic       lock_active,
   output logic       lock_clear,
@@ -47,6 +51,7 @@ module sequencer #(
   localparam logic [3:0] HOLD      = 4'd7;
   localparam logic [3:0] FAILED    = 4'd8;
   localparam logic [3:0] PREPARE   = 4'd9;
+  localparam logic [3:0] LEARN     = 4'd10;
 
   logic [3:0] count;
   logic       manual_run;
@@ -64,9 +69,10 @@ module sequencer #(
   assign release_due  = enable && ((state == PREPARE && count == '0) || state == ALIGN
                                    || (starting && manual && !calibrate));
   assign rebase       = state == IDLE || state == FAILED || state == SEARCH
-                     || state == NORMALISE || release_loop;
+                     || state == NORMALISE || state == LEARN || release_loop;
   assign lock_clear   = starting;
   assign lock_active  = state == TRACK;
+  assign learning     = state == LEARN;
 
   // The divider domain's clear is released on the falling edge before restart falls, half a
   // reference period ahead of the divider's own release, because the clear tree cannot meet
@@ -95,6 +101,7 @@ module sequencer #(
       calibrate         <= 1'b0;
       tracking          <= 1'b0;
       calibration_start <= 1'b0;
+      learn_start       <= 1'b0;
       band_faster       <= 1'b0;
       band_slower       <= 1'b0;
       count             <= '0;
@@ -106,10 +113,12 @@ module sequencer #(
       restart           <= 1'b1;
       tracking          <= 1'b0;
       calibration_start <= 1'b0;
+      learn_start       <= 1'b0;
       band_faster       <= 1'b0;
       band_slower       <= 1'b0;
     end else begin
       calibration_start <= 1'b0;
+      learn_start       <= 1'b0;
       band_faster       <= 1'b0;
       band_slower       <= 1'b0;
 
@@ -154,6 +163,9 @@ module sequencer #(
           restart <= 1'b1;
           if (calibration_failed) begin
             state <= FAILED;
+          end else if (learn_enable) begin
+            state       <= LEARN;
+            learn_start <= 1'b1;
           end else begin
             state          <= PREPARE;
             to_calibration <= 1'b0;
@@ -162,6 +174,14 @@ module sequencer #(
           end
         end else begin
           state <= calibration_normalising ? NORMALISE : SEARCH;
+        end
+
+        // Code widths with the loop open and the divider held, before the divider restarts
+        LEARN: if (learn_done) begin
+          state          <= PREPARE;
+          to_calibration <= 1'b0;
+          count          <= 4'd1;
+          step_holdoff   <= '0;
         end
 
         // The divider runs open loop for FLUSH_CYCLES before the aligned restart, so that ncmash

@@ -13,7 +13,9 @@ module tdc_decode #(
   input  logic [2:0]        cr,
   input  logic [2:0]        ch,
   input  logic [2:0]        cd,
+  input  logic [55:0]       corrections,
   output logic              valid,
+  output logic [2:0]        sample_code,
   output logic signed [9:0] d,
   output logic [9:0]        reference
 );
@@ -82,7 +84,6 @@ module tdc_decode #(
   logic [2:0] count_reference;
   logic [2:0] count_half;
   logic [2:0] periods;
-  logic [9:0] reference_edge;
 
   assign corrected       = CORRECTION[4 * s +: 4];
   assign phase_shifted   = corrected[2:0] - 3'(COUNT_DELAY);
@@ -98,9 +99,6 @@ module tdc_decode #(
     endcase
   end
 
-  // Sixteenths of an eighth, modulo 64 eighths. The reference code stands for its middle.
-  assign reference_edge = {periods, phase_shifted, 4'd0} + 10'(COUNT_DELAY * 16) + 10'd8;
-
   // ==============================================================================================
   // Capture on the falling edge
   // ==============================================================================================
@@ -115,19 +113,39 @@ module tdc_decode #(
   // so that d after it is a 3-bit add into the top bits instead of a 10-bit subtraction.
   localparam logic [9:0] DIVIDER_OFFSET = 10'({3'd4, 4'd0}) + 10'(DIVIDER_SKEW);
 
+  // Divider offset less the reference edge's code part, in sixteenths of an eighth modulo 64
+  // eighths, with the code's learnt correction. The code stands for its middle. The corrections
+  // come from registers, so only the code's select and a 3-bit subtraction of the periods lie
+  // between the samples and the falling edge.
+  logic [9:0] code_offset [8];
+  logic [9:0] offset_selected;
+  logic [9:0] offset_next;
+
+  always_comb begin
+    for (int c = 0; c < 8; c++)
+      code_offset[c] = DIVIDER_OFFSET - 10'(16 * ((c - COUNT_DELAY + 8) % 8) + 16 * COUNT_DELAY + 8)
+                     + {{3{corrections[7 * c + 6]}}, corrections[7 * c +: 7]};
+  end
+
+  assign offset_selected = code_offset[corrected[2:0]];
+  assign offset_next     = {offset_selected[9:7] - periods, offset_selected[6:0]};
+
   logic [9:0] offset_sample;
   logic       valid_sample;
   logic [2:0] cd_sample;
+  logic [2:0] code_sample;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       offset_sample <= DIVIDER_OFFSET - RESET_REFERENCE;
       valid_sample  <= 1'b1;
       cd_sample     <= '0;
+      code_sample   <= 3'd3;
     end else begin
-      offset_sample <= DIVIDER_OFFSET - reference_edge;
+      offset_sample <= offset_next;
       valid_sample  <= corrected[3];
       cd_sample     <= cd;
+      code_sample   <= corrected[2:0];
     end
   end
 
@@ -135,8 +153,9 @@ module tdc_decode #(
   // Centred word
   // ==============================================================================================
 
-  assign d         = offset_sample + {gray_to_binary(cd_sample), 7'd0};
-  assign valid     = valid_sample;
-  assign reference = DIVIDER_OFFSET - offset_sample;
+  assign d           = offset_sample + {gray_to_binary(cd_sample), 7'd0};
+  assign valid       = valid_sample;
+  assign sample_code = code_sample;
+  assign reference   = DIVIDER_OFFSET - offset_sample;
 
 endmodule
