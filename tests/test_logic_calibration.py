@@ -16,6 +16,7 @@ FINE_PS = 0.121
 TRACKING = 1
 STATE_TRACK = 6
 STATE_FAILED = 8
+LEARN_SPAN = 536        # cycles of the code-width window and its arithmetic in a cold start
 
 
 def centre(band):
@@ -31,7 +32,7 @@ def preset_code(band, ratio):
     return 64 + (REF_PS / ratio - REF_PS / centre(band)) / FINE_PS
 
 
-def cold_start(folder, integer, fraction, cycles=900, *plusargs):
+def cold_start(folder, integer, fraction, cycles=1500, *plusargs):
     lines = simulate("loop_tb.sv", "loop_tb", folder,
                      [f"start_integer={integer}", f"fraction={fraction}", "closed=1",
                       "banded=1", "cold=1", f"cycles={cycles}", *plusargs])
@@ -58,10 +59,11 @@ def test_cold_start_picks_the_nearest_band_and_locks(tmp_path, integer, fraction
     assert final["band"] in (nearest, nearest - 1)
     assert abs(final["code"] - preset_code(final["band"], ratio)) <= 3
 
-    # Five search steps and two normalisation counts of 64 cycles, then lock in four windows
+    # Five search steps and two normalisation counts of 64 cycles, the code-width window, then
+    # lock in four windows
     tracking = first[0]
     locked = next(row[0] for row in rows if row[8] == 1)
-    assert 7 * 64 < tracking < 7 * 80
+    assert 7 * 64 + LEARN_SPAN < tracking < 7 * 80 + LEARN_SPAN
     assert 4 * 32 <= locked - tracking <= 8 * 32
     assert not any(row[9] for row in rows)
 
@@ -84,11 +86,12 @@ def test_target_below_every_band_fails(tmp_path):
 def test_band_step_when_the_code_nears_an_end(tmp_path):
     # 10.375 locks in band 26 near code 67; 10.75 would need code -3 there, and 76 in band 25.
     word = (10 << 24) + (3 << 22)
-    rows, final = cold_start(tmp_path, 10, 6291456, 1000, "step_cycle=700",
+    step = 700 + LEARN_SPAN
+    rows, final = cold_start(tmp_path, 10, 6291456, 1000 + LEARN_SPAN, f"step_cycle={step}",
                              f"step_word={word}")
     assert final["band"] == 25
     assert abs(final["code"] - preset_code(25, 10.75)) <= 3
-    after = [row for row in rows if row[0] > 700]
+    after = [row for row in rows if row[0] > step]
     assert all(abs(row[2]) <= 8 * 16 for row in after)          # within a period throughout
     assert all(row[8] == 1 for row in after) and not any(row[9] for row in rows)
     assert math.isclose(centre(25) / centre(26), BAND_STEP)

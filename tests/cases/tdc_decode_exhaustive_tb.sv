@@ -19,6 +19,8 @@ module tdc_decode_exhaustive_tb;
   logic              valid;
   logic signed [9:0] d;
   logic [9:0]        reference;
+  logic [55:0]       corrections = '0;
+  logic [2:0]        sample_code;
   logic              serial_valid;
   logic signed [9:0] serial_d;
   logic [9:0]        serial_reference;

@@ -15,6 +15,8 @@ module tdc_decode_tb;
   logic [2:0]        cd;
   logic              valid;
   logic [9:0]        reference;
+  logic [55:0]       corrections = '0;
+  logic [2:0]        sample_code;
   logic signed [9:0] d;
 
   tdc_decode dut (.*);
