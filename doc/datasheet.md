@@ -71,11 +71,13 @@ word_sync. The register map is listed below.
 | 0 | control | [0] enable, [1] start, [2] hold codes, [3] automatic relock, [4] self-test start, [5] self-test window (0 is 32, 1 is 256 cycles), [6] dither enable, [7] manual, [8] feed-forward off | 0 |
 | 1 | word_low | [15:0] fractional bits 15:0 | 0 |
 | 2 | word_high | [7:0] fractional bits 23:16, [11:8] integer bits 3:0 | 0x0A00 |
-| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word pending, [7:4] sequencer state, [8] self-test busy | 0 |
+| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word pending, [7:4] sequencer state, [8] self-test busy, [9] TDC code missed in the last learning window | 0 |
 | 4 | band | [4:0] band code, [12:8] fastest band that search may visit | 0x001F |
 | 5 | fine | [7:0] fine code 0 to 128, [15:8] integrator fraction in 1/256 code | 64 |
 | 6 | gain | [11:0] G in Q9.3 (fine codes per DCO period per reference cycle, 50 to 511), [15:12] dither trim | 0x8320 |
 | 7 | selftest | [15:0] signed frequency error over the window, eighths of a period in Q11.4, read only | 0 |
+| 8 | learn | [0] code-width learning enable, [1] clear the corrections (write only, reads the missed bit) | 1 |
+| 9 to 12 | correct01 to correct67 | [7:0] correction of the even code, [15:8] of the odd code, signed sixteenths of an eighth of a period, read only | 0 |
 
 The word N must lie from 9.0 to 12.0. The modulator then gives divider ratios of 6 to 16, and its
 clock stays below 667 MHz.
@@ -94,9 +96,17 @@ approximation over the 5-bit bank with the loop open and the divider at a ratio 
 DCO against the reference over windows of 64 cycles. Normalisation then counts the chosen band at
 fine codes 32 and 96 and sets G and the fine preset. The divider runs open loop for 8 reference
 cycles with the word, is restarted on a reference edge, and the loop closes on the next reference
-edge. The start write reaches tracking within 605 reference cycles (1.51 us). Locked (status bit 0)
+edge. The start write reaches tracking within 1141 reference cycles (2.85 us). Locked (status bit 0)
 is set after four windows of 32 cycles whose mean phase error lies within 10 ps. Calibration
 failure (status bit 2) leaves the DCO at band 31 and stops the sequencer in FAILED.
+
+Between normalisation and the divider restart, with learn bit 0 set (its reset value), the logic
+learns the widths of the eight TDC codes. The fine code is held 5 codes below the preset for 512
+reference cycles with the loop open, so that the DCO phase sweeps the reference period, and each
+code is counted. The counts give one correction a code, which is added to the phase word from then
+on and can be read in registers 9 to 12. A code never hit leaves every correction at 0 and sets
+status bit 9. Learning adds 536 reference cycles (1.34 us) to a cold start. A manual start keeps
+the corrections, and a write of learn bit 1 clears them.
 
 A start with manual (control bit 7) set skips the search and normalisation and uses the band, fine
 code and G written to registers 4 to 6. It reaches tracking 11 reference cycles after the write.
@@ -249,5 +259,6 @@ The modulator's hold at 1 GHz, a row of the project's own (modulator_hold, at le
 signoff/pending lists every row that is not met and every part that is not built, with its
 reason. The stretch row spur_stretch misses by 4.4 to 4.9 dB. The worst spur lies 2^-9 from an
 integer word, set by mismatch seeds whose ring spacing holds several phases late together, and
-learning the TDC's code widths with the loop open would gain 3.5 to 4.5 dB in the model, which is
-not built (Phase-domain model, the section on spurs).
+learning the TDC's code widths with the loop open gains 3.5 to 4.5 dB in the model (Phase-domain
+model, the section on spurs). The logic now learns them in every cold start (section 4.2), and the
+spur figures above do not yet include it.

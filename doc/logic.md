@@ -2,14 +2,15 @@
 
 ## 1. Design
 
-The loop logic closes the PLL in two clock domains. The reference domain (ref_clk) decodes the TDC, subtracts the accumulated modulator error, filters the result and drives the DCO fine array. It also calibrates the DCO, sequences start-up, detects lock, counts the self-test, drives the reference dither and learns its span, and holds the registers. The divider domain (div_clk) sets the divider modulus from the integer word and the ncmash output, accumulates the error q between the applied ratios and the word, and counts divider cycles in Gray code. Every module is synthesisable SystemVerilog and is read by Icarus 13, Verilator 5 and Yosys read_slang.
+The loop logic closes the PLL in two clock domains. The reference domain (ref_clk) decodes the TDC, subtracts the accumulated modulator error, filters the result and drives the DCO fine array. It also calibrates the DCO, learns the widths of the eight TDC codes, sequences start-up, detects lock, counts the self-test, drives the reference dither and learns its span, and holds the registers. The divider domain (div_clk) sets the divider modulus from the integer word and the ncmash output, accumulates the error q between the applied ratios and the word, and counts divider cycles in Gray code. Every module is synthesisable SystemVerilog and is read by Icarus 13, Verilator 5 and Yosys read_slang.
 
 The modules are listed below, one a file in rtl/.
 
 | Module | Clock | Function |
 |---|---|---|
 | adpll_logic | both | logic top |
-| tdc_decode | ref_clk, falling edge | bubble-corrected fine code, Gray decode, centred word D and reference-edge position |
+| tdc_decode | ref_clk, falling edge | bubble-corrected fine code, Gray decode, centred word D with the learnt code correction, reference-edge position |
+| code_learning | ref_clk | code counts over the learning window and the eight code corrections |
 | loop_filter | ref_clk | e = D + d/8 - 8q, PI filter, feed-forward, band shift, thermometer fine code |
 | calibration | ref_clk | band search, DCO gain normalisation, band step measurement |
 | sequencer | ref_clk | start-up, divider restart, loop closing, hold, relock, band step in tracking |
@@ -48,7 +49,7 @@ The sequencer states, read in status, are listed below.
 |---|---|---|---|---|
 | 0 | IDLE | high | open | PREPARE on a cold start, FLUSH on a manual start |
 | 1 | SEARCH | low | open, ratio 8 | NORMALISE |
-| 2 | NORMALISE | low | open, ratio 8 | PREPARE, or FAILED |
+| 2 | NORMALISE | low | open, ratio 8 | LEARN, PREPARE with learning off, or FAILED |
 | 3 | FLUSH | low | open | ALIGN after 8 cycles |
 | 4 | ALIGN | high | open | ACQUIRE |
 | 5 | ACQUIRE | low | open | TRACK |
@@ -56,6 +57,7 @@ The sequencer states, read in status, are listed below.
 | 7 | HOLD | low | held | TRACK when hold clears, ALIGN on start |
 | 8 | FAILED | high | open | as IDLE |
 | 9 | PREPARE | high | open | SEARCH or FLUSH after 2 cycles |
+| 10 | LEARN | high | open, fine code 5 below the preset | PREPARE when the corrections are written |
 
 PREPARE holds restart for two cycles while the divider switches between the calibration ratio and the modulator, because divider_control reads that mode (calibrate) without a synchroniser. calibrate changes only at an edge with restart high on both sides. A manual start that finds it still set, in the first cycle of FAILED or the first enabled cycle after enable was cleared, goes through PREPARE as well. With automatic relock (control bit 3) set, a loss of lock in TRACK restarts the loop. After a manual start the relock is an aligned restart with the integrator kept, and after a cold start it is a new calibration.
 
@@ -76,8 +78,30 @@ The calibration timing is listed below, in reference cycles.
 | PREPARE before search | 2 |
 | band search, 5 steps of 1 + 6 + 64 and a step of 6 + 64 into band 0 | 425 at most |
 | normalisation, 2 counts of 6 + 64, 1 load, 15 of division and 6 of the two products | 162 |
+| code-width learning (section 3.1) | 536 |
 | PREPARE, FLUSH, ALIGN and ACQUIRE | 12 |
-| start write to tracking, cold start | 605 at most, 2 more when a word is written during calibration |
+| start write to tracking, cold start | 1141 at most, 2 more when a word is written during calibration |
+
+### 3.1 Code-width learning
+
+The eight TDC codes are not equally wide, because the phase spacing and the sampler offsets move their thresholds. The decode places every code at its nominal middle, so the error of a wide or narrow code appears in D as a fixed pattern, which a near-integer word sweeps slowly and turns into a fractional spur. The logic measures the widths from the code density once in each cold start and corrects D with them. The density must be taken with the loop open. A locked loop keeps the decoded phase on the reference, so that every code is hit equally often whatever its width.
+
+The window follows the normalisation while the divider is still held (state LEARN). The fine code is loaded LEARN_CODES = 5 codes below the preset (a lower code is faster), so the DCO runs about 5/G periods a reference cycle fast and its phase sweeps the period 15 to 25 times in the window against the reference. The reference dither runs as in tracking when it is enabled. After 4 cycles for the code to settle, the fine code of each of W = 512 consecutive samples is counted. The count n_c of code c has 10 bits. The fine code is loaded back to the preset with its fraction as the window closes.
+
+The corrections are in the units of D, sixteenths of an eighth of a period. With cum_c = n_0 + ... + n_(c-1), the middle of code c less its nominal middle c + 1/2 is
+
+    s_c = (2 cum_c + n_c) 64 / W - 16 c - 8
+
+and with m the mean of the eight s_c the correction is corr_c = -floor(s_c - m + 1/2). With W = 512 every term is an exact binary fraction, and the logic computes in integers
+
+    A_c    = 8 (2 cum_c + n_c) - sum over k of n_k (15 - 2k)
+    corr_c = 16 c - 56 - floor((A_c + 32) / 64)
+
+where the floor is an arithmetic shift right by 6. Because the sum over k of n_k (15 - 2k) equals the sum of the eight values 2 cum_k + n_k, one sequential pass over the codes forms the sum and a second writes each correction, 8 cycles each. The corrections lie within +-47 whenever every code is hit, and each is held in 7 bits. A code never hit leaves every correction at 0 and sets the missed status bit. The same arithmetic is the contract with the spur model, so that the logic bench can compare the corrections bit for bit.
+
+From the end of the window on, the decode adds corr_c to D for fine code c, and the reference-edge position that the self-test reads moves with it. The corrections are cleared at the start of every calibration, including the relock of a cold start, and by a write of learn bit 1. A manual start keeps them. With learn bit 0 clear, the sequencer goes from NORMALISE straight to PREPARE and D is the decode alone. The window adds 536 reference cycles (1.34 us) to a cold start.
+
+The decode applies the correction before the falling-edge register, in the high half cycle after the samples settle. The ten-bit offset of each code (the divider offset less the code's nominal position, plus its correction) is formed from registers, so the samples pass only through the code table, an 8-way select of those offsets and a 3-bit subtraction of the whole periods. The filter's half cycle after the falling edge is not lengthened.
 
 ## 4. Arithmetic
 
@@ -85,9 +109,9 @@ The TDC word is decoded as follows. The eight phase samples must form a rotated 
 
 The whole periods come from the counter sample cr when (c - COUNT_DELAY) mod 8 is 2 to 5, from the phase-4 copy ch when it is 6 or 7, and from ch plus one when it is 0 or 1. Each sample is then read at least two eighths from its own change. With n the decoded count and c' = (c - COUNT_DELAY) mod 8, the word is
 
-    D = 8 cd + 4 + DIVIDER_SKEW/16 - (8 n + c' + COUNT_DELAY + 1/2)    (eighths, modulo 64)
+    D = 8 cd + 4 + DIVIDER_SKEW/16 - (8 n + c' + COUNT_DELAY + 1/2) + corr_c/16    (eighths, modulo 64)
 
-where cd is the Gray-decoded divider capture. The term 4 places the divider edge on the clk4 rise. D is held in ten bits with four fractional bits. It wraps to -32 to +32 eighths by itself.
+where cd is the Gray-decoded divider capture and corr_c the learnt correction of code c (section 3.1), 0 until it is learnt. The term 4 places the divider edge on the clk4 rise. D is held in ten bits with four fractional bits. It wraps to -32 to +32 eighths by itself.
 
 The divider domain adds y - x_applied/2^24 to q at every divider edge, with 24 fractional bits, for the modulus that set the interval just ended. The integer word travels through a 7-stage delay that shifts with the ncmash word delay and, like it, is kept through a restart. The applied integer always belongs to the fraction applied with it. The lead interval before the first edge after restart is not counted. q is cleared by restart. The divider domain's clear rises with restart and is released on the falling edge of ref_clk before restart falls, while div_clk is still held low, so that its recovery is met half a reference period ahead of the first divider edge. The shortened ratio is selected by a flop of its own (shorten) that holds what the edge count will be, and N + y is kept in a register of its own (ratio_stepped), loaded with the integer and ncmash's y_next of the coming edge, so that the modulus output waits on no adder.
 
@@ -174,13 +198,18 @@ The registers are written on the rising edge of ref_clk. The port must change on
 | 0 | control | [0] enable, [1] start, [2] hold codes, [3] automatic relock, [4] self-test start, [5] self-test window (0 is 32, 1 is 256), [6] dither enable, [7] manual, [8] feed-forward off | 0 |
 | 1 | word_low | [15:0] fractional bits 15:0 | 0 |
 | 2 | word_high | [7:0] fractional bits 23:16, [11:8] integer bits 3:0 (the write applies the whole word) | 0x0A00 |
-| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word_pending, [7:4] sequencer state, [8] self-test busy, read only except bit 1 | 0 |
+| 3 | status | [0] locked, [1] lost lock (sticky, write 1 to clear), [2] calibration failed, [3] word_pending, [7:4] sequencer state, [8] self-test busy, [9] a code missed in the last learning window, read only except bit 1 | 0 |
 | 4 | band | [4:0] band code, written for a manual start and read after search, [12:8] fastest band that search may visit | 0x001F |
 | 5 | fine | [7:0] fine code 0 to 128 (a larger value is taken as 128), [15:8] integrator fraction in 1/256 code. The write loads the integrator and the read returns the current code | 64 |
 | 6 | gain | [11:0] G in Q9.3, fine codes per DCO period per reference cycle, 50 to 511, read after normalisation, [15:12] dither trim t, preset by the write and read back as learnt | 0x8320 (t = 8, G = 100) |
 | 7 | selftest | [15:0] signed frequency error over the window in eighths of a period with 4 fractional bits (Q11.4), read only | 0 |
+| 8 | learn | [0] code-width learning enable, [1] clear the corrections and the missed bit (write only, reads the missed bit) | 1 |
+| 9 | correct01 | [7:0] correction of code 0, [15:8] of code 1, signed sixteenths of an eighth, read only | 0 |
+| 10 | correct23 | codes 2 and 3 as above | 0 |
+| 11 | correct45 | codes 4 and 5 as above | 0 |
+| 12 | correct67 | codes 6 and 7 as above | 0 |
 
-Start and self-test start are pulses and read 0. A band, fine or gain write sets the codes for the current word. It cancels a feed-forward still on its way. A gain write always presets the dither trim. A host that sets G alone must write 8 (or the trim it wants to keep) in bits 15:12. The search limit must be written before a cold start with the highest band at which the divider is shown to work at that corner, because its reset value of 0 allows every band.
+Start, self-test start and the learn clear are pulses. The learn enable sits in a register of its own, so that writes of control leave it on. Addresses 8 to 15 are read through a second bank of eight, which adds one select level to the read path and no address decode. Start and self-test start read 0. A band, fine or gain write sets the codes for the current word. It cancels a feed-forward still on its way. A gain write always presets the dither trim. A host that sets G alone must write 8 (or the trim it wants to keep) in bits 15:12. The search limit must be written before a cold start with the highest band at which the divider is shown to work at that corner, because its reset value of 0 allows every band.
 
 ## 9. Co-simulation
 
@@ -220,6 +249,7 @@ The tests run Icarus from pytest, with the RTL closed around the behavioural DCO
 | tests/test_logic_dither.py | dither codes even over 0 to 7 and uncorrelated from cycle to cycle, 0 when disabled, locked error spread unchanged by the dither, self-test within one eighth with the dither on for 20 window starts, trim rising for a step 20% short and falling for 20% long, held on 10.375, windows of 4096 at 10.375 + 2^-12, trim preset read back | pass |
 | tests/test_logic_registers.py | reset values, read-back of every field, fine code 128 turning on all 128 units, G of 511 | pass |
 | tests/test_logic_filter_model.py | loop_filter RTL against model/loop_filter.py over 3 seeds of 400 cycles of random e, q, dither codes, steps, loads and shifts with 0 mismatches, a changed model caught, known answers | pass |
+| tests/test_logic_learning.py | the contract's integer corrections equal to its rational form on 2000 random count sets and at the corners of the count simplex (within +-47), known answers, a code never hit, a window of the wrong length refused, signed register reads, the learning case on the RTL, and the case failing on RTL that writes no correction (tests/cases/logic_learning_dead.patch) or subtracts it (tests/cases/logic_learning_sign.patch) | pass |
 | tests/test_logic_reset.py | no unknown output bit in reset with and without clocks, after release, after reset asserted again without a clock and after a release 1 ps after a div_clk edge and 1 ps before a ref_clk edge, each domain released on the second edge of its clock and a held write taken on the third, reset values, the reset bench's count on known and garbled vectors, a missing simulator failing | pass |
 
-The cold starts of tests/test_logic_calibration.py reached tracking 535 cycles after the start write and lock 128 to 160 cycles later (commit fd4d02c). These figures come from the RTL around the behavioural testbench, not from the model or the transistors. The logic bench (benches/logic.py) also prints logic.unknown_outputs, the unknown output bits summed over the five reset states, and `signoff sim` of it gave 0 bits.
+The cold starts of tests/test_logic_calibration.py reached tracking 1071 cycles after the start write, 536 of them in the learning window, and lock 161 to 225 cycles later. These figures come from the RTL around the behavioural testbench, not from the model or the transistors. The logic bench (benches/logic.py) also prints logic.unknown_outputs, the unknown output bits summed over the five reset states, and `signoff sim` of it gave 0 bits.
