@@ -110,7 +110,7 @@ module code_learning #(
         missed      <= 1'b0;
       end
 
-      // The sequencer left its state, so the window ends with no result.
+      // Leaving LEARN early ends the window with no result
       if (phase != IDLE && !active && !start) begin
         phase       <= IDLE;
         window      <= 1'b0;

@@ -191,8 +191,8 @@ module registers #(
   // Reads
   // ==============================================================================================
 
-  // Two banks of eight, so that the new addresses add one select level and no decode to the
-  // read path, which has the least setup margin of the logic.
+  // Addresses 8 to 15 form a second bank. It adds one select level and no address decode to the
+  // read path, the path with the least setup margin.
   logic [15:0] low_bank;
   logic [15:0] high_bank;
 

@@ -114,9 +114,9 @@ module tdc_decode #(
   localparam logic [9:0] DIVIDER_OFFSET = 10'({3'd4, 4'd0}) + 10'(DIVIDER_SKEW);
 
   // Divider offset less the reference edge's code part, in sixteenths of an eighth modulo 64
-  // eighths, with the code's learnt correction. The code stands for its middle. The corrections
-  // come from registers, so only the code's select and a 3-bit subtraction of the periods lie
-  // between the samples and the falling edge.
+  // eighths, with the code's learnt correction. The code stands for its middle. Because the
+  // corrections come from registers, only the code's select and a 3-bit subtraction of the
+  // periods lie between the samples and the falling edge.
   logic [9:0] code_offset [8];
   logic [9:0] offset_selected;
   logic [9:0] offset_next;
