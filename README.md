@@ -186,7 +186,7 @@ The repository is laid out as follows.
 | benches/ | command benches: dco, dither, divider, output, tdc, spacing, power, model, loop, mash, logic, flow and mash_flow |
 | measure/ | the ngspice runner and the measurements that several benches share |
 | model/ | the phase-domain model (plant, linear loop, noise), the bit-true loop filter, the nested MASH equations and the TDC decode |
-| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, the reset check, and the project's patch to ngspice's Verilator shim |
+| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, the register map that the harness and the transistor loop's register plan share, the reset check, and the project's patch to ngspice's Verilator shim |
 | behavioural/ | XSPICE behavioural stand-ins of the blocks, and the fitted stand-ins of the settling run |
 | scripts/ | generators and plots |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
