@@ -132,47 +132,89 @@ periods of phase.
   c/8 + (e_c + o_c) f, with e_c the spacing error of ph(c) and o_c the offset of sampler c as a
   time. The bubble-corrected decode moves from code c - 1 to c at that instant whichever of
   samplers c and c - 4 switches first. The falling thresholds play no part.
-- The reference edge n comes late by the delay of dither code d_n, drawn evenly from 0 to 7, and
-  the loop filter adds 2 d_n sixteenths of an eighth to the word, which stands for d_n/64 of a
-  period. The delays are those of the trim whose least-squares slope over the codes lies nearest
-  a 64th of the period at the word, which is where the logic's correlation settles.
+- The reference edge n comes late by the delay of dither code d_n, and the loop filter adds
+  2 d_n sixteenths of an eighth to the word, which stands for d_n/64 of a period. The codes are
+  the logic's own (rtl/reference_dither.sv): an LFSR of x^17 + x^14 + 1 stepped three times a
+  cycle, whose code is bits 2 to 0 of the stepped state, from 17'h1ACE1 at reset. The code
+  sequence repeats after 131071 cycles. The state at lock is arbitrary, so a run starts from
+  a given number of cycles after reset (its dither offset). A test runs the module in Icarus
+  and compares 300 codes and states. The delays are those of the trim whose least-squares slope
+  over the codes lies nearest a 64th of the period at the word, which is where the logic's
+  correlation settles.
 - The divider edges and q come from the MASH model (model/mash.py), and e = D - 8q
   therefore holds the TDC's own error alone.
 - The bit-true loop filter (model/loop_filter.py) sets the fine code at each edge, held until
-  the next. The DCO moves by one fine step a code, slower as the code rises, with the lock point
-  0.3 of a code above fine 64. The step at each word follows the bench's fine steps at 3.6,
-  4.15625 and 4.8 GHz, as f^2 times a share interpolated linearly in frequency, and G is set
-  exactly.
+  the next. The DCO moves by one true fine step a code, slower as the code rises, with the lock
+  point a given fraction of a code above fine 64. The step at each word follows the bench's
+  fine steps at 3.6, 4.15625 and 4.8 GHz, as f^2 times a share interpolated linearly in
+  frequency. The gain register holds the exact G times a gain error, because calibration leaves
+  G within 10% either way, held at the register's ends of 50 and 511.
 
-The sweep holds 32 words. They lie 2^-9 either side of N = 9, 9.125, ... 9.875 and of
-N = 12, 11.875, ... 11.125, which keeps every word between 3.6 and 4.8 GHz. A word 2^-9 from an
-integer sweeps the thresholds at 781 kHz, well inside the 7.5 MHz bandwidth. Each run settles
-for 1024 reference cycles and records 8192. The DCO phase less the ideal is taken four times a
-reference period (1.6 GHz), windowed by a 4-term Blackman-Harris window and transformed. A spur
-is the power in the main lobe of its peak bin, four bins either side of it, and a tone of peak
-phase deviation β gives (β/2)^2 in each sideband. The bin is 48.8 kHz, the five bins nearest DC
-are left out, and the floor, the median power of a bin, is printed beside the spur. It lies
-about 60 dB under every spur of the sweep. The figure is the worst spur over the words and
-the ten mismatch seeds.
+Each run settles for 1024 reference cycles and records 8192. The DCO phase less the ideal is
+taken four times a reference period (1.6 GHz), windowed by a 4-term Blackman-Harris window and
+transformed. A spur is the power in the main lobe of its peak bin, four bins either side of it,
+and a tone of peak phase deviation β gives (β/2)^2 in each sideband. The bin is 48.8 kHz, the
+five bins nearest DC are left out, and the floor, the median power of a bin, is printed beside
+the spur. A word 2^-9 from an integer sweeps the thresholds at 781 kHz, well inside the loop
+bandwidth, and sets the worst spur.
+
+The words are every integer and every eighth from N = 9 to 12, each 2^-9 to both sides where
+the word lies inside the range, which gives 48 words (9 - 2^-9 and 12 + 2^-9 are left out). The
+figure is the worst spur of a staged search over the words, the ten mismatch seeds, the dither
+offset, the lock point and the gain error. The search is as follows.
+
+| Stage | Seeds and words | Dither offset (cycles after reset) | Lock point | Gain error | Runs |
+|---|---|---|---|---|---|
+| 1 | all 480 pairs | 0 | 0.1 | 0.9 | 480 |
+| 1 | all 480 pairs | 32767 | 0.4 | 1.0 | 480 |
+| 1 | all 480 pairs | 65535 | 0.7 | 1.1 | 480 |
+| 1 | all 480 pairs | 98303 | 0.95 | 1.0 | 480 |
+| 2 | the 6 pairs whose worst stage-1 figure is highest | 16 offsets, k 131071 / 16 for k = 0 to 15 | 0.05, 0.4, 0.75 | 0.9, 1.0, 1.1 | 6 times 144, less those already run |
+
+That is 2,778 runs for each of spur_dbc and spur_learnt_dbc, which search alike and apart. The
+dither offset moves one run's figure most, by up to 3 dB either way at a fixed seed and word
+(5 ps of error on half the codes gives -27.5 to -29.7 dBc over eight offsets), against about
+0.5 dB for the lock point and the gain. A worst case that lies at a seed and word whose four
+stage-1 runs all read low is not found, and a test of the search keeps that as a listed miss.
+
+The dither offset moves the figure because the phase carries noise near the spur, about -40 dBc
+in a main lobe below 1 MHz with a record of 8192 cycles, which adds to the tone or takes from
+it. A one-cycle change of offset moved the worst tt case by 0.7 dB. The worst of many offsets
+is therefore the tone with the noise in phase. The worst case's seed, word, lock point and gain
+error are run again from 32 offsets spread over the period with a record of 2^17 cycles
+(bin 3 kHz), which narrows the lobe and shows the tone nearer its own level. The worst and the
+mean of those runs are printed as spur_long_dbc and spur_long_mean_dbc. The row is judged on
+spur_dbc.
 
 The code widths of the TDC can be learnt by the logic and taken out of the word. They cannot be
 learnt from the code density of the locked loop, because the loop follows the threshold error at
-a near-integer word and the decoded codes come out evenly. With the loop open and the DCO held 5
-fine codes off its lock point for 4096 reference cycles, the phase sweeps the period evenly, and
-code c is hit in proportion to its width. The middle of each code then gives a correction of the
-word in whole sixteenths, with the mean of the eight corrections removed, added to D for that
-code from then on. The model prints the worst spur with this learning as spur_learnt_dbc. Because
-the logic does not learn the widths yet, spur_dbc is judged without it.
+a near-integer word and the decoded codes come out evenly. The widths are therefore learnt with
+the loop open, in a window of W = 512 reference cycles in the cold start, after the gain
+normalisation. The fine code is held 5 codes below the normalised code, so the phase sweeps the
+period 7 to 35 times (G of 353 to 74 over the corners), and the dither runs from its LFSR.
+n_c, the hits of fine code c over the window, give the correction in sixteenths added to D for
+code c from then on:
+
+    A_c    = 8 (2 cum_c + n_c) - sum over k of n_k (15 - 2k),   cum_c = n_0 + ... + n_(c-1)
+    corr_c = 16 c - 56 - floor((A_c + 32) / 64)
+
+This equals -floor(s_c - m + 1/2), with s_c the middle of code c less c + 1/2 in sixteenths and m
+the mean of the eight. A code never hit leaves every correction at zero and sets a status bit.
+model/spur.py gives the logic's arithmetic as code_corrections (eight counts in, eight
+corrections out) and the window's codes for a threshold set as window_codes. In the model the
+window is the 512 cycles of dither just before tracking starts. The model prints the worst spur
+with this learning as spur_learnt_dbc. Because the logic does not learn the widths yet,
+spur_dbc is judged without it.
 
 The following table gives the model's figure for simple threshold patterns at N = 9 + 2^-9,
-3.6 GHz and G = 174, from the tests of the spur model.
+3.6 GHz and G = 174, the worst over eight dither offsets, with the lock point 0.3 and G exact.
 
-| Thresholds | Dither | Widths learnt | Worst spur (dBc) |
+| Thresholds | Dither steps | Widths learnt | Worst spur (dBc) |
 |---|---|---|---|
-| ideal | none | no | -21 |
-| ideal | 64ths of a period | no | below -37 |
-| phases 4 to 7 5 ps late | 64ths of a period | no | -28.5 |
-| phases 4 to 7 5 ps late | 64ths of a period | yes | -36.6 |
+| ideal | zero delay | no | -23.7 |
+| ideal | 64ths of a period | no | -39.0 |
+| phases 4 to 7 5 ps late | 64ths of a period | no | -27.2 |
+| phases 4 to 7 5 ps late | 64ths of a period | yes | -30.2 |
 
 ## 6. Bench
 
@@ -202,16 +244,22 @@ benches/model.py measures the blocks at its corner and then runs the model. Its 
    crossings. The seed's eight phase samplers, clocked at 2.5 GHz through the nominal reference
    buffer, see one input ph(k) less ph(k+4) stepped between decisions from -80 to +80 mV in
    20 mV steps and back. Each decision is read 50 ps before the next clock rise, because one near
-   threshold can regenerate past the clock's fall. The middle of the two levels at which a
-   sampler flips is its threshold in each direction, and the mean of the two is its offset,
-   which the slope turns into a time. The code thresholds of section 5, as shares of the run's
+   threshold can regenerate past the clock's fall. The two levels at which a sampler flips
+   bracket its threshold in each direction. A second run of the same samplers steps each
+   bracket in 2 mV steps, approached from the same side as in the first run, after a decision
+   at the far end of the ramp that sets the latch. Each pair of samplers k and k + 4 has its own
+   input there, which rises through one bracket of each and then falls through the other two.
+   The middle of the two fine levels at which a sampler flips is its threshold, within 1 mV,
+   and the mean of the two thresholds is its offset, which the slope turns into a time. A
+   threshold whose fine decisions do not flip exactly once keeps its coarse value and is counted
+   in sampler_offset_misses. The code thresholds of section 5, as shares of the run's
    own period, feed the spur sweep at every word and the threshold source of the jitter at tt.
 5. The dither delay with the reference buffer and the TDC's sampler load (measure/dither.py)
    gives the delay of codes 0 and 7 at trims 0 and 15 in one run. The mean step at each end sets
    the trim law, whose inverse step is a straight line in the trim, and the step is kept even
    across the codes, as the dither bench finds it.
-6. The spur sweep of section 5 runs for each seed's thresholds, without and with learnt code
-   widths.
+6. The staged spur search of section 5 runs without and with learnt code widths. The worst case
+   without learning then runs again with one error source at a time (section 7).
 7. At tt only, at each of the 16 bias points of step 3, a .noise run (`.option sparse`) of the
    four devices that drive ph0, taken from the corner's netlist and biased at the node voltages,
    gives their current noise from 1 kHz to 10 GHz through a 0 V sense source.
@@ -226,8 +274,9 @@ through the two ends gives it, and a fine-64 point of band search serves the ban
 unchanged. The seeds' runs are the cheapest transistor runs that give their thresholds. A run
 of the DCO alone costs about 4.5 CPU-seconds at tt, against about 30 s for the spacing bench's
 run of the DCO with the TDC and the reference buffer, and 60 steps a period move the spacing by
-under 0.02 ps from 120. Only 18 sampler decisions are needed, with each threshold known within
-10 mV (about 0.3 ps). One deck for all ten seeds cost the same as ten decks. The sampler deck
+under 0.02 ps from 120. The coarse sampler run needs 18 decisions and the fine one 38, with each
+threshold known within 1 mV (about 0.03 ps). One deck for all ten seeds cost the same as ten
+decks. The sampler deck
 has no breakpoint sources, and most of its time points lie at the 4.8 ps maximum step. The
 spacing is measured at 3.6 GHz only and kept as a share of the period at every word, because
 the stage delays and their mismatch scale together with the band. The spur sweep runs the loop
@@ -235,7 +284,8 @@ filter's tracking path (LoopFilter.track), which gives the same codes as its ful
 it computes the modulator once for each word. Section 7 gives the CPU of each step.
 
 The bench prints the figures below, and writes targets.json, isf.txt, phase_noise.txt,
-thresholds.txt (every seed's spacing and offsets), spurs.txt (every word and seed) and
+thresholds.txt (every seed's spacing and offsets), spurs.txt (every run of the spur search),
+spur_sources.txt (the worst case by source), dither_steps.txt (the dither step at each trim) and
 lock_times.txt in its folder.
 
 | Figure | Meaning |
@@ -249,11 +299,17 @@ lock_times.txt in its folder.
 | jitter_ps and jitter_SOURCE_ps (tt) | integrated jitter, total and by source |
 | dco_noise_1mhz_dbc, dco_noise_10mhz_dbc (tt) | free-running DCO phase noise |
 | isf_rms_per_fc, isf_mean_per_fc (tt) | rms and mean of Γ / q_max, in rad per fC |
-| spur_dbc, spur_seed, spur_word, spur_offset_mhz, spur_floor_dbc | worst spur over words and seeds, where it lies, and the floor a bin of that run |
+| spur_dbc, spur_offset_mhz, spur_floor_dbc | worst spur of the search, its offset, and the floor a bin of that run |
+| spur_seed, spur_word, spur_dither_offset, spur_dither_state, spur_lock_fraction, spur_gain_error | the case that gives it, with the LFSR state at the first tracked edge in decimal |
+| spur_runs | runs of the search |
+| spur_long_dbc, spur_long_mean_dbc, spur_long_dither_offset | worst and mean of the long-record runs of the worst case, and the offset of the worst |
 | spur_learnt_dbc and the like | the same with the code widths learnt |
+| spur_cpu_minutes | CPU of both spur searches and the source runs, in the bench's own process |
+| process_cpu_minutes, cpu_minutes | CPU of the bench's own process, and of its child runs (ngspice and Icarus) |
 | dither_step_3p60_ps | dither step at the trim learnt for 3.6 GHz |
 | spacing_error_ps, spacing_rms_ps | largest and rms node spacing error over the ten seeds at 3.6 GHz |
 | sampler_offset_rms_mv, sampler_offset_max_mv, sampler_offset_rms_ps | rms and largest sampler offset over the ten seeds, and the rms as a time |
+| sampler_offset_step_mv, sampler_offset_misses | step of the fine run, and thresholds left at their coarse value |
 | spacing_carrier_ghz | mean frequency of the seeds' DCO runs |
 | threshold_rms_ps (tt) | rms code threshold error at the jitter frequency |
 | spacing_nominal_ps, carrier_ghz (tt) | largest spacing error without mismatch, and the DCO frequency in the kick run |
@@ -275,7 +331,7 @@ simulated sensitivities and device noise.
 | fine step at 3.6, 4.15625, 4.8 GHz (MHz) | 2.30, 3.00, 3.98 | 3.93, 4.73, 5.42 | 1.13, 1.52, 1.97 |
 | G at 3.6, 4.15625, 4.8 GHz | 174, 134, 101 | 102, 84, 74 | 353, 263, 204 |
 | jitter_ps | 2.15 | | |
-| spur_dbc | -30.25 | -30.09 | -30.63 |
+| spur_dbc, the sweep before the staged search | -30.25 | -30.09 | -30.63 |
 
 At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz). Band search
 counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
@@ -324,30 +380,52 @@ doc/plots/phase_noise.png shows the spectra by source, drawn by
 `python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
 doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
 
-The spur figures below come from the model bench at each corner at commit fd4d02c, with thresholds, dither steps and fine steps
-from the schematic of every block.
+The spur figures below come from the model bench at each corner (runs spur-model2-tt,
+spur-model2-ss and spur-model2-ff, `signoff sim signoff/adpll.toml model --corner C` at commit
+de62bc0), with thresholds, dither steps and fine steps from the schematic of every block. The
+runs spur-model-C of the tree committed as 70e2496 gave the same search figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | spacing_error_ps, spacing_rms_ps (3.6 GHz) | 4.58, 1.76 | 4.45, 1.75 | 4.12, 1.55 |
-| sampler_offset_rms_mv, sampler_offset_max_mv | 21.5, 60 | 21.2, 60 | 21.6, 60 |
-| sampler_offset_rms_ps | 0.66 | 0.72 | 0.64 |
+| sampler_offset_rms_mv, sampler_offset_max_mv | 20.7, 60 | 20.7, 60 | 20.7, 59 |
+| sampler_offset_rms_ps | 0.64 | 0.70 | 0.61 |
 | dither_step_3p60_ps | 4.39 | 4.37 | 4.36 |
-| spur_dbc | -30.25 | -30.09 | -30.63 |
-| worst seed, word, offset | 4, 11.99805, 781 kHz | 3, 11.99805, 781 kHz | 4, 8.99805, 781 kHz |
-| spur_learnt_dbc | -33.8 | -34.6 | -34.2 |
-| worst seed, word, offset with learnt widths | 8, 8.99805, 1.56 MHz | 10, 9.00195, 781 kHz | 10, 9.00195, 2.34 MHz |
+| spur_dbc | -27.61 | -28.32 | -28.38 |
+| seed, word | 6, 11 + 2^-9 | 4, 11 + 2^-9 | 6, 10 + 2^-9 |
+| dither offset, lock point, gain error | 0, 0.75, 1.1 | 106495, 0.05, 1.1 | 0, 0.4, 0.9 |
+| spur_long_dbc, spur_long_mean_dbc | -29.91, -31.09 | -30.42, -30.78 | -31.35, -31.68 |
+| spur_learnt_dbc | -26.98 | -27.79 | -25.00 |
+| seed, word with learnt widths | 6, 11 + 2^-9 | 4, 12 - 2^-9 | 6, 9 + 2^-9 |
+| dither offset, lock point, gain error with learnt widths | 98303, 0.75, 1.1 | 65535, 0.75, 0.9 | 106495, 0.75, 0.9 |
+| spur_learnt_long_dbc, spur_learnt_long_mean_dbc | -28.91, -35.14 | -30.11, -36.52 | -24.99, -29.33 |
+| spur_cpu_minutes | 1.85 | 1.78 | 1.79 |
+| process_cpu_minutes plus cpu_minutes | 1.87 + 3.67 | 1.81 + 3.00 | 1.82 + 3.51 |
 
-The spur row is met at every corner with 0.09 to 0.63 dB to spare at the filter's latency of 3.5
-cycles (commit fd4d02c), and the stretch row of -35 dBc is missed by 4.4 to 4.9 dB. The worst spur lies 2^-9 from an integer at 781 kHz, the fundamental
-of the threshold pattern swept by the word, and it is set by seeds whose ring spacing holds
-several nodes late by 2.5 to 4.5 ps together. The sampler offsets add 0.7 ps rms. With the code
-widths learnt the worst spur falls by 3.5 to 4.5 dB. The rest is set by the eight
-steps of the dither and the integer fine code. With nominal thresholds and the tt fine steps, the
-spur model gives -34 to -42 dBc at N = 9 ± 2^-9, 9.5 + 2^-9, 12 ± 2^-9 and 11.5 + 2^-9 as the lock
-point moves from 0 to 0.5 of a fine code. The ss figure
-was -29.8 dBc with dither steps of exactly a 64th of the period, before the dither delay's own
-runs fed the bench, whose learnt trim leaves the step about 1% above a 64th at 3.6 GHz.
+Every worst spur lies 2^-9 from an integer at 781 kHz, the fundamental of the threshold pattern
+swept by the word. The spur row is missed at every corner, by 1.6 to 2.4 dB, and the stretch row by
+6.6 to 7.4 dB. The bench took 4.8 to 5.5 CPU-minutes a corner, its own process and its child runs
+together. Over a record of 2^17 cycles the same cases give -29.9 dBc at worst and -30.8 to -31.7 dBc
+on the mean of 32 start states, so the tone itself lies near the limit and the noise in its lobe
+over 8192 cycles takes the row over. The learning window of the logic's contract makes the worst
+spur higher, not lower, because the dither scatters the 512 samples of the window (note "Code-width
+learning window"). With learnt widths the worst of the long runs of one case lies 4.3 to 6.4 dB
+above their mean, because each start state learns from its own window. The spur by source at the
+worst case of tt is given below, from spur_sources.txt of run spur-model2-tt. Every run keeps the
+integer fine code. The dither steps lie within 1% of a 64th of the period at the learnt trim, so
+their error changes no TDC decision of that run.
+
+| Source | Worst spur (dBc) |
+|---|---|
+| ring spacing alone | -27.98 |
+| sampler offsets alone | -39.43 |
+| dither step error alone | -40.81 |
+| fine-code quantisation alone, ideal thresholds | -40.81 |
+| all together | -27.61 |
+
+doc/plots/spur_sources.png shows these spectra, drawn by `python3 scripts/plot_spur_sources.py
+RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from run spur-model-tt, whose
+spur_sources.txt is the same.
 
 ## 8. Planted fault
 
@@ -375,5 +453,6 @@ The model leaves out the following, and its jitter is the lower for it:
   and 7,
 - noise of the reference buffer, the header, the band and fine switches and the tap inverters.
 
-The spur sweep leaves out the DCO's noise, which would spread the threshold error further, and
-the gain error that calibration leaves, which the dither's trim would follow.
+The spur search leaves out the DCO's noise, which would spread the threshold error further. It
+runs each case for 8192 cycles, and a longer record would average over more of the LFSR
+sequence.
