@@ -524,12 +524,12 @@ def dither_delays(step_at, period_s):
 
 
 def spur_figures(targets, seeds, step_at, folder):
-    """Worst spur by the staged search, as the logic stands and with learnt widths."""
+    """Worst spur by the staged search with the learnt widths, as the logic ships, and without."""
     searcher = spur.Search(seed_thresholds(seeds), lambda period: dither_delays(step_at, period),
                            step_law(targets), REFERENCE_HZ)
     figures, rows = {}, ["learnt seed word dither_offset lock_fraction gain_error offset_hz "
                          "spur_dbc floor_dbc"]
-    for learn, prefix in ((False, "spur"), (True, "spur_learnt")):
+    for learn, prefix in ((True, "spur"), (False, "spur_unlearnt")):
         worst, results = spur.search(searcher, learn)
         level, case, offset, floor = worst
         figures.update({f"{prefix}_dbc": level, f"{prefix}_seed": SEEDS[case.seed],
@@ -540,13 +540,15 @@ def spur_figures(targets, seeds, step_at, folder):
                         f"{prefix}_gain_error": case.gain_error,
                         f"{prefix}_offset_mhz": offset / 1e6, f"{prefix}_floor_dbc": floor,
                         f"{prefix}_runs": len(results)})
+        if learn:
+            figures["spur_bank"] = searcher.run(case, learn).bank
         longest, mean, _levels = spur.long_check(searcher, case, learn)
         figures.update({f"{prefix}_long_dbc": longest[0], f"{prefix}_long_mean_dbc": mean,
                         f"{prefix}_long_dither_offset": longest[1].dither_offset})
         rows += [f"{int(learn)} {SEEDS[run.seed]} {run.word / 2 ** 24:.9f} {run.dither_offset} "
                  f"{run.lock_fraction:g} {run.gain_error:g} {run_offset:.6e} {run_level:.2f} "
                  f"{run_floor:.2f}" for run_level, run, run_offset, run_floor in results]
-        if not learn:
+        if learn:
             spur_sources(searcher, seeds, case, folder)
     Path(folder, "spurs.txt").write_text("\n".join(rows) + "\n")
     steps = ["trim step_s"] + [f"{trim} {step_at(trim):.6e}" for trim in range(dither.TRIMS)]
@@ -554,11 +556,13 @@ def spur_figures(targets, seeds, step_at, folder):
     return figures
 
 
-def spur_sources(searcher, seeds, case, folder):
+def spur_sources(searcher, seeds, case, folder, learn=True):
     """The worst case again with one error source at a time, written to spur_sources.txt.
 
-    Every run keeps the integer fine code. The quantisation run has ideal thresholds and dither
-    steps of exactly a 64th of the period, and each other source is added to it alone.
+    Every run keeps the integer fine code, and with learn it learns the widths from its own
+    thresholds, as the logic ships. The
+    quantisation run has ideal thresholds and dither steps of exactly a 64th of the period, and
+    each other source is added to it alone.
     """
     row = seeds[case.seed]
     nothing = np.zeros(spur.PHASES)
@@ -575,7 +579,7 @@ def spur_sources(searcher, seeds, case, folder):
     }
     spectra, levels = {}, []
     for name, (thresholds, delays) in sources.items():
-        run = searcher.run(case, thresholds=thresholds, dither_s=delays)
+        run = searcher.run(case, learn, thresholds, delays)
         offsets, power, _bins = spur.lobe_spectrum(run.phase, spur.SUBSAMPLES * REFERENCE_HZ)
         spectra[name] = power
         level, offset, _floor = spur.worst_spur(run.phase, spur.SUBSAMPLES * REFERENCE_HZ)

@@ -28,8 +28,9 @@ SETTLE_CYCLES    = 1024
 RECORD_CYCLES    = 1 << 13
 LONG_CYCLES      = 1 << 17            # record of the long check of the worst case
 LONG_OFFSETS     = 32
-LEARN_CYCLES     = 1 << 9             # W, the learning window
-LEARN_CODES      = 5                  # fine codes below lock while the widths are learnt, loop open
+LEARN_CYCLES     = 384                # W, counted samples of one learning half
+LEARN_CODES      = (16, 24)           # fine codes below lock in each half, loop open
+LEARN_SETTLE     = 4                  # cycles after each fine load before the count starts
 OPEN_START       = 0.123
 SUBSAMPLES       = 4                  # DCO phase samples a reference period, to 2 f_ref / 2
 LOBE_BINS        = 4                  # main lobe of the 4-term Blackman-Harris window, each side
@@ -186,28 +187,42 @@ def code_counts(codes):
     return tuple(int(count) for count in np.bincount(codes, minlength=PHASES))
 
 
-def _checked_counts(counts):
+def _checked_counts(counts, window=LEARN_CYCLES):
     try:
         counts = [int(count) for count in counts]
     except (TypeError, ValueError):
         raise SpurError(f"code counts {counts!r} are not integers") from None
     if len(counts) != PHASES or min(counts) < 0:
         raise SpurError("code counts must be eight counts of zero or more")
-    if sum(counts) != LEARN_CYCLES:
-        raise SpurError(f"code counts add up to {sum(counts)}, not {LEARN_CYCLES}")
+    if sum(counts) != window:
+        raise SpurError(f"code counts add up to {sum(counts)}, not {window}")
     return counts
 
 
 def code_missed(counts):
-    """The status bit: a fine code never hit in the window."""
+    """The status bit: a fine code never hit in the chosen bank."""
     return min(_checked_counts(counts)) == 0
 
 
-def code_corrections(counts):
-    """Sixteenths that the decode adds to D for each fine code, from the window's counts.
+def code_spread(counts, window=LEARN_CYCLES):
+    """Largest distance of a count from an even share of the window."""
+    counts = _checked_counts(counts, window)
+    return max(abs(PHASES * count - window) for count in counts) // PHASES
 
-    This is the logic's integer arithmetic. A_c = 8 (2 cum_c + n_c) - sum n_k (15 - 2k) and
-    corr_c = 16 c - 56 - floor((A_c + 32) / 64), which with W = 512 equals
+
+def chosen_bank(banks, window=LEARN_CYCLES):
+    """Index of the bank with the smallest spread, the earlier one on a tie."""
+    spreads = [code_spread(counts, window) for counts in banks]
+    if not spreads:
+        raise SpurError("no count bank to choose from")
+    return spreads.index(min(spreads))
+
+
+def code_corrections(counts):
+    """Sixteenths that the decode adds to D for each fine code, from one bank's counts.
+
+    This is the logic's integer arithmetic for W = 384. A_c = 8 (2 cum_c + n_c) - sum n_k (15 - 2k)
+    and corr_c = 16 c - 56 - floor(floor((A_c + 24) / 16) / 3), which equals
     -floor(s_c - mean(s) + 1/2) for s_c, the middle of code c less c + 1/2 in sixteenths. A code
     never hit leaves every correction at zero.
     """
@@ -218,14 +233,23 @@ def code_corrections(counts):
     corrections, below = [], 0
     for code, count in enumerate(counts):
         weighted = 8 * (2 * below + count) - total
-        corrections.append(16 * code - 56 - ((weighted + 32) >> 6))
+        corrections.append(16 * code - 56 - ((weighted + 24) >> 4) // 3)
         below += count
     return tuple(corrections)
 
 
+def learnt_corrections(banks):
+    """(chosen bank, corrections, missed) from the count banks of the learning halves."""
+    banks = [tuple(_checked_counts(counts)) for counts in banks]
+    if len(banks) != len(LEARN_CODES):
+        raise SpurError(f"{len(banks)} count banks, not {len(LEARN_CODES)}")
+    bank = chosen_bank(banks)
+    return bank, code_corrections(banks[bank]), code_missed(banks[bank])
+
+
 def open_loop_codes(thresholds, late, rate, dither_offset=0, cycles=LEARN_CYCLES,
                     start=OPEN_START, dithered=True):
-    """Fine codes of the TDC over the window, loop open and the DCO at rate periods a cycle.
+    """Fine codes of the TDC over a window, loop open and the DCO at rate periods a cycle.
 
     late[d] is the delay of dither code d in reference periods, and the codes run from the LFSR
     state dither_offset cycles after reset, or stay at 0 unless dithered. The phase at the first
@@ -239,9 +263,50 @@ def open_loop_codes(thresholds, late, rate, dither_offset=0, cycles=LEARN_CYCLES
                      for n in range(cycles)])
 
 
-def window_codes(thresholds, late, rate, dither_offset=0):
-    """The window's LEARN_CYCLES fine codes, as the logic counts them."""
-    return open_loop_codes(thresholds, late, rate, dither_offset, LEARN_CYCLES)
+@dataclass(frozen=True)
+class Learning:
+    """The learning window: fine codes below lock of each half, counted samples a half, and
+    whether the reference dither runs. The default is the logic's own window."""
+    codes: tuple = LEARN_CODES
+    cycles: int = LEARN_CYCLES
+    dithered: bool = False
+    settle: int = LEARN_SETTLE
+
+    @property
+    def logic(self):
+        return self == Learning()
+
+
+def learning_counts(thresholds, late, ratio, step, dither_offset=0, learning=Learning(),
+                    start=OPEN_START):
+    """Code counts of each half, the phase running on through the settle cycles between them.
+
+    ratio is the locked rate in periods a cycle and step the rate of one fine code. A half k
+    fine codes below lock runs k steps fast.
+    """
+    banks, phase, offset = [], start, dither_offset
+    for codes in learning.codes:
+        rate = ratio + codes * step
+        length = learning.settle + learning.cycles
+        window = open_loop_codes(thresholds, late, rate, offset, length, phase,
+                                 learning.dithered)
+        banks.append(code_counts(window[learning.settle:]))
+        phase += rate * length
+        offset += length
+    return banks
+
+
+def window_corrections(banks, learning=Learning()):
+    """(chosen bank, corrections, missed) of any learning window.
+
+    The logic's window takes the integer arithmetic. Another window, only for study, takes the
+    rational form rounded the same way.
+    """
+    if learning.logic:
+        return learnt_corrections(banks)
+    bank = chosen_bank(banks, learning.cycles)
+    counts = banks[bank]
+    return bank, scaled_corrections(counts), min(counts) == 0
 
 
 # ================================================================================================
@@ -254,23 +319,22 @@ class Run:
     phase: np.ndarray          # DCO phase less the ideal, periods, SUBSAMPLES a reference period
     codes: np.ndarray          # fine code of the TDC at each recorded edge
     corrections: tuple
-    counts: tuple              # window counts, empty without learning
+    counts: tuple              # count bank of each learning half, empty without learning
+    bank: object               # chosen bank, None without learning
 
 
 def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, dither_offset=0,
              lock_fraction=LOCK_FRACTION, gain_error=1.0, learn=False, record=RECORD_CYCLES,
-             settle=SETTLE_CYCLES, learn_cycles=LEARN_CYCLES, learn_dithered=True,
-             learn_codes=LEARN_CODES):
+             settle=SETTLE_CYCLES, learning=Learning()):
     """Run the loop locked on a 4.24 word and return the DCO phase over the record.
 
     thresholds are code starts in periods (code_thresholds), dither_s the delay of each dither
     code in seconds, and fine_step_hz the DCO's true step of one fine code at this word. The
     register holds G times gain_error. The LFSR runs from the state dither_offset cycles after
     reset at the first tracked edge. lock_fraction places the lock point between fine 64 and 65.
-    With learn, the window of learn_cycles just before tracking runs with the loop open and the
-    DCO LEARN_CODES fine codes fast, and its corrections hold from the first edge on.
-    learn_cycles other than LEARN_CYCLES, learn_dithered off or learn_codes other than
-    LEARN_CODES depart from the logic's window and serve only to study it.
+    With learn, the learning window runs just before tracking with the loop open, and the
+    corrections of its chosen bank hold from the first edge on. A learning other than the default
+    departs from the logic's window and serves only to study it.
     """
     word = mash.check_word(word)
     thresholds = _eight(thresholds, "thresholds")
@@ -299,15 +363,12 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, dither_offs
     step = 1 / gain
     lock_code = FINE_MIDDLE + lock_fraction
 
-    corrections, counts = (0,) * PHASES, ()
+    corrections, counts, bank = (0,) * PHASES, (), None
     if learn:
-        counts = code_counts(open_loop_codes(thresholds, late, ratio + learn_codes * step,
-                                             dither_offset - learn_cycles, learn_cycles,
-                                             dithered=learn_dithered))
-        if learn_cycles == LEARN_CYCLES:
-            corrections = code_corrections(counts)
-        else:
-            corrections = scaled_corrections(counts)
+        span = len(learning.codes) * (learning.settle + learning.cycles)
+        counts = tuple(learning_counts(thresholds, late, ratio, step, dither_offset - span,
+                                       learning))
+        bank, corrections, _missed = window_corrections(counts, learning)
 
     # Error terms other than the count, wrapped with it once a cycle: D's code part with its
     # correction, and the dither's eighths less 8q.
@@ -342,13 +403,13 @@ def simulate(word, thresholds, dither_s, fine_step_hz, reference_hz, dither_offs
     phase_error = _phase_samples(np.array(edge_times), np.array(edge_phases), np.array(rates),
                                  ratio, settle)
     return Run(word, phase_error, np.array(codes[settle:]), tuple(int(c) for c in corrections),
-               counts)
+               counts, bank)
 
 
 def scaled_corrections(counts):
     """Corrections of a window of any length, rounded as code_corrections rounds them.
 
-    Only the study of other window lengths uses this; the logic's window is LEARN_CYCLES.
+    Only the study of other windows uses this.
     """
     counts = np.asarray(counts, dtype=float)
     if counts.shape != (PHASES,) or counts.min() < 0:
@@ -497,16 +558,13 @@ class Search:
     """Runs spur cases of one set of thresholds, dither law and fine-step law."""
 
     def __init__(self, thresholds_by_seed, dither_s_at, step_hz_at, reference_hz,
-                 record=RECORD_CYCLES, learn_cycles=LEARN_CYCLES, learn_dithered=True,
-                 learn_codes=LEARN_CODES):
+                 record=RECORD_CYCLES, learning=Learning()):
         self.thresholds = list(thresholds_by_seed)
         self.dither_s_at = dither_s_at
         self.step_hz_at = step_hz_at
         self.reference_hz = reference_hz
         self.record = record
-        self.learn_cycles = learn_cycles
-        self.learn_dithered = learn_dithered
-        self.learn_codes = learn_codes
+        self.learning = learning
 
     def inputs(self, word):
         frequency = word / 2 ** mash.FRACTION_BITS * self.reference_hz
@@ -517,8 +575,7 @@ class Search:
         return simulate(case.word, self.thresholds[case.seed] if thresholds is None else thresholds,
                         delays if dither_s is None else dither_s, step, self.reference_hz,
                         case.dither_offset, case.lock_fraction, case.gain_error, learn=learn,
-                        record=self.record, learn_cycles=self.learn_cycles,
-                        learn_dithered=self.learn_dithered, learn_codes=self.learn_codes)
+                        record=self.record, learning=self.learning)
 
     def figure(self, case, learn=False):
         """(dBc, case, offset Hz, floor dBc) of one case."""
@@ -568,8 +625,7 @@ def long_check(searcher, case, learn=False, record=LONG_CYCLES, offsets=LONG_OFF
     tone nearer its own level.
     """
     longer = Search(searcher.thresholds, searcher.dither_s_at, searcher.step_hz_at,
-                    searcher.reference_hz, record, searcher.learn_cycles,
-                    searcher.learn_dithered, searcher.learn_codes)
+                    searcher.reference_hz, record, searcher.learning)
     figures = [longer.figure(Case(case.seed, case.word, offset, case.lock_fraction,
                                   case.gain_error), learn)
                for offset in spread_offsets(offsets)]

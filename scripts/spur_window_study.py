@@ -4,6 +4,7 @@
 # Worst learnt spur for other learning windows
 # ------------------------------------------------------------------------------------------------
 import argparse
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -21,7 +22,8 @@ class SixteenthSearch(spur.Search):
 
     def run(self, case, learn=False, thresholds=None, dither_s=None):
         delays, step = self.inputs(case.word)
-        self.learn_codes = int(round(self.reference_hz / step / 16))
+        codes = int(round(self.reference_hz / step / 16))
+        self.learning = dataclasses.replace(self.learning, codes=(codes,))
         return super().run(case, learn, thresholds, dither_s)
 
 
@@ -46,19 +48,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="model bench folder, RUN/spec/model/C/model")
     parser.add_argument("--cycles", type=int, default=spur.LEARN_CYCLES)
-    parser.add_argument("--held", action="store_true", help="dither held at code 0 in the window")
-    parser.add_argument("--codes", default=str(spur.LEARN_CODES),
-                        help="fine codes below lock in the window, or G/16")
+    parser.add_argument("--dithered", action="store_true", help="dither running in the window")
+    parser.add_argument("--codes", default=",".join(str(codes) for codes in spur.LEARN_CODES),
+                        help="fine codes below lock of each half, comma separated, or G/16")
     options = parser.parse_args()
 
     searcher = load(options.folder, options.codes == "G/16")
-    searcher.learn_cycles = options.cycles
-    searcher.learn_dithered = not options.held
-    if options.codes != "G/16":
-        searcher.learn_codes = int(options.codes)
+    halves = (0,) if options.codes == "G/16" else tuple(int(c) for c in options.codes.split(","))
+    searcher.learning = spur.Learning(halves, options.cycles, options.dithered)
     worst, results = spur.search(searcher, learn=True)
     level, case, _offset, _floor = worst
-    print(f"window {options.cycles} held {int(options.held)} codes {options.codes} "
+    print(f"window {options.cycles} dithered {int(options.dithered)} codes {options.codes} "
           f"spur_learnt_dbc {level:.2f} seed {case.seed + 1} word {case.word / 2 ** 24:.9f} "
           f"dither_offset {case.dither_offset} lock {case.lock_fraction:g} "
           f"gain {case.gain_error:g} runs {len(results)}")

@@ -108,13 +108,14 @@ def test_closed_loop_density_hides_the_widths_and_the_open_loop_one_shows_them()
     run = spur.simulate(NEAR_INTEGER, thresholds, ideal_delays(), STEP_HZ, REFERENCE_HZ)
     counts = np.bincount(run.codes, minlength=8) / run.codes.size
     assert np.abs(counts - 1 / 8).max() < 0.01
-    counts = spur.code_counts(spur.window_codes(thresholds, [0.0] * 8,
-                                                9 + 5 * STEP_HZ / REFERENCE_HZ))
-    assert sum(counts) == spur.LEARN_CYCLES
+    banks = spur.learning_counts(thresholds, [0.0] * 8, 9.0, STEP_HZ / REFERENCE_HZ)
+    assert [sum(counts) for counts in banks] == [spur.LEARN_CYCLES] * 2
 
     # Codes 0 to 2 sit 1.15 sixteenths early against the mean and codes 4 to 6 as late. The
     # window's last part pass leaves each count within one of its share.
-    corrections = np.array(spur.code_corrections(counts))
+    _bank, corrections, missed = spur.learnt_corrections(banks)
+    corrections = np.array(corrections)
+    assert not missed
     truth = np.array([1, 1, 1, 0, -1, -1, -1, 0]) * 1.152
     assert np.abs(corrections - truth).max() <= 1
     assert (np.sign(corrections[[0, 1, 2, 4, 5, 6]]) == np.sign(truth[[0, 1, 2, 4, 5, 6]])).all()
@@ -157,11 +158,11 @@ def test_garbled_input_fails():
     with pytest.raises(spur.SpurError):
         spur.simulate(NEAR_INTEGER, NOMINAL, [0.0] * 7, STEP_HZ, REFERENCE_HZ)
     with pytest.raises(spur.SpurError):
-        spur.code_corrections([64] * 7)
+        spur.code_corrections([48] * 7)
     with pytest.raises(spur.SpurError):
-        spur.code_corrections([64] * 7 + [65])
+        spur.code_corrections([48] * 7 + [49])
     with pytest.raises(spur.SpurError):
-        spur.code_corrections([64] * 7 + ["x"])
+        spur.code_corrections([48] * 7 + ["x"])
     with pytest.raises(spur.SpurError):
         spur.worst_over([])
     with pytest.raises(ValueError):

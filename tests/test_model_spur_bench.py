@@ -139,7 +139,7 @@ def test_spur_sources_put_a_spacing_tone_on_the_spacing_alone(tmp_path):
     searcher = spur.Search(thresholds, lambda p: np.arange(8) * p / 64 * 1.05,
                            lambda hertz: 2.3e6, 400e6)
     word = int(round((9 + 2 ** -9) * 2 ** 24))
-    bench.spur_sources(searcher, [row], spur.Case(0, word, 0, 0.3, 1.0), tmp_path)
+    bench.spur_sources(searcher, [row], spur.Case(0, word, 0, 0.3, 1.0), tmp_path, learn=False)
     lines = (tmp_path / "spur_sources.txt").read_text().splitlines()
     levels = {line.split()[1]: float(line.split()[2]) for line in lines[1:6]}
     assert list(levels) == ["spacing", "offsets", "dither", "quantisation", "all"]
@@ -150,3 +150,19 @@ def test_spur_sources_put_a_spacing_tone_on_the_spacing_alone(tmp_path):
     assert header == ["offset_hz", *levels]
     first = [float(value) for value in lines[7].split()]
     assert first[0] > spur.DC_BINS * 1.6e9 / (4 * spur.RECORD_CYCLES)
+
+
+def test_learnt_spur_sources_take_the_spacing_tone_down(tmp_path):
+    period = 1 / 3.6e9
+    row = {"seed": 1, "spacing_s": np.array([0, 0, 0, 0] + [5e-12] * 4),
+           "offsets_v": np.zeros(8), "period_s": period, "slope_v_per_s": 30e9}
+    searcher = spur.Search(bench.seed_thresholds([row]), lambda p: np.arange(8) * p / 64 * 1.05,
+                           lambda hertz: 2.3e6, 400e6)
+    case = spur.Case(0, int(round((9 + 2 ** -9) * 2 ** 24)), 0, 0.3, 1.0)
+    levels = {}
+    for learn in (False, True):
+        bench.spur_sources(searcher, [row], case, tmp_path, learn)
+        lines = (tmp_path / "spur_sources.txt").read_text().splitlines()
+        levels[learn] = {line.split()[1]: float(line.split()[2]) for line in lines[1:6]}
+    assert levels[True]["spacing"] < levels[False]["spacing"] - 5
+    assert levels[True]["quantisation"] == pytest.approx(levels[False]["quantisation"], abs=1)

@@ -96,44 +96,89 @@ def exact_corrections(counts):
 
 def random_counts(rng):
     cuts = np.sort(rng.integers(0, spur.LEARN_CYCLES + 1, 7))
-    return tuple(int(count) for count in np.diff(np.concatenate([[0], cuts, [512]])))
+    return tuple(int(count) for count in np.diff(np.concatenate([[0], cuts, [spur.LEARN_CYCLES]])))
 
 
 def test_integer_corrections_equal_the_rational_form():
     rng = np.random.default_rng(11)
-    cases = [random_counts(rng) for _ in range(3000)]
-    cases += [(64,) * 8, (65, 63, 64, 64, 64, 64, 64, 64), (72, 56) * 4, (1, 505, 1, 1, 1, 1, 1, 1)]
+    cases = [random_counts(rng) for _ in range(5000)]
+    cases += [(48,) * 8, (49, 47, 48, 48, 48, 48, 48, 48), (54, 42) * 4]
+    cases += [tuple(377 if code == wide else 1 for code in range(8)) for wide in range(8)]
+    checked = 0
     for counts in cases:
         if min(counts) == 0:
             continue
-        assert spur.code_corrections(counts) == exact_corrections(counts), counts
+        corrections = spur.code_corrections(counts)
+        assert corrections == exact_corrections(counts), counts
+        assert max(abs(value) for value in corrections) <= 63
+        checked += 1
+    assert checked > 3000
 
 
 def test_even_counts_give_no_correction_and_a_known_width_its_own():
-    assert spur.code_corrections((64,) * 8) == (0,) * 8
-    # Code 3 wide by 16 counts and code 7 narrow by 16: codes 4 to 6 sit 4 sixteenths late, and
+    assert spur.code_corrections((48,) * 8) == (0,) * 8
+    # Code 3 wide by 12 counts and code 7 narrow by 12: codes 4 to 6 sit 4 sixteenths late, and
     # codes 0 to 2 2 sixteenths early against the mean of 2.
-    counts = (64, 64, 64, 80, 64, 64, 64, 48)
+    counts = (48, 48, 48, 60, 48, 48, 48, 36)
     assert spur.code_corrections(counts) == (2, 2, 2, 0, -2, -2, -2, 0)
     assert spur.code_corrections(counts[::-1]) == (0, 2, 2, 2, 0, -2, -2, -2)
 
 
 def test_a_code_never_hit_leaves_every_correction_at_zero():
-    counts = (0, 128, 64, 64, 64, 64, 64, 64)
+    counts = (0, 96, 48, 48, 48, 48, 48, 48)
     assert spur.code_missed(counts)
     assert spur.code_corrections(counts) == (0,) * 8
-    assert not spur.code_missed((64,) * 8)
+    assert not spur.code_missed((48,) * 8)
 
 
-def test_window_codes_use_the_logic_window_and_the_lfsr():
+def test_the_more_even_bank_is_chosen_in_both_orders_and_bank_0_on_a_tie():
+    even = (50, 46, 48, 48, 48, 48, 49, 47)            # spread 2
+    uneven = (53, 43, 48, 48, 48, 48, 48, 48)          # spread 5
+    assert spur.code_spread(even) == 2 and spur.code_spread(uneven) == 5
+    assert spur.learnt_corrections([even, uneven])[0] == 0
+    bank, corrections, missed = spur.learnt_corrections([uneven, even])
+    assert bank == 1 and corrections == spur.code_corrections(even) and not missed
+    assert spur.learnt_corrections([even, even[::-1]])[0] == 0
+
+
+def test_a_missed_code_in_the_chosen_bank_sets_the_flag():
+    # A count of 100 spreads further than a count of 0, so the bank with the missed code wins.
+    missed = (0, 96, 48, 48, 48, 48, 48, 48)
+    wide = (100, 20, 20, 48, 48, 48, 52, 48)
+    assert spur.learnt_corrections([wide, missed]) == (1, (0,) * 8, True)
+    assert spur.learnt_corrections([missed, (48,) * 8])[2] is False
+
+
+def test_counts_of_the_wrong_window_or_bank_number_are_refused():
+    with pytest.raises(spur.SpurError):
+        spur.learnt_corrections([(48,) * 8])
+    with pytest.raises(spur.SpurError):
+        spur.learnt_corrections([(64,) * 8, (64,) * 8])
+    with pytest.raises(spur.SpurError):
+        spur.code_spread((48,) * 7 + (47,))
+
+
+def test_learning_halves_hold_the_dither_and_run_16_and_24_codes_fast():
     thresholds = np.arange(8) / 8
     late = np.arange(8) / 64 / 9
-    rate = 9 + 5 * STEP_HZ / REFERENCE_HZ
-    codes = spur.window_codes(thresholds, late, rate, 100)
-    assert codes.size == 512
-    assert spur.window_codes(thresholds, late, rate, 100).tolist() == codes.tolist()
-    assert spur.window_codes(thresholds, late, rate, 5000).tolist() != codes.tolist()
-    assert max(abs(count - 64) for count in spur.code_counts(codes)) < 20
+    step = STEP_HZ / REFERENCE_HZ
+    banks = spur.learning_counts(thresholds, late, 9.0, step, 100)
+    assert [sum(bank) for bank in banks] == [384, 384]
+    # The dither is held, so the start state of the LFSR changes nothing.
+    assert spur.learning_counts(thresholds, late, 9.0, step, 5000) == banks
+    # Half 0 runs 16 codes fast from the open start, and half 1 24 codes fast from where the
+    # phase stood after half 0 and its settle cycles.
+    phase = spur.OPEN_START
+    for codes, bank in zip(spur.LEARN_CODES, banks):
+        rate = 9 + codes * step
+        alone = spur.open_loop_codes(thresholds, late, rate, 0, 388, phase, dithered=False)
+        assert bank == spur.code_counts(alone[4:])
+        assert max(abs(count - 48) for count in bank) <= 4
+        phase += rate * 388
+    assert banks[0] != banks[1]
+    dithered = spur.learning_counts(thresholds, late, 9.0, step, 100,
+                                    spur.Learning(dithered=True))
+    assert dithered != banks
 
 
 # ------------------------------------------------------------------------------------------------
