@@ -10,8 +10,9 @@ from cosim import judge
 from cosim.harness import (BAND, CLEAR_LOST, CONTROL, DITHER, ENABLE, FEEDFORWARD_OFF, FINE,
                            GAIN, HOLD, MANUAL, RELOCK, REFERENCE_PS, SELFTEST, SELFTEST_START,
                            START, STATUS, HarnessError, signed16)
-from cosim.register_map import (CORRECTION_PAIRS, LEARN, LEARN_ENABLE, LEARNING, MISSED_BIT,
-                                corrections_of)
+from cosim.register_map import (BANK_READ, CORRECTION_PAIRS, LEARN, LEARN_ENABLE, LEARNING,
+                                MISSED_BIT, MISSED_READ, corrections_of)
+from model import spur
 from model.plant import DITHER_TRIM_RESET, DITHER_TRIMS, Parameters
 
 REFERENCE_HZ      = 400e6
@@ -33,8 +34,8 @@ TRIM_WINDOWS      = 22         # trim decisions a convergence case runs
 TRIM_SETTLED      = 6          # last decisions that must stay within a code of the best trim
 TRIM_SHARE        = 0.05       # step change a trim code in the plant
 
-LEARN_WINDOW      = 512        # samples of the code-width window
-LEARN_SETTLE      = 24         # cycles from the window's end to the last correction written
+LEARN_HALVES      = len(spur.LEARN_CODES)
+LEARN_SETTLE      = 56         # cycles from the window's end to the last correction written
 LATE_PHASES_S     = (0.0,) * 4 + (5e-12,) * 4
 MISSED_OFFSET_S   = 32e-12     # sampler 2's offset that leaves code 2 without width near 4 GHz
 WORD_RANGE        = 1024       # D in sixteenths of an eighth, modulo 64 eighths
@@ -459,24 +460,18 @@ def dither_trim(loop, case, result):
 # Code-width learning
 # ================================================================================================
 
-def contract_corrections(counts):
-    """Corrections in sixteenths from the eight code counts of a 512-sample window.
-
-    Integer form of the contract between the model and the logic (Loop logic, section 3.1). A
-    code never hit gives eight zeros and True.
-    """
-    counts = [int(count) for count in counts]
-    if len(counts) != 8 or sum(counts) != LEARN_WINDOW or min(counts) < 0:
-        raise HarnessError(f"code counts {counts} are not eight counts of {LEARN_WINDOW}")
-    if min(counts) == 0:
-        return [0] * 8, True
-    spread = sum(count * (15 - 2 * code) for code, count in enumerate(counts))
-    corrections, below = [], 0
-    for code, count in enumerate(counts):
-        middle = 8 * (2 * below + count) - spread
-        corrections.append(16 * code - 56 - ((middle + 32) >> 6))
-        below += count
-    return corrections, False
+def half_windows(record):
+    """Counted cycles of each learning half, each checked to be one run of the half's length."""
+    window = np.asarray(record["window"], dtype=bool)
+    half = np.asarray(record["half"])
+    halves = []
+    for index in range(LEARN_HALVES):
+        cycles = np.flatnonzero(window & (half == index))
+        if cycles.size != spur.LEARN_CYCLES or cycles[-1] - cycles[0] != spur.LEARN_CYCLES - 1:
+            raise HarnessError(f"half {index} counted {cycles.size} samples, not "
+                               f"{spur.LEARN_CYCLES} in a row")
+        halves.append(cycles)
+    return halves
 
 
 def wrapped(word):
@@ -500,7 +495,7 @@ def word_misses(loop, corrections, first):
 
 
 def code_widths(loop, case, result):
-    """Cold start with the learning window, against the contract's corrections bit for bit."""
+    """Cold start with the learning window, against the model's corrections bit for bit."""
     learn = case.get("learn", True)
     if not learn:
         loop.write(LEARN, 0)
@@ -518,28 +513,36 @@ def code_widths(loop, case, result):
     yield len(CORRECTION_PAIRS) + 3
 
     record = loop.record
-    window = np.flatnonzero(record["window"])
-    counts = np.bincount(np.asarray(record["code"])[window], minlength=8)
+    codes = np.asarray(record["code"])
     learnt = corrections_of(loop.reads)
     missed_status = bool(loop.bit(MISSED_BIT))
-    missed_read = bool(loop.reads[LEARN] & 2)
-    misses = []
+    missed_read = bool(loop.reads[LEARN] & MISSED_READ)
+    bank_read = int(bool(loop.reads[LEARN] & BANK_READ))
+    misses, banks, bank = [], [], None
     if learn:
-        if window.size != LEARN_WINDOW or window[-1] - window[0] != LEARN_WINDOW - 1:
-            raise HarnessError(f"window of {window.size} samples, not {LEARN_WINDOW} in a row")
-        expected, missed = contract_corrections(counts)
+        halves = half_windows(record)
+        banks = [spur.code_counts(codes[cycles]) for cycles in halves]
+        bank, expected, missed = spur.learnt_corrections(banks)
+        expected = list(expected)
         if learnt != expected:
-            misses.append(f"corrections {learnt}, contract {expected}")
+            misses.append(f"corrections {learnt}, model {expected}")
+        if bank_read != bank:
+            misses.append(f"bank {bank_read} read, model chose {bank}")
         if not missed and not any(expected):
-            misses.append("contract corrections all zero, so the case cannot tell")
+            misses.append("model corrections all zero, so the case cannot tell")
         if missed_status != missed or missed_read != missed:
-            misses.append(f"missed status {missed_status} and read {missed_read}, counts {counts}")
+            misses.append(f"missed status {missed_status} and read {missed_read}, banks {banks}")
         if case.get("expect_missed", False) != missed:
-            misses.append(f"counts {counts.tolist()}")
-        first = int(window[-1]) + 1
+            misses.append(f"banks {banks}")
+        if "expect_bank" in case and case["expect_bank"] != bank:
+            misses.append(f"model chose bank {bank}, the case needs {case['expect_bank']}")
+        span = range(halves[0][0], halves[-1][-1] + 1)
+        if any(record["dither"][cycle] for cycle in span):
+            misses.append("dither moved in the learning window")
+        first = int(halves[-1][-1]) + 1
     else:
         expected = [0] * 8
-        if window.size or LEARNING in record["state"]:
+        if any(record["window"]) or LEARNING in record["state"]:
             misses.append("learning ran while disabled")
         if any(learnt) or missed_status:
             misses.append(f"corrections {learnt} with learning off")
@@ -556,7 +559,8 @@ def code_widths(loop, case, result):
             misses.append(result["detail"])
         figure, unit = result["figure"], "us"
     result.update(passed=not misses, figure=figure, unit=unit, detail="; ".join(misses),
-                  counts=counts.tolist(), corrections=learnt, contract=expected,
+                  counts=[list(counts) for counts in banks], bank=bank, corrections=learnt,
+                  model=expected,
                   word_cycles=sum(not np.isnan(word) for word in record["d"]))
 
 
@@ -627,6 +631,8 @@ def learning_cases():
     base = dict(kind="code_widths", start_phase=0.37, seed=1)
     return [
         dict(base, name="learn_late_phases_tt", corner="tt", word=10.390625,
+             params=threshold_plant("tt", LATE_PHASES_S)),
+        dict(base, name="learn_lattice_half0_tt", corner="tt", word=9.5, expect_bank=1,
              params=threshold_plant("tt", LATE_PHASES_S)),
         dict(base, name="learn_spread_ss", corner="ss", word=11.25,
              params=threshold_plant("ss", spacing, offsets)),

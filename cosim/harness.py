@@ -97,8 +97,8 @@ class ClosedLoop:
         self.reads = {}
         self.record = {name: [] for name in (
             "time_ps", "phase", "error_periods", "valid", "tracking", "locked", "lost", "failed",
-            "state", "band", "fine", "e", "word", "dither", "code", "window", "d",
-            "d_model")}
+            "state", "band", "fine", "e", "word", "dither", "code", "window", "half",
+            "d", "d_model")}
         self.decode_inputs = None
 
     # --------------------------------------------------------------------------------------------
@@ -293,6 +293,7 @@ class ClosedLoop:
         # Fine code of this edge's samples, and whether the learning window counts it
         record["code"].append(fine_code(sample[0])[0])
         record["window"].append(int(dut.widths.window.value))
+        record["half"].append(int(dut.widths.half.value))
         record["d"].append(math.nan)
         record["d_model"].append(math.nan)
 

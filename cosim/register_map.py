@@ -40,6 +40,8 @@ STATE_SHIFT     = 4
 
 LEARN_ENABLE    = 1 << 0
 LEARN_CLEAR     = 1 << 1
+MISSED_READ     = 1 << 1
+BANK_READ       = 1 << 2
 
 # Sequencer states as STATUS reads them
 (IDLE, SEARCH, NORMALISE, FLUSH, ALIGN, ACQUIRE, TRACK, HOLD_STATE, FAILED, PREPARE,

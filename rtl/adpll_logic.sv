@@ -34,7 +34,6 @@ module adpll_logic #(
   localparam logic [27:0] WORD_RESET        = 28'hA00_0000;
   localparam int          MODULATOR_LATENCY = 7;
   localparam int          SCALE_LATENCY     = 6;
-  localparam logic [7:0]  LEARN_CODES       = 8'd5;
 
   // A launched word reaches the divider on the fourth divider edge, enters ncmash on the fifth
   // and sets a ratio DIVIDER_LATENCY edges after it leaves the modulator. The gain scaling
@@ -126,7 +125,8 @@ module adpll_logic #(
   logic               learn_done;
   logic               learn_missed;
   logic               learn_fine_load;
-  logic               learn_fine_offset;
+  logic [4:0]         learn_fine_offset;
+  logic               learn_bank;
   logic [55:0]        corrections;
   logic [2:0]         tdc_code;
 
@@ -159,6 +159,7 @@ module adpll_logic #(
     .band_slower           (band_slower),
     .dither_trim           (dither_trim),
     .learn_missed          (learn_missed),
+    .learn_bank            (learn_bank),
     .corrections           (corrections),
     .reg_rdata             (reg_rdata),
     .enable                (enable),
@@ -381,8 +382,8 @@ module adpll_logic #(
   // Code-width learning
   // ==============================================================================================
 
-  // The window holds the fine code LEARN_CODES below the normalised one, so that the DCO runs
-  // fast and its phase sweeps the reference period. Its end loads the normalised code again.
+  // Each half holds the fine code 16 or 24 codes below the normalised one, so that the DCO runs
+  // fast and its phase sweeps the reference period. The end loads the normalised code again.
   logic       filter_fine_load;
   logic [7:0] filter_fine_value;
 
@@ -397,13 +398,13 @@ module adpll_logic #(
     .fine_offset (learn_fine_offset),
     .done        (learn_done),
     .missed      (learn_missed),
+    .bank        (learn_bank),
     .corrections (corrections)
   );
 
   assign filter_fine_load  = fine_load || learn_fine_load;
-  assign filter_fine_value = !learn_fine_offset      ? fine_value
-                           : fine_value < LEARN_CODES ? 8'd0
-                           :                            fine_value - LEARN_CODES;
+  assign filter_fine_value = fine_value < 8'(learn_fine_offset) ? 8'd0
+                           : fine_value - 8'(learn_fine_offset);
 
   // Feed-forward off passes a zero step. The gain still follows the word.
   /* verilator lint_off PINCONNECTEMPTY */
@@ -483,7 +484,7 @@ module adpll_logic #(
   reference_dither reference_delay (
     .ref_clk       (ref_clk),
     .rst_n         (ref_rst_n),
-    .enable        (dither_enable),
+    .enable        (dither_enable && !learning),
     .learn         (tracking && !hold),
     .word_fraction (word_latest[20:0]),
     .e             (e),

@@ -34,6 +34,7 @@ module registers #(
   input  logic               band_slower,
   input  logic [3:0]         dither_trim,
   input  logic               learn_missed,
+  input  logic               learn_bank,
   input  logic [55:0]        corrections,
   output logic [15:0]        reg_rdata,
   output logic               enable,
@@ -202,7 +203,7 @@ module registers #(
 
   always_comb begin
     case (reg_address[2:0])
-      LEARN[2:0]:     high_bank = {14'd0, learn_missed, learn_enable};
+      LEARN[2:0]:     high_bank = {13'd0, learn_bank, learn_missed, learn_enable};
       CORRECT01[2:0]: high_bank = correction_pair(corrections[13:0]);
       CORRECT23[2:0]: high_bank = correction_pair(corrections[27:14]);
       CORRECT45[2:0]: high_bank = correction_pair(corrections[41:28]);

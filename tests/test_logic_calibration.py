@@ -16,7 +16,7 @@ FINE_PS = 0.121
 TRACKING = 1
 STATE_TRACK = 6
 STATE_FAILED = 8
-LEARN_SPAN = 536        # cycles of the code-width window and its arithmetic in a cold start
+LEARN_SPAN = 821        # cycles of both learning halves and their arithmetic in a cold start
 
 
 def centre(band):
@@ -32,7 +32,7 @@ def preset_code(band, ratio):
     return 64 + (REF_PS / ratio - REF_PS / centre(band)) / FINE_PS
 
 
-def cold_start(folder, integer, fraction, cycles=1500, *plusargs):
+def cold_start(folder, integer, fraction, cycles=1800, *plusargs):
     lines = simulate("loop_tb.sv", "loop_tb", folder,
                      [f"start_integer={integer}", f"fraction={fraction}", "closed=1",
                       "banded=1", "cold=1", f"cycles={cycles}", *plusargs])
@@ -64,7 +64,9 @@ def test_cold_start_picks_the_nearest_band_and_locks(tmp_path, integer, fraction
     tracking = first[0]
     locked = next(row[0] for row in rows if row[8] == 1)
     assert 7 * 64 + LEARN_SPAN < tracking < 7 * 80 + LEARN_SPAN
-    assert 4 * 32 <= locked - tracking <= 8 * 32
+    # The DCO phase at the release follows from the length of the learning window. Lock took 225
+    # to 289 cycles over these words, the same with the corrections held at zero.
+    assert 4 * 32 <= locked - tracking <= 10 * 32
     assert not any(row[9] for row in rows)
 
 
@@ -86,8 +88,8 @@ def test_target_below_every_band_fails(tmp_path):
 def test_band_step_when_the_code_nears_an_end(tmp_path):
     # 10.375 locks in band 26 near code 67; 10.75 would need code -3 there, and 76 in band 25.
     word = (10 << 24) + (3 << 22)
-    step = 700 + LEARN_SPAN
-    rows, final = cold_start(tmp_path, 10, 6291456, 1000 + LEARN_SPAN, f"step_cycle={step}",
+    step = 900 + LEARN_SPAN
+    rows, final = cold_start(tmp_path, 10, 6291456, 1200 + LEARN_SPAN, f"step_cycle={step}",
                              f"step_word={word}")
     assert final["band"] == 25
     assert abs(final["code"] - preset_code(25, 10.75)) <= 3

@@ -2,83 +2,62 @@
 # test_logic_learning.py
 # Code-width corrections, the contract and the bench's verdict
 # ------------------------------------------------------------------------------------------------
-import math
 import shutil
 import subprocess
-from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cosim.cases import LEARN_WINDOW, contract_corrections, learning_cases
-from cosim.harness import HarnessError
+from cosim.cases import HarnessError, half_windows, learning_cases
 from cosim.register_map import CORRECTION_PAIRS, corrections_of
 from cosim.runner import run_cases
+from model import spur
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def rational_corrections(counts):
-    """The contract's corrections in its own rational form."""
-    window = sum(counts)
-    middles = []
-    below = 0
-    for code, count in enumerate(counts):
-        middles.append(Fraction((2 * below + count) * 64, window) - 16 * code - 8)
-        below += count
-    mean = sum(middles) / 8
-    return [-math.floor(middle - mean + Fraction(1, 2)) for middle in middles]
-
-
-def draws(seed, number):
-    rng = np.random.default_rng(seed)
-    for _ in range(number):
-        weights = rng.uniform(0.3, 1.7, 8)
-        counts = rng.multinomial(LEARN_WINDOW - 8, weights / weights.sum()) + 1
-        yield counts.tolist()
-
-
 # ================================================================================================
-# Contract arithmetic
+# Windows and reads
 # ================================================================================================
 
-def test_integer_form_equals_the_rational_form():
-    for counts in draws(3, 2000):
-        assert contract_corrections(counts) == (rational_corrections(counts), False), counts
+def record_of(halves):
+    """A record whose window and half follow the given (first cycle, length) of each half."""
+    cycles = max(first + length for first, length in halves) + 8
+    record = {"window": [0] * cycles, "half": [0] * cycles}
+    for index, (first, length) in enumerate(halves):
+        for cycle in range(first, first + length):
+            record["window"][cycle] = 1
+        for cycle in range(first, cycles):
+            record["half"][cycle] = index
+    return record
 
 
-def test_corners_of_the_count_simplex_stay_within_seven_bits():
-    for code in range(8):
-        counts = [1] * 8
-        counts[code] = LEARN_WINDOW - 7
-        corrections, missed = contract_corrections(counts)
-        assert not missed and corrections == rational_corrections(counts)
-        assert max(abs(value) for value in corrections) <= 63
+def test_half_windows_find_two_runs_of_384():
+    halves = half_windows(record_of([(10, 384), (398, 384)]))
+    assert [(cycles[0], cycles.size) for cycles in halves] == [(10, 384), (398, 384)]
 
 
-def test_even_counts_give_no_correction():
-    assert contract_corrections([64] * 8) == ([0] * 8, False)
-
-
-def test_a_wide_code_moves_the_codes_on_either_side_apart():
-    # Code 3 almost twice as wide as the others, which share the rest evenly
-    counts = [58] * 8
-    counts[3] = LEARN_WINDOW - 7 * 58
-    corrections, _ = contract_corrections(counts)
-    assert corrections == [1, 3, 4, 0, -5, -3, -2, 0]
-
-
-def test_a_code_never_hit_gives_zeros_and_the_flag():
-    counts = [73] * 8
-    counts[2] = 0
-    counts[0] += LEARN_WINDOW - sum(counts)
-    assert contract_corrections(counts) == ([0] * 8, True)
-
-
-def test_a_window_of_the_wrong_length_is_refused():
+def test_a_short_or_missing_half_is_refused():
     with pytest.raises(HarnessError):
-        contract_corrections([64] * 7 + [63])
+        half_windows(record_of([(10, 384), (398, 383)]))
+    with pytest.raises(HarnessError):
+        half_windows(record_of([(10, 384)]))
+    broken = record_of([(10, 384), (398, 384)])
+    broken["window"][500] = 0
+    with pytest.raises(HarnessError):
+        half_windows(broken)
+
+
+def test_the_model_contract_is_the_one_the_cases_compare_with():
+    assert spur.LEARN_CYCLES == 384 and spur.LEARN_CODES == (16, 24)
+    rng = np.random.default_rng(3)
+    for _ in range(200):
+        banks = [rng.multinomial(384 - 8, np.full(8, 1 / 8)) + 1 for _ in range(2)]
+        bank, corrections, missed = spur.learnt_corrections(banks)
+        spreads = [max(abs(count - 48) for count in counts) for counts in banks]
+        assert bank == int(spreads[1] < spreads[0]) and not missed
+        assert corrections == spur.code_corrections(banks[bank])
 
 
 def test_register_reads_give_signed_corrections():
@@ -103,19 +82,28 @@ def run_patched(tmp_path, patch, name):
     return run_cases([learning_case(name)], tmp_path / "run", rtl=tmp_path / "rtl")[0]
 
 
-def test_the_landed_rtl_matches_the_contract(tmp_path):
-    result = run_cases([learning_case("learn_late_phases_tt")], tmp_path)[0]
-    assert result["passed"], result["detail"]
-    assert result["corrections"] == result["contract"] and any(result["corrections"])
+def test_the_landed_rtl_matches_the_model_through_both_halves_and_the_choice(tmp_path):
+    results = run_cases([learning_case("learn_late_phases_tt"),
+                         learning_case("learn_lattice_half0_tt")], tmp_path)
+    for result in results:
+        assert result["passed"], result["detail"]
+        assert result["corrections"] == result["model"] and any(result["corrections"])
+    assert results[1]["bank"] == 1
 
 
 def test_corrections_never_written_fail_the_case(tmp_path):
     result = run_patched(tmp_path, "logic_learning_dead.patch", "learn_late_phases_tt")
     assert not result["passed"]
-    assert "contract" in result["detail"], result["detail"]
+    assert "model" in result["detail"], result["detail"]
 
 
 def test_a_correction_of_the_wrong_sign_fails_the_case(tmp_path):
     result = run_patched(tmp_path, "logic_learning_sign.patch", "learn_late_phases_tt")
     assert not result["passed"]
     assert "D off the decode" in result["detail"], result["detail"]
+
+
+def test_a_choice_that_always_keeps_bank_0_fails_the_lattice_case(tmp_path):
+    result = run_patched(tmp_path, "logic_learning_choice.patch", "learn_lattice_half0_tt")
+    assert not result["passed"]
+    assert "bank 0 read, model chose 1" in result["detail"], result["detail"]
