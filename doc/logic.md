@@ -10,7 +10,7 @@ The modules are listed below, one a file in rtl/.
 |---|---|---|
 | adpll_logic | both | logic top |
 | tdc_decode | ref_clk, falling edge | bubble-corrected fine code, Gray decode, centred word D with the learnt code correction, reference-edge position |
-| code_learning | ref_clk | code counts over the learning window and the eight code corrections |
+| code_learning | ref_clk | code counts of the two learning halves, the choice of bank and the eight code corrections |
 | loop_filter | ref_clk | e = D + d/8 - 8q, PI filter, feed-forward, band shift, thermometer fine code |
 | calibration | ref_clk | band search, DCO gain normalisation, band step measurement |
 | sequencer | ref_clk | start-up, divider restart, loop closing, hold, relock, band step in tracking |
@@ -57,7 +57,7 @@ The sequencer states, read in status, are listed below.
 | 7 | HOLD | low | held | TRACK when hold clears, ALIGN on start |
 | 8 | FAILED | high | open | as IDLE |
 | 9 | PREPARE | high | open | SEARCH or FLUSH after 2 cycles |
-| 10 | LEARN | high | open, fine code 5 below the preset | PREPARE when the corrections are written |
+| 10 | LEARN | high | open, fine code 16 then 24 below the preset, dither held | PREPARE when the corrections are written |
 
 PREPARE holds restart for two cycles while the divider switches between the calibration ratio and the modulator, because divider_control reads that mode (calibrate) without a synchroniser. calibrate changes only at an edge with restart high on both sides. A manual start that finds it still set, in the first cycle of FAILED or the first enabled cycle after enable was cleared, goes through PREPARE as well. With automatic relock (control bit 3) set, a loss of lock in TRACK restarts the loop. After a manual start the relock is an aligned restart with the integrator kept, and after a cold start it is a new calibration.
 
@@ -78,28 +78,41 @@ The calibration timing is listed below, in reference cycles.
 | PREPARE before search | 2 |
 | band search, 5 steps of 1 + 6 + 64 and a step of 6 + 64 into band 0 | 425 at most |
 | normalisation, 2 counts of 6 + 64, 1 load, 15 of division and 6 of the two products | 162 |
-| code-width learning (section 3.1) | 536 |
+| code-width learning (section 3.1) | 821 |
 | PREPARE, FLUSH, ALIGN and ACQUIRE | 12 |
-| start write to tracking, cold start | 1141 at most, 2 more when a word is written during calibration |
+| start write to tracking, cold start | 1426 at most, 2 more when a word is written during calibration |
 
 ### 3.1 Code-width learning
 
 The eight TDC codes are not equally wide, because the phase spacing and the sampler offsets move their thresholds. The decode places every code at its nominal middle, so the error of a wide or narrow code appears in D as a fixed pattern, which a near-integer word sweeps slowly and turns into a fractional spur. The logic measures the widths from the code density once in each cold start and corrects D with them. The density must be taken with the loop open. A locked loop keeps the decoded phase on the reference, so that every code is hit equally often whatever its width.
 
-The window follows the normalisation while the divider is still held (state LEARN). The fine code is loaded LEARN_CODES = 5 codes below the preset (a lower code is faster), so the DCO runs about 5/G periods a reference cycle fast and its phase sweeps the period 15 to 25 times in the window against the reference. The reference dither runs as in tracking when it is enabled. After 4 cycles for the code to settle, the fine code of each of W = 512 consecutive samples is counted. The count n_c of code c has 10 bits. The fine code is loaded back to the preset with its fraction as the window closes.
+The window follows the normalisation while the divider is still held (state LEARN), and runs in two halves. Half 0 loads the fine code 16 codes below the preset (a lower code is faster), so the DCO runs about 16/G periods a reference cycle fast and its phase sweeps the reference period. After 4 cycles for the code to settle, the fine code of each of W = 384 consecutive samples is counted into bank 0. Half 1 then loads the code 24 below the preset, settles for 4 cycles and counts 384 samples into bank 1. A code below 0 is held at 0. The fine code is loaded back to the preset with its fraction as half 1 closes. The reference dither is held at code 0 through the whole of LEARN, whatever control bit 6 says, and the LFSR does not step. Each count n_c has 9 bits.
 
-The corrections are in the units of D, sixteenths of an eighth of a period. With cum_c = n_0 + ... + n_(c-1), the middle of code c less its nominal middle c + 1/2 is
+Two halves are used because the phase step of one half can lie near a simple fraction of the period. Its phase then revisits a few points of a lattice, and some codes are hit far more often than their widths warrant. The two steps differ by 8/G periods, so both rarely sit on a lattice at once. The spread of a bank is the largest of |n_c - 48| over its eight counts, and the bank with the smaller spread is used, bank 0 on a tie.
+
+The corrections are in the units of D, sixteenths of an eighth of a period. With cum_c = n_0 + ... + n_(c-1) of the chosen bank, the middle of code c less its nominal middle c + 1/2 is
 
     s_c = (2 cum_c + n_c) 64 / W - 16 c - 8
 
-and with m the mean of the eight s_c the correction is corr_c = -floor(s_c - m + 1/2). With W = 512 every term is an exact binary fraction, and the logic computes in integers
+and with m the mean of the eight s_c the correction is corr_c = -floor(s_c - m + 1/2). With W = 384 the logic computes this exactly in integers:
 
     A_c    = 8 (2 cum_c + n_c) - sum over k of n_k (15 - 2k)
-    corr_c = 16 c - 56 - floor((A_c + 32) / 64)
+    corr_c = 16 c - 56 - floor(floor((A_c + 24) / 16) / 3)
 
-where the floor is an arithmetic shift right by 6. Because the sum over k of n_k (15 - 2k) equals the sum of the eight values 2 cum_k + n_k, one sequential pass over the codes forms the sum and a second writes each correction, 8 cycles each. The corrections lie within +-47 whenever every code is hit, and each is held in 7 bits. A code never hit leaves every correction at 0 and sets the missed status bit. The same arithmetic is the contract with the spur model, so that the logic bench can compare the corrections bit for bit.
+A_c lies within +-4992, so (A_c + 6168) / 16, an unsigned shift, is the inner floor plus 384. Its product with 683 shifted right by 11 is its exact third for every value below 2048, and the constant 384 / 3 = 128 is folded into 16 c + 72. Because the sum over k of n_k (15 - 2k) equals the sum of the eight values 2 cum_k + n_k, one pass over the codes forms the sum. A second pass writes each correction in three cycles (shift, multiply, subtract), so that the multiply has a cycle to itself. The corrections stayed within +-47 on random counts and at the corners of the count simplex, and each is held in 7 bits. A code never hit in the chosen bank leaves every correction at 0 and sets the missed status bit. The arithmetic and the choice are those of the spur model (Phase-domain model, the section on fractional spurs), which the logic bench calls to check the corrections bit for bit.
 
-From the end of the window on, the decode adds corr_c to D for fine code c, and the reference-edge position that the self-test reads moves with it. The corrections are cleared at the start of every calibration, including the relock of a cold start, and by a write of learn bit 1. A manual start keeps them. With learn bit 0 clear, the sequencer goes from NORMALISE straight to PREPARE and D is the decode alone. The window adds 536 reference cycles (1.34 us) to a cold start.
+The learning timing is listed below, in reference cycles.
+
+| Step | Cycles |
+|---|---|
+| half 0, settle and count | 4 + 384 |
+| half 1, settle and count | 4 + 384 |
+| last sample, spread of both banks and the choice | 2 + 8 + 1 |
+| sum pass and correction pass | 8 + 24 |
+| LEARN to PREPARE | 2 |
+| total | 821 |
+
+From the end of the window on, the decode adds corr_c to D for fine code c, and the reference-edge position that the self-test reads moves with it. The corrections, the missed bit and the chosen bank are cleared at the start of every calibration, including the relock of a cold start, and by a write of learn bit 1. A manual start keeps them. With learn bit 0 clear, the sequencer goes from NORMALISE straight to PREPARE and D is the decode alone. The window adds 821 reference cycles (2.05 us) to a cold start.
 
 The decode applies the correction before the falling-edge register, in the high half cycle after the samples settle. The ten-bit offset of each code (the divider offset less the code's nominal position, plus its correction) is formed from registers, so the samples pass only through the code table, an 8-way select of those offsets and a 3-bit subtraction of the whole periods. The filter's half cycle after the falling edge is not lengthened.
 
@@ -203,7 +216,7 @@ The registers are written on the rising edge of ref_clk. The port must change on
 | 5 | fine | [7:0] fine code 0 to 128 (a larger value is taken as 128), [15:8] integrator fraction in 1/256 code. The write loads the integrator and the read returns the current code | 64 |
 | 6 | gain | [11:0] G in Q9.3, fine codes per DCO period per reference cycle, 50 to 511, read after normalisation, [15:12] dither trim t, preset by the write and read back as learnt | 0x8320 (t = 8, G = 100) |
 | 7 | selftest | [15:0] signed frequency error over the window in eighths of a period with 4 fractional bits (Q11.4), read only | 0 |
-| 8 | learn | [0] code-width learning enable, [1] clear the corrections and the missed bit (write only, reads the missed bit) | 1 |
+| 8 | learn | [0] code-width learning enable, [1] clear the corrections and the missed bit (write only, reads the missed bit), [2] bank chosen in the last learning window (read only) | 1 |
 | 9 | correct01 | [7:0] correction of code 0, [15:8] of code 1, signed sixteenths of an eighth, read only | 0 |
 | 10 | correct23 | codes 2 and 3 as above | 0 |
 | 11 | correct45 | codes 4 and 5 as above | 0 |
@@ -242,14 +255,14 @@ The tests run Icarus from pytest, with the RTL closed around the behavioural DCO
 | tests/test_tdc_decode.py | known words in both directions, wrap, bubbles, garbled samples, an unknown input failing the testbench, Python model against RTL, the table decode equal to the earlier serial decode (tests/cases/tdc_decode_serial.sv) in d, valid and the reference edge on all 131,072 inputs at two settings of COUNT_DELAY and DIVIDER_SKEW | pass |
 | tests/test_logic_cancellation.py | e constant while D moves at N = 10.375, one ratio lengthened by one moves D by 8 eighths and leaves e unchanged | pass |
 | tests/test_logic_loop.py | acquisition sign, word step feed-forward, back-to-back writes, restart 1 to 5 cycles after 10.875 to 11.0, a step due during a restart, a step written in hold, a large start word with no feed-forward, feed-forward off (largest code change in a cycle within 20 cycles of the write 1 against 20 with it on, G still scaled) | pass |
-| tests/test_logic_calibration.py | cold start at 9.375, 10.375 and 12.0 picks the nearest band and its preset at the start of tracking, G within 10%, lock in 4 to 8 windows, search limit never crossed, failure above the limit and below every band, band step in tracking | pass |
+| tests/test_logic_calibration.py | cold start at 9.375, 10.375 and 12.0 picks the nearest band and its preset at the start of tracking, G within 10%, lock in 4 to 10 windows, search limit never crossed, failure above the limit and below every band, band step in tracking | pass |
 | tests/test_logic_arith.py | gain scaling and calibration on the shared unit against the parallel products of the previous logic (tests/cases/parallel_arith.sv), seed 7: 3000 scaled steps with random G, N_cal, N, rebases and drops compared every cycle, and 60 calibrations on random banded DCOs compared in band, preset, fraction, G and band step, with 0 mismatches | pass |
 | tests/test_logic_fastest_band.py | cold start at 12.0 on the plant with the ss tuning of bands 0 to 2, where band 0 at fine 64 is slower than the target, locks in band 0 with G within 10% | pass |
 | tests/test_logic_selftest.py | open-loop counts of 0.05, -0.03 and 1.03 periods a cycle over 32 and 256 cycles within one eighth, a locked loop near zero, at 10.490625 and 0.005 periods a cycle fast within one eighth for 7 window starts where whole eighths read 1.28 wrong | pass |
 | tests/test_logic_dither.py | dither codes even over 0 to 7 and uncorrelated from cycle to cycle, 0 when disabled, locked error spread unchanged by the dither, self-test within one eighth with the dither on for 20 window starts, trim rising for a step 20% short and falling for 20% long, held on 10.375, windows of 4096 at 10.375 + 2^-12, trim preset read back | pass |
 | tests/test_logic_registers.py | reset values, read-back of every field, fine code 128 turning on all 128 units, G of 511 | pass |
 | tests/test_logic_filter_model.py | loop_filter RTL against model/loop_filter.py over 3 seeds of 400 cycles of random e, q, dither codes, steps, loads and shifts with 0 mismatches, a changed model caught, known answers | pass |
-| tests/test_logic_learning.py | the contract's integer corrections equal to its rational form on 2000 random count sets and at the corners of the count simplex (within +-47), known answers, a code never hit, a window of the wrong length refused, signed register reads, the learning case on the RTL, and the case failing on RTL that writes no correction (tests/cases/logic_learning_dead.patch) or subtracts it (tests/cases/logic_learning_sign.patch) | pass |
+| tests/test_logic_learning.py | the two half windows found in a record and a short or missing half refused, the choice and corrections that the bench takes from the spur model on 200 random bank pairs, signed register reads, the learning cases on the RTL with bank 1 chosen at 9.5, and the cases failing on RTL that writes no correction (tests/cases/logic_learning_dead.patch), subtracts it (tests/cases/logic_learning_sign.patch) or always keeps bank 0 (tests/cases/logic_learning_choice.patch) | pass |
 | tests/test_logic_reset.py | no unknown output bit in reset with and without clocks, after release, after reset asserted again without a clock and after a release 1 ps after a div_clk edge and 1 ps before a ref_clk edge, each domain released on the second edge of its clock and a held write taken on the third, reset values, the reset bench's count on known and garbled vectors, a missing simulator failing | pass |
 
-The cold starts of tests/test_logic_calibration.py reached tracking 1071 cycles after the start write, 536 of them in the learning window, and lock 161 to 225 cycles later. These figures come from the RTL around the behavioural testbench, not from the model or the transistors. The logic bench (benches/logic.py) also prints logic.unknown_outputs, the unknown output bits summed over the five reset states, and `signoff sim` of it gave 0 bits.
+The cold starts of tests/test_logic_calibration.py reached tracking 1356 cycles after the start write, 821 of them in the learning window, and lock 225 to 289 cycles later. Lock took the same number of cycles with the corrections held at zero, so the change from the 161 to 225 cycles of the single window of 512 comes from the DCO phase at the release. These figures come from the RTL around the behavioural testbench, not from the model or the transistors. The logic bench (benches/logic.py) also prints logic.unknown_outputs, the unknown output bits summed over the five reset states, and `signoff sim` of it gave 0 bits.
