@@ -119,7 +119,9 @@ tuning curves are doc/plots/dco_tuning.png.
 The reference dither delay (document "Reference dither delay") sets its step to an eighth of a
 TDC code at 3.6 and 4.8 GHz within 2.5% at every corner through its 4-bit trim, which the logic learns by correlation.
 The spur row uses its steps simulated at the corner. The stretch spur row misses by 4.4 to 4.9 dB.
-Learning the TDC's code widths with the loop open gains 3.5 to 4.5 dB in the model and is not built.
+The logic learns the TDC's code widths with the loop open in every cold start. With that learning
+the model bench gave -30.93, -29.65 and -30.88 dBc at tt, ss and ff (runs learn2-model-C), which
+the table above does not yet include.
 
 Four planted faults run under signoff: a wrong input split of the modulator (modulator_exact), a
 fine unit of the wrong size (bandwidth, from the model), a narrow pull-up in the output buffer

@@ -76,7 +76,7 @@ word_sync. The register map is listed below.
 | 5 | fine | [7:0] fine code 0 to 128, [15:8] integrator fraction in 1/256 code | 64 |
 | 6 | gain | [11:0] G in Q9.3 (fine codes per DCO period per reference cycle, 50 to 511), [15:12] dither trim | 0x8320 |
 | 7 | selftest | [15:0] signed frequency error over the window, eighths of a period in Q11.4, read only | 0 |
-| 8 | learn | [0] code-width learning enable, [1] clear the corrections (write only, reads the missed bit) | 1 |
+| 8 | learn | [0] code-width learning enable, [1] clear the corrections (write only, reads the missed bit), [2] bank chosen (read only) | 1 |
 | 9 to 12 | correct01 to correct67 | [7:0] correction of the even code, [15:8] of the odd code, signed sixteenths of an eighth of a period, read only | 0 |
 
 The word N must lie from 9.0 to 12.0. The modulator then gives divider ratios of 6 to 16, and its
@@ -101,11 +101,13 @@ is set after four windows of 32 cycles whose mean phase error lies within 10 ps.
 failure (status bit 2) leaves the DCO at band 31 and stops the sequencer in FAILED.
 
 Between normalisation and the divider restart, with learn bit 0 set (its reset value), the logic
-learns the widths of the eight TDC codes. The fine code is held 5 codes below the preset for 512
-reference cycles with the loop open, so that the DCO phase sweeps the reference period, and each
-code is counted. The counts give one correction a code, which is added to the phase word from then
-on and can be read in registers 9 to 12. A code never hit leaves every correction at 0 and sets
-status bit 9. Learning adds 536 reference cycles (1.34 us) to a cold start. A manual start keeps
+learns the widths of the eight TDC codes. With the loop open and the reference dither held, the
+fine code is held 16 codes below the preset for 384 counted reference cycles and then 24 codes
+below for 384 more, so that the DCO phase sweeps the reference period, and each code is counted
+in a bank of its half. The bank whose counts lie nearer even gives one correction a code, which
+is added to the phase word from then on and can be read in registers 9 to 12, and learn bit 2
+reads the bank chosen. A code never hit in that bank leaves every correction at 0 and sets
+status bit 9. Learning adds 821 reference cycles (2.05 us) to a cold start. A manual start keeps
 the corrections, and a write of learn bit 1 clears them.
 
 A start with manual (control bit 7) set skips the search and normalisation and uses the band, fine
@@ -259,6 +261,7 @@ The modulator's hold at 1 GHz, a row of the project's own (modulator_hold, at le
 signoff/pending lists every row that is not met and every part that is not built, with its
 reason. The stretch row spur_stretch misses by 4.4 to 4.9 dB. The worst spur lies 2^-9 from an
 integer word, set by mismatch seeds whose ring spacing holds several phases late together, and
-learning the TDC's code widths with the loop open gains 3.5 to 4.5 dB in the model (Phase-domain
-model, the section on spurs). The logic now learns them in every cold start (section 4.2), and the
-spur figures above do not yet include it.
+the logic learns the TDC's code widths with the loop open in every cold start (section 4.2). The
+spur figures above do not yet include it. With it, the model bench gave -30.93, -29.65 and
+-30.88 dBc at tt, ss and ff (runs learn2-model-C, model with parameters from the schematic), so
+the spur row is missed at ss by 0.35 dB (Phase-domain model, the section on spurs).

@@ -171,7 +171,7 @@ offset, the lock point and the gain error. The search is as follows.
 | 1 | all 480 pairs | 98303 | 0.95 | 1.0 | 480 |
 | 2 | the 6 pairs whose worst stage-1 figure is highest | 16 offsets, k 131071 / 16 for k = 0 to 15 | 0.05, 0.4, 0.75 | 0.9, 1.0, 1.1 | 6 times 144, less those already run |
 
-That is 2,778 runs for each of spur_dbc and spur_learnt_dbc, which search alike and apart. The
+That is 2,778 runs for each of spur_dbc and spur_unlearnt_dbc, which search alike and apart. The
 dither offset moves one run's figure most, by up to 3 dB either way at a fixed seed and word
 (5 ps of error on half the codes gives -27.5 to -29.7 dBc over eight offsets), against about
 0.5 dB for the lock point and the gain. A worst case that lies at a seed and word whose four
@@ -186,25 +186,31 @@ error are run again from 32 offsets spread over the period with a record of 2^17
 mean of those runs are printed as spur_long_dbc and spur_long_mean_dbc. The row is judged on
 spur_dbc.
 
-The code widths of the TDC can be learnt by the logic and taken out of the word. They cannot be
+The logic learns the code widths of the TDC and takes them out of the word. They cannot be
 learnt from the code density of the locked loop, because the loop follows the threshold error at
 a near-integer word and the decoded codes come out evenly. The widths are therefore learnt with
-the loop open, in a window of W = 512 reference cycles in the cold start, after the gain
-normalisation. The fine code is held 5 codes below the normalised code, so the phase sweeps the
-period 7 to 35 times (G of 353 to 74 over the corners), and the dither runs from its LFSR.
-n_c, the hits of fine code c over the window, give the correction in sixteenths added to D for
-code c from then on:
+the loop open in the cold start, after the gain normalisation, in two halves with the reference
+dither held at code 0. In half 0 the fine code is held 16 codes below the normalised code and
+W = 384 samples are counted into bank 0. Half 1 holds it 24 codes below and counts 384 samples
+into bank 1. Each half starts after 4 settle cycles, and the phase runs on through them. The
+spread of a bank is the largest of |n_c - 48| over its counts, and the bank with the smaller
+spread is used, bank 0 on a tie. n_c, the hits of fine code c in the chosen bank, give the
+correction in sixteenths added to D for code c from then on:
 
     A_c    = 8 (2 cum_c + n_c) - sum over k of n_k (15 - 2k),   cum_c = n_0 + ... + n_(c-1)
-    corr_c = 16 c - 56 - floor((A_c + 32) / 64)
+    corr_c = 16 c - 56 - floor(floor((A_c + 24) / 16) / 3)
 
-This equals -floor(s_c - m + 1/2), with s_c the middle of code c less c + 1/2 in sixteenths and m
-the mean of the eight. A code never hit leaves every correction at zero and sets a status bit.
-model/spur.py gives the logic's arithmetic as code_corrections (eight counts in, eight
-corrections out) and the window's codes for a threshold set as window_codes. In the model the
-window is the 512 cycles of dither just before tracking starts. The model prints the worst spur
-with this learning as spur_learnt_dbc. Because the logic does not learn the widths yet,
-spur_dbc is judged without it.
+This equals -floor(s_c - m + 1/2), with s_c = (2 cum_c + n_c) 64 / W - 16 c - 8, the middle of
+code c less c + 1/2 in sixteenths, and m the mean of the eight. A code never hit in the chosen
+bank leaves every correction at zero and sets a status bit. model/spur.py gives the logic's
+arithmetic as code_corrections, the spread and the choice as code_spread and chosen_bank, all
+three together as learnt_corrections (two banks in, the chosen bank, eight corrections and the
+missed flag out), and the banks of a threshold set as learning_counts. The logic bench calls
+learnt_corrections to check the logic bit for bit. In the model the halves run just before
+tracking starts. spur_dbc is the worst spur with this learning, as the logic ships with learning
+enabled after reset, and spur_unlearnt_dbc with its case fields is the plain loop without it.
+The reasons for two halves and the figures of the single windows that were tried before are in
+the notes "Code-width learning window" and "Code-width learning in two halves".
 
 The following table gives the model's figure for simple threshold patterns at N = 9 + 2^-9,
 3.6 GHz and G = 174, the worst over eight dither offsets, with the lock point 0.3 and G exact.
@@ -214,7 +220,7 @@ The following table gives the model's figure for simple threshold patterns at N 
 | ideal | zero delay | no | -23.7 |
 | ideal | 64ths of a period | no | -39.0 |
 | phases 4 to 7 5 ps late | 64ths of a period | no | -27.2 |
-| phases 4 to 7 5 ps late | 64ths of a period | yes | -30.2 |
+| phases 4 to 7 5 ps late | 64ths of a period | yes | -35.9 |
 
 ## 6. Bench
 
@@ -258,8 +264,9 @@ benches/model.py measures the blocks at its corner and then runs the model. Its 
    gives the delay of codes 0 and 7 at trims 0 and 15 in one run. The mean step at each end sets
    the trim law, whose inverse step is a straight line in the trim, and the step is kept even
    across the codes, as the dither bench finds it.
-6. The staged spur search of section 5 runs without and with learnt code widths. The worst case
-   without learning then runs again with one error source at a time (section 7).
+6. The staged spur search of section 5 runs with and without learnt code widths. The worst case
+   with learning then runs again with one error source at a time, each run learning from its
+   own thresholds (section 7).
 7. At tt only, at each of the 16 bias points of step 3, a .noise run (`.option sparse`) of the
    four devices that drive ph0, taken from the corner's netlist and biased at the node voltages,
    gives their current noise from 1 kHz to 10 GHz through a 0 V sense source.
@@ -303,7 +310,8 @@ lock_times.txt in its folder.
 | spur_seed, spur_word, spur_dither_offset, spur_dither_state, spur_lock_fraction, spur_gain_error | the case that gives it, with the LFSR state at the first tracked edge in decimal |
 | spur_runs | runs of the search |
 | spur_long_dbc, spur_long_mean_dbc, spur_long_dither_offset | worst and mean of the long-record runs of the worst case, and the offset of the worst |
-| spur_learnt_dbc and the like | the same with the code widths learnt |
+| spur_bank | bank chosen at the worst case |
+| spur_unlearnt_dbc and the like | the same without learning |
 | spur_cpu_minutes | CPU of both spur searches and the source runs, in the bench's own process |
 | process_cpu_minutes, cpu_minutes | CPU of the bench's own process, and of its child runs (ngspice and Icarus) |
 | dither_step_3p60_ps | dither step at the trim learnt for 3.6 GHz |
@@ -380,10 +388,11 @@ doc/plots/phase_noise.png shows the spectra by source, drawn by
 `python3 scripts/plot_phase_noise.py build/signoff/model-tt/spec/model/tt/model
 doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sampler offsets.
 
-The spur figures below come from the model bench at each corner (runs spur-model2-tt,
-spur-model2-ss and spur-model2-ff, `signoff sim signoff/adpll.toml model --corner C` at commit
-de62bc0), with thresholds, dither steps and fine steps from the schematic of every block. The
-runs spur-model-C of the tree committed as 70e2496 gave the same search figures.
+The spur figures below come from the model bench at each corner (runs learn2-model-tt,
+learn2-model-ss and learn2-model-ff, `signoff sim signoff/adpll.toml model --corner C` on the
+tree committed as 04cf5eb), with thresholds, dither steps and fine steps from the schematic of
+every block. The cold-start figure comes from the RTL of that tree around the model plant, and
+includes the two learning halves.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -391,41 +400,43 @@ runs spur-model-C of the tree committed as 70e2496 gave the same search figures.
 | sampler_offset_rms_mv, sampler_offset_max_mv | 20.7, 60 | 20.7, 60 | 20.7, 59 |
 | sampler_offset_rms_ps | 0.64 | 0.70 | 0.61 |
 | dither_step_3p60_ps | 4.39 | 4.37 | 4.36 |
-| spur_dbc | -27.61 | -28.32 | -28.38 |
-| seed, word | 6, 11 + 2^-9 | 4, 11 + 2^-9 | 6, 10 + 2^-9 |
-| dither offset, lock point, gain error | 0, 0.75, 1.1 | 106495, 0.05, 1.1 | 0, 0.4, 0.9 |
-| spur_long_dbc, spur_long_mean_dbc | -29.91, -31.09 | -30.42, -30.78 | -31.35, -31.68 |
-| spur_learnt_dbc | -26.98 | -27.79 | -25.00 |
-| seed, word with learnt widths | 6, 11 + 2^-9 | 4, 12 - 2^-9 | 6, 9 + 2^-9 |
-| dither offset, lock point, gain error with learnt widths | 98303, 0.75, 1.1 | 65535, 0.75, 0.9 | 106495, 0.75, 0.9 |
-| spur_learnt_long_dbc, spur_learnt_long_mean_dbc | -28.91, -35.14 | -30.11, -36.52 | -24.99, -29.33 |
-| spur_cpu_minutes | 1.85 | 1.78 | 1.79 |
-| process_cpu_minutes plus cpu_minutes | 1.87 + 3.67 | 1.81 + 3.00 | 1.82 + 3.51 |
+| spur_dbc, with learning | -30.93 | -29.65 | -30.88 |
+| seed, word | 5, 11 - 2^-9 | 1, 9 + 2^-9 | 1, 10 + 2^-9 |
+| dither offset, lock point, gain error | 90111, 0.75, 1.1 | 0, 0.4, 0.9 | 0, 0.05, 1.0 |
+| spur_bank | 0 | 0 | 0 |
+| spur_long_dbc, spur_long_mean_dbc | -33.80, -34.48 | -32.06, -32.41 | -33.99, -34.53 |
+| spur_unlearnt_dbc | -27.61 | -28.32 | -28.38 |
+| seed, word without learning | 6, 11 + 2^-9 | 4, 11 + 2^-9 | 6, 10 + 2^-9 |
+| dither offset, lock point, gain error without learning | 0, 0.75, 1.1 | 106495, 0.05, 1.1 | 0, 0.4, 0.9 |
+| spur_unlearnt_long_dbc, spur_unlearnt_long_mean_dbc | -29.91, -31.09 | -30.42, -30.78 | -31.35, -31.68 |
+| coldstart_us | 3.58 | 3.90 | 3.81 |
+| spur_cpu_minutes | 1.92 | 1.92 | 1.71 |
+| process_cpu_minutes plus cpu_minutes | 1.94 + 3.89 | 1.94 + 3.15 | 1.73 + 3.70 |
 
 Every worst spur lies 2^-9 from an integer at 781 kHz, the fundamental of the threshold pattern
-swept by the word. The spur row is missed at every corner, by 1.6 to 2.4 dB, and the stretch row by
-6.6 to 7.4 dB. The bench took 4.8 to 5.5 CPU-minutes a corner, its own process and its child runs
-together. Over a record of 2^17 cycles the same cases give -29.9 dBc at worst and -30.8 to -31.7 dBc
-on the mean of 32 start states, so the tone itself lies near the limit and the noise in its lobe
-over 8192 cycles takes the row over. The learning window of the logic's contract makes the worst
-spur higher, not lower, because the dither scatters the 512 samples of the window (note "Code-width
-learning window"). With learnt widths the worst of the long runs of one case lies 4.3 to 6.4 dB
-above their mean, because each start state learns from its own window. The spur by source at the
-worst case of tt is given below, from spur_sources.txt of run spur-model2-tt. Every run keeps the
-integer fine code. The dither steps lie within 1% of a 64th of the period at the learnt trim, so
-their error changes no TDC decision of that run.
+swept by the word. With learning the spur row is met at tt and ff, by 0.9 dB, and missed at ss
+by 0.35 dB. The stretch row is missed by 4.1 to 5.4 dB. Without learning the row is missed at
+every corner, by 1.6 to 2.4 dB, as before. Over a record of 2^17 cycles the learnt worst cases
+give -32.1 to -34.0 dBc at worst, so the learnt tone lies 2 to 4 dB under the limit and the
+noise in its lobe over 8192 cycles brings the ss case over it. At the worst ss case (G = 102)
+both banks have a spread of 5, bank 0 is kept on the tie, and its corrections err by 0.75
+sixteenth rms against the exact widths. The cold start takes 3.58 to 3.90 us against the
+4 us row, 2.05 us of it in the learning halves. The bench took 5.1 to 5.8 CPU-minutes a corner,
+its own process and its child runs together. The spur by source at the worst case of tt is given
+below, from spur_sources.txt of run learn2-model-tt. Every run keeps the integer fine code and
+learns the widths from its own thresholds. The dither steps lie within 1% of a 64th of the
+period at the learnt trim, so their error changes no TDC decision of that run.
 
 | Source | Worst spur (dBc) |
 |---|---|
-| ring spacing alone | -27.98 |
-| sampler offsets alone | -39.43 |
-| dither step error alone | -40.81 |
-| fine-code quantisation alone, ideal thresholds | -40.81 |
-| all together | -27.61 |
+| ring spacing alone | -33.69 |
+| sampler offsets alone | -34.97 |
+| dither step error alone | -37.77 |
+| fine-code quantisation alone, ideal thresholds | -39.73 |
+| all together | -30.93 |
 
 doc/plots/spur_sources.png shows these spectra, drawn by `python3 scripts/plot_spur_sources.py
-RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from run spur-model-tt, whose
-spur_sources.txt is the same.
+RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from run learn2-model-tt.
 
 ## 8. Planted fault
 

@@ -19,7 +19,7 @@ corrections erred by 0.25 sixteenths rms, no more than their own rounding to a s
 Each window below was tried in the model with the staged search of the spur row, on the
 thresholds, dither steps and fine steps of runs spur-model-tt, spur-model-ss and spur-model-ff
 (thresholds as written to thresholds.txt, to 0.1 mV and 0.001 ps), by
-`scripts/spur_window_study.py RUN/spec/model/C/model --cycles W [--held] --codes K`. The first
+`scripts/spur_window_study.py RUN/spec/model/C/model --cycles W [--held] --codes K` as it then stood (the script now takes --dithered in place of --held and puts 4 settle cycles before each window). The first
 two rows are the bench's own figures, and the script gave the ff figure of the second again from
 the same files. The limit is -30 dBc.
 
@@ -49,3 +49,7 @@ logic needs a division by 3. No window met the stretch row of -35 dBc.
 The contract stands until the logic agrees to a change. The proposal is a window of 768 cycles
 with the dither held at code 0 and the fine code held 20 codes below the normalised code, for
 -31.2 dBc at worst in the model.
+
+A later attempt learns in two halves of 384 cycles with the dither held, 16 and 24 codes below,
+and keeps the bank whose counts lie nearer even. It gave -30.93, -29.65 and -30.88 dBc at tt,
+ss and ff (note "Code-width learning in two halves").
