@@ -118,6 +118,18 @@ module adpll_logic #(
   logic               dither_trim_load;
   logic [3:0]         dither_trim_value;
 
+  logic               learn_enable;
+  logic               learn_clear;
+  logic               learn_start;
+  logic               learning;
+  logic               learn_done;
+  logic               learn_missed;
+  logic               learn_fine_load;
+  logic [4:0]         learn_fine_offset;
+  logic               learn_bank;
+  logic [55:0]        corrections;
+  logic [2:0]         tdc_code;
+
   assign rebase                  = sequence_rebase || preset_written;
 
   registers #(
@@ -146,6 +158,9 @@ module adpll_logic #(
     .band_faster           (band_faster),
     .band_slower           (band_slower),
     .dither_trim           (dither_trim),
+    .learn_missed          (learn_missed),
+    .learn_bank            (learn_bank),
+    .corrections           (corrections),
     .reg_rdata             (reg_rdata),
     .enable                (enable),
     .start                 (start),
@@ -167,7 +182,9 @@ module adpll_logic #(
     .gain                  (gain),
     .dither_trim_load      (dither_trim_load),
     .dither_trim_value     (dither_trim_value),
-    .preset_written        (preset_written)
+    .preset_written        (preset_written),
+    .learn_enable          (learn_enable),
+    .learn_clear           (learn_clear)
   );
 
   sequencer control (
@@ -183,6 +200,8 @@ module adpll_logic #(
     .calibration_done        (calibration_done),
     .calibration_failed      (calibration_failed),
     .band_step_valid         (band_step_valid),
+    .learn_enable            (learn_enable),
+    .learn_done              (learn_done),
     .fine_code               (fine_code),
     .band                    (band),
     .band_limit              (band_limit),
@@ -192,6 +211,8 @@ module adpll_logic #(
     .calibrate               (calibrate),
     .tracking                (tracking),
     .calibration_start       (calibration_start),
+    .learn_start             (learn_start),
+    .learning                (learning),
     .rebase                  (sequence_rebase),
     .lock_active             (lock_active),
     .lock_clear              (lock_clear),
@@ -344,16 +365,46 @@ module adpll_logic #(
     .COUNT_DELAY  (COUNT_DELAY),
     .DIVIDER_SKEW (DIVIDER_SKEW)
   ) decode (
-    .ref_clk   (ref_clk),
-    .rst_n     (ref_rst_n),
-    .s         (s),
-    .cr        (cr),
-    .ch        (ch),
-    .cd        (cd),
-    .valid     (d_valid),
-    .d         (d),
-    .reference (reference)
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .s           (s),
+    .cr          (cr),
+    .ch          (ch),
+    .cd          (cd),
+    .corrections (corrections),
+    .valid       (d_valid),
+    .sample_code (tdc_code),
+    .d           (d),
+    .reference   (reference)
   );
+
+  // ==============================================================================================
+  // Code-width learning
+  // ==============================================================================================
+
+  // Each half holds the fine code 16 or 24 codes below the normalised one, so that the DCO runs
+  // fast and its phase sweeps the reference period. The end loads the normalised code again.
+  logic       filter_fine_load;
+  logic [7:0] filter_fine_value;
+
+  code_learning widths (
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .start       (learn_start),
+    .active      (learning),
+    .clear       (calibration_start || learn_clear),
+    .code        (tdc_code),
+    .fine_load   (learn_fine_load),
+    .fine_offset (learn_fine_offset),
+    .done        (learn_done),
+    .missed      (learn_missed),
+    .bank        (learn_bank),
+    .corrections (corrections)
+  );
+
+  assign filter_fine_load  = fine_load || learn_fine_load;
+  assign filter_fine_value = fine_value < 8'(learn_fine_offset) ? 8'd0
+                           : fine_value - 8'(learn_fine_offset);
 
   // Feed-forward off passes a zero step. The gain still follows the word.
   /* verilator lint_off PINCONNECTEMPTY */
@@ -370,8 +421,8 @@ module adpll_logic #(
     .hold          (hold),
     .gain_load     (rebase),
     .gain_value    (gain),
-    .fine_load     (fine_load),
-    .fine_value    (fine_value),
+    .fine_load     (filter_fine_load),
+    .fine_value    (filter_fine_value),
     .fine_fraction (fine_fraction),
     .step_clear    (rebase),
     .step_valid    (scaled_valid),
@@ -433,7 +484,7 @@ module adpll_logic #(
   reference_dither reference_delay (
     .ref_clk       (ref_clk),
     .rst_n         (ref_rst_n),
-    .enable        (dither_enable),
+    .enable        (dither_enable && !learning),
     .learn         (tracking && !hold),
     .word_fraction (word_latest[20:0]),
     .e             (e),

@@ -124,7 +124,9 @@ tuning curves are doc/plots/dco_tuning.png.
 The reference dither delay (document "Reference dither delay") sets its step to an eighth of a
 TDC code at 3.6 and 4.8 GHz within 2.5% at every corner through its 4-bit trim, which the logic learns by correlation.
 The spur row uses its steps simulated at the corner. The stretch spur row misses by 4.4 to 4.9 dB.
-Learning the TDC's code widths with the loop open gains 3.5 to 4.5 dB in the model and is not built.
+The logic learns the TDC's code widths with the loop open in every cold start. With that learning
+the model bench gave -30.93, -29.65 and -30.88 dBc at tt, ss and ff (runs learn2-model-C), which
+the table above does not yet include.
 
 Four planted faults run under signoff: a wrong input split of the modulator (modulator_exact), a
 fine unit of the wrong size (bandwidth, from the model), a narrow pull-up in the output buffer
@@ -191,7 +193,7 @@ The repository is laid out as follows.
 | benches/ | command benches: dco, dither, divider, output, tdc, spacing, power, model, loop, mash, logic, flow and mash_flow |
 | measure/ | the ngspice runner and the measurements that several benches share |
 | model/ | the phase-domain model (plant, linear loop, noise), the bit-true loop filter, the nested MASH equations and the TDC decode |
-| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, the reset check, and the project's patch to ngspice's Verilator shim |
+| cosim/ | the cocotb harness that closes the RTL around the plant in Icarus, the register map that the harness and the transistor loop's register plan share, the reset check, and the project's patch to ngspice's Verilator shim |
 | behavioural/ | XSPICE behavioural stand-ins of the blocks, and the fitted stand-ins of the settling run |
 | scripts/ | generators and plots |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
