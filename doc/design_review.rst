@@ -709,3 +709,105 @@ showed more. Each case below was fixed at its cause, with no limit eased, and ea
        "Path groups that missed the worst path").
      - tests/test_flow.py, the flow bench
 
+
+9. Review of the landed logic before the spur's worst case
+==========================================================
+
+A reviewer who had no part in the work read commit 50a3678, the specification and the plan, and
+worked four cases between the parts with short scripts on the landed runs. No ngspice loop or flow
+was run for them. Each case held and was fixed at its cause, with no limit eased.
+
+.. list-table:: Cases of the review
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The spur sweep ran from 9 to 9.875 and from 11.125 to 12 and never held N = 10 or 11. At
+       ss, seed 4 at 10 - 2^-9 gave -29.87 dBc against the reported -30.09.
+     - breaks spur
+     - Every integer and eighth inside 9.0 to 12.0, at 2^-9 on each side that lies inside.
+     - tests/test_model_spur.py (word coverage), spur
+   * - 2
+     - The spur model set G exactly, while calibration leaves it within 10%. At ss, seed 4 at
+       12 - 2^-9 read -29.35 dBc with the register at 0.9 of G.
+     - breaks spur
+     - The search holds the gain register at 0.9, 1.0 and 1.1 of the exact G, with the plant's
+       true fine step.
+     - tests/test_model_spur_search.py, spur (spur_gain_error names the case)
+   * - 3
+     - Sampler offsets were read on a 20 mV ramp, so each was a multiple of 10 mV (0.35 ps),
+       more than the row's margin of 0.09 dB.
+     - wrong figure
+     - A second ramp at 2 mV inside each bracket, so each offset is known within 1 mV
+       (note "Sampler offsets known only to 10 mV").
+     - the model bench's sampler_offset_step_mv and sampler_offset_misses
+   * - 4
+     - On transistors the waveform error less the logic's e read 7.0, 13.4 and 6.0 ps at tt, ss
+       and ff, against about -1 ps in the settling run, so lock_phase could move 10 ps once the
+       stand-ins carried measured delays.
+     - threatens lock_phase
+     - The decode was right. The waveform took the DCO phase at an aperture from an ideal deck,
+       9.87 to 13.47 ps, where the samplers on the ring decide 14.1 to 30.2 ps after ref_clk. The
+       leg's figures are taken at the instant that its own samples show (note "Transistor decode
+       read behind the waveform").
+     - lock_phase, model_agreement and the leg's figures at every corner
+
+The faults 28 to 33 of the plan's review were built as follows.
+
+.. list-table:: Faults 28 to 33
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - What was built
+     - Covered by
+     - Figures
+   * - 28
+     - A staged search over the ten seeds, 48 words inside 9.0 to 12.0, start states of the
+       logic's own LFSR spread over its period, lock points across a code and the gain register
+       at 0.9 to 1.1 (note "Spur sweep that passed on its settings"). The spur by source is in doc/plots/spur_sources.png.
+       The worst tone comes from the ring's spacing. SPUR_LEARNING
+     - tests/test_model_spur*.py, the LFSR against an Icarus run of reference_dither, spur and
+       spur_stretch
+     - SPUR_FIGURES
+   * - 29
+     - A sign is counted only where the error leaves the open-loop ramp by more than five times
+       the held cycles' rms count error, and 0 is printed otherwise (note "Dead loop read a
+       correction of +1").
+     - tests/test_waveform.py (a dead loop reads 0 for both signs, and a noisy dead loop 0 in all
+       of 200 draws), lock_correction
+     - +1 at tt, ss and ff, with an excess of 0.157 to 0.161 period over floors of 0.007 to
+       0.018 (runs loop-r3, commit 423ace4)
+   * - 30
+     - The open-loop ramp is taken off both trajectories before the rms (note "Agreement scaled by
+       the forced ramp").
+     - tests/test_model_agreement.py (the model at 0.7 and 1.3 times the plant's gain reads 21.9 to
+       32.0% at every corner), model_agreement
+     - 7.1, 3.9 and 3.9% at tt, ss and ff (runs loop-r3); four attempts are in the note
+       "Agreement after the ramp is taken off"
+   * - 31
+     - Two short transistor runs in the loop bench measure the samplers, counter, copy, taps,
+       reference buffer and dither delay at the corner, and the settling run's stand-ins and the
+       model's leg carry them. No delay literal is left but the 1 ps of each gate (note
+       "Stand-in delays written as literals").
+     - tests/test_settling.py, lock_phase, model_agreement
+     - lock_phase 4.58, 4.89 and 4.05 ps at tt, ss and ff (runs loop-r3)
+   * - 32
+     - Supply noise is a source of the model, passed through the loop's own error transfer with
+       its latency. The bench measures the supply sensitivity at the jitter target's codes and
+       prints the allowance (note "Supply allowance from an ideal high-pass").
+     - tests/test_model_supply.py (a loop with no high-pass, an ideal high-pass and a doubled
+       sensitivity move the allowance by their known factors)
+     - the DCO document, section 6, and the datasheet's supply section
+   * - 33
+     - The dither delay is a sixth block of the power row with its own supply, and stands in the
+       reference path of the tdc and spacing decks. The status crossing's budget was already
+       taken from the fastest band over the corners (section 8, case 7). Loop figures come from
+       runs at the landed commit. Γ / q_max is given in rad/pC.
+     - power (dither_delay_mw), the power bench's check that all six blocks are present
+     - power 12.47 mW at tt (run six-0fb7cde)
