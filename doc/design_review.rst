@@ -771,10 +771,13 @@ The faults 28 to 33 of the plan's review were built as follows.
      - A staged search over the ten seeds, 48 words inside 9.0 to 12.0, start states of the
        logic's own LFSR spread over its period, lock points across a code and the gain register
        at 0.9 to 1.1 (note "Spur sweep that passed on its settings"). The spur by source is in doc/plots/spur_sources.png.
-       The worst tone comes from the ring's spacing. SPUR_LEARNING
+       The worst tone comes from the ring's spacing. The logic learns the code widths in the cold
+       start, in two halves of 384 cycles with the dither held, and corrects the word (note
+       "Code-width learning in two halves"). The row stays pending at ss.
      - tests/test_model_spur*.py, the LFSR against an Icarus run of reference_dither, spur and
        spur_stretch
-     - SPUR_FIGURES
+     - with learning -30.93, -29.65 and -30.88 dBc at tt, ss and ff, without it -27.61, -28.32
+       and -28.38 (runs learn2-model, tree 04cf5eb); cold start 3.58, 3.90 and 3.81 us
    * - 29
      - A sign is counted only where the error leaves the open-loop ramp by more than five times
        the held cycles' rms count error, and 0 is printed otherwise (note "Dead loop read a
