@@ -100,7 +100,7 @@ the clk0 and clk4 taps, the divider, the reference buffer and the dither delay) 
 transistor blocks within the same bench run at that corner. The output buffer has no stand-in, and
 its outputs are held low. The transistor leg then runs every block as transistors with the logic in
 d_cosim. It starts in lock at the settled codes, with the integrator preset from a short open-loop
-run of the five blocks, holds ten cycles for the count, and takes a 40 MHz word step with
+run of the six blocks, holds ten cycles for the count, and takes a 40 MHz word step with
 feed-forward off for the correction, the self-test and the model's agreement. The leg's figures are
 taken at the sampling instant that its own samplers show, and the model runs the step with the
 same instant and the settling run's delays. The logic's filter is pipelined, so the fine code
