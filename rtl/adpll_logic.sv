@@ -33,7 +33,7 @@ module adpll_logic #(
 
   localparam logic [27:0] WORD_RESET        = 28'hA00_0000;
   localparam int          MODULATOR_LATENCY = 7;
-  localparam int          SCALE_LATENCY     = 6;
+  localparam int          SCALE_LATENCY     = 7;
 
   // A launched word reaches the divider on the fourth divider edge, enters ncmash on the fifth
   // and sets a ratio DIVIDER_LATENCY edges after it leaves the modulator. The gain scaling

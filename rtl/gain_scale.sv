@@ -107,13 +107,14 @@ module gain_scale (
   // N^2 then division, within the scaling latency
   // ==============================================================================================
 
-  // N^2 takes three cycles on the product unit at four bits a cycle, and the division the
-  // other three at four quotient bits a cycle, its first steps on the cycle the square arrives.
-  // Twelve quotient bits suffice, because a quotient of 4096 or more saturates. Both operands
-  // drop their low 12 bits, which leaves N^2 (at least 81 in 8.16) 10.3 significant bits and
-  // the quotient within 0.08% of the exact one, and the 13-bit compare keeps four steps inside
-  // the cycle. The numerator is loaded with the step, and the product unit takes no
-  // calibration job while the division reads the square from it.
+  // N^2 takes three cycles on the product unit at four bits a cycle, and the division four more
+  // at three quotient bits a cycle, its first steps on the cycle the square arrives. Twelve
+  // quotient bits suffice, because a quotient of 4096 or more saturates. Both operands drop
+  // their low 12 bits, which leaves N^2 (at least 81 in 8.16) 10.3 significant bits and the
+  // quotient within 0.08% of the exact one. Four steps a cycle missed setup at the slow corner
+  // once the layout grew, so three are taken and the feed-forward line is one cycle shorter.
+  // The numerator is loaded with the step, and the product unit takes no calibration job while
+  // the division reads the square from it.
   assign product_start        = step_start || numerator_start || numerator_second;
   assign product_multiplicand = step_start      ? 25'(ratio_new)
                               : numerator_start ? 25'(word_calibrated)
@@ -134,7 +135,7 @@ module gain_scale (
     .NUMERATOR_WIDTH   (24),
     .DENOMINATOR_WIDTH (12),
     .QUOTIENT_WIDTH    (12),
-    .STEPS_PER_CYCLE   (4),
+    .STEPS_PER_CYCLE   (3),
     .PRELOADED         (1'b1)
   ) ratio (
     .clk         (ref_clk),

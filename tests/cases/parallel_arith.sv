@@ -5,7 +5,8 @@
 
 // The three modules are the gain scaling, calibration and divider of the loop logic before its
 // products moved onto the shared shift-add unit, renamed, with the calibration's position
-// registered as in the logic, the scaling's operands cut to their top bits as in the logic, and
+// registered as in the logic, the scaling's operands cut to their top bits as in the logic, the
+// scaling's quotient widened to 18 bits so that its division takes the logic's 7 cycles, and
 // otherwise unchanged.
 
 module gain_scale_parallel (
@@ -32,7 +33,7 @@ module gain_scale_parallel (
   logic        dividing;
   logic        divide_done;
   logic        divide_overflow;
-  logic [14:0] divide_result;
+  logic [17:0] divide_result;
   logic        dropped;
 
   logic [35:0] numerator_full;
@@ -61,7 +62,7 @@ module gain_scale_parallel (
   quotient_parallel #(
     .NUMERATOR_WIDTH   (24),
     .DENOMINATOR_WIDTH (12),
-    .QUOTIENT_WIDTH    (15),
+    .QUOTIENT_WIDTH    (18),
     .STEPS_PER_CYCLE   (3)
   ) ratio (
     .clk         (ref_clk),
@@ -87,7 +88,7 @@ module gain_scale_parallel (
 
   assign busy         = step_valid || dividing;
   assign scaled_valid = divide_done && !dropped && !rebase;
-  assign scaled_gain  = divide_overflow || divide_result > 15'(GAIN_TOP) ? GAIN_TOP
+  assign scaled_gain  = divide_overflow || divide_result > 18'(GAIN_TOP) ? GAIN_TOP
                       : 12'(divide_result);
 
 endmodule

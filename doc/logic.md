@@ -137,22 +137,22 @@ The filter input is e = D + d/8 - 8q, rounded to sixteenths of an eighth and wra
 
 with Kp = 0.075 and Ki = 0.00083, held as 78643 and 870 in units of 2^-20, and phi the error of the sample three edges back. I carries 16 fractional bits. r is the rounding residue of the last code, within half a code and cleared at either end of the range and by a fine load, so that the codes average to the control. Without it, a proportional term under half a code, as the smallest TDC error (half an eighth) gives wherever G Kp is below 8, often leaves the code unchanged, and the loop at an integer word without dither comes to rest up to half a TDC code off lock (the note on the loop resting off lock). F is the feed-forward of a word step dN, applied once as dN (G_before + G_after)/2, and S is the band shift. Outside tracking the last proportional term is kept. A step applied in hold or during a restart moves the code by F alone. A positive e marks a late divider edge and lowers the code, which raises the frequency. The thermometer output has fine[k] high for k below the code. Code 128 turns on all 128 units. The thermometer bits are registered together with the code, so that no intermediate code reaches the DCO while a carry ripples through a decoder. model/loop_filter.py is a bit-true model of these equations.
 
-Because the fine step grows as the square of the frequency, G is scaled for each word step. The applied gain is loaded from the gain register whenever the codes are set for a word (a band, fine or gain write, the end of a calibration, and every cycle before the loop runs). That word is N_cal. For a step to N, gain_scale computes G N_cal^2 / N^2 from N in 4.8 fixed point in 6 cycles, saturated at 4095, and the filter applies it with the step.
+Because the fine step grows as the square of the frequency, G is scaled for each word step. The applied gain is loaded from the gain register whenever the codes are set for a word (a band, fine or gain write, the end of a calibration, and every cycle before the loop runs). That word is N_cal. For a step to N, gain_scale computes G N_cal^2 / N^2 from N in 4.8 fixed point in 7 cycles, saturated at 4095, and the filter applies it with the step.
 
 The products G N_cal^2 and N^2 and the calibration's preset and band step change only at a calibration, a rebase or a word step, and they share one shift-add unit (product). It multiplies a signed 25-bit multiplicand by an unsigned 12-bit multiplier, 4 bits of the multiplier a cycle from the least significant, and takes the first 4 bits on its start cycle, so a product is ready 3 cycles after the start. Its jobs are listed below.
 
 | Product | Operands | Cycles | Started by | Waiting on it |
 |---|---|---|---|---|
-| N^2 | N by N | 3 | the cycle a word step is launched | the division, 4 quotient bits a cycle in the other 3 cycles of the scaling |
+| N^2 | N by N | 3 | the cycle a word step is launched | the division, 3 quotient bits a cycle in the other 4 cycles of the scaling |
 | G N_cal^2 | N_cal by G, then that by N_cal | 6 | a change of G or N_cal | the next word launch |
 | preset | (C32 - 8192 N) by G | 3 | the cycle G arrives | the end of calibration |
 | band step | (count above - count below) by G | 3 | the preset's done cycle | the end of calibration |
 
-N^2 starts on the cycle it is asked for and displaces a calibration job, which then runs again, so the scaling latency never moves. No calibration job starts in the three cycles of the division either, because the division reads the square from the unit's result. The numerator G N_cal^2 is taken again whenever G or N_cal differs from the pair it was made from. This also catches a calibration result, which loads G on the cycle its rebase ends. Each of its two passes waits for a free unit and gives way to a calibration job. A launch waits while the numerator is renewed, up to 8 cycles after such a change, except during a rebase, which launches no step, and word_pending shows the wait. The quotient needs 12 bits only, because a quotient of 4096 or more saturates. The division takes the top 24 bits of G N_cal^2 and the top 12 bits of N^2, the numerator loaded with the launch, and runs 4 restoring steps a cycle from registers alone, which a full 24-bit divisor could not fit in the reference cycle at the slow corner. N^2 is at least 81 in 8.16 fixed point, so the cut divisor keeps 10.3 significant bits and the scaled gain lies within 0.08% of the exact quotient, far inside the G tolerance.
+N^2 starts on the cycle it is asked for and displaces a calibration job, which then runs again, so the scaling latency never moves. No calibration job starts in the four cycles of the division either, because the division reads the square from the unit's result. The numerator G N_cal^2 is taken again whenever G or N_cal differs from the pair it was made from. This also catches a calibration result, which loads G on the cycle its rebase ends. Each of its two passes waits for a free unit and gives way to a calibration job. A launch waits while the numerator is renewed, up to 8 cycles after such a change, except during a rebase, which launches no step, and word_pending shows the wait. The quotient needs 12 bits only, because a quotient of 4096 or more saturates. The division takes the top 24 bits of G N_cal^2 and the top 12 bits of N^2, the numerator loaded with the launch, and runs 3 restoring steps a cycle from registers alone. A full 24-bit divisor could not fit in the reference cycle at the slow corner, and 4 steps a cycle missed setup there by 11.7 ps in a routed run (learn-flow-a) once the logic grew. N^2 is at least 81 in 8.16 fixed point, so the cut divisor keeps 10.3 significant bits and the scaled gain lies within 0.08% of the exact quotient, far inside the G tolerance.
 
 A word step launches a feed-forward only while the loop runs (FLUSH to HOLD). It is taken from the word that the codes were last set for. A preset or a calibration launches none for the word it was made for. It is added to the integrator whenever it falls due, in every state from FLUSH to HOLD, with the integrator's clamp. A rebase (a preset, calibration or the loop's release) clears the steps still in the delay line, and a step that falls due on that edge is still applied.
 
-With feed-forward off (control bit 8) a word step still changes the ratio and still scales G, but the step that reaches the filter is zero. The integrator is left alone and the loop corrects the step through its PI terms. The bit is read when the scaled step leaves gain_scale, 6 cycles after the launch.
+With feed-forward off (control bit 8) a word step still changes the ratio and still scales G, but the step that reaches the filter is zero. The integrator is left alone and the loop corrects the step through its PI terms. The bit is read when the scaled step leaves gain_scale, 7 cycles after the launch.
 
 ## 5. Lock detection and self-test
 
@@ -195,7 +195,7 @@ The latencies of the logic are listed below, counted in reference cycles from th
 | word_high written to word launch | 1 cycle |
 | word launch to the divider taking the word | 3 divider edges after the launching falling edge |
 | word in the divider to x_applied and integer word applied | 7 divider edges |
-| word launch to scaled gain | 6 cycles |
+| word launch to scaled gain | 7 cycles |
 | change of G or N_cal to the next launch allowed | 8 cycles at most |
 | word_high written to feed-forward on the fine code | 11 + L cycles |
 | dither code driven to the reference edge it delays | 1 cycle |
