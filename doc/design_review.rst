@@ -773,11 +773,11 @@ The faults 28 to 33 of the plan's review were built as follows.
        at 0.9 to 1.1 (note "Spur sweep that passed on its settings"). The spur by source is in doc/plots/spur_sources.png.
        The worst tone comes from the ring's spacing. The logic learns the code widths in the cold
        start, in two halves of 384 cycles with the dither held, and corrects the word (note
-       "Code-width learning in two halves"). The row stays pending at ss.
+       "Code-width learning in two halves"). The row stays pending at ss and ff.
      - tests/test_model_spur*.py, the LFSR against an Icarus run of reference_dither, spur and
        spur_stretch
-     - with learning -30.93, -29.65 and -30.88 dBc at tt, ss and ff, without it -27.61, -28.32
-       and -28.38 (runs learn2-model, tree 04cf5eb); cold start 3.58, 3.90 and 3.81 us
+     - with learning -31.01, -29.90 and -29.45 dBc at tt, ss and ff, without it -27.68, -28.27
+       and -28.99 (runs final-model, commit 549d25b); cold start 3.51, 3.89 and 3.83 us
    * - 29
      - A sign is counted only where the error leaves the open-loop ramp by more than five times
        the held cycles' rms count error, and 0 is printed otherwise (note "Dead loop read a

@@ -193,7 +193,7 @@ silent in a transient run. Stretch rows gate nothing and are printed for informa
 The IP needs one supply of 0.7 V within 5% (0.665 to 0.735 V) from -40 to 125 C. Analog power at
 4.8 GHz is given in section 5, and the logic adds its own share (Loop Logic Layout). The analog
 power divides among the six blocks as in the following table, from the power bench at tt and
-4.8 GHz (run six-0fb7cde, schematic). The dither code changes every bit in every cycle in that
+4.8 GHz (run ci-c598121, schematic). The dither code changes every bit in every cycle in that
 run, which is the most that the dither delay can draw.
 
 | Block | Power (mW) |
@@ -206,20 +206,22 @@ run, which is the most that the dither delay can draw.
 | Reference buffer | 0.005 |
 | Sum (power row) | 12.472 |
 
-The ring DCO is the part most sensitive to its supply. The DCO bench measured 10.26 MHz per mV at
-tt near 4.8 GHz (`signoff sim signoff/adpll.toml dco --corner tt`, schematic), and the model bench
-9.11 MHz per mV at the codes of the jitter target, 4.15625 GHz. The loop passes the resulting
-phase noise through its own error transfer, with the filter gains and latency of the logic, and
-62% of it lies below the 8 MHz bandwidth. The allowances below are estimates from that simulated
-sensitivity and the model's loop response, not simulations of noise. White noise takes the
-4.51 ps rms that the jitter row leaves after the 2.15 ps estimated from device noise, and a tone
-is allowed up to the amplitude whose sidebands reach the spur row's -30 dBc. The jitter figure of
-section 5 leaves supply noise out. The allowances at tt are given in the following table, from
-the run supply-model-tt-8ae3f78 (model, with parameters from the schematic).
+The ring DCO is the part most sensitive to its supply. The DCO bench measured 10.38 MHz per mV at
+tt near 4.8 GHz (run ci-c598121, schematic), and the model bench 9.11 MHz per mV at the codes of
+the jitter target, 4.15625 GHz. The loop passes the resulting phase noise through its own error
+transfer, with the filter gains and latency of the logic, and 62% of it lies below the 8 MHz
+bandwidth. The allowances below are estimates from that simulated sensitivity and the model's
+loop response, not simulations of noise. The white allowance takes the 1.4 ps rms of the DCO line
+of the jitter budget on its own, and the ceiling takes all the 4.51 ps rms that the jitter row
+leaves after the 2.15 ps estimated from device noise. A tone is allowed up to the amplitude whose
+sidebands reach the spur row's -30 dBc. The jitter figure of section 5 leaves supply noise out.
+The allowances at tt are given in the following table, from the run final-model-tt (model, with
+parameters from the schematic).
 
 | Supply noise on the DCO, 4.15625 GHz, tt | Allowed |
 |---|---|
-| white noise density, 10 kHz to 100 MHz | 19.6 nV per root Hz (196 uV rms over the band) |
+| white noise density, 10 kHz to 100 MHz, within the budget's 1.4 ps | 6.1 nV per root Hz (61 uV rms over the band) |
+| white noise density, 10 kHz to 100 MHz, ceiling at 5 ps in all | 19.6 nV per root Hz (196 uV rms over the band) |
 | tone at 100 kHz | 235 uV |
 | tone at 1 MHz | 36.8 uV |
 | tone at 2.18 MHz, the least from 10 kHz to 100 MHz | 31.8 uV |
@@ -242,15 +244,18 @@ The plots are in doc/plots/. The DCO's tuning curves over bands and fine codes a
 dco_tuning.png, from the DCO bench on the schematic. The lock transient of the whole transistor
 loop at tt, from `make loop` (schematic, the logic in d_cosim), is in lock_transient.png. The
 phase noise by source at tt, an estimate from device noise through the model, is in
-phase_noise.png (run supply-model-tt-8ae3f78), with the supply noise at its allowance dashed
-and left out of the total. The routed logic from the OpenROAD flow is in logic_layout.png (Loop
-Logic Layout).
+phase_noise.png (run final-model-tt), with the supply noise at its allowance dashed
+and left out of the total. The worst fractional spur at ff by source, from the model's spur search,
+is in spur_sources.png (run final-model-ff). The routed logic from the OpenROAD flow is in
+logic_layout.png (Loop Logic Layout).
 
 ![DCO tuning](plots/dco_tuning.png)
 
 ![Lock transient](plots/lock_transient.png)
 
 ![Phase noise by source](plots/phase_noise.png)
+
+![Spur by source](plots/spur_sources.png)
 
 ![Routed logic](plots/logic_layout.png)
 
@@ -262,17 +267,11 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 
 | Run | What was run |
 |---|---|
-| ci-19859bd | `CI=true bash .ci/run` on a clean clone of commit 19859bd, with `signoff run signoff/adpll.toml` whole, every bench at every corner it names (schematic). The output and mash benches have not changed since. |
-| taps-764cbc9 | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 764cbc9 (schematic), with the DCO's dummy taps and the DCO bench's tap loads at the measured clock loads: dco at tt, ss and ff with the -40 C and doubled-wire points of each, and divider at tt |
-| six-0fb7cde | `signoff sim -j 1 signoff/adpll.toml BENCH --corner C` at commit 0fb7cde (schematic), the six blocks with the dither delay in the reference path and the DCO's dummy taps at the measured clock loads: spacing at ss and tt and tdc at tt, ss and ff, with the doubled-wire point of each, and power at tt. The tdc runs at ss and ff were made at commit ee9e0a4, whose code is that of 0fb7cde. |
+| ci-c598121 | `CI=true bash .ci/run` on a clone of commit c598121, with `signoff run signoff/adpll.toml` whole (schematic), for the dco, divider, output, spacing, tdc, power, mash and mash_flow rows. Their benches and blocks are those of commit 549d25b. The flow bench of that run was stopped, and its rows come from flow-47bb1e8. |
+| final-549d25b | `signoff sim signoff/adpll.toml model --corner C` and `... loop --corner C` for C = tt, ss and ff, and `... logic`, at commit 549d25b (model with parameters from the schematic and the logic in Icarus; the split pair on the schematic with the logic in d_cosim; the RTL around the model plant) |
+| flow-47bb1e8 | `signoff sim signoff/adpll.toml flow` at commit 47bb1e8, whose RTL and flow scripts are those of commit 549d25b (routed logic with OpenRCX parasitics, judged at the slow and fast corners with the 5% derate, one thread) |
 | loads-15f0540 | `python3 scripts/clock_loads.py 7 39 FOLDER` at commit 15f0540 with the tt header and the six cells (schematic), the clock loads on clk0, clk4 and ref_clk and the DCO header's resistance at 4.8 GHz |
-| blocks-1649d6c | `signoff sim -j 1 signoff/adpll.toml dco --corner C` and `... divider --corner C` for C = tt, ss and ff at commit 1649d6c (schematic), with the ss -40 C and doubled-wire points of the dco bench |
-| model-a5e05dd | `signoff sim -j 1 signoff/adpll.toml model --corner C` for C = tt, ss and ff at commit a5e05dd (model, with parameters from the schematic, and the logic in Icarus for the lock times) |
-| logic-a5e05dd | `signoff sim -j 1 signoff/adpll.toml logic` at commit a5e05dd (RTL in Icarus around the model plant) |
-| loop-423ace4 | `signoff sim signoff/adpll.toml loop --corner C` for C = tt, ss and ff at commit 423ace4 (schematic, the settling run with stand-ins fitted and timed on the transistor blocks, then the transistor leg and the model on its step) |
-| flow-a5e05dd | `signoff sim signoff/adpll.toml flow` at commit a5e05dd (routed logic with OpenRCX parasitics, judged at the slow and fast corners with the 5% derate, four threads). The same bench on one thread at commit fc7d29f routed the same layout, cell for cell and slack for slack, and its path groups were judged again by the judge of the landed commit (Loop Logic Layout, section 4). |
-| supply-model-tt-8ae3f78 | `signoff sim signoff/adpll.toml model --corner tt` at commit 8ae3f78 (model, with parameters from the schematic), for the supply allowance of section 6 and the phase-noise plot |
-| mash-flow-e2b1008 | `signoff sim signoff/adpll.toml mash_flow` at commit e2b1008 (routed modulator with OpenRCX parasitics, slow corner with the 5% derate, one thread) |
+| final-model-tt | the tt run of final-549d25b, for the supply allowance of section 6 and the phase-noise plot |
 
 The flow rows and modulator_1ghz are judged at the flow's own slow and fast corners and stand in
 the tt column, where the limits place them. Timed with OpenRCX parasitics, the routed logic meets
@@ -284,9 +283,9 @@ The modulator's hold at 1 GHz, a row of the project's own (modulator_hold, at le
 ## 9. Open items
 
 signoff/pending lists every row that is not met and every part that is not built, with its
-reason. The stretch row spur_stretch misses by 4.4 to 4.9 dB. The worst spur lies 2^-9 from an
-integer word, set by mismatch seeds whose ring spacing holds several phases late together, and
-the logic learns the TDC's code widths with the loop open in every cold start (section 4.2). The
-spur figures above do not yet include it. With it, the model bench gave -30.93, -29.65 and
--30.88 dBc at tt, ss and ff (runs learn2-model-C, model with parameters from the schematic), so
-the spur row is missed at ss by 0.35 dB (Phase-domain model, the section on spurs).
+reason. It holds one row. The spur row is met at tt and missed at ss by 0.10 dB and at ff by
+0.55 dB, with the code-width learning of the cold start (section 4.2). The worst spur lies 2^-9
+from an integer word, set by mismatch seeds whose ring spacing holds several phases late together.
+Three learning windows were tried, and none that fits the 4 us cold start meets the row at every
+corner (Phase-domain model, the section on spurs). The stretch row spur_stretch misses by 4.0 to
+5.5 dB.

@@ -163,19 +163,22 @@ response, not a simulation of noise. White noise on the DCO supply gives a frequ
 the loop passes through its own error transfer, with the logic's filter gains and its latency of
 3.5 reference cycles (Phase-domain model, sections 3 and 4). That transfer is no ideal high-pass
 at 8 MHz. It leaves 61.7% of the supply's phase power from 10 kHz to 100 MHz below 8 MHz and
-peaks at 2.1 dB near 16 MHz, and an ideal high-pass would allow about twice the density. The
-white allowance is the density that brings the total jitter from 10 kHz to 100 MHz at
-4.15625 GHz to the specification's 5 ps, with the device and TDC sources at their estimate of
-2.15 ps. A tone is allowed up to the amplitude whose sidebands reach the specification's
--30 dBc. The jitter row's own figure is the device-noise estimate and leaves supply noise out.
+peaks at 2.1 dB near 16 MHz, and an ideal high-pass would allow about twice the density. Two
+white densities are given. The allowance takes the DCO line of the jitter budget, 1.4 ps rms at
+4.15625 GHz (Architecture, section 5), on its own. The ceiling brings the total jitter from
+10 kHz to 100 MHz to the specification's 5 ps, with the device and TDC sources at their
+estimate of 2.15 ps, and leaves nothing for any other source. A tone is allowed up to the
+amplitude whose sidebands reach the specification's -30 dBc. The jitter row's own figure is the
+device-noise estimate and leaves supply noise out.
 
-The allowance at tt is given in the following table, from the run supply-model-tt-8ae3f78
-(`signoff sim signoff/adpll.toml model --corner tt` at commit 8ae3f78, model with parameters
+The allowance at tt is given in the following table, from the run final-model-tt
+(`signoff sim signoff/adpll.toml model --corner tt` at commit 549d25b, model with parameters
 from the schematic).
 
 | Supply noise on the DCO, 4.15625 GHz, tt | Allowed |
 |---|---|
-| White density, 10 kHz to 100 MHz | 19.6 nV/√Hz (196 µV rms over the band) |
+| White density, 10 kHz to 100 MHz, within the budget's 1.4 ps | 6.1 nV/√Hz (61 µV rms over the band) |
+| White density, 10 kHz to 100 MHz, ceiling at 5 ps in all | 19.6 nV/√Hz (196 µV rms over the band) |
 | Tone at 100 kHz | 235 µV |
 | Tone at 1 MHz | 36.8 µV |
 | Tone at 2.18 MHz, the least from 10 kHz to 100 MHz | 31.8 µV |
@@ -185,7 +188,7 @@ from the schematic).
 | Tone at 100 MHz | 721 µV |
 
 Each allowance falls in proportion to the sensitivity. The spur row holds across the range, and
-near 4.8 GHz at tt, where the DCO bench measured 10.39 MHz/mV, a tone is allowed 0.88 of the
+near 4.8 GHz at tt, where the DCO bench measured 10.38 MHz/mV, a tone is allowed 0.88 of the
 amplitudes above. Slower supply drift is tracked by the loop. Near 3.6 GHz at ff the fine range
 of 128 steps of 1.14 MHz covers about 23 mV of supply at 6.32 MHz/mV before a band step is
 needed.

@@ -348,21 +348,21 @@ the supply noise at its allowance in a column of its own, left out of the total.
 ## 7. Results
 
 The figures below come from the model, with parameters from the schematic of every block and the
-logic in Icarus for the lock times, in the runs `signoff sim -j 1 signoff/adpll.toml model
---corner C` for C = tt, ss and ff at commit a5e05dd. Jitter and phase noise are estimates from
-simulated sensitivities and device noise.
+logic in Icarus for the lock times, in the runs final-model-C (`signoff sim signoff/adpll.toml
+model --corner C` for C = tt, ss and ff at commit 549d25b). Jitter and phase noise are estimates
+from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| coldstart_us | 1.49 | 1.83 | 1.74 |
-| relock_us | 0.53 | 0.79 | 0.33 |
-| bandwidth_mhz | 6.58 | 6.41 | 6.57 |
-| peaking_db | 1.06 | 1.08 | 1.07 |
-| gain_low, gain_high | 0.880, 1.125 | 0.861, 1.149 | 0.879, 1.126 |
-| fine step at 3.6, 4.15625, 4.8 GHz (MHz) | 2.30, 3.00, 3.98 | 3.93, 4.73, 5.42 | 1.13, 1.52, 1.97 |
-| G at 3.6, 4.15625, 4.8 GHz | 174, 134, 101 | 102, 84, 74 | 353, 263, 204 |
+| coldstart_us, with the learning halves | 3.51 | 3.89 | 3.83 |
+| relock_us | 0.52 | 0.53 | 0.28 |
+| bandwidth_mhz | 6.59 | 6.41 | 6.73 |
+| peaking_db | 1.06 | 1.08 | 1.05 |
+| gain_low, gain_high | 0.881, 1.124 | 0.862, 1.149 | 0.896, 1.105 |
+| fine step at 3.6, 4.15625, 4.8 GHz (MHz) | 2.30, 3.00, 3.98 | 3.93, 4.73, 5.42 | 1.13, 1.52, 2.04 |
+| G at 3.6, 4.15625, 4.8 GHz | 174, 134, 101 | 102, 84, 74 | 353, 263, 196 |
 | jitter_ps | 2.15 | | |
-| spur_dbc, the sweep before the staged search | -30.25 | -30.09 | -30.63 |
+| spur_dbc, with learning | -31.01 | -29.90 | -29.45 |
 
 At ss, 4.8 GHz lies in band 0 above that band's fine-64 frequency (4.70 GHz). Band search
 counts band 0 after band 1, and the cold starts at N = 12.0 lock in band 0 near fine 47.
@@ -408,62 +408,61 @@ residue of each fine code carried into the next).
 The free-running DCO gives -100.5 dBc/Hz at 1 MHz and -120.6 dBc/Hz at 10 MHz, with Γ / q_max of
 0.92 rad/pC rms and 0.13 rad/pC mean. The spacing error without mismatch is 0.07 ps.
 
-The run supply-model-tt-8ae3f78 (`signoff sim signoff/adpll.toml model --corner tt` at commit
-8ae3f78, model with parameters from the schematic) gave the same figures as those above, and
+The run final-model-tt (`signoff sim signoff/adpll.toml model --corner tt` at commit 549d25b,
+model with parameters from the schematic) gave the same jitter figures as those above, and
 measured K_s = 9.11 MHz/mV at band 9, fine 77. Its supply allowance is tabled in the DCO
 datasheet (DCO, section 6). doc/plots/phase_noise.png shows its spectra by source, with the
 supply noise at its allowance dashed and left out of the total, drawn from that run's folder
 RUN by `python3 scripts/plot_phase_noise.py RUN/spec/model/tt/model doc/plots/phase_noise.png`.
 
-The spur figures below come from the model bench at each corner (runs learn2-model-tt,
-learn2-model-ss and learn2-model-ff, `signoff sim signoff/adpll.toml model --corner C` on the
-tree committed as 04cf5eb), with thresholds, dither steps and fine steps from the schematic of
-every block. The cold-start figure comes from the RTL of that tree around the model plant, and
-includes the two learning halves.
+The spur figures below come from the model bench at each corner (runs final-model-tt,
+final-model-ss and final-model-ff, `signoff sim signoff/adpll.toml model --corner C` at commit
+549d25b), with thresholds, dither steps and fine steps from the schematic of every block. The
+cold-start figure comes from the RTL of that commit around the model plant, and includes the two
+learning halves.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| spacing_error_ps, spacing_rms_ps (3.6 GHz) | 4.58, 1.76 | 4.45, 1.75 | 4.12, 1.55 |
+| spacing_error_ps, spacing_rms_ps (3.6 GHz) | 4.63, 1.77 | 4.44, 1.75 | 4.13, 1.56 |
 | sampler_offset_rms_mv, sampler_offset_max_mv | 20.7, 60 | 20.7, 60 | 20.7, 59 |
 | sampler_offset_rms_ps | 0.64 | 0.70 | 0.61 |
 | dither_step_3p60_ps | 4.39 | 4.37 | 4.36 |
-| spur_dbc, with learning | -30.93 | -29.65 | -30.88 |
-| seed, word | 5, 11 - 2^-9 | 1, 9 + 2^-9 | 1, 10 + 2^-9 |
-| dither offset, lock point, gain error | 90111, 0.75, 1.1 | 0, 0.4, 0.9 | 0, 0.05, 1.0 |
+| spur_dbc, with learning | -31.01 | -29.90 | -29.45 |
+| seed, word | 2, 10 + 2^-9 | 8, 10 - 2^-9 | 8, 11 - 2^-9 |
+| dither offset, lock point, gain error | 73727, 0.4, 1.0 | 65535, 0.4, 1.0 | 65535, 0.05, 0.9 |
 | spur_bank | 0 | 0 | 0 |
-| spur_long_dbc, spur_long_mean_dbc | -33.80, -34.48 | -32.06, -32.41 | -33.99, -34.53 |
-| spur_unlearnt_dbc | -27.61 | -28.32 | -28.38 |
-| seed, word without learning | 6, 11 + 2^-9 | 4, 11 + 2^-9 | 6, 10 + 2^-9 |
-| dither offset, lock point, gain error without learning | 0, 0.75, 1.1 | 106495, 0.05, 1.1 | 0, 0.4, 0.9 |
-| spur_unlearnt_long_dbc, spur_unlearnt_long_mean_dbc | -29.91, -31.09 | -30.42, -30.78 | -31.35, -31.68 |
-| coldstart_us | 3.58 | 3.90 | 3.81 |
-| spur_cpu_minutes | 1.92 | 1.92 | 1.71 |
-| process_cpu_minutes plus cpu_minutes | 1.94 + 3.89 | 1.94 + 3.15 | 1.73 + 3.70 |
+| spur_long_dbc, spur_long_mean_dbc | -34.38, -34.67 | -33.27, -33.95 | -31.42, -31.74 |
+| spur_unlearnt_dbc | -27.68 | -28.27 | -28.99 |
+| seed, word without learning | 6, 11 + 2^-9 | 6, 9 + 2^-9 | 6, 10 + 2^-9 |
+| dither offset, lock point, gain error without learning | 0, 0.75, 1.0 | 0, 0.4, 0.9 | 0, 0.4, 0.9 |
+| spur_unlearnt_long_dbc, spur_unlearnt_long_mean_dbc | -29.98, -30.84 | -30.88, -31.13 | -31.48, -31.79 |
+| coldstart_us | 3.51 | 3.89 | 3.83 |
+| spur_cpu_minutes | 2.00 | 2.13 | 2.20 |
+| process_cpu_minutes plus cpu_minutes | 2.03 + 5.03 | 2.16 + 4.02 | 2.23 + 4.55 |
 
-Every worst spur lies 2^-9 from an integer at 781 kHz, the fundamental of the threshold pattern
-swept by the word. With learning the spur row is met at tt and ff, by 0.9 dB, and missed at ss
-by 0.35 dB. The stretch row is missed by 4.1 to 5.4 dB. Without learning the row is missed at
-every corner, by 1.6 to 2.4 dB, as before. Over a record of 2^17 cycles the learnt worst cases
-give -32.1 to -34.0 dBc at worst, so the learnt tone lies 2 to 4 dB under the limit and the
-noise in its lobe over 8192 cycles brings the ss case over it. At the worst ss case (G = 102)
-both banks have a spread of 5, bank 0 is kept on the tie, and its corrections err by 0.75
-sixteenth rms against the exact widths. The cold start takes 3.58 to 3.90 us against the
-4 us row, 2.05 us of it in the learning halves. The bench took 5.1 to 5.8 CPU-minutes a corner,
-its own process and its child runs together. The spur by source at the worst case of tt is given
-below, from spur_sources.txt of run learn2-model-tt. Every run keeps the integer fine code and
-learns the widths from its own thresholds. The dither steps lie within 1% of a 64th of the
-period at the learnt trim, so their error changes no TDC decision of that run.
+Every worst spur lies 2^-9 from an integer, at 781 kHz or its second harmonic, the pattern of the
+thresholds swept by the word. With learning the spur row is met at tt by 1.0 dB and missed at ss
+by 0.10 dB and at ff by 0.55 dB. The stretch row is missed by 4.0 to 5.5 dB. Without learning the
+row is missed at every corner, by 1.0 to 2.3 dB. Over a record of 2^17 cycles the learnt worst
+cases give -31.4 to -34.4 dBc, so the learnt tone lies under the limit and the noise in its lobe
+over 8192 cycles brings the ss and ff cases over it. At the ff case the learnt and unlearnt tones
+over 2^17 cycles are alike (-31.42 and -31.48 dBc), so learning gains nothing there. The cold start
+takes 3.51 to 3.89 us against the 4 us row, 2.05 us of it in the learning halves. The bench took
+6.2 to 7.1 CPU-minutes a corner, its own process and its child runs together. The spur by source
+at the worst case of ff, the worst corner, is given below, from spur_sources.txt of run
+final-model-ff. Every run keeps the integer fine code and learns the widths from its own
+thresholds.
 
-| Source | Worst spur (dBc) |
+| Source | Worst spur at ff (dBc) |
 |---|---|
-| ring spacing alone | -33.69 |
-| sampler offsets alone | -34.97 |
-| dither step error alone | -37.77 |
-| fine-code quantisation alone, ideal thresholds | -39.73 |
-| all together | -30.93 |
+| ring spacing alone | -34.94 |
+| sampler offsets alone | -40.59 |
+| dither step error alone | -34.95 |
+| fine-code quantisation alone, ideal thresholds | -35.97 |
+| all together | -29.45 |
 
 doc/plots/spur_sources.png shows these spectra, drawn by `python3 scripts/plot_spur_sources.py
-RUN/spec/model/tt/model doc/plots/spur_sources.png tt` from run learn2-model-tt.
+RUN/spec/model/ff/model doc/plots/spur_sources.png ff` from run final-model-ff.
 
 ## 8. Planted fault
 

@@ -48,3 +48,8 @@ G = 102) has a spread of 5 in both banks. Bank 0 is kept on the tie, and its cor
 lobe over the 8192-cycle record adds the rest. G at ss runs from 74 to 102, below the range of
 the study. The learning halves add 2.05 us to the cold start, which leaves 0.10 us of the 4 us
 row at ss.
+
+With the DCO's dummy taps at the measured clock loads, the same search at commit 549d25b read
+-31.01, -29.90 and -29.45 dBc at tt, ss and ff (runs final-model-C), and the row stays pending at
+ss and ff. At the ff case the learnt and unlearnt tones over 2^17 cycles are alike (-31.42 and
+-31.48 dBc), so neither half learnt that case's widths better than none.
