@@ -784,14 +784,14 @@ The faults 28 to 33 of the plan's review were built as follows.
        correction of +1").
      - tests/test_waveform.py (a dead loop reads 0 for both signs, and a noisy dead loop 0 in all
        of 200 draws), lock_correction
-     - +1 at tt, ss and ff, with an excess of 0.157 to 0.161 period over floors of 0.007 to
-       0.018 (runs loop-r3, commit 423ace4)
+     - +1 at tt, ss and ff, with an excess of 0.148 to 0.161 period over floors of 0.016 to
+       0.030 (runs final-loop, commit 549d25b)
    * - 30
      - The open-loop ramp is taken off both trajectories before the rms (note "Agreement scaled by
        the forced ramp").
      - tests/test_model_agreement.py (the model at 0.7 and 1.3 times the plant's gain reads 21.9 to
        32.0% at every corner), model_agreement
-     - 7.1, 3.9 and 3.9% at tt, ss and ff (runs loop-r3); four attempts are in the note
+     - 4.7, 6.2 and 3.1% at tt, ss and ff (runs final-loop); four attempts are in the note
        "Agreement after the ramp is taken off"
    * - 31
      - Two short transistor runs in the loop bench measure the samplers, counter, copy, taps,
@@ -799,7 +799,7 @@ The faults 28 to 33 of the plan's review were built as follows.
        model's leg carry them. No delay literal is left but the 1 ps of each gate (note
        "Stand-in delays written as literals").
      - tests/test_settling.py, lock_phase, model_agreement
-     - lock_phase 4.58, 4.89 and 4.05 ps at tt, ss and ff (runs loop-r3)
+     - lock_phase 4.46, 4.34 and 3.81 ps at tt, ss and ff (runs final-loop)
    * - 32
      - Supply noise is a source of the model, passed through the loop's own error transfer with
        its latency. The bench measures the supply sensitivity at the jitter target's codes and
@@ -813,4 +813,4 @@ The faults 28 to 33 of the plan's review were built as follows.
        taken from the fastest band over the corners (section 8, case 7). Loop figures come from
        runs at the landed commit. Γ / q_max is given in rad/pC.
      - power (dither_delay_mw), the power bench's check that all six blocks are present
-     - power 12.47 mW at tt (run six-0fb7cde)
+     - power 12.47 mW at tt, 0.089 mW of it in the dither delay (run ci-c598121)
