@@ -105,10 +105,10 @@ feed-forward off for the correction, the self-test and the model's agreement. Th
 taken at the sampling instant that its own samplers show, and the model runs the step with the
 same instant and the settling run's delays. The logic's filter is pipelined, so the fine code
 follows the TDC sample by 3.5 reference cycles, with Kp = 0.075 and Ki = 0.00083 chosen in the model
-for that latency (note "Filter gains at a latency of 3.5 cycles"). The whole bench took 11.6, 11.0
-and 14.6 CPU-minutes at tt, ss and ff, of which the leg's transient took 8.2, 7.8 and 10.6, where
-the solver needs a 4 ps step. Each column of the loop rows comes from one run of
-`signoff sim signoff/adpll.toml loop --corner C` (schematic, dither off) at commit 423ace4.
+for that latency (note "Filter gains at a latency of 3.5 cycles"). The whole bench took 14.8, 14.1
+and 18.8 CPU-minutes at tt, ss and ff on a loaded machine, of which the leg's transient took 10.4,
+9.8 and 13.5, where the solver needs a 4 ps step. Each column of the loop rows comes from one run of
+`signoff sim signoff/adpll.toml loop --corner C` (schematic, dither off) at commit 549d25b.
 
 `make loop`, the main job, runs the whole transistor loop at tt outside CI (Transistor loop, section 7),
 with the dither delay in the reference path and 929 transistors. Its last run, made on the logic
