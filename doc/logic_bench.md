@@ -64,7 +64,7 @@ logic.failures counts the cases that failed. A case that stops on an error, or l
 
 ## 4. Results
 
-The results below come from `signoff sim signoff/adpll.toml logic --out /work/runs/learn2-logic`, which runs the model plant with each case's own corner parameters around the RTL in Icarus. All 209 cases passed (logic.failures = 0, logic.unknown_outputs = 0), with no false lock in any cold start. Every cold start includes the two learning halves, 2.05 us in all.
+The results below come from `signoff sim signoff/adpll.toml logic --out /work/runs/learn2-logic2`, which runs the model plant with each case's own corner parameters around the RTL in Icarus. All 209 cases passed (logic.failures = 0, logic.unknown_outputs = 0), with no false lock in any cold start. Every cold start includes the two learning halves, 2.05 us in all.
 
 | Cases | Figure | Result |
 |---|---|---|

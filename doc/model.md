@@ -391,7 +391,8 @@ doc/plots/phase_noise.png` from an earlier tt run, before the dither and the sam
 The spur figures below come from the model bench at each corner (runs learn2-model-tt,
 learn2-model-ss and learn2-model-ff, `signoff sim signoff/adpll.toml model --corner C` on the
 tree committed as 04cf5eb), with thresholds, dither steps and fine steps from the schematic of
-every block. The cold-start figure comes from the RTL of that tree around the model plant, and
+every block. The runs learn2-model2-C on 47bb1e8, whose gain scaling divides over one more cycle,
+gave the same spur, cold-start and relock figures. The cold-start figure comes from the RTL of that tree around the model plant, and
 includes the two learning halves.
 
 | Figure | tt | ss | ff |

@@ -32,8 +32,8 @@ were not reproduced, and the settings of that first study are not recorded here.
 the two windows is the same.
 
 The model bench with the two halves gave the figures below (runs learn2-model-tt, learn2-model-ss
-and learn2-model-ff, model with parameters from the schematic, tree 04cf5eb). The limit is
--30 dBc.
+and learn2-model-ff, model with parameters from the schematic, tree 04cf5eb, and the same again
+in learn2-model2-C on 47bb1e8). The limit is -30 dBc.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
