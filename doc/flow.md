@@ -80,7 +80,7 @@ The flow's default corner for ASAP7 is the fast one. Synthesis therefore maps wi
 | HOLD_SLACK_MARGIN | 20 ps | hold repaired at both corners with margin for the routed parasitics |
 | DETAILED_ROUTE_ARGS | -no_pin_access and the flow's defaults | the detailed router takes the pin access points that global routing computed |
 | ADPLL_REPAIR_ITERATIONS | 300 | iteration bound of every setup and hold repair, passed by flow/post_cts.tcl and flow/pre_global_route.tcl |
-| NUM_CORES | 1 | the least CPU of the bench, which counts against CI's budget (section 4.1) |
+| NUM_CORES | 1 | the least CPU of the bench, which counts against CI's budget (section 4.2) |
 
 After the tree, flow/post_cts.tcl sets clock_tree_built, reads the SDC again, repairs setup and
 hold at both corners, and legalises the placement. Every repair stops after 300 iterations,
@@ -169,7 +169,45 @@ Closing them uncovered the readers of e in the half cycle after the falling edge
 of e in the half cycle after the falling edge") and crossing bounds taken at the edge of the
 TDC's range (note "Crossing bounds taken at the edge of the TDC's range").
 
-### 4.1 Run time
+### 4.1 Runs with the code-width learning
+
+With the code-width learning in two halves (Loop Logic, section 3.1) the logic was routed twice
+by the bench, `signoff sim signoff/adpll.toml flow` on one thread. At commit 04cf5eb (run
+learn2-flow) the gain scaling's division missed setup at the slow corner, and one net in the loop
+filter's gain line missed its slew limit there. At commit 47bb1e8 (run learn2-flow2) the division
+takes three steps a cycle over four cycles (note "Four division steps a cycle miss setup again"),
+and the layout meets every check. The figures of both runs are listed below.
+
+| Figure | learn2-flow, 04cf5eb | learn2-flow2, 47bb1e8 |
+|---|---|---|
+| Worst setup slack, slow (ps) | -20.8, ref_ref, multiplier.high to scaling.ratio.remainder | +32.1, in_out, the register read |
+| Worst setup slack of ref_ref, slow (ps) | -20.8 | +78.0 |
+| Worst hold slack, fast (ps) | +17.3 | +15.2, div_div |
+| Max slew violators, slow | 13, the B pins of 13 NOR2 cells on one XNOR2 output of 30 loads | 0 |
+| Routing, antenna and capacitance violations | 0 | 0 |
+| Cells, fill, taps and decaps aside | 24,391, 2989.0 um2 | 24,041, 2942.8 um2 |
+| CPU of the flow (minutes) | 60.1 | 61.4 |
+| Wall time (minutes) | 60 | 62 |
+
+The worst slack of each path group of learn2-flow2 is listed below in ps.
+
+| Group | Setup, slow | Setup, fast | Hold, slow | Hold, fast |
+|---|---|---|---|---|
+| ref_ref | +78.0 | +685.9 | +58.3 | +17.0 |
+| ref_div | +93.0 | +236.8 | no check | no check |
+| div_ref | +90.6 | +155.9 | +48.8 | +35.5 |
+| div_div | +417.5 | +578.3 | +62.7 | +15.2 |
+| in_ref | +53.2 | +314.0 | +76.1 | +92.3 |
+| ref_out | +1184.2 | +1594.2 | +94.1 | +34.3 |
+| div_out | +47.1 | +223.5 | +143.0 | +56.9 |
+| in_out | +32.1 | +277.3 | +1361.0 | +1292.8 |
+
+The slew violators of learn2-flow were traced only as far as their net, which the filter's
+gain_due and gain_line bits drive through a half adder and a full adder. learn2-flow2, whose gain
+line is one stage shorter, had none after global routing or at the end. Whether the shorter line
+or a different placement removed them was not checked.
+
+### 4.2 Run time
 
 The CPU of each step of the two runs, from the ORFS logs, is listed below in minutes. Both ran
 beside other benches on the eight cores.

@@ -148,7 +148,7 @@ The products G N_cal^2 and N^2 and the calibration's preset and band step change
 | preset | (C32 - 8192 N) by G | 3 | the cycle G arrives | the end of calibration |
 | band step | (count above - count below) by G | 3 | the preset's done cycle | the end of calibration |
 
-N^2 starts on the cycle it is asked for and displaces a calibration job, which then runs again, so the scaling latency never moves. No calibration job starts in the four cycles of the division either, because the division reads the square from the unit's result. The numerator G N_cal^2 is taken again whenever G or N_cal differs from the pair it was made from. This also catches a calibration result, which loads G on the cycle its rebase ends. Each of its two passes waits for a free unit and gives way to a calibration job. A launch waits while the numerator is renewed, up to 8 cycles after such a change, except during a rebase, which launches no step, and word_pending shows the wait. The quotient needs 12 bits only, because a quotient of 4096 or more saturates. The division takes the top 24 bits of G N_cal^2 and the top 12 bits of N^2, the numerator loaded with the launch, and runs 3 restoring steps a cycle from registers alone. A full 24-bit divisor could not fit in the reference cycle at the slow corner, and 4 steps a cycle missed setup there by 11.7 ps in a routed run (learn-flow-a) once the logic grew. N^2 is at least 81 in 8.16 fixed point, so the cut divisor keeps 10.3 significant bits and the scaled gain lies within 0.08% of the exact quotient, far inside the G tolerance.
+N^2 starts on the cycle it is asked for and displaces a calibration job, which then runs again, so the scaling latency never moves. No calibration job starts in the four cycles of the division either, because the division reads the square from the unit's result. The numerator G N_cal^2 is taken again whenever G or N_cal differs from the pair it was made from. This also catches a calibration result, which loads G on the cycle its rebase ends. Each of its two passes waits for a free unit and gives way to a calibration job. A launch waits while the numerator is renewed, up to 8 cycles after such a change, except during a rebase, which launches no step, and word_pending shows the wait. The quotient needs 12 bits only, because a quotient of 4096 or more saturates. The division takes the top 24 bits of G N_cal^2 and the top 12 bits of N^2, the numerator loaded with the launch, and runs 3 restoring steps a cycle from registers alone. A full 24-bit divisor could not fit in the reference cycle at the slow corner, and 4 steps a cycle missed setup there in routed runs once the logic grew (note "Four division steps a cycle miss setup again"). N^2 is at least 81 in 8.16 fixed point, so the cut divisor keeps 10.3 significant bits and the scaled gain lies within 0.08% of the exact quotient, far inside the G tolerance.
 
 A word step launches a feed-forward only while the loop runs (FLUSH to HOLD). It is taken from the word that the codes were last set for. A preset or a calibration launches none for the word it was made for. It is added to the integrator whenever it falls due, in every state from FLUSH to HOLD, with the integrator's clamp. A rebase (a preset, calibration or the loop's release) clears the steps still in the delay line, and a step that falls due on that edge is still applied.
 

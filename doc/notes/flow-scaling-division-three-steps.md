@@ -17,3 +17,7 @@ the write of word_high, on the cycle that the divider ratio changes. tests/test_
 compares the scaling every cycle with the parallel reference, whose quotient was widened to 18
 bits so that it takes the same 7 cycles, and the logic bench passed all 209 cases on the changed
 logic (run learn2-logic2).
+
+The flow bench on that logic (run learn2-flow2, tree 47bb1e8) met setup at the slow corner with
++78.0 ps in ref_ref and +32.1 ps at worst (the register read), and hold at the fast corner with
++15.2 ps, with no violation (Loop Logic Layout, section 4.1).
