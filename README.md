@@ -138,11 +138,12 @@ fine unit of the wrong size (bandwidth, from the model), a narrow pull-up in the
 judges only rows that bind).
 
 The logic goes through the kit's stock OpenROAD flow by flow/run.sh (Loop Logic Layout), and the
-flow and mash_flow benches run in `signoff run`. The routed logic of about 21,300 cells, timed
-with OpenRCX parasitics, meets setup at both corners (+37.3 ps at slow) and hold at both corners
-(+17.2 ps at fast) with no routing, antenna or design-rule violation, and the bench prints the
-worst slack of every path group (Loop Logic Layout, section 4). Its flow took 60 CPU-minutes and
-64 minutes of wall time on one thread, against an aim of 30. The modulator alone meets 1 GHz at
+flow and mash_flow benches run in `signoff run`. The routed logic of about 24,000 cells with the
+code-width learning, timed with OpenRCX parasitics, meets setup at both corners (+32.1 ps at slow)
+and hold at both corners (+15.2 ps at fast) with no routing, antenna or design-rule violation, and
+the bench prints the worst slack of every path group (Loop Logic Layout, section 4.1, run
+learn2-flow2). Its flow took 61 CPU-minutes and 62 minutes of wall time on one thread, against an
+aim of 30. The modulator alone meets 1 GHz at
 the slow corner with 362 ps to spare. Before its
 y_next output was added it ran at 1.22 times the highest clock of a conventional MASH 1-1-1 with
 24-bit adders through the same flow (Divider controller, section 6). The datasheet

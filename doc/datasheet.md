@@ -275,10 +275,10 @@ by `python3 scripts/datasheet.py collect`, and the table is written by
 
 The flow rows and modulator_1ghz are judged at the flow's own slow and fast corners and stand in
 the tt column, where the limits place them. Timed with OpenRCX parasitics, the routed logic meets
-setup with +37.3 ps at the slow corner (reg_address to reg_rdata) and hold with +17.2 ps at the
-fast corner, with no violation (Loop Logic Layout, section 4).
-The modulator's hold at 1 GHz, a row of the project's own (modulator_hold, at least 0 ps), reads
-+26.3 ps and carries the layout fault.
+setup with +32.1 ps at the slow corner (reg_address to reg_rdata) and hold with +15.2 ps at the
+fast corner, with no violation (Loop Logic Layout, section 4.1). The modulator's hold at 1 GHz, a
+row of the project's own (modulator_hold, at least 0 ps), reads +26.3 ps and carries the layout
+fault.
 
 ## 9. Open items
 

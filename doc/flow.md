@@ -14,7 +14,7 @@ The floorplan is listed below.
 | Placement density | 0.60 |
 | Routing layers | M2 to M7, the platform's default |
 | Die | 76.9 um square, 5,919 um2 |
-| Cells of the routed layout | 21,286 instances, 2,601.1 um2, fill, taps and decaps aside |
+| Cells of the routed layout | 24,041 instances, 2,942.8 um2, fill, taps and decaps aside (run learn2-flow2) |
 
 The pins are placed by side in flow/pins.tcl, each group facing the block it connects to.
 
@@ -25,7 +25,7 @@ The pins are placed by side in flow/pins.tcl, each group facing the block it con
 | Bottom | div_clk, modulus, restart, tracking, e_dbg (divider) |
 | Top | reg_write, reg_address, reg_wdata, reg_rdata (host port) |
 
-scripts/plot_layout.py draws the metal layers of the final GDS with the klayout module into doc/plots/logic_layout.png, and `make flow` runs the benches and then the plot. The committed plot comes from the routed run of section 4.
+scripts/plot_layout.py draws the metal layers of the final GDS with the klayout module into doc/plots/logic_layout.png, and `make flow` runs the benches and then the plot. The committed plot comes from the routed run learn2-flow2 of section 4.1.
 
 ## 2. Constraints
 
