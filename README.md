@@ -46,45 +46,45 @@ scripts/datasheet.py into this file and the datasheet alike.
 <!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
 | Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.203 | 0.3966 | schematic | taps-764cbc9 |
-| range_high | at least 4.8 | GHz | 7.566 | 5.066 | 10.79 | 0.2665 | schematic | taps-764cbc9 |
-| band_overlap | at least 25 | % | 46.61 | 45.96 | 47.19 | 20.96 | schematic | taps-764cbc9 |
-| cold_start | at most 4 | us | 1.49 | 1.827 | 1.74 | 2.173 | model, parameters from the schematic | model-a5e05dd |
-| relock | at most 1 | us | 0.5275 | 0.785 | 0.3325 | 0.215 | model, parameters from the schematic | model-a5e05dd |
-| bandwidth | 6 to 10 | MHz | 6.58 | 6.407 | 6.571 | 0.4073 | model, parameters from the schematic | model-a5e05dd |
-| peaking | at most 1.5 | dB | 1.065 | 1.081 | 1.065 | 0.4192 | model, parameters from the schematic | model-a5e05dd |
-| jitter | at most 5 | ps | 2.154 |  |  | 2.846 | model, parameters from the schematic | model-a5e05dd |
-| spur | at most -30 | dBc | -30.25 | -30.09 | -30.63 | 0.0941 | model, parameters from the schematic | model-a5e05dd |
-| phase_spacing | at most 5 | ps |  | 4.367 |  | 0.6334 | schematic | six-0fb7cde |
-| power | at most 32 | mW | 12.47 |  |  | 19.53 | schematic | six-0fb7cde |
-| spur_stretch (stretch) | at most -35 | dBc | -30.25 | -30.09 | -30.63 | -4.906 | model, parameters from the schematic | model-a5e05dd |
-| modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | mash-flow-e2b1008 |
-| lock_typical_phase | at most 10 | ps | 4.584 |  |  | 5.416 | schematic, settling run with fitted stand-ins | loop-423ace4 |
-| lock_typical_count | at most 0.25 | periods | 0.00787 |  |  | 0.2421 | schematic, transistor leg | loop-423ace4 |
-| lock_phase | at most 10 | ps | 4.584 | 4.893 | 4.053 | 5.107 | schematic, settling run with fitted stand-ins | loop-423ace4 |
-| lock_count | at most 0.25 | periods | 0.00787 | 0.001852 | 0.004569 | 0.2421 | schematic, transistor leg | loop-423ace4 |
-| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | loop-423ace4 |
-| model_agreement | at most 20 | % | 7.112 | 3.854 | 3.895 | 12.89 | model against the transistor leg | loop-423ace4 |
-| selftest_count | at most 1 | lsb | 0.169 | 0.5326 | 0.08299 | 0.4674 | schematic, transistor leg | loop-423ace4 |
-| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | taps-764cbc9 |
-| range_high_ss_cold | at least 4.8 | GHz |  | 6.372 |  | 1.572 | schematic | taps-764cbc9 |
-| band_overlap_ss_cold | at least 25 | % |  | 46.09 |  | 21.09 | schematic | taps-764cbc9 |
-| tdc_error | at most 1 | lsb | 0.4324 | 0.4615 | 0.4386 | 0.5385 | schematic | six-0fb7cde |
-| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | blocks-1649d6c, taps-764cbc9 |
-| output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-19859bd |
-| logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
-| logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | logic-a5e05dd |
-| modulator_exact | at most 0 | samples | 0 |  |  | 0 | RTL | ci-19859bd |
-| modulator_mean | at most 0.5 | lsb | 3.454e-06 |  |  | 0.5 | RTL | ci-19859bd |
-| modulator_slope | 57 to 63 | dB/decade | 60.17 |  |  | 2.829 | RTL | ci-19859bd |
-| flow_setup | at least 0 | ps | 37.34 |  |  | 37.34 | routed logic | flow-a5e05dd |
-| flow_hold | at least 0 | ps | 17.17 |  |  | 17.17 | routed logic | flow-a5e05dd |
-| flow_violations | at most 0 | markers | 0 |  |  | 0 | routed logic | flow-a5e05dd |
-| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.003 |  | 2.597 | schematic, doubled wires | taps-764cbc9 |
-| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.007 |  | 0.2069 | schematic, doubled wires | taps-764cbc9 |
-| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.13 |  | 14.13 | schematic, doubled wires | taps-764cbc9 |
-| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.504 |  | 0.4959 | schematic, doubled wires | six-0fb7cde |
-| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4427 |  | 0.5573 | schematic, doubled wires | six-0fb7cde |
+| range_low | at most 3.6 | GHz | 1.779 | 1.004 | 3.203 | 0.3966 | schematic | ci-c598121 |
+| range_high | at least 4.8 | GHz | 7.566 | 5.066 | 10.79 | 0.2665 | schematic | ci-c598121 |
+| band_overlap | at least 25 | % | 46.61 | 45.96 | 47.19 | 20.96 | schematic | ci-c598121 |
+| cold_start | at most 4 | us | 3.507 | 3.888 | 3.83 | 0.1125 | model, parameters from the schematic | final-549d25b |
+| relock | at most 1 | us | 0.52 | 0.5275 | 0.2775 | 0.4725 | model, parameters from the schematic | final-549d25b |
+| bandwidth | 6 to 10 | MHz | 6.586 | 6.409 | 6.732 | 0.4088 | model, parameters from the schematic | final-549d25b |
+| peaking | at most 1.5 | dB | 1.064 | 1.081 | 1.051 | 0.4193 | model, parameters from the schematic | final-549d25b |
+| jitter | at most 5 | ps | 2.155 |  |  | 2.845 | model, parameters from the schematic | final-549d25b |
+| spur | at most -30 | dBc | -31.01 | -29.9 | -29.45 | -0.5471 | model, parameters from the schematic | final-549d25b |
+| phase_spacing | at most 5 | ps |  | 4.367 |  | 0.6334 | schematic | ci-c598121 |
+| power | at most 32 | mW | 12.47 |  |  | 19.53 | schematic | ci-c598121 |
+| spur_stretch (stretch) | at most -35 | dBc | -31.01 | -29.9 | -29.45 | -5.547 | model, parameters from the schematic | final-549d25b |
+| modulator_1ghz (stretch) | at least 0 | ps | 361.7 |  |  | 361.7 | routed modulator | ci-c598121 |
+| lock_typical_phase | at most 10 | ps | 4.465 |  |  | 5.535 | schematic, settling run with fitted stand-ins | final-549d25b |
+| lock_typical_count | at most 0.25 | periods | 0.009896 |  |  | 0.2401 | schematic, transistor leg | final-549d25b |
+| lock_phase | at most 10 | ps | 4.465 | 4.338 | 3.808 | 5.535 | schematic, settling run with fitted stand-ins | final-549d25b |
+| lock_count | at most 0.25 | periods | 0.009896 | 0.01107 | 0.003886 | 0.2389 | schematic, transistor leg | final-549d25b |
+| lock_correction | at least 1 | sign | 1 | 1 | 1 | 0 | schematic, transistor leg | final-549d25b |
+| model_agreement | at most 20 | % | 4.704 | 6.22 | 3.083 | 13.78 | model against the transistor leg | final-549d25b |
+| selftest_count | at most 1 | lsb | 0.1262 | 0.3629 | 0.1192 | 0.6371 | schematic, transistor leg | final-549d25b |
+| range_low_ss_cold | at most 3.6 | GHz |  | 1.233 |  | 2.367 | schematic | ci-c598121 |
+| range_high_ss_cold | at least 4.8 | GHz |  | 6.372 |  | 1.572 | schematic | ci-c598121 |
+| band_overlap_ss_cold | at least 25 | % |  | 46.09 |  | 21.09 | schematic | ci-c598121 |
+| tdc_error | at most 1 | lsb | 0.4324 | 0.4615 | 0.4386 | 0.5385 | schematic | ci-c598121 |
+| divider_ratios | at most 0 | cycles | 0 | 0 | 0 | 0 | schematic | ci-c598121 |
+| output_duty | at most 5 | % | 0.4615 | 0.09711 | 0.4886 | 4.511 | schematic | ci-c598121 |
+| logic_bench | at most 0 | cases | 0 |  |  | 0 | RTL around the model | final-549d25b |
+| logic_reset | at most 0 | bits | 0 |  |  | 0 | RTL around the model | final-549d25b |
+| modulator_exact | at most 0 | samples | 0 |  |  | 0 | RTL | ci-c598121 |
+| modulator_mean | at most 0.5 | lsb | 3.454e-06 |  |  | 0.5 | RTL | ci-c598121 |
+| modulator_slope | 57 to 63 | dB/decade | 60.17 |  |  | 2.829 | RTL | ci-c598121 |
+| flow_setup | at least 0 | ps | 32.14 |  |  | 32.14 | routed logic | flow-47bb1e8 |
+| flow_hold | at least 0 | ps | 15.23 |  |  | 15.23 | routed logic | flow-47bb1e8 |
+| flow_violations | at most 0 | markers | 0 |  |  | 0 | routed logic | flow-47bb1e8 |
+| range_low_wire2 (stretch) | at most 3.6 | GHz |  | 1.003 |  | 2.597 | schematic, doubled wires | ci-c598121 |
+| range_high_wire2 (stretch) | at least 4.8 | GHz |  | 5.007 |  | 0.2069 | schematic, doubled wires | ci-c598121 |
+| band_overlap_wire2 (stretch) | at least 25 | % |  | 39.13 |  | 14.13 | schematic, doubled wires | ci-c598121 |
+| phase_spacing_wire2 (stretch) | at most 5 | ps |  | 4.504 |  | 0.4959 | schematic, doubled wires | ci-c598121 |
+| tdc_error_wire2 (stretch) | at most 1 | lsb |  | 0.4427 |  | 0.5573 | schematic, doubled wires | ci-c598121 |
 <!-- end of results table -->
 
 The rows ending _wire2 double every estimated wire load at ss. The document "Doubled Wire Loads"
