@@ -814,3 +814,18 @@ The faults 28 to 33 of the plan's review were built as follows.
        runs at the landed commit. Γ / q_max is given in rad/pC.
      - power (dither_delay_mw), the power bench's check that all six blocks are present
      - power 12.47 mW at tt, 0.089 mW of it in the dither delay (run ci-c598121)
+
+10. Datasheet statements on the dither and the cycles to tracking
+=================================================================
+
+.. list-table:: Case
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - #
+     - Failing case
+     - Fix
+   * - 1
+     - A cold start as written left dither enable clear, which misses the spur row, and gave 1141
+       cycles to tracking where the logic takes up to 1426.
+     - Datasheet sections 4.2, 5 and 9 and the pending spur row now say both.

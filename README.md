@@ -121,15 +121,15 @@ leg alone, so under `make loop` signoff prints them as not measured and exits wi
 transient is doc/plots/lock_transient.png, written by `make loop` from that run, and the DCO's
 tuning curves are doc/plots/dco_tuning.png.
 
-The reference dither delay (document "Reference dither delay") sets its step to an eighth of a
-TDC code at 3.6 and 4.8 GHz within 2.5% at every corner through its 4-bit trim, which the logic learns by correlation.
-The spur row uses its steps simulated at the corner, and its figure is the worst of a search over
-the mismatch seeds, the words near every integer and eighth inside N = 9.0 to 12.0, start states
-of the logic's LFSR, lock points across a code and the gain register within 10% (Phase-domain
-model, the section on spurs). The logic learns the TDC's code widths with the loop open in every
-cold start, in two halves of 384 cycles. With that learning the row is met at tt (-31.01 dBc) and
-missed at ss (-29.90) and ff (-29.45), and it stands in signoff/pending with its three attempts.
-The stretch spur row misses by 4.0 to 5.5 dB.
+The reference dither delay (document "Reference dither delay") sets its step to an eighth of a TDC
+code at 3.6 and 4.8 GHz within 2.5% at every corner through its 4-bit trim, which the logic learns
+by correlation. The spur row runs with dither enable (control bit 6) set and uses its steps
+simulated at the corner, and its figure is the worst of a search over the mismatch seeds, the words
+near every integer and eighth inside N = 9.0 to 12.0, start states of the logic's LFSR, lock points
+across a code and the gain register within 10% (Phase-domain model, the section on spurs). The logic
+learns the TDC's code widths with the loop open in every cold start, in two halves of 384 cycles.
+With that learning the row is met at tt (-31.01 dBc) and missed at ss (-29.90) and ff (-29.45), and
+it stands in signoff/pending with its three attempts. The stretch spur row misses by 4.0 to 5.5 dB.
 
 Four planted faults run under signoff: a wrong input split of the modulator (modulator_exact), a
 fine unit of the wrong size (bandwidth, from the model), a narrow pull-up in the output buffer

@@ -91,14 +91,16 @@ fine code 64, G is 100 and the dither trim is 8. The DCO runs free at about 1.8 
 
 ### 4.2 Calibration and lock
 
-A write of control with enable and start set begins a cold start. Band search is a successive
-approximation over the 5-bit bank with the loop open and the divider at a ratio of 8, counting the
-DCO against the reference over windows of 64 cycles. Normalisation then counts the chosen band at
-fine codes 32 and 96 and sets G and the fine preset. The divider runs open loop for 8 reference
-cycles with the word, is restarted on a reference edge, and the loop closes on the next reference
-edge. The start write reaches tracking within 1141 reference cycles (2.85 us). Locked (status bit 0)
-is set after four windows of 32 cycles whose mean phase error lies within 10 ps. Calibration
-failure (status bit 2) leaves the DCO at band 31 and stops the sequencer in FAILED.
+A cold start is begun by a write of control with enable, start and dither enable set (bits 0, 1 and
+6, 0x0043). With dither enable clear the loop still locks, but its fractional spur misses the spur
+row (section 5). Band search is a successive approximation over the 5-bit bank with the loop open
+and the divider at a ratio of 8, counting the DCO against the reference over windows of 64 cycles.
+Normalisation then counts the chosen band at fine codes 32 and 96 and sets G and the fine preset.
+The divider runs open loop for 8 reference cycles with the word, is restarted on a reference edge,
+and the loop closes on the next reference edge. The start write reaches tracking within 1426
+reference cycles (3.57 us), 2 more when a word is written during calibration. Locked (status bit 0)
+is set after four windows of 32 cycles whose mean phase error lies within 10 ps. Calibration failure
+(status bit 2) leaves the DCO at band 31 and stops the sequencer in FAILED.
 
 Between normalisation and the divider restart, with learn bit 0 set (its reset value), the logic
 learns the widths of the eight TDC codes. With the loop open and the reference dither held, the
@@ -142,7 +144,10 @@ ff (0.735 V, -40 C, passives 20% low). The rows ending _ss_cold run at ss and -4
 ending _wire2 at ss with every estimated wire load doubled. Model rows come from the phase-domain
 model with parameters that its bench measures on the transistors at the same corner. Jitter and
 spurs are estimates from simulated sensitivities and device noise, because ngspice's devices are
-silent in a transient run. Stretch rows gate nothing and are printed for information.
+silent in a transient run. The spur figures are with dither enable (control bit 6) set. With it
+clear, the TDC's eighth-period quantisation is left as it is and the fractional spur misses the row.
+For ideal thresholds and zero-delay dither steps the model reads -23.7 dBc (Phase-domain model,
+section 5). Stretch rows gate nothing and are printed for information.
 
 <!-- results table: written by scripts/datasheet.py from doc/figures.csv -->
 | Row | Limit | Unit | tt | ss | ff | Least margin | Source | Run |
@@ -284,7 +289,7 @@ fault.
 
 signoff/pending lists every row that is not met and every part that is not built, with its
 reason. It holds one row. The spur row is met at tt and missed at ss by 0.10 dB and at ff by
-0.55 dB, with the code-width learning of the cold start (section 4.2). The worst spur lies 2^-9
+0.55 dB, with dither enable set and the code-width learning of the cold start (section 4.2). The worst spur lies 2^-9
 from an integer word, set by mismatch seeds whose ring spacing holds several phases late together.
 Three learning windows were tried, and none that fits the 4 us cold start meets the row at every
 corner (Phase-domain model, the section on spurs). The stretch row spur_stretch misses by 4.0 to
