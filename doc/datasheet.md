@@ -92,9 +92,8 @@ fine code 64, G is 100 and the dither trim is 8. The DCO runs free at about 1.8 
 ### 4.2 Calibration and lock
 
 A cold start is begun by a write of control with enable, start and dither enable set (bits 0, 1 and
-6, 0x0043). With dither enable clear the loop still locks, but its fractional spur misses the spur
-row (section 5). Band search is a successive approximation over the 5-bit bank with the loop open
-and the divider at a ratio of 8, counting the DCO against the reference over windows of 64 cycles.
+6, 0x0043). Band search is a successive approximation over the 5-bit bank with the loop open and the
+divider at a ratio of 8, counting the DCO against the reference over windows of 64 cycles.
 Normalisation then counts the chosen band at fine codes 32 and 96 and sets G and the fine preset.
 The divider runs open loop for 8 reference cycles with the word, is restarted on a reference edge,
 and the loop closes on the next reference edge. The start write reaches tracking within 1426

@@ -162,7 +162,7 @@ The self-test counts DCO periods from the reference-edge position of the decode 
 
 ## 6. Reference dither
 
-The reference edge passes through the dither delay (dither_delay) before the reference buffer. Every edge of ref_clk, and with it every TDC sample, is delayed by d steps of the delay. With dither enable (control bit 6) set, d is a new 3-bit code every reference cycle, taken as three fresh bits of the LFSR x^17 + x^14 + 1, which starts from the fixed seed 0x1ACE1 at reset and advances three steps a cycle while the dither is enabled. Its period is 131071 cycles. With dither enable clear, d is 0, and the fractional spur misses the specification's spur row (wilfrac-adpll datasheet, section 5). Dither enable therefore belongs in the control write that starts the loop. The code is driven on dither[2:0] from the rising edge of ref_clk. The code set at edge k - 1 delays edge k.
+The reference edge passes through the dither delay (dither_delay) before the reference buffer. Every edge of ref_clk, and with it every TDC sample, is delayed by d steps of the delay. With dither enable (control bit 6) set, d is a new 3-bit code every reference cycle, taken as three fresh bits of the LFSR x^17 + x^14 + 1, which starts from the fixed seed 0x1ACE1 at reset and advances three steps a cycle while the dither is enabled. Its period is 131071 cycles. With dither enable clear, d is 0. The specification's spur row holds only with dither enable set (wilfrac-adpll datasheet, section 5). The code is driven on dither[2:0] from the rising edge of ref_clk. The code set at edge k - 1 delays edge k.
 
 One step is meant to be an eighth of a TDC code (1/64 of a DCO period) so that the eight codes spread the edge over one code and make the TDC quantisation white. The word D of a delayed edge reads d/8 of a code low, and the logic adds d/8 back, aligned to that word. The sum is exact in the filter's units (two sixteenths of an eighth a step). Therefore e, the lock detector and the self-test see no dither when the step is right. Calibration takes the same amount off each counted position, after the choice between the two divider counts, because that choice depends on where the delayed edge fell.
 
