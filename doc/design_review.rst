@@ -826,6 +826,7 @@ The faults 28 to 33 of the plan's review were built as follows.
      - Failing case
      - Fix
    * - 1
-     - A cold start as written left dither enable clear, which misses the spur row, and gave 1141
-       cycles to tracking where the logic takes up to 1426.
-     - Datasheet sections 4.2, 5 and 9 and the pending spur row now say both.
+     - The cold start left dither enable clear, which misses the spur row, and gave 1141 cycles to
+       tracking against 1426.
+     - Section 4.2 sets dither enable and gives 1426 cycles. Sections 5 and 9 and the pending row
+       name the dither.
